@@ -1,0 +1,27 @@
+# ---------------------------------------------------------------------------
+# Makefile: environment, flow, tests and sign-off
+# ---------------------------------------------------------------------------
+
+PYTHON ?= python3
+VENV   := .venv
+PY     := $(VENV)/bin/python
+
+.PHONY: run test signoff clean
+
+$(VENV)/.ready: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+run: $(VENV)/.ready
+	$(PY) -m enfringe.cli run
+
+test: $(VENV)/.ready
+	$(PY) -m pytest -q
+
+signoff: run
+	signoff run signoff/enfringe.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,72 @@
+# ---------------------------------------------------------------------------
+# recompute.py: signoff bench for the neighbourhood delay figure
+# ---------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+# Signoff runs this file as a plain script, so the project root is put on the path.
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import pandas as pd  # noqa: E402
+
+from enfringe import kit as kit_module  # noqa: E402
+from enfringe.rc import recompute  # noqa: E402
+
+# Only tt is extracted, so every corner pairs the tt wire values with its own transistor models.
+PER_LENGTH = ROOT / "build" / "extract" / "tt" / "per_length.csv"
+
+FIGURES = ("caf_change_near_pct", "caf_change_far_pct", "delay_change_near_pct", "delay_change_far_pct")
+DELAYS = ("delay_3_near", "delay_15_near", "delay_3_far", "delay_15_far")
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def existing_file(name):
+    path = Path(environment(name))
+    if not path.is_file():
+        raise BenchError(f"{name}: no file {path}")
+    return path
+
+
+def main():
+    header = existing_file("SIGNOFF_HEADER")
+    netlist = existing_file("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+    try:
+        vdd = float(environment("SIGNOFF_VDD"))
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+    if not PER_LENGTH.is_file():
+        raise BenchError(f"{PER_LENGTH}: per-length table missing; run the tt extraction first")
+
+    per_length = pd.read_csv(PER_LENGTH)
+    kit = kit_module.load()
+    met2 = kit.layer("met2")
+    inv = kit.cell_subckt("sky130_fd_sc_hd__inv_1")
+    figures = recompute.recompute(per_length, header, netlist, inv, folder, vdd,
+                                  met2.min_width, met2.min_spacing)
+
+    for name in FIGURES:
+        print(f"{name} = {figures[name]:.6g}")
+    for name in DELAYS:
+        print(f"{name}_ns = {figures[name + '_s'] * 1e9:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"benches/recompute.py: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,177 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst: review findings and what covers each
+   ---------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Findings
+===========
+
+The plan was reviewed before any design work, by reviewers who had only the requirements and
+the plan and who worked concrete cases on this machine's tools. A second review of the plan
+read it against the specification without simulating. Both sets of findings are kept here with
+the fix and the test or run that covers each in the project. A finding whose part is not built
+yet names the part that will carry it, and that part stands in ``signoff/pending``.
+
+The first review's findings are listed below, most severe first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR1
+     - high
+     - References built by the same ladder builder and matrix reader as the model cancel a
+       planted fault: with the pF-as-fF patch, line 4 of the crosstalk paper's matrix drops
+       from 18.1 fF to 18 aF per neighbour and the glitch difference stays under 1 mV.
+     - References are written from the per-line table by ``prove/reference.py``, the paper
+       case has its own reference netlist in fF, and faults patch the model path only.
+     - Not built yet. Carried by use case 2 (``brief:use_case_2:ladders``) and the four
+       planted faults (``brief:fault:*``).
+   * - DR2
+     - high
+     - Magic's ``sidehalo`` and ``fringeshieldhalo`` are 8 um. Spacings at or past the halo
+       make c_ground jump and coupling vanish, and the smooth forms miss by -27% to +23%.
+     - Halos are read from the Magic tech file, spacings are swept below the halo, a side at
+       or past it is open, and halo cases at 7.9 and 8.0 um are part of the held-out set.
+     - ``tests/test_fit.py`` (side and coupling at 7.9 and 8.0 um, a coupling kept past the
+       halo reads as an infinite miss); the 7.9 and 8.0 um held-out structures in
+       ``fit_ground_unseen`` and ``fit_coupling_unseen``.
+   * - DR3
+     - medium
+     - Magic adds a line-end capacitance that does not scale with L, so 1000 um held-out
+       structures miss 5% even with a perfect per-length fit.
+     - Per-length values come from the 200 um minus 100 um difference, and the end term is its
+       own column and model parameter.
+     - ``tests/test_extract.py`` (slope and end term of a hand-made table); the 100 um and
+       1000 um held-out structures in ``fit_ground_unseen``.
+   * - DR4
+     - high
+     - The CI budget left out signoff's three corners and the fault reruns. Crosstalk alone
+       would have taken 66 to 191 minutes.
+     - One ngspice process per bus and corner, the matrix faults aim at a small row, and each
+       issue measures its steps on 2 cores.
+     - The run-time table of ``doc/results.rst`` (measured for use case 1). Crosstalk and
+       faults are not built yet.
+   * - DR5
+     - high
+     - OpenSTA's delay calculation alone was 7.5% and 8.7% fast for buf_8 into 2.0 and 2.5 mm
+       of min-width met2, leaving little of the 10% stage bound.
+     - The delay calculator is named, its share is measured first, and the rest is shared out.
+     - Not built yet. Carried by use case 2 (``brief:use_case_2:stage_timing``).
+   * - DR6
+     - medium
+     - A wire-load model gives every fanout-1 net one length, so a median of per-net wire delay
+       cannot reach 25%.
+     - The figure is the median stage delay error from driver input to load pin.
+     - Not built yet. Carried by use case 4 (``brief:use_case_4:wire_load``).
+   * - DR7
+     - medium
+     - Settling compared every N with N = 15, so a series still falling 1% a step past 15 and
+       a flat one both read K = 7.
+     - The count reads "more than K" when the two largest N differ by 1% or more, and the
+       field solver runs to N = 21.
+     - ``tests/test_settle.py`` (a knee, no knee inside N = 15, a change just inside and just
+       past 1%). The field solver is not built yet (``brief:use_case_1:field_solver``).
+   * - DR8
+     - medium
+     - signoff's Liberty checks read the Liberty before the benches run, and a clean clone has
+       no ``build/``.
+     - ``.ci/run`` runs ``make run`` before ``signoff run``.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - DR9
+     - medium
+     - inv_1 cell_fall crosses zero at 1.5 ns input slew, so a 2% midpoint rule never stops.
+     - Refine against 2% or 1 ps, at most 4 values added per axis, caps reported.
+     - Not built yet. Carried by the cell characterisation (``brief:cells:*``).
+   * - DR10
+     - medium
+     - One arc's 7 x 7 grid took 13.1 s at a tstop / 1000 step against 3 s budgeted.
+     - Work is budgeted in points and the deck fixes the step at tstop / 200.
+     - Not built yet. Carried by the cell characterisation (``brief:cells:*``).
+   * - DR11
+     - low
+     - A round conductor on a 5-point grid errs by 6.2% at radius / 8, so a 1% coaxial check
+       could not pass.
+     - The solver is checked against parallel plates and the same bus at a finer pitch.
+     - Not built yet. Carried by the field solver (``brief:use_case_1:field_solver``).
+
+2. Second review of the plan
+============================
+
+The second review found the three cases below by reading the plan and the specification. Each
+held for the plan as written. None of the parts it concerns is built yet, so each rule is
+written into the part's open item in ``signoff/pending``, where it stands until the part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR12
+     - high
+     - The plan pairs a driver only with lengths whose delay-calculation error leaves room in
+       the 10% budget. buf_8 into 2.5 mm of met2 is already 8.7% fast in OpenSTA, so that
+       length and every longer one would be dropped, and a user's 2.5 mm net would carry an
+       unreported error over 10%.
+     - Stage lengths are fixed beforehand from the 1.5 ns slew limit alone and all are run.
+       Each miss is listed by name with its error, or the driver class gets one wider bound
+       (at most 20%) with its measured reason.
+     - Not built yet (``brief:use_case_2:stage_lengths``).
+   * - DR13
+     - high
+     - The one-section fault aims at the stage row, but with pi sections the far-end Elmore
+       delay is R C / 2 for any section count and the total C is unchanged. OpenSTA's
+       dmp_ceff_elmore then moves only slightly, the fault can even reduce the stage error,
+       and the row cannot fail.
+     - A row replays the reduced ladder and the reference netlist in ngspice and bounds their
+       50% wire delay difference at 1%. The one-section fault aims at that row.
+     - Not built yet (``brief:use_case_2:ladder_replay``, ``brief:fault:one_section``).
+   * - DR14
+     - high
+     - No row maps a design with the written Liberty in Yosys. The six cells hold no two-input
+       gate, so even y = a & b has no direct match, and an unmappable library would pass
+       every row.
+     - A gating bench maps a small combinational design with each written Liberty, fails on
+       any unmapped cell and proves equivalence, with a techmap that builds two-input gates
+       from the three-input cells.
+     - Not built yet (``brief:cells:yosys_mapping``).
+
+3. Findings while building
+==========================
+
+The first structures showed one change to the model forms, found by fitting Magic's own
+extraction. It is kept here with its measured case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR15
+     - low
+     - The planned ground form has one fringe amplitude, reached by a shielded side as S
+       grows and used whole by an open side, with d equal to the halo. Magic's fringe length
+       is 1 / (0.02 x area capacitance), 0.374 um over met1 and 2.86 um over substrate, and an
+       open side over met1 gives 73.3 aF/um against a shielded limit of 67.0 aF/um, because
+       the open edge also reaches the substrate beyond the plane. With one amplitude the fit
+       set of met2 over met1 misses by 2.45% and between met1 and met3 by 1.18%.
+     - d is fitted, and the open side has its own parameter (``fringe_open``) beside the
+       shielded amplitude (``shield``).
+     - ``tests/test_fit.py`` (recovery of both amplitudes and d); ``fit_ground_unseen``.

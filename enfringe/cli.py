@@ -1,0 +1,80 @@
+# ---------------------------------------------------------------------------
+# cli.py: command line of the enfringe flow
+# ---------------------------------------------------------------------------
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from enfringe import kit as kit_module
+from enfringe import pending
+from enfringe.rc import flow
+
+
+def command_run(args):
+    start = time.monotonic()
+    kit = kit_module.load(args.kit)
+    results = flow.run(kit, args.build, args.jobs)
+    for corner, summary in results.items():
+        for _, row in summary.iterrows():
+            state = "written" if row["written"] else "left out"
+            print(f"{corner} {row['family']:<26} held-out worst ground {row['ground_unseen_worst_pct']:.4f}% "
+                  f"coupling {row['coupling_unseen_worst_pct']:.4f}% ({state})")
+    print(f"run took {time.monotonic() - start:.1f} s")
+    return 0
+
+
+def command_fit_figures(args):
+    kit = kit_module.load(args.kit)
+    pending_path = Path(args.pending)
+    if not pending_path.is_file():
+        raise flow.FlowError(f"{pending_path}: the list of open items is missing")
+    ground, coupling, families = flow.unseen_figures(kit, args.build, pending_path.read_text())
+    print(f"families = {len(families)}")
+    print(f"ground_unseen_worst_pct = {ground:.6g}")
+    print(f"coupling_unseen_worst_pct = {coupling:.6g}")
+    return 0
+
+
+def command_pending(args):
+    path = Path(args.path)
+    entries = pending.rows(path.read_text(), str(path)) if path.is_file() else None
+    print(f"--- {path} ---")
+    print(path.read_text().rstrip() if path.is_file() else "(missing)")
+    print(f"--- {len(entries) if entries is not None else 0} open rows ---")
+    entries = pending.check(path)
+    if args.verdict is not None:
+        print(pending.judge_verdict(args.verdict, entries))
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="enfringe")
+    parser.add_argument("--kit", default="sky130A")
+    parser.add_argument("--build", default="build")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    run = commands.add_parser("run", help="extract, fit and report use case 1")
+    run.add_argument("--jobs", type=int, default=None, help="worker count (default: the cores)")
+    run.set_defaults(handler=command_run)
+
+    figures = commands.add_parser("fit-figures", help="held-out worst errors for signoff")
+    figures.add_argument("--pending", default="signoff/pending")
+    figures.set_defaults(handler=command_fit_figures)
+
+    listing = commands.add_parser("pending", help="print the open items; fail on an accuracy row")
+    listing.add_argument("path", nargs="?", default="signoff/pending")
+    listing.add_argument("--verdict", help="signoff's last line, judged against the list")
+    listing.set_defaults(handler=command_pending)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.handler(args)
+    except Exception as error:  # every failure ends the command with its message
+        print(f"enfringe {args.command}: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

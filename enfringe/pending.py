@@ -1,0 +1,74 @@
+# ---------------------------------------------------------------------------
+# pending.py: the open-items list and its accuracy-row rule
+# ---------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+# Accuracy gates: they must pass or their part be left out, never wait on the list
+ACCURACY_CHECKS = ("arcs", "reference")
+ACCURACY_ROWS = ("fit_ground_unseen", "fit_coupling_unseen", "stage_delay", "xtalk_glitch",
+                 "xtalk_paper_glitch", "wireload_median", "kit_median")
+
+KEY = re.compile(r"[A-Za-z0-9_*./\[\]-]+(:[A-Za-z0-9_*./\[\]-]+)+")
+
+
+class PendingError(Exception):
+    pass
+
+
+def rows(text, source="signoff/pending"):
+    """(key, reason) of every row; a row without a key or a reason of three words fails."""
+    out = []
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("#"):
+            continue
+        parts = stripped.split(None, 1)
+        key = parts[0]
+        reason = parts[1].strip() if len(parts) > 1 else ""
+        if not KEY.fullmatch(key):
+            raise PendingError(f"{source}:{number}: unreadable key {key!r}")
+        if len(reason.split()) < 3:
+            raise PendingError(f"{source}:{number}: {key} needs a reason of three words or more")
+        out.append((key, reason))
+    return out
+
+
+def accuracy_rows(entries):
+    """Rows whose key names an accuracy check or row."""
+    found = []
+    for key, reason in entries:
+        parts = key.split(":")
+        if any(part in ACCURACY_CHECKS for part in parts[1:2]):
+            found.append(key)
+            continue
+        if any(part.startswith(row) for part in parts for row in ACCURACY_ROWS):
+            found.append(key)
+    return found
+
+
+def check(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"{path}: the list of open items is missing")
+    entries = rows(path.read_text(), str(path))
+    bad = accuracy_rows(entries)
+    if bad:
+        raise PendingError(f"{path}: accuracy rows must pass or their part be left out, "
+                           f"never stand here: {', '.join(bad)}")
+    return entries
+
+
+def judge_verdict(output, entries, name="enfringe"):
+    """Accept signoff's last line when it is a pass, or open only through 'tool:' rows."""
+    lines = [line.strip() for line in output.strip().splitlines() if line.strip()]
+    if not lines:
+        raise PendingError("signoff printed no verdict")
+    verdict = lines[-1]
+    if verdict.startswith("SIGNOFF PASS"):
+        return verdict
+    own = [reason for key, reason in entries if key.split(":", 1)[0] == name]
+    if verdict.startswith("SIGNOFF OPEN") and own and all(reason.startswith("tool:") for reason in own):
+        return f"{verdict} (open only through 'tool:' rows)"
+    raise PendingError(f"signoff verdict is not a pass: {verdict}")

@@ -1,0 +1,67 @@
+# ---------------------------------------------------------------------------
+# bus.tcl: Magic deck drawing and extracting bus structures
+# ---------------------------------------------------------------------------
+# Filled by enfringe/rc/extract.py. One process draws a batch.
+
+drc off
+snap internal
+extract style @style
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+
+set grid_um [cif scale out]
+
+# ---------------------------------------------------------------------------
+# Drawing
+# ---------------------------------------------------------------------------
+
+# A box that Magic would snap to its grid raises an error instead.
+proc grid_box {x0 y0 x1 y1} {
+    global grid_um
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    foreach got [box values] want [list $x0 $y0 $x1 $y1] {
+        if {abs($got * $grid_um - $want) > 1e-4} {
+            error "coordinate $want um is off the Magic grid of $grid_um um"
+        }
+    }
+}
+
+proc draw_bus {name paint width spacing count length planes margin} {
+    load $name -silent
+    set span [expr {$count * $width + ($count - 1) * $spacing}]
+
+    # planes, wider than the bus by the margin on every side
+    foreach plane $planes {
+        grid_box [expr {-$margin}] [expr {-$margin}] [expr {$span + $margin}] [expr {$length + $margin}]
+        paint $plane
+        label plane_$plane c $plane
+    }
+
+    # lines
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$i * ($width + $spacing)}]
+        grid_box $x 0 [expr {$x + $width}] $length
+        paint $paint
+        label l$i c $paint
+    }
+
+    extract all
+    ext2spice -o $name.spice
+}
+
+# ---------------------------------------------------------------------------
+# Batch
+# ---------------------------------------------------------------------------
+
+foreach spec {
+@structures
+} {
+    set name [lindex $spec 0]
+    if {[catch {draw_bus {*}$spec} message]} {
+        puts "BUS-ERROR $name: $message"
+        quit -noprompt
+    }
+}
+puts "BUS-DONE"
+quit -noprompt

@@ -1,0 +1,301 @@
+# ---------------------------------------------------------------------------
+# fit.py: layer RC model forms, fit and held-out errors
+# ---------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+from scipy.optimize import least_squares
+
+from enfringe.rc.structures import Family, Structure
+
+# relative share of c_ground above which a coupling term is checked
+COUPLING_SHARE = 0.01
+
+# fixed grid of fringe lengths d (um) that seeds the nonlinear fit
+D_SEEDS = np.geomspace(0.02, 20.0, 61)
+
+# couplings below this (fF/um) count as absent
+ZERO_COUPLING = 1e-9
+
+
+class FitError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Model
+# ---------------------------------------------------------------------------
+
+@dataclass
+class LayerModel:
+    """Per-um ground and coupling of one family at one corner (fF/um, um, fF).
+
+    ground = area_slope W + area_offset + side(left) + side(right), where a side
+    whose neighbour lies within the halo gives shield (2/pi) atan(S / d) and an
+    open side gives fringe_open. Coupling to the k-th neighbour is
+    p_k / (k S + (k - 1) W + q_k) while that gap is inside the halo.
+    """
+    family: str
+    corner: str
+    halo: float
+    area_slope: float = 0.0
+    area_offset: float = 0.0
+    shield: float = 0.0
+    d: float = 1.0
+    fringe_open: float = 0.0
+    end_width: float = 0.0
+    end_offset: float = 0.0
+    end_open: float = 0.0
+    couple: dict = field(default_factory=dict)       # k -> (p, q, end_length)
+    r_per_um_sq: float = 0.0                          # ohm/um times um of width
+
+    # per-um values
+
+    def side(self, spacing):
+        if spacing is None or spacing >= self.halo:
+            return self.fringe_open
+        return self.shield * (2.0 / math.pi) * math.atan(spacing / self.d)
+
+    def ground(self, width, left, right):
+        return self.area_slope * width + self.area_offset + self.side(left) + self.side(right)
+
+    def coupling(self, k, width, spacing):
+        if k not in self.couple:
+            return 0.0
+        gap = k * spacing + (k - 1) * width
+        if gap >= self.halo:
+            return 0.0
+        p, q, _ = self.couple[k]
+        return p / (gap + q)
+
+    # line-end terms, both ends together
+
+    def ground_end(self, width, open_sides):
+        return self.end_width * width + self.end_offset + self.end_open * open_sides
+
+    def coupling_end(self, k, width, spacing):
+        if k not in self.couple:
+            return 0.0
+        return self.couple[k][2] * self.coupling(k, width, spacing)
+
+    # whole structure
+
+    def predict(self, structure):
+        """Per-line c_ground (fF) and pair couplings {(i, i+k): fF} of a structure."""
+        count, width, spacing, length = structure.count, structure.width, structure.spacing, structure.length
+        ground = np.zeros(count)
+        for line in range(count):
+            left = spacing if line > 0 else None
+            right = spacing if line < count - 1 else None
+            open_sides = sum(1 for s in (left, right) if s is None or s >= self.halo)
+            ground[line] = self.ground(width, left, right) * length + self.ground_end(width, open_sides)
+        pairs = {}
+        for line in range(count):
+            for k in range(1, count - line):
+                per_um = self.coupling(k, width, spacing)
+                pairs[(line, line + k)] = per_um * length + self.coupling_end(k, width, spacing)
+        return ground, pairs
+
+    # files
+
+    def parameters(self):
+        values = {"halo": self.halo, "area_slope": self.area_slope, "area_offset": self.area_offset,
+                  "shield": self.shield, "d": self.d, "fringe_open": self.fringe_open,
+                  "end_width": self.end_width, "end_offset": self.end_offset, "end_open": self.end_open,
+                  "r_per_um_sq": self.r_per_um_sq}
+        for k, (p, q, end_length) in sorted(self.couple.items()):
+            values[f"p_{k}"], values[f"q_{k}"], values[f"end_length_{k}"] = p, q, end_length
+        return values
+
+    @classmethod
+    def from_parameters(cls, family, corner, values):
+        model = cls(family, corner, values["halo"])
+        for name in ("area_slope", "area_offset", "shield", "d", "fringe_open", "end_width",
+                     "end_offset", "end_open", "r_per_um_sq"):
+            setattr(model, name, values[name])
+        for name in values:
+            if name.startswith("p_"):
+                k = int(name[2:])
+                model.couple[k] = (values[f"p_{k}"], values[f"q_{k}"], values[f"end_length_{k}"])
+        return model
+
+
+def write_parameters(models, path):
+    rows = [{"family": m.family, "corner": m.corner, "parameter": name, "value": value}
+            for m in models for name, value in m.parameters().items()]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    pd.DataFrame(rows).to_csv(path, index=False, float_format="%.8g")
+
+
+def read_parameters(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: model parameters missing")
+    frame = pd.read_csv(path)
+    models = []
+    for (family, corner), group in frame.groupby(["family", "corner"], sort=True):
+        values = dict(zip(group["parameter"], group["value"].astype(float)))
+        try:
+            models.append(LayerModel.from_parameters(family, corner, values))
+        except KeyError as error:
+            raise FitError(f"{path}: {family} {corner} lacks parameter {error}") from None
+    return models
+
+
+# ---------------------------------------------------------------------------
+# Fit
+# ---------------------------------------------------------------------------
+
+def _line_frame(per_length):
+    """Per-length rows with width, spacing, count and the open sides of each line."""
+    frame = per_length.copy()
+    parsed = {bus: Structure.parse(bus + "_l0") for bus in frame["bus"].unique()}
+    frame["width"] = frame["bus"].map(lambda b: parsed[b].width)
+    frame["spacing"] = frame["bus"].map(lambda b: parsed[b].spacing)
+    frame["count"] = frame["bus"].map(lambda b: parsed[b].count)
+    return frame
+
+
+def _ground_basis(frame, halo, d):
+    """Columns multiplying (area_slope, area_offset, shield, fringe_open)."""
+    width, spacing = frame["width"].to_numpy(), frame["spacing"].to_numpy()
+    line, count = frame["line"].to_numpy(), frame["count"].to_numpy()
+    inside = spacing < halo
+    sides_inside = ((line > 0) & inside).astype(float) + ((line < count - 1) & inside).astype(float)
+    sides_open = 2.0 - sides_inside
+    shape = (2.0 / np.pi) * np.arctan(spacing / d)
+    return np.column_stack([width, np.ones_like(width), sides_inside * shape, sides_open]), sides_open
+
+
+def fit_family(per_length, family, corner, halo, sheet_res):
+    """Fit one family at one corner from its per-length fit rows."""
+    frame = _line_frame(per_length)
+    if frame.empty:
+        raise FitError(f"{family} {corner}: no fit data")
+    target = frame["c_ground"].to_numpy()
+    if np.any(target <= 0):
+        raise FitError(f"{family} {corner}: non-positive per-um c_ground in the fit data")
+
+    # ground: linear in four parameters for a given d, so seed d on a fixed grid
+    def solve_linear(d):
+        basis, _ = _ground_basis(frame, halo, d)
+        weighted = basis / target[:, None]
+        coef, *_ = np.linalg.lstsq(weighted, np.ones_like(target), rcond=None)
+        return coef, np.sum((weighted @ coef - 1.0) ** 2)
+
+    seeds = [(solve_linear(d)[1], d) for d in D_SEEDS]
+    best_d = min(seeds)[1]
+    coef0, _ = solve_linear(best_d)
+
+    def residual(x):
+        basis, _ = _ground_basis(frame, halo, x[4])
+        return basis @ x[:4] / target - 1.0
+
+    x0 = np.append(coef0, best_d)
+    lower = [-np.inf, -np.inf, -np.inf, -np.inf, 1e-4]
+    result = least_squares(residual, x0, bounds=(lower, np.inf), x_scale="jac", xtol=1e-14, ftol=1e-14)
+    if not result.success:
+        raise FitError(f"{family} {corner}: ground fit did not converge ({result.message})")
+    area_slope, area_offset, shield, fringe_open, d = result.x
+
+    model = LayerModel(family, corner, halo, area_slope, area_offset, shield, d, fringe_open)
+    model.r_per_um_sq = sheet_res
+
+    # ground end term, linear in width and open sides
+    _, sides_open = _ground_basis(frame, halo, d)
+    end_basis = np.column_stack([frame["width"], np.ones(len(frame)), sides_open])
+    end_coef, *_ = np.linalg.lstsq(end_basis, frame["c_ground_end"].to_numpy(), rcond=None)
+    model.end_width, model.end_offset, model.end_open = (float(v) for v in end_coef)
+
+    # coupling, one (p, q) per neighbour distance that carries any
+    for column in sorted((c for c in frame.columns if c.startswith("c_couple_") and not c.endswith("_end")),
+                         key=lambda c: int(c.rsplit("_", 1)[1])):
+        k = int(column.rsplit("_", 1)[1])
+        rows = frame[frame[column].notna()]
+        gap = k * rows["spacing"] + (k - 1) * rows["width"]
+        rows, gap = rows[gap < halo], gap[gap < halo]
+        values = rows[column].to_numpy()
+        if len(values) == 0 or np.max(np.abs(values)) < ZERO_COUPLING:
+            continue
+        if np.any(values <= 0):
+            raise FitError(f"{family} {corner}: {column} is not positive everywhere inside the halo")
+        model.couple[k] = _fit_coupling(gap.to_numpy(), values, rows[f"{column}_end"].to_numpy(),
+                                        f"{family} {corner} {column}")
+    return model
+
+
+def _fit_coupling(gap, values, ends, label):
+    # seed q from the two extreme gaps, which fixes p / (gap + q) exactly there
+    order = np.argsort(gap)
+    g0, g1 = gap[order[0]], gap[order[-1]]
+    v0, v1 = values[order[0]], values[order[-1]]
+    q0 = (v1 * g1 - v0 * g0) / (v0 - v1) if v0 != v1 else 0.0
+    p0 = v0 * (g0 + q0)
+
+    def residual(x):
+        return x[0] / (gap + x[1]) / values - 1.0
+
+    result = least_squares(residual, [p0, q0], x_scale="jac", xtol=1e-14, ftol=1e-14)
+    if not result.success:
+        raise FitError(f"{label}: coupling fit did not converge ({result.message})")
+    p, q = (float(v) for v in result.x)
+    shape = p / (gap + q)
+    end_length = float(np.dot(shape, ends) / np.dot(shape, shape))
+    return p, q, end_length
+
+
+# ---------------------------------------------------------------------------
+# Errors against extracted totals
+# ---------------------------------------------------------------------------
+
+def structure_errors(model, table_frame, structures):
+    """Relative errors of every checked quantity of each structure's lines.
+
+    Returns rows: structure, line, quantity (c_ground or c_couple_k), extracted,
+    model, error (relative; inf where the extraction is zero and the model is not).
+    """
+    rows = []
+    by_name = {name: group for name, group in table_frame.groupby("structure")}
+    for structure in structures:
+        if structure.name not in by_name:
+            raise FitError(f"{structure.name}: not in the per-line table")
+        group = by_name[structure.name].sort_values("line")
+        if len(group) != structure.count:
+            raise FitError(f"{structure.name}: {len(group)} lines in the table, expected {structure.count}")
+        ground, pairs = model.predict(structure)
+        extracted_ground = group["c_ground"].to_numpy()
+        for line in range(structure.count):
+            rows.append(_error_row(structure.name, line, "c_ground", extracted_ground[line], ground[line]))
+        for (i, j), predicted in pairs.items():
+            k = j - i
+            extracted = group.iloc[i][f"c_couple_{k}"]
+            floor = COUPLING_SHARE * min(extracted_ground[i], extracted_ground[j])
+            if extracted > floor or predicted > floor:
+                rows.append(_error_row(structure.name, i, f"c_couple_{k}", extracted, predicted))
+    return pd.DataFrame(rows, columns=["structure", "line", "quantity", "extracted", "model", "error"])
+
+
+def _error_row(name, line, quantity, extracted, predicted):
+    if extracted == 0:
+        error = 0.0 if predicted == 0 else math.inf
+    else:
+        error = (predicted - extracted) / extracted
+    return {"structure": name, "line": line, "quantity": quantity,
+            "extracted": extracted, "model": predicted, "error": error}
+
+
+def worst(errors, ground):
+    """Worst |error| (percent) of the ground or the coupling rows, with its row."""
+    if errors.empty:
+        raise FitError("no error rows to judge")
+    mask = errors["quantity"] == "c_ground" if ground else errors["quantity"] != "c_ground"
+    chosen = errors[mask]
+    if chosen.empty:
+        raise FitError(f"no {'ground' if ground else 'coupling'} rows to judge")
+    magnitude = chosen["error"].abs()
+    index = magnitude.idxmax()
+    return 100.0 * float(magnitude.loc[index]), chosen.loc[index]

@@ -1,0 +1,203 @@
+# ---------------------------------------------------------------------------
+# recompute.py: neighbourhood paper delay figure on sky130A
+# ---------------------------------------------------------------------------
+
+import math
+import re
+import string
+from dataclasses import dataclass
+from pathlib import Path
+
+from enfringe import jobs
+from enfringe.rc.structures import Family, Structure
+
+TEMPLATE = Path(__file__).with_name("paper_delay.sp")
+DECK = "paper_delay.sp"
+
+NEAR_FAMILY = "met2_over_met1"
+FAR_FAMILY = "met2_over_sub"
+NARROW = 3
+WIDE = 15
+
+VALUE_KEYS = ("r_per_um", "c_ground_lower", "c_ground_middle", "c_ground_upper",
+              "c_couple_lower", "c_couple_upper")
+
+# relative gap allowed between the simulated supply and the corner vdd
+SUPPLY_TOLERANCE = 1e-3
+
+# share of the supply the far end may still be off when an edge ends
+SETTLE_FRACTION = 0.01
+
+RESULT = re.compile(r"^([a-z_]+)[ \t]*=[ \t]*(\S*)[ \t]*$", re.M)
+ERROR = re.compile(r"^\s*(error|fatal)\b.*$", re.M | re.I)
+
+
+class DelayError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Delays:
+    rise: float             # s
+    fall: float             # s
+
+
+# ---------------------------------------------------------------------------
+# Per-length table
+# ---------------------------------------------------------------------------
+
+def bus_name(family, width, spacing, count):
+    return Structure(Family.parse(family), width, spacing, count, 0).bus
+
+
+def middle_line(count):
+    if count < 3 or count % 2 == 0:
+        raise DelayError(f"a bus of {count} lines has no middle line with a neighbour on each side")
+    return count // 2
+
+
+def _row(per_length, bus, line):
+    rows = per_length[(per_length["bus"] == bus) & (per_length["line"] == line)]
+    if rows.empty:
+        if not (per_length["bus"] == bus).any():
+            raise DelayError(f"per-length table has no bus {bus}")
+        raise DelayError(f"per-length table has no line {line} of bus {bus}")
+    if len(rows) > 1:
+        raise DelayError(f"per-length table has {len(rows)} rows for line {line} of bus {bus}")
+    return rows.iloc[0]
+
+
+def _value(row, column, bus):
+    if column not in row.index:
+        raise DelayError(f"per-length table has no column {column}")
+    value = float(row[column])
+    if not math.isfinite(value):
+        raise DelayError(f"{bus}: {column} of line {row['line']} is {value}")
+    return value
+
+
+def caf_change_pct(per_length, family, width, spacing, narrow=NARROW, wide=WIDE):
+    """Percent change of the middle line's c_ground from the narrow to the wide bus."""
+    values = []
+    for count in (narrow, wide):
+        bus = bus_name(family, width, spacing, count)
+        values.append(_value(_row(per_length, bus, middle_line(count)), "c_ground", bus))
+    narrow_value, wide_value = values
+    if narrow_value <= 0:
+        raise DelayError(f"{bus_name(family, width, spacing, narrow)}: middle c_ground is {narrow_value}")
+    return 100.0 * (wide_value - narrow_value) / narrow_value
+
+
+def three_line_values(per_length, family, width, spacing, count):
+    """Per-um values of lines m-1, m and m+1 of a bus, keyed as the deck fields."""
+    bus = bus_name(family, width, spacing, count)
+    middle = middle_line(count)
+    lower, centre, upper = (_row(per_length, bus, line) for line in (middle - 1, middle, middle + 1))
+    return {
+        "r_per_um":        _value(centre, "r_per_um", bus),
+        "c_ground_lower":  _value(lower, "c_ground", bus),
+        "c_ground_middle": _value(centre, "c_ground", bus),
+        "c_ground_upper":  _value(upper, "c_ground", bus),
+        "c_couple_lower":  _value(lower, "c_couple_1", bus),
+        "c_couple_upper":  _value(centre, "c_couple_1", bus),
+    }
+
+
+# ---------------------------------------------------------------------------
+# ngspice runs
+# ---------------------------------------------------------------------------
+
+class _Deck(string.Template):
+    delimiter = "@"
+
+
+def write_deck(values, header, netlist, inv_subckt, folder):
+    folder = Path(folder)
+    fields = {}
+    for key in VALUE_KEYS:
+        if key not in values:
+            raise DelayError(f"{folder}: no value for {key}")
+        value = float(values[key])
+        if not math.isfinite(value) or value < 0 or (key == "r_per_um" and value == 0):
+            raise DelayError(f"{folder}: {key} = {value} is not a usable line value")
+        fields[key] = f"{value:.9g}"
+    text = _Deck(TEMPLATE.read_text()).substitute(
+        header=Path(header).resolve(), netlist=Path(netlist).resolve(),
+        inv_subckt=inv_subckt.strip(), **fields)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / DECK
+    deck.write_text(text)
+    return deck
+
+
+def _number(found, name, folder, log):
+    text = found.get(name, "")
+    try:
+        value = float(text)
+    except ValueError:
+        raise DelayError(f"{folder}: ngspice gave no {name} (see {log})") from None
+    if not math.isfinite(value):
+        raise DelayError(f"{folder}: ngspice gave {name} = {text} (see {log})")
+    return value
+
+
+def simulate(deck, vdd):
+    """Run one deck in its own folder; 50% delays of the middle line in seconds."""
+    deck = Path(deck)
+    folder = deck.parent
+    try:
+        job = jobs.Job(folder, [jobs.require_tool("ngspice"), "-b", deck.name], log=deck.stem + ".log")
+        jobs.run_one(job)
+    except jobs.JobError as error:
+        raise DelayError(str(error)) from None
+
+    log = folder / job.log
+    text = log.read_text(errors="replace")
+    error = ERROR.search(text)
+    if error:
+        raise DelayError(f"{folder}: ngspice reported {error.group(0).strip()!r} (see {log})")
+    found = dict(RESULT.findall(text))
+
+    supply = _number(found, "supply", folder, log)
+    if abs(supply - vdd) > SUPPLY_TOLERANCE * vdd:
+        raise DelayError(f"{folder}: simulated supply {supply:g} V is not the corner vdd {vdd:g} V")
+    for name, settled in (("far_high", supply), ("far_low", 0.0)):
+        level = _number(found, name, folder, log)
+        if abs(level - settled) > SETTLE_FRACTION * supply:
+            raise DelayError(f"{folder}: far end at {level:g} V has not settled ({name})")
+
+    delays = {}
+    for edge in ("rise", "fall"):
+        value = _number(found, f"delay_{edge}", folder, log)
+        if value <= 0:
+            raise DelayError(f"{folder}: delay_{edge} = {value:g} s is not positive")
+        delays[edge] = value
+    return Delays(**delays)
+
+
+def paper_delay(values, header, netlist, inv_subckt, folder, vdd):
+    """50% delay of the middle line of one three-line bus, one ngspice run."""
+    deck = write_deck(values, header, netlist, inv_subckt, folder)
+    return simulate(deck, vdd)
+
+
+# ---------------------------------------------------------------------------
+# Figure
+# ---------------------------------------------------------------------------
+
+def recompute(per_length, header, netlist, inv_subckt, folder, vdd, width, spacing):
+    """Caf and rising delay change from the 3-line to the 15-line values, near and far plane."""
+    folder = Path(folder)
+    figures = {}
+    for plane, family in (("near", NEAR_FAMILY), ("far", FAR_FAMILY)):
+        figures[f"caf_change_{plane}_pct"] = caf_change_pct(per_length, family, width, spacing)
+
+    for plane, family in (("near", NEAR_FAMILY), ("far", FAR_FAMILY)):
+        rise = {}
+        for count in (NARROW, WIDE):
+            values = three_line_values(per_length, family, width, spacing, count)
+            delays = paper_delay(values, header, netlist, inv_subckt, folder / f"{plane}_{count}", vdd)
+            rise[count] = delays.rise
+            figures[f"delay_{count}_{plane}_s"] = delays.rise
+        figures[f"delay_change_{plane}_pct"] = 100.0 * (rise[WIDE] - rise[NARROW]) / rise[NARROW]
+    return figures

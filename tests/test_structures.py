@@ -1,0 +1,58 @@
+# ---------------------------------------------------------------------------
+# test_structures.py: names, sets and the held-out wall
+# ---------------------------------------------------------------------------
+
+import pytest
+
+import synthetic
+from enfringe import kit as kit_module
+from enfringe.rc import extract, fit, flow, structures
+from enfringe.rc.structures import Family, Structure
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return kit_module.load()
+
+
+def test_name_states_every_parameter():
+    structure = Structure(Family("met2", "met1", "met3"), 0.28, 0.35, 6, 1000)
+    assert structure.name == "met2_between_met1_met3_w0p28_s0p35_n6_l1000"
+    assert Structure.parse(structure.name) == structure
+    assert Structure.parse("met2_over_sub_w0p14_s7p9_n3_l100").family.planes == ()
+    with pytest.raises(ValueError):
+        Structure.parse("met2_over_met1_w0p14_n3_l100")
+
+
+def test_sets_are_disjoint_and_below_the_halo(kit):
+    for family in structures.met2_families():
+        fit_set = structures.fit_set(family, kit)
+        heldout = structures.heldout_set(family, kit)
+        assert len(fit_set) == 8 * 7 * 2 * 2
+        assert not {s.bus for s in fit_set} & {s.bus for s in heldout}
+        assert max(s.spacing for s in fit_set) < kit.sidehalo
+        assert {s.spacing for s in heldout} >= {7.9, 8.0}
+
+
+def test_no_heldout_name_reaches_the_fit(kit, monkeypatch):
+    family = Family("met2", "met1")
+    model = synthetic.known_model(family.name)
+    heldout = structures.heldout_set(family, kit)
+    heldout_buses = {s.bus for s in heldout}
+
+    # held-out buses also get 200 um rows here, so only the filter keeps them out
+    extra = {Structure(family, s.width, s.spacing, s.count, 200) for s in heldout}
+    table = synthetic.line_table(model, structures.fit_set(family, kit) + heldout + sorted(extra))
+    per_length = extract.per_length(table)
+    assert heldout_buses & set(per_length["bus"])
+
+    seen = []
+    real_fit = fit.fit_family
+
+    def spy(rows, *args, **kwargs):
+        seen.extend(rows["bus"].unique())
+        return real_fit(rows, *args, **kwargs)
+
+    monkeypatch.setattr(fit, "fit_family", spy)
+    flow.fit_families(kit, table, per_length, "tt", [family])
+    assert seen and not set(seen) & heldout_buses

@@ -1,0 +1,66 @@
+# enfringe
+
+enfringe derives sky130A layer RC data from its own Magic extractions and ngspice runs, and
+asks the neighbourhood question of interconnect capacitance modelling: how many neighbours of a
+bus line must be counted before its ground and coupling capacitance settle, and what that does
+to delay and crosstalk.
+
+Parallel buses of 3 to 15 lines are drawn in Magic, over one plane or between two metal planes,
+with widths and spacings taken from the kit's tech LEF. Each bus is extracted at the corner's
+Magic style, and every line's ground and coupling capacitance goes into a per-line table. The
+per-length values come from the difference of a 200 um and a 100 um copy of each bus, so the
+line-end capacitance is kept as its own term. A layer RC model (area, shielded fringe, open-side
+fringe and coupling per neighbour distance) is then fitted per family and corner on a fixed fit
+set, and judged on a held-out set of bus widths, spacings and lengths that the fit never reads.
+A family whose held-out worst error exceeds 5% is left out of the written model and listed as an
+open item.
+
+The first structures are three met2 families at the tt extraction style: over a met1 plane, over
+bare substrate, and between met1 and met3 planes. The results, with the run that made each
+figure, are in `doc/results.rst`. Findings of the design review and where each is covered are in
+`doc/design_review.rst`.
+
+## Set-up and use
+
+On a fresh machine with the tools below, these two commands are the whole set-up. Each builds
+the virtual environment `.venv` first if it is missing.
+
+    make run     # extract, fit and report; writes build/
+    make test    # the pytest tests
+
+`make run` writes the following files.
+
+| path | contents |
+|------|----------|
+| `build/extract/tt/lines.csv` | per-line table: c_ground and c_couple_k (fF), r_line (ohm) per structure and line |
+| `build/extract/tt/per_length.csv` | per-um values (fF/um) and line-end terms (fF) per bus and line |
+| `build/model/tt/layer_rc.csv` | fitted per-um values on the fit grid of every written family |
+| `build/model/tt/layer_rc_params.csv` | model parameters of every written family |
+| `build/model/tt/heldout_errors.csv`, `fit_summary.csv` | held-out errors per line value, worst per family |
+| `build/model/tt/settling.csv` | settling count of the middle line per family, width and spacing |
+| `build/plots/tt/` | c_ground and c_couple_1 against line position and bus width, held-out error histogram |
+| `build/report_tt.md` | short run report with the misses by structure name |
+
+In `lines.csv`, c_couple_k of line i is its coupling to line i + k, so every pair is held once.
+
+## Sign-off
+
+`signoff` is the project's sign-off, and `signoff run signoff/enfringe.toml` is run whole in CI
+after `make run`. Its last line decides, and only SIGNOFF PASS is signed off. What is not met
+or not built yet is listed in `signoff/pending`, which CI prints.
+
+## Tools
+
+The project needs the following tools on PATH, with the sky130A PDK under `$PDK_ROOT`.
+
+| tool | use |
+|------|-----|
+| Magic 8.3 | drawing and extracting the buses |
+| ngspice (45) | delay runs of the recomputed figures |
+| OpenSTA (`sta`) | stage timing of later use cases |
+| Yosys | mapping with the written Liberty of later use cases |
+| `signoff` | the project's sign-off |
+| Python 3.11 or newer | numpy, scipy, pandas, matplotlib, networkx and pytest, installed by the Makefile |
+
+Every Python package named by the project is installed from PyPI under its own name, so no
+package is substituted.
