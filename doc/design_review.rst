@@ -152,8 +152,10 @@ written into the part's open item in ``signoff/pending``, where it stands until 
 3. Findings while building
 ==========================
 
-The first structures showed one change to the model forms, found by fitting Magic's own
-extraction. It is kept here with its measured case.
+The first structures showed a change to the model forms, found by fitting Magic's own
+extraction. The change was then reviewed in the same way as the plan, by a reviewer who had only
+the requirements, the plan and the change, and who worked cases in Magic. Both are kept here with
+their measured cases.
 
 .. list-table::
    :header-rows: 1
@@ -173,5 +175,36 @@ extraction. It is kept here with its measured case.
        the open edge also reaches the substrate beyond the plane. With one amplitude the fit
        set of met2 over met1 misses by 2.45% and between met1 and met3 by 1.18%.
      - d is fitted, and the open side has its own parameter (``fringe_open``) beside the
-       shielded amplitude (``shield``).
-     - ``tests/test_fit.py`` (recovery of both amplitudes and d); ``fit_ground_unseen``.
+       shielded amplitude.
+     - ``tests/test_fit.py`` (recovery of the amplitudes and d); ``fit_ground_unseen``.
+   * - DR16
+     - high
+     - Review of DR15. Magic shields each plane's fringe with that plane's own length, so one
+       arctangent cannot stand for two planes far apart. Fitted on met2 between met1 and met4
+       (lengths 0.374 and 2.46 um), the held-out halo case at S = 7.9 um missed by -9.7% on
+       the middle line (-7.7% at ``ngspice(hrhc)``, -9.6% at ``ngspice(lrlc)``), and met4
+       between met1 and met5 by -9.4%. Close planes passed (met2 between met1 and met3,
+       -0.83%).
+     - A two-plane family carries one shielded term per plane, each with its own fitted
+       length, seeded on the ordered pairs of the fixed length grid. The met2 between met1 and
+       met3 worst held-out error fell from 0.83% to 0.0033%.
+     - ``tests/test_fit.py`` (a two-plane model with lengths 0.374 and 2.46 um is recovered,
+       and one shared length misses its 7.9 um case by more than 5%);
+       ``fit_ground_unseen``. Families between planes farther apart come with the other
+       layers (``brief:use_case_1:other_planes``).
+   * - DR17
+     - low
+     - Review of DR15. The open side depends on how far the plane reaches past the bus. For
+       met2 over met1 (W 0.14 um, S 0.28 um) the edge line is 119.50 aF/um with a margin of 8
+       or 10 um, 124.18 aF/um (+3.9%) at 4 um and 127.65 aF/um (+6.8%) at 1 um.
+     - Every plane is drawn twice the fringe-shield halo (16 um) past the bus on every side,
+       which the deck template takes from the Magic tech file.
+     - ``enfringe/rc/extract.py`` (``write_deck``); the margin is stated in ``doc/results.rst``.
+   * - DR18
+     - medium
+     - Review of DR15. The plan says parameters are fitted per family and corner in one place
+       and per layer, family, plane and corner in another. Pooling met2 over met1, met3 over
+       met1, met2 over substrate and met4 over met3 into one fit missed by -94%.
+     - A family's name states its layer and its plane or planes, and each family is fitted
+       alone at each corner.
+     - ``enfringe/rc/flow.py`` (``fit_families``); ``tests/test_structures.py``.

@@ -34,13 +34,31 @@ def test_fit_recovers_known_parameters():
     table = synthetic.line_table(truth, fit_structures())
     model = fit.fit_family(extract.per_length(table), FAMILY.name, "tt", synthetic.HALO, 0.125)
 
-    for name in ("area_slope", "shield", "d", "fringe_open", "end_width"):
+    for name in ("area_slope", "fringe_open", "end_width"):
         assert getattr(model, name) == pytest.approx(getattr(truth, name), rel=1e-3), name
+    assert np.allclose(model.shields, truth.shields, rtol=1e-3)
     assert model.area_offset == pytest.approx(truth.area_offset, abs=1e-6)
     p, q, end_length = model.couple[1]
     assert (p, q) == pytest.approx(truth.couple[1][:2], rel=1e-3)
     assert end_length == pytest.approx(truth.couple[1][2], rel=1e-3)
     assert 2 not in model.couple
+
+
+def test_two_planes_need_two_fringe_lengths():
+    # met2 between met1 and met4: one shared length missed the 7.9 um halo case by almost 10%
+    family = Family("met2", "met1", "met4")
+    truth = synthetic.two_plane_model(family.name)
+    structures = [Structure(family, s.width, s.spacing, s.count, s.length) for s in fit_structures()]
+    per_length = extract.per_length(synthetic.line_table(truth, structures))
+    halo_case = Structure(family, 0.14, 7.9, 3, 100)
+    table = synthetic.line_table(truth, [halo_case]).frame
+
+    two = fit.fit_family(per_length, family.name, "tt", synthetic.HALO, 0.125, terms=2)
+    assert np.allclose(sorted(two.shields, key=lambda t: t[1]), truth.shields, rtol=1e-3)
+    assert fit.worst(fit.structure_errors(two, table, [halo_case]), ground=True)[0] < 0.01
+
+    one = fit.fit_family(per_length, family.name, "tt", synthetic.HALO, 0.125, terms=1)
+    assert fit.worst(fit.structure_errors(one, table, [halo_case]), ground=True)[0] > 5.0
 
 
 def test_fit_rejects_empty_and_negative_data():
@@ -61,7 +79,8 @@ def test_fit_rejects_empty_and_negative_data():
 def test_side_inside_and_at_the_halo():
     model = synthetic.known_model()
     inside = model.side(7.9)
-    assert inside == pytest.approx(model.shield * (2 / math.pi) * math.atan(7.9 / model.d))
+    shield, d = model.shields[0]
+    assert inside == pytest.approx(shield * (2 / math.pi) * math.atan(7.9 / d))
     assert model.side(8.0) == model.fringe_open
     assert model.side(None) == model.fringe_open
     assert model.coupling(1, 0.14, 7.9) == pytest.approx(0.05 / (7.9 + 0.3))
@@ -171,6 +190,6 @@ def test_parameter_file_missing_or_garbled_fails(tmp_path):
     path = tmp_path / "params.csv"
     fit.write_parameters([synthetic.known_model()], path)
     frame = pd.read_csv(path)
-    frame[frame["parameter"] != "d"].to_csv(path, index=False)
+    frame[frame["parameter"] != "d_1"].to_csv(path, index=False)
     with pytest.raises(fit.FitError, match="lacks parameter"):
         fit.read_parameters(path)

@@ -2,6 +2,7 @@
 # test_structures.py: names, sets and the held-out wall
 # ---------------------------------------------------------------------------
 
+import pandas as pd
 import pytest
 
 import synthetic
@@ -56,3 +57,25 @@ def test_no_heldout_name_reaches_the_fit(kit, monkeypatch):
     monkeypatch.setattr(fit, "fit_family", spy)
     flow.fit_families(kit, table, per_length, "tt", [family])
     assert seen and not set(seen) & heldout_buses
+
+
+def test_each_family_is_fitted_alone(kit, monkeypatch):
+    families = [Family("met2", "met1"), Family("met2", "sub")]
+    every = []
+    for family in families:
+        model = synthetic.known_model(family.name)
+        every.append(synthetic.line_table(model, structures.fit_set(family, kit) +
+                                          structures.heldout_set(family, kit)).frame)
+    table = extract.LineTable(pd.concat(every, ignore_index=True))
+    per_length = extract.per_length(table)
+
+    calls = []
+    real_fit = fit.fit_family
+
+    def spy(rows, name, *args, **kwargs):
+        calls.append((name, {Structure.parse(bus + "_l0").family.name for bus in rows["bus"]}))
+        return real_fit(rows, name, *args, **kwargs)
+
+    monkeypatch.setattr(fit, "fit_family", spy)
+    flow.fit_families(kit, table, per_length, "tt", families)
+    assert calls == [(family.name, {family.name}) for family in families]

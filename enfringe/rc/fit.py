@@ -35,17 +35,16 @@ class LayerModel:
     """Per-um ground and coupling of one family at one corner (fF/um, um, fF).
 
     ground = area_slope W + area_offset + side(left) + side(right), where a side
-    whose neighbour lies within the halo gives shield (2/pi) atan(S / d) and an
-    open side gives fringe_open. Coupling to the k-th neighbour is
-    p_k / (k S + (k - 1) W + q_k) while that gap is inside the halo.
+    whose neighbour lies within the halo gives the sum over planes of
+    shield (2/pi) atan(S / d) and an open side gives fringe_open. Coupling to the
+    k-th neighbour is p_k / (k S + (k - 1) W + q_k) while that gap is inside the halo.
     """
     family: str
     corner: str
     halo: float
     area_slope: float = 0.0
     area_offset: float = 0.0
-    shield: float = 0.0
-    d: float = 1.0
+    shields: list = field(default_factory=list)      # (shield, d) per plane
     fringe_open: float = 0.0
     end_width: float = 0.0
     end_offset: float = 0.0
@@ -58,7 +57,7 @@ class LayerModel:
     def side(self, spacing):
         if spacing is None or spacing >= self.halo:
             return self.fringe_open
-        return self.shield * (2.0 / math.pi) * math.atan(spacing / self.d)
+        return sum(shield * (2.0 / math.pi) * math.atan(spacing / d) for shield, d in self.shields)
 
     def ground(self, width, left, right):
         return self.area_slope * width + self.area_offset + self.side(left) + self.side(right)
@@ -104,9 +103,10 @@ class LayerModel:
 
     def parameters(self):
         values = {"halo": self.halo, "area_slope": self.area_slope, "area_offset": self.area_offset,
-                  "shield": self.shield, "d": self.d, "fringe_open": self.fringe_open,
-                  "end_width": self.end_width, "end_offset": self.end_offset, "end_open": self.end_open,
-                  "r_per_um_sq": self.r_per_um_sq}
+                  "fringe_open": self.fringe_open, "end_width": self.end_width,
+                  "end_offset": self.end_offset, "end_open": self.end_open, "r_per_um_sq": self.r_per_um_sq}
+        for number, (shield, d) in enumerate(self.shields, 1):
+            values[f"shield_{number}"], values[f"d_{number}"] = shield, d
         for k, (p, q, end_length) in sorted(self.couple.items()):
             values[f"p_{k}"], values[f"q_{k}"], values[f"end_length_{k}"] = p, q, end_length
         return values
@@ -114,9 +114,15 @@ class LayerModel:
     @classmethod
     def from_parameters(cls, family, corner, values):
         model = cls(family, corner, values["halo"])
-        for name in ("area_slope", "area_offset", "shield", "d", "fringe_open", "end_width",
-                     "end_offset", "end_open", "r_per_um_sq"):
+        for name in ("area_slope", "area_offset", "fringe_open", "end_width", "end_offset", "end_open",
+                     "r_per_um_sq"):
             setattr(model, name, values[name])
+        number = 1
+        while f"shield_{number}" in values:
+            model.shields.append((values[f"shield_{number}"], values[f"d_{number}"]))
+            number += 1
+        if not model.shields:
+            raise KeyError("shield_1")
         for name in values:
             if name.startswith("p_"):
                 k = int(name[2:])
@@ -160,19 +166,32 @@ def _line_frame(per_length):
     return frame
 
 
-def _ground_basis(frame, halo, d):
-    """Columns multiplying (area_slope, area_offset, shield, fringe_open)."""
+def _ground_basis(frame, halo, lengths):
+    """Columns multiplying (area_slope, area_offset, shield per length, fringe_open)."""
     width, spacing = frame["width"].to_numpy(), frame["spacing"].to_numpy()
     line, count = frame["line"].to_numpy(), frame["count"].to_numpy()
     inside = spacing < halo
     sides_inside = ((line > 0) & inside).astype(float) + ((line < count - 1) & inside).astype(float)
     sides_open = 2.0 - sides_inside
-    shape = (2.0 / np.pi) * np.arctan(spacing / d)
-    return np.column_stack([width, np.ones_like(width), sides_inside * shape, sides_open]), sides_open
+    shapes = [sides_inside * (2.0 / np.pi) * np.arctan(spacing / d) for d in lengths]
+    return np.column_stack([width, np.ones_like(width)] + shapes + [sides_open]), sides_open
 
 
-def fit_family(per_length, family, corner, halo, sheet_res):
-    """Fit one family at one corner from its per-length fit rows."""
+def _seed_lengths(terms):
+    """Fixed seeds of the fringe lengths: the grid, or its ordered pairs for two planes."""
+    if terms == 1:
+        return [(d,) for d in D_SEEDS]
+    if terms == 2:
+        return [(near, far) for i, near in enumerate(D_SEEDS) for far in D_SEEDS[i + 1:]]
+    raise FitError(f"no seeding for {terms} shielded fringe terms")
+
+
+def fit_family(per_length, family, corner, halo, sheet_res, terms=1):
+    """Fit one family at one corner from its per-length fit rows.
+
+    Each plane shields the fringe with its own length, so a family between two
+    planes takes terms=2.
+    """
     frame = _line_frame(per_length)
     if frame.empty:
         raise FitError(f"{family} {corner}: no fit data")
@@ -180,33 +199,35 @@ def fit_family(per_length, family, corner, halo, sheet_res):
     if np.any(target <= 0):
         raise FitError(f"{family} {corner}: non-positive per-um c_ground in the fit data")
 
-    # ground: linear in four parameters for a given d, so seed d on a fixed grid
-    def solve_linear(d):
-        basis, _ = _ground_basis(frame, halo, d)
+    # ground: linear in the amplitudes for given lengths, so seed the lengths on a fixed grid
+    def solve_linear(lengths):
+        basis, _ = _ground_basis(frame, halo, lengths)
         weighted = basis / target[:, None]
         coef, *_ = np.linalg.lstsq(weighted, np.ones_like(target), rcond=None)
         return coef, np.sum((weighted @ coef - 1.0) ** 2)
 
-    seeds = [(solve_linear(d)[1], d) for d in D_SEEDS]
-    best_d = min(seeds)[1]
-    coef0, _ = solve_linear(best_d)
+    best_lengths = min(_seed_lengths(terms), key=lambda lengths: solve_linear(lengths)[1])
+    coef0, _ = solve_linear(best_lengths)
 
     def residual(x):
-        basis, _ = _ground_basis(frame, halo, x[4])
-        return basis @ x[:4] / target - 1.0
+        basis, _ = _ground_basis(frame, halo, x[3 + terms:])
+        return basis @ x[:3 + terms] / target - 1.0
 
-    x0 = np.append(coef0, best_d)
-    lower = [-np.inf, -np.inf, -np.inf, -np.inf, 1e-4]
+    x0 = np.concatenate([coef0, best_lengths])
+    lower = [-np.inf] * (3 + terms) + [1e-4] * terms
     result = least_squares(residual, x0, bounds=(lower, np.inf), x_scale="jac", xtol=1e-14, ftol=1e-14)
     if not result.success:
         raise FitError(f"{family} {corner}: ground fit did not converge ({result.message})")
-    area_slope, area_offset, shield, fringe_open, d = result.x
+    values = [float(v) for v in result.x]
+    area_slope, area_offset = values[0], values[1]
+    amplitudes, fringe_open, lengths = values[2:2 + terms], values[2 + terms], values[3 + terms:]
 
-    model = LayerModel(family, corner, halo, area_slope, area_offset, shield, d, fringe_open)
+    model = LayerModel(family, corner, halo, area_slope, area_offset, list(zip(amplitudes, lengths)),
+                       fringe_open)
     model.r_per_um_sq = sheet_res
 
     # ground end term, linear in width and open sides
-    _, sides_open = _ground_basis(frame, halo, d)
+    _, sides_open = _ground_basis(frame, halo, lengths)
     end_basis = np.column_stack([frame["width"], np.ones(len(frame)), sides_open])
     end_coef, *_ = np.linalg.lstsq(end_basis, frame["c_ground_end"].to_numpy(), rcond=None)
     model.end_width, model.end_offset, model.end_open = (float(v) for v in end_coef)
