@@ -17,9 +17,11 @@ extracted at the tt style ``ngspice()``, and the per-length values of each line 
 judged on the held-out set, whose bus widths (N = 6, 10, 14), spacings (2.5, 5 and 7 times the
 minimum, and 7.9 and 8.0 um) and lengths (100 and 1000 um) the fit never reads. A held-out
 value is compared as a whole line value, per-um value times length plus the line-end term.
+Every plane is drawn 16 um, twice the fringe-shield halo, past the bus on every side, because
+a narrower plane changes the edge lines' open-side fringe.
 
 Every figure below was made by the commands named with it, on a clean clone of commit
-``451f57b`` with an empty HOME, on 2 cores (``taskset -c 0,1``). ``make run`` wrote
+``6ef99ae`` with an empty HOME, on 2 cores (``taskset -c 0,1``). ``make run`` wrote
 ``build/model/tt/*.csv`` and ``signoff run signoff/enfringe.toml`` wrote
 ``build/signoff/enfringe/report.json``.
 
@@ -52,72 +54,69 @@ The table below gives the worst errors of the model against Magic on the held-ou
      - 0.0016
      - yes
    * - met2_between_met1_met3
-     - 0.83
-     - met2_between_met1_met3_w0p14_s7p9_n3_l1000
+     - 0.0033
+     - met2_between_met1_met3_w0p28_s7p9_n3_l1000
      - 0.0011
-     - 0.12
+     - 0.0003
      - yes
 
-The signoff figures are ``fit.ground_unseen_worst_pct = 0.834087`` and
+The signoff figures are ``fit.ground_unseen_worst_pct = 0.00343005`` and
 ``fit.coupling_unseen_worst_pct = 0.00109337`` (rows ``fit_ground_unseen`` and
 ``fit_coupling_unseen``, both met). No held-out structure misses, so no family is left out of
 ``layer_rc.csv``. The error histogram is ``build/plots/tt/heldout_errors.png``. It holds 2352
 line values, 784 per family.
 
-The two one-plane families are fitted to the rounding of Magic's printed values because the
-model forms are Magic's own rules. The two-plane family carries two fringes, to met1 and to met3,
-with different fringe lengths, and one arctangent stands for both. Its worst error lies at 7.9 um,
-far beyond the largest fit spacing of 1.12 um.
+Every family is fitted to the rounding of Magic's printed values, because the model forms
+are Magic's own rules. The signoff figure is recomputed from the written parameter file, whose
+8 significant digits give the small difference from the table.
 
 3. Fitted parameters
 ====================
 
 The fitted parameters reproduce the Magic tech file's coefficients, which is a second check of
 the extraction and the fit together. The table gives them in aF and um
-(``build/model/tt/layer_rc_params.csv``).
+(``build/model/tt/layer_rc_params.csv``). A family between two planes has one shielded term
+per plane.
 
 .. list-table::
    :header-rows: 1
 
    * - family
      - area (aF/um^2)
-     - shield (aF/um)
-     - d (um)
+     - shield, d (aF/um, um)
      - open side (aF/um)
      - p_1 (aF)
      - q_1 (um)
      - end (aF/um of W)
    * - met2_over_met1
      - 133.86
-     - 67.05
-     - 0.3735
+     - 67.05, 0.3735
      - 73.30
      - 50.00
      - 0.300
      - 146.7
    * - met2_over_sub
      - 17.50
-     - 37.76
-     - 2.857
+     - 37.76, 2.857
      - 37.76
      - 50.00
      - 0.300
      - 75.5
    * - met2_between_met1_met3
-     - 220.06
-     - 109.76
-     - 0.4395
-     - 115.20
+     - 220.05
+     - 67.08, 0.3735 and 44.40, 0.5803
+     - 115.69
      - 50.00
      - 0.300
      - 231.3
 
-The tech file gives 133.86 aF/um^2 for met2 over met1 and 17.5 to substrate, sideoverlap 67.05
-and perimeter 37.76 aF/um, and sidewall 50 aF/um over (S + 0.3 um). The fitted d equals
-1 / (0.02 x area capacitance) for both one-plane families (0.3735 and 2.857 um), not the 8 um
-halo. The open side over met1 (73.30 aF/um) exceeds the shielded limit because the open edge
-also reaches the substrate beyond the plane. No second-neighbour coupling appears, so only p_1
-and q_1 are fitted.
+The tech file gives met2 an area capacitance of 133.86 aF/um^2 to met1, 86.19 to met3 (220.05
+together) and 17.5 to substrate, a fringe (sideoverlap) of 67.05 aF/um to met1 and 44.43 to
+met3, a perimeter fringe of 37.76 aF/um to substrate, and a sidewall coupling of 50 aF/um over
+(S + 0.3 um). Each fitted d equals 1 / (0.02 x area capacitance) of its plane (0.3735 um for
+met1, 0.5801 um for met3, 2.857 um for substrate), not the 8 um halo. The open side over met1
+(73.30 aF/um) exceeds the shielded limit because the open edge also reaches the substrate
+beyond the plane. No second-neighbour coupling appears, so only p_1 and q_1 are fitted.
 
 4. Neighbour settling
 =====================
@@ -215,7 +214,7 @@ The deck's ladder was compared with a separate solution of the same coupled netw
 ============
 
 The run times below were measured on 2 cores (``taskset -c 0,1``) on a clean clone of commit
-``451f57b`` with an empty HOME. The virtual environment was built by the first step.
+``6ef99ae`` with an empty HOME. The virtual environment was built by the first step.
 
 .. list-table::
    :header-rows: 1
@@ -224,17 +223,17 @@ The run times below were measured on 2 cores (``taskset -c 0,1``) on a clean clo
      - work
      - time
    * - ``make test`` (with the first venv build)
-     - pip install, 89 tests
-     - 69 s
+     - pip install, 91 tests
+     - 74 s
    * - ``make test`` (venv present)
-     - 89 tests
-     - 9 s
+     - 91 tests
+     - 16 s
    * - ``make run``
      - 828 Magic structures in 13 batches, fit, errors, plots
-     - 32 s
+     - 27 s
    * - ``signoff run signoff/enfringe.toml``
-     - ``fit`` bench once, ``recompute`` bench at three corners (4 ngspice runs each)
-     - 28 s
+     - ``fit`` bench, ``recompute`` bench at three corners (4 ngspice runs each)
+     - 24 s
    * - ``.ci/run``
      - the three above and the open-items check
-     - 133 s
+     - 132 s
