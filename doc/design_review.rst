@@ -153,9 +153,9 @@ written into the part's open item in ``signoff/pending``, where it stands until 
 ==========================
 
 The first structures showed a change to the model forms, found by fitting Magic's own
-extraction. The change was then reviewed in the same way as the plan, by a reviewer who had only
-the requirements, the plan and the change, and who worked cases in Magic. Both are kept here with
-their measured cases.
+extraction. The change then went through the same kind of review as the plan, which had only the
+requirements, the plan and the change, and worked cases in Magic. Both are kept here with their
+measured cases.
 
 .. list-table::
    :header-rows: 1
@@ -202,8 +202,8 @@ their measured cases.
      - ``enfringe/rc/extract.py`` (``write_deck``); the margin is stated in ``doc/results.rst``.
    * - DR18
      - medium
-     - Review of DR15. The plan says parameters are fitted per family and corner in one place
-       and per layer, family, plane and corner in another. Pooling met2 over met1, met3 over
+     - Review of DR15. The model was to be fitted per family and corner in one place of the
+       plan and per layer, family, plane and corner in another. Pooling met2 over met1, met3 over
        met1, met2 over substrate and met4 over met3 into one fit missed by -94%.
      - A family's name states its layer and its plane or planes, and each family is fitted
        alone at each corner.

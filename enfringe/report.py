@@ -34,18 +34,8 @@ def plot_position(per_length, family, width, count, folder):
         axes[0].plot(rows["line"], rows["c_ground"] * AF_PER_FF, marker="o", label=label)
         couple = rows[rows["c_couple_1"].notna()]
         axes[1].plot(couple["line"] + 0.5, couple["c_couple_1"] * AF_PER_FF, marker="o", label=label)
-    axes[0].set_title(f"{family}, W = {width:g} um, N = {count}: c_ground")
-    axes[1].set_title("c_couple_1 (plotted between the pair)")
-    for axis in axes:
-        axis.set_xlabel("line position")
-        axis.set_ylabel("aF/um")
-        axis.grid(True, alpha=0.3)
-    axes[0].legend(fontsize=7)
-    figure.tight_layout()
-    path = Path(folder) / f"{family}_w{width:g}_position.png"
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
-    return path
+    titles = (f"{family}, W = {width:g} um, N = {count}: c_ground", "c_couple_1 (plotted between the pair)")
+    return _finish(figure, axes, titles, "line position", Path(folder) / f"{family}_w{width:g}_position.png")
 
 
 def plot_bus_width(per_length, family, width, folder):
@@ -64,15 +54,18 @@ def plot_bus_width(per_length, family, width, folder):
         counts = [p[0] for p in points]
         axes[0].plot(counts, [p[1] * AF_PER_FF for p in points], marker="o", label=f"S = {spacing:g} um")
         axes[1].plot(counts, [p[2] * AF_PER_FF for p in points], marker="o", label=f"S = {spacing:g} um")
-    axes[0].set_title(f"{family}, W = {width:g} um: middle-line c_ground")
-    axes[1].set_title("middle-line c_couple_1")
-    for axis in axes:
-        axis.set_xlabel("lines in the bus (N)")
+    titles = (f"{family}, W = {width:g} um: middle-line c_ground", "middle-line c_couple_1")
+    return _finish(figure, axes, titles, "lines in the bus (N)", Path(folder) / f"{family}_w{width:g}_bus_width.png")
+
+
+def _finish(figure, axes, titles, xlabel, path):
+    for axis, title in zip(axes, titles):
+        axis.set_title(title)
+        axis.set_xlabel(xlabel)
         axis.set_ylabel("aF/um")
         axis.grid(True, alpha=0.3)
     axes[0].legend(fontsize=7)
     figure.tight_layout()
-    path = Path(folder) / f"{family}_w{width:g}_bus_width.png"
     figure.savefig(path, dpi=90)
     plt.close(figure)
     return path
