@@ -180,8 +180,9 @@ measured cases.
    * - DR16
      - high
      - Review of DR15. Magic shields each plane's fringe with that plane's own length, so one
-       arctangent cannot stand for two planes far apart. Fitted on met2 between met1 and met4
-       (lengths 0.374 and 2.46 um), the held-out halo case at S = 7.9 um missed by -9.7% on
+       arctangent cannot stand for two planes far apart. In the review's runs (Magic's rules
+       in Python, which matched Magic 8.3 to 0.003%), one shared length fitted on met2 between
+       met1 and met4 (lengths 0.374 and 2.46 um) missed the 7.9 um halo case by -9.7% on
        the middle line (-7.7% at ``ngspice(hrhc)``, -9.6% at ``ngspice(lrlc)``), and met4
        between met1 and met5 by -9.4%. Close planes passed (met2 between met1 and met3,
        -0.83%).

@@ -53,7 +53,8 @@ def test_two_planes_need_two_fringe_lengths():
     halo_case = Structure(family, 0.14, 7.9, 3, 100)
     table = synthetic.line_table(truth, [halo_case]).frame
 
-    two = fit.fit_family(per_length, family.name, "tt", synthetic.HALO, 0.125, terms=2)
+    two = fit.fit_family(per_length, family.name, "tt", synthetic.HALO, 0.125)
+    assert len(two.shields) == 2
     assert np.allclose(sorted(two.shields, key=lambda t: t[1]), truth.shields, rtol=1e-3)
     assert fit.worst(fit.structure_errors(two, table, [halo_case]), ground=True)[0] < 0.01
 
@@ -190,6 +191,7 @@ def test_parameter_file_missing_or_garbled_fails(tmp_path):
     path = tmp_path / "params.csv"
     fit.write_parameters([synthetic.known_model()], path)
     frame = pd.read_csv(path)
-    frame[frame["parameter"] != "d_1"].to_csv(path, index=False)
-    with pytest.raises(fit.FitError, match="lacks parameter"):
-        fit.read_parameters(path)
+    for dropped in ("d_1", "shield_1"):
+        frame[frame["parameter"] != dropped].to_csv(path, index=False)
+        with pytest.raises(fit.FitError, match="lacks parameter"):
+            fit.read_parameters(path)

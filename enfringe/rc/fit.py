@@ -117,12 +117,8 @@ class LayerModel:
         for name in ("area_slope", "area_offset", "fringe_open", "end_width", "end_offset", "end_open",
                      "r_per_um_sq"):
             setattr(model, name, values[name])
-        number = 1
-        while f"shield_{number}" in values:
-            model.shields.append((values[f"shield_{number}"], values[f"d_{number}"]))
-            number += 1
-        if not model.shields:
-            raise KeyError("shield_1")
+        terms = max(1, sum(name.startswith("shield_") for name in values))
+        model.shields = [(values[f"shield_{n}"], values[f"d_{n}"]) for n in range(1, terms + 1)]
         for name in values:
             if name.startswith("p_"):
                 k = int(name[2:])
@@ -186,12 +182,14 @@ def _seed_lengths(terms):
     raise FitError(f"no seeding for {terms} shielded fringe terms")
 
 
-def fit_family(per_length, family, corner, halo, sheet_res, terms=1):
+def fit_family(per_length, family, corner, halo, sheet_res, terms=None):
     """Fit one family at one corner from its per-length fit rows.
 
-    Each plane shields the fringe with its own length, so a family between two
-    planes takes terms=2.
+    Each plane shields the fringe with its own length, so by default a family
+    carries one shielded term per plane (one over bare substrate).
     """
+    if terms is None:
+        terms = max(1, len(Family.parse(family).planes))
     frame = _line_frame(per_length)
     if frame.empty:
         raise FitError(f"{family} {corner}: no fit data")

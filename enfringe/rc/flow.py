@@ -43,7 +43,7 @@ def fit_families(kit, table, per_length, corner, families):
         fit_buses = {s.bus for s in structures.fit_set(family, kit)}
         rows = per_length[per_length["bus"].isin(fit_buses) & (per_length["corner"] == corner)]
         sheet = kit.sheet_resistance(family.layer, style)
-        model = fit.fit_family(rows, family.name, corner, kit.sidehalo, sheet, max(1, len(family.planes)))
+        model = fit.fit_family(rows, family.name, corner, kit.sidehalo, sheet)
 
         lines = table.frame[table.frame["corner"] == corner]
         unseen = fit.structure_errors(model, lines, structures.heldout_set(family, kit))
