@@ -16,10 +16,14 @@ from enfringe import kit as kit_module  # noqa: E402
 from enfringe.rc import recompute  # noqa: E402
 
 # Only tt is extracted, so every corner pairs the tt wire values with its own transistor models.
-PER_LENGTH = ROOT / "build" / "extract" / "tt" / "per_length.csv"
+# extractor: (figure prefix, per-length table)
+PER_LENGTH = {"magic":  ("",        ROOT / "build" / "extract" / "tt" / "per_length.csv"),
+              "solver": ("solver_", ROOT / "build" / "solver" / "tt" / "per_length.csv")}
 
-FIGURES = ("caf_change_near_pct", "caf_change_far_pct", "delay_change_near_pct", "delay_change_far_pct")
-DELAYS = ("delay_3_near", "delay_15_near", "delay_3_far", "delay_15_far")
+FIGURES = ("caf_change_near_pct", "caf_change_far_pct", "delay_change_near_pct", "delay_change_far_pct",
+           "bus_delay_change_near_pct", "bus_delay_change_far_pct")
+DELAYS = ("delay_3_near", "delay_15_near", "delay_3_far", "delay_15_far",
+          "bus_delay_3_near", "bus_delay_15_near", "bus_delay_3_far", "bus_delay_15_far")
 
 
 class BenchError(Exception):
@@ -48,20 +52,21 @@ def main():
         vdd = float(environment("SIGNOFF_VDD"))
     except ValueError:
         raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
-    if not PER_LENGTH.is_file():
-        raise BenchError(f"{PER_LENGTH}: per-length table missing; run the tt extraction first")
+    for _, path in PER_LENGTH.values():
+        if not path.is_file():
+            raise BenchError(f"{path}: per-length table missing; run make run first")
 
-    per_length = pd.read_csv(PER_LENGTH)
     kit = kit_module.load()
     met2 = kit.layer("met2")
     inv = kit.cell_subckt("sky130_fd_sc_hd__inv_1")
-    figures = recompute.recompute(per_length, header, netlist, inv, folder, vdd,
-                                  met2.min_width, met2.min_spacing)
-
-    for name in FIGURES:
-        print(f"{name} = {figures[name]:.6g}")
-    for name in DELAYS:
-        print(f"{name}_ns = {figures[name + '_s'] * 1e9:.6g}")
+    for extractor, (prefix, path) in PER_LENGTH.items():
+        per_length = pd.read_csv(path)
+        figures = recompute.recompute(per_length, header, netlist, inv, folder / extractor, vdd,
+                                      met2.min_width, met2.min_spacing)
+        for name in FIGURES:
+            print(f"{prefix}{name} = {figures[name]:.6g}")
+        for name in DELAYS:
+            print(f"{prefix}{name}_ns = {figures[name + '_s'] * 1e9:.6g}")
 
 
 if __name__ == "__main__":

@@ -34,8 +34,8 @@ The first review's findings are listed below, most severe first.
        from 18.1 fF to 18 aF per neighbour and the glitch difference stays under 1 mV.
      - References are written from the per-line table by ``prove/reference.py``, the paper
        case has its own reference netlist in fF, and faults patch the model path only.
-     - Not built yet. Carried by use case 2 (``brief:use_case_2:ladders``) and the four
-       planted faults (``brief:fault:*``).
+     - Not built yet. Carried by use case 2 (``open:use_case_2:ladders``) and the four
+       planted faults (``open:fault:*``).
    * - DR2
      - high
      - Magic's ``sidehalo`` and ``fringeshieldhalo`` are 8 um. Spacings at or past the halo
@@ -66,13 +66,13 @@ The first review's findings are listed below, most severe first.
      - OpenSTA's delay calculation alone was 7.5% and 8.7% fast for buf_8 into 2.0 and 2.5 mm
        of min-width met2, leaving little of the 10% stage bound.
      - The delay calculator is named, its share is measured first, and the rest is shared out.
-     - Not built yet. Carried by use case 2 (``brief:use_case_2:stage_timing``).
+     - Not built yet. Carried by use case 2 (``open:use_case_2:stage_timing``).
    * - DR6
      - medium
      - A wire-load model gives every fanout-1 net one length, so a median of per-net wire delay
        cannot reach 25%.
      - The figure is the median stage delay error from driver input to load pin.
-     - Not built yet. Carried by use case 4 (``brief:use_case_4:wire_load``).
+     - Not built yet. Carried by use case 4 (``open:use_case_4:wire_load``).
    * - DR7
      - medium
      - Settling compared every N with N = 15, so a series still falling 1% a step past 15 and
@@ -80,7 +80,9 @@ The first review's findings are listed below, most severe first.
      - The count reads "more than K" when the two largest N differ by 1% or more, and the
        field solver runs to N = 21.
      - ``tests/test_settle.py`` (a knee, no knee inside N = 15, a change just inside and just
-       past 1%). The field solver is not built yet (``brief:use_case_1:field_solver``).
+       past 1%); ``tests/test_solver.py`` (the solver's own series over bare substrate, N = 3 to
+       15, reads "more than 7"). The field solver's series runs to N = 21 in ``make run``
+       (``build/model/tt/settling.csv``).
    * - DR8
      - medium
      - signoff's Liberty checks read the Liberty before the benches run, and a clean clone has
@@ -91,18 +93,20 @@ The first review's findings are listed below, most severe first.
      - medium
      - inv_1 cell_fall crosses zero at 1.5 ns input slew, so a 2% midpoint rule never stops.
      - Refine against 2% or 1 ps, at most 4 values added per axis, caps reported.
-     - Not built yet. Carried by the cell characterisation (``brief:cells:*``).
+     - Not built yet. Carried by the cell characterisation (``open:cells:*``).
    * - DR10
      - medium
      - One arc's 7 x 7 grid took 13.1 s at a tstop / 1000 step against 3 s budgeted.
      - Work is budgeted in points and the deck fixes the step at tstop / 200.
-     - Not built yet. Carried by the cell characterisation (``brief:cells:*``).
+     - Not built yet. Carried by the cell characterisation (``open:cells:*``).
    * - DR11
      - low
      - A round conductor on a 5-point grid errs by 6.2% at radius / 8, so a 1% coaxial check
        could not pass.
      - The solver is checked against parallel plates and the same bus at a finer pitch.
-     - Not built yet. Carried by the field solver (``brief:use_case_1:field_solver``).
+     - ``tests/test_fieldsolver.py`` (parallel plates exact, the kit's plates equal to Magic's
+       area capacitance, a 3-line bus within 0.5% of the grid four times finer, a coarser grid
+       just past 0.5%); the ``solver_pitch_error`` row.
 
 2. Second review of the plan
 ============================
@@ -129,7 +133,7 @@ written into the part's open item in ``signoff/pending``, where it stands until 
      - Stage lengths are fixed beforehand from the 1.5 ns slew limit alone and all are run.
        Each miss is listed by name with its error, or the driver class gets one wider bound
        (at most 20%) with its measured reason.
-     - Not built yet (``brief:use_case_2:stage_lengths``).
+     - Not built yet (``open:use_case_2:stage_lengths``).
    * - DR13
      - high
      - The one-section fault aims at the stage row, but with pi sections the far-end Elmore
@@ -138,7 +142,7 @@ written into the part's open item in ``signoff/pending``, where it stands until 
        and the row cannot fail.
      - A row replays the reduced ladder and the reference netlist in ngspice and bounds their
        50% wire delay difference at 1%. The one-section fault aims at that row.
-     - Not built yet (``brief:use_case_2:ladder_replay``, ``brief:fault:one_section``).
+     - Not built yet (``open:use_case_2:ladder_replay``, ``open:fault:one_section``).
    * - DR14
      - high
      - No row maps a design with the written Liberty in Yosys. The six cells hold no two-input
@@ -147,7 +151,7 @@ written into the part's open item in ``signoff/pending``, where it stands until 
      - A gating bench maps a small combinational design with each written Liberty, fails on
        any unmapped cell and proves equivalence, with a techmap that builds two-input gates
        from the three-input cells.
-     - Not built yet (``brief:cells:yosys_mapping``).
+     - Not built yet (``open:cells:yosys_mapping``).
 
 3. Findings while building
 ==========================
@@ -192,7 +196,7 @@ measured cases.
      - ``tests/test_fit.py`` (a two-plane model with lengths 0.374 and 2.46 um is recovered,
        and one shared length misses its 7.9 um case by more than 5%);
        ``fit_ground_unseen``. Families between planes farther apart come with the other
-       layers (``brief:use_case_1:other_planes``).
+       layers (``open:use_case_1:other_planes``).
    * - DR17
      - low
      - Review of DR15. The open side depends on how far the plane reaches past the bus. For
@@ -209,3 +213,88 @@ measured cases.
      - A family's name states its layer and its plane or planes, and each family is fitted
        alone at each corner.
      - ``enfringe/rc/flow.py`` (``fit_families``); ``tests/test_structures.py``.
+
+4. Findings while building the field solver
+===========================================
+
+The plan's grid and box for the field solver were measured before the settling study was run,
+and both were changed. The solver as built then went through the same kind of review, by a
+reviewer who had only the requirements, the plan and a description of the change, and who
+worked cases with the project's solver, an own finite-difference solver and own ngspice decks.
+Both sets are kept here. The plan's own second round (DR19 to DR23) concerns the neighbourhood
+model, which is not built yet (``open:use_case_1:neighbourhood_model``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR24
+     - high
+     - The plan's grid of W / 8 at conductor faces changed the middle line of a 5-line met2 bus
+       by 1.0% to 2.4% (c_couple_1) against the same bus with every cell split in four, past
+       the 0.5% that the settling study needs. A pitch tied to W made the 0.28 um buses worse,
+       because the plane gaps (0.27 and 0.42 um) do not scale with W.
+     - Cells of 1/32 of the layer's min width at every face (4.4 nm on met2), growing by 1.2,
+       no cell wider than 1/5 of the min width between two lines, and 4 um elsewhere.
+     - ``tests/test_fieldsolver.py`` (a 3-line bus within 0.5%, a coarser growth just past
+       it); the ``solver_pitch_error`` row.
+   * - DR25
+     - high
+     - With the box 20 um from the bus, moving it out changed the middle line's c_ground of a
+       21-line met2 bus over bare substrate (W 0.28, S 1.12 um) by 3.5%, because the lid and
+       walls take a share of a line that has almost no ground capacitance of its own.
+     - The box lies 40 um plus ten times the bus span from the bus (DR28), and cells far from
+       the bus may grow to a tenth of that distance.
+     - ``tests/test_fieldsolver.py`` (a box just past and just inside 0.5%); the
+       ``solver_box_error`` row.
+   * - DR26
+     - high
+     - Review of the solver. The paper's three-line delay deck keeps only c_couple_1. With the
+       solver's 15-line values the middle line of min-pitch met2 over substrate loses 8.9% of
+       its load (c_couple_2 and beyond), and its neighbours lose their coupling to lines m - 2
+       and m + 2. The solver's delay change then reads -1.7% (near) and -3.7% (far), where the
+       whole bus gives +4.8% and +3.6%. Magic's far figure moves from +10.9% to +3.7%.
+     - The paper's three-line figures stay as the paper defines them, and a second deck
+       simulates every line of the bus with every coupling, each quiet line held by its own
+       buf_8. Both are reported.
+     - ``tests/test_recompute.py`` (the bus deck equals the three-line deck when the far
+       coupling is zero); the ``bus_delay_change_*`` and ``solver_bus_delay_change_*`` rows.
+   * - DR27
+     - high
+     - Review of the solver. The settling count was judged against N = 21, but the series
+       keeps falling. Min-pitch met2 over met1 read K = 8, yet N = 21 lies 5.1% above the
+       endless bus and N = 81 still 1.5% above it; met2 over substrate at S = 1.12 um read
+       K = 9, with N = 81 still 2% above the endless bus.
+     - c_ground is judged against an endless bus, solved directly as one line in one pitch
+       with periodic walls and an insulating lid. A count reads "more than 10" while N = 21 is
+       still 1% or more away from it. c_couple_1 is judged against the largest N.
+     - ``tests/test_fieldsolver.py`` (the endless bus meets the tail of the finite series
+       over met1 within 1%, equals a wide bus between planes, and does not move with its
+       lid); ``tests/test_settle.py`` (series judged against a limit).
+   * - DR28
+     - medium
+     - Review of the solver. The box was checked on the 3-line and the 21-line bus only, with
+       the box moved twice as far out. The 11-line met2 bus over substrate (W 0.14, S 1.12 um,
+       box 40 um) changed by 0.43% at twice and 0.55% at four times the distance, and far
+       couplings were not checked (c_couple_10 of a 21-line bus moved 0.86%).
+     - With every c_couple_k above 1% of c_ground checked, the coupling from the middle line to
+       the edge lines moved most, up to 0.96% at 40 um plus three times the span. The box now
+       lies 40 um plus ten times the span from the bus. It is checked at four times that
+       distance on the 3-, 13- and 21-line buses at the four corners of the width and spacing
+       sweep, and on every bus of the widest pitch.
+     - ``tests/test_fieldsolver.py`` (couplings just past and inside the 1% share are
+       checked); the ``solver_box_error`` row.
+   * - DR29
+     - medium
+     - Review of the solver. Several counts turned on a change within 0.01% of the 1%
+       threshold, and a box four times as far out moved one from "more than 10" to K = 9.
+     - Each count carries its margin (how far its deciding buses lie from the threshold), and
+       the report lists every solver count whose margin is below the solver's measured grid
+       plus box error of c_ground.
+     - ``tests/test_settle.py`` (the nearer of the two deciding buses, in both orders);
+       ``build/model/tt/settling.csv``.

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from enfringe import kit as kit_module
 from enfringe import pending
-from enfringe.rc import flow
+from enfringe.rc import flow, solver
 
 
 def command_run(args):
@@ -34,6 +34,14 @@ def command_fit_figures(args):
     print(f"families = {len(families)}")
     print(f"ground_unseen_worst_pct = {ground:.6g}")
     print(f"coupling_unseen_worst_pct = {coupling:.6g}")
+    return 0
+
+
+def command_solver_figures(args):
+    figures = solver.accuracy_figures(Path(args.build) / "solver" / args.corner / "accuracy.csv")
+    for check, (value, bus) in figures.items():
+        print(f"{check}_error_pct = {value:.6g}")
+        print(f"* worst {check} change on {bus}")
     return 0
 
 
@@ -62,6 +70,10 @@ def main(argv=None):
     figures = commands.add_parser("fit-figures", help="held-out worst errors for signoff")
     figures.add_argument("--pending", default="signoff/pending")
     figures.set_defaults(handler=command_fit_figures)
+
+    accuracy = commands.add_parser("solver-figures", help="field-solver grid and box changes for signoff")
+    accuracy.add_argument("--corner", default="tt")
+    accuracy.set_defaults(handler=command_solver_figures)
 
     listing = commands.add_parser("pending", help="print the open items; fail on an accuracy row")
     listing.add_argument("path", nargs="?", default="signoff/pending")

@@ -5,7 +5,7 @@
 import os
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -66,3 +66,10 @@ def run_all(jobs, workers=None):
                 errors.append(str(error))
     if errors:
         raise JobError(f"{len(errors)} of {len(jobs)} jobs failed; first: {errors[0]}")
+
+
+def map_calls(function, items, workers=None):
+    """function(item) for every item on a process pool, results in item order."""
+    workers = workers or worker_count()
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(function, items))

@@ -7,7 +7,8 @@ from pathlib import Path
 
 # Accuracy gates: they must pass or their part be left out, never wait on the list
 ACCURACY_CHECKS = ("arcs", "reference")
-ACCURACY_ROWS = ("fit_ground_unseen", "fit_coupling_unseen", "stage_delay", "xtalk_glitch",
+ACCURACY_ROWS = ("fit_ground_unseen", "fit_coupling_unseen", "solver_ground_unseen", "solver_coupling_unseen",
+                 "solver_pitch_error", "solver_box_error", "stage_delay", "xtalk_glitch",
                  "xtalk_paper_glitch", "wireload_median", "kit_median")
 
 KEY = re.compile(r"[A-Za-z0-9_*./\[\]-]+(:[A-Za-z0-9_*./\[\]-]+)+")

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from enfringe.kit import KitError, load
+from enfringe.kit import KitError
 from enfringe.rc import extract
 from enfringe.rc.extract import ExtractionError, LineTable, parse_spice, per_length
 from enfringe.rc.structures import Structure
@@ -126,11 +126,6 @@ def test_per_length_needs_both_lengths():
 # ---------------------------------------------------------------------------
 # Magic against hand values
 # ---------------------------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def sky130():
-    return load("sky130A")
-
 
 def test_unknown_corner_before_magic(sky130, tmp_path):
     with pytest.raises(KitError, match="xx"):

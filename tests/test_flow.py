@@ -40,9 +40,9 @@ def test_figures_of_exact_models_are_zero(tmp_path, kit):
 def test_family_left_out_must_be_listed(tmp_path, kit):
     build_folder(tmp_path, kit, [NEAR], [NEAR, FAR])
     with pytest.raises(flow.FlowError, match="met2_over_sub"):
-        flow.unseen_figures(kit, tmp_path, "brief:use_case_1:corner_ss   not run yet at all\n")
+        flow.unseen_figures(kit, tmp_path, "open:use_case_1:corner_ss   not run yet at all\n")
     ground, _, families = flow.unseen_figures(
-        kit, tmp_path, "brief:model:met2_over_sub/tt   held-out c_ground worst 6.1%, left out\n")
+        kit, tmp_path, "open:model:met2_over_sub/tt   held-out c_ground worst 6.1%, left out\n")
     assert families == ["met2_over_met1"]
 
 

@@ -11,11 +11,6 @@ from enfringe.kit import KitError, load, parse_magic_extract, parse_tech_lef
 CASES = Path(__file__).with_name("cases")
 
 
-@pytest.fixture(scope="module")
-def sky130():
-    return load("sky130A")
-
-
 # ---------------------------------------------------------------------------
 # Installed kit
 # ---------------------------------------------------------------------------

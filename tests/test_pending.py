@@ -14,18 +14,19 @@ ROOT = Path(__file__).resolve().parents[1]
 def test_committed_list_reads_and_holds_no_accuracy_row():
     entries = pending.check(ROOT / "signoff" / "pending")
     keys = [key for key, _ in entries]
-    for part in ("corner_ss", "corner_ff", "field_solver", "sky130_fd_sc_hd__ebufn_2", "one_section",
+    for part in ("corner_ss", "corner_ff", "layer_rc_tcl", "sky130_fd_sc_hd__ebufn_2", "one_section",
                  "pf_as_ff", "second_neighbour", "ground_wrong_end", "klayout_pex"):
         assert any(part in key for key in keys), part
 
 
 @pytest.mark.parametrize("key", ["enfringe:spec:fit_ground_unseen", "enfringe:spec:fit_coupling_unseen",
                                  "enfringe:arcs:sky130_fd_sc_hd__inv_1/tt", "enfringe:reference",
-                                 "brief:use_case_2:stage_delay_buf_8", "brief:use_case_3:xtalk_glitch",
-                                 "brief:use_case_4:wireload_median"])
+                                 "enfringe:spec:solver_pitch_error", "enfringe:spec:solver_box_error",
+                                 "open:use_case_2:stage_delay_buf_8", "open:use_case_3:xtalk_glitch",
+                                 "open:use_case_4:wireload_median"])
 def test_accuracy_rows_are_refused(key, tmp_path):
     path = tmp_path / "pending"
-    path.write_text(f"brief:use_case_1:corner_ss   not run yet here\n{key}   waiting for a later issue\n")
+    path.write_text(f"open:use_case_1:corner_ss   not run yet here\n{key}   waiting for a later issue\n")
     with pytest.raises(pending.PendingError, match="accuracy rows"):
         pending.check(path)
 
@@ -36,8 +37,8 @@ def test_ordinary_rows_pass(tmp_path):
     assert pending.check(path) == [("enfringe:spec:caf_change_near", "tool: the row cannot be run here")]
 
 
-@pytest.mark.parametrize("text", ["brief:use_case_1   two words\n", "nokey   a reason of words\n",
-                                  "brief:use_case_1\n"])
+@pytest.mark.parametrize("text", ["open:use_case_1   two words\n", "nokey   a reason of words\n",
+                                  "open:use_case_1\n"])
 def test_garbled_rows_fail(text, tmp_path):
     path = tmp_path / "pending"
     path.write_text(text)

@@ -197,3 +197,51 @@ def test_supply_other_than_vdd_raises(tmp_path):
     deck.write_text(_Deck(LUMPED.read_text()).substitute(resistance="10k", capacitance="1p"))
     with pytest.raises(recompute.DelayError, match="supply"):
         recompute.simulate(deck, 1.6)
+
+
+# ---------------------------------------------------------------------------
+# Whole bus
+# ---------------------------------------------------------------------------
+
+def three_line_bus(values, far_coupling=0.0):
+    """The same three lines as the paper deck's values, in the whole-bus form."""
+    lower, middle, upper = values["c_couple_lower"], values["c_couple_upper"], far_coupling
+    return {"r_per_um": values["r_per_um"],
+            "c_ground": [values["c_ground_lower"], values["c_ground_middle"], values["c_ground_upper"]],
+            "coupling": [[0.0, lower, upper], [lower, 0.0, middle], [upper, middle, 0.0]]}
+
+
+def test_bus_deck_matches_the_three_line_deck(tmp_path, cells):
+    values = recompute.three_line_values(pd.read_csv(PER_LENGTH), "met2_over_met1", 0.14, 0.14, 15)
+    paper = recompute.paper_delay(values, *cells, tmp_path / "paper", VDD)
+    deck = recompute.write_bus_deck(three_line_bus(values), *cells, tmp_path / "bus")
+    bus = recompute.simulate(deck, VDD)
+    assert bus.rise == pytest.approx(paper.rise, rel=1e-4)
+    assert bus.fall == pytest.approx(paper.fall, rel=1e-4)
+
+
+def test_bus_values_of_a_whole_bus(per_length):
+    values = recompute.bus_values(per_length, "met2_over_met1", 0.14, 0.14, 3)
+    assert values["r_per_um"] == pytest.approx(0.91)
+    assert values["c_ground"] == pytest.approx([0.11, 0.05, 0.111])
+    assert np.allclose(values["coupling"], [[0.0, 0.12, 0.002], [0.12, 0.0, 0.121], [0.002, 0.121, 0.0]])
+
+
+def test_bus_values_need_every_line(per_length):
+    bus = "met2_over_met1_w0p14_s0p14_n3"
+    trimmed = per_length[~((per_length["bus"] == bus) & (per_length["line"] == 2))]
+    with pytest.raises(recompute.DelayError, match=f"line 2 of bus {bus}"):
+        recompute.bus_values(trimmed, "met2_over_met1", 0.14, 0.14, 3)
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda v: v["coupling"][0].__setitem__(1, 0.5), "not symmetric"),
+    (lambda v: v["c_ground"].__setitem__(1, -0.01), "negative or missing"),
+    (lambda v: v["c_ground"].__setitem__(1, math.nan), "negative or missing"),
+], ids=["asymmetric", "negative", "nan"])
+def test_bus_deck_refuses_bad_values(tmp_path, cells, change, reason):
+    values = three_line_bus({"r_per_um": 1.0, "c_ground_lower": 0.03, "c_ground_middle": 0.05,
+                             "c_ground_upper": 0.07, "c_couple_lower": 0.02, "c_couple_upper": 0.04})
+    change(values)
+    with pytest.raises(recompute.DelayError, match=reason):
+        recompute.write_bus_deck(values, *cells, tmp_path)

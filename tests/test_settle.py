@@ -2,6 +2,7 @@
 # test_settle.py: settling count with and without a knee
 # ---------------------------------------------------------------------------
 
+import pandas as pd
 import pytest
 
 from enfringe.rc import settle
@@ -50,3 +51,60 @@ def test_later_of_two_counts_in_both_orders():
 def test_unusable_series_fail(series):
     with pytest.raises(settle.SettleError):
         settle.settling_count(series)
+
+
+# ---------------------------------------------------------------------------
+# Against an endless bus
+# ---------------------------------------------------------------------------
+
+FALLING = {3: 1.30, 5: 1.12, 7: 1.05, 9: 1.012, 11: 1.009, 13: 1.006, 15: 1.004}
+
+
+def test_series_judged_against_its_limit():
+    # against its own N = 15 this series settles at K = 4
+    assert settle.settling_count(FALLING) == Settling(4, False)
+    assert settle.settling_count(FALLING, limit=1.0) == Settling(5, False)
+    assert settle.settling_count(FALLING, limit=0.99) == Settling(7, True)
+
+
+@pytest.mark.parametrize("largest, more_than", [(1.0099, False), (1.0101, True)])
+def test_largest_bus_just_inside_and_past_the_limit(largest, more_than):
+    series = dict(FALLING)
+    series[15] = largest
+    series[13] = max(series[13], largest)
+    assert settle.settling_count(series, limit=1.0).more_than is more_than
+
+
+@pytest.mark.parametrize("inside, outside, expected", [
+    (1.0095, 1.0150, 0.0005),       # the settled N lies closer to the threshold
+    (1.0020, 1.0103, 0.0003),       # the N below it lies closer
+])
+def test_margin_is_the_nearer_deciding_bus(inside, outside, expected):
+    series = {3: 1.3, 5: 1.1, 7: outside, 9: inside, 11: 1.004, 13: 1.002, 15: 1.001}
+    assert settle.settling_count(series, limit=1.0) == Settling(4, False)
+    assert settle.margin(series, limit=1.0) == pytest.approx(expected, abs=1e-12)
+
+
+def test_margin_of_an_unsettled_series():
+    assert settle.margin(FALLING, limit=0.99) == pytest.approx(1.004 / 0.99 - 1.01, rel=1e-9)
+
+
+def test_endless_value_missing_fails():
+    per_length = pd.DataFrame([{"bus": f"met2_over_sub_w0p14_s0p14_n{n}", "line": n // 2,
+                                "c_ground": 0.01, "c_couple_1": 0.1} for n in (3, 5)])
+    with pytest.raises(settle.SettleError, match="no endless-bus value"):
+        settle.settling_table(per_length, "solver", ground_limits={})
+    table = settle.settling_table(per_length, "solver", ground_limits={("met2_over_sub", 0.14, 0.14): 0.01})
+    assert list(table["settling"]) == ["1"] and list(table["ground_reference"]) == ["endless bus"]
+
+
+@pytest.mark.parametrize("ground, couple, settling, margin_pct", [
+    ({3: 1.5, 5: 1.2, 7: 1.009}, {3: 1.3, 5: 1.0, 7: 1.0}, "3", 0.1),      # c_ground decides
+    ({3: 1.3, 5: 1.0, 7: 1.0}, {3: 1.5, 5: 1.2, 7: 1.0}, "more than 3", 19.0),   # c_couple_1 decides
+], ids=["ground_decides", "couple_decides"])
+def test_margin_of_the_deciding_quantity(ground, couple, settling, margin_pct):
+    per_length = pd.DataFrame([{"bus": f"met2_over_met1_w0p14_s0p14_n{n}", "line": n // 2,
+                                "c_ground": ground[n], "c_couple_1": couple[n]} for n in ground])
+    table = settle.settling_table(per_length, "solver", ground_limits={("met2_over_met1", 0.14, 0.14): 1.0})
+    assert list(table["settling"]) == [settling]
+    assert table["margin_pct"].iloc[0] == pytest.approx(margin_pct, rel=1e-9)

@@ -3,16 +3,21 @@
 # ---------------------------------------------------------------------------
 
 import shutil
+import time
 from pathlib import Path
 
 import pandas as pd
 
 from enfringe import report
-from enfringe.rc import extract, fit, settle, structures
+from enfringe.rc import compare, extract, fit, settle, solver, structures
+from enfringe.rc.fieldsolver import ACCURACY_LIMIT_PCT
 
 # the specification's limit on held-out errors (percent)
 UNSEEN_LIMIT_PCT = 5.0
 CORNERS = ("tt",)
+
+# spacings drawn in the plots, multiples of the min spacing
+PLOT_SPACINGS = (1, 3, 8)
 
 
 class FlowError(Exception):
@@ -33,6 +38,30 @@ def run_extract(kit, build, corner, families, workers=None):
     per_length = extract.per_length(table)
     per_length.to_csv(out / "per_length.csv", index=False, float_format="%.8g")
     return table, per_length
+
+
+def run_solver(kit, build, corner, families, workers=None):
+    """Per-line table of the settling series on the field solver."""
+    run_dir = Path(build) / "run" / "solver" / corner
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    sets = [s for family in families for s in structures.solver_set(family, kit)]
+    table, times = solver.solver_table(sets, corner, kit, run_dir, workers)
+    out = Path(build) / "solver" / corner
+    table.write(out / "lines.csv")
+    times.to_csv(out / "times.csv", index=False, float_format="%.4g")
+    per_length = extract.per_length(table)
+    per_length.to_csv(out / "per_length.csv", index=False, float_format="%.8g")
+    return per_length
+
+
+def within_error(settling, accuracy):
+    """Solver counts whose deciding buses lie closer to the threshold than the solver's error.
+
+    The band is the worst grid change plus the worst box change of c_ground.
+    """
+    band = sum(accuracy[accuracy["check"] == check]["c_ground_pct"].abs().max() for check in ("pitch", "box"))
+    return (settling["extractor"] == "solver") & (settling["margin_pct"].abs() < band)
 
 
 def fit_families(kit, table, per_length, corner, families):
@@ -118,41 +147,80 @@ def misses(errors):
 # Whole flow
 # ---------------------------------------------------------------------------
 
+class StageClock:
+    """Wall time of each stage of a run, written beside the report."""
+
+    def __init__(self):
+        self.rows = []
+        self.start = time.monotonic()
+
+    def mark(self, corner, stage):
+        now = time.monotonic()
+        self.rows.append({"corner": corner, "stage": stage, "wall_s": now - self.start})
+        self.start = now
+
+    def write(self, path):
+        pd.DataFrame(self.rows).to_csv(path, index=False, float_format="%.1f")
+
+
 def run(kit, build="build", workers=None):
     build = Path(build)
     families = structures.met2_families()
     results = {}
+    clock = StageClock()
     for corner in CORNERS:
         table, per_length = run_extract(kit, build, corner, families, workers)
+        clock.mark(corner, "Magic extraction")
         models, summary, heldout, fitted = fit_families(kit, table, per_length, corner, families)
         out = write_model(kit, build, corner, families, models, summary)
         summary.to_csv(out / "fit_summary.csv", index=False, float_format="%.6g")
         heldout.to_csv(out / "heldout_errors.csv", index=False, float_format="%.6g")
         fitted.to_csv(out / "fit_errors.csv", index=False, float_format="%.6g")
-        settling = settle.settling_table(per_length[per_length["corner"] == corner], "magic")
+        clock.mark(corner, "layer RC fit and held-out errors")
+
+        solver_per_length = run_solver(kit, build, corner, families, workers)
+        clock.mark(corner, "field solver, settling series")
+        endless = solver.infinite_table(families, kit, corner, workers)
+        endless.to_csv(build / "solver" / corner / "endless_bus.csv", index=False, float_format="%.8g")
+        clock.mark(corner, "field solver, endless bus")
+        accuracy = solver.accuracy(families, kit, corner, workers)
+        accuracy.to_csv(build / "solver" / corner / "accuracy.csv", index=False, float_format="%.6g")
+        clock.mark(corner, "field solver, grid and box checks")
+
+        extractors = {"magic": per_length[per_length["corner"] == corner], "solver": solver_per_length}
+        settling = pd.concat([settle.settling_table(extractors["magic"], "magic"),
+                              settle.settling_table(solver_per_length, "solver", solver.infinite_limits(endless))])
         settling.insert(1, "corner", corner)
+        settling["within_solver_error"] = within_error(settling, accuracy)
         settling.to_csv(out / "settling.csv", index=False)
-        plots = write_plots(kit, build, corner, families, per_length, heldout)
-        write_report(build, corner, summary, heldout, settling, plots)
+        three_way = compare.three_way(kit, extractors, structures.Family("met2", "met1"))
+        three_way.to_csv(out / "three_way.csv", index=False, float_format="%.6g")
+        plots = write_plots(kit, build, corner, families, extractors, solver.infinite_limits(endless), heldout)
+        write_report(build, corner, summary, heldout, settling, accuracy, three_way, plots)
+        clock.mark(corner, "settling, comparison, plots and report")
         results[corner] = summary
+    clock.write(build / "run_times.csv")
     return results
 
 
-def write_plots(kit, build, corner, families, per_length, heldout):
+def write_plots(kit, build, corner, families, extractors, endless, heldout):
     folder = Path(build) / "plots" / corner
     folder.mkdir(parents=True, exist_ok=True)
     paths = []
     for family in families:
         layer = kit.layer(family.layer)
+        spacings = [round(m * layer.min_spacing, 4) for m in PLOT_SPACINGS]
         for width_mult in structures.WIDTHS:
             width = round(width_mult * layer.min_width, 4)
-            paths.append(report.plot_position(per_length, family.name, width, max(structures.FIT_COUNTS), folder))
-            paths.append(report.plot_bus_width(per_length, family.name, width, folder))
+            paths.append(report.plot_position(extractors, family.name, width, spacings,
+                                              max(structures.FIT_COUNTS), folder))
+            paths.append(report.plot_bus_width(extractors, family.name, width, spacings, folder, endless))
+            paths.append(report.plot_couple_k(extractors, family.name, width, spacings, folder))
     paths.append(report.plot_error_histogram(heldout, f"held-out errors, {corner}", folder / "heldout_errors.png"))
     return paths
 
 
-def write_report(build, corner, summary, heldout, settling, plots):
+def write_report(build, corner, summary, heldout, settling, accuracy, three_way, plots):
     lines = [f"# Use case 1, corner {corner}", ""]
     lines += ["Held-out worst errors by family (percent of Magic):", "",
               report.markdown_table(summary[["family", "ground_unseen_worst_pct", "coupling_unseen_worst_pct",
@@ -164,9 +232,21 @@ def write_report(build, corner, summary, heldout, settling, plots):
         lines += ["Held-out misses:", "",
                   report.markdown_table(missed[["structure", "line", "quantity", "extracted", "model", "error_pct"]]),
                   ""]
-    counts = settling.groupby(["family", "settling"]).size().reset_index(name="cases")
-    lines += ["Settling count of the middle line (Magic), cases per family:", "",
+    counts = settling.groupby(["family", "extractor", "settling"]).size().reset_index(name="cases")
+    lines += ["Settling count of the middle line, cases per family and extractor. The solver's c_ground",
+              "is judged against the endless bus, Magic's against its largest N:", "",
               report.markdown_table(counts), ""]
+    close = settling[settling["within_solver_error"]]
+    if close.empty:
+        lines += ["No solver count turns on a change nearer the 1% threshold than the solver's own error.", ""]
+    else:
+        lines += ["Solver counts that turn on a change nearer the 1% threshold than the solver's own error:", "",
+                  report.markdown_table(close[["family", "width", "spacing", "settling", "margin_pct"]]), ""]
+    lines += [f"Field-solver accuracy, middle-line change in percent (limit {ACCURACY_LIMIT_PCT:g}%):", "",
+              report.markdown_table(accuracy[["family", "check", "bus", "box_um", "c_ground_pct",
+                                              "c_couple_1_pct", "passes"]]), ""]
+    lines += ["Middle line of met2 over met1 at min width (aF/um), Magic, field solver and OpenRCX rules:", "",
+              report.markdown_table(three_way), ""]
     lines += ["Plots: " + ", ".join(Path(p).name for p in plots), ""]
     (Path(build) / f"report_{corner}.md").write_text("\n".join(lines))
 

@@ -13,6 +13,10 @@ from enfringe.rc.structures import Family, Structure
 
 TEMPLATE = Path(__file__).with_name("paper_delay.sp")
 DECK = "paper_delay.sp"
+BUS_TEMPLATE = Path(__file__).with_name("bus_delay.sp")
+BUS_DECK = "bus_delay.sp"
+SECTIONS = 10
+LENGTH_UM = 10000.0
 
 NEAR_FAMILY = "met2_over_met1"
 FAR_FAMILY = "met2_over_sub"
@@ -103,6 +107,20 @@ def three_line_values(per_length, family, width, spacing, count):
     }
 
 
+def bus_values(per_length, family, width, spacing, count):
+    """r_per_um (ohm/um), c_ground per line and the coupling matrix (fF/um) of a whole bus."""
+    bus = bus_name(family, width, spacing, count)
+    ground = [_value(_row(per_length, bus, line), "c_ground", bus) for line in range(count)]
+    coupling = [[0.0] * count for _ in range(count)]
+    for line in range(count):
+        row = _row(per_length, bus, line)
+        for k in range(1, count - line):
+            value = _value(row, f"c_couple_{k}", bus)
+            coupling[line][line + k] = coupling[line + k][line] = value
+    return {"r_per_um": _value(_row(per_length, bus, middle_line(count)), "r_per_um", bus),
+            "c_ground": ground, "coupling": coupling}
+
+
 # ---------------------------------------------------------------------------
 # ngspice runs
 # ---------------------------------------------------------------------------
@@ -126,6 +144,56 @@ def write_deck(values, header, netlist, inv_subckt, folder):
         inv_subckt=inv_subckt.strip(), **fields)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / DECK
+    deck.write_text(text)
+    return deck
+
+
+def _node(line, middle, section):
+    return f"middle_{section}" if line == middle else f"line{line}_{section}"
+
+
+def bus_network(values):
+    """Driver, load and ladder lines of a whole bus; the middle line switches."""
+    ground, coupling = values["c_ground"], values["coupling"]
+    count = len(ground)
+    middle = middle_line(count)
+    section_um = LENGTH_UM / SECTIONS
+    drivers, network = [], []
+    for line in range(count):
+        source = "middle_in" if line == middle else "0"
+        drivers.append(f"Xdrive_{line} {source} 0 0 vpwr vpwr {_node(line, middle, 0)} sky130_fd_sc_hd__buf_8")
+        drivers.append(f"Xload_{line} {_node(line, middle, SECTIONS)} 0 0 vpwr vpwr out_{line} "
+                       "sky130_fd_sc_hd__inv_1")
+    for line in range(count):
+        for section in range(1, SECTIONS + 1):
+            network.append(f"R{line}_{section} {_node(line, middle, section - 1)} {_node(line, middle, section)} "
+                           "{r_section}")
+            network.append(f"C{line}_{section} {_node(line, middle, section)} 0 {ground[line] * section_um:.9g}f")
+    for line in range(count):
+        for other in range(line + 1, count):
+            value = coupling[line][other] * section_um
+            for section in range(1, SECTIONS + 1):
+                network.append(f"C{line}_{other}_{section} {_node(line, middle, section)} "
+                               f"{_node(other, middle, section)} {value:.9g}f")
+    return "\n".join(drivers), "\n".join(network)
+
+
+def write_bus_deck(values, header, netlist, inv_subckt, folder):
+    folder = Path(folder)
+    ground, coupling = values["c_ground"], values["coupling"]
+    numbers = [values["r_per_um"]] + list(ground) + [v for row in coupling for v in row]
+    if not all(math.isfinite(v) and v >= 0 for v in numbers) or not values["r_per_um"] > 0:
+        raise DelayError(f"{folder}: the bus values hold a negative or missing number")
+    if any(coupling[i][j] != coupling[j][i] for i in range(len(ground)) for j in range(len(ground))):
+        raise DelayError(f"{folder}: the coupling matrix is not symmetric")
+    most = max(g + sum(row) for g, row in zip(ground, coupling))
+    drivers, network = bus_network(values)
+    text = _Deck(BUS_TEMPLATE.read_text()).substitute(
+        header=Path(header).resolve(), netlist=Path(netlist).resolve(), inv_subckt=inv_subckt.strip(),
+        count=len(ground), r_per_um=f"{values['r_per_um']:.9g}", c_total_most=f"{most:.9g}",
+        drivers=drivers, network=network)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / BUS_DECK
     deck.write_text(text)
     return deck
 
@@ -186,7 +254,12 @@ def paper_delay(values, header, netlist, inv_subckt, folder, vdd):
 # ---------------------------------------------------------------------------
 
 def recompute(per_length, header, netlist, inv_subckt, folder, vdd, width, spacing):
-    """Caf and rising delay change from the 3-line to the 15-line values, near and far plane."""
+    """Caf and rising delay change from the 3-line to the 15-line values, near and far plane.
+
+    The paper's delay takes three lines with the middle three lines' values. The
+    bus delay simulates every line with every coupling, because over a far plane
+    the couplings past the first neighbour outweigh the middle line's c_ground.
+    """
     folder = Path(folder)
     figures = {}
     for plane, family in (("near", NEAR_FAMILY), ("far", FAR_FAMILY)):
@@ -200,4 +273,11 @@ def recompute(per_length, header, netlist, inv_subckt, folder, vdd, width, spaci
             rise[count] = delays.rise
             figures[f"delay_{count}_{plane}_s"] = delays.rise
         figures[f"delay_change_{plane}_pct"] = 100.0 * (rise[WIDE] - rise[NARROW]) / rise[NARROW]
+
+        for count in (NARROW, WIDE):
+            values = bus_values(per_length, family, width, spacing, count)
+            deck = write_bus_deck(values, header, netlist, inv_subckt, folder / f"bus_{plane}_{count}")
+            rise[count] = simulate(deck, vdd).rise
+            figures[f"bus_delay_{count}_{plane}_s"] = rise[count]
+        figures[f"bus_delay_change_{plane}_pct"] = 100.0 * (rise[WIDE] - rise[NARROW]) / rise[NARROW]
     return figures

@@ -22,6 +22,9 @@ HELDOUT_LENGTHS = (100, 1000)
 
 WIDTHS = (1, 2)                                  # multiples of min width
 
+# Field-solver series: odd N only, so every bus has a middle line
+SOLVER_COUNTS = tuple(range(3, 22, 2))
+
 # Halo cases, in um: just inside and at Magic's sidehalo
 HALO_SPACINGS = (7.9, 8.0)
 HALO_COUNTS = (3, 6)
@@ -138,6 +141,11 @@ def heldout_set(family, kit):
                     width = round(width_mult * layer.min_width, 4)
                     unseen.append(Structure(family, width, spacing, count, length))
     return unseen
+
+
+def solver_set(family, kit):
+    """Buses of the settling study on the field solver, at the fit spacings and widths."""
+    return _sweep(family, kit, SOLVER_COUNTS, FIT_SPACINGS, FIT_LENGTHS)
 
 
 def all_structures(families, kit):

@@ -1,0 +1,242 @@
+# ---------------------------------------------------------------------------
+# solver.py: field-solver runs and their per-line table
+# ---------------------------------------------------------------------------
+
+import time
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from enfringe import jobs
+from enfringe.rc import extract, fieldsolver, structures
+from enfringe.rc.fieldsolver import GridSpec, SolverError
+from enfringe.rc.structures import Structure
+
+
+@dataclass(frozen=True)
+class Task:
+    name: str
+    section: fieldsolver.CrossSection
+    spec: GridSpec
+
+
+def _solve(task):
+    start = time.process_time()
+    try:
+        solution = fieldsolver.solve(task.section, task.spec)
+    except Exception as error:
+        raise SolverError(f"{task.name}: {error}") from None
+    solution.seconds = time.process_time() - start
+    return solution
+
+
+def solve_all(tasks, workers=None):
+    """Solution of every task, largest buses first on the pool."""
+    order = sorted(range(len(tasks)), key=lambda i: -len(tasks[i].section.lines))
+    results = jobs.map_calls(_solve, [tasks[i] for i in order], workers)
+    out = [None] * len(tasks)
+    for index, solution in zip(order, results):
+        out[index] = solution
+    return out
+
+
+# ---------------------------------------------------------------------------
+# Capacitor files
+# ---------------------------------------------------------------------------
+
+def write_capacitors(path, structure, maxwell_per_um):
+    """Line capacitances of one structure as a SPICE file that Magic's parser reads.
+
+    A 2D solve has no line end, so each value is the per-um value times the
+    structure's length.
+    """
+    name = structure.name
+    fieldsolver.check_symmetric(maxwell_per_um, name)
+    count = structure.count
+    if maxwell_per_um.shape != (count, count):
+        raise SolverError(f"{name}: {maxwell_per_um.shape[0]} lines solved, the structure has {count}")
+    total = np.asarray(maxwell_per_um) * structure.length
+    ground = total.sum(axis=1)
+
+    lines = [f"* field solver: {name}", ""]
+    number = 0
+    for i in range(count):
+        if not ground[i] > 0:
+            raise SolverError(f"{name}: line l{i} has c_ground {ground[i]:.6g} fF")
+        lines.append(f"C{number} l{i} VSUBS {ground[i]:.9g}f")
+        number += 1
+        for j in range(i + 1, count):
+            coupling = -0.5 * (total[i, j] + total[j, i])
+            if coupling < 0:
+                raise SolverError(f"{name}: negative coupling {coupling:.6g} fF between l{i} and l{j}")
+            lines.append(f"C{number} l{i} l{j} {coupling:.9g}f")
+            number += 1
+    lines.append(".end")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# ---------------------------------------------------------------------------
+# Per-line table
+# ---------------------------------------------------------------------------
+
+def solver_table(structures, corner, kit, run_dir, workers=None):
+    """Solve every bus once, write each structure's file and read it back as Magic's are.
+
+    Returns the per-line table and the grid size and CPU time of each solve.
+    """
+    buses = {}
+    for structure in sorted(structures, key=lambda s: s.name):
+        buses.setdefault(structure.bus, []).append(structure)
+
+    tasks = []
+    for bus, members in buses.items():
+        section = fieldsolver.cross_section(members[0], kit, corner)
+        spec = GridSpec.production(kit.layer(members[0].family.layer).min_width)
+        tasks.append(Task(bus, section, spec))
+    solutions = solve_all(tasks, workers)
+
+    run_dir = Path(run_dir)
+    style = kit.corner(corner).magic_style
+    rows, times = [], []
+    for (bus, members), solution in zip(buses.items(), solutions):
+        times.append({"bus": bus, "lines": members[0].count, "nodes": solution.nodes,
+                      "cpu_s": solution.seconds})
+        for structure in members:
+            path = write_capacitors(run_dir / f"{structure.name}.spice", structure, solution.maxwell)
+            ground, matrix = extract.parse_spice(path, structure.count)
+            r_line = kit.sheet_resistance(structure.family.layer, style) * structure.length / structure.width
+            rows += extract.line_rows(structure, corner, ground, matrix, r_line)
+    return extract.LineTable.from_rows(rows), pd.DataFrame(times)
+
+
+# ---------------------------------------------------------------------------
+# Endless bus
+# ---------------------------------------------------------------------------
+
+def infinite_table(families, kit, corner, workers=None):
+    """Middle-line c_ground (fF/um) of an endless bus at every width and fit spacing."""
+    keys, tasks = [], []
+    for family in families:
+        layer = kit.layer(family.layer)
+        spec = GridSpec.production(layer.min_width)
+        for width_mult in structures.WIDTHS:
+            width = round(width_mult * layer.min_width, 4)
+            for spacing_mult in structures.FIT_SPACINGS:
+                spacing = round(spacing_mult * layer.min_spacing, 4)
+                section = fieldsolver.infinite_bus(family, width, spacing, kit, corner)
+                keys.append((family.name, width, spacing))
+                tasks.append(Task(f"{family.name} W {width:g} S {spacing:g} endless", section, spec))
+    solutions = solve_all(tasks, workers)
+    rows = [{"family": family, "width": width, "spacing": spacing, "c_ground": float(solution.maxwell[0, 0])}
+            for (family, width, spacing), solution in zip(keys, solutions)]
+    return pd.DataFrame(rows)
+
+
+def infinite_limits(frame):
+    """{(family, width, spacing): c_ground} of an endless-bus table."""
+    return {(row.family, float(row.width), float(row.spacing)): float(row.c_ground) for row in frame.itertuples()}
+
+
+# ---------------------------------------------------------------------------
+# Solver accuracy
+# ---------------------------------------------------------------------------
+
+PITCH_COUNT = 5                 # lines of the bus whose grid is checked
+FINER = 4                       # the check grid splits every cell this many ways
+BOX_FACTOR = 4                  # the check box lies this many times as far out
+
+
+def accuracy_cases(family, kit, corner):
+    """(check, section) pairs of one family.
+
+    The grid is checked on a 5-line bus and on the endless bus at the corners of
+    the width and spacing sweep. The box is checked at the corners too, on the
+    narrowest, a middle and the widest bus, and on every bus at the widest pitch,
+    where the coupling to the edge lines moves most with the box.
+    """
+    layer = kit.layer(family.layer)
+    widths = [round(m * layer.min_width, 4) for m in (min(structures.WIDTHS), max(structures.WIDTHS))]
+    spacings = [round(m * layer.min_spacing, 4) for m in (min(structures.FIT_SPACINGS),
+                                                            max(structures.FIT_SPACINGS))]
+    counts = structures.SOLVER_COUNTS
+    cases = []
+    for width in widths:
+        for spacing in spacings:
+            cases.append(("pitch", Structure(family, width, spacing, PITCH_COUNT, 1.0).bus,
+                          fieldsolver.cross_section(Structure(family, width, spacing, PITCH_COUNT, 1.0),
+                                                    kit, corner)))
+            cases.append(("pitch", f"{family.name}_w{structures.format_um(width)}_s{structures.format_um(spacing)}"
+                                   "_endless", fieldsolver.infinite_bus(family, width, spacing, kit, corner)))
+            widest = width == widths[-1] and spacing == spacings[-1]
+            for count in counts if widest else (counts[0], counts[len(counts) // 2], counts[-1]):
+                structure = Structure(family, width, spacing, count, 1.0)
+                cases.append(("box", structure.bus, fieldsolver.cross_section(structure, kit, corner)))
+    return cases
+
+
+def accuracy(families, kit, corner, workers=None):
+    """Middle-line change (percent) of every accuracy case; one row per case."""
+    cases, tasks = [], []
+    for family in families:
+        spec = GridSpec.production(kit.layer(family.layer).min_width)
+        for check, name, section in accuracy_cases(family, kit, corner):
+            if check == "pitch":
+                pair = (section, spec.finer(FINER)), (section, spec)
+            elif section.walls == "periodic":
+                pair = (replace(section, lid_distance=BOX_FACTOR * section.lid_distance), spec), (section, spec)
+            else:
+                pair = (section.with_box(BOX_FACTOR * section.box_distance), spec), (section, spec)
+            for role, part in zip(("reference", "production"), pair):
+                tasks.append(Task(f"{name} {check} {role}", *part))
+            cases.append((family, check, name, section))
+    solutions = solve_all(tasks, workers)
+
+    rows = []
+    for number, (family, check, name, section) in enumerate(cases):
+        reference = _middle(solutions[2 * number], section)
+        production = _middle(solutions[2 * number + 1], section)
+        changes = fieldsolver.changes_pct(reference, production)
+        worst, quantity = fieldsolver.worst_change(changes)
+        rows.append({"family": family.name, "check": check, "bus": name,
+                     "box_um": section.box_distance if section.walls != "periodic" else section.lid_distance,
+                     "c_ground_pct": changes["c_ground"],
+                     "c_couple_1_pct": changes.get("c_couple_1", float("nan")),
+                     "values": len(changes), "worst_pct": worst, "worst_of": quantity,
+                     "passes": worst < fieldsolver.ACCURACY_LIMIT_PCT})
+    return pd.DataFrame(rows)
+
+
+def _middle(solution, section):
+    if section.walls == "periodic":
+        return {"c_ground": float(solution.maxwell[0, 0])}
+    return solution.middle()
+
+
+def accuracy_figures(path):
+    """Worst grid and box change (percent) of a written accuracy table, with their buses."""
+    path = Path(path)
+    if not path.is_file():
+        raise SolverError(f"{path}: solver accuracy table missing")
+    frame = pd.read_csv(path)
+    for column in ("check", "bus", "worst_pct"):
+        if column not in frame.columns:
+            raise SolverError(f"{path}: no column {column}")
+    unknown = sorted(set(frame["check"].astype(str)) - {"pitch", "box"})
+    if unknown:
+        raise SolverError(f"{path}: unknown check {', '.join(unknown)}")
+    figures = {}
+    for check in ("pitch", "box"):
+        rows = frame[frame["check"] == check]
+        if rows.empty:
+            raise SolverError(f"{path}: no {check} rows")
+        values = pd.to_numeric(rows["worst_pct"], errors="coerce").to_numpy(dtype=float)
+        if not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise SolverError(f"{path}: a {check} row holds no magnitude")
+        worst = int(np.argmax(values))
+        figures[check] = (float(values[worst]), rows["bus"].iloc[worst])
+    return figures

@@ -15,6 +15,14 @@ set, and judged on a held-out set of bus widths, spacings and lengths that the f
 A family whose held-out worst error exceeds 5% is left out of the written model and listed as an
 open item.
 
+Magic couples a line only to its nearest neighbour, so its buses settle at one neighbour by
+construction. The same buses are therefore also solved by the project's own 2D field solver
+(`enfringe/rc/fieldsolver.py`), which sees every neighbour. It solves Laplace's equation on the
+cross-section by finite volumes on a graded grid inside a grounded box, with the relative
+permittivity of each layer pair chosen so that its parallel plates give Magic's area capacitance.
+Its per-line table has the same format as Magic's and is read by the same parser, so the settling
+count, the plots and the recomputed paper figures take either extractor.
+
 The first structures are three met2 families at the tt extraction style: over a met1 plane, over
 bare substrate, and between met1 and met3 planes. The results, with the run that made each
 figure, are in `doc/results.rst`. Findings of the design review and where each is covered are in
@@ -37,11 +45,18 @@ the virtual environment `.venv` first if it is missing.
 | `build/model/tt/layer_rc.csv` | fitted per-um values on the fit grid of every written family |
 | `build/model/tt/layer_rc_params.csv` | model parameters of every written family |
 | `build/model/tt/heldout_errors.csv`, `fit_summary.csv` | held-out errors per line value, worst per family |
-| `build/model/tt/settling.csv` | settling count of the middle line per family, width and spacing |
-| `build/plots/tt/` | c_ground and c_couple_1 against line position and bus width, held-out error histogram |
+| `build/solver/tt/lines.csv`, `per_length.csv` | the same two tables from the field solver (N = 3 to 21, odd) |
+| `build/solver/tt/endless_bus.csv` | c_ground of a line in an endless bus (one line in one pitch, periodic walls) |
+| `build/solver/tt/accuracy.csv` | middle-line change against a grid four times finer and a box four times as far out |
+| `build/solver/tt/times.csv` | grid size and CPU time of each solve |
+| `build/model/tt/settling.csv` | settling count of the middle line per family, width, spacing and extractor, with its margin |
+| `build/model/tt/three_way.csv` | met2 over met1 at min width: Magic, field solver and the kit's OpenRCX rules |
+| `build/plots/tt/` | c_ground and c_couple_1 against line position and bus width, c_couple_k against k, held-out error histogram |
 | `build/report_tt.md` | short run report with the misses by structure name |
+| `build/run_times.csv` | wall time of each stage of the run |
 
 In `lines.csv`, c_couple_k of line i is its coupling to line i + k, so every pair is held once.
+A 2D solve has no line end, so the solver's end terms are zero.
 
 ## Sign-off
 
@@ -57,6 +72,7 @@ The project needs the following tools on PATH, with the sky130A PDK under `$PDK_
 |------|-----|
 | Magic 8.3 | drawing and extracting the buses |
 | ngspice (45) | delay runs of the recomputed figures |
+| OpenROAD (`openroad`) | an OpenRCX run that shows how the kit's rules tables are read (a test) |
 | OpenSTA (`sta`) | stage timing of later use cases |
 | Yosys | mapping with the written Liberty of later use cases |
 | `signoff` | the project's sign-off |
