@@ -267,9 +267,9 @@ model, which is not built yet (``open:use_case_1:neighbourhood_model``).
    * - DR27
      - high
      - Review of the solver. The settling count was judged against N = 21, but the series
-       keeps falling. Min-pitch met2 over met1 read K = 8, yet N = 21 lies 5.1% above the
-       endless bus and N = 81 still 1.5% above it; met2 over substrate at S = 1.12 um read
-       K = 9, with N = 81 still 2% above the endless bus.
+       keeps falling. Min-pitch met2 over met1 read K = 8, yet in the review's runs N = 21 lay
+       5.1% above the endless bus and N = 81 still 1.5% above it; met2 over substrate at
+       S = 1.12 um read K = 9, with N = 81 still 2% above the endless bus.
      - c_ground is judged against an endless bus, solved directly as one line in one pitch
        with periodic walls and an insulating lid. A count reads "more than 10" while N = 21 is
        still 1% or more away from it. c_couple_1 is judged against the largest N.
@@ -279,9 +279,10 @@ model, which is not built yet (``open:use_case_1:neighbourhood_model``).
    * - DR28
      - medium
      - Review of the solver. The box was checked on the 3-line and the 21-line bus only, with
-       the box moved twice as far out. The 11-line met2 bus over substrate (W 0.14, S 1.12 um,
-       box 40 um) changed by 0.43% at twice and 0.55% at four times the distance, and far
-       couplings were not checked (c_couple_10 of a 21-line bus moved 0.86%).
+       the box moved twice as far out. In the review's runs the 11-line met2 bus over substrate
+       (W 0.14, S 1.12 um, box 40 um) changed by 0.43% at twice and 0.55% at four times the
+       distance, and far couplings were not checked (c_couple_10 of a 21-line bus moved
+       0.86%).
      - With every c_couple_k above 1% of c_ground checked, the coupling from the middle line to
        the edge lines moved most, up to 0.96% at 40 um plus three times the span. The box now
        lies 40 um plus ten times the span from the bus. It is checked at four times that
@@ -291,8 +292,9 @@ model, which is not built yet (``open:use_case_1:neighbourhood_model``).
        checked); the ``solver_box_error`` row.
    * - DR29
      - medium
-     - Review of the solver. Several counts turned on a change within 0.01% of the 1%
-       threshold, and a box four times as far out moved one from "more than 10" to K = 9.
+     - Review of the solver. In the review's runs several counts turned on a change within
+       0.01% of the 1% threshold, and a box four times as far out moved one from "more than
+       10" to K = 9.
      - Each count carries its margin (how far its deciding buses lie from the threshold), and
        the report lists every solver count whose margin is below the solver's measured grid
        plus box error of c_ground.

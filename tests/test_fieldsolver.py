@@ -268,8 +268,8 @@ def endless(sky130, family, production):
 
 
 def test_endless_bus_is_the_tail_of_the_series(sky130, production):
-    # c + a / (N + b) through N = 9 to 21 of the finite buses; over met1 it met
-    # the periodic solve within 0.32% when it was written
+    # c + a / (N + b) through N = 9 to 21 of the finite buses, 0.29% above the
+    # periodic solve over met1 at commit c700f07
     counts = np.array([9.0, 13.0, 17.0, 21.0])
     values = np.array([solve(fieldsolver.cross_section(bus(OVER_MET1, int(n)), sky130, "tt"), production)
                        .middle()["c_ground"] for n in counts])

@@ -31,27 +31,6 @@ WIDTH_LINE   = re.compile(r"WIDTH Table (\d+) entries:((?:\s+\S+)*)")
 DIST_LINE    = re.compile(r"DIST count (\d+) width (\S+)")
 
 
-def column_reading():
-    return (
-        "Each row of a DIST block is one neighbour spacing of a bus line of the block's width. "
-        "Column 1 is the edge-to-edge spacing to the neighbour in um. "
-        "Column 2 is the coupling to that one neighbour, in fF per nm of line length "
-        "(times 1000 for fF/um). "
-        "Column 3 is the ground capacitance of that one side of the line, in fF per nm; "
-        "it already holds the line's share of area capacitance to the planes, so a line with "
-        "neighbours at S on both sides has 2 x column 3 to ground and nothing else. "
-        "Column 4 is a resistance per nm that OpenRCX does not use for these lines; it takes "
-        "wire resistance from the RESOVER blocks. "
-        "The last row has coupling 0 and carries the whole capacitance of a side with no "
-        "neighbour in range: OpenRCX uses it from 4 nm below its spacing upward, and on the open "
-        "side of an edge line. "
-        "Between rows OpenRCX interpolates linearly at spacings snapped to a 4 nm grid, and "
-        "below the first row it uses the first row. "
-        "It does not interpolate in width: a line takes the table of the largest width not "
-        "above its own, and the last table for anything wider."
-    )
-
-
 # ---------------------------------------------------------------------------
 # Data
 # ---------------------------------------------------------------------------
