@@ -1,10 +1,10 @@
-bus delay: 10 mm met2 bus of @count lines, middle line switching
+bus delay: met2 bus of @count lines, @length_um um, middle line switching
 * ---------------------------------------------------------------------------
 * bus_delay.sp: middle line delay with every line and every coupling
 * ---------------------------------------------------------------------------
 * Filled by enfringe/rc/recompute.py. Node line<i>_0 is the driver output and
-* line<i>_10 the far end of line i; the middle line is named middle. Every
-* quiet line is held low by its own buf_8.
+* line<i>_@sections the far end of line i; the middle line is named middle.
+* Every quiet line is held low by its own buf_8.
 
 .include "@header"
 .include "@netlist"
@@ -20,8 +20,8 @@ bus delay: 10 mm met2 bus of @count lines, middle line switching
 .param r_per_um     = @r_per_um
 .param c_total_most = @c_total_most
 
-.param length_um  = 10000
-.param sections   = 10
+.param length_um  = @length_um
+.param sections   = @sections
 .param section_um = {length_um / sections}
 .param r_section  = {r_per_um * section_um}
 
@@ -49,7 +49,7 @@ Vinput  middle_in 0 PULSE(0 {vdd} {start} {slew} {slew} {hold} {4 * hold})
 @drivers
 
 * ---------------------------------------------------------------------------
-* Lines, 10 sections each, section values in ohm and fF
+* Lines, @sections sections each, capacitances in fF
 * ---------------------------------------------------------------------------
 
 @network
@@ -67,10 +67,10 @@ set num_threads=1
 run
 let supply = v(vpwr)[0]
 let half = 0.5 * supply
-meas tran delay_rise trig v(middle_in) val=$&half rise=1 targ v(middle_10) val=$&half rise=1
-meas tran delay_fall trig v(middle_in) val=$&half fall=1 targ v(middle_10) val=$&half fall=1
-meas tran far_high find v(middle_10) when v(middle_in)=$&half fall=1
-let far_low = v(middle_10)[length(v(middle_10)) - 1]
+meas tran delay_rise trig v(middle_in) val=$&half rise=1 targ v(middle_@sections) val=$&half rise=1
+meas tran delay_fall trig v(middle_in) val=$&half fall=1 targ v(middle_@sections) val=$&half fall=1
+meas tran far_high find v(middle_@sections) when v(middle_in)=$&half fall=1
+let far_low = v(middle_@sections)[length(v(middle_@sections)) - 1]
 echo "supply = $&supply"
 echo "delay_rise = $&delay_rise"
 echo "delay_fall = $&delay_fall"

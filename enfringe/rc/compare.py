@@ -14,8 +14,7 @@ class CompareError(Exception):
     pass
 
 
-def _middle(per_length, quantity, key, count, extractor):
-    series = settle.middle_series(per_length, quantity)
+def _middle(series, key, count, extractor):
     if key not in series or count not in series[key]:
         family, width, spacing = key
         raise CompareError(f"{extractor}: no {count}-line bus of {family} at W {width:g} um, S {spacing:g} um")
@@ -36,15 +35,17 @@ def three_way(kit, extractors, family, rules=None):
     width = layer.min_width
     narrow, wide = min(structures.SOLVER_COUNTS), max(structures.SOLVER_COUNTS)
     lower = "substrate" if family.lower == structures.SUBSTRATE else family.lower
+    series = {(name, quantity): settle.middle_series(extractors[name], quantity)
+              for name in ("magic", "solver") for quantity in ("c_ground", "c_couple_1")}
     rows = []
     for multiple in structures.FIT_SPACINGS:
         spacing = round(multiple * layer.min_spacing, 4)
         key = (family.name, width, spacing)
         row = {"spacing_um": spacing}
         for quantity in ("c_ground", "c_couple_1"):
-            row[f"magic_{quantity}"] = _middle(extractors["magic"], quantity, key, narrow, "magic")
+            row[f"magic_{quantity}"] = _middle(series["magic", quantity], key, narrow, "magic")
             for count in (narrow, wide):
-                row[f"solver_n{count}_{quantity}"] = _middle(extractors["solver"], quantity, key, count, "solver")
+                row[f"solver_n{count}_{quantity}"] = _middle(series["solver", quantity], key, count, "solver")
         values = rules.line_values(family.layer, "OVER", lower, width, spacing)
         row["openrcx_c_ground"] = AF_PER_FF * values.ground
         row["openrcx_c_couple_1"] = AF_PER_FF * values.coupling

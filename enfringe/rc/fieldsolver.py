@@ -30,6 +30,10 @@ BOX_PER_SPAN = 10.0
 ACCURACY_LIMIT_PCT = 0.5
 CHECKED_SHARE = 0.01
 
+# the grid check splits every cell this many ways, the box check moves the box this many times out
+FINER = 4
+BOX_FACTOR = 4
+
 # relative asymmetry of a Maxwell matrix that still counts as rounding
 SYMMETRY_TOLERANCE = 1e-6
 
@@ -404,18 +408,34 @@ def changes_pct(reference, other, quantities=None):
     return out
 
 
-def pitch_error(section, spec, factor=4):
-    """Middle-line change (percent) of the production grid against one `factor` times finer."""
-    production = solve(section, spec).middle()
-    finer = solve(section, spec.finer(factor)).middle()
-    return changes_pct(finer, production)
+def check_pair(check, section, spec):
+    """(reference, production) pairs of cross-section and grid for a grid or box check.
+
+    The grid check splits every cell FINER ways. The box check moves the walls and
+    lid, or the lid alone of an endless bus, BOX_FACTOR times as far out.
+    """
+    production = (section, spec)
+    if check == "pitch":
+        return (section, spec.finer(FINER)), production
+    if check == "box" and section.walls == "periodic":
+        return (replace(section, lid_distance=BOX_FACTOR * section.lid_distance), spec), production
+    if check == "box":
+        return (section.with_box(BOX_FACTOR * section.box_distance), spec), production
+    raise SolverError(f"unknown check {check!r}")
 
 
-def box_error(section, spec, factor=4):
-    """Middle-line change (percent) when the box is moved `factor` times as far out."""
-    near = solve(section, spec).middle()
-    far = solve(section.with_box(factor * section.box_distance), spec).middle()
-    return changes_pct(far, near)
+def check_error(check, section, spec):
+    """Middle-line change (percent) of the production solve against the check's reference."""
+    reference, production = (solve(*pair).middle() for pair in check_pair(check, section, spec))
+    return changes_pct(reference, production)
+
+
+def pitch_error(section, spec):
+    return check_error("pitch", section, spec)
+
+
+def box_error(section, spec):
+    return check_error("box", section, spec)
 
 
 def worst_change(changes):

@@ -188,14 +188,15 @@ def run(kit, build="build", workers=None):
         clock.mark(corner, "field solver, grid and box checks")
 
         extractors = {"magic": per_length[per_length["corner"] == corner], "solver": solver_per_length}
+        limits = solver.infinite_limits(endless)
         settling = pd.concat([settle.settling_table(extractors["magic"], "magic"),
-                              settle.settling_table(solver_per_length, "solver", solver.infinite_limits(endless))])
+                              settle.settling_table(solver_per_length, "solver", limits)])
         settling.insert(1, "corner", corner)
         settling["within_solver_error"] = within_error(settling, accuracy)
         settling.to_csv(out / "settling.csv", index=False)
         three_way = compare.three_way(kit, extractors, structures.Family("met2", "met1"))
         three_way.to_csv(out / "three_way.csv", index=False, float_format="%.6g")
-        plots = write_plots(kit, build, corner, families, extractors, solver.infinite_limits(endless), heldout)
+        plots = write_plots(kit, build, corner, families, extractors, limits, heldout)
         write_report(build, corner, summary, heldout, settling, accuracy, three_way, plots)
         clock.mark(corner, "settling, comparison, plots and report")
         results[corner] = summary

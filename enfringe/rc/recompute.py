@@ -110,15 +110,14 @@ def three_line_values(per_length, family, width, spacing, count):
 def bus_values(per_length, family, width, spacing, count):
     """r_per_um (ohm/um), c_ground per line and the coupling matrix (fF/um) of a whole bus."""
     bus = bus_name(family, width, spacing, count)
-    ground = [_value(_row(per_length, bus, line), "c_ground", bus) for line in range(count)]
+    rows = [_row(per_length, bus, line) for line in range(count)]
+    ground = [_value(row, "c_ground", bus) for row in rows]
     coupling = [[0.0] * count for _ in range(count)]
-    for line in range(count):
-        row = _row(per_length, bus, line)
+    for line, row in enumerate(rows):
         for k in range(1, count - line):
             value = _value(row, f"c_couple_{k}", bus)
             coupling[line][line + k] = coupling[line + k][line] = value
-    return {"r_per_um": _value(_row(per_length, bus, middle_line(count)), "r_per_um", bus),
-            "c_ground": ground, "coupling": coupling}
+    return {"r_per_um": _value(rows[middle_line(count)], "r_per_um", bus), "c_ground": ground, "coupling": coupling}
 
 
 # ---------------------------------------------------------------------------
@@ -190,8 +189,8 @@ def write_bus_deck(values, header, netlist, inv_subckt, folder):
     drivers, network = bus_network(values)
     text = _Deck(BUS_TEMPLATE.read_text()).substitute(
         header=Path(header).resolve(), netlist=Path(netlist).resolve(), inv_subckt=inv_subckt.strip(),
-        count=len(ground), r_per_um=f"{values['r_per_um']:.9g}", c_total_most=f"{most:.9g}",
-        drivers=drivers, network=network)
+        count=len(ground), length_um=f"{LENGTH_UM:g}", sections=SECTIONS, r_per_um=f"{values['r_per_um']:.9g}",
+        c_total_most=f"{most:.9g}", drivers=drivers, network=network)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / BUS_DECK
     deck.write_text(text)

@@ -24,7 +24,7 @@ class Settling:
         return f"more than {self.neighbours}" if self.more_than else str(self.neighbours)
 
 
-def _changes(series, threshold, limit):
+def _changes(series, limit):
     counts = sorted(series)
     if len(counts) < 2:
         raise SettleError(f"a settling series needs two or more bus widths, got {counts}")
@@ -40,15 +40,7 @@ def _changes(series, threshold, limit):
     return counts, changes, judged
 
 
-def settling_count(series, threshold=THRESHOLD, limit=None):
-    """Settling count of one middle-line series {N: value} with odd N.
-
-    Each N is compared with `limit`, the value of an endless bus, or without one
-    with the largest N. K = (N - 1) / 2 is the smallest count such that every N
-    at or above 2K + 1 lies within the threshold. Where the largest N judged is
-    still the threshold or more away, the answer is 'more than' the largest K.
-    """
-    counts, changes, judged = _changes(series, threshold, limit)
+def _count(counts, changes, judged, threshold):
     if changes[judged[-1]] >= threshold:
         return Settling((counts[-1] - 1) // 2, True)
     settled = counts[-1]
@@ -59,6 +51,17 @@ def settling_count(series, threshold=THRESHOLD, limit=None):
     return Settling((settled - 1) // 2, False)
 
 
+def settling_count(series, threshold=THRESHOLD, limit=None):
+    """Settling count of one middle-line series {N: value} with odd N.
+
+    Each N is compared with `limit`, the value of an endless bus, or without one
+    with the largest N. K = (N - 1) / 2 is the smallest count such that every N
+    at or above 2K + 1 lies within the threshold. Where the largest N judged is
+    still the threshold or more away, the answer is 'more than' the largest K.
+    """
+    return _count(*_changes(series, limit), threshold)
+
+
 def margin(series, threshold=THRESHOLD, limit=None):
     """How far the deciding N lie from the threshold, as a share of the reference.
 
@@ -66,8 +69,8 @@ def margin(series, threshold=THRESHOLD, limit=None):
     for a 'more than' count on the largest N judged; a change of the series by
     this much would move the count.
     """
-    counts, changes, judged = _changes(series, threshold, limit)
-    result = settling_count(series, threshold, limit)
+    counts, changes, judged = _changes(series, limit)
+    result = _count(counts, changes, judged, threshold)
     if result.more_than:
         return changes[judged[-1]] - threshold
     settled = 2 * result.neighbours + 1

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import time
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -147,8 +147,6 @@ def infinite_limits(frame):
 # ---------------------------------------------------------------------------
 
 PITCH_COUNT = 5                 # lines of the bus whose grid is checked
-FINER = 4                       # the check grid splits every cell this many ways
-BOX_FACTOR = 4                  # the check box lies this many times as far out
 
 
 def accuracy_cases(family, kit, corner):
@@ -167,9 +165,8 @@ def accuracy_cases(family, kit, corner):
     cases = []
     for width in widths:
         for spacing in spacings:
-            cases.append(("pitch", Structure(family, width, spacing, PITCH_COUNT, 1.0).bus,
-                          fieldsolver.cross_section(Structure(family, width, spacing, PITCH_COUNT, 1.0),
-                                                    kit, corner)))
+            structure = Structure(family, width, spacing, PITCH_COUNT, 1.0)
+            cases.append(("pitch", structure.bus, fieldsolver.cross_section(structure, kit, corner)))
             cases.append(("pitch", f"{family.name}_w{structures.format_um(width)}_s{structures.format_um(spacing)}"
                                    "_endless", fieldsolver.infinite_bus(family, width, spacing, kit, corner)))
             widest = width == widths[-1] and spacing == spacings[-1]
@@ -185,12 +182,7 @@ def accuracy(families, kit, corner, workers=None):
     for family in families:
         spec = GridSpec.production(kit.layer(family.layer).min_width)
         for check, name, section in accuracy_cases(family, kit, corner):
-            if check == "pitch":
-                pair = (section, spec.finer(FINER)), (section, spec)
-            elif section.walls == "periodic":
-                pair = (replace(section, lid_distance=BOX_FACTOR * section.lid_distance), spec), (section, spec)
-            else:
-                pair = (section.with_box(BOX_FACTOR * section.box_distance), spec), (section, spec)
+            pair = fieldsolver.check_pair(check, section, spec)
             for role, part in zip(("reference", "production"), pair):
                 tasks.append(Task(f"{name} {check} {role}", *part))
             cases.append((family, check, name, section))
@@ -198,8 +190,8 @@ def accuracy(families, kit, corner, workers=None):
 
     rows = []
     for number, (family, check, name, section) in enumerate(cases):
-        reference = _middle(solutions[2 * number], section)
-        production = _middle(solutions[2 * number + 1], section)
+        reference = solutions[2 * number].middle()
+        production = solutions[2 * number + 1].middle()
         changes = fieldsolver.changes_pct(reference, production)
         worst, quantity = fieldsolver.worst_change(changes)
         rows.append({"family": family.name, "check": check, "bus": name,
@@ -209,12 +201,6 @@ def accuracy(families, kit, corner, workers=None):
                      "values": len(changes), "worst_pct": worst, "worst_of": quantity,
                      "passes": worst < fieldsolver.ACCURACY_LIMIT_PCT})
     return pd.DataFrame(rows)
-
-
-def _middle(solution, section):
-    if section.walls == "periodic":
-        return {"c_ground": float(solution.maxwell[0, 0])}
-    return solution.middle()
 
 
 def accuracy_figures(path):
