@@ -6,6 +6,9 @@ PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 
+# RUN_FLAGS=--sampled solves every fourth settling series at ss and ff (CI)
+RUN_FLAGS ?=
+
 .PHONY: run test signoff clean
 
 $(VENV)/.ready: pyproject.toml
@@ -15,7 +18,7 @@ $(VENV)/.ready: pyproject.toml
 	touch $@
 
 run: $(VENV)/.ready
-	$(PY) -m enfringe.cli run
+	$(PY) -m enfringe.cli run $(RUN_FLAGS)
 
 test: $(VENV)/.ready
 	$(PY) -m pytest -q

@@ -15,10 +15,16 @@ import pandas as pd  # noqa: E402
 from enfringe import kit as kit_module  # noqa: E402
 from enfringe.rc import recompute  # noqa: E402
 
-# Only tt is extracted, so every corner pairs the tt wire values with its own transistor models.
-# extractor: (figure prefix, per-length table)
-PER_LENGTH = {"magic":  ("",        ROOT / "build" / "extract" / "tt" / "per_length.csv"),
-              "solver": ("solver_", ROOT / "build" / "solver" / "tt" / "per_length.csv")}
+# Magic's values are the corner's own extraction. CI solves only a sample of the solver
+# series at ss and ff, so the solver figures pair the tt wire values with each corner's
+# transistor models.
+SOLVER_CORNER = "tt"
+
+
+def per_length_tables(corner):
+    """extractor: (figure prefix, per-length table)"""
+    return {"magic":  ("",        ROOT / "build" / "extract" / corner / "per_length.csv"),
+            "solver": ("solver_", ROOT / "build" / "solver" / SOLVER_CORNER / "per_length.csv")}
 
 FIGURES = ("caf_change_near_pct", "caf_change_far_pct", "delay_change_near_pct", "delay_change_far_pct",
            "bus_delay_change_near_pct", "bus_delay_change_far_pct")
@@ -52,14 +58,15 @@ def main():
         vdd = float(environment("SIGNOFF_VDD"))
     except ValueError:
         raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
-    for _, path in PER_LENGTH.values():
+    tables = per_length_tables(environment("SIGNOFF_CORNER"))
+    for _, path in tables.values():
         if not path.is_file():
             raise BenchError(f"{path}: per-length table missing; run make run first")
 
     kit = kit_module.load()
     met2 = kit.layer("met2")
     inv = kit.cell_subckt("sky130_fd_sc_hd__inv_1")
-    for extractor, (prefix, path) in PER_LENGTH.items():
+    for extractor, (prefix, path) in tables.items():
         per_length = pd.read_csv(path)
         figures = recompute.recompute(per_length, header, netlist, inv, folder / extractor, vdd,
                                       met2.min_width, met2.min_spacing)

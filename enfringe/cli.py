@@ -9,13 +9,13 @@ from pathlib import Path
 
 from enfringe import kit as kit_module
 from enfringe import pending
-from enfringe.rc import flow, solver
+from enfringe.rc import compare, flow, solver
 
 
 def command_run(args):
     start = time.monotonic()
     kit = kit_module.load(args.kit)
-    results = flow.run(kit, args.build, args.jobs)
+    results = flow.run(kit, args.build, args.jobs, args.sampled)
     for corner, summary in results.items():
         for _, row in summary.iterrows():
             state = "written" if row["written"] else "left out"
@@ -30,10 +30,19 @@ def command_fit_figures(args):
     pending_path = Path(args.pending)
     if not pending_path.is_file():
         raise flow.FlowError(f"{pending_path}: the list of open items is missing")
-    ground, coupling, families = flow.unseen_figures(kit, args.build, pending_path.read_text())
-    print(f"families = {len(families)}")
-    print(f"ground_unseen_worst_pct = {ground:.6g}")
-    print(f"coupling_unseen_worst_pct = {coupling:.6g}")
+    ground, coupling, written = flow.unseen_figures(kit, args.build, pending_path.read_text())
+    print(f"families = {len(written)}")
+    print(f"ground_unseen_worst_pct = {ground[0]:.6g}")
+    print(f"* worst held-out c_ground: {ground[1]}")
+    print(f"coupling_unseen_worst_pct = {coupling[0]:.6g}")
+    print(f"* worst held-out coupling: {coupling[1]}")
+    return 0
+
+
+def command_kit_figures(args):
+    medians = compare.kit_figures(args.build, flow.CORNERS)
+    for corner, value in medians.items():
+        print(f"median_{corner}_pct = {value:.6g}")
     return 0
 
 
@@ -65,11 +74,16 @@ def main(argv=None):
 
     run = commands.add_parser("run", help="extract, fit and report use case 1")
     run.add_argument("--jobs", type=int, default=None, help="worker count (default: the cores)")
+    run.add_argument("--sampled", action="store_true",
+                     help="solve every fourth bus of the settling series at ss and ff")
     run.set_defaults(handler=command_run)
 
     figures = commands.add_parser("fit-figures", help="held-out worst errors for signoff")
     figures.add_argument("--pending", default="signoff/pending")
     figures.set_defaults(handler=command_fit_figures)
+
+    kit_rc = commands.add_parser("kit-figures", help="median error against the kit's OpenRCX rules per corner")
+    kit_rc.set_defaults(handler=command_kit_figures)
 
     accuracy = commands.add_parser("solver-figures", help="field-solver grid and box changes for signoff")
     accuracy.add_argument("--corner", default="tt")

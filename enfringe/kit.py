@@ -48,6 +48,8 @@ class Layer:
     min_spacing: float      # um, tech LEF
     bottom: float           # um, Magic height
     thickness: float        # um, Magic height
+    pitch: float            # um, tech LEF, across the preferred direction
+    direction: str          # HORIZONTAL or VERTICAL, tech LEF
 
 
 @dataclass(frozen=True)
@@ -137,7 +139,9 @@ def load(name="sky130A", pdk_root=None):
         if not path.is_file():
             raise KitError(f"kit {name}: missing {path}")
 
-    rules = parse_tech_lef(tech_lef.read_text(), str(tech_lef))
+    lef_text = tech_lef.read_text()
+    rules = parse_tech_lef(lef_text, str(tech_lef))
+    tracks = parse_tech_lef_tracks(lef_text, str(tech_lef))
     extract = parse_magic_extract(magic_tech.read_text(), str(magic_tech))
 
     layers = {}
@@ -148,8 +152,11 @@ def load(name="sky130A", pdk_root=None):
         if magic_type not in extract["heights"]:
             raise KitError(f"{magic_tech}: no height of {magic_type}")
         bottom, thickness = extract["heights"][magic_type]
+        if layer not in tracks:
+            raise KitError(f"{tech_lef}: no PITCH or DIRECTION of {layer}")
         width, spacing = rules[layer]
-        layers[layer] = Layer(layer, width, spacing, bottom, thickness)
+        pitch, direction = tracks[layer]
+        layers[layer] = Layer(layer, width, spacing, bottom, thickness, pitch, direction)
 
     corners = {}
     for corner, (lib_corner, style, rc) in CORNERS.items():
@@ -188,6 +195,45 @@ def parse_tech_lef(text, source="tech LEF"):
     if not rules:
         raise KitError(f"{source}: no routing layer found")
     return rules
+
+
+def tech_lef_routing_layers(text):
+    """Body of each routing layer, comments removed."""
+    layers = {}
+    for match in re.finditer(r"^LAYER\s+(\S+)\s*$(.*?)^END\s+\1\s*$", text, re.S | re.M):
+        body = _strip_lef_comments(match.group(2))
+        if re.search(r"\bTYPE\s+ROUTING\s*;", body):
+            layers[match.group(1)] = body
+    return layers
+
+
+def parse_tech_lef_tracks(text, source="tech LEF"):
+    """Routing pitch (um) across the preferred direction and that direction, per routing layer."""
+    tracks = {}
+    for name, body in tech_lef_routing_layers(text).items():
+        direction = re.search(r"^\s*DIRECTION\s+(\S+)\s*;", body, re.M)
+        pitch = re.search(r"^\s*PITCH\s+([^;]*);", body, re.M)
+        if not direction or not pitch:
+            raise KitError(f"{source}: layer {name} has no readable DIRECTION or PITCH")
+        direction = direction.group(1)
+        if direction not in ("HORIZONTAL", "VERTICAL"):
+            raise KitError(f"{source}: layer {name} has direction {direction}, not HORIZONTAL or VERTICAL")
+        try:
+            values = [float(word) for word in pitch.group(1).split()]
+        except ValueError:
+            raise KitError(f"{source}: layer {name} has an unreadable PITCH: {pitch.group(1).strip()}") from None
+        if len(values) not in (1, 2) or min(values) <= 0:
+            raise KitError(f"{source}: layer {name} has an unreadable PITCH: {pitch.group(1).strip()}")
+
+        # PITCH x y: vertical tracks repeat along x, horizontal ones along y
+        if len(values) == 2:
+            pitch = values[0] if direction == "VERTICAL" else values[1]
+        else:
+            pitch = values[0]
+        tracks[name] = (pitch, direction)
+    if not tracks:
+        raise KitError(f"{source}: no routing layer found")
+    return tracks
 
 
 def _strip_lef_comments(body):

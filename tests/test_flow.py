@@ -18,42 +18,64 @@ def kit():
     return kit_module.load()
 
 
-def build_folder(path, kit, written, fitted):
-    models = {family: synthetic.known_model(family.name) for family in fitted}
+def build_folder(path, kit, written, fitted, corner="tt"):
+    models = {family: synthetic.known_model(family.name, corner) for family in fitted}
     rows = []
     for family, model in models.items():
-        rows.append(synthetic.line_table(model, structures.heldout_set(family, kit)).frame)
-    extract.LineTable(pd.concat(rows)).write(path / "extract" / "tt" / "lines.csv")
-    fit.write_parameters([models[f] for f in written], path / "model" / "tt" / "layer_rc_params.csv")
-    fit.write_parameters(list(models.values()), path / "model" / "tt" / "all_params.csv")
+        rows.append(synthetic.line_table(model, structures.heldout_set(family, kit), corner).frame)
+    extract.LineTable(pd.concat(rows)).write(path / "extract" / corner / "lines.csv")
+    fit.write_parameters([models[f] for f in written], path / "model" / corner / "layer_rc_params.csv")
+    fit.write_parameters(list(models.values()), path / "model" / corner / "all_params.csv")
     return models
 
 
 def test_figures_of_exact_models_are_zero(tmp_path, kit):
     build_folder(tmp_path, kit, [NEAR, FAR], [NEAR, FAR])
-    ground, coupling, families = flow.unseen_figures(kit, tmp_path, "")
+    ground, coupling, written = flow.unseen_figures(kit, tmp_path, "", ("tt",))
     # the table is written to 6 significant digits
-    assert ground < 0.01 and coupling < 0.01
-    assert families == ["met2_over_met1", "met2_over_sub"]
+    assert ground[0] < 0.01 and coupling[0] < 0.01
+    assert written == ["met2_over_met1/tt", "met2_over_sub/tt"]
 
 
 def test_family_left_out_must_be_listed(tmp_path, kit):
     build_folder(tmp_path, kit, [NEAR], [NEAR, FAR])
-    with pytest.raises(flow.FlowError, match="met2_over_sub"):
-        flow.unseen_figures(kit, tmp_path, "open:use_case_1:corner_ss   not run yet at all\n")
-    ground, _, families = flow.unseen_figures(
-        kit, tmp_path, "open:model:met2_over_sub/tt   held-out c_ground worst 6.1%, left out\n")
-    assert families == ["met2_over_met1"]
+    with pytest.raises(flow.FlowError, match="met2_over_sub/tt"):
+        flow.unseen_figures(kit, tmp_path, "open:use_case_1:corner_ss   not run yet at all\n", ("tt",))
+
+    # the row must name the corner too
+    with pytest.raises(flow.FlowError, match="met2_over_sub/tt"):
+        flow.unseen_figures(kit, tmp_path, "open:model:met2_over_sub/ss   left out\n", ("tt",))
+    ground, _, written = flow.unseen_figures(
+        kit, tmp_path, "open:model:met2_over_sub/tt   held-out c_ground worst 6.1%, left out\n", ("tt",))
+    assert written == ["met2_over_met1/tt"]
 
 
 def test_worst_is_taken_over_written_families(tmp_path, kit):
     models = build_folder(tmp_path, kit, [NEAR, FAR], [NEAR, FAR])
     models[FAR].area_slope *= 1.2
     fit.write_parameters(list(models.values()), tmp_path / "model" / "tt" / "layer_rc_params.csv")
-    ground, coupling, _ = flow.unseen_figures(kit, tmp_path, "")
-    assert ground > 5.0 and coupling < 0.01
+    ground, coupling, _ = flow.unseen_figures(kit, tmp_path, "", ("tt",))
+    assert ground[0] > 5.0 and coupling[0] < 0.01
+    assert ground[1].startswith("met2_over_sub_") and ground[1].endswith("c_ground at tt")
 
 
 def test_missing_build_fails(tmp_path, kit):
     with pytest.raises(extract.ExtractionError, match="missing"):
-        flow.unseen_figures(kit, tmp_path, "")
+        flow.unseen_figures(kit, tmp_path, "", ("tt",))
+
+
+def test_unknown_corner_fails(tmp_path, kit):
+    build_folder(tmp_path, kit, [NEAR], [NEAR])
+    with pytest.raises(kit_module.KitError, match="no corner 'nocorner'.*tt, ss, ff"):
+        flow.unseen_figures(kit, tmp_path, "", ("nocorner",))
+
+
+@pytest.mark.parametrize("worse", ["tt", "ss"])
+def test_worst_is_taken_over_corners(tmp_path, kit, worse):
+    for corner in ("tt", "ss"):
+        models = build_folder(tmp_path, kit, [NEAR], [NEAR], corner)
+        models[NEAR].area_slope *= 1.10 if corner == worse else 1.02
+        fit.write_parameters(list(models.values()), tmp_path / "model" / corner / "layer_rc_params.csv")
+    ground, _, written = flow.unseen_figures(kit, tmp_path, "", ("tt", "ss"))
+    assert ground[1].endswith(f"c_ground at {worse}")
+    assert written == ["met2_over_met1/tt", "met2_over_met1/ss"]

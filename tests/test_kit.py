@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from enfringe.kit import KitError, load, parse_magic_extract, parse_tech_lef
+from enfringe.kit import KitError, load, parse_magic_extract, parse_tech_lef, parse_tech_lef_tracks
 
 CASES = Path(__file__).with_name("cases")
 
@@ -98,3 +98,60 @@ def test_lef_comments_and_cut_layers_ignored():
     path = CASES / "tech_lef_commented_spacing.lef"
     rules = parse_tech_lef(path.read_text(), str(path))
     assert rules == {"met2": (0.14, 0.14)}
+
+
+# ---------------------------------------------------------------------------
+# Routing pitch and direction
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, pitch, direction", [
+    # read from the nom tech LEF: li1 "PITCH 0.46 0.34" and VERTICAL, met2 "PITCH 0.46",
+    # met1 "PITCH 0.34" and HORIZONTAL
+    ("li1",  0.46, "VERTICAL"),
+    ("met1", 0.34, "HORIZONTAL"),
+    ("met2", 0.46, "VERTICAL"),
+])
+def test_tracks(sky130, name, pitch, direction):
+    layer = sky130.layer(name)
+    assert layer.pitch == pytest.approx(pitch)
+    assert layer.direction == direction
+
+
+def _lef_layer(direction, pitch):
+    return (f"LAYER m9\n  TYPE ROUTING ;\n  DIRECTION {direction} ;\n  PITCH {pitch} ;\n"
+            f"  WIDTH 0.1 ;\nEND m9\n")
+
+
+@pytest.mark.parametrize("direction, pitch, expected", [
+    ("VERTICAL",   "0.5 0.3", 0.5),
+    ("VERTICAL",   "0.3 0.5", 0.3),
+    ("HORIZONTAL", "0.5 0.3", 0.3),
+    ("HORIZONTAL", "0.3 0.5", 0.5),
+    ("HORIZONTAL", "0.4",     0.4),
+])
+def test_pitch_follows_direction(direction, pitch, expected):
+    assert parse_tech_lef_tracks(_lef_layer(direction, pitch)) == {"m9": (expected, direction)}
+
+
+@pytest.mark.parametrize("direction, pitch, message", [
+    ("DIAG45",   "0.4",         "direction DIAG45"),
+    ("VERTICAL", "0.4 wide",    "unreadable PITCH: 0.4 wide"),
+    ("VERTICAL", "0.4 0.4 0.4", "unreadable PITCH"),
+    ("VERTICAL", "0",           "unreadable PITCH: 0"),
+    ("VERTICAL", "",            "unreadable PITCH"),
+])
+def test_garbled_tracks(direction, pitch, message):
+    with pytest.raises(KitError, match=rf"small\.lef: layer m9 .*{message}"):
+        parse_tech_lef_tracks(_lef_layer(direction, pitch), "small.lef")
+
+
+def test_lef_layer_without_pitch():
+    path = CASES / "tech_lef_commented_spacing.lef"
+    with pytest.raises(KitError, match=r"tech_lef_commented_spacing\.lef: layer met2 has no readable DIRECTION or PITCH"):
+        parse_tech_lef_tracks(path.read_text(), str(path))
+
+
+def test_commented_pitch_ignored():
+    text = _lef_layer("VERTICAL", "0.4").replace("  PITCH 0.4 ;\n", "  # PITCH 0.4 ;\n")
+    with pytest.raises(KitError, match="no readable DIRECTION or PITCH"):
+        parse_tech_lef_tracks(text)

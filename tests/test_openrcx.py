@@ -9,7 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from enfringe.rc.openrcx import RulesError, read_rules, rules_path
+from enfringe.kit import ROUTING_LAYERS
+from enfringe.rc.openrcx import RulesError, parse_rules, read_rules, rules_path
+from enfringe.rc.structures import FIT_SPACINGS
 
 CASES = Path(__file__).with_name("cases")
 SMALL = CASES / "openrcx_small.calibre"
@@ -19,6 +21,11 @@ TECH_LEF = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/sky1
 @pytest.fixture(scope="module")
 def small():
     return read_rules(SMALL)
+
+
+@pytest.fixture(scope="module")
+def variants(sky130):
+    return {variant: read_rules(rules_path(sky130, variant)) for variant in ("min", "max")}
 
 
 # ---------------------------------------------------------------------------
@@ -31,6 +38,56 @@ def test_met2_over_met1_entry(nom):
     assert nom.block("met2", "OVER", "met1").title == "Metal 3 OVER 2"
     assert values.coupling == pytest.approx(0.0994973, rel=1e-9)
     assert values.ground == pytest.approx(2 * 0.0229245, rel=1e-9)
+
+
+def test_met2_between_met1_met3_entry(nom):
+    # nom file, block "Metal 3 OVER 2 UNDER 4" on line 832, row on line 835:
+    # "0.28 6.79252e-05 3.80803e-05 0.000618813" (spacing, coupling, fringe, resistance)
+    block = nom.block("met2", "OVERUNDER", ("met1", "met3"))
+    assert (block.title, block.line) == ("Metal 3 OVER 2 UNDER 4", 832)
+    assert block.tables[0].rows[1].line == 835
+    values = nom.line_values("met2", "OVERUNDER", ("met1", "met3"), 0.14, 0.28)
+    assert values.coupling == pytest.approx(0.0679252, rel=1e-9)
+    assert values.ground == pytest.approx(2 * 0.0380803, rel=1e-9)
+
+
+def test_met2_over_met1_entry_min_max(variants):
+    # block "Metal 3 OVER 2" on line 660 of both files, row on line 663:
+    # max "0.28 7.89221e-05 3.80116e-05 0.000832338"
+    # min "0.28 6.53841e-05 2.21511e-05 0.000468355"
+    expected = {"max": (0.0789221, 0.0380116), "min": (0.0653841, 0.0221511)}
+    for variant, (coupling, fringe) in expected.items():
+        values = variants[variant].line_values("met2", "OVER", "met1", 0.14, 0.28)
+        assert variants[variant].block("met2", "OVER", "met1").line == 660
+        assert values.coupling == pytest.approx(coupling, rel=1e-9), variant
+        assert values.ground == pytest.approx(2 * fringe, rel=1e-9), variant
+
+
+def _kit_lookups():
+    """Lookup of every one-plane and two-plane family of the kit."""
+    lookups = []
+    for index, layer in enumerate(ROUTING_LAYERS):
+        lookups += [(layer, "OVER", plane) for plane in ("substrate",) + ROUTING_LAYERS[:index]]
+    lookups += [(ROUTING_LAYERS[index], "OVERUNDER", (ROUTING_LAYERS[index - 1], ROUTING_LAYERS[index + 1]))
+                for index in range(1, len(ROUTING_LAYERS) - 1)]
+    return lookups
+
+
+def test_max_holds_the_higher_rc(sky130, variants):
+    low, high = variants["min"], variants["max"]
+    lookups = _kit_lookups()
+    assert len(lookups) == 25
+    for layer, kind, plane in lookups:
+        rules = sky130.layer(layer)
+        for multiple in FIT_SPACINGS:
+            spacing = round(multiple * rules.min_spacing, 4)
+            if spacing >= sky130.sidehalo:
+                continue
+            small = low.line_values(layer, kind, plane, rules.min_width, spacing)
+            large = high.line_values(layer, kind, plane, rules.min_width, spacing)
+            assert large.ground + 2 * large.coupling > small.ground + 2 * small.coupling, (layer, plane, spacing)
+        rows = zip(low.block(layer, kind, plane).tables[0].rows, high.block(layer, kind, plane).tables[0].rows)
+        assert all(b.resistance > a.resistance for a, b in rows), (layer, plane)
 
 
 def test_units_against_magic(sky130, nom):
@@ -109,6 +166,67 @@ def test_rejected(name, reason):
     with pytest.raises(RulesError, match=reason) as caught:
         read_rules(CASES / name)
     assert name in str(caught.value)
+
+
+# Small file with an OVERUNDER section after its OVER section
+OVERUNDER_HEAD = SMALL.read_text().replace("""Metal 2 UNDER
+WIDTH Table 0 entries: 
+END DensityModel 0""", """Metal 2 OVERUNDER
+WIDTH Table 1 entries:  0.2
+
+Metal 2 OVER 1 UNDER 3
+DIST count 3 width 0.2
+0.2 0.0001 2e-05 0.0009
+0.4 6e-05 3e-05 0.0009
+0.8 0 5e-05 0.0009""")
+OVERUNDER_END = "\nEND DIST\nEND DensityModel 0\n"
+
+
+def _overunder_line(text, line):
+    return next(n for n, raw in enumerate(text.splitlines(), 1) if raw == line)
+
+
+def test_overunder_table():
+    rules = parse_rules(OVERUNDER_HEAD + OVERUNDER_END, "overunder.calibre")
+    values = rules.line_values(2, "OVERUNDER", (1, 3), 0.2, 0.3)
+    assert values.coupling == pytest.approx(0.08, rel=1e-12)
+    assert values.ground == pytest.approx(2 * 0.025, rel=1e-12)
+    block = rules.find_block(2, "OVERUNDER", (1, 3))
+    assert block.covers(0.2) and block.covers(0.2 + 0.5e-6) and block.covers(0.2 - 0.5e-6)
+    assert not block.covers(0.2 + 2e-6) and not block.covers(0.2 - 2e-6)
+    assert rules.find_block(2, "OVERUNDER", (0, 3)) is None
+    assert rules.find_block(2, "UNDER", 3) is None
+    assert rules.title(2, "OVERUNDER", (0, 3)) == "Metal 2 OVER 0 UNDER 3"
+
+
+@pytest.mark.parametrize("cut, reason", [
+    # file ends inside the OVERUNDER table
+    (lambda text: text.rsplit("\n", 1)[0] + "\n", "file ends inside the DIST table of line {dist} \\(truncated\\)"),
+    # block line, then the end of the model
+    (lambda text: text.split("DIST count 3")[0] + "END DensityModel 0\n",
+     "expected a DIST line, found 'END DensityModel 0'"),
+    # block line, then the end of the file
+    (lambda text: text.split("DIST count 3")[0], "file ends before the block's DIST table \\(truncated\\)"),
+    # fewer rows than counted
+    (lambda text: text.replace("0.4 6e-05 3e-05 0.0009\n", "") + OVERUNDER_END, "DIST count 3, but 2 rows follow"),
+    # a row with three numbers
+    (lambda text: text.replace("0.4 6e-05 3e-05 0.0009", "0.4 6e-05 3e-05") + OVERUNDER_END,
+     "unparsed line '0.4 6e-05 3e-05' \\(a row has 4 numbers\\)"),
+    # UNDER twice on the block line
+    (lambda text: text.replace("Metal 2 OVER 1 UNDER 3", "Metal 2 UNDER 1 UNDER 3") + OVERUNDER_END,
+     "unreadable block line 'Metal 2 UNDER 1 UNDER 3'"),
+    # block without its section
+    (lambda text: text.replace("Metal 2 OVERUNDER\nWIDTH Table 1 entries:  0.2\n", "") + OVERUNDER_END,
+     "'Metal 2 OVER 1 UNDER 3' before its 'Metal 2 OVERUNDER' section"),
+    # plane above LayerCount
+    (lambda text: text.replace("Metal 2 OVER 1 UNDER 3", "Metal 2 OVER 1 UNDER 4") + OVERUNDER_END,
+     "plane 4 beyond LayerCount 3"),
+])
+def test_rejected_overunder(cut, reason):
+    text = cut(OVERUNDER_HEAD)
+    dist = _overunder_line(OVERUNDER_HEAD, "DIST count 3 width 0.2")
+    with pytest.raises(RulesError, match=r"overunder\.calibre:\d+: " + reason.format(dist=dist)):
+        parse_rules(text, "overunder.calibre")
 
 
 def test_missing_file(tmp_path):

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 def test_committed_list_reads_and_holds_no_accuracy_row():
     entries = pending.check(ROOT / "signoff" / "pending")
     keys = [key for key, _ in entries]
-    for part in ("corner_ss", "corner_ff", "layer_rc_tcl", "sky130_fd_sc_hd__ebufn_2", "one_section",
+    for part in ("neighbourhood_model", "sky130_fd_sc_hd__ebufn_2", "one_section",
                  "pf_as_ff", "second_neighbour", "ground_wrong_end", "klayout_pex"):
         assert any(part in key for key in keys), part
 

@@ -79,3 +79,40 @@ def test_each_family_is_fitted_alone(kit, monkeypatch):
     monkeypatch.setattr(fit, "fit_family", spy)
     flow.fit_families(kit, table, per_length, "tt", families)
     assert calls == [(family.name, {family.name}) for family in families]
+
+
+def test_kit_families():
+    families = structures.kit_families()
+    names = [family.name for family in families]
+    assert len(names) == len(set(names)) == 25
+    assert sum(1 for family in families if family.upper is None) == 21
+    assert [family.name for family in families if family.upper] == [
+        "met1_between_li1_met2", "met2_between_met1_met3", "met3_between_met2_met4", "met4_between_met3_met5"]
+    assert Family("met5", "met4") in families and Family("li1", "sub") in families
+    assert Family("li1", "met1") not in families
+
+
+def test_solver_spacings_stay_inside_the_halo(kit):
+    for family in structures.kit_families():
+        spacings = {s.spacing for s in structures.solver_set(family, kit)}
+        assert max(spacings) < kit.sidehalo
+    met5 = kit.layer("met5")
+    assert structures.solver_spacings(Family("met5", "sub"), kit) == (1, 3, 4)
+    assert {s.width for s in structures.solver_set(Family("met5", "sub"), kit)} == {met5.min_width}
+    assert structures.solver_spacings(Family("met3", "sub"), kit) == (1, 3, 8)
+    assert structures.solver_spacings(Family("met2", "sub"), kit) == structures.FIT_SPACINGS
+
+
+def test_sample_keeps_every_fourth_series_whole(kit):
+    names = [f"series_{index:02d}" for index in range(10)]
+    assert structures.sample(reversed(names)) == ["series_00", "series_04", "series_08"]
+    assert structures.sample(names + names) == ["series_00", "series_04", "series_08"]
+
+    families = [Family("met3", "sub"), Family("met3", "met1")]
+    sets = flow.solver_structures(kit, families, sampled=True)
+    every = flow.solver_structures(kit, families)
+    kept = sorted({s.series for s in sets})
+    assert kept == sorted({s.series for s in every})[::4] and len(kept) == 2
+    for series in kept:
+        members = [s for s in sets if s.series == series]
+        assert len(members) == len(structures.SOLVER_COUNTS) * len(structures.FIT_LENGTHS)

@@ -21,6 +21,10 @@ D_SEEDS = np.geomspace(0.02, 20.0, 61)
 # couplings below this (fF/um) count as absent
 ZERO_COUPLING = 1e-9
 
+# evaluation limit of the ground fit; between two planes one shield term nearly
+# vanishes, and the fit then takes about 1,800 evaluations to meet its tolerances
+GROUND_EVALUATIONS = 5000
+
 
 class FitError(Exception):
     pass
@@ -213,7 +217,8 @@ def fit_family(per_length, family, corner, halo, sheet_res, terms=None):
 
     x0 = np.concatenate([coef0, best_lengths])
     lower = [-np.inf] * (3 + terms) + [1e-4] * terms
-    result = least_squares(residual, x0, bounds=(lower, np.inf), x_scale="jac", xtol=1e-14, ftol=1e-14)
+    result = least_squares(residual, x0, bounds=(lower, np.inf), x_scale="jac", xtol=1e-14, ftol=1e-14,
+                           max_nfev=GROUND_EVALUATIONS)
     if not result.success:
         raise FitError(f"{family} {corner}: ground fit did not converge ({result.message})")
     values = [float(v) for v in result.x]

@@ -8,13 +8,18 @@ from pathlib import Path
 
 import pandas as pd
 
-from enfringe import report
+from enfringe import jobs, report
 from enfringe.rc import compare, extract, fit, settle, solver, structures
 from enfringe.rc.fieldsolver import ACCURACY_LIMIT_PCT
+from enfringe.rc.structures import Structure
+from enfringe.write import layer_rc_tcl
 
 # the specification's limit on held-out errors (percent)
 UNSEEN_LIMIT_PCT = 5.0
-CORNERS = ("tt",)
+CORNERS = ("tt", "ss", "ff")
+
+# the corner whose field-solver grid and box are checked, and whose plots are drawn
+REFERENCE_CORNER = "tt"
 
 # spacings drawn in the plots, multiples of the min spacing
 PLOT_SPACINGS = (1, 3, 8)
@@ -40,12 +45,25 @@ def run_extract(kit, build, corner, families, workers=None):
     return table, per_length
 
 
-def run_solver(kit, build, corner, families, workers=None):
+def solver_structures(kit, families, sampled=False):
+    """Structures of the solver series; a sampled run keeps every fourth series.
+
+    The sample is taken by series (family, width and spacing), not by structure,
+    because a settling count needs every N of its series and a per-length value
+    both lengths of a bus.
+    """
+    sets = [s for family in families for s in structures.solver_set(family, kit)]
+    if sampled:
+        kept = set(structures.sample(s.series for s in sets))
+        sets = [s for s in sets if s.series in kept]
+    return sets
+
+
+def run_solver(kit, build, corner, sets, workers=None):
     """Per-line table of the settling series on the field solver."""
     run_dir = Path(build) / "run" / "solver" / corner
     if run_dir.exists():
         shutil.rmtree(run_dir)
-    sets = [s for family in families for s in structures.solver_set(family, kit)]
     table, times = solver.solver_table(sets, corner, kit, run_dir, workers)
     out = Path(build) / "solver" / corner
     table.write(out / "lines.csv")
@@ -64,19 +82,36 @@ def within_error(settling, accuracy):
     return (settling["extractor"] == "solver") & (settling["margin_pct"].abs() < band)
 
 
-def fit_families(kit, table, per_length, corner, families):
+def _fit_one(item):
+    """Model and held-out and fit-set errors of one family at one corner."""
+    family, corner, fit_rows, lines, heldout, seen, halo, sheet = item
+    model = fit.fit_family(fit_rows, family.name, corner, halo, sheet)
+    unseen = fit.structure_errors(model, lines, heldout)
+    fitted = fit.structure_errors(model, lines, seen)
+    return model, unseen, fitted
+
+
+def fit_families(kit, table, per_length, corner, families, workers=1):
     """Fit each family on its fit set; errors on its fit and held-out sets."""
     style = kit.corner(corner).magic_style
-    models, summary, heldout_rows, fit_rows = [], [], [], []
+    lines = table.frame[table.frame["corner"] == corner]
+    lines_by_family = {name: group for name, group in
+                       lines.groupby(lines["structure"].map(lambda n: Structure.parse(n).family.name))}
+    items = []
     for family in families:
         fit_buses = {s.bus for s in structures.fit_set(family, kit)}
         rows = per_length[per_length["bus"].isin(fit_buses) & (per_length["corner"] == corner)]
-        sheet = kit.sheet_resistance(family.layer, style)
-        model = fit.fit_family(rows, family.name, corner, kit.sidehalo, sheet)
+        heldout, seen = structures.heldout_set(family, kit), structures.fit_set(family, kit)
+        family_lines = lines_by_family.get(family.name, lines.iloc[0:0])
+        items.append((family, corner, rows, family_lines, heldout, seen, kit.sidehalo,
+                      kit.sheet_resistance(family.layer, style)))
+    if workers == 1 or len(items) == 1:
+        results = [_fit_one(item) for item in items]
+    else:
+        results = jobs.map_calls(_fit_one, items, workers)
 
-        lines = table.frame[table.frame["corner"] == corner]
-        unseen = fit.structure_errors(model, lines, structures.heldout_set(family, kit))
-        seen = fit.structure_errors(model, lines, structures.fit_set(family, kit))
+    models, summary, heldout_rows, fit_rows = [], [], [], []
+    for family, (model, unseen, seen) in zip(families, results):
         unseen.insert(0, "family", family.name)
         seen.insert(0, "family", family.name)
         ground_pct, ground_row = fit.worst(unseen, ground=True)
@@ -163,29 +198,44 @@ class StageClock:
         pd.DataFrame(self.rows).to_csv(path, index=False, float_format="%.1f")
 
 
-def run(kit, build="build", workers=None):
+def run(kit, build="build", workers=None, sampled=False):
+    """Every family at every corner; a sampled run solves every fourth bus at ss and ff."""
     build = Path(build)
-    families = structures.met2_families()
+    if CORNERS[0] != REFERENCE_CORNER:
+        raise FlowError(f"the solver checks run at {REFERENCE_CORNER}, which must come first")
+    families = structures.kit_families()
     results = {}
     clock = StageClock()
     for corner in CORNERS:
         table, per_length = run_extract(kit, build, corner, families, workers)
         clock.mark(corner, "Magic extraction")
-        models, summary, heldout, fitted = fit_families(kit, table, per_length, corner, families)
+        models, summary, heldout, fitted = fit_families(kit, table, per_length, corner, families, workers)
         out = write_model(kit, build, corner, families, models, summary)
         summary.to_csv(out / "fit_summary.csv", index=False, float_format="%.6g")
         heldout.to_csv(out / "heldout_errors.csv", index=False, float_format="%.6g")
         fitted.to_csv(out / "fit_errors.csv", index=False, float_format="%.6g")
         clock.mark(corner, "layer RC fit and held-out errors")
 
-        solver_per_length = run_solver(kit, build, corner, families, workers)
+        layer_rows, left_out = layer_rc_tcl.write_corner(kit, corner, out / "layer_rc_params.csv",
+                                                         build / "write" / corner / "set_layer_rc.tcl")
+        layer_rows.to_csv(out / "set_layer_rc.csv", index=False, float_format="%.6g")
+        layer_rc_tcl.compare_with_flow(kit, layer_rows).to_csv(out / "set_layer_rc_compare.csv", index=False,
+                                                                float_format="%.6g")
+        kit_rules = compare.kit_rules(kit, per_length[per_length["corner"] == corner], corner, families)
+        kit_rules.to_csv(out / "kit_rules.csv", index=False, float_format="%.6g")
+        clock.mark(corner, "set_layer_rc and kit rules")
+
+        sets = solver_structures(kit, families, sampled and corner != REFERENCE_CORNER)
+        solver_per_length = run_solver(kit, build, corner, sets, workers)
         clock.mark(corner, "field solver, settling series")
-        endless = solver.infinite_table(families, kit, corner, workers)
+        keys = sorted({(s.family, s.width, s.spacing) for s in sets})
+        endless = solver.infinite_table(keys, kit, corner, workers)
         endless.to_csv(build / "solver" / corner / "endless_bus.csv", index=False, float_format="%.8g")
         clock.mark(corner, "field solver, endless bus")
-        accuracy = solver.accuracy(families, kit, corner, workers)
-        accuracy.to_csv(build / "solver" / corner / "accuracy.csv", index=False, float_format="%.6g")
-        clock.mark(corner, "field solver, grid and box checks")
+        if corner == REFERENCE_CORNER:
+            accuracy = solver.accuracy(families, kit, corner, workers)
+            accuracy.to_csv(build / "solver" / corner / "accuracy.csv", index=False, float_format="%.6g")
+            clock.mark(corner, "field solver, grid and box checks")
 
         extractors = {"magic": per_length[per_length["corner"] == corner], "solver": solver_per_length}
         limits = solver.infinite_limits(endless)
@@ -194,34 +244,67 @@ def run(kit, build="build", workers=None):
         settling.insert(1, "corner", corner)
         settling["within_solver_error"] = within_error(settling, accuracy)
         settling.to_csv(out / "settling.csv", index=False)
-        three_way = compare.three_way(kit, extractors, structures.Family("met2", "met1"))
-        three_way.to_csv(out / "three_way.csv", index=False, float_format="%.6g")
+        three_way = None
+        if corner == REFERENCE_CORNER:
+            three_way = compare.three_way(kit, extractors, structures.Family("met2", "met1"))
+            three_way.to_csv(out / "three_way.csv", index=False, float_format="%.6g")
         plots = write_plots(kit, build, corner, families, extractors, limits, heldout)
-        write_report(build, corner, summary, heldout, settling, accuracy, three_way, plots)
+        write_report(build, corner, summary, heldout, settling, accuracy, three_way, plots, left_out)
         clock.mark(corner, "settling, comparison, plots and report")
         results[corner] = summary
+    corner_order(kit, build, families).to_csv(build / "model" / "corner_order.csv", index=False,
+                                              float_format="%.6g")
     clock.write(build / "run_times.csv")
     return results
 
 
 def write_plots(kit, build, corner, families, extractors, endless, heldout):
+    """Line position, bus width and c_couple_k plots at the reference corner; a histogram at each."""
     folder = Path(build) / "plots" / corner
     folder.mkdir(parents=True, exist_ok=True)
-    paths = []
+    paths = [report.plot_error_histogram(heldout, f"held-out errors, {corner}", folder / "heldout_errors.png")]
+    if corner != REFERENCE_CORNER:
+        return paths
     for family in families:
         layer = kit.layer(family.layer)
-        spacings = [round(m * layer.min_spacing, 4) for m in PLOT_SPACINGS]
-        for width_mult in structures.WIDTHS:
+        full = family in structures.met2_families()
+        multiples = PLOT_SPACINGS if full else structures.solver_spacings(family, kit)
+        spacings = [round(m * layer.min_spacing, 4) for m in multiples]
+        for width_mult in structures.WIDTHS if full else structures.WIDTHS[:1]:
             width = round(width_mult * layer.min_width, 4)
             paths.append(report.plot_position(extractors, family.name, width, spacings,
                                               max(structures.FIT_COUNTS), folder))
             paths.append(report.plot_bus_width(extractors, family.name, width, spacings, folder, endless))
             paths.append(report.plot_couple_k(extractors, family.name, width, spacings, folder))
-    paths.append(report.plot_error_histogram(heldout, f"held-out errors, {corner}", folder / "heldout_errors.png"))
     return paths
 
 
-def write_report(build, corner, summary, heldout, settling, accuracy, three_way, plots):
+def corner_order(kit, build, families):
+    """Inner c_ground and c_couple_1 of each family at min width and spacing, per corner.
+
+    The kit's Magic variants carry their own sidewall offsets, so a value need not
+    rise from ff to tt to ss; the column ordered says where it does.
+    """
+    models = {}
+    for corner in CORNERS:
+        for model in fit.read_parameters(Path(build) / "model" / corner / "all_params.csv"):
+            models[model.family, corner] = model
+    rows = []
+    for family in families:
+        layer = kit.layer(family.layer)
+        width, spacing = layer.min_width, layer.min_spacing
+        for quantity in ("c_ground", "c_couple_1"):
+            row = {"family": family.name, "quantity": quantity, "width": width, "spacing": spacing}
+            for corner in CORNERS:
+                model = models[family.name, corner]
+                row[corner] = (model.ground(width, spacing, spacing) if quantity == "c_ground"
+                               else model.coupling(1, width, spacing))
+            row["ordered"] = bool(row["ff"] <= row["tt"] <= row["ss"])
+            rows.append(row)
+    return pd.DataFrame(rows)
+
+
+def write_report(build, corner, summary, heldout, settling, accuracy, three_way, plots, left_out):
     lines = [f"# Use case 1, corner {corner}", ""]
     lines += ["Held-out worst errors by family (percent of Magic):", "",
               report.markdown_table(summary[["family", "ground_unseen_worst_pct", "coupling_unseen_worst_pct",
@@ -233,6 +316,8 @@ def write_report(build, corner, summary, heldout, settling, accuracy, three_way,
         lines += ["Held-out misses:", "",
                   report.markdown_table(missed[["structure", "line", "quantity", "extracted", "model", "error_pct"]]),
                   ""]
+    if left_out:
+        lines += [f"set_layer_rc leaves out {', '.join(left_out)}: no written model over bare substrate.", ""]
     counts = settling.groupby(["family", "extractor", "settling"]).size().reset_index(name="cases")
     lines += ["Settling count of the middle line, cases per family and extractor. The solver's c_ground",
               "is judged against the endless bus, Magic's against its largest N:", "",
@@ -243,11 +328,13 @@ def write_report(build, corner, summary, heldout, settling, accuracy, three_way,
     else:
         lines += ["Solver counts that turn on a change nearer the 1% threshold than the solver's own error:", "",
                   report.markdown_table(close[["family", "width", "spacing", "settling", "margin_pct"]]), ""]
-    lines += [f"Field-solver accuracy, middle-line change in percent (limit {ACCURACY_LIMIT_PCT:g}%):", "",
+    lines += [f"Field-solver accuracy at {REFERENCE_CORNER}, middle-line change in percent "
+              f"(limit {ACCURACY_LIMIT_PCT:g}%):", "",
               report.markdown_table(accuracy[["family", "check", "bus", "box_um", "c_ground_pct",
                                               "c_couple_1_pct", "passes"]]), ""]
-    lines += ["Middle line of met2 over met1 at min width (aF/um), Magic, field solver and OpenRCX rules:", "",
-              report.markdown_table(three_way), ""]
+    if three_way is not None:
+        lines += ["Middle line of met2 over met1 at min width (aF/um), Magic, field solver and OpenRCX rules:", "",
+                  report.markdown_table(three_way), ""]
     lines += ["Plots: " + ", ".join(Path(p).name for p in plots), ""]
     (Path(build) / f"report_{corner}.md").write_text("\n".join(lines))
 
@@ -256,32 +343,36 @@ def write_report(build, corner, summary, heldout, settling, accuracy, three_way,
 # Figures for the fit bench
 # ---------------------------------------------------------------------------
 
-def unseen_figures(kit, build, pending_text, corner="tt"):
-    """Worst held-out errors over written families, recomputed from the built files.
+def unseen_figures(kit, build, pending_text, corners=CORNERS):
+    """Worst held-out errors over written families and corners, recomputed from the built files.
 
-    Every family that was fitted but not written must stand on the pending list
-    under its own name; otherwise the figure cannot be given.
+    Every family that was fitted but not written at a corner must stand on the
+    pending list as FAMILY/CORNER; otherwise the figure cannot be given.
     """
     build = Path(build)
-    table = extract.LineTable.read(build / "extract" / corner / "lines.csv")
-    written = {m.family: m for m in fit.read_parameters(build / "model" / corner / "layer_rc_params.csv")}
-    fitted = {m.family for m in fit.read_parameters(build / "model" / corner / "all_params.csv")}
-    if not written:
-        raise FlowError(f"{build}/model/{corner}: no family was written")
     pending_keys = [line.split(None, 1)[0] for line in pending_text.splitlines()
                     if line.strip() and not line.lstrip().startswith("#")]
-    unlisted = [name for name in sorted(fitted - set(written))
-                if not any(name in key for key in pending_keys)]
-    if unlisted:
-        raise FlowError(f"left out of layer_rc.csv but not on signoff/pending: {', '.join(unlisted)}")
+    figures = {"ground": (0.0, ""), "coupling": (0.0, "")}
+    written_names = []
+    for corner in corners:
+        kit.corner(corner)
+        table = extract.LineTable.read(build / "extract" / corner / "lines.csv")
+        written = {m.family: m for m in fit.read_parameters(build / "model" / corner / "layer_rc_params.csv")}
+        fitted = {m.family for m in fit.read_parameters(build / "model" / corner / "all_params.csv")}
+        if not written:
+            raise FlowError(f"{build}/model/{corner}: no family was written")
+        unlisted = [f"{name}/{corner}" for name in sorted(fitted - set(written))
+                    if not any(f"{name}/{corner}" in key for key in pending_keys)]
+        if unlisted:
+            raise FlowError(f"left out of layer_rc.csv but not on signoff/pending: {', '.join(unlisted)}")
 
-    figures = {"ground": 0.0, "coupling": 0.0}
-    lines = table.frame[table.frame["corner"] == corner]
-    for name, model in sorted(written.items()):
-        family = structures.Family.parse(name)
-        errors = fit.structure_errors(model, lines, structures.heldout_set(family, kit))
-        for kind in figures:
-            value, _ = fit.worst(errors, ground=(kind == "ground"))
-            figures[kind] = max(figures[kind], value)
-    return figures["ground"], figures["coupling"], sorted(written)
-
+        lines = table.frame[table.frame["corner"] == corner]
+        for name, model in sorted(written.items()):
+            family = structures.Family.parse(name)
+            errors = fit.structure_errors(model, lines, structures.heldout_set(family, kit))
+            for kind in figures:
+                value, row = fit.worst(errors, ground=(kind == "ground"))
+                if value > figures[kind][0]:
+                    figures[kind] = (value, f"{row['structure']} line {row['line']} {row['quantity']} at {corner}")
+            written_names.append(f"{name}/{corner}")
+    return figures["ground"], figures["coupling"], written_names

@@ -63,6 +63,12 @@ class Block:
     def title(self):
         return _block_title(self.metal, self.kind, self.planes)
 
+    def covers(self, width):
+        """True when a line of this width (um) has a table to look up."""
+        if not self.tables:
+            return False
+        return self.tables[0].width - EPS_UM <= width <= self.tables[-1].width + EPS_UM
+
 
 @dataclass(frozen=True)
 class Section:
@@ -107,20 +113,34 @@ class Rules:
         return self.metal(layer)
 
     def block(self, layer, kind, plane):
-        metal = self.metal(layer)
+        return self._lookup(layer, kind, plane, missing_ok=False)
+
+    def find_block(self, layer, kind, plane):
+        """The block of a lookup, or None where the file lists no such section or block."""
+        return self._lookup(layer, kind, plane, missing_ok=True)
+
+    def title(self, layer, kind, plane):
+        """Block line of a lookup as the file writes it, e.g. 'Metal 3 OVER 2 UNDER 4'."""
+        return _block_title(self.metal(layer), kind, self._planes(kind, plane))
+
+    def _planes(self, kind, plane):
         if kind not in LOOKUP_KINDS:
             raise RulesError(f"{self.path}: no lookup of kind {kind!r} (known: {', '.join(LOOKUP_KINDS)})")
         if kind == "OVERUNDER":
             if not isinstance(plane, (tuple, list)) or len(plane) != 2:
                 raise RulesError(f"{self.path}: OVERUNDER needs a (below, above) pair of planes, not {plane!r}")
-            planes = (self.plane(plane[0]), self.plane(plane[1]))
-        else:
-            planes = (self.plane(plane),)
+            return (self.plane(plane[0]), self.plane(plane[1]))
+        return (self.plane(plane),)
 
+    def _lookup(self, layer, kind, plane, missing_ok):
+        metal = self.metal(layer)
+        planes = self._planes(kind, plane)
         section = self.sections.get((metal, kind))
+        block = self.blocks.get((metal, kind, planes))
+        if block is None and missing_ok:
+            return None
         if section is None:
             raise RulesError(f"{self.path}: no section 'Metal {metal} {kind}'")
-        block = self.blocks.get((metal, kind, planes))
         if block is None:
             raise RulesError(f"{self.path}:{section.line}: section 'Metal {metal} {kind}' has no "
                              f"block '{_block_title(metal, kind, planes)}'")
@@ -136,7 +156,7 @@ class Rules:
         if not block.tables:
             raise RulesError(f"{self.path}:{block.line}: '{block.title}' has no table")
         widths = [table.width for table in block.tables]
-        if width < widths[0] - EPS_UM or width > widths[-1] + EPS_UM:
+        if not block.covers(width):
             raise RulesError(f"{self.path}:{block.line}: width {width:g} um is outside the table of "
                              f"'{block.title}' ({widths[0]:g} to {widths[-1]:g} um)")
         low = max(i for i, value in enumerate(widths) if value <= width + EPS_UM)

@@ -118,21 +118,15 @@ def solver_table(structures, corner, kit, run_dir, workers=None):
 # Endless bus
 # ---------------------------------------------------------------------------
 
-def infinite_table(families, kit, corner, workers=None):
-    """Middle-line c_ground (fF/um) of an endless bus at every width and fit spacing."""
-    keys, tasks = [], []
-    for family in families:
-        layer = kit.layer(family.layer)
-        spec = GridSpec.production(layer.min_width)
-        for width_mult in structures.WIDTHS:
-            width = round(width_mult * layer.min_width, 4)
-            for spacing_mult in structures.FIT_SPACINGS:
-                spacing = round(spacing_mult * layer.min_spacing, 4)
-                section = fieldsolver.infinite_bus(family, width, spacing, kit, corner)
-                keys.append((family.name, width, spacing))
-                tasks.append(Task(f"{family.name} W {width:g} S {spacing:g} endless", section, spec))
+def infinite_table(keys, kit, corner, workers=None):
+    """Middle-line c_ground (fF/um) of an endless bus at each (family, width, spacing)."""
+    tasks = []
+    for family, width, spacing in keys:
+        spec = GridSpec.production(kit.layer(family.layer).min_width)
+        section = fieldsolver.infinite_bus(family, width, spacing, kit, corner)
+        tasks.append(Task(f"{family.name} W {width:g} S {spacing:g} endless", section, spec))
     solutions = solve_all(tasks, workers)
-    rows = [{"family": family, "width": width, "spacing": spacing, "c_ground": float(solution.maxwell[0, 0])}
+    rows = [{"family": family.name, "width": width, "spacing": spacing, "c_ground": float(solution.maxwell[0, 0])}
             for (family, width, spacing), solution in zip(keys, solutions)]
     return pd.DataFrame(rows)
 
@@ -150,18 +144,22 @@ PITCH_COUNT = 5                 # lines of the bus whose grid is checked
 
 
 def accuracy_cases(family, kit, corner):
-    """(check, section) pairs of one family.
+    """(check, name, section) triples of one family.
 
     The grid is checked on a 5-line bus and on the endless bus at the corners of
     the width and spacing sweep. The box is checked at the corners too, on the
     narrowest, a middle and the widest bus, and on every bus at the widest pitch,
-    where the coupling to the edge lines moves most with the box.
+    where the coupling to the edge lines moves most with the box. A family whose
+    series is at min width only is checked at min width, at its least and widest
+    solver spacing, and its box on the narrowest and widest bus there.
     """
     layer = kit.layer(family.layer)
-    widths = [round(m * layer.min_width, 4) for m in (min(structures.WIDTHS), max(structures.WIDTHS))]
-    spacings = [round(m * layer.min_spacing, 4) for m in (min(structures.FIT_SPACINGS),
-                                                            max(structures.FIT_SPACINGS))]
     counts = structures.SOLVER_COUNTS
+    spacing_multiples = structures.solver_spacings(family, kit)
+    spacings = [round(m * layer.min_spacing, 4) for m in (min(spacing_multiples), max(spacing_multiples))]
+    full = family in structures.met2_families()
+    width_multiples = (min(structures.WIDTHS), max(structures.WIDTHS)) if full else (min(structures.WIDTHS),)
+    widths = [round(m * layer.min_width, 4) for m in width_multiples]
     cases = []
     for width in widths:
         for spacing in spacings:
@@ -170,7 +168,13 @@ def accuracy_cases(family, kit, corner):
             cases.append(("pitch", f"{family.name}_w{structures.format_um(width)}_s{structures.format_um(spacing)}"
                                    "_endless", fieldsolver.infinite_bus(family, width, spacing, kit, corner)))
             widest = width == widths[-1] and spacing == spacings[-1]
-            for count in counts if widest else (counts[0], counts[len(counts) // 2], counts[-1]):
+            if widest and full:
+                box_counts = counts
+            elif full:
+                box_counts = (counts[0], counts[len(counts) // 2], counts[-1])
+            else:
+                box_counts = (counts[0], counts[-1])
+            for count in box_counts:
                 structure = Structure(family, width, spacing, count, 1.0)
                 cases.append(("box", structure.bus, fieldsolver.cross_section(structure, kit, corner)))
     return cases

@@ -5,6 +5,8 @@
 import re
 from dataclasses import dataclass
 
+from enfringe.kit import ROUTING_LAYERS
+
 SUBSTRATE = "sub"
 
 # ---------------------------------------------------------------------------
@@ -29,8 +31,12 @@ SOLVER_COUNTS = tuple(range(3, 22, 2))
 HALO_SPACINGS = (7.9, 8.0)
 HALO_COUNTS = (3, 6)
 
-# The three met2 families of the first structures
+# The three met2 families of the first structures, whose solver series is the full sweep
 MET2_FAMILIES = (("met2", SUBSTRATE, None), ("met2", "met1", None), ("met2", "met1", "met3"))
+
+# Solver series of every other family: min width, the first and third fit spacings and
+# the widest fit spacing below the halo
+SOLVER_SPACINGS = (1, 3, 8)
 
 
 # ---------------------------------------------------------------------------
@@ -95,6 +101,11 @@ class Structure:
         """Name without the length: the key of the per-length table."""
         return self.name.rsplit("_l", 1)[0]
 
+    @property
+    def series(self):
+        """Name without the line count and length: one settling series."""
+        return self.bus.rsplit("_n", 1)[0]
+
     @classmethod
     def parse(cls, name):
         match = re.fullmatch(r"(.+)_w([0-9p]+)_s([0-9p]+)_n([0-9]+)_l([0-9p]+)", name)
@@ -110,6 +121,18 @@ class Structure:
 
 def met2_families():
     return [Family(*spec) for spec in MET2_FAMILIES]
+
+
+def kit_families():
+    """Every routing layer over bare substrate and over each lower layer, then each
+    metal between its adjacent lower and upper layers."""
+    over = []
+    for index, layer in enumerate(ROUTING_LAYERS):
+        over.append(Family(layer, SUBSTRATE))
+        over += [Family(layer, lower) for lower in ROUTING_LAYERS[:index]]
+    between = [Family(ROUTING_LAYERS[index], ROUTING_LAYERS[index - 1], ROUTING_LAYERS[index + 1])
+               for index in range(1, len(ROUTING_LAYERS) - 1)]
+    return over + between
 
 
 def _sweep(family, kit, counts, spacings, lengths):
@@ -143,9 +166,36 @@ def heldout_set(family, kit):
     return unseen
 
 
+def solver_spacings(family, kit):
+    """Spacing multiples of a family's solver series at min width."""
+    if family in met2_families():
+        return FIT_SPACINGS
+    layer = kit.layer(family.layer)
+    inside = [m for m in FIT_SPACINGS if m * layer.min_spacing < kit.sidehalo]
+    return tuple(sorted({m if m in inside else max(inside) for m in SOLVER_SPACINGS}))
+
+
 def solver_set(family, kit):
-    """Buses of the settling study on the field solver, at the fit spacings and widths."""
-    return _sweep(family, kit, SOLVER_COUNTS, FIT_SPACINGS, FIT_LENGTHS)
+    """Buses of the settling study on the field solver.
+
+    The met2 families take every fit spacing and width; the others take min width
+    and SOLVER_SPACINGS, with the widest replaced by the widest fit spacing below
+    the halo where it reaches the halo.
+    """
+    if family in met2_families():
+        return _sweep(family, kit, SOLVER_COUNTS, FIT_SPACINGS, FIT_LENGTHS)
+    layer = kit.layer(family.layer)
+    out = []
+    for multiple in solver_spacings(family, kit):
+        spacing = round(multiple * layer.min_spacing, 4)
+        out += [Structure(family, layer.min_width, spacing, count, length)
+                for count in SOLVER_COUNTS for length in FIT_LENGTHS]
+    return out
+
+
+def sample(names, every=4):
+    """Every fourth name by name order, the fixed sample of a corner's short run."""
+    return sorted(set(names))[::every]
 
 
 def all_structures(families, kit):
