@@ -6,9 +6,6 @@ PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 
-# RUN_FLAGS=--sampled solves every fourth settling series at ss and ff (CI)
-RUN_FLAGS ?=
-
 .PHONY: run test signoff clean
 
 $(VENV)/.ready: pyproject.toml
@@ -18,7 +15,7 @@ $(VENV)/.ready: pyproject.toml
 	touch $@
 
 run: $(VENV)/.ready
-	$(PY) -m enfringe.cli run $(RUN_FLAGS)
+	$(PY) -m enfringe.cli run
 
 test: $(VENV)/.ready
 	$(PY) -m pytest -q

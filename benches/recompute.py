@@ -15,8 +15,8 @@ import pandas as pd  # noqa: E402
 from enfringe import kit as kit_module  # noqa: E402
 from enfringe.rc import recompute  # noqa: E402
 
-# Magic's values are the corner's own extraction. CI solves only a sample of the solver
-# series at ss and ff, so the solver figures pair the tt wire values with each corner's
+# Magic's values are the corner's own extraction. The met2 families over one plane are
+# solved at tt only, so the solver figures pair the tt wire values with each corner's
 # transistor models.
 SOLVER_CORNER = "tt"
 

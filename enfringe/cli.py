@@ -15,7 +15,7 @@ from enfringe.rc import compare, flow, solver
 def command_run(args):
     start = time.monotonic()
     kit = kit_module.load(args.kit)
-    results = flow.run(kit, args.build, args.jobs, args.sampled)
+    results = flow.run(kit, args.build, args.jobs)
     for corner, summary in results.items():
         for _, row in summary.iterrows():
             state = "written" if row["written"] else "left out"
@@ -74,8 +74,6 @@ def main(argv=None):
 
     run = commands.add_parser("run", help="extract, fit and report use case 1")
     run.add_argument("--jobs", type=int, default=None, help="worker count (default: the cores)")
-    run.add_argument("--sampled", action="store_true",
-                     help="solve every fourth bus of the settling series at ss and ff")
     run.set_defaults(handler=command_run)
 
     figures = commands.add_parser("fit-figures", help="held-out worst errors for signoff")

@@ -291,3 +291,37 @@ def test_endless_bus_lid_is_far_enough(sky130, production):
     near = solve(section, production).maxwell[0, 0]
     far = solve(replace(section, lid_distance=4 * section.lid_distance), production).maxwell[0, 0]
     assert far == pytest.approx(near, rel=1e-4)
+
+
+# ---------------------------------------------------------------------------
+# Corners and grid base
+# ---------------------------------------------------------------------------
+
+COARSE = GridSpec(pitch=0.02, gap_cell=0.05)
+
+
+def test_one_plane_corner_is_a_scaled_solve(sky130):
+    """Over one plane the ss solve is the tt solve times one constant, so settling
+    counts carry over; between two planes it is not."""
+    structure = Structure(OVER_MET1, MIN_WIDTH, MIN_WIDTH, 3, 1.0)
+    tt = solve(fieldsolver.cross_section(structure, sky130, "tt"), COARSE).maxwell
+    ss = solve(fieldsolver.cross_section(structure, sky130, "ss"), COARSE).maxwell
+    ratio = ss / tt
+    assert np.allclose(ratio, ratio[0, 0], rtol=1e-9)
+    assert abs(ratio[0, 0] - 1.0) > 0.1
+
+    between = Structure(Family("met2", "met1", "met3"), MIN_WIDTH, MIN_WIDTH, 3, 1.0)
+    tt = solve(fieldsolver.cross_section(between, sky130, "tt"), COARSE).maxwell
+    ss = solve(fieldsolver.cross_section(between, sky130, "ss"), COARSE).maxwell
+    ratio = ss / tt
+    assert np.ptp(ratio) > 1e-3 * ratio[0, 0]
+
+
+def test_grid_base_by_hand(sky130):
+    # li1 is 0.1 um thick; met5 lies 5.3711 - (4.0211 + 0.845) = 0.505 um over met4 and
+    # is 1.26 um thick; met2 keeps its min width of 0.14 um
+    assert fieldsolver.grid_base(Family("li1", "sub"), sky130) == pytest.approx(0.10)
+    assert fieldsolver.grid_base(Family("met5", "met4"), sky130) == pytest.approx(0.505)
+    assert fieldsolver.grid_base(Family("met5", "sub"), sky130) == pytest.approx(1.26)
+    for family in (OVER_MET1, OVER_SUBSTRATE, Family("met2", "met1", "met3")):
+        assert fieldsolver.grid_base(family, sky130) == pytest.approx(MIN_WIDTH)

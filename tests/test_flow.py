@@ -42,11 +42,15 @@ def test_family_left_out_must_be_listed(tmp_path, kit):
     with pytest.raises(flow.FlowError, match="met2_over_sub/tt"):
         flow.unseen_figures(kit, tmp_path, "open:use_case_1:corner_ss   not run yet at all\n", ("tt",))
 
-    # the row must name the corner too
-    with pytest.raises(flow.FlowError, match="met2_over_sub/tt"):
-        flow.unseen_figures(kit, tmp_path, "open:model:met2_over_sub/ss   left out\n", ("tt",))
+    # the exact key, naming the corner, with a measured error in the reason
+    for wrong in ("open:use_case_1:left_out:met2_over_sub/ss   c_ground worst 6.1%, left out",
+                  "open:use_case_1:left_out:met2_over_sub/ttx   c_ground worst 6.1%, left out",
+                  "open:use_case_1:left_out:met2_over_sub/tt   left out for now"):
+        with pytest.raises(flow.FlowError, match="met2_over_sub/tt"):
+            flow.unseen_figures(kit, tmp_path, wrong + "\n", ("tt",))
     ground, _, written = flow.unseen_figures(
-        kit, tmp_path, "open:model:met2_over_sub/tt   held-out c_ground worst 6.1%, left out\n", ("tt",))
+        kit, tmp_path, "open:use_case_1:left_out:met2_over_sub/tt   held-out c_ground worst 6.1%, left out\n",
+        ("tt",))
     assert written == ["met2_over_met1/tt"]
 
 

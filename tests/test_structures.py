@@ -103,16 +103,18 @@ def test_solver_spacings_stay_inside_the_halo(kit):
     assert structures.solver_spacings(Family("met2", "sub"), kit) == structures.FIT_SPACINGS
 
 
-def test_sample_keeps_every_fourth_series_whole(kit):
-    names = [f"series_{index:02d}" for index in range(10)]
-    assert structures.sample(reversed(names)) == ["series_00", "series_04", "series_08"]
-    assert structures.sample(names + names) == ["series_00", "series_04", "series_08"]
+def test_families_and_structures_sort(kit):
+    families = structures.kit_families()
+    assert [f.name for f in sorted(families)] == sorted(f.name for f in families)
+    keys = [(Family("met2", "met1", "met3"), 0.14, 0.14), (Family("met2", "met1"), 0.14, 0.14)]
+    assert sorted(keys)[0][0] == Family("met2", "met1", "met3")
+    every = [s for family in families for s in structures.solver_set(family, kit)]
+    assert len(sorted(every)) == len(every)
 
-    families = [Family("met3", "sub"), Family("met3", "met1")]
-    sets = flow.solver_structures(kit, families, sampled=True)
-    every = flow.solver_structures(kit, families)
-    kept = sorted({s.series for s in sets})
-    assert kept == sorted({s.series for s in every})[::4] and len(kept) == 2
-    for series in kept:
-        members = [s for s in sets if s.series == series]
-        assert len(members) == len(structures.SOLVER_COUNTS) * len(structures.FIT_LENGTHS)
+
+def test_solver_families_per_corner():
+    families = structures.kit_families()
+    assert flow.solver_families(families, "tt") == families
+    for corner in ("ss", "ff"):
+        assert [f.name for f in flow.solver_families(families, corner)] == [
+            "met1_between_li1_met2", "met2_between_met1_met3", "met3_between_met2_met4", "met4_between_met3_met5"]

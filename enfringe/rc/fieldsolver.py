@@ -28,6 +28,9 @@ BOX_PER_SPAN = 10.0
 # solver accuracy limit (percent) on the middle line's c_ground and every
 # c_couple_k above a share of it
 ACCURACY_LIMIT_PCT = 0.5
+
+# heights do not change with the extraction style, so any corner gives the grid base
+REFERENCE_STYLE_CORNER = "tt"
 CHECKED_SHARE = 0.01
 
 # the grid check splits every cell this many ways, the box check moves the box this many times out
@@ -167,6 +170,21 @@ def infinite_bus(family, width, spacing, kit, corner):
                         lid_distance=BOX_LEAST, **_stack(family, kit, corner))
 
 
+def grid_base(family, kit):
+    """Length that sets the production grid of a family: the least of the layer's min
+    width, its thickness and its gap to each plane.
+
+    li1 is thinner (0.1 um) and met5 over met4 closer to its plane (0.505 um) than
+    they are wide, and a grid of min width / 32 alone erred by up to 0.8% there.
+    """
+    stack = _stack(family, kit, REFERENCE_STYLE_CORNER)
+    layer = kit.layer(family.layer)
+    lengths = [layer.min_width, stack["line_top"] - stack["line_bottom"], stack["line_bottom"] - stack["floor"]]
+    if stack["ceiling"] is not None:
+        lengths.append(stack["ceiling"] - stack["line_top"])
+    return min(lengths)
+
+
 def _cap(table, key, kit):
     if key not in table:
         raise SolverError(f"kit {kit.name}: no Magic area capacitance for {key}")
@@ -186,8 +204,9 @@ class GridSpec:
     refinement: int = 1         # every cell split into this many
 
     @classmethod
-    def production(cls, min_width):
-        return cls(PITCH_PER_MIN_WIDTH * min_width, GAP_CELL_PER_MIN_WIDTH * min_width)
+    def production(cls, base):
+        """Grid of a family whose grid_base is `base` (um)."""
+        return cls(PITCH_PER_MIN_WIDTH * base, GAP_CELL_PER_MIN_WIDTH * base)
 
     def finer(self, factor=4):
         return replace(self, refinement=self.refinement * factor)

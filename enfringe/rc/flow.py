@@ -2,13 +2,14 @@
 # flow.py: use case 1 from structures to the layer RC model
 # ---------------------------------------------------------------------------
 
+import re
 import shutil
 import time
 from pathlib import Path
 
 import pandas as pd
 
-from enfringe import jobs, report
+from enfringe import jobs, pending, report
 from enfringe.rc import compare, extract, fit, settle, solver, structures
 from enfringe.rc.fieldsolver import ACCURACY_LIMIT_PCT
 from enfringe.rc.structures import Structure
@@ -45,18 +46,19 @@ def run_extract(kit, build, corner, families, workers=None):
     return table, per_length
 
 
-def solver_structures(kit, families, sampled=False):
-    """Structures of the solver series; a sampled run keeps every fourth series.
+def solver_families(families, corner):
+    """Families solved at a corner: every one at the reference corner, two-plane ones elsewhere.
 
-    The sample is taken by series (family, width and spacing), not by structure,
-    because a settling count needs every N of its series and a per-length value
-    both lengths of a bus.
+    Over one plane the dielectric is one permittivity, so another corner's solve is
+    the reference solve times a constant and its settling counts are the same.
     """
-    sets = [s for family in families for s in structures.solver_set(family, kit)]
-    if sampled:
-        kept = set(structures.sample(s.series for s in sets))
-        sets = [s for s in sets if s.series in kept]
-    return sets
+    if corner == REFERENCE_CORNER:
+        return list(families)
+    return [family for family in families if family.upper]
+
+
+def solver_structures(kit, families):
+    return [s for family in families for s in structures.solver_set(family, kit)]
 
 
 def run_solver(kit, build, corner, sets, workers=None):
@@ -198,8 +200,8 @@ class StageClock:
         pd.DataFrame(self.rows).to_csv(path, index=False, float_format="%.1f")
 
 
-def run(kit, build="build", workers=None, sampled=False):
-    """Every family at every corner; a sampled run solves every fourth bus at ss and ff."""
+def run(kit, build="build", workers=None):
+    """Every family at every corner, and the field solver as solver_families says."""
     build = Path(build)
     if CORNERS[0] != REFERENCE_CORNER:
         raise FlowError(f"the solver checks run at {REFERENCE_CORNER}, which must come first")
@@ -225,10 +227,10 @@ def run(kit, build="build", workers=None, sampled=False):
         kit_rules.to_csv(out / "kit_rules.csv", index=False, float_format="%.6g")
         clock.mark(corner, "set_layer_rc and kit rules")
 
-        sets = solver_structures(kit, families, sampled and corner != REFERENCE_CORNER)
+        sets = solver_structures(kit, solver_families(families, corner))
         solver_per_length = run_solver(kit, build, corner, sets, workers)
         clock.mark(corner, "field solver, settling series")
-        keys = sorted({(s.family, s.width, s.spacing) for s in sets})
+        keys = sorted({(s.family, s.width, s.spacing) for s in sets}, key=lambda k: (k[0].name, k[1], k[2]))
         endless = solver.infinite_table(keys, kit, corner, workers)
         endless.to_csv(build / "solver" / corner / "endless_bus.csv", index=False, float_format="%.8g")
         clock.mark(corner, "field solver, endless bus")
@@ -239,8 +241,14 @@ def run(kit, build="build", workers=None, sampled=False):
 
         extractors = {"magic": per_length[per_length["corner"] == corner], "solver": solver_per_length}
         limits = solver.infinite_limits(endless)
-        settling = pd.concat([settle.settling_table(extractors["magic"], "magic"),
-                              settle.settling_table(solver_per_length, "solver", limits)])
+        solved = settle.settling_table(solver_per_length, "solver", limits)
+        solved["solver_corner"] = corner
+        if corner == REFERENCE_CORNER:
+            reference_settling = solved
+        else:
+            solved_names = {f.name for f in solver_families(families, corner)}
+            solved = pd.concat([solved, reference_settling[~reference_settling["family"].isin(solved_names)]])
+        settling = pd.concat([settle.settling_table(extractors["magic"], "magic"), solved])
         settling.insert(1, "corner", corner)
         settling["within_solver_error"] = within_error(settling, accuracy)
         settling.to_csv(out / "settling.csv", index=False)
@@ -343,15 +351,23 @@ def write_report(build, corner, summary, heldout, settling, accuracy, three_way,
 # Figures for the fit bench
 # ---------------------------------------------------------------------------
 
+# a left-out family's row gives its measured error, for example "c_ground worst 6.1%"
+MEASURED = re.compile(r"[0-9.]+ ?%")
+
+
+def left_out_key(family, corner):
+    return f"open:use_case_1:left_out:{family}/{corner}"
+
+
 def unseen_figures(kit, build, pending_text, corners=CORNERS):
     """Worst held-out errors over written families and corners, recomputed from the built files.
 
     Every family that was fitted but not written at a corner must stand on the
-    pending list as FAMILY/CORNER; otherwise the figure cannot be given.
+    pending list under left_out_key with its error in percent; otherwise the
+    figure cannot be given.
     """
     build = Path(build)
-    pending_keys = [line.split(None, 1)[0] for line in pending_text.splitlines()
-                    if line.strip() and not line.lstrip().startswith("#")]
+    listed = dict(pending.rows(pending_text))
     figures = {"ground": (0.0, ""), "coupling": (0.0, "")}
     written_names = []
     for corner in corners:
@@ -361,10 +377,11 @@ def unseen_figures(kit, build, pending_text, corners=CORNERS):
         fitted = {m.family for m in fit.read_parameters(build / "model" / corner / "all_params.csv")}
         if not written:
             raise FlowError(f"{build}/model/{corner}: no family was written")
-        unlisted = [f"{name}/{corner}" for name in sorted(fitted - set(written))
-                    if not any(f"{name}/{corner}" in key for key in pending_keys)]
+        unlisted = [left_out_key(name, corner) for name in sorted(fitted - set(written))
+                    if not MEASURED.search(listed.get(left_out_key(name, corner), ""))]
         if unlisted:
-            raise FlowError(f"left out of layer_rc.csv but not on signoff/pending: {', '.join(unlisted)}")
+            raise FlowError(f"left out of layer_rc.csv but not on signoff/pending with its measured error: "
+                            f"{', '.join(unlisted)}")
 
         lines = table.frame[table.frame["corner"] == corner]
         for name, model in sorted(written.items()):

@@ -96,7 +96,7 @@ def solver_table(structures, corner, kit, run_dir, workers=None):
     tasks = []
     for bus, members in buses.items():
         section = fieldsolver.cross_section(members[0], kit, corner)
-        spec = GridSpec.production(kit.layer(members[0].family.layer).min_width)
+        spec = GridSpec.production(fieldsolver.grid_base(members[0].family, kit))
         tasks.append(Task(bus, section, spec))
     solutions = solve_all(tasks, workers)
 
@@ -122,7 +122,7 @@ def infinite_table(keys, kit, corner, workers=None):
     """Middle-line c_ground (fF/um) of an endless bus at each (family, width, spacing)."""
     tasks = []
     for family, width, spacing in keys:
-        spec = GridSpec.production(kit.layer(family.layer).min_width)
+        spec = GridSpec.production(fieldsolver.grid_base(family, kit))
         section = fieldsolver.infinite_bus(family, width, spacing, kit, corner)
         tasks.append(Task(f"{family.name} W {width:g} S {spacing:g} endless", section, spec))
     solutions = solve_all(tasks, workers)
@@ -151,7 +151,7 @@ def accuracy_cases(family, kit, corner):
     narrowest, a middle and the widest bus, and on every bus at the widest pitch,
     where the coupling to the edge lines moves most with the box. A family whose
     series is at min width only is checked at min width, at its least and widest
-    solver spacing, and its box on the narrowest and widest bus there.
+    solver spacing, and its box on the narrowest, a middle and the widest bus there.
     """
     layer = kit.layer(family.layer)
     counts = structures.SOLVER_COUNTS
@@ -173,7 +173,7 @@ def accuracy_cases(family, kit, corner):
             elif full:
                 box_counts = (counts[0], counts[len(counts) // 2], counts[-1])
             else:
-                box_counts = (counts[0], counts[-1])
+                box_counts = (counts[0], counts[len(counts) // 2], counts[-1])
             for count in box_counts:
                 structure = Structure(family, width, spacing, count, 1.0)
                 cases.append(("box", structure.bus, fieldsolver.cross_section(structure, kit, corner)))
@@ -184,7 +184,7 @@ def accuracy(families, kit, corner, workers=None):
     """Middle-line change (percent) of every accuracy case; one row per case."""
     cases, tasks = [], []
     for family in families:
-        spec = GridSpec.production(kit.layer(family.layer).min_width)
+        spec = GridSpec.production(fieldsolver.grid_base(family, kit))
         for check, name, section in accuracy_cases(family, kit, corner):
             pair = fieldsolver.check_pair(check, section, spec)
             for role, part in zip(("reference", "production"), pair):

@@ -53,11 +53,15 @@ def parse_um(text):
     return float(text.replace("p", "."))
 
 
-@dataclass(frozen=True, order=True)
+@dataclass(frozen=True)
 class Family:
     layer: str
     lower: str              # plane layer under the bus, or 'sub' for bare substrate
     upper: str | None = None
+
+    # families sort by name, because a one-plane family has no upper layer to compare
+    def __lt__(self, other):
+        return self.name < other.name
 
     @property
     def name(self):
@@ -100,11 +104,6 @@ class Structure:
     def bus(self):
         """Name without the length: the key of the per-length table."""
         return self.name.rsplit("_l", 1)[0]
-
-    @property
-    def series(self):
-        """Name without the line count and length: one settling series."""
-        return self.bus.rsplit("_n", 1)[0]
 
     @classmethod
     def parse(cls, name):
@@ -192,10 +191,6 @@ def solver_set(family, kit):
                 for count in SOLVER_COUNTS for length in FIT_LENGTHS]
     return out
 
-
-def sample(names, every=4):
-    """Every fourth name by name order, the fixed sample of a corner's short run."""
-    return sorted(set(names))[::every]
 
 
 def all_structures(families, kit):

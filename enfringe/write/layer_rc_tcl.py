@@ -117,6 +117,8 @@ def layer_rc_tcl(rows, source, left_out=()):
         "# The capacitance is c_ground of a line over bare substrate with a neighbour at that",
         "# spacing on each side, plus every coupling counted to ground once (Miller factor 1).",
         "# cap units pf/um, resistance units kohm/um",
+        "# The values hold at this corner only, and sourcing another corner's file replaces them.",
+        "# The kit's Magic styles are not ordered, so a ss value can lie below the tt one.",
     ]
     if left_out:
         lines.append(f"# no model, not written: {' '.join(left_out)}")

@@ -1,0 +1,215 @@
+# ---------------------------------------------------------------------------
+# doctables.py: results tables in reStructuredText from a build
+# ---------------------------------------------------------------------------
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import pandas as pd
+
+from enfringe import kit as kit_module
+from enfringe.rc import structures
+from enfringe.rc.flow import CORNERS, REFERENCE_CORNER
+
+# bins of |held-out error| in percent; the last is past the specification's 5% limit
+ERROR_BINS = (0.0, 0.001, 0.01, 0.1, 1.0, 5.0, math.inf)
+
+
+class TableError(Exception):
+    pass
+
+
+def read_csv(path):
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: missing")
+    return pd.read_csv(path)
+
+
+def list_table(header, rows, intro):
+    lines = [intro, "", ".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def heights(kit, family):
+    """Gap in um from the line bottom to the lower plane, and from the line top to the upper."""
+    layer = kit.layer(family.layer)
+    if family.lower == structures.SUBSTRATE:
+        below = layer.bottom
+    else:
+        lower = kit.layer(family.lower)
+        below = layer.bottom - lower.bottom - lower.thickness
+    if not family.upper:
+        return f"{below:.3f}"
+    above = kit.layer(family.upper).bottom - layer.bottom - layer.thickness
+    return f"{below:.3f} / {above:.3f}"
+
+
+# ---------------------------------------------------------------------------
+# Tables
+# ---------------------------------------------------------------------------
+
+def heldout_table(kit, build):
+    frames = {corner: read_csv(Path(build) / "model" / corner / "fit_summary.csv").set_index("family")
+              for corner in CORNERS}
+    rows = []
+    for family in structures.kit_families():
+        row = [family.name, heights(kit, family)]
+        for corner in CORNERS:
+            entry = frames[corner].loc[family.name]
+            mark = "" if bool(entry["written"]) else " (left out)"
+            row += [f"{entry['ground_unseen_worst_pct']:.4f}{mark}", f"{entry['coupling_unseen_worst_pct']:.4f}"]
+        rows.append(row)
+    header = ["family", "H (um)"] + [f"{c} {q} (%)" for c in CORNERS for q in ("c_ground", "coupling")]
+    return list_table(header, rows, "Worst held-out errors per family and corner (limit 5%):")
+
+
+def histogram_table(build):
+    counts = {}
+    for corner in CORNERS:
+        errors = read_csv(Path(build) / "model" / corner / "heldout_errors.csv")
+        magnitude = 100.0 * errors["error"].abs()
+        if magnitude.isna().any():
+            raise TableError(f"{build}/model/{corner}/heldout_errors.csv: an error is not a number")
+        binned = pd.cut(magnitude, ERROR_BINS, right=False)
+        counts[corner] = binned.value_counts(sort=False).to_list()
+    rows = []
+    for index, (low, high) in enumerate(zip(ERROR_BINS, ERROR_BINS[1:])):
+        label = f"{low:g} to {high:g}" if math.isfinite(high) else f"{low:g} and above"
+        rows.append([label] + [str(counts[corner][index]) for corner in CORNERS])
+    rows.append(["all"] + [str(sum(counts[corner])) for corner in CORNERS])
+    return list_table(["abs error (%)"] + list(CORNERS), rows,
+                      "Held-out line values per band of absolute error, per corner:")
+
+
+def order_table(build):
+    frame = read_csv(Path(build) / "model" / "corner_order.csv")
+    rows = [[r.family, r.quantity, f"{1000 * r.ff:.2f}", f"{1000 * r.tt:.2f}", f"{1000 * r.ss:.2f}"]
+            for r in frame.itertuples() if not r.ordered]
+    return list_table(["family", "quantity", "ff (aF/um)", "tt (aF/um)", "ss (aF/um)"], rows,
+                      "Values at min width and min spacing that do not rise from ff through tt to ss:")
+
+
+def settling_table(kit, build):
+    frames = {corner: read_csv(Path(build) / "model" / corner / "settling.csv") for corner in CORNERS}
+    rows = []
+    for family in structures.kit_families():
+        layer = kit.layer(family.layer)
+        width = layer.min_width
+        magic = set()
+        for corner in CORNERS:
+            frame = frames[corner]
+            magic |= set(frame[(frame["family"] == family.name) & (frame["extractor"] == "magic")]["settling"])
+        reference = frames[REFERENCE_CORNER]
+        solver = reference[(reference["family"] == family.name) & (reference["extractor"] == "solver") &
+                           (reference["width"] == width)]
+        cells = [f"{row.spacing:g}: {row.settling}" for row in solver.sort_values("spacing").itertuples()]
+        others = []
+        for corner in CORNERS:
+            if corner == REFERENCE_CORNER:
+                continue
+            frame = frames[corner]
+            theirs = frame[(frame["family"] == family.name) & (frame["extractor"] == "solver")]
+            merged = theirs.merge(reference[reference["extractor"] == "solver"],
+                                  on=["family", "width", "spacing"], suffixes=("", "_reference"))
+            differ = merged[merged["settling"] != merged["settling_reference"]]
+            others.append(f"{corner}: {len(theirs)} solved, {len(differ)} differ")
+        rows.append([family.name, heights(kit, family), ", ".join(sorted(magic)), "; ".join(cells),
+                     "; ".join(others)])
+    return list_table(["family", "H (um)", "Magic K, every corner", f"solver K at {REFERENCE_CORNER}, "
+                       "min width, per S (um)", "solver at the other corners"], rows,
+                      "Settling count of the middle line per family:")
+
+
+def layer_rc_table(build):
+    frames = [read_csv(Path(build) / "model" / corner / "set_layer_rc_compare.csv") for corner in CORNERS]
+    frame = pd.concat(frames)
+    rows = []
+    for layer, group in frame.groupby("layer", sort=False):
+        by_corner = group.set_index("corner")
+        reference = by_corner.loc[REFERENCE_CORNER]
+        row = [layer, f"{reference['width_um']:g}"]
+        row += [f"{by_corner.loc[c, 'c_total_ff_um'] * 1000:.1f}" if c in by_corner.index else "left out"
+                for c in CORNERS]
+        row += [f"{reference['c_set_rc_ff_um'] * 1000:.1f}", f"{reference['c_lef_ff_um'] * 1000:.1f}"]
+        row += [f"{by_corner.loc[c, 'r_ohm_um']:.4g}" if c in by_corner.index else "left out" for c in CORNERS]
+        row += [f"{reference['r_set_rc_ohm_um']:.4g}", f"{reference['r_lef_ohm_um']:.4g}"]
+        rows.append(row)
+    header = (["layer", "W (um)"] + [f"C {c} (aF/um)" for c in CORNERS] + ["C setRC.tcl", "C tech LEF"] +
+              [f"R {c} (ohm/um)" for c in CORNERS] + ["R setRC.tcl", "R tech LEF"])
+    return list_table(header, rows, "set_layer_rc values beside the flow's setRC.tcl and the nom tech LEF:")
+
+
+def kit_rules_table(build):
+    rows, medians = [], {}
+    frames = {corner: read_csv(Path(build) / "model" / corner / "kit_rules.csv") for corner in CORNERS}
+    for family in structures.kit_families():
+        row = [family.name]
+        for corner in CORNERS:
+            frame = frames[corner]
+            chosen = frame[(frame["family"] == family.name) & (frame["state"] == "compared")]
+            for quantity in ("c_ground", "c_couple_1"):
+                values = chosen[chosen["quantity"] == quantity]["error_pct"]
+                row.append(f"{values.median():+.1f}" if len(values) else "not compared")
+        rows.append(row)
+    for corner, frame in frames.items():
+        chosen = frame[frame["state"] == "compared"]
+        medians[corner] = chosen["error_pct"].abs().median()
+    rows.append(["median of |error|, all"] + [f"{medians[c]:.1f}" for c in CORNERS for _ in (0, 1)])
+    header = ["family"] + [f"{c} {q} (%)" for c in CORNERS for q in ("c_ground", "c_couple_1")]
+    return list_table(header, rows, "Median signed error of Magic against the kit's OpenRCX rules, "
+                                    "(Magic - rules) / rules, compared rows only:")
+
+
+def accuracy_table(build):
+    frame = read_csv(Path(build) / "solver" / REFERENCE_CORNER / "accuracy.csv")
+    rows = []
+    for family in structures.kit_families():
+        chosen = frame[frame["family"] == family.name]
+        if chosen.empty:
+            raise TableError(f"{build}: no solver accuracy case of {family.name}")
+        row = [family.name, str(len(chosen))]
+        for check in ("pitch", "box"):
+            part = chosen[chosen["check"] == check]
+            worst = part.loc[part["worst_pct"].idxmax()]
+            row += [f"{worst['worst_pct']:.3f}", str(worst["bus"])]
+        rows.append(row)
+    return list_table(["family", "cases", "grid worst (%)", "at", "box worst (%)", "at"], rows,
+                      f"Field-solver grid and box changes per family at {REFERENCE_CORNER} (limit 0.5%):")
+
+
+def times_table(build):
+    frame = read_csv(Path(build) / "run_times.csv")
+    rows = [[r.corner, r.stage, f"{r.wall_s:.0f}"] for r in frame.itertuples()]
+    rows.append(["all", "", f"{frame['wall_s'].sum():.0f}"])
+    return list_table(["corner", "stage", "wall time (s)"], rows, "Stages of the run on 2 cores:")
+
+
+TABLES = {"heldout": heldout_table, "histogram": histogram_table, "order": order_table,
+          "settling": settling_table, "layer_rc": layer_rc_table, "kit_rules": kit_rules_table,
+          "accuracy": accuracy_table, "times": times_table}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m enfringe.doctables")
+    parser.add_argument("build")
+    parser.add_argument("tables", nargs="*", default=list(TABLES))
+    args = parser.parse_args(argv)
+    kit = kit_module.load()
+    for name in args.tables:
+        if name not in TABLES:
+            raise TableError(f"no table {name!r} (known: {', '.join(TABLES)})")
+        function = TABLES[name]
+        needs_kit = function in (heldout_table, settling_table)
+        print(f".. table {name}, printed by python -m enfringe.doctables")
+        print(function(kit, args.build) if needs_kit else function(args.build))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -23,37 +23,52 @@ permittivity of each layer pair chosen so that its parallel plates give Magic's 
 Its per-line table has the same format as Magic's and is read by the same parser, so the settling
 count, the plots and the recomputed paper figures take either extractor.
 
-The first structures are three met2 families at the tt extraction style: over a met1 plane, over
-bare substrate, and between met1 and met3 planes. The results, with the run that made each
-figure, are in `doc/results.rst`. Findings of the design review and where each is covered are in
-`doc/design_review.rst`.
+The structures cover the kit's routing stack: li1 and met1 to met5, each over bare substrate and
+over every lower routing layer (21 families), and met1 to met4 between their adjacent lower and
+upper layers (4 families). Every family is extracted and fitted at the three corners, tt, ss and
+ff, whose Magic styles are `ngspice()`, `ngspice(hrhc)` and `ngspice(lrlc)`. From the fit,
+`enfringe/write/layer_rc_tcl.py` writes OpenROAD `set_layer_rc` files per corner. The results, with
+the run that made each figure, are in `doc/results.rst`. Findings of the design review and where
+each is covered are in `doc/design_review.rst`.
 
 ## Set-up and use
 
 On a fresh machine with the tools below, these two commands are the whole set-up. Each builds
 the virtual environment `.venv` first if it is missing.
 
-    make run     # extract, fit and report; writes build/
+    make run     # extract, fit and report at tt, ss and ff; writes build/
     make test    # the pytest tests
 
-`make run` writes the following files.
+The field solver solves every family at tt and the four two-plane families at ss and ff. Over one
+plane the solver's dielectric is a single permittivity, so a solve at ss or ff is the tt solve
+times a constant, and the settling counts of those families are taken from tt
+(`solver_corner` in `settling.csv`).
+
+`make run` writes the following files, one set per corner (tt, ss, ff) where the path says CORNER.
 
 | path | contents |
 |------|----------|
-| `build/extract/tt/lines.csv` | per-line table: c_ground and c_couple_k (fF), r_line (ohm) per structure and line |
-| `build/extract/tt/per_length.csv` | per-um values (fF/um) and line-end terms (fF) per bus and line |
-| `build/model/tt/layer_rc.csv` | fitted per-um values on the fit grid of every written family |
-| `build/model/tt/layer_rc_params.csv` | model parameters of every written family |
-| `build/model/tt/heldout_errors.csv`, `fit_summary.csv` | held-out errors per line value, worst per family |
-| `build/solver/tt/lines.csv`, `per_length.csv` | the same two tables from the field solver (N = 3 to 21, odd) |
-| `build/solver/tt/endless_bus.csv` | c_ground of a line in an endless bus (one line in one pitch, periodic walls) |
-| `build/solver/tt/accuracy.csv` | middle-line change against a grid four times finer and a box four times as far out |
-| `build/solver/tt/times.csv` | grid size and CPU time of each solve |
-| `build/model/tt/settling.csv` | settling count of the middle line per family, width, spacing and extractor, with its margin |
+| `build/extract/CORNER/lines.csv` | per-line table: c_ground and c_couple_k (fF), r_line (ohm) per structure and line |
+| `build/extract/CORNER/per_length.csv` | per-um values (fF/um) and line-end terms (fF) per bus and line |
+| `build/model/CORNER/layer_rc.csv` | fitted per-um values on the fit grid of every written family |
+| `build/model/CORNER/layer_rc_params.csv` | model parameters of every written family (`all_params.csv`: every fitted one) |
+| `build/model/CORNER/heldout_errors.csv`, `fit_summary.csv` | held-out errors per line value, worst per family |
+| `build/model/CORNER/settling.csv` | settling count of the middle line per family, width, spacing and extractor, with its margin |
+| `build/model/CORNER/kit_rules.csv` | middle-line values of Magic against the kit's OpenRCX rules of the corner |
+| `build/model/CORNER/set_layer_rc.csv`, `set_layer_rc_compare.csv` | the written layer values, and beside them the flow's setRC.tcl and the tech LEF |
+| `build/write/CORNER/set_layer_rc.tcl` | `set_layer_rc -layer L -capacitance C -resistance R` per layer, pF/um and kohm/um |
+| `build/model/corner_order.csv` | min-width, min-spacing values of every family at the three corners |
 | `build/model/tt/three_way.csv` | met2 over met1 at min width: Magic, field solver and the kit's OpenRCX rules |
-| `build/plots/tt/` | c_ground and c_couple_1 against line position and bus width, c_couple_k against k, held-out error histogram |
-| `build/report_tt.md` | short run report with the misses by structure name |
+| `build/solver/CORNER/lines.csv`, `per_length.csv` | the same two tables from the field solver (N = 3 to 21, odd) |
+| `build/solver/CORNER/endless_bus.csv` | c_ground of a line in an endless bus (one line in one pitch, periodic walls) |
+| `build/solver/tt/accuracy.csv` | middle-line change against a grid four times finer and a box four times as far out |
+| `build/solver/CORNER/times.csv` | grid size and CPU time of each solve |
+| `build/plots/tt/` | c_ground and c_couple_1 against line position and bus width, c_couple_k against k |
+| `build/plots/CORNER/heldout_errors.png` | held-out error histogram |
+| `build/report_CORNER.md` | short run report with the misses by structure name |
 | `build/run_times.csv` | wall time of each stage of the run |
+
+`python -m enfringe.doctables build` prints the summary tables of `doc/results.rst` from a build.
 
 In `lines.csv`, c_couple_k of line i is its coupling to line i + k, so every pair is held once.
 A 2D solve has no line end, so the solver's end terms are zero.
@@ -72,7 +87,8 @@ The project needs the following tools on PATH, with the sky130A PDK under `$PDK_
 |------|-----|
 | Magic 8.3 | drawing and extracting the buses |
 | ngspice (45) | delay runs of the recomputed figures |
-| OpenROAD (`openroad`) | an OpenRCX run that shows how the kit's rules tables are read (a test) |
+| OpenROAD (`openroad`) | an OpenRCX run that shows how the kit's rules tables are read, and reading the written `set_layer_rc` files (tests) |
+| OpenROAD-flow-scripts (`$FLOW_HOME`) | the sky130hd platform's `setRC.tcl`, which the written layer RC is compared with |
 | OpenSTA (`sta`) | stage timing of later use cases |
 | Yosys | mapping with the written Liberty of later use cases |
 | `signoff` | the project's sign-off |
