@@ -300,3 +300,111 @@ model, which is not built yet (``open:use_case_1:neighbourhood_model``).
        plus box error of c_ground.
      - ``tests/test_settle.py`` (the nearer of the two deciding buses, in both orders);
        ``build/model/tt/settling.csv``.
+
+5. Findings while extending use case 1 over the kit
+===================================================
+
+Use case 1 was extended from the three met2 families at tt to the 25 families of the routing
+stack at tt, ss and ff, with the field solver on every family and the ``set_layer_rc`` writer.
+One finding came from building. The change then went through the same kind of review, by a
+reviewer who had only the requirements, the plan and the change (commit ``bb27eac``), and who
+worked cases with the project's solver, Magic 8.3 and OpenROAD. The reviewer found eight faults,
+listed here as DR31 to DR37 with the one from building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR30
+     - medium
+     - The ground fit of met3 between met2 and met4 stopped at scipy's evaluation limit for
+       seven parameters (700), because one of the two shield terms nearly vanishes
+       (amplitude 3 aF/um, length 2.5 nm). It met its tolerances after 1,753 evaluations.
+     - The ground fit is limited to 5,000 evaluations, and a fit that does not meet its
+       tolerances within them still fails.
+     - ``fit_ground_unseen`` (the family is written at every corner).
+   * - DR31
+     - high
+     - Review. ``make run`` stopped after 1,133 s of the full run: the endless-bus keys were
+       sorted by family, and a family over one plane has no upper layer to compare with
+       that of a family between two planes of the same layer and lower plane. A smoke run of
+       four families had no such pair.
+     - Families sort by name.
+     - ``tests/test_structures.py`` (every family and solver structure of the kit sorts);
+       the full run of section 6.
+   * - DR32
+     - high
+     - Review. A grid of min width / 32 at every face missed the 0.5% grid check on every
+       li1 and met5 family, 14 of 44 cases: 0.818% on met5 over met4 at S 6.4 um and 0.615% on
+       li1 over substrate (c_couple_1, N = 5). li1 is 0.1 um thick, and met5 lies 0.505 um
+       over met4, both less than their min width.
+     - The grid is set by the least of the layer's min width, its thickness, its gap to each
+       plane and 0.5 um. The reviewer measured met5 over met4 at 0.355% and li1 at 0.412%
+       without the 0.5 um bound. The full run then found met5 over met3 at its thickness
+       (1.26 um) 0.540% off (S 6.4 um, N = 5), and 0.293% with a base of 0.5 um. met2's grid
+       does not change.
+     - ``tests/test_fieldsolver.py`` (grid base by hand); the ``solver_pitch_error`` row over
+       every family.
+   * - DR33
+     - medium
+     - Review. Over one plane the solver's dielectric is one permittivity, so a solve at ss or
+       ff is the tt solve times a constant (1.342857 and 0.800000 for met2 over met1, constant
+       to seven digits) and its settling counts cannot differ. Only the four two-plane
+       families change, and a CI sample of every fourth series left one of them out. The
+       corner's permittivity, taken from the ``ngspice(hrhc)`` and ``ngspice(lrlc)`` area
+       capacitance (9.54 and 2.45 for met2 over met1, against 4.08 at tt), also makes the
+       solver's ss coupling 2.34 times its tt value, where Magic's is 1.03 to 1.26 times.
+     - One-plane families are solved at tt, and their counts stand for every corner
+       (``solver_corner`` in ``settling.csv``). The two-plane families are solved whole at ss
+       and ff. Nothing is sampled. The solver's ss and ff values serve the settling counts
+       only, and are not a wire corner.
+     - ``tests/test_fieldsolver.py`` (an ss solve over one plane is the tt solve times one
+       constant, and between two planes is not).
+   * - DR34
+     - medium
+     - Review. The ss and ff ``set_layer_rc`` files are not a slow and a fast corner. Against
+       tt the ss capacitance is 0.961 times on met3, 0.922 on met4 and 0.627 on met5, and the
+       ff capacitance is 1.055 times on met1, because the kit's Magic styles carry their own
+       coefficients. The lines carry no ``-corner``, so in OpenROAD with two corners defined
+       the file sourced last sets both.
+     - Each file states that its values hold at its corner only and that the styles are not
+       ordered, and the results give C at every corner side by side. The line keeps the form
+       ``set_layer_rc -layer L -capacitance C -resistance R``.
+     - ``build/write/CORNER/set_layer_rc.tcl`` (header); ``doc/results.rst`` section 11.
+   * - DR35
+     - low
+     - Review. The box of the non-met2 families was checked on the 3- and 21-line buses only.
+       On met5 over substrate at S 6.4 um the change peaks in between (0.102% at N = 3,
+       0.209% at N = 9, 0.030% at N = 21).
+     - The middle bus (N = 13) is checked too, at the widest spacing, where the span is
+       largest. Every N there, as for met2, is not checked, because the CPU time is not in
+       the budget. The peak measured is 2.4 times below the limit.
+     - The ``solver_box_error`` row.
+   * - DR36
+     - low
+     - Review. A family left out at a corner passed the open-items check with any key that
+       held its name and corner (``met5_over_sub/ssx``) and with a reason that gave no error.
+     - The key must be exactly ``open:use_case_1:left_out:FAMILY/CORNER`` and its reason
+       must give the error in percent.
+     - ``tests/test_flow.py`` (a wrong corner, a longer key and a reason without an error
+       fail).
+   * - DR37
+     - low
+     - Review. The CI time of the extended run was not measured, and the plan's budget for the
+       solver (780 solves in 3.5 minutes) was stale: the tt series alone is 1,080 buses and
+       1,221 CPU seconds.
+     - ``.ci/run`` was timed on 2 cores on a clean clone, and the budget is given below.
+     - The run-time table of ``doc/results.rst`` (section 12).
+
+The reviewer also found no fault in the following: the held-out gates at ss and ff (the Magic
+styles take effect, and no error is a NaN), the units of the written file as OpenROAD reads them
+with the sky130 Liberty (met2 1.691e-10 F/m and 892,857 ohm/m), the tech LEF routing pitch and
+direction against the flow's ``make_tracks.tcl``, the rules variant per corner (min never above
+nom over 163 compared points) and the tt solver values in the recompute bench at every corner.
+A sampled report that did not say it was sampled (the reviewer's R5) no longer applies, since
+nothing is sampled.

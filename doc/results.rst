@@ -3,73 +3,58 @@
    results.rst: use case 1 figures and the runs that made them
    ---------------------------------------------------------------------------
 
-=======================
-Use case 1: met2 buses
-=======================
+=====================================
+Use case 1: the sky130A routing stack
+=====================================
 
 1. Method
 =========
 
-Buses of met2 are drawn in Magic in three families: over a met1 plane (near plane, H = 0.27 um),
-over bare substrate (far plane, H = 2.01 um) and between met1 and met3 planes. Every bus is
-extracted at the tt style ``ngspice()``, and the per-length values of each line come from the
-200 um copy minus the 100 um copy. The layer RC model is fitted per family on the fit set and
+Buses of every routing layer (li1 and met1 to met5) are drawn in Magic in 25 families: each
+layer over bare substrate and over every lower routing layer (21 families), and met1 to met4
+between their adjacent lower and upper layers (4 families). The plane sets the height H, given
+with each family below from the Magic tech file's heights. Every bus is extracted at the three
+corners' Magic styles, ``ngspice()`` (tt), ``ngspice(hrhc)`` (ss) and ``ngspice(lrlc)`` (ff), with
+the sheet resistance of each style, and the per-length values of each line come from the 200 um
+copy minus the 100 um copy. The layer RC model is fitted per family and corner on the fit set and
 judged on the held-out set, whose bus widths (N = 6, 10, 14), spacings (2.5, 5 and 7 times the
-minimum, and 7.9 and 8.0 um) and lengths (100 and 1000 um) the fit never reads. A held-out
-value is compared as a whole line value, per-um value times length plus the line-end term.
-Every plane is drawn 16 um, twice the fringe-shield halo, past the bus on every side, because
-a narrower plane changes the edge lines' open-side fringe.
+minimum below the halo, and 7.9 and 8.0 um) and lengths (100 and 1000 um) the fit never reads. A
+held-out value is compared as a whole line value, per-um value times length plus the line-end
+term. Every plane is drawn 16 um, twice the fringe-shield halo, past the bus on every side,
+because a narrower plane changes the edge lines' open-side fringe.
 
-The same buses, at the fit widths and spacings and N = 3, 5, ..., 21, are also solved by the
-project's 2D field solver (section 4), which sees every neighbour. Its per-line table goes
-through the same parser and per-length step as Magic's, so the settling count, the plots and the
-paper's figures are taken from both extractors alike.
+The same buses are also solved by the project's 2D field solver (section 5), which sees every
+neighbour, at N = 3, 5, ..., 21. The three met2 families are solved at both fit widths and every
+fit spacing, and the other 22 at min width and three spacings: 1, 3 and 8 times the minimum, the
+widest replaced on met5 by 4 times, its widest fit spacing below the 8 um halo. Every family is
+solved at tt, and the four two-plane families at ss and ff too (section 5). The solver's per-line
+table goes through the same parser and per-length step as Magic's, so the settling count, the
+plots and the paper's figures are taken from both extractors alike.
 
 Every figure below was made by the commands named with it, on a clean clone of commit
-``c700f07`` with an empty HOME, on 2 cores (``taskset -c 0,1``). ``make run`` wrote
-``build/model/tt/*.csv`` and ``build/solver/tt/*.csv``, and ``signoff run signoff/enfringe.toml``
-wrote ``build/signoff/enfringe/report.json``.
+``c3f769b`` with an empty HOME, on 2 cores (``taskset -c 0,1``), by ``.ci/run``. Its ``make run``
+wrote ``build/``, and ``signoff run signoff/enfringe.toml`` wrote
+``build/signoff/enfringe/report.json``. The summary tables were printed from that build by
+``python -m enfringe.doctables build``.
 
 2. Held-out errors
 ==================
 
-The table below gives the worst errors of the model against Magic on the held-out set
-(``make run``, ``build/model/tt/fit_summary.csv``). Coupling terms are checked where they exceed
-1% of the smaller c_ground of the pair. The limit is 5%.
+The table below gives the worst errors of the model against Magic on the held-out set of each
+family and corner (``build/model/CORNER/fit_summary.csv``). Coupling terms are checked where they
+exceed 1% of the smaller c_ground of the pair. The limit is 5%. H is the gap from the line's
+bottom to the plane below (to the substrate for ``over_sub``) and, between two planes, from the
+line's top to the plane above.
 
-.. list-table::
-   :header-rows: 1
+@@heldout@@
 
-   * - family
-     - c_ground worst (%)
-     - at
-     - coupling worst (%)
-     - fit set c_ground worst (%)
-     - written
-   * - met2_over_met1
-     - 0.0027
-     - met2_over_met1_w0p28_s0p98_n6_l1000
-     - 0.0011
-     - 0.0004
-     - yes
-   * - met2_over_sub
-     - 0.0023
-     - met2_over_sub_w0p14_s7p9_n3_l100
-     - 0.0011
-     - 0.0016
-     - yes
-   * - met2_between_met1_met3
-     - 0.0033
-     - met2_between_met1_met3_w0p28_s7p9_n3_l1000
-     - 0.0011
-     - 0.0003
-     - yes
+@@heldout_text@@
 
-The signoff figures are ``fit.ground_unseen_worst_pct = 0.00343005`` and
-``fit.coupling_unseen_worst_pct = 0.00109337`` (rows ``fit_ground_unseen`` and
-``fit_coupling_unseen``, both met). No held-out structure misses, so no family is left out of
-``layer_rc.csv``. The error histogram is ``build/plots/tt/heldout_errors.png``. It holds 2352
-line values, 784 per family.
+The error histogram of each corner is given below as counts per band of the absolute error
+(``build/model/CORNER/heldout_errors.csv``; the same data are plotted in
+``build/plots/CORNER/heldout_errors.png``).
+
+@@histogram@@
 
 Every family is fitted to the rounding of Magic's printed values, because the model forms
 are Magic's own rules. The signoff figure is recomputed from the written parameter file, whose
@@ -79,9 +64,9 @@ are Magic's own rules. The signoff figure is recomputed from the written paramet
 ====================
 
 The fitted parameters reproduce the Magic tech file's coefficients, which is a second check of
-the extraction and the fit together. The table gives them in aF and um
-(``build/model/tt/layer_rc_params.csv``). A family between two planes has one shielded term
-per plane.
+the extraction and the fit together. The table gives them for the three met2 families at tt, in
+aF and um (``build/model/tt/layer_rc_params.csv``). A family between two planes has one shielded
+term per plane.
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +108,19 @@ met1, 0.5801 um for met3, 2.857 um for substrate), not the 8 um halo. The open s
 (73.30 aF/um) exceeds the shielded limit because the open edge also reaches the substrate
 beyond the plane. No second-neighbour coupling appears, so only p_1 and q_1 are fitted.
 
-4. Field solver
+4. Extraction corners
+=====================
+
+The kit's Magic styles carry their own area, fringe and sidewall coefficients, and they do not
+order simply. At min width and min spacing, c_ground rises from ff through tt to ss in every
+family, but the coupling to the first neighbour does not
+(``build/model/corner_order.csv``, from the fitted models of each corner).
+
+@@order@@
+
+@@order_text@@
+
+5. Field solver
 ===============
 
 The solver takes the cross-section of a bus, with its lines as conductors, the lower plane's top
@@ -134,11 +131,14 @@ from the bus. Laplace's equation is solved by node-centred finite volumes on a g
 (5-point stencil, ``scipy.sparse`` LU, one factorisation and one solve per line), and the charge
 on each line gives the full N x N capacitance matrix per um.
 
-The grid has cells of 1/32 of the layer's min width (4.4 nm on met2) at every conductor face,
-growing by 1.2. Cells between two lines are at most 1/5 of the min width (28 nm), and cells
-elsewhere at most 4 um or a tenth of the box distance. The relative permittivity of each layer
-pair makes the solver's parallel plates equal Magic's area capacitance of that pair at the
-corner's style. The values used are given below.
+The grid is set by a base length per family, the least of the layer's min width, its thickness,
+its gap to each plane and 0.5 um: 0.14 um on met1 and met2, 0.3 um on met3 and met4, 0.1 um on li1
+(its thickness) and 0.5 um on met5. Cells are
+1/32 of the base (4.4 nm on met2) at every conductor face, growing by 1.2. Cells between two
+lines are at most 1/5 of the base (28 nm on met2), and cells elsewhere at most 4 um or a tenth
+of the box distance. The relative permittivity of each layer pair makes the solver's parallel
+plates equal Magic's area capacitance of that pair at the corner's style. The values used for
+met2 at tt are given below.
 
 .. list-table::
    :header-rows: 1
@@ -165,6 +165,15 @@ pair's the space above the line top, and their mean the line level. The uniform 
 the stack that Magic's rules describe, not the kit's real stack of oxides and nitrides, so the
 solver answers the neighbourhood question for Magic's stack data.
 
+Over one plane the dielectric is a single permittivity, so a solve at ss or ff is the tt solve
+times a constant, and its settling counts are those of tt (``tests/test_fieldsolver.py`` solves
+met2 over met1 at both corners and finds one ratio to 1e-9). The one-plane families are
+therefore solved at tt only. Between two planes the two gaps take different permittivities, so
+the four two-plane families are solved at ss and ff as well. The permittivities of the hrhc and
+lrlc styles differ much from tt (met2 over met1: 9.545 at ss and 2.452 at ff against
+4.082), so the solver's ss and ff values serve the settling counts only and are not a wire
+corner (design review DR33).
+
 An endless bus is solved as one line in one pitch with periodic side walls and an insulating lid
 40 um above the lines. Its c_ground is the value that the middle line of ever wider buses tends
 to, and the settling count of c_ground is judged against it.
@@ -172,59 +181,48 @@ to, and the settling count of c_ground is judged against it.
 A 2D solve has no line end, so each structure's file holds the per-um values times its length,
 and the solver's end terms come out zero.
 
-5. Solver accuracy
+6. Solver accuracy
 ==================
 
-Every figure of the solver is checked in two ways (``build/solver/tt/accuracy.csv``), on the
+Every figure of the solver is checked in two ways at tt (``build/solver/tt/accuracy.csv``), on the
 middle line's c_ground and every c_couple_k above 1% of it. The grid check solves a 5-line bus
-and the endless bus at the four corners of the width and spacing sweep (W = 0.14 and 0.28 um, S
-= 0.14 and 1.12 um) again with every cell split in four. The box check solves the 3-, 13- and
-21-line buses at the same corners, and every bus of the widest pitch, again with the box four
-times as far out. The specification's limit on both is 0.5%. The worst changes per family are
-given below.
+and the endless bus again with every cell split in four. The box check solves buses again with
+the box four times as far out. For the met2 families the grid is checked at the four corners of
+the width and spacing sweep (W = 0.14 and 0.28 um, S = 0.14 and 1.12 um), and the box on the 3-,
+13- and 21-line buses there and on every bus of the widest pitch. For the other families the grid
+is checked at min width at the least and widest solver spacing, and the box on the 3-, 13- and
+21-line buses of the widest spacing, where the bus span is largest. The grid does not depend on the corner, so the checks are not repeated at ss and
+ff. The specification's limit on both is 0.5%. The worst changes per family are given below.
 
-.. list-table::
-   :header-rows: 1
+@@accuracy@@
 
-   * - family
-     - grid, worst change (%)
-     - at
-     - box, worst change (%)
-     - at
-   * - met2_over_met1
-     - 0.321
-     - c_couple_1, W 0.14, S 1.12 um, N = 5
-     - 0.074
-     - c_couple_2, W 0.28, S 1.12 um, N = 5
-   * - met2_over_sub
-     - 0.269
-     - c_couple_1, W 0.14, S 1.12 um, N = 5
-     - 0.193
-     - c_couple_8, W 0.28, S 1.12 um, N = 17
-   * - met2_between_met1_met3
-     - 0.382
-     - c_couple_1, W 0.14, S 1.12 um, N = 5
-     - 0.0005
-     - c_ground, W 0.14, S 0.14 um, N = 3
-
-The signoff figures are ``solver.pitch_error_pct = 0.381566`` and
-``solver.box_error_pct = 0.19335`` (rows ``solver_pitch_error`` and ``solver_box_error``, both
+The signoff figures are ``solver.pitch_error_pct = @@pitch@@`` and
+``solver.box_error_pct = @@box@@`` (rows ``solver_pitch_error`` and ``solver_box_error``, both
 met). The solver was also compared with parallel plates, which it gives exactly, and the
 endless bus with the tail of the finite series (``tests/test_fieldsolver.py``). Over met1 a fit
 of c + a / (N + b) through N = 9 to 21 must meet the endless bus within 1%, and a separate run of
 the same fit gave 0.29%. Between planes the endless bus must equal the middle line of a 9-line
 bus within 0.05%.
 
-6. Neighbour settling
+7. Neighbour settling
 =====================
 
 The settling count K is the smallest number of neighbours on each side beyond which the middle
 line's c_ground and c_couple_1 both stay within 1% of their settled values
-(``build/model/tt/settling.csv``). The solver's c_ground is judged against the endless bus of
-section 4 and its c_couple_1 against N = 21. Magic's values are judged against its largest N
+(``build/model/CORNER/settling.csv``). The solver's c_ground is judged against the endless bus of
+section 5 and its c_couple_1 against N = 21. Magic's values are judged against its largest N
 (15). A count reads "more than 10" where the 21-line bus is still 1% or more from the endless
-bus. The table gives the solver's count and how far its 21-line bus lies above the endless bus.
-Magic gives K = 1 in all 42 cases.
+bus. The table below gives every family's counts at min width. The last column compares the
+two-plane families' ss and ff solves with tt; the one-plane families take tt's counts at every
+corner (section 5).
+
+@@settling@@
+
+@@settling_text@@
+
+The met2 families are solved at both widths and every fit spacing. The table gives the solver's
+count and how far its 21-line bus lies above the endless bus at tt. Magic gives K = 1 in all 42
+cases.
 
 .. list-table::
    :header-rows: 1
@@ -331,7 +329,7 @@ The plots in ``build/plots/tt/`` show c_ground and c_couple_1 against line posit
 against N, with the endless bus dotted, and c_couple_k / c_couple_1 against k, for both
 extractors (solid: solver, dashed: Magic).
 
-7. Couplings past the first neighbour
+8. Couplings past the first neighbour
 =====================================
 
 Magic gives no coupling past the first neighbour. The solver's are given below for the middle
@@ -381,7 +379,7 @@ Over bare substrate the couplings past the first neighbour add up to twice the m
 c_ground at min pitch. A model that keeps only the nearest neighbour drops that load, which is
 what the three-line delay figures of section 8 do.
 
-8. The neighbourhood paper's figures on sky130
+9. The neighbourhood paper's figures on sky130
 ==============================================
 
 The neighbourhood paper (Jarosz and Pfitzner, "Neighbourhood Problem in Interconnection
@@ -394,59 +392,16 @@ in 10 RC sections, driven by sky130_fd_sc_hd__buf_8 from its transistor netlist 
 sky130_fd_sc_hd__inv_1, with every quiet line held low by its own buf_8. The input ramp is 100 ps
 and the edge is rising. Two decks are used. The paper's three-line deck takes the middle three
 lines with the values of the 3-line or of the 15-line bus and keeps only c_couple_1, as the paper
-does. The bus deck simulates every line of the 3-line or 15-line bus with every coupling. Only tt
-is extracted, so every corner uses the tt wire values with its own transistor models. The figures
-are those of the ``recompute`` bench (``signoff run signoff/enfringe.toml``).
+does. The bus deck simulates every line of the 3-line or 15-line bus with every coupling. Magic's
+values are each corner's own extraction. The met2 families over one plane are solved at tt only
+(section 5), so the solver's figures use the tt wire values with each corner's transistor
+models. The figures are those of the ``recompute`` bench (``signoff run signoff/enfringe.toml``).
 
-The c_ground change of the middle line from 3 to 15 lines is 0% over both planes in Magic, and
--16.37% over met1 and -54.20% over bare substrate in the solver, at every corner. The delays are
-given below.
+The c_ground change of the middle line from 3 to 15 lines is 0% over both planes in Magic at
+every corner, and @@caf_near@@% over met1 and @@caf_far@@% over bare substrate in the solver. The
+delays are given below.
 
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - extractor
-     - three-line deck, near (%)
-     - three-line deck, far (%)
-     - bus deck, near (%)
-     - bus deck, far (%)
-   * - tt
-     - Magic
-     - +2.63
-     - +10.86
-     - +3.06
-     - +3.71
-   * - tt
-     - solver
-     - -1.70
-     - -3.68
-     - +4.82
-     - +3.56
-   * - ss
-     - Magic
-     - +2.55
-     - +10.16
-     - +2.95
-     - +3.45
-   * - ss
-     - solver
-     - -1.84
-     - -4.00
-     - +4.65
-     - +3.48
-   * - ff
-     - Magic
-     - +2.66
-     - +11.02
-     - +3.08
-     - +3.75
-   * - ff
-     - solver
-     - -1.67
-     - -3.62
-     - +4.85
-     - +3.56
+@@paper@@
 
 The three-line deck gives the wrong sign with the solver's values, because the 15-line middle
 line loses the couplings past its first neighbour (section 7) and its two neighbours lose their
@@ -457,8 +412,8 @@ the whole bus moves the delay of a 10 mm line by 3% to 5%, against the paper's 1
 bus deck equals the three-line deck to 1e-4 when the far coupling is zero
 (``tests/test_recompute.py``).
 
-9. Magic, field solver and OpenRCX rules
-========================================
+10. Magic, field solver and OpenRCX rules
+=========================================
 
 The table gives the middle line of min-width met2 over met1 per um from Magic, from the solver
 (3- and 21-line buses) and from the kit's OpenRCX rules at nom
@@ -560,7 +515,55 @@ solver's c_ground is 7% to 18% below Magic's for the 3-line bus and 21% to 29% b
 and below both from 0.42 um. The rules come from another extractor and another stack, and these
 differences are reported, not judged.
 
-10. Run times
+The kit's rules files were compared in the same way over every family and corner
+(``build/model/CORNER/kit_rules.csv``). Each corner is read against its own file: nom at tt,
+max at ss and min at ff. The max file holds the higher resistance in every row and the higher
+line capacitance (ground plus both couplings) at every fit spacing of the compared blocks,
+although its coupling alone is lower than nom's at some rows. The three files share one layout.
+After ``LayerCount 6`` each metal, numbered from li1, has RESOVER, OVER, UNDER, DIAGUNDER and
+OVERUNDER sections, and each section holds one width table, at the layer's min width. A block
+such as ``Metal 3 OVER 2`` (met2 over met1) or ``Metal 3 OVER 2 UNDER 4`` (met2 between met1 and
+met3) holds 12 rows from 1 to 12 times the min spacing, each with the spacing, the coupling to
+one neighbour, the ground of one side and the resistance. All 25 families have their block in all
+three files. The rules hold no table at twice the min width, so only the min-width buses are
+compared, at the seven fit spacings, for the middle line of the 15-line bus. One entry was
+compared by hand: line 835 of the nom file, in ``Metal 3 OVER 2 UNDER 4``, reads ``0.28
+6.79252e-05 3.80803e-05``, so min-width met2 between met1 and met3 at 0.28 um has 67.93 aF/um of
+coupling per neighbour and 2 x 38.08 = 76.16 aF/um of ground, which the comparison returns
+(``tests/test_compare.py``).
+
+The table gives the median signed error of Magic against the rules per family, and the median
+absolute error over every compared value of each corner. The last row is the ``kit_rc`` bench's
+``median_CORNER_pct`` (stretch rows ``kit_rc_median_tt``, ``_ss`` and ``_ff``).
+
+@@kit_rules@@
+
+@@kit_rules_text@@
+
+11. Layer RC for OpenROAD
+=========================
+
+``enfringe/write/layer_rc_tcl.py`` writes ``build/write/CORNER/set_layer_rc.tcl`` with one line
+``set_layer_rc -layer L -capacitance C -resistance R`` per routing layer, C in pF/um and R in
+kohm/um. The values come from the Magic model of the layer over bare substrate, at the layer's
+min width and its most common routing spacing, which is the tech LEF routing pitch less the min
+width (0.29 um on li1, 0.20 on met1, 0.32 on met2, 0.38 on met3, 0.62 on met4 and 1.8 on met5).
+C is the c_ground of a line with a neighbour at that spacing on each side plus each coupling
+counted to ground once. R is the corner's sheet resistance over the width. A test writes a file
+and reads it in ``openroad`` after the tech LEF, and fails on any warning or error
+(``tests/test_layer_rc_tcl.py``), and another compares one layer's line with a hand-worked value
+to 1e-6.
+
+The table puts the written values beside the flow's own ``setRC.tcl`` of the sky130hd platform
+and the nom tech LEF, whose capacitance is CPERSQDIST x W + 2 x EDGECAPACITANCE with no coupling
+(``build/model/CORNER/set_layer_rc_compare.csv``). The max and min tech LEFs hold the same
+capacitance as nom. These comparisons are reported, not gated.
+
+@@layer_rc@@
+
+@@layer_rc_text@@
+
+12. Run times
 =============
 
 The run times below were measured on 2 cores (``taskset -c 0,1``) on the clean clone of section 1

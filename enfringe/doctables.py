@@ -95,8 +95,24 @@ def order_table(build):
                       "Values at min width and min spacing that do not rise from ff through tt to ss:")
 
 
+def above_endless(build, corner=REFERENCE_CORNER):
+    """{(family, width, spacing): percent} of the widest solved bus's middle line above the endless bus."""
+    endless = read_csv(Path(build) / "solver" / corner / "endless_bus.csv")
+    per_length = read_csv(Path(build) / "solver" / corner / "per_length.csv")
+    widest = max(structures.SOLVER_COUNTS)
+    out = {}
+    for row in endless.itertuples():
+        bus = structures.Structure(structures.Family.parse(row.family), row.width, row.spacing, widest, 0).bus
+        middle = per_length[(per_length["bus"] == bus) & (per_length["line"] == widest // 2)]
+        if len(middle) != 1:
+            raise TableError(f"{build}: no middle line of {bus} at {corner}")
+        out[row.family, row.width, row.spacing] = 100.0 * (float(middle["c_ground"].iloc[0]) / row.c_ground - 1.0)
+    return out
+
+
 def settling_table(kit, build):
     frames = {corner: read_csv(Path(build) / "model" / corner / "settling.csv") for corner in CORNERS}
+    above = above_endless(build)
     rows = []
     for family in structures.kit_families():
         layer = kit.layer(family.layer)
@@ -108,21 +124,29 @@ def settling_table(kit, build):
         reference = frames[REFERENCE_CORNER]
         solver = reference[(reference["family"] == family.name) & (reference["extractor"] == "solver") &
                            (reference["width"] == width)]
-        cells = [f"{row.spacing:g}: {row.settling}" for row in solver.sort_values("spacing").itertuples()]
+        multiples = structures.solver_spacings(family, kit)
+        spacings = {round(m * layer.min_spacing, 4) for m in (min(multiples), max(multiples))}
+        cells = [f"{row.spacing:g}: {row.settling} ({above[family.name, width, row.spacing]:+.2f}%)"
+                 for row in solver.sort_values("spacing").itertuples() if round(row.spacing, 4) in spacings]
         others = []
         for corner in CORNERS:
             if corner == REFERENCE_CORNER:
                 continue
             frame = frames[corner]
-            theirs = frame[(frame["family"] == family.name) & (frame["extractor"] == "solver")]
+            theirs = frame[(frame["family"] == family.name) & (frame["extractor"] == "solver") &
+                           (frame["solver_corner"] == corner)]
+            if theirs.empty:
+                continue
             merged = theirs.merge(reference[reference["extractor"] == "solver"],
                                   on=["family", "width", "spacing"], suffixes=("", "_reference"))
             differ = merged[merged["settling"] != merged["settling_reference"]]
-            others.append(f"{corner}: {len(theirs)} solved, {len(differ)} differ")
+            others.append(f"{corner}: {len(differ)} of {len(theirs)} differ")
         rows.append([family.name, heights(kit, family), ", ".join(sorted(magic)), "; ".join(cells),
-                     "; ".join(others)])
-    return list_table(["family", "H (um)", "Magic K, every corner", f"solver K at {REFERENCE_CORNER}, "
-                       "min width, per S (um)", "solver at the other corners"], rows,
+                     "; ".join(others) or f"as {REFERENCE_CORNER}"])
+    return list_table(["family", "H (um)", "Magic K, every corner",
+                       f"solver K at {REFERENCE_CORNER}, min width, least and widest S (um), "
+                       "N = 21 against the endless bus",
+                       "solver, ss and ff solves"], rows,
                       "Settling count of the middle line per family:")
 
 

@@ -319,9 +319,10 @@ def test_one_plane_corner_is_a_scaled_solve(sky130):
 
 def test_grid_base_by_hand(sky130):
     # li1 is 0.1 um thick; met5 lies 5.3711 - (4.0211 + 0.845) = 0.505 um over met4 and
-    # is 1.26 um thick; met2 keeps its min width of 0.14 um
+    # is 1.26 um thick, both past the 0.5 um largest base; met2 keeps its min width of 0.14 um
     assert fieldsolver.grid_base(Family("li1", "sub"), sky130) == pytest.approx(0.10)
-    assert fieldsolver.grid_base(Family("met5", "met4"), sky130) == pytest.approx(0.505)
-    assert fieldsolver.grid_base(Family("met5", "sub"), sky130) == pytest.approx(1.26)
+    assert fieldsolver.grid_base(Family("met5", "met4"), sky130) == pytest.approx(0.5)
+    assert fieldsolver.grid_base(Family("met5", "sub"), sky130) == pytest.approx(0.5)
+    assert fieldsolver.grid_base(Family("met3", "met2"), sky130) == pytest.approx(0.3)
     for family in (OVER_MET1, OVER_SUBSTRATE, Family("met2", "met1", "met3")):
         assert fieldsolver.grid_base(family, sky130) == pytest.approx(MIN_WIDTH)

@@ -31,6 +31,9 @@ ACCURACY_LIMIT_PCT = 0.5
 
 # heights do not change with the extraction style, so any corner gives the grid base
 REFERENCE_STYLE_CORNER = "tt"
+
+# largest grid base (um); met5 erred by 0.29% at most on a 5-line bus with it
+GRID_BASE_LARGEST = 0.5
 CHECKED_SHARE = 0.01
 
 # the grid check splits every cell this many ways, the box check moves the box this many times out
@@ -172,14 +175,16 @@ def infinite_bus(family, width, spacing, kit, corner):
 
 def grid_base(family, kit):
     """Length that sets the production grid of a family: the least of the layer's min
-    width, its thickness and its gap to each plane.
+    width, its thickness, its gap to each plane and GRID_BASE_LARGEST.
 
     li1 is thinner (0.1 um) and met5 over met4 closer to its plane (0.505 um) than
-    they are wide, and a grid of min width / 32 alone erred by up to 0.8% there.
+    they are wide, and a grid of min width / 32 alone erred by up to 0.8% there. met5
+    at its thickness (1.26 um) still erred by 0.54% over met3.
     """
     stack = _stack(family, kit, REFERENCE_STYLE_CORNER)
     layer = kit.layer(family.layer)
-    lengths = [layer.min_width, stack["line_top"] - stack["line_bottom"], stack["line_bottom"] - stack["floor"]]
+    lengths = [layer.min_width, stack["line_top"] - stack["line_bottom"], stack["line_bottom"] - stack["floor"],
+               GRID_BASE_LARGEST]
     if stack["ceiling"] is not None:
         lengths.append(stack["ceiling"] - stack["line_top"])
     return min(lengths)

@@ -150,8 +150,9 @@ def accuracy_cases(family, kit, corner):
     the width and spacing sweep. The box is checked at the corners too, on the
     narrowest, a middle and the widest bus, and on every bus at the widest pitch,
     where the coupling to the edge lines moves most with the box. A family whose
-    series is at min width only is checked at min width, at its least and widest
-    solver spacing, and its box on the narrowest, a middle and the widest bus there.
+    series is at min width only has its grid checked at min width at its least and
+    widest solver spacing, and its box on the narrowest, a middle and the widest bus
+    of the widest spacing.
     """
     layer = kit.layer(family.layer)
     counts = structures.SOLVER_COUNTS
@@ -170,10 +171,10 @@ def accuracy_cases(family, kit, corner):
             widest = width == widths[-1] and spacing == spacings[-1]
             if widest and full:
                 box_counts = counts
-            elif full:
+            elif full or widest:
                 box_counts = (counts[0], counts[len(counts) // 2], counts[-1])
             else:
-                box_counts = (counts[0], counts[len(counts) // 2], counts[-1])
+                box_counts = ()
             for count in box_counts:
                 structure = Structure(family, width, spacing, count, 1.0)
                 cases.append(("box", structure.bus, fieldsolver.cross_section(structure, kit, corner)))
