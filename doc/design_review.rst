@@ -408,3 +408,11 @@ direction against the flow's ``make_tracks.tcl``, the rules variant per corner (
 nom over 163 compared points) and the tt solver values in the recompute bench at every corner.
 A sampled report that did not say it was sampled (the reviewer's R5) no longer applies, since
 nothing is sampled.
+
+The CI budget of DR4 was measured again for this change, on a clean clone of ``f587270`` on 2
+cores (``taskset -c 0,1``). ``.ci/run`` took 44.7 minutes: 1.9 for the tests with
+the venv build, 36.6 for ``make run`` and 6.1 for ``signoff run``. The field
+solver takes 28.6 minutes of ``make run`` (the tt settling series and the grid and box
+checks), against 3.5 minutes in the plan's budget, and Magic 4.6 minutes for all three
+corners, against 13 minutes for tt and a quarter of ss and ff. The run stays under the 50
+minutes past which the plan samples the tt sweep, so nothing is sampled (results, section 12).

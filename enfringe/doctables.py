@@ -88,11 +88,40 @@ def histogram_table(build):
 
 
 def order_table(build):
+    """Values that do not rise from ff through tt to ss, one row per layer where every
+    family of the layer has the same values (Magic's sidewall coupling does not see the plane)."""
     frame = read_csv(Path(build) / "model" / "corner_order.csv")
-    rows = [[r.family, r.quantity, f"{1000 * r.ff:.2f}", f"{1000 * r.tt:.2f}", f"{1000 * r.ss:.2f}"]
-            for r in frame.itertuples() if not r.ordered]
-    return list_table(["family", "quantity", "ff (aF/um)", "tt (aF/um)", "ss (aF/um)"], rows,
+    missed = frame[~frame["ordered"].astype(bool)].copy()
+    missed["layer"] = missed["family"].map(lambda name: structures.Family.parse(name).layer)
+    rows = []
+    for (layer, quantity), group in missed.groupby(["layer", "quantity"], sort=False):
+        values = group[["ff", "tt", "ss"]].round(9).drop_duplicates()
+        names = "every family" if len(values) == 1 else ", ".join(group["family"])
+        for value in values.itertuples():
+            rows.append([layer, names, quantity, f"{1000 * value.ff:.2f}", f"{1000 * value.tt:.2f}",
+                         f"{1000 * value.ss:.2f}"])
+    return list_table(["layer", "families", "quantity", "ff (aF/um)", "tt (aF/um)", "ss (aF/um)"], rows,
                       "Values at min width and min spacing that do not rise from ff through tt to ss:")
+
+
+def paper_table(build):
+    """The recompute bench's delay figures per corner, from signoff's values table."""
+    frame = read_csv(Path(build) / "signoff" / "enfringe" / "spec" / "values.csv")
+    values = {(row.row, row.where): float(row.value) for row in frame.itertuples()}
+    rows = []
+    for corner in CORNERS:
+        for prefix, name in (("", "Magic"), ("solver_", "solver")):
+            cells = []
+            for deck in ("", "bus_"):
+                for plane in ("near", "far"):
+                    key = (f"{prefix}{deck}delay_change_{plane}", corner)
+                    if key not in values:
+                        raise TableError(f"{build}: no figure {key[0]} at {corner} in signoff's values")
+                    cells.append(f"{values[key]:+.2f}")
+            rows.append([corner, name] + cells)
+    return list_table(["corner", "extractor", "three-line deck, near (%)", "three-line deck, far (%)",
+                       "bus deck, near (%)", "bus deck, far (%)"], rows,
+                      "Delay change of the 10 mm line, 15-line against 3-line values:")
 
 
 def above_endless(build, corner=REFERENCE_CORNER):
@@ -210,13 +239,13 @@ def accuracy_table(build):
 def times_table(build):
     frame = read_csv(Path(build) / "run_times.csv")
     rows = [[r.corner, r.stage, f"{r.wall_s:.0f}"] for r in frame.itertuples()]
-    rows.append(["all", "", f"{frame['wall_s'].sum():.0f}"])
+    rows.append(["all", "whole run", f"{frame['wall_s'].sum():.0f}"])
     return list_table(["corner", "stage", "wall time (s)"], rows, "Stages of the run on 2 cores:")
 
 
 TABLES = {"heldout": heldout_table, "histogram": histogram_table, "order": order_table,
           "settling": settling_table, "layer_rc": layer_rc_table, "kit_rules": kit_rules_table,
-          "accuracy": accuracy_table, "times": times_table}
+          "accuracy": accuracy_table, "times": times_table, "paper": paper_table}
 
 
 def main(argv=None):

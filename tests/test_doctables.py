@@ -41,3 +41,28 @@ def test_garbled_or_missing_errors_fail(tmp_path):
     write_errors(tmp_path, ["x", 0.01])
     with pytest.raises((doctables.TableError, TypeError)):
         doctables.histogram_table(tmp_path)
+
+
+def test_paper_table_needs_every_figure(tmp_path):
+    path = tmp_path / "signoff" / "enfringe" / "spec" / "values.csv"
+    path.parent.mkdir(parents=True)
+    rows = [(f"{prefix}{deck}delay_change_{plane}", corner, 1.5)
+            for prefix in ("", "solver_") for deck in ("", "bus_") for plane in ("near", "far")
+            for corner in doctables.CORNERS]
+    pd.DataFrame(rows, columns=["row", "where", "value"]).to_csv(path, index=False)
+    assert "+1.50" in doctables.paper_table(tmp_path)
+    pd.DataFrame(rows[1:], columns=["row", "where", "value"]).to_csv(path, index=False)
+    with pytest.raises(doctables.TableError, match="delay_change_near"):
+        doctables.paper_table(tmp_path)
+
+
+def test_order_table_keeps_one_row_per_layer(tmp_path):
+    path = tmp_path / "model" / "corner_order.csv"
+    path.parent.mkdir(parents=True)
+    frame = pd.DataFrame([("met2_over_sub", "c_couple_1", 0.13, 0.11, 0.14, False),
+                          ("met2_over_met1", "c_couple_1", 0.13, 0.11, 0.14, False),
+                          ("met2_over_met1", "c_ground", 0.01, 0.02, 0.03, True)],
+                         columns=["family", "quantity", "ff", "tt", "ss", "ordered"])
+    frame.to_csv(path, index=False)
+    text = doctables.order_table(path.parent.parent)
+    assert text.count("every family") == 1 and "c_ground" not in text
