@@ -83,3 +83,30 @@ def test_worst_is_taken_over_corners(tmp_path, kit, worse):
     ground, _, written = flow.unseen_figures(kit, tmp_path, "", ("tt", "ss"))
     assert ground[1].endswith(f"c_ground at {worse}")
     assert written == ["met2_over_met1/tt", "met2_over_met1/ss"]
+
+
+def write_corner_models(folder, values):
+    """values: corner -> area_slope of a met2_over_met1 model; coupling grows with it too."""
+    for corner, slope in values.items():
+        model = synthetic.known_model(NEAR.name, corner)
+        model.area_slope = slope
+        model.couple = {1: (0.05 * slope / 0.134, 0.3, 0.02)}
+        fit.write_parameters([model], folder / "model" / corner / "all_params.csv")
+
+
+@pytest.mark.parametrize("values, ordered", [
+    ({"ff": 0.12, "tt": 0.134, "ss": 0.15}, True),
+    ({"ff": 0.134, "tt": 0.134, "ss": 0.134}, True),
+    ({"ff": 0.12, "tt": 0.15, "ss": 0.1499}, False),     # tt just past ss
+    ({"ff": 0.1341, "tt": 0.134, "ss": 0.15}, False),    # ff just past tt
+])
+def test_corner_order(tmp_path, kit, values, ordered):
+    write_corner_models(tmp_path, values)
+    frame = flow.corner_order(kit, tmp_path, [NEAR])
+    assert list(frame["ordered"]) == [ordered, ordered]
+
+
+def test_corner_order_needs_every_corner(tmp_path, kit):
+    write_corner_models(tmp_path, {"tt": 0.134, "ss": 0.15})
+    with pytest.raises(fit.FitError, match="missing"):
+        flow.corner_order(kit, tmp_path, [NEAR])

@@ -34,8 +34,8 @@ HALO_COUNTS = (3, 6)
 # The three met2 families of the first structures, whose solver series is the full sweep
 MET2_FAMILIES = (("met2", SUBSTRATE, None), ("met2", "met1", None), ("met2", "met1", "met3"))
 
-# Solver series of every other family: min width, the first and third fit spacings and
-# the widest fit spacing below the halo
+# Solver series of every other family: min width at 1, 3 and 8 times the min spacing,
+# the last replaced by the widest fit spacing below the halo where it reaches the halo
 SOLVER_SPACINGS = (1, 3, 8)
 
 
