@@ -401,8 +401,10 @@ listed here as DR31 to DR37 with the one from building.
      - ``.ci/run`` was timed on 2 cores on a clean clone, and the budget is given below.
      - The run-time table of ``doc/results.rst`` (section 12).
 
-The reviewer also found no fault in the following: the held-out gates at ss and ff (the Magic
-styles take effect, and no error is a NaN), the units of the written file as OpenROAD reads them
+The reviewer also found no fault in the following: the held-out gates over all 25 families at
+tt and over the four families of a partial build at ss and ff (the Magic styles take effect, and
+no error is a NaN; the fits of every family at ss and ff were not run there, because the full
+build had stopped on DR31), the units of the written file as OpenROAD reads them
 with the sky130 Liberty (met2 1.691e-10 F/m and 892,857 ohm/m), the tech LEF routing pitch and
 direction against the flow's ``make_tracks.tcl``, the rules variant per corner (min never above
 nom over 163 compared points) and the tt solver values in the recompute bench at every corner.

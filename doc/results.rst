@@ -1593,8 +1593,9 @@ The steps of the CI run are given below. The virtual environment was built by it
      - 2,681 s
 
 The field solver takes most of the run: the tt settling series (1,080 buses) and the grid and box
-checks (235 cases, two solves each). The run stays under the 50 minutes past which the plan
-would sample the tt sweep too, with 5.3 minutes to spare. The characterisation, stage and
-crosstalk benches of later issues will not fit in that margin, so the solver's time must come
-down first, or CI must sample the tt sweep as the plan says. A mirror (even and odd) split of each
+checks (235 cases, two solves each). The specification's limit on a CI run is 60 minutes, and
+the project samples the tt sweep too once a run takes more than 50. The run stays under that
+with 5.3 minutes to spare. The characterisation, stage and crosstalk benches of later issues
+will not fit in that margin, so the solver's time must come down first, or CI must sample the tt
+sweep. A mirror (even and odd) split of each
 symmetric bus, which would roughly halve the solver's time, is not built.

@@ -10,7 +10,8 @@ from pathlib import Path
 import pandas as pd
 
 from enfringe import kit as kit_module
-from enfringe.rc import structures
+from enfringe.rc import settle, structures
+from enfringe.rc.fieldsolver import plane_gaps
 from enfringe.rc.flow import CORNERS, REFERENCE_CORNER
 
 # bins of |held-out error| in percent; the last is past the specification's 5% limit
@@ -38,16 +39,8 @@ def list_table(header, rows, intro):
 
 def heights(kit, family):
     """Gap in um from the line bottom to the lower plane, and from the line top to the upper."""
-    layer = kit.layer(family.layer)
-    if family.lower == structures.SUBSTRATE:
-        below = layer.bottom
-    else:
-        lower = kit.layer(family.lower)
-        below = layer.bottom - lower.bottom - lower.thickness
-    if not family.upper:
-        return f"{below:.3f}"
-    above = kit.layer(family.upper).bottom - layer.bottom - layer.thickness
-    return f"{below:.3f} / {above:.3f}"
+    below, above = plane_gaps(family, kit)
+    return f"{below:.3f}" if above is None else f"{below:.3f} / {above:.3f}"
 
 
 # ---------------------------------------------------------------------------
@@ -127,15 +120,15 @@ def paper_table(build):
 def above_endless(build, corner=REFERENCE_CORNER):
     """{(family, width, spacing): percent} of the widest solved bus's middle line above the endless bus."""
     endless = read_csv(Path(build) / "solver" / corner / "endless_bus.csv")
-    per_length = read_csv(Path(build) / "solver" / corner / "per_length.csv")
+    series = settle.middle_series(read_csv(Path(build) / "solver" / corner / "per_length.csv"), "c_ground")
     widest = max(structures.SOLVER_COUNTS)
     out = {}
     for row in endless.itertuples():
-        bus = structures.Structure(structures.Family.parse(row.family), row.width, row.spacing, widest, 0).bus
-        middle = per_length[(per_length["bus"] == bus) & (per_length["line"] == widest // 2)]
-        if len(middle) != 1:
-            raise TableError(f"{build}: no middle line of {bus} at {corner}")
-        out[row.family, row.width, row.spacing] = 100.0 * (float(middle["c_ground"].iloc[0]) / row.c_ground - 1.0)
+        key = (row.family, row.width, row.spacing)
+        if widest not in series.get(key, {}):
+            raise TableError(f"{build}: no {widest}-line bus of {row.family} W {row.width:g} S {row.spacing:g} "
+                             f"at {corner}")
+        out[key] = 100.0 * (series[key][widest] / row.c_ground - 1.0)
     return out
 
 

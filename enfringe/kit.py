@@ -36,6 +36,10 @@ CORNERS = {
 
 CELL_LIBRARY = "sky130_fd_sc_hd"
 
+# kit file variant (OpenRCX rules, tech LEF) of each corner's res/cap setting
+RC_VARIANTS = {"typ": "nom", "high": "max", "low": "min"}
+CORNER_VARIANTS = {corner: RC_VARIANTS[rc] for corner, (_, _, rc) in CORNERS.items()}
+
 
 # ---------------------------------------------------------------------------
 # Data
@@ -180,10 +184,7 @@ def load(name="sky130A", pdk_root=None):
 def parse_tech_lef(text, source="tech LEF"):
     """Min width and spacing (um) of each routing layer."""
     rules = {}
-    for match in re.finditer(r"^LAYER\s+(\S+)\s*$(.*?)^END\s+\1\s*$", text, re.S | re.M):
-        name, body = match.group(1), _strip_lef_comments(match.group(2))
-        if not re.search(r"\bTYPE\s+ROUTING\s*;", body):
-            continue
+    for name, body in tech_lef_routing_layers(text).items():
         width = re.search(r"^\s*WIDTH\s+([0-9.]+)\s*;", body, re.M)
         spacing = re.search(r"^\s*SPACING\s+([0-9.]+)\s*;", body, re.M)
         if not spacing:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from enfringe.kit import CORNERS
+from enfringe.kit import CORNER_VARIANTS
 from enfringe.rc import openrcx, settle, structures
 
 AF_PER_FF = 1000.0
@@ -61,12 +61,11 @@ def three_way(kit, extractors, family, rules=None):
 # Magic against the kit rules, every family
 # ---------------------------------------------------------------------------
 
-# Kit OpenRCX variant of each corner's res/cap setting. The max file holds the higher
+# Kit OpenRCX variant of each corner (CORNER_VARIANTS). The max file holds the higher
 # resistance in every row and the higher line capacitance (ground plus both couplings)
 # at every fit spacing of the compared blocks, so max goes with the high-RC ss corner
 # and min with ff. Coupling alone is lower in max at many rows, and nom lies above max
 # at a few, so max is not a bound on nom.
-RULES_VARIANTS = {"typ": "nom", "high": "max", "low": "min"}
 
 QUANTITIES = ("c_ground", "c_couple_1")
 
@@ -82,9 +81,9 @@ PER_LENGTH_COLUMNS = ("bus", "corner", "line") + QUANTITIES
 
 def rules_variant(corner):
     """Kit rules variant (min, nom or max) of a corner."""
-    if corner not in CORNERS:
-        raise CompareError(f"no corner {corner!r} (known: {', '.join(CORNERS)})")
-    return RULES_VARIANTS[CORNERS[corner][2]]
+    if corner not in CORNER_VARIANTS:
+        raise CompareError(f"no corner {corner!r} (known: {', '.join(CORNER_VARIANTS)})")
+    return CORNER_VARIANTS[corner]
 
 
 def rules_lookup(family):

@@ -181,13 +181,20 @@ def grid_base(family, kit):
     they are wide, and a grid of min width / 32 alone erred by up to 0.8% there. met5
     at its thickness (1.26 um) still erred by 0.54% over met3.
     """
-    stack = _stack(family, kit, REFERENCE_STYLE_CORNER)
     layer = kit.layer(family.layer)
-    lengths = [layer.min_width, stack["line_top"] - stack["line_bottom"], stack["line_bottom"] - stack["floor"],
-               GRID_BASE_LARGEST]
-    if stack["ceiling"] is not None:
-        lengths.append(stack["ceiling"] - stack["line_top"])
+    below, above = plane_gaps(family, kit)
+    lengths = [layer.min_width, layer.thickness, below, GRID_BASE_LARGEST]
+    if above is not None:
+        lengths.append(above)
     return min(lengths)
+
+
+def plane_gaps(family, kit):
+    """Gap (um) from the line bottom to the plane or substrate below, and from the line
+    top to the plane above (None with no upper plane)."""
+    stack = _stack(family, kit, REFERENCE_STYLE_CORNER)
+    above = None if stack["ceiling"] is None else stack["ceiling"] - stack["line_top"]
+    return stack["line_bottom"] - stack["floor"], above
 
 
 def _cap(table, key, kit):

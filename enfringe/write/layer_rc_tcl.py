@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from enfringe.kit import CELL_LIBRARY, ROUTING_LAYERS, tech_lef_routing_layers
+from enfringe.kit import CELL_LIBRARY, CORNER_VARIANTS, ROUTING_LAYERS, tech_lef_routing_layers
 from enfringe.rc.fit import read_parameters
 
 
@@ -25,7 +25,7 @@ OHM_PER_KOHM = 1000.0
 # and EDGECAPACITANCE as nom, so neither is the high-capacitance file. They differ in
 # RPERSQ only, max being the higher, which matches ss and Magic's hrhc style. The
 # comparison states the max/min capacitance order per layer instead of assuming it.
-TECH_LEF = {"tt": "nom", "ss": "max", "ff": "min"}
+TECH_LEF = CORNER_VARIANTS
 
 ROW_COLUMNS = ["corner", "layer", "family", "width_um", "spacing_um",
                "c_ground_ff_um", "c_couple_ff_um", "c_total_ff_um", "r_ohm_um",
