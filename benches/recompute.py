@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT))
 import pandas as pd  # noqa: E402
 
 from enfringe import kit as kit_module  # noqa: E402
-from enfringe.rc import recompute  # noqa: E402
+from enfringe.rc import neighbourhood, recompute  # noqa: E402
+from enfringe.rc.structures import Family, Structure  # noqa: E402
 
 # Magic's values are the corner's own extraction. The met2 families over one plane are
 # solved at tt only, so the solver figures pair the tt wire values with each corner's
@@ -25,6 +26,35 @@ def per_length_tables(corner):
     """extractor: (figure prefix, per-length table)"""
     return {"magic":  ("",        ROOT / "build" / "extract" / corner / "per_length.csv"),
             "solver": ("solver_", ROOT / "build" / "solver" / SOLVER_CORNER / "per_length.csv")}
+
+
+# the neighbourhood model of every fitted family, written or left out
+MODEL_PARAMETERS = ROOT / "build" / "model" / SOLVER_CORNER / "solver_all_params.csv"
+MODEL_SUMMARY = ROOT / "build" / "model" / SOLVER_CORNER / "solver_summary.csv"
+
+
+def model_table(solver_per_length, width, spacing):
+    """Per-length rows of the paper's buses from the neighbourhood model, with the
+    solver table's resistance; a family left out of the written model is named."""
+    models = {m.family: m for m in neighbourhood.read_parameters(MODEL_PARAMETERS)}
+    summary = pd.read_csv(MODEL_SUMMARY)
+    frames = []
+    for family in (recompute.NEAR_FAMILY, recompute.FAR_FAMILY):
+        if family not in models:
+            raise BenchError(f"{MODEL_PARAMETERS}: no neighbourhood model of {family}")
+        if not summary[summary["family"] == family]["written"].astype(bool).all():
+            print(f"* {family}: its neighbourhood model misses a held-out limit and is left out of layer_rc.csv; "
+                  "the model_ figures still use it")
+        buses = [Structure(Family.parse(family), width, spacing, count, 0)
+                 for count in (recompute.NARROW, recompute.WIDE)]
+        resistance = {}
+        for structure in buses:
+            rows = solver_per_length[solver_per_length["bus"] == structure.bus]
+            if rows.empty:
+                raise BenchError(f"solver per-length table has no bus {structure.bus}")
+            resistance[structure.bus] = float(rows["r_per_um"].iloc[0])
+        frames.append(neighbourhood.per_length_frame(models[family], buses, SOLVER_CORNER, resistance))
+    return pd.concat(frames, ignore_index=True)
 
 FIGURES = ("caf_change_near_pct", "caf_change_far_pct", "delay_change_near_pct", "delay_change_far_pct",
            "bus_delay_change_near_pct", "bus_delay_change_far_pct")
@@ -66,8 +96,9 @@ def main():
     kit = kit_module.load()
     met2 = kit.layer("met2")
     inv = kit.cell_subckt("sky130_fd_sc_hd__inv_1")
-    for extractor, (prefix, path) in tables.items():
-        per_length = pd.read_csv(path)
+    sources = {extractor: (prefix, pd.read_csv(path)) for extractor, (prefix, path) in tables.items()}
+    sources["model"] = ("model_", model_table(sources["solver"][1], met2.min_width, met2.min_spacing))
+    for extractor, (prefix, per_length) in sources.items():
         figures = recompute.recompute(per_length, header, netlist, inv, folder / extractor, vdd,
                                       met2.min_width, met2.min_spacing)
         for name in FIGURES:

@@ -418,3 +418,144 @@ solver takes 28.6 minutes of ``make run`` (the tt settling series and the grid a
 checks), against 3.5 minutes in the plan's budget, and Magic 4.6 minutes for all three
 corners, against 13 minutes for tt and a quarter of ss and ff. The run stays under the 50
 minutes past which the plan samples the tt sweep, so nothing is sampled (results, section 12).
+
+6. The neighbourhood model
+==========================
+
+The plan's second round (DR19 to DR23) concerns the neighbourhood model, which is now built. Each
+is listed below with what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR19
+     - high
+     - Halo cases at 7.9 and 8.0 um lie far past met2's widest fit spacing; extrapolated, every
+       solver family would be left out.
+     - The solver model has its own spacings, doubling from the minimum while inside the halo
+       (met2 0.14 to 4.48 um), interpolates in S / (S + H) and runs past the widest fit spacing to
+       the lone line. The solver's held-out spacings lie between fit spacings and leave out the
+       halo cases.
+     - ``tests/test_neighbourhood.py`` (interpolation off the grid in W and S, in the last
+       interval and towards the lone line, on tables whose corners all differ);
+       ``tests/test_structures.py`` (held-out spacings between fit spacings, no halo case);
+       ``solver_ground_unseen``, ``solver_coupling_unseen``.
+   * - DR20
+     - high
+     - Over substrate the middle line still falls past N = 21, and a tabulated e(m) misses N = 21
+       and 61.
+     - e(m) carries a tail a / (m + b), g_inf is the endless bus, N = 21 and 31 are held out,
+       and settling is judged against the model's endless bus.
+     - ``tests/test_neighbourhood.py`` (recovery of a settled series and of one still falling
+       at N = 31, 61); the N = 21 and 31 held-out buses in ``solver_ground_unseen``;
+       ``build/model/tt/settling_agreement.csv``.
+   * - DR21
+     - high
+     - buf_8 at ss is fast against the kit's tables past the plain bound.
+     - Left-out rows ``enfringe:liberty:CELL/CORNER/present`` with the measured median.
+     - Not built yet. Carried by the cells (``open:cells:*``).
+   * - DR22
+     - medium
+     - Which model feeds the later stages was not stated.
+     - ``layer_rc.csv`` holds both models under ``extractor``. Later stages read the Magic model
+       by default and take the solver model by name.
+     - The recompute bench's ``model_`` figures, which take the neighbourhood model by name.
+       The stage and crosstalk benches are not built (``open:use_case_2:*``,
+       ``open:use_case_3:*``).
+   * - DR23
+     - low
+     - The accuracy rule matched gate rows by prefix, and the solver rows were not in its list.
+     - Gate rows match by exact name, or as a signoff pattern that covers one. The solver rows
+       are in the list.
+     - ``tests/test_pending.py`` (every gate row refused, near names passed, patterns that
+       cover a gate refused).
+
+Building the model on the solver's data showed the changes below to the plan's form and
+method. Each was found by fitting the 25 families at tt and reading the held-out errors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR38
+     - high
+     - Every solver worker ran OpenBLAS with one thread per core on top of the pool's process
+       per core. On 2 cores the same 21 met2 buses took 18.6 s against 11.4 s with one BLAS
+       thread per worker, and on 8 cores the CPU time of one solve was 4.7 to 7.4 times that with one
+       thread.
+     - Each pool worker limits BLAS to one thread (``threadpoolctl``). The LU takes the
+       minimum-degree order of A + A^T with diagonal pivots, since the free block is symmetric
+       positive definite, which halves the factor time of the grid checks (853,077 nodes: 21 s
+       to 9 s).
+     - The run-time table of ``doc/results.rst``; ``solver_pitch_error`` and
+       ``solver_box_error`` on the new order.
+   * - DR39
+     - high
+     - With g_inf fitted beside the tail, the fit put g_inf of met2 over substrate at min
+       spacing 20% below the endless bus (3.88 against 4.87 aF/um), and the middle line of N = 31
+       came out 8.6% low.
+     - g_inf is the endless bus's c_ground from the periodic solve, and only the edge terms are
+       fitted.
+     - The N = 31 held-out buses in ``solver_ground_unseen``.
+   * - DR40
+     - high
+     - The edge line's own open-side term keeps falling as the bus widens: over substrate at
+       min spacing it is 539% of g_inf with 2 lines beyond and 469% with 14. With one e(0)
+       the edge line of N = 31 was 6.7% off.
+     - The three terms nearest an edge carry a cross term in the far side's line count,
+       e_m + cross_m / (n + cross_b). The offsets b and cross_b are shared by every spacing of
+       one width, because an offset fitted per spacing drifted to its bound where the edge terms
+       vanish and made the amplitudes jump between spacings.
+     - ``tests/test_neighbourhood.py`` (recovery with the cross term); the edge lines of the
+       held-out buses in ``solver_ground_unseen``.
+   * - DR41
+     - high
+     - Couplings fall by orders of magnitude with the distance k over a far plane and keep
+       more than 1% of c_ground out to k = 20 and beyond. Per-k values fitted to N = 15 cannot
+       reach the k = 16 to 30 of N = 21 and 31.
+     - Couplings carry free values up to the stated distance k = 7 and a law in ln k past it
+       (slope, bend and edge factors growing with ln k), with a term for a pair that spans the
+       whole bus. The share past k = 7 is reported (``beyond_share``).
+     - ``tests/test_neighbourhood.py`` (far-coupling law recovered);
+       ``solver_coupling_unseen``. The law still misses over a far plane at the narrowest
+       held-out spacing by 5.5% to 10.4% (five families, DR43).
+   * - DR42
+     - high
+     - Between two planes the log of a coupling bends sharply in u = S / (S + H) with H the gap
+       to the lower plane. PCHIP missed c_couple_1 halfway between two fit spacings by 7.8% to
+       11.5%, and the lone-line run past the widest fit spacing missed it by 21% to 36% at
+       16 sqrt(2) times the min spacing.
+     - H between two planes is the plane-to-plane gap, coupling parameters take a cubic spline
+       where four or more fit spacings hold them (ground parameters keep PCHIP), a held-out
+       spacing is kept only between fit spacings, and the fit spacings run to 32 times the
+       minimum where that lies inside the halo.
+     - ``tests/test_neighbourhood.py`` (spline and PCHIP paths on linear tables);
+       ``solver_coupling_unseen`` (two-plane families 0.8% to 1.9%). The run past the widest
+       fit spacing is not judged by any held-out bus.
+   * - DR43
+     - medium
+     - met1, met2, met3 and met4 over substrate and met4 over li1 miss the coupling limit at
+       1.41 times the min spacing, at c_couple_18 to c_couple_20 of the edge line of N = 21
+       and 31 (5.5% to 10.4%). In a trial with N = 19 added to the fit two of them came inside the
+       limit, but N = 21 would then no longer test the tail, so it was not done.
+     - The five families are left out of ``layer_rc.csv`` and stand in ``signoff/pending``
+       with their errors.
+     - ``open:use_case_1:solver_left_out:*``.
+   * - DR44
+     - low
+     - Fitting the rule model's coupling form to solver data divided by zero where every value
+       of one neighbour distance shares one gap, because the seed fixed q from the two extreme
+       gaps.
+     - With one gap the seed takes q = 0.
+     - The nearest-neighbour fits of all 25 families (``nearest_by_position.csv``).

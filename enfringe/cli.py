@@ -9,7 +9,7 @@ from pathlib import Path
 
 from enfringe import kit as kit_module
 from enfringe import pending
-from enfringe.rc import compare, flow, solver
+from enfringe.rc import compare, flow, solver, solver_flow
 
 
 def command_run(args):
@@ -30,12 +30,21 @@ def command_fit_figures(args):
     pending_path = Path(args.pending)
     if not pending_path.is_file():
         raise flow.FlowError(f"{pending_path}: the list of open items is missing")
-    ground, coupling, written = flow.unseen_figures(kit, args.build, pending_path.read_text())
+    text = pending_path.read_text()
+    ground, coupling, written = flow.unseen_figures(kit, args.build, text)
     print(f"families = {len(written)}")
     print(f"ground_unseen_worst_pct = {ground[0]:.6g}")
     print(f"* worst held-out c_ground: {ground[1]}")
     print(f"coupling_unseen_worst_pct = {coupling[0]:.6g}")
     print(f"* worst held-out coupling: {coupling[1]}")
+    listed = dict(pending.rows(text))
+    ground, coupling, written = solver_flow.unseen_figures(kit, args.build, listed, flow.REFERENCE_CORNER,
+                                                           flow.MEASURED)
+    print(f"solver_families = {len(written)}")
+    print(f"solver_ground_unseen_worst_pct = {ground[0]:.6g}")
+    print(f"* worst held-out c_ground of the neighbourhood model: {ground[1]}")
+    print(f"solver_coupling_unseen_worst_pct = {coupling[0]:.6g}")
+    print(f"* worst held-out coupling of the neighbourhood model: {coupling[1]}")
     return 0
 
 

@@ -97,31 +97,41 @@ def order_table(build):
                       "Values at min width and min spacing that do not rise from ff through tt to ss:")
 
 
+# sources of the paper's figures: figure prefix and name
+PAPER_SOURCES = (("", "Magic"), ("solver_", "field solver"), ("model_", "neighbourhood model"))
+
+
 def paper_table(build):
-    """The recompute bench's delay figures per corner, from signoff's values table."""
+    """The recompute bench's c_ground and delay figures per corner and source, from
+    signoff's values table."""
     frame = read_csv(Path(build) / "signoff" / "enfringe" / "spec" / "values.csv")
     values = {(row.row, row.where): float(row.value) for row in frame.itertuples()}
     rows = []
     for corner in CORNERS:
-        for prefix, name in (("", "Magic"), ("solver_", "solver")):
+        for prefix, name in PAPER_SOURCES:
             cells = []
-            for deck in ("", "bus_"):
+            for figure in ("caf_change", "delay_change", "bus_delay_change"):
                 for plane in ("near", "far"):
-                    key = (f"{prefix}{deck}delay_change_{plane}", corner)
+                    key = (f"{prefix}{figure}_{plane}", corner)
                     if key not in values:
                         raise TableError(f"{build}: no figure {key[0]} at {corner} in signoff's values")
                     cells.append(f"{values[key]:+.2f}")
             rows.append([corner, name] + cells)
-    return list_table(["corner", "extractor", "three-line deck, near (%)", "three-line deck, far (%)",
+    return list_table(["corner", "source", "c_ground, near (%)", "c_ground, far (%)",
+                       "three-line deck, near (%)", "three-line deck, far (%)",
                        "bus deck, near (%)", "bus deck, far (%)"], rows,
-                      "Delay change of the 10 mm line, 15-line against 3-line values:")
+                      "Change of the middle line's c_ground and of the 10 mm line's delay, "
+                      "15-line against 3-line values:")
 
 
 def above_endless(build, corner=REFERENCE_CORNER):
     """{(family, width, spacing): percent} of the widest solved bus's middle line above the endless bus."""
     endless = read_csv(Path(build) / "solver" / corner / "endless_bus.csv")
+    fit_spacings = {(f.name, s) for f in structures.kit_families()
+                    for s in structures.solver_fit_spacings(f, kit_module.load())}
+    endless = endless[[(row.family, row.spacing) in fit_spacings for row in endless.itertuples()]]
     series = settle.middle_series(read_csv(Path(build) / "solver" / corner / "per_length.csv"), "c_ground")
-    widest = max(structures.SOLVER_COUNTS)
+    widest = max(structures.SOLVER_FIT_COUNTS)
     out = {}
     for row in endless.itertuples():
         key = (row.family, row.width, row.spacing)
@@ -146,8 +156,8 @@ def settling_table(kit, build):
         reference = frames[REFERENCE_CORNER]
         solver = reference[(reference["family"] == family.name) & (reference["extractor"] == "solver") &
                            (reference["width"] == width)]
-        multiples = structures.solver_spacings(family, kit)
-        spacings = {round(m * layer.min_spacing, 4) for m in (min(multiples), max(multiples))}
+        fit_spacings = structures.solver_fit_spacings(family, kit)
+        spacings = {fit_spacings[0], fit_spacings[-1]}
         cells = [f"{row.spacing:g}: {row.settling} ({above[family.name, width, row.spacing]:+.2f}%)"
                  for row in solver.sort_values("spacing").itertuples() if round(row.spacing, 4) in spacings]
         others = []
@@ -167,9 +177,54 @@ def settling_table(kit, build):
                      "; ".join(others) or f"as {REFERENCE_CORNER}"])
     return list_table(["family", "H (um)", "Magic K, every corner",
                        f"solver K at {REFERENCE_CORNER}, min width, least and widest S (um), "
-                       "N = 21 against the endless bus",
+                       "N = 15 against the endless bus",
                        "solver, ss and ff solves"], rows,
                       "Settling count of the middle line per family:")
+
+
+def solver_heldout_table(kit, build):
+    frame = read_csv(Path(build) / "model" / REFERENCE_CORNER / "solver_summary.csv").set_index("family")
+    rows = []
+    for family in structures.kit_families():
+        entry = frame.loc[family.name]
+        mark = "written" if bool(entry["written"]) else "left out"
+        rows.append([family.name, heights(kit, family), f"{entry['ground_unseen_worst_pct']:.3f}",
+                     f"{entry['coupling_unseen_worst_pct']:.3f}", str(entry["coupling_worst"]), mark])
+    return list_table(["family", "H (um)", "c_ground (%)", "coupling (%)", "worst coupling at", "model"], rows,
+                      f"Worst held-out errors of the neighbourhood model against the field solver at "
+                      f"{REFERENCE_CORNER} (limit 5%):")
+
+
+def agreement_table(build):
+    frame = read_csv(Path(build) / "model" / REFERENCE_CORNER / "settling_agreement.csv")
+    rows = []
+    for family, group in frame.groupby("family", sort=False):
+        differ = group[~group["agree"].astype(bool)]
+        cells = "; ".join(f"W {r.width:g} S {r.spacing:g}: {r.direct} / {r.model} ({r.model_unbounded})"
+                          for r in differ.itertuples())
+        rows.append([family, str(len(group)), str(len(differ)), cells or "none"])
+    return list_table(["family", "cases", "differ", "direct / model (model K without the N = 31 cap)"], rows,
+                      "Settling count of the middle line from the solver's direct series (N = 3 to 15 against "
+                      "the endless bus) and from the neighbourhood model's endless bus:")
+
+
+def nearest_table(build):
+    frame = read_csv(Path(build) / "model" / REFERENCE_CORNER / "nearest_by_position.csv")
+    labels = list(dict.fromkeys(frame.sort_values("order")["position"].astype(str)))
+    rows = []
+    for family, group in frame.groupby("family", sort=False):
+        by_label = group.set_index(group["position"].astype(str))
+        row = [family]
+        for label in labels:
+            if label in by_label.index:
+                entry = by_label.loc[label]
+                row.append(f"{entry['ground_worst_pct']:.1f} / {entry['coupling_worst_pct']:.1f}")
+            else:
+                row.append("")
+        rows.append(row)
+    return list_table(["family"] + labels, rows,
+                      "Worst held-out error (c_ground / coupling, percent) of the nearest-neighbour forms fitted "
+                      "to the field solver, by line position from the nearer edge:")
 
 
 def layer_rc_table(build):
@@ -238,7 +293,8 @@ def times_table(build):
 
 TABLES = {"heldout": heldout_table, "histogram": histogram_table, "order": order_table,
           "settling": settling_table, "layer_rc": layer_rc_table, "kit_rules": kit_rules_table,
-          "accuracy": accuracy_table, "times": times_table, "paper": paper_table}
+          "accuracy": accuracy_table, "times": times_table, "paper": paper_table,
+          "solver_heldout": solver_heldout_table, "agreement": agreement_table, "nearest": nearest_table}
 
 
 def main(argv=None):
@@ -251,7 +307,7 @@ def main(argv=None):
         if name not in TABLES:
             raise TableError(f"no table {name!r} (known: {', '.join(TABLES)})")
         function = TABLES[name]
-        needs_kit = function in (heldout_table, settling_table)
+        needs_kit = function in (heldout_table, settling_table, solver_heldout_table)
         print(f".. table {name}, printed by python -m enfringe.doctables")
         print(function(kit, args.build) if needs_kit else function(args.build))
     return 0

@@ -9,6 +9,8 @@ from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from threadpoolctl import threadpool_limits
+
 
 class JobError(Exception):
     pass
@@ -68,8 +70,15 @@ def run_all(jobs, workers=None):
         raise JobError(f"{len(errors)} of {len(jobs)} jobs failed; first: {errors[0]}")
 
 
+def one_blas_thread():
+    """Limit the worker's BLAS to one thread: a pool already has a process per core,
+    and threads on top of it share the same cores."""
+    threadpool_limits(limits=1)
+
+
 def map_calls(function, items, workers=None):
-    """function(item) for every item on a process pool, results in item order."""
+    """function(item) for every item on a process pool of one BLAS thread each, results
+    in item order."""
     workers = workers or worker_count()
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    with ProcessPoolExecutor(max_workers=workers, initializer=one_blas_thread) as pool:
         return list(pool.map(function, items))

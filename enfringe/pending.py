@@ -2,14 +2,27 @@
 # pending.py: the open-items list and its accuracy-row rule
 # ---------------------------------------------------------------------------
 
+import fnmatch
 import re
 from pathlib import Path
 
 # Accuracy gates: they must pass or their part be left out, never wait on the list
 ACCURACY_CHECKS = ("arcs", "reference")
-ACCURACY_ROWS = ("fit_ground_unseen", "fit_coupling_unseen", "solver_ground_unseen", "solver_coupling_unseen",
-                 "solver_pitch_error", "solver_box_error", "stage_delay", "xtalk_glitch",
-                 "xtalk_paper_glitch", "wireload_median", "kit_median")
+
+CELL_PREFIX = "sky130_fd_sc_hd__"
+CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__a21oi_2",
+         "sky130_fd_sc_hd__mux2_4", "sky130_fd_sc_hd__nor3_1", "sky130_fd_sc_hd__ebufn_2")
+
+SPEC_ROWS   = ("fit_ground_unseen", "fit_coupling_unseen", "solver_ground_unseen", "solver_coupling_unseen",
+               "xtalk_glitch", "xtalk_paper_glitch", "wireload_median")
+SOLVER_ROWS = ("solver_pitch_error", "solver_box_error")
+KIT_ROWS    = ("kit_median",)
+
+# a stage row may name its cell in full or without the library prefix
+STAGE_ROWS = (tuple(f"stage_delay_{cell}" for cell in CELLS)
+              + tuple(f"stage_delay_{cell.removeprefix(CELL_PREFIX)}" for cell in CELLS))
+
+ACCURACY_ROWS = SPEC_ROWS + SOLVER_ROWS + KIT_ROWS + STAGE_ROWS
 
 KEY = re.compile(r"[A-Za-z0-9_*./\[\]-]+(:[A-Za-z0-9_*./\[\]-]+)+")
 
@@ -37,16 +50,28 @@ def rows(text, source="signoff/pending"):
 
 
 def accuracy_rows(entries):
-    """Rows whose key names an accuracy check or row."""
+    """Rows whose key names an accuracy check or row.
+
+    A key part counts only when it equals a gate row's name, so a near name such as
+    stage_timing or wireload_median_table stays an ordinary row.
+    """
     found = []
-    for key, reason in entries:
+    for key, _ in entries:
         parts = key.split(":")
-        if any(part in ACCURACY_CHECKS for part in parts[1:2]):
-            found.append(key)
-            continue
-        if any(part.startswith(row) for part in parts for row in ACCURACY_ROWS):
+        names_check = any(_covers(part, ACCURACY_CHECKS) for part in parts[1:2])
+        names_row = any(_covers(part, ACCURACY_ROWS) for part in parts)
+        if names_check or names_row:
             found.append(key)
     return found
+
+
+def _covers(part, names):
+    """A part names a gate exactly, or as a signoff pattern (* or [..]) that matches one."""
+    if part in names:
+        return True
+    if any(mark in part for mark in "*["):
+        return any(fnmatch.fnmatchcase(name, part) for name in names)
+    return False
 
 
 def check(path):

@@ -25,7 +25,7 @@ def middle_rows(family, counts, ground, couple):
 
 def extractors():
     magic = middle_rows(OVER_MET1, (3, 15), lambda s, n: 0.05 + s, lambda s, n: 0.1 / (s + 0.3))
-    solver = middle_rows(OVER_MET1, structures.SOLVER_COUNTS,
+    solver = middle_rows(OVER_MET1, structures.SOLVER_FIT_COUNTS,
                          lambda s, n: 0.04 + s - 0.001 * n, lambda s, n: 0.12 / (s + 0.1) - 0.0001 * n)
     return {"magic": magic, "solver": solver}
 
@@ -36,19 +36,19 @@ def test_columns_take_each_source(sky130, nom):
 
     assert row["magic_c_ground"] == pytest.approx(1000 * (0.05 + 0.28))
     assert row["solver_n3_c_ground"] == pytest.approx(1000 * (0.04 + 0.28 - 0.003))
-    assert row["solver_n21_c_ground"] == pytest.approx(1000 * (0.04 + 0.28 - 0.021))
-    assert row["solver_n21_c_couple_1"] == pytest.approx(1000 * (0.12 / 0.38 - 0.0021))
+    assert row["solver_n15_c_ground"] == pytest.approx(1000 * (0.04 + 0.28 - 0.015))
+    assert row["solver_n15_c_couple_1"] == pytest.approx(1000 * (0.12 / 0.38 - 0.0015))
     rules = nom.line_values("met2", "OVER", "met1", 0.14, 0.28)
     assert row["openrcx_c_ground"] == pytest.approx(1000 * rules.ground)
     assert row["openrcx_c_couple_1"] == pytest.approx(1000 * rules.coupling)
-    assert list(table["spacing_um"]) == [round(0.14 * m, 4) for m in structures.FIT_SPACINGS]
+    assert list(table["spacing_um"]) == [round(0.14 * m, 4) for m in (1, 2, 4, 8)]
 
 
 def test_missing_bus_fails(sky130, nom):
     sources = extractors()
     solver = sources["solver"]
-    sources["solver"] = solver[~solver["bus"].str.endswith("_s0p42_n21")]
-    with pytest.raises(compare.CompareError, match="solver: no 21-line bus of met2_over_met1 at W 0.14 um, S 0.42"):
+    sources["solver"] = solver[~solver["bus"].str.endswith("_s0p56_n15")]
+    with pytest.raises(compare.CompareError, match="solver: no 15-line bus of met2_over_met1 at W 0.14 um, S 0.56"):
         compare.three_way(sky130, sources, OVER_MET1, nom)
 
 

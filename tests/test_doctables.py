@@ -46,13 +46,13 @@ def test_garbled_or_missing_errors_fail(tmp_path):
 def test_paper_table_needs_every_figure(tmp_path):
     path = tmp_path / "signoff" / "enfringe" / "spec" / "values.csv"
     path.parent.mkdir(parents=True)
-    rows = [(f"{prefix}{deck}delay_change_{plane}", corner, 1.5)
-            for prefix in ("", "solver_") for deck in ("", "bus_") for plane in ("near", "far")
-            for corner in doctables.CORNERS]
+    rows = [(f"{prefix}{figure}_{plane}", corner, 1.5)
+            for prefix in ("", "solver_", "model_") for figure in ("caf_change", "delay_change", "bus_delay_change")
+            for plane in ("near", "far") for corner in doctables.CORNERS]
     pd.DataFrame(rows, columns=["row", "where", "value"]).to_csv(path, index=False)
     assert "+1.50" in doctables.paper_table(tmp_path)
     pd.DataFrame(rows[1:], columns=["row", "where", "value"]).to_csv(path, index=False)
-    with pytest.raises(doctables.TableError, match="delay_change_near"):
+    with pytest.raises(doctables.TableError, match="caf_change_near"):
         doctables.paper_table(tmp_path)
 
 

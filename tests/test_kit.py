@@ -155,3 +155,36 @@ def test_commented_pitch_ignored():
     text = _lef_layer("VERTICAL", "0.4").replace("  PITCH 0.4 ;\n", "  # PITCH 0.4 ;\n")
     with pytest.raises(KitError, match="no readable DIRECTION or PITCH"):
         parse_tech_lef_tracks(text)
+
+
+# ---------------------------------------------------------------------------
+# Overlap rules
+# ---------------------------------------------------------------------------
+
+def _extract_section(*rules):
+    lines = ["extract", " style ngspice variants (si)", " sidehalo 8", " fringeshieldhalo 8"]
+    return "\n".join(lines + [f" {rule}" for rule in rules] + ["end"]) + "\n"
+
+
+def test_overlap_between_two_routing_layers():
+    text = _extract_section("defaultoverlap allm1 metal1 allli locali 114.20")
+    caps = parse_magic_extract(text)["caps"]["si"]
+    assert caps.overlap == {("met1", "li1"): pytest.approx(114.20)}
+
+
+@pytest.mark.parametrize("rule", [
+    # the kit's own lines to well and from poly, where one side is no routing layer
+    "defaultoverlap allm1 metal1 nwell,pwell well 25.78",
+    "defaultoverlap *poly active allm1 metal1 16.69",
+    # one type list left out, so the line has too few fields to be a rule
+    "defaultoverlap allm1 metal1 locali 114.20",
+], ids=["no_bottom_layer", "no_top_layer", "one_list_left_out"])
+def test_overlap_needs_both_routing_layers(rule):
+    caps = parse_magic_extract(_extract_section(rule))["caps"]["si"]
+    assert caps.overlap == {}
+
+
+def test_installed_overlaps_are_routing_pairs(sky130):
+    for style in ("ngspice()", "ngspice(hrhc)", "ngspice(lrlc)"):
+        for top, bottom in sky130.caps(style).overlap:
+            assert top in sky130.layers and bottom in sky130.layers, (style, top, bottom)

@@ -14,21 +14,60 @@ ROOT = Path(__file__).resolve().parents[1]
 def test_committed_list_reads_and_holds_no_accuracy_row():
     entries = pending.check(ROOT / "signoff" / "pending")
     keys = [key for key, _ in entries]
-    for part in ("neighbourhood_model", "sky130_fd_sc_hd__ebufn_2", "one_section",
+    for part in ("sky130_fd_sc_hd__ebufn_2", "one_section",
                  "pf_as_ff", "second_neighbour", "ground_wrong_end", "klayout_pex"):
         assert any(part in key for key in keys), part
 
 
-@pytest.mark.parametrize("key", ["enfringe:spec:fit_ground_unseen", "enfringe:spec:fit_coupling_unseen",
-                                 "enfringe:arcs:sky130_fd_sc_hd__inv_1/tt", "enfringe:reference",
-                                 "enfringe:spec:solver_pitch_error", "enfringe:spec:solver_box_error",
-                                 "open:use_case_2:stage_delay_buf_8", "open:use_case_3:xtalk_glitch",
-                                 "open:use_case_4:wireload_median"])
-def test_accuracy_rows_are_refused(key, tmp_path):
-    path = tmp_path / "pending"
+# ---------------------------------------------------------------------------
+# Accuracy rows
+# ---------------------------------------------------------------------------
+
+CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__a21oi_2",
+         "sky130_fd_sc_hd__mux2_4", "sky130_fd_sc_hd__nor3_1", "sky130_fd_sc_hd__ebufn_2")
+
+GATE_ROWS = (("fit_ground_unseen", "fit_coupling_unseen", "solver_ground_unseen", "solver_coupling_unseen",
+              "xtalk_glitch", "xtalk_paper_glitch", "wireload_median", "solver_pitch_error",
+              "solver_box_error", "kit_median")
+             + tuple(f"stage_delay_{cell}" for cell in CELLS)
+             + tuple(f"stage_delay_{cell.split('__')[1]}" for cell in CELLS))
+
+NEAR_NAMES = ("stage_timing", "stage_delay", "stage_delay_nokit_cell", "fit_ground",
+              "solver_ground_unseen_plot", "xtalk_glitches", "wireload_median_table")
+
+KEY_FORMS = ("enfringe:spec:{}", "open:use_case_1:{}")
+
+
+def write_list(folder, key):
+    path = folder / "pending"
     path.write_text(f"open:use_case_1:corner_ss   not run yet here\n{key}   waiting for a later issue\n")
+    return path
+
+
+def test_gate_rows_are_the_listed_ones():
+    assert sorted(pending.ACCURACY_ROWS) == sorted(GATE_ROWS)
+
+
+@pytest.mark.parametrize("form", KEY_FORMS)
+@pytest.mark.parametrize("name", GATE_ROWS)
+def test_gate_row_is_refused(name, form, tmp_path):
+    key = form.format(name)
+    with pytest.raises(pending.PendingError, match=f"accuracy rows.*{key}"):
+        pending.check(write_list(tmp_path, key))
+
+
+@pytest.mark.parametrize("key", ["enfringe:arcs:sky130_fd_sc_hd__inv_1/tt", "enfringe:reference",
+                                 "enfringe:reference:sky130_fd_sc_hd__buf_8"])
+def test_accuracy_check_is_refused(key, tmp_path):
     with pytest.raises(pending.PendingError, match="accuracy rows"):
-        pending.check(path)
+        pending.check(write_list(tmp_path, key))
+
+
+@pytest.mark.parametrize("form", KEY_FORMS)
+@pytest.mark.parametrize("name", NEAR_NAMES)
+def test_near_name_is_an_ordinary_row(name, form, tmp_path):
+    key = form.format(name)
+    assert [k for k, _ in pending.check(write_list(tmp_path, key))] == ["open:use_case_1:corner_ss", key]
 
 
 def test_ordinary_rows_pass(tmp_path):
@@ -60,3 +99,14 @@ def test_verdicts():
                             ("SIGNOFF FAIL enfringe", tool_row), ("", []), ("SIGNOFF PARTIAL x", [])):
         with pytest.raises(pending.PendingError):
             pending.judge_verdict(output, entries)
+
+
+@pytest.mark.parametrize("key", ["enfringe:spec:stage_delay_*", "enfringe:spec:wireload_median*",
+                                 "enfringe:spec:solver_*_unseen", "enfringe:arc*:x", "enfringe:spec:xtalk_[gp]*", "enfringe:spec:*"])
+def test_patterns_that_cover_a_gate_are_refused(key):
+    assert pending.accuracy_rows([(key, "a pattern row here")]) == [key]
+
+
+@pytest.mark.parametrize("key", ["enfringe:spec:stage_timing*", "open:cells:inv_*", "enfringe:liberty:*/ss/present"])
+def test_patterns_that_cover_no_gate_pass(key):
+    assert pending.accuracy_rows([(key, "a pattern row here")]) == []

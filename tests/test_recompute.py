@@ -119,6 +119,22 @@ def test_caf_change_missing_bus_raises(per_length):
         recompute.caf_change_pct(per_length, "met2_over_met1", 0.14, 0.28)
 
 
+def test_row_of_a_present_bus(per_length):
+    row = recompute._row(per_length, "met2_over_met1_w0p14_s0p14_n3", 1)
+    assert (row["bus"], row["line"]) == ("met2_over_met1_w0p14_s0p14_n3", 1)
+    assert row["c_ground"] == pytest.approx(0.05)
+
+
+def test_row_of_a_missing_bus_raises(per_length):
+    with pytest.raises(recompute.DelayError, match="has no bus met2_over_met1_w0p14_s0p28_n15$"):
+        recompute._row(per_length, "met2_over_met1_w0p14_s0p28_n15", 1)
+
+
+def test_row_of_a_missing_line_names_the_line(per_length):
+    with pytest.raises(recompute.DelayError, match="has no line 7 of bus met2_over_met1_w0p14_s0p14_n3$"):
+        recompute._row(per_length, "met2_over_met1_w0p14_s0p14_n3", 7)
+
+
 def test_caf_change_missing_middle_line_raises(per_length):
     bus = "met2_over_sub_w0p14_s0p14_n3"
     trimmed = per_length[~((per_length["bus"] == bus) & (per_length["line"] == 1))]

@@ -94,13 +94,32 @@ def test_kit_families():
 
 def test_solver_spacings_stay_inside_the_halo(kit):
     for family in structures.kit_families():
-        spacings = {s.spacing for s in structures.solver_set(family, kit)}
-        assert max(spacings) < kit.sidehalo
-    met5 = kit.layer("met5")
-    assert structures.solver_spacings(Family("met5", "sub"), kit) == (1, 3, 4)
-    assert {s.width for s in structures.solver_set(Family("met5", "sub"), kit)} == {met5.min_width}
-    assert structures.solver_spacings(Family("met3", "sub"), kit) == (1, 3, 8)
-    assert structures.solver_spacings(Family("met2", "sub"), kit) == structures.FIT_SPACINGS
+        every = structures.solver_fit_set(family, kit) + structures.solver_heldout_set(family, kit)
+        assert max(s.spacing for s in every) < kit.sidehalo
+    met2, met5 = kit.layer("met2"), kit.layer("met5")
+    assert structures.solver_fit_spacings(Family("met2", "sub"), kit) == (0.14, 0.28, 0.56, 1.12, 2.24, 4.48)
+    assert structures.solver_fit_spacings(Family("met3", "sub"), kit) == (0.3, 0.6, 1.2, 2.4, 4.8)
+    assert [s for s, _ in structures.solver_heldout_spacings(Family("met3", "sub"), kit)] == [0.4243, 1.6971]
+    assert structures.solver_fit_spacings(Family("met5", "sub"), kit) == (1.6, 3.2, 6.4)
+    assert [s for s, _ in structures.solver_heldout_spacings(Family("met5", "sub"), kit)] == [2.2627]
+    assert {s.width for s in structures.solver_fit_set(Family("met5", "sub"), kit)} == {met5.min_width}
+    assert {s.width for s in structures.solver_fit_set(Family("met2", "sub"), kit)} == {met2.min_width,
+                                                                                        2 * met2.min_width}
+
+
+def test_solver_sets_are_disjoint(kit):
+    for family in structures.kit_families():
+        fit_set = structures.solver_fit_set(family, kit)
+        heldout = structures.solver_heldout_set(family, kit)
+        assert not {s.bus for s in fit_set} & {s.bus for s in heldout}
+        assert not {s.count for s in fit_set} & {s.count for s in heldout}
+        assert not {s.spacing for s in fit_set} & {s.spacing for s in heldout}
+        assert {21, 31} <= {s.count for s in heldout}
+        fit_spacings = sorted({s.spacing for s in fit_set})
+        for spacing in {s.spacing for s in heldout}:
+            assert fit_spacings[0] < spacing < fit_spacings[-1]
+        # the halo cases test a Magic rule, not the field
+        assert not {s.spacing for s in heldout} & set(structures.HALO_SPACINGS)
 
 
 def test_families_and_structures_sort(kit):
@@ -108,7 +127,7 @@ def test_families_and_structures_sort(kit):
     assert [f.name for f in sorted(families)] == sorted(f.name for f in families)
     keys = [(Family("met2", "met1", "met3"), 0.14, 0.14), (Family("met2", "met1"), 0.14, 0.14)]
     assert sorted(keys)[0][0] == Family("met2", "met1", "met3")
-    every = [s for family in families for s in structures.solver_set(family, kit)]
+    every = [s for family in families for s in structures.solver_fit_set(family, kit)]
     assert len(sorted(every)) == len(every)
 
 

@@ -26,7 +26,8 @@ def _middle(series, key, count, extractor):
 
 
 def three_way(kit, extractors, family, rules=None):
-    """Middle-line c_ground and c_couple_1 (aF/um) at min width and each fit spacing.
+    """Middle-line c_ground and c_couple_1 (aF/um) at min width and each spacing that
+    Magic's and the solver's fit sets share.
 
     Magic's values are the same for every N, so its 3-line bus stands for all.
     The solver gives the 3-line bus and its largest, and the rules give a line with
@@ -37,12 +38,13 @@ def three_way(kit, extractors, family, rules=None):
     rules = rules or openrcx.read_rules(openrcx.rules_path(kit, RULES_VARIANT))
     layer = kit.layer(family.layer)
     width = layer.min_width
-    narrow, wide = min(structures.SOLVER_COUNTS), max(structures.SOLVER_COUNTS)
+    narrow, wide = min(structures.SOLVER_FIT_COUNTS), max(structures.SOLVER_FIT_COUNTS)
     lower = "substrate" if family.lower == structures.SUBSTRATE else family.lower
     series = {(name, quantity): settle.middle_series(extractors[name], quantity)
               for name in ("magic", "solver") for quantity in ("c_ground", "c_couple_1")}
     rows = []
-    for multiple in structures.FIT_SPACINGS:
+    shared = [m for m in structures.FIT_SPACINGS if m in structures.SOLVER_FIT_MULTIPLES]
+    for multiple in shared:
         spacing = round(multiple * layer.min_spacing, 4)
         key = (family.name, width, spacing)
         row = {"spacing_um": spacing}

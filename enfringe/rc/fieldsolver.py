@@ -386,7 +386,10 @@ def solve(section, spec):
     for number in range(1, lines + 1):
         potentials[flat[fixed] == number, number - 1] = 1.0
     rows = laplacian[free]
-    factor = splu(rows[:, free].tocsc())
+    # the free block is symmetric positive definite, so the diagonal pivots serve and
+    # the minimum-degree order of A + A^T halves the fill against the default
+    factor = splu(rows[:, free].tocsc(), permc_spec="MMD_AT_PLUS_A", diag_pivot_thresh=0.0,
+                  options=dict(SymmetricMode=True))
     inner = factor.solve(-(rows[:, fixed] @ potentials))
 
     full = np.zeros((count, lines))

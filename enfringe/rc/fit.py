@@ -257,7 +257,7 @@ def _fit_coupling(gap, values, ends, label):
     order = np.argsort(gap)
     g0, g1 = gap[order[0]], gap[order[-1]]
     v0, v1 = values[order[0]], values[order[-1]]
-    q0 = (v1 * g1 - v0 * g0) / (v0 - v1) if v0 != v1 else 0.0
+    q0 = (v1 * g1 - v0 * g0) / (v0 - v1) if v0 != v1 and g1 > g0 else 0.0
     p0 = v0 * (g0 + q0)
 
     def residual(x):

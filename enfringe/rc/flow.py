@@ -10,7 +10,7 @@ from pathlib import Path
 import pandas as pd
 
 from enfringe import jobs, pending, report
-from enfringe.rc import compare, extract, fit, settle, solver, structures
+from enfringe.rc import compare, extract, fit, nearest, neighbourhood, settle, solver, solver_flow, structures
 from enfringe.rc.fieldsolver import ACCURACY_LIMIT_PCT
 from enfringe.rc.structures import Structure
 from enfringe.write import layer_rc_tcl
@@ -22,8 +22,8 @@ CORNERS = ("tt", "ss", "ff")
 # the corner whose field-solver grid and box are checked, and whose plots are drawn
 REFERENCE_CORNER = "tt"
 
-# spacings drawn in the plots, multiples of the min spacing
-PLOT_SPACINGS = (1, 3, 8)
+# spacings drawn in the plots, multiples of the min spacing that Magic and the solver share
+PLOT_SPACINGS = (1, 2, 4)
 
 
 class FlowError(Exception):
@@ -57,8 +57,20 @@ def solver_families(families, corner):
     return [family for family in families if family.upper]
 
 
-def solver_structures(kit, families):
-    return [s for family in families for s in structures.solver_set(family, kit)]
+def solver_structures(kit, families, corner):
+    """The neighbourhood model's fit and held-out sets at the reference corner; the
+    fit set alone elsewhere, whose odd buses give the settling series."""
+    if corner == REFERENCE_CORNER:
+        return solver_flow.model_structures(kit, families)
+    return [s for family in families for s in structures.solver_fit_set(family, kit)]
+
+
+def solver_limit_keys(kit, families, corner):
+    keys = solver_flow.limit_keys(kit, families)
+    if corner == REFERENCE_CORNER:
+        return keys
+    fit_spacings = {(f.name, s) for f in families for s in structures.solver_fit_spacings(f, kit)}
+    return [key for key in keys if (key[0].name, key[2]) in fit_spacings]
 
 
 def run_solver(kit, build, corner, sets, workers=None):
@@ -145,7 +157,7 @@ def grid_values(kit, model, family):
         width = round(width_mult * layer.min_width, 4)
         for spacing_mult in structures.FIT_SPACINGS:
             spacing = round(spacing_mult * layer.min_spacing, 4)
-            row = {"family": model.family, "corner": model.corner, "width": width, "spacing": spacing,
+            row = {"extractor": "magic", "family": model.family, "corner": model.corner, "width": width, "spacing": spacing,
                    "c_ground_inner": model.ground(width, spacing, spacing),
                    "c_ground_edge": model.ground(width, spacing, None),
                    "c_ground_end": model.ground_end(width, 0)}
@@ -170,6 +182,24 @@ def write_model(kit, build, corner, families, models, summary):
     # every family, written or not, so that a left-out one can be listed
     fit.write_parameters(models, out / "all_params.csv")
     return out
+
+
+def write_solver_model(kit, build, corner, families, models, summary):
+    """Neighbourhood parameters and the solver rows of layer_rc.csv, beside Magic's."""
+    out = Path(build) / "model" / corner
+    written = set(summary[summary["written"]]["family"])
+    keep = [m for m in models if m.family in written]
+    neighbourhood.write_parameters(keep, out / "solver_params.csv")
+    neighbourhood.write_parameters(models, out / "solver_all_params.csv")
+    style = kit.corner(corner).magic_style
+    by_name = {f.name: f for f in families}
+    rows = []
+    for model in keep:
+        family = by_name[model.family]
+        rows += solver_flow.layer_rows(kit, model, family, corner, kit.sheet_resistance(family.layer, style))
+    magic = pd.read_csv(out / "layer_rc.csv")
+    pd.concat([magic, pd.DataFrame(rows)], ignore_index=True).to_csv(out / "layer_rc.csv", index=False,
+                                                                     float_format="%.6g")
 
 
 def misses(errors):
@@ -227,21 +257,25 @@ def run(kit, build="build", workers=None):
         kit_rules.to_csv(out / "kit_rules.csv", index=False, float_format="%.6g")
         clock.mark(corner, "set_layer_rc and kit rules")
 
-        sets = solver_structures(kit, solver_families(families, corner))
-        solver_per_length = run_solver(kit, build, corner, sets, workers)
-        clock.mark(corner, "field solver, settling series")
-        keys = sorted({(s.family, s.width, s.spacing) for s in sets}, key=lambda k: (k[0].name, k[1], k[2]))
-        endless = solver.infinite_table(keys, kit, corner, workers)
+        solved_families = solver_families(families, corner)
+        solver_per_length = run_solver(kit, build, corner, solver_structures(kit, solved_families, corner), workers)
+        clock.mark(corner, "field solver, fit and held-out buses")
+        endless = solver.infinite_table(solver_limit_keys(kit, solved_families, corner), kit, corner, workers)
         endless.to_csv(build / "solver" / corner / "endless_bus.csv", index=False, float_format="%.8g")
         clock.mark(corner, "field solver, endless bus")
         if corner == REFERENCE_CORNER:
             accuracy = solver.accuracy(families, kit, corner, workers)
             accuracy.to_csv(build / "solver" / corner / "accuracy.csv", index=False, float_format="%.6g")
             clock.mark(corner, "field solver, grid and box checks")
+            solver_models = run_solver_model(kit, build, corner, families, solver_per_length, endless, out, workers)
+            clock.mark(corner, "neighbourhood model, nearest-neighbour forms")
 
         extractors = {"magic": per_length[per_length["corner"] == corner], "solver": solver_per_length}
         limits = solver.infinite_limits(endless)
-        solved = settle.settling_table(solver_per_length, "solver", limits)
+        # the direct series is the fit set's odd buses, N = 3 to 15; the held-out spacings hold only 21 and 31
+        series_buses = {st.bus for f in solved_families for st in structures.solver_fit_set(f, kit)}
+        solved = settle.settling_table(solver_per_length[solver_per_length["bus"].isin(series_buses)], "solver",
+                                       limits)
         solved["solver_corner"] = corner
         if corner == REFERENCE_CORNER:
             reference_settling = solved
@@ -252,18 +286,61 @@ def run(kit, build="build", workers=None):
         settling.insert(1, "corner", corner)
         settling["within_solver_error"] = within_error(settling, accuracy)
         settling.to_csv(out / "settling.csv", index=False)
+        if corner == REFERENCE_CORNER:
+            agreement = solver_flow.settling_agreement(solver_models, reference_settling)
+            agreement.to_csv(out / "settling_agreement.csv", index=False, float_format="%.6g")
         three_way = None
         if corner == REFERENCE_CORNER:
             three_way = compare.three_way(kit, extractors, structures.Family("met2", "met1"))
             three_way.to_csv(out / "three_way.csv", index=False, float_format="%.6g")
         plots = write_plots(kit, build, corner, families, extractors, limits, heldout)
         write_report(build, corner, summary, heldout, settling, accuracy, three_way, plots, left_out)
+        if corner == REFERENCE_CORNER:
+            append_solver_report(build, corner, out, agreement)
         clock.mark(corner, "settling, comparison, plots and report")
         results[corner] = summary
     corner_order(kit, build, families).to_csv(build / "model" / "corner_order.csv", index=False,
                                               float_format="%.6g")
     clock.write(build / "run_times.csv")
     return results
+
+
+def run_solver_model(kit, build, corner, families, per_length, endless, out, workers):
+    """Neighbourhood model per family, its held-out errors, and the nearest-neighbour
+    forms fitted to the same solver data."""
+    table = extract.LineTable.read(Path(build) / "solver" / corner / "lines.csv")
+    limits = {(row.family, float(row.width), float(row.spacing)): float(row.c_ground)
+              for row in endless.itertuples()}
+    lone = solver_flow.lone_lines(kit, families, corner, workers)
+    pd.DataFrame([{"family": f, "width": w, "c_ground": v} for (f, w), v in lone.items()]).to_csv(
+        Path(build) / "solver" / corner / "lone_line.csv", index=False, float_format="%.8g")
+    models, summary, unseen, seen = solver_flow.fit_models(kit, table, per_length, limits, lone, corner,
+                                                           families, workers)
+    summary.to_csv(out / "solver_summary.csv", index=False, float_format="%.6g")
+    unseen.to_csv(out / "solver_heldout_errors.csv", index=False, float_format="%.6g")
+    seen.to_csv(out / "solver_fit_errors.csv", index=False, float_format="%.6g")
+    write_solver_model(kit, build, corner, families, models, summary)
+
+    by_position, nearest_errors = solver_flow.nearest_forms(kit, table, per_length, corner, families, workers)
+    nearest_errors.to_csv(out / "nearest_heldout_errors.csv", index=False, float_format="%.6g")
+    by_position.to_csv(out / "nearest_by_position.csv", index=False, float_format="%.6g")
+    solver_flow.far_couplings(kit, table, corner, families).to_csv(out / "nearest_far_couplings.csv", index=False,
+                                                                   float_format="%.6g")
+    folder = Path(build) / "plots" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    nearest.plot_by_position(by_position, folder / "nearest_by_position.png")
+    frames = {}
+    for family in families:
+        if family not in structures.met2_families():
+            continue
+        layer = kit.layer(family.layer)
+        for spacing in structures.solver_fit_spacings(family, kit)[:3]:
+            frames[f"{family.name}, S = {spacing:g} um"] = nearest.couple_ratio(
+                per_length, family, layer.min_width, spacing, max(structures.SOLVER_FIT_COUNTS), corner)
+    nearest.plot_couple_ratio(frames, folder / "couple_ratio.png")
+    pd.concat([frame.assign(case=label) for label, frame in frames.items()]).to_csv(
+        out / "couple_ratio.csv", index=False, float_format="%.6g")
+    return models
 
 
 def write_plots(kit, build, corner, families, extractors, endless, heldout):
@@ -276,8 +353,7 @@ def write_plots(kit, build, corner, families, extractors, endless, heldout):
     for family in families:
         layer = kit.layer(family.layer)
         full = family in structures.met2_families()
-        multiples = PLOT_SPACINGS if full else structures.solver_spacings(family, kit)
-        spacings = [round(m * layer.min_spacing, 4) for m in multiples]
+        spacings = [round(m * layer.min_spacing, 4) for m in PLOT_SPACINGS]
         for width_mult in structures.WIDTHS if full else structures.WIDTHS[:1]:
             width = round(width_mult * layer.min_width, 4)
             paths.append(report.plot_position(extractors, family.name, width, spacings,
@@ -345,6 +421,28 @@ def write_report(build, corner, summary, heldout, settling, accuracy, three_way,
                   report.markdown_table(three_way), ""]
     lines += ["Plots: " + ", ".join(Path(p).name for p in plots), ""]
     (Path(build) / f"report_{corner}.md").write_text("\n".join(lines))
+
+
+def append_solver_report(build, corner, out, agreement):
+    """Neighbourhood model section of the report, from the files the stage wrote."""
+    summary = pd.read_csv(out / "solver_summary.csv")
+    nearest_table = pd.read_csv(out / "nearest_by_position.csv")
+    lines = ["", f"## Neighbourhood model against the field solver, {corner}", "",
+             f"Held-out worst errors by family (percent of the solver; limit {solver_flow.UNSEEN_LIMIT_PCT:g}%):", "",
+             report.markdown_table(summary[["family", "ground_unseen_worst_pct", "coupling_unseen_worst_pct",
+                                            "coupling_worst", "written"]]), ""]
+    differ = agreement[~agreement["agree"]]
+    if differ.empty:
+        lines += ["The model's settling count equals the solver's direct count everywhere.", ""]
+    else:
+        lines += ["Settling counts where the model's endless bus and the solver's direct count differ:", "",
+                  report.markdown_table(differ[["family", "width", "spacing", "largest_n", "direct", "model",
+                                                "model_unbounded"]]), ""]
+    lines += ["Worst held-out error of the nearest-neighbour forms fitted to the solver, by line position:", "",
+              report.markdown_table(nearest_table[["family", "position", "ground_worst_pct", "coupling_worst_pct"]]),
+              ""]
+    with open(Path(build) / f"report_{corner}.md", "a") as handle:
+        handle.write("\n".join(lines))
 
 
 # ---------------------------------------------------------------------------

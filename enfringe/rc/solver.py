@@ -146,21 +146,17 @@ PITCH_COUNT = 5                 # lines of the bus whose grid is checked
 def accuracy_cases(family, kit, corner):
     """(check, name, section) triples of one family.
 
-    The grid is checked on a 5-line bus and on the endless bus at the corners of
-    the width and spacing sweep. The box is checked at the corners too, on the
-    narrowest, a middle and the widest bus, and on every bus at the widest pitch,
-    where the coupling to the edge lines moves most with the box. A family whose
-    series is at min width only has its grid checked at min width at its least and
-    widest solver spacing, and its box on the narrowest, a middle and the widest bus
-    of the widest spacing.
+    The grid is checked on a 5-line bus and on the endless bus at each solver width
+    and at the least and widest fit spacing. The box is checked on the narrowest, a
+    middle and the widest odd fit bus at those corners, on every odd fit bus at the widest
+    width and spacing of the met2 families, where the coupling to the edge lines
+    moves most with the box, and on the 31-line bus at the widest spacing that holds it.
     """
-    layer = kit.layer(family.layer)
-    counts = structures.SOLVER_COUNTS
-    spacing_multiples = structures.solver_spacings(family, kit)
-    spacings = [round(m * layer.min_spacing, 4) for m in (min(spacing_multiples), max(spacing_multiples))]
+    fit_counts = [count for count in structures.SOLVER_FIT_COUNTS if count % 2]
+    spacings = structures.solver_fit_spacings(family, kit)
+    spacings = (spacings[0], spacings[-1])
+    widths = structures.solver_widths(family, kit)
     full = family in structures.met2_families()
-    width_multiples = (min(structures.WIDTHS), max(structures.WIDTHS)) if full else (min(structures.WIDTHS),)
-    widths = [round(m * layer.min_width, 4) for m in width_multiples]
     cases = []
     for width in widths:
         for spacing in spacings:
@@ -169,15 +165,16 @@ def accuracy_cases(family, kit, corner):
             cases.append(("pitch", f"{family.name}_w{structures.format_um(width)}_s{structures.format_um(spacing)}"
                                    "_endless", fieldsolver.infinite_bus(family, width, spacing, kit, corner)))
             widest = width == widths[-1] and spacing == spacings[-1]
-            if widest and full:
-                box_counts = counts
-            elif full or widest:
-                box_counts = (counts[0], counts[len(counts) // 2], counts[-1])
-            else:
-                box_counts = ()
+            box_counts = fit_counts if (widest and full) else (fit_counts[0], fit_counts[len(fit_counts) // 2],
+                                                               fit_counts[-1])
             for count in box_counts:
                 structure = Structure(family, width, spacing, count, 1.0)
                 cases.append(("box", structure.bus, fieldsolver.cross_section(structure, kit, corner)))
+    largest = max(structures.SOLVER_HELDOUT_COUNTS)
+    holding = [spacing for spacing, counts in structures.solver_heldout_spacings(family, kit) if largest in counts]
+    if holding:
+        structure = Structure(family, widths[-1], max(holding), largest, 1.0)
+        cases.append(("box", structure.bus, fieldsolver.cross_section(structure, kit, corner)))
     return cases
 
 

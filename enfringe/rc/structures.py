@@ -2,6 +2,7 @@
 # structures.py: bus structures, their names, fit and held-out sets
 # ---------------------------------------------------------------------------
 
+import math
 import re
 from dataclasses import dataclass
 
@@ -24,19 +25,25 @@ HELDOUT_LENGTHS = (100, 1000)
 
 WIDTHS = (1, 2)                                  # multiples of min width
 
-# Field-solver series: odd N only, so every bus has a middle line
-SOLVER_COUNTS = tuple(range(3, 22, 2))
-
 # Halo cases, in um: just inside and at Magic's sidehalo
 HALO_SPACINGS = (7.9, 8.0)
 HALO_COUNTS = (3, 6)
 
-# The three met2 families of the first structures, whose solver series is the full sweep
+# The three met2 families of the first structures, solved at both widths
 MET2_FAMILIES = (("met2", SUBSTRATE, None), ("met2", "met1", None), ("met2", "met1", "met3"))
 
-# Solver series of every other family: min width at 1, 3 and 8 times the min spacing,
-# the last replaced by the widest fit spacing below the halo where it reaches the halo
-SOLVER_SPACINGS = (1, 3, 8)
+# Field-solver sets. Fit spacings double from the min spacing while inside the halo;
+# held-out spacings lie halfway between two of them on a log scale, and one past the
+# widest fit spacing is dropped. N = 21 and 31 test the tail of the edge terms, so
+# they stay out of the fit.
+SOLVER_FIT_COUNTS = FIT_COUNTS
+SOLVER_FIT_MULTIPLES = (1, 2, 4, 8, 16, 32)
+SOLVER_HELDOUT_COUNTS = (6, 10, 14, 21, 31)
+SOLVER_HELDOUT_MULTIPLES = (
+    (math.sqrt(2.0),        SOLVER_HELDOUT_COUNTS),
+    (4.0 * math.sqrt(2.0),  SOLVER_HELDOUT_COUNTS),
+    (16.0 * math.sqrt(2.0), (6, 10, 14)),
+)
 
 
 # ---------------------------------------------------------------------------
@@ -165,32 +172,47 @@ def heldout_set(family, kit):
     return unseen
 
 
-def solver_spacings(family, kit):
-    """Spacing multiples of a family's solver series at min width."""
-    if family in met2_families():
-        return FIT_SPACINGS
+def solver_widths(family, kit):
     layer = kit.layer(family.layer)
-    inside = [m for m in FIT_SPACINGS if m * layer.min_spacing < kit.sidehalo]
-    return tuple(sorted({m if m in inside else max(inside) for m in SOLVER_SPACINGS}))
+    multiples = WIDTHS if family in met2_families() else WIDTHS[:1]
+    return tuple(round(m * layer.min_width, 4) for m in multiples)
 
 
-def solver_set(family, kit):
-    """Buses of the settling study on the field solver.
-
-    The met2 families take every fit spacing and width; the others take min width
-    and SOLVER_SPACINGS, with the widest replaced by the widest fit spacing below
-    the halo where it reaches the halo.
-    """
-    if family in met2_families():
-        return _sweep(family, kit, SOLVER_COUNTS, FIT_SPACINGS, FIT_LENGTHS)
+def solver_fit_spacings(family, kit):
+    """Fit spacings (um) of a family's field-solver model, inside the halo."""
     layer = kit.layer(family.layer)
+    spacings = [round(m * layer.min_spacing, 4) for m in SOLVER_FIT_MULTIPLES]
+    return tuple(s for s in spacings if s < kit.sidehalo)
+
+
+def solver_heldout_spacings(family, kit):
+    """(spacing in um, counts) of the held-out set, between two fit spacings."""
+    layer = kit.layer(family.layer)
+    widest = max(solver_fit_spacings(family, kit))
     out = []
-    for multiple in solver_spacings(family, kit):
+    for multiple, counts in SOLVER_HELDOUT_MULTIPLES:
         spacing = round(multiple * layer.min_spacing, 4)
-        out += [Structure(family, layer.min_width, spacing, count, length)
-                for count in SOLVER_COUNTS for length in FIT_LENGTHS]
-    return out
+        if spacing < widest:
+            out.append((spacing, counts))
+    return tuple(out)
 
+
+def solver_fit_set(family, kit):
+    return [Structure(family, width, spacing, count, length)
+            for width in solver_widths(family, kit)
+            for spacing in solver_fit_spacings(family, kit)
+            for count in SOLVER_FIT_COUNTS
+            for length in FIT_LENGTHS]
+
+
+def solver_heldout_set(family, kit):
+    """Held-out buses of the field-solver model. Both lengths are drawn, so the
+    per-length table reads them as it reads the fit set; a 2D solve has no line end."""
+    return [Structure(family, width, spacing, count, length)
+            for width in solver_widths(family, kit)
+            for spacing, counts in solver_heldout_spacings(family, kit)
+            for count in counts
+            for length in FIT_LENGTHS]
 
 
 def all_structures(families, kit):

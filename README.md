@@ -44,22 +44,36 @@ plane the solver's dielectric is a single permittivity, so a solve at ss or ff i
 times a constant, and the settling counts of those families are taken from tt
 (`solver_corner` in `settling.csv`).
 
+Two layer RC models are fitted. The rule model reproduces Magic at every corner. The
+neighbourhood model reproduces the field solver at tt: a line's c_ground is the endless bus's
+value plus one term per side that depends on how many lines lie between the line and each bus
+edge, with a tail that falls as 1 / (m + b), and each coupling has an inner value and edge factors.
+Later stages read the Magic model by default, because their references are Magic's netlists,
+and take the solver model by name: `enfringe.rc.models.load(build, corner, extractor)` returns the
+written families of either model (`extractor` is `magic` or, at tt, `solver`), each with
+`predict(structure)`, and `layer_rc.csv` holds both under its `extractor` column.
+
 `make run` writes the following files, one set per corner (tt, ss, ff) where the path says CORNER.
 
 | path | contents |
 |------|----------|
 | `build/extract/CORNER/lines.csv` | per-line table: c_ground and c_couple_k (fF), r_line (ohm) per structure and line |
 | `build/extract/CORNER/per_length.csv` | per-um values (fF/um) and line-end terms (fF) per bus and line |
-| `build/model/CORNER/layer_rc.csv` | fitted per-um values on the fit grid of every written family |
+| `build/model/CORNER/layer_rc.csv` | fitted per-um values of every written family; column `extractor` is `magic` (rule model on Magic's fit grid) or, at tt, `solver` (neighbourhood model per width and fit spacing: c_ground at the edge, 1 to 7 lines in and in the endless bus, the tail's `tail_a` and `tail_b`, c_couple_k at the edge and inside for k = 1 to 7, and `beyond_share`, the coupling past the 7th neighbour as a share of c_ground) |
 | `build/model/CORNER/layer_rc_params.csv` | model parameters of every written family (`all_params.csv`: every fitted one) |
 | `build/model/CORNER/heldout_errors.csv`, `fit_summary.csv` | held-out errors per line value, worst per family |
 | `build/model/CORNER/settling.csv` | settling count of the middle line per family, width, spacing and extractor, with its margin |
+| `build/model/tt/solver_params.csv`, `solver_all_params.csv` | neighbourhood model per family, width and fit spacing: written families, and every fitted one |
+| `build/model/tt/solver_summary.csv`, `solver_heldout_errors.csv` | held-out errors of the neighbourhood model against the solver, worst per family |
+| `build/model/tt/settling_agreement.csv` | settling count from the model's endless bus beside the solver's direct count |
+| `build/model/tt/nearest_by_position.csv`, `couple_ratio.csv` | worst held-out error of the nearest-neighbour forms fitted to the solver, by line position; c_couple_k / c_couple_1 against k |
 | `build/model/CORNER/kit_rules.csv` | middle-line values of Magic against the kit's OpenRCX rules of the corner |
 | `build/model/CORNER/set_layer_rc.csv`, `set_layer_rc_compare.csv` | the written layer values, and beside them the flow's setRC.tcl and the tech LEF |
 | `build/write/CORNER/set_layer_rc.tcl` | `set_layer_rc -layer L -capacitance C -resistance R` per layer, pF/um and kohm/um |
 | `build/model/corner_order.csv` | min-width, min-spacing values of every family at the three corners |
 | `build/model/tt/three_way.csv` | met2 over met1 at min width: Magic, field solver and the kit's OpenRCX rules |
-| `build/solver/CORNER/lines.csv`, `per_length.csv` | the same two tables from the field solver (N = 3 to 21, odd) |
+| `build/solver/CORNER/lines.csv`, `per_length.csv` | the same two tables from the field solver: the neighbourhood model's fit and held-out buses at tt, the fit buses elsewhere |
+| `build/solver/tt/lone_line.csv` | c_ground of a single line at each solver width |
 | `build/solver/CORNER/endless_bus.csv` | c_ground of a line in an endless bus (one line in one pitch, periodic walls) |
 | `build/solver/tt/accuracy.csv` | middle-line change against a grid four times finer and a box four times as far out |
 | `build/solver/CORNER/times.csv` | grid size and CPU time of each solve |
