@@ -521,15 +521,14 @@ method. Each was found by fitting the 25 families at tt and reading the held-out
        held-out buses in ``solver_ground_unseen``.
    * - DR41
      - high
-     - Couplings fall by orders of magnitude with the distance k over a far plane and keep
-       more than 1% of c_ground out to k = 20 and beyond. Per-k values fitted to N = 15 cannot
-       reach the k = 16 to 30 of N = 21 and 31.
+     - Over a far plane a coupling keeps more than 1% of c_ground out to k = 20 and beyond.
+       Per-k values fitted to N = 15 cannot reach the k = 16 to 30 of N = 21 and 31.
      - Couplings carry free values up to the stated distance k = 7 and a law in ln k past it
        (slope, bend and edge factors growing with ln k), with a term for a pair that spans the
        whole bus. The share past k = 7 is reported (``beyond_share``).
      - ``tests/test_neighbourhood.py`` (far-coupling law recovered);
        ``solver_coupling_unseen``. The law still misses over a far plane at the narrowest
-       held-out spacing by 5.5% to 10.4% (five families, DR43).
+       held-out spacing (DR43, DR47).
    * - DR42
      - high
      - Between two planes the log of a coupling bends sharply in u = S / (S + H) with H the gap
@@ -545,11 +544,14 @@ method. Each was found by fitting the 25 families at tt and reading the held-out
        fit spacing is not judged by any held-out bus.
    * - DR43
      - medium
-     - met1, met2, met3 and met4 over substrate and met4 over li1 miss the coupling limit at
-       1.41 times the min spacing, at c_couple_18 to c_couple_20 of the edge line of N = 21
-       and 31 (5.5% to 10.4%). In a trial with N = 19 added to the fit two of them came inside the
-       limit, but N = 21 would then no longer test the tail, so it was not done.
-     - The five families are left out of ``layer_rc.csv`` and stand in ``signoff/pending``
+     - Eight one-plane families miss the coupling limit. The far-coupling law misses at 1.41
+       times the min spacing, at c_couple_18 to c_couple_20 of the edge line of N = 21 and 31
+       (met1, met2, met3 and met4 over substrate and met4 over li1, 5.5% to 10.4%). The run past
+       the widest fit spacing misses c_couple_1 to c_couple_3 of the edge line (met1, met3 and
+       met4 over substrate, met3 and met4 over li1, met4 over met1 and met2, 6.0% to 11.2%). In
+       a trial with N = 19 added to the fit two of the first five came inside the limit, but
+       N = 21 would then no longer test the tail, so it was not done.
+     - The eight families are left out of ``layer_rc.csv`` and stand in ``signoff/pending``
        with their errors.
      - ``open:use_case_1:solver_left_out:*``.
    * - DR44
@@ -559,3 +561,80 @@ method. Each was found by fitting the 25 families at tt and reading the held-out
        gaps.
      - With one gap the seed takes q = 0.
      - The nearest-neighbour fits of all 25 families (``nearest_by_position.csv``).
+
+The model then went through the project's design review, by one reviewer who had only the
+specification, the plan and the change (the form, the sets and the code of the working tree
+before commit ``8ee5d57``), and who worked cases on the solver's data of a full build and on 84
+extra solves of the project's solver. The reviewer found five faults, listed here as
+DR45 to DR49.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR45
+     - high
+     - Review. With an offset fitted per spacing, the ground fit of met2 over met1 at W 0.14 um,
+       S 4.48 um stopped at its evaluation limit. With the limit raised, cross_b ran to 10,952
+       and e_0 went negative, and the interpolation put the edge line at the held-out
+       S = 3.168 um 2.8% off, though every fit spacing was within 0.05%.
+     - The two offsets are shared by every spacing of one width and bounded at 1,000 (DR40).
+     - The full build (every family and width fitted); the held-out S = 3.168 um buses in
+       ``solver_ground_unseen`` (met2 over met1 0.44%).
+   * - DR46
+     - high
+     - Review. Past the widest fit spacing the model ran linearly in u to the lone line:
+       c_couple_1 of met2 over substrate was 26% high at S = 6.0 um and 60% at 7.9 um, and the
+       held-out spacing 6.788 um of met3 and met4 had been dropped, where c_couple_1 missed by
+       26% to 36%.
+     - A value past the widest fit spacing runs to the lone line as a power of (1 - u) taken
+       from the two widest fit spacings. Every family holds out one spacing past its widest fit
+       spacing (6.788 um on met3 and met4, the geometric mean of the widest fit spacing and the
+       halo elsewhere). On the reviewer's cases the error fell to 0.03% to 3.7% near a plane
+       and to 5.6% to 13.7% over substrate.
+     - ``tests/test_neighbourhood.py`` (the power by hand in four cases, and the run past the
+       widest spacing); ``tests/test_structures.py``; ``solver_ground_unseen`` and
+       ``solver_coupling_unseen`` on the spacings past the widest.
+   * - DR47
+     - high
+     - Review. The far-coupling law misses in five families (DR43), and inside a wide bus too:
+       c_couple_14 of the middle line of 101 lines of met2 over substrate at min spacing is
+       6.674e-5 fF/um against the solver's 6.221e-5 (+7.3%, 1.2% of c_ground).
+     - Not fixed. The fit never sees k past 14 nor a far pair more than 6 lines from both
+       edges. Wider fit buses (N = 25, 41) would fix the law but take the tail test of N = 21
+       and 31 away, and cost more solver time than CI has.
+     - ``tests/test_wide_buses.py`` (the 101-line case, a listed miss); the five families in
+       ``signoff/pending``.
+   * - DR48
+     - medium
+     - Review. The settling comparison matched the counts as text, so "more than 7" against
+       "more than 15" read as a disagreement (90 rows), and at held-out spacings the direct
+       series held only N = 21 and 31, so the two-plane families read K = 10 where N = 5 is
+       already within 0.32%.
+     - A direct "more than K" agrees with any model count past K, an exact count only with the
+       same count, and the direct series is the fit set's odd buses (N = 3 to 15) only. The
+       model's count past N = 31 is printed as "more than 15"; its extrapolated K is kept in
+       the file as a column and is not a result.
+     - ``tests/test_neighbourhood.py`` (consistent counts in five cases, an unreadable count
+       fails); ``build/model/tt/settling_agreement.csv``.
+   * - DR49
+     - medium
+     - Review. No width was held out, and the last fit interval of met3, met4 and met5 held
+       no held-out spacing. Solved by the reviewer, W = 0.21 um was within 1.35% on c_ground,
+       and the last intervals within 3.2% on c_couple_1.
+     - The met2 families hold out W = 1.5 times the min width at their two narrowest held-out
+       spacings (N = 6, 14, 31), and every family holds out a spacing in its last interval.
+     - ``tests/test_structures.py``; ``solver_ground_unseen`` and ``solver_coupling_unseen``.
+
+The reviewer found no fault in the following: the new LU order gives a Maxwell matrix equal to
+the default one to 5e-15 (met2 over met1, N = 15) and the same endless bus; every one of the 317
+grid and box cases lies within 0.5%; the held-out c_ground of N = 21 and 31 is within 1.47%,
+and the middle line of 61 and 101 lines of met2 over substrate within 1.75% (the 61-line case is
+a test in ``tests/test_wide_buses.py``); the share past k = 7 of the 101-line middle line is
+59.8% of c_ground in the model against 57.0% in the solver; the two-plane families are within
+1.9% on every held-out case; and no held-out bus reaches the fit.

@@ -133,15 +133,30 @@ def test_interpolation_off_the_grid(spacings, width, spacing):
 
 def test_past_the_widest_spacing_runs_to_the_lone_line():
     model = interpolation_model()
-    widest = linear_fit(0.28, 1.5)
-    u_widest = nb.interpolation_variable(1.5, HEIGHT)
+    widest, previous = linear_fit(0.28, 1.5), linear_fit(0.28, 1.0)
+    u_w, u_p = nb.interpolation_variable(1.5, HEIGHT), nb.interpolation_variable(1.0, HEIGHT)
     spacing = 3.0
-    share = (nb.interpolation_variable(spacing, HEIGHT) - u_widest) / (1 - u_widest)
+    u = nb.interpolation_variable(spacing, HEIGHT)
+
+    def by_hand(value, before, lone):
+        power = max(1.0, math.log((value - lone) / (before - lone)) / math.log((1 - u_w) / (1 - u_p)))
+        return lone + (value - lone) * ((1 - u) / (1 - u_w)) ** power
+
     at = model.at(0.28, spacing)
-    assert at.ground["g_inf"] == pytest.approx(widest.ground["g_inf"] + share * (0.3 - widest.ground["g_inf"]))
-    assert at.ground["e_0"] == pytest.approx((1 - share) * widest.ground["e_0"])
+    assert at.ground["g_inf"] == pytest.approx(by_hand(widest.ground["g_inf"], previous.ground["g_inf"], 0.3))
+    assert at.ground["e_0"] == pytest.approx(by_hand(widest.ground["e_0"], previous.ground["e_0"], 0.0))
     assert at.ground["tail_b"] == pytest.approx(widest.ground["tail_b"])
-    assert at.coupling(1, 5, 5) == pytest.approx((1 - share) * widest.coupling(1, 5, 5))
+    inner = by_hand(math.exp(widest.couple[1][0]), math.exp(previous.couple[1][0]), 0.0)
+    edge1 = by_hand(widest.couple[1][2], previous.couple[1][2], 0.0)
+    assert at.coupling(1, 5, 5) == pytest.approx(inner * math.exp(2 * edge1 * nb.shield_weight(5)))
+
+
+@pytest.mark.parametrize("value, before, lone, power", [(2.0, 4.0, 0.0, 1.0), (1.0, 4.0, 0.0, 2.0),
+                                                       (-1.0, 1.0, 0.0, 1.0), (3.0, 3.5, 3.5, 1.0)])
+def test_power_towards_the_lone_line(value, before, lone, power):
+    # u = 0.5 and 0.75 at the two widest spacings, so (1 - u) halves between them
+    assert nb.toward_lone_line(value, before, lone, 0.75, 0.5, 0.875) == pytest.approx(
+        lone + (value - lone) * 0.5 ** power)
 
 
 @pytest.mark.parametrize("width, spacing, message", [(0.1, 0.5, "outside the fit widths"),

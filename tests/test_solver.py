@@ -165,3 +165,38 @@ def test_refused_table(tmp_path, rows, header, reason):
     with pytest.raises(SolverError, match=reason) as caught:
         solver.accuracy_figures(path)
     assert str(path) in str(caught.value)
+
+
+# ---------------------------------------------------------------------------
+# Production solves taken from the series
+# ---------------------------------------------------------------------------
+
+def test_a_bus_of_any_length_has_one_cross_section(sky130):
+    family = Family("met3", "met2")
+    short = fieldsolver.cross_section(Structure(family, 0.3, 0.6, 5, 100), sky130, "tt")
+    unit = fieldsolver.cross_section(Structure(family, 0.3, 0.6, 5, 1.0), sky130, "tt")
+    assert short == unit and hash(short) == hash(unit)
+
+
+def test_accuracy_reuses_the_series_solves(sky130, monkeypatch):
+    family = Family("met5", "met4")
+    solved_names = []
+
+    def maxwell(count):
+        return np.eye(count) * 2.01 - 0.01
+
+    def fake(tasks, workers=None):
+        solved_names.extend(task.name for task in tasks)
+        return [fieldsolver.Solution(maxwell(len(task.section.lines)), 0) for task in tasks]
+
+    monkeypatch.setattr(solver, "solve_all", fake)
+    spec = GridSpec.production(fieldsolver.grid_base(family, sky130))
+    cases = solver.accuracy_cases(family, sky130, "tt")
+    known = {(section, spec): fieldsolver.Solution(maxwell(len(section.lines)), 0)
+             for check, name, section in cases if check == "box"}
+    table = solver.accuracy([family], sky130, "tt", solved=known)
+    assert len(table) == len(cases)
+    box_cases = sum(1 for check, _, _ in cases if check == "box")
+    assert not [name for name in solved_names if name.endswith("box production")]
+    assert sum(1 for name in solved_names if name.endswith("box reference")) == box_cases
+    assert sum(1 for name in solved_names if name.endswith("pitch production")) == len(cases) - box_cases

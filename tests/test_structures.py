@@ -99,9 +99,13 @@ def test_solver_spacings_stay_inside_the_halo(kit):
     met2, met5 = kit.layer("met2"), kit.layer("met5")
     assert structures.solver_fit_spacings(Family("met2", "sub"), kit) == (0.14, 0.28, 0.56, 1.12, 2.24, 4.48)
     assert structures.solver_fit_spacings(Family("met3", "sub"), kit) == (0.3, 0.6, 1.2, 2.4, 4.8)
-    assert [s for s, _ in structures.solver_heldout_spacings(Family("met3", "sub"), kit)] == [0.4243, 1.6971]
+    assert [s for s, _ in structures.solver_heldout_spacings(Family("met3", "sub"), kit)] == [
+        0.4243, 1.6971, 3.3941, 6.7882]
+    assert [s for s, _ in structures.solver_heldout_spacings(Family("met2", "sub"), kit)] == [
+        0.198, 0.792, 3.1678, 5.9867]
     assert structures.solver_fit_spacings(Family("met5", "sub"), kit) == (1.6, 3.2, 6.4)
-    assert [s for s, _ in structures.solver_heldout_spacings(Family("met5", "sub"), kit)] == [2.2627]
+    assert [s for s, _ in structures.solver_heldout_spacings(Family("met5", "sub"), kit)] == [
+        2.2627, 4.5255, 7.1554]
     assert {s.width for s in structures.solver_fit_set(Family("met5", "sub"), kit)} == {met5.min_width}
     assert {s.width for s in structures.solver_fit_set(Family("met2", "sub"), kit)} == {met2.min_width,
                                                                                         2 * met2.min_width}
@@ -113,11 +117,14 @@ def test_solver_sets_are_disjoint(kit):
         heldout = structures.solver_heldout_set(family, kit)
         assert not {s.bus for s in fit_set} & {s.bus for s in heldout}
         assert not {s.count for s in fit_set} & {s.count for s in heldout}
+        assert not {s.width for s in heldout} - {s.width for s in fit_set} or family in structures.met2_families()
         assert not {s.spacing for s in fit_set} & {s.spacing for s in heldout}
         assert {21, 31} <= {s.count for s in heldout}
         fit_spacings = sorted({s.spacing for s in fit_set})
-        for spacing in {s.spacing for s in heldout}:
-            assert fit_spacings[0] < spacing < fit_spacings[-1]
+        held = {s.spacing for s in heldout}
+        assert all(fit_spacings[0] < spacing < kit.sidehalo for spacing in held)
+        assert any(fit_spacings[-2] < spacing < fit_spacings[-1] for spacing in held)
+        assert any(spacing > fit_spacings[-1] for spacing in held)
         # the halo cases test a Magic rule, not the field
         assert not {s.spacing for s in heldout} & set(structures.HALO_SPACINGS)
 

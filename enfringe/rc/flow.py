@@ -73,12 +73,12 @@ def solver_limit_keys(kit, families, corner):
     return [key for key in keys if (key[0].name, key[2]) in fit_spacings]
 
 
-def run_solver(kit, build, corner, sets, workers=None):
-    """Per-line table of the settling series on the field solver."""
+def run_solver(kit, build, corner, sets, workers=None, solved=None):
+    """Per-line table of the solver's buses; solved collects the solutions."""
     run_dir = Path(build) / "run" / "solver" / corner
     if run_dir.exists():
         shutil.rmtree(run_dir)
-    table, times = solver.solver_table(sets, corner, kit, run_dir, workers)
+    table, times = solver.solver_table(sets, corner, kit, run_dir, workers, solved)
     out = Path(build) / "solver" / corner
     table.write(out / "lines.csv")
     times.to_csv(out / "times.csv", index=False, float_format="%.4g")
@@ -258,13 +258,16 @@ def run(kit, build="build", workers=None):
         clock.mark(corner, "set_layer_rc and kit rules")
 
         solved_families = solver_families(families, corner)
-        solver_per_length = run_solver(kit, build, corner, solver_structures(kit, solved_families, corner), workers)
+        solved = {}
+        solver_per_length = run_solver(kit, build, corner, solver_structures(kit, solved_families, corner), workers,
+                                       solved)
         clock.mark(corner, "field solver, fit and held-out buses")
-        endless = solver.infinite_table(solver_limit_keys(kit, solved_families, corner), kit, corner, workers)
+        endless = solver.infinite_table(solver_limit_keys(kit, solved_families, corner), kit, corner, workers,
+                                        solved)
         endless.to_csv(build / "solver" / corner / "endless_bus.csv", index=False, float_format="%.8g")
         clock.mark(corner, "field solver, endless bus")
         if corner == REFERENCE_CORNER:
-            accuracy = solver.accuracy(families, kit, corner, workers)
+            accuracy = solver.accuracy(families, kit, corner, workers, solved)
             accuracy.to_csv(build / "solver" / corner / "accuracy.csv", index=False, float_format="%.6g")
             clock.mark(corner, "field solver, grid and box checks")
             solver_models = run_solver_model(kit, build, corner, families, solver_per_length, endless, out, workers)

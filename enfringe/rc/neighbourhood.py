@@ -303,9 +303,10 @@ class NeighbourhoodModel:
 
     H is the gap to the plane below, or between two planes the gap from plane to plane.
 
-    Past the widest fit spacing the value-like parameters run linearly in u to the
-    lone line at u = 1 (g_inf to its c_ground, edge terms and couplings to zero),
-    and the shape parameters keep their widest values.
+    Past the widest fit spacing the value-like parameters run as a power of (1 - u)
+    to the lone line at u = 1 (g_inf to its c_ground; edge terms, couplings and their
+    edge factors to zero), and the offsets and the far-coupling law keep their widest
+    values.
     """
     family: str
     corner: str
@@ -345,7 +346,7 @@ class NeighbourhoodModel:
                              f"{fits[0].spacing:g} um")
         if u <= grid[-1] + 1e-12:
             return _interpolate(fits, grid, min(u, grid[-1]), width, spacing)
-        return _toward_lone_line(fits[-1], grid[-1], u, self.isolated[width], width, spacing)
+        return _toward_lone_line(fits, grid, u, self.isolated[width], width, spacing)
 
     # per-um values
 
@@ -434,17 +435,36 @@ def _interpolate(fits, grid, u, width, spacing):
     return _from_values(out, width, spacing)
 
 
-def _toward_lone_line(widest, u_widest, u, lone, width, spacing):
-    share = (u - u_widest) / (1.0 - u_widest)
+def toward_lone_line(value, previous, lone, u_widest, u_previous, u):
+    """A value past the widest fit spacing: lone + (value - lone) ((1 - u) / (1 - u_widest))^p.
+
+    p comes from the two widest fit spacings, so the value keeps the rate at which it
+    was closing on the lone line there, and is at least 1. Where the two values lie on
+    either side of the lone line's value, p is 1."""
+    gap, gap_before = value - lone, previous - lone
+    if gap == 0.0:
+        return lone
+    power = 1.0
+    if gap_before != 0.0 and gap / gap_before > 0.0:
+        power = max(1.0, math.log(gap / gap_before) / math.log((1.0 - u_widest) / (1.0 - u_previous)))
+    return lone + gap * ((1.0 - u) / (1.0 - u_widest)) ** power
+
+
+def _toward_lone_line(fits, grid, u, lone, width, spacing):
+    widest, previous = fits[-1], fits[-2]
+    ends = (grid[-1], grid[-2], u)
     ground = dict(widest.ground)
-    ground["g_inf"] = widest.ground["g_inf"] + share * (lone - widest.ground["g_inf"])
+    ground["g_inf"] = toward_lone_line(widest.ground["g_inf"], previous.ground["g_inf"], lone, *ends)
     for name in GROUND_NAMES:
         if name != "g_inf" and not name.endswith("_b"):
-            ground[name] = (1.0 - share) * widest.ground[name]
+            ground[name] = toward_lone_line(widest.ground[name], previous.ground[name], 0.0, *ends)
     couple = {}
     for k, (log_inner, edge0, edge1) in widest.couple.items():
-        if share < 1.0:
-            couple[k] = (log_inner + math.log(1.0 - share), edge0, edge1)
+        before = previous.couple.get(k, (-math.inf, 0.0, 0.0))
+        value = toward_lone_line(math.exp(log_inner), math.exp(before[0]), 0.0, *ends)
+        if value > 0.0:
+            couple[k] = (math.log(value), toward_lone_line(edge0, before[1], 0.0, *ends),
+                         toward_lone_line(edge1, before[2], 0.0, *ends))
     return SpacingFit(width, spacing, ground, couple, widest.law, widest.both)
 
 

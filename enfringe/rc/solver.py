@@ -84,10 +84,11 @@ def write_capacitors(path, structure, maxwell_per_um):
 # Per-line table
 # ---------------------------------------------------------------------------
 
-def solver_table(structures, corner, kit, run_dir, workers=None):
+def solver_table(structures, corner, kit, run_dir, workers=None, solved=None):
     """Solve every bus once, write each structure's file and read it back as Magic's are.
 
-    Returns the per-line table and the grid size and CPU time of each solve.
+    Returns the per-line table and the grid size and CPU time of each solve. A dict
+    given as solved collects each solution under its (cross-section, grid).
     """
     buses = {}
     for structure in sorted(structures, key=lambda s: s.name):
@@ -99,6 +100,8 @@ def solver_table(structures, corner, kit, run_dir, workers=None):
         spec = GridSpec.production(fieldsolver.grid_base(members[0].family, kit))
         tasks.append(Task(bus, section, spec))
     solutions = solve_all(tasks, workers)
+    if solved is not None:
+        solved.update({(task.section, task.spec): solution for task, solution in zip(tasks, solutions)})
 
     run_dir = Path(run_dir)
     style = kit.corner(corner).magic_style
@@ -118,14 +121,17 @@ def solver_table(structures, corner, kit, run_dir, workers=None):
 # Endless bus
 # ---------------------------------------------------------------------------
 
-def infinite_table(keys, kit, corner, workers=None):
-    """Middle-line c_ground (fF/um) of an endless bus at each (family, width, spacing)."""
+def infinite_table(keys, kit, corner, workers=None, solved=None):
+    """Middle-line c_ground (fF/um) of an endless bus at each (family, width, spacing);
+    solved collects the solutions as solver_table does."""
     tasks = []
     for family, width, spacing in keys:
         spec = GridSpec.production(fieldsolver.grid_base(family, kit))
         section = fieldsolver.infinite_bus(family, width, spacing, kit, corner)
         tasks.append(Task(f"{family.name} W {width:g} S {spacing:g} endless", section, spec))
     solutions = solve_all(tasks, workers)
+    if solved is not None:
+        solved.update({(task.section, task.spec): solution for task, solution in zip(tasks, solutions)})
     rows = [{"family": family.name, "width": width, "spacing": spacing, "c_ground": float(solution.maxwell[0, 0])}
             for (family, width, spacing), solution in zip(keys, solutions)]
     return pd.DataFrame(rows)
@@ -178,8 +184,11 @@ def accuracy_cases(family, kit, corner):
     return cases
 
 
-def accuracy(families, kit, corner, workers=None):
-    """Middle-line change (percent) of every accuracy case; one row per case."""
+def accuracy(families, kit, corner, workers=None, solved=None):
+    """Middle-line change (percent) of every accuracy case; one row per case.
+
+    A production solve already in solved {(cross-section, grid): solution}, from the
+    series or the endless buses, is taken from there rather than solved again."""
     cases, tasks = [], []
     for family in families:
         spec = GridSpec.production(fieldsolver.grid_base(family, kit))
@@ -188,7 +197,10 @@ def accuracy(families, kit, corner, workers=None):
             for role, part in zip(("reference", "production"), pair):
                 tasks.append(Task(f"{name} {check} {role}", *part))
             cases.append((family, check, name, section))
-    solutions = solve_all(tasks, workers)
+    solved = solved or {}
+    missing = [task for task in tasks if (task.section, task.spec) not in solved]
+    fresh = dict(zip(((task.section, task.spec) for task in missing), solve_all(missing, workers)))
+    solutions = [solved.get((task.section, task.spec)) or fresh[(task.section, task.spec)] for task in tasks]
 
     rows = []
     for number, (family, check, name, section) in enumerate(cases):

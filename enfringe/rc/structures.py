@@ -32,10 +32,11 @@ HALO_COUNTS = (3, 6)
 # The three met2 families of the first structures, solved at both widths
 MET2_FAMILIES = (("met2", SUBSTRATE, None), ("met2", "met1", None), ("met2", "met1", "met3"))
 
-# Field-solver sets. Fit spacings double from the min spacing while inside the halo;
-# held-out spacings lie halfway between two of them on a log scale, and one past the
-# widest fit spacing is dropped. N = 21 and 31 test the tail of the edge terms, so
-# they stay out of the fit.
+# Field-solver sets. Fit spacings double from the min spacing while inside the halo.
+# Held-out spacings lie halfway between two fit spacings on a log scale, one of them
+# in the last interval, or past the widest fit spacing towards the lone line; the met2
+# families also hold out a width between their two fit widths. N = 21 and 31 test the
+# tail of the edge terms, so they stay out of the fit.
 SOLVER_FIT_COUNTS = FIT_COUNTS
 SOLVER_FIT_MULTIPLES = (1, 2, 4, 8, 16, 32)
 SOLVER_HELDOUT_COUNTS = (6, 10, 14, 21, 31)
@@ -44,6 +45,9 @@ SOLVER_HELDOUT_MULTIPLES = (
     (4.0 * math.sqrt(2.0),  SOLVER_HELDOUT_COUNTS),
     (16.0 * math.sqrt(2.0), (6, 10, 14)),
 )
+SOLVER_LAST_INTERVAL_COUNTS = (6, 10, 14)
+SOLVER_HELDOUT_WIDTH = 1.5                      # multiple of min width, met2 families only
+SOLVER_HELDOUT_WIDTH_COUNTS = (6, 14, 31)
 
 
 # ---------------------------------------------------------------------------
@@ -186,15 +190,20 @@ def solver_fit_spacings(family, kit):
 
 
 def solver_heldout_spacings(family, kit):
-    """(spacing in um, counts) of the held-out set, between two fit spacings."""
+    """(spacing in um, counts) of the held-out set inside the halo, with one spacing in
+    the last interval of the fit spacings and one past the widest."""
     layer = kit.layer(family.layer)
-    widest = max(solver_fit_spacings(family, kit))
+    fit_spacings = solver_fit_spacings(family, kit)
     out = []
     for multiple, counts in SOLVER_HELDOUT_MULTIPLES:
         spacing = round(multiple * layer.min_spacing, 4)
-        if spacing < widest:
+        if spacing < kit.sidehalo:
             out.append((spacing, counts))
-    return tuple(out)
+    if not any(fit_spacings[-2] < spacing < fit_spacings[-1] for spacing, _ in out):
+        out.append((round(math.sqrt(fit_spacings[-2] * fit_spacings[-1]), 4), SOLVER_LAST_INTERVAL_COUNTS))
+    if not any(spacing > fit_spacings[-1] for spacing, _ in out):
+        out.append((round(math.sqrt(fit_spacings[-1] * kit.sidehalo), 4), SOLVER_LAST_INTERVAL_COUNTS))
+    return tuple(sorted(out))
 
 
 def solver_fit_set(family, kit):
@@ -208,11 +217,17 @@ def solver_fit_set(family, kit):
 def solver_heldout_set(family, kit):
     """Held-out buses of the field-solver model. Both lengths are drawn, so the
     per-length table reads them as it reads the fit set; a 2D solve has no line end."""
-    return [Structure(family, width, spacing, count, length)
-            for width in solver_widths(family, kit)
-            for spacing, counts in solver_heldout_spacings(family, kit)
-            for count in counts
-            for length in FIT_LENGTHS]
+    out = [Structure(family, width, spacing, count, length)
+           for width in solver_widths(family, kit)
+           for spacing, counts in solver_heldout_spacings(family, kit)
+           for count in counts
+           for length in FIT_LENGTHS]
+    if family in met2_families():
+        width = round(SOLVER_HELDOUT_WIDTH * kit.layer(family.layer).min_width, 4)
+        narrow = solver_heldout_spacings(family, kit)[:2]
+        out += [Structure(family, width, spacing, count, length)
+                for spacing, _ in narrow for count in SOLVER_HELDOUT_WIDTH_COUNTS for length in FIT_LENGTHS]
+    return out
 
 
 def all_structures(families, kit):

@@ -66,7 +66,8 @@ written families of either model (`extractor` is `magic` or, at tt, `solver`), e
 | `build/model/tt/solver_params.csv`, `solver_all_params.csv` | neighbourhood model per family, width and fit spacing: written families, and every fitted one |
 | `build/model/tt/solver_summary.csv`, `solver_heldout_errors.csv` | held-out errors of the neighbourhood model against the solver, worst per family |
 | `build/model/tt/settling_agreement.csv` | settling count from the model's endless bus beside the solver's direct count |
-| `build/model/tt/nearest_by_position.csv`, `couple_ratio.csv` | worst held-out error of the nearest-neighbour forms fitted to the solver, by line position; c_couple_k / c_couple_1 against k |
+| `build/model/tt/nearest_by_position.csv`, `nearest_heldout_errors.csv` | the rule model's nearest-neighbour forms fitted to the solver: worst held-out c_ground and c_couple_1 error by line position, and every held-out error (a farther coupling reads -100%) |
+| `build/model/tt/nearest_far_couplings.csv`, `couple_ratio.csv` | the largest c_couple_k (k >= 2) of a held-out line as a share of its c_ground; c_couple_k / c_couple_1 of the middle line against k |
 | `build/model/CORNER/kit_rules.csv` | middle-line values of Magic against the kit's OpenRCX rules of the corner |
 | `build/model/CORNER/set_layer_rc.csv`, `set_layer_rc_compare.csv` | the written layer values, and beside them the flow's setRC.tcl and the tech LEF |
 | `build/write/CORNER/set_layer_rc.tcl` | `set_layer_rc -layer L -capacitance C -resistance R` per layer, pF/um and kohm/um |
