@@ -375,7 +375,7 @@ listed here as DR31 to DR37 with the one from building.
      - Each file states that its values hold at its corner only and that the styles are not
        ordered, and the results give C at every corner side by side. The line keeps the form
        ``set_layer_rc -layer L -capacitance C -resistance R``.
-     - ``build/write/CORNER/set_layer_rc.tcl`` (header); ``doc/results.rst`` section 11.
+     - ``build/write/CORNER/set_layer_rc.tcl`` (header); ``doc/results.rst`` section 13.
    * - DR35
      - low
      - Review. The box of the non-met2 families was checked on the 3- and 21-line buses only.
@@ -399,7 +399,7 @@ listed here as DR31 to DR37 with the one from building.
        solver (780 solves in 3.5 minutes) was stale: the tt series alone is 1,080 buses and
        1,221 CPU seconds.
      - ``.ci/run`` was timed on 2 cores on a clean clone, and the budget is given below.
-     - The run-time table of ``doc/results.rst`` (section 12).
+     - The run-time table of ``doc/results.rst`` (section 14).
 
 The reviewer also found no fault in the following: the held-out gates over all 25 families at
 tt and over the four families of a partial build at ss and ff (the Magic styles take effect, and
@@ -417,7 +417,7 @@ the venv build, 36.6 for ``make run`` and 6.1 for ``signoff run``. The field
 solver takes 28.6 minutes of ``make run`` (the tt settling series and the grid and box
 checks), against 3.5 minutes in the plan's budget, and Magic 4.6 minutes for all three
 corners, against 13 minutes for tt and a quarter of ss and ff. The run stays under the 50
-minutes past which the plan samples the tt sweep, so nothing is sampled (results, section 12).
+minutes past which the plan samples the tt sweep, so nothing is sampled (results, section 14).
 
 6. The neighbourhood model
 ==========================
@@ -443,8 +443,9 @@ is listed below with what covers it.
        the lone line. The solver's held-out spacings lie between fit spacings and leave out the
        halo cases.
      - ``tests/test_neighbourhood.py`` (interpolation off the grid in W and S, in the last
-       interval and towards the lone line, on tables whose corners all differ);
-       ``tests/test_structures.py`` (held-out spacings between fit spacings, no halo case);
+       interval and towards the lone line, on tables whose corners all differ; no held-out name
+       reaches the fit); ``tests/test_structures.py`` (held-out spacings inside the halo, one in
+       the last interval and one past the widest, no halo case);
        ``solver_ground_unseen``, ``solver_coupling_unseen``.
    * - DR20
      - high

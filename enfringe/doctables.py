@@ -144,6 +144,7 @@ def above_endless(build, corner=REFERENCE_CORNER):
 
 def settling_table(kit, build):
     frames = {corner: read_csv(Path(build) / "model" / corner / "settling.csv") for corner in CORNERS}
+    agreement = read_csv(Path(build) / "model" / REFERENCE_CORNER / "settling_agreement.csv")
     above = above_endless(build)
     rows = []
     for family in structures.kit_families():
@@ -160,6 +161,9 @@ def settling_table(kit, build):
         spacings = {fit_spacings[0], fit_spacings[-1]}
         cells = [f"{row.spacing:g}: {row.settling} ({above[family.name, width, row.spacing]:+.2f}%)"
                  for row in solver.sort_values("spacing").itertuples() if round(row.spacing, 4) in spacings]
+        chosen = agreement[(agreement["family"] == family.name) & (agreement["width"] == width)]
+        modelled = [f"{row.spacing:g}: {row.model}" for row in chosen.sort_values("spacing").itertuples()
+                    if round(row.spacing, 4) in spacings]
         others = []
         for corner in CORNERS:
             if corner == REFERENCE_CORNER:
@@ -174,11 +178,11 @@ def settling_table(kit, build):
             differ = merged[merged["settling"] != merged["settling_reference"]]
             others.append(f"{corner}: {len(differ)} of {len(theirs)} differ")
         rows.append([family.name, heights(kit, family), ", ".join(sorted(magic)), "; ".join(cells),
-                     "; ".join(others) or f"as {REFERENCE_CORNER}"])
+                     "; ".join(modelled), "; ".join(others) or f"as {REFERENCE_CORNER}"])
     return list_table(["family", "H (um)", "Magic K, every corner",
                        f"solver K at {REFERENCE_CORNER}, min width, least and widest S (um), "
                        "N = 15 against the endless bus",
-                       "solver, ss and ff solves"], rows,
+                       "model K against its endless bus", "solver, ss and ff solves"], rows,
                       "Settling count of the middle line per family:")
 
 
@@ -208,9 +212,13 @@ def agreement_table(build):
                       "the endless bus) and from the neighbourhood model's endless bus:")
 
 
+# line positions shown in the results; nearest_by_position.csv holds every one
+NEAREST_LABELS = ("edge", "1", "2", "4", "7", "14", "middle")
+
+
 def nearest_table(build):
     frame = read_csv(Path(build) / "model" / REFERENCE_CORNER / "nearest_by_position.csv")
-    labels = list(dict.fromkeys(frame.sort_values("order")["position"].astype(str)))
+    labels = list(NEAREST_LABELS)
     rows = []
     for family, group in frame.groupby("family", sort=False):
         by_label = group.set_index(group["position"].astype(str))
@@ -223,8 +231,75 @@ def nearest_table(build):
                 row.append("")
         rows.append(row)
     return list_table(["family"] + labels, rows,
-                      "Worst held-out error (c_ground / coupling, percent) of the nearest-neighbour forms fitted "
-                      "to the field solver, by line position from the nearer edge:")
+                      "Worst held-out error (c_ground / c_couple_1, percent) of the nearest-neighbour forms "
+                      "fitted to the field solver, by line position from the nearer edge:")
+
+
+def met2_settling_table(build):
+    """Direct and model counts of the met2 families at every fit spacing and both widths."""
+    reference = read_csv(Path(build) / "model" / REFERENCE_CORNER / "settling.csv")
+    solver = reference[reference["extractor"] == "solver"]
+    agreement = read_csv(Path(build) / "model" / REFERENCE_CORNER / "settling_agreement.csv")
+    above = above_endless(build)
+    kit = kit_module.load()
+    rows = []
+    for family in structures.met2_families():
+        widths = structures.solver_widths(family, kit)
+        for spacing in structures.solver_fit_spacings(family, kit):
+            row = [family.name, f"{spacing:g}"]
+            for width in widths:
+                direct = solver[(solver["family"] == family.name) & (solver["width"] == width) &
+                                (solver["spacing"] == spacing)]
+                model = agreement[(agreement["family"] == family.name) & (agreement["width"] == width) &
+                                  (agreement["spacing"] == spacing)]
+                if len(direct) != 1 or len(model) != 1:
+                    raise TableError(f"{build}: no single count of {family.name} W {width:g} S {spacing:g}")
+                row += [str(direct["settling"].iloc[0]), f"{above[family.name, width, spacing]:.2f}",
+                        str(model["model"].iloc[0])]
+            rows.append(row)
+    header = ["family", "S (um)"]
+    for width in (0.14, 0.28):
+        header += [f"K direct, W {width:g} um", "N = 15 above the endless bus (%)", "K model"]
+    return list_table(header, rows, "Settling counts of the met2 families at tt:")
+
+
+def couple_ratio_table(build):
+    frame = read_csv(Path(build) / "model" / REFERENCE_CORNER / "couple_ratio.csv")
+    rows = []
+    for case, group in frame.groupby("case", sort=False):
+        by_k = group.set_index("k")
+        far = group[group["k"] >= 2]["share_pct"].sum()
+        family, spacing = case.split(", S = ")
+        rows.append([family, spacing.replace(" um", ""), f"{100 * by_k.loc[2, 'ratio']:.2f}",
+                     f"{100 * by_k.loc[3, 'ratio']:.2f}", f"{far:.1f}"])
+    return list_table(["family", "S (um)", "c_couple_2 / c_couple_1 (%)", "c_couple_3 / c_couple_1 (%)",
+                       "couplings past the first, one side / c_ground (%)"], rows,
+                      "Couplings of the middle line of 15 min-width lines on the field solver at tt:")
+
+
+def three_way_table(build):
+    frame = read_csv(Path(build) / "model" / REFERENCE_CORNER / "three_way.csv")
+    narrow, wide = min(structures.SOLVER_FIT_COUNTS), max(structures.SOLVER_FIT_COUNTS)
+    columns = ["spacing_um"]
+    header = ["S (um)"]
+    for quantity in ("c_ground", "c_couple_1"):
+        columns += [f"magic_{quantity}", f"solver_n{narrow}_{quantity}", f"solver_n{wide}_{quantity}",
+                    f"openrcx_{quantity}"]
+        header += [f"{quantity} Magic", f"{quantity} solver N = {narrow}", f"{quantity} solver N = {wide}",
+                   f"{quantity} OpenRCX"]
+    absent = [column for column in columns if column not in frame.columns]
+    if absent:
+        raise TableError(f"{build}: three_way.csv has no column {', '.join(absent)}")
+    rows = [[f"{row[columns[0]]:g}"] + [f"{row[c]:.2f}" for c in columns[1:]] for _, row in frame.iterrows()]
+    return list_table(header, rows, "Middle line of min-width met2 over met1 at tt (aF/um):")
+
+
+def far_couplings_table(build):
+    frame = read_csv(Path(build) / "model" / REFERENCE_CORNER / "nearest_far_couplings.csv")
+    rows = [[row.family, f"{row.far_share_pct:.1f}", str(row.at)] for row in frame.itertuples()]
+    return list_table(["family", "largest share (%)", "at"], rows,
+                      "Largest coupling past the first neighbour of a held-out line, as a share of that line's "
+                      "c_ground, on the field solver at tt:")
 
 
 def layer_rc_table(build):
@@ -294,7 +369,9 @@ def times_table(build):
 TABLES = {"heldout": heldout_table, "histogram": histogram_table, "order": order_table,
           "settling": settling_table, "layer_rc": layer_rc_table, "kit_rules": kit_rules_table,
           "accuracy": accuracy_table, "times": times_table, "paper": paper_table,
-          "solver_heldout": solver_heldout_table, "agreement": agreement_table, "nearest": nearest_table}
+          "solver_heldout": solver_heldout_table, "agreement": agreement_table, "nearest": nearest_table,
+          "met2_settling": met2_settling_table, "couple_ratio": couple_ratio_table, "three_way": three_way_table,
+          "far_couplings": far_couplings_table}
 
 
 def main(argv=None):

@@ -78,7 +78,9 @@ def one_blas_thread():
 
 def map_calls(function, items, workers=None):
     """function(item) for every item on a process pool of one BLAS thread each, results
-    in item order."""
+    in item order; one worker or one item runs in this process."""
     workers = workers or worker_count()
+    if workers == 1 or len(items) <= 1:
+        return [function(item) for item in items]
     with ProcessPoolExecutor(max_workers=workers, initializer=one_blas_thread) as pool:
         return list(pool.map(function, items))

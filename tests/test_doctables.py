@@ -66,3 +66,34 @@ def test_order_table_keeps_one_row_per_layer(tmp_path):
     frame.to_csv(path, index=False)
     text = doctables.order_table(path.parent.parent)
     assert text.count("every family") == 1 and "c_ground" not in text
+
+
+def test_three_way_table_needs_every_column(tmp_path):
+    path = tmp_path / "model" / "tt" / "three_way.csv"
+    path.parent.mkdir(parents=True)
+    columns = ["spacing_um"] + [f"{source}_{quantity}" for quantity in ("c_ground", "c_couple_1")
+                                for source in ("magic", "solver_n3", "solver_n15", "openrcx")]
+    pd.DataFrame([[0.14] + [float(i) for i in range(1, 9)]], columns=columns).to_csv(path, index=False)
+    text = doctables.three_way_table(tmp_path)
+    assert "c_ground solver N = 15" in text and "8.00" in text
+    pd.DataFrame([[0.14] + [float(i) for i in range(1, 8)]], columns=columns[:-1]).to_csv(path, index=False)
+    with pytest.raises(doctables.TableError, match="openrcx_c_couple_1"):
+        doctables.three_way_table(tmp_path)
+
+
+def test_agreement_table_lists_only_differences(tmp_path):
+    path = tmp_path / "model" / "tt" / "settling_agreement.csv"
+    path.parent.mkdir(parents=True)
+    pd.DataFrame([{"family": "met2_over_met1", "width": 0.14, "spacing": 0.14, "direct": "more than 7",
+                   "model": "more than 15", "model_unbounded": 54, "agree": True},
+                  {"family": "met2_over_met1", "width": 0.14, "spacing": 2.24, "direct": "7", "model": "8",
+                   "model_unbounded": 8, "agree": False}]).to_csv(path, index=False)
+    text = doctables.agreement_table(tmp_path)
+    assert "W 0.14 S 2.24: 7 / 8 (8)" in text and "S 0.14:" not in text
+
+
+def test_missing_model_files_fail(tmp_path):
+    for function in (doctables.solver_heldout_table, doctables.nearest_table, doctables.far_couplings_table,
+                     doctables.couple_ratio_table):
+        with pytest.raises(doctables.TableError, match="missing"):
+            function(None, tmp_path) if function is doctables.solver_heldout_table else function(tmp_path)

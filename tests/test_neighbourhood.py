@@ -366,3 +366,49 @@ def test_beyond_share_by_hand():
     assert model.beyond_share(0.14, 0.14, largest) == pytest.approx(2 * total / 0.005, rel=1e-9)
     fitted.law = None
     assert single_spacing_model(fitted).beyond_share(0.14, 0.14, largest) == 0.0
+
+
+# ---------------------------------------------------------------------------
+# The held-out wall of the solver model
+# ---------------------------------------------------------------------------
+
+def test_no_solver_heldout_name_reaches_the_fit(sky130, monkeypatch):
+    from enfringe.rc import extract
+    family = Family("met5", "met4")
+    fit_set = structures.solver_fit_set(family, sky130)
+    heldout = structures.solver_heldout_set(family, sky130)
+    per_length, lines = [], []
+    for structure in fit_set + heldout:
+        known = known_fit(structure.width, structure.spacing)
+        count = structure.count
+        for line in range(count):
+            row = {"bus": structure.bus, "corner": "tt", "line": line,
+                   "c_ground": known.line_ground(line, count - 1 - line)}
+            for k in range(1, 31):
+                row[f"c_couple_{k}"] = (known.coupling(k, line, count - 1 - line - k)
+                                        if line + k < count else np.nan)
+            if structure.length == 100:
+                per_length.append(row)
+            lines.append({**{key: (value * structure.length if key.startswith("c_") else value)
+                             for key, value in row.items() if key != "bus"},
+                          "structure": structure.name, "r_line": 1.0})
+    per_length = pd.DataFrame(per_length)
+    table = extract.LineTable.from_rows(lines)
+    heldout_buses = {s.bus for s in heldout}
+    assert heldout_buses & set(per_length["bus"])
+
+    seen = []
+    real = nb.fit_family
+
+    def spy(rows, *args, **kwargs):
+        seen.extend(rows["bus"].unique())
+        return real(rows, *args, **kwargs)
+
+    monkeypatch.setattr(nb, "fit_family", spy)
+    width = structures.solver_widths(family, sky130)[0]
+    endless = {(family.name, width, s): 0.005 for s in structures.solver_fit_spacings(family, sky130)}
+    models, summary, unseen, _ = solver_flow.fit_models(sky130, table, per_length, endless,
+                                                        {(family.name, width): 0.05}, "tt", [family])
+    assert set(seen) == {s.bus for s in fit_set}
+    assert not set(seen) & heldout_buses
+    assert set(unseen["structure"]) == {s.name for s in heldout}

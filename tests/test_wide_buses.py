@@ -55,7 +55,7 @@ def test_middle_line_of_61_lines(solved):
     assert model.line_ground(WIDTH, SPACINGS[0], middle, middle) == pytest.approx(solver_value, rel=0.05)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (design review DR45): past k = 14 the far-coupling law "
+@pytest.mark.xfail(strict=True, reason="listed miss (design review DR47): past k = 14 the far-coupling law "
                                        "is extrapolated in k and in position; c_couple_14 of the middle line "
                                        "of 101 lines over substrate is 7.3% high at 1.2% of c_ground")
 def test_interior_far_coupling_of_101_lines(solved):

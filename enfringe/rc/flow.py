@@ -119,10 +119,7 @@ def fit_families(kit, table, per_length, corner, families, workers=1):
         family_lines = lines_by_family.get(family.name, lines.iloc[0:0])
         items.append((family, corner, rows, family_lines, heldout, seen, kit.sidehalo,
                       kit.sheet_resistance(family.layer, style)))
-    if workers == 1 or len(items) == 1:
-        results = [_fit_one(item) for item in items]
-    else:
-        results = jobs.map_calls(_fit_one, items, workers)
+    results = jobs.map_calls(_fit_one, items, workers)
 
     models, summary, heldout_rows, fit_rows = [], [], [], []
     for family, (model, unseen, seen) in zip(families, results):
