@@ -10,7 +10,7 @@ Design review
 1. Findings
 ===========
 
-The plan was reviewed before any design work, by reviewers who had only the requirements and
+The plan was reviewed before any design work, by reviewers who had only the specification and
 the plan and who worked concrete cases on this machine's tools. A second review of the plan
 read it against the specification without simulating. Both sets of findings are kept here with
 the fix and the test or run that covers each in the project. A finding whose part is not built
@@ -158,7 +158,7 @@ written into the part's open item in ``signoff/pending``, where it stands until 
 
 The first structures showed a change to the model forms, found by fitting Magic's own
 extraction. The change then went through the same kind of review as the plan, which had only the
-requirements, the plan and the change, and worked cases in Magic. Both are kept here with their
+specification, the plan and the change, and worked cases in Magic. Both are kept here with their
 measured cases.
 
 .. list-table::
@@ -219,7 +219,7 @@ measured cases.
 
 The plan's grid and box for the field solver were measured before the settling study was run,
 and both were changed. The solver as built then went through the same kind of review, by a
-reviewer who had only the requirements, the plan and a description of the change, and who
+reviewer who had only the specification, the plan and a description of the change, and who
 worked cases with the project's solver, an own finite-difference solver and own ngspice decks.
 Both sets are kept here. The plan's own second round (DR19 to DR23) concerns the neighbourhood
 model, which is not built yet (``open:use_case_1:neighbourhood_model``).
@@ -307,7 +307,7 @@ model, which is not built yet (``open:use_case_1:neighbourhood_model``).
 Use case 1 was extended from the three met2 families at tt to the 25 families of the routing
 stack at tt, ss and ff, with the field solver on every family and the ``set_layer_rc`` writer.
 One finding came from building. The change then went through the same kind of review, by a
-reviewer who had only the requirements, the plan and the change (commit ``bb27eac``), and who
+reviewer who had only the specification, the plan and the change (commit ``bb27eac``), and who
 worked cases with the project's solver, Magic 8.3 and OpenROAD. The reviewer found eight faults,
 listed here as DR31 to DR37 with the one from building.
 
@@ -639,3 +639,11 @@ and the middle line of 61 and 101 lines of met2 over substrate within 1.75% (the
 a test in ``tests/test_wide_buses.py``); the share past k = 7 of the 101-line middle line is
 59.8% of c_ground in the model against 57.0% in the solver; the two-plane families are within
 1.9% on every held-out case; and no held-out bus reaches the fit.
+
+The CI budget of DR4 was measured again for this change, on a clean clone of ``50eac16`` on 2
+cores (``taskset -c 0,1``). ``.ci/run`` took 39.6 minutes: 1.8 for the tests with the venv
+build, 31.9 for ``make run`` and 5.9 for ``signoff run``. At tt the field solver takes 11.9
+minutes for the model's fit and held-out buses, 8.7 for the grid and box checks and 1.9 for the
+model fits and the nearest-neighbour forms, against 28.6 minutes for the smaller settling series
+and its checks before DR38. The run stays 10.4 minutes under the 50 past which the plan samples
+the tt sweep (results, section 14).

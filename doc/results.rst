@@ -23,16 +23,20 @@ held-out value is compared as a whole line value, per-um value times length plus
 term. Every plane is drawn 16 um, twice the fringe-shield halo, past the bus on every side,
 because a narrower plane changes the edge lines' open-side fringe.
 
-The same buses are also solved by the project's 2D field solver (section 5), which sees every
-neighbour, at N = 3, 5, ..., 21. The three met2 families are solved at both fit widths and every
-fit spacing, and the other 22 at min width and three spacings: 1, 3 and 8 times the minimum, the
-widest replaced on met5 by 4 times, its widest fit spacing below the 8 um halo. Every family is
-solved at tt, and the four two-plane families at ss and ff too (section 5). The solver's per-line
-table goes through the same parser and per-length step as Magic's, so the settling count, the
-plots and the paper's figures are taken from both extractors alike.
+Buses of the same families are also solved by the project's 2D field solver (section 5), which
+sees every neighbour, in sets of their own. The solver's fit set holds N = 3, 4, 5, 7, 9, 11, 13
+and 15 at spacings that double from the minimum while inside the 8 um halo (met2: 0.14 to 4.48
+um; met3 and met4: 0.3 to 4.8 um; met5: 1.6, 3.2 and 6.4 um), at both fit widths for the three
+met2 families and at min width for the others. Its held-out set holds N = 6, 10, 14, 21 and 31 at
+1.41 and 5.66 times the min spacing, N = 6, 10 and 14 at 22.6 times, one spacing in the last
+interval of the fit spacings and one past the widest, and, for the met2 families, the width
+1.5 times the minimum. It leaves out the 7.9 and 8.0 um cases, which test a Magic rule. Every
+family is solved at tt, and the fit set of the four two-plane families at ss and ff too (section
+5). The solver's per-line table goes through the same parser and per-length step as Magic's, so
+the settling count, the plots and the paper's figures are taken from both extractors alike.
 
 Every figure below was made by the commands named with it, on a clean clone of commit
-``f587270`` with an empty HOME, on 2 cores (``taskset -c 0,1``), by ``.ci/run``. Its ``make run``
+``50eac16`` with an empty HOME, on 2 cores (``taskset -c 0,1``), by ``.ci/run``. Its ``make run``
 wrote ``build/``, and ``signoff run signoff/enfringe.toml`` wrote
 ``build/signoff/enfringe/report.json``. The summary tables were printed from that build by
 ``python -m enfringe.doctables build``.
@@ -404,7 +408,7 @@ The coupling of a layer does not depend on its plane in Magic, so one row stands
 family of the layer, and met4 and li1 order simply. On met1 and met2 the coupling is lowest at tt
 and highest at ss, on met3 highest at tt, and on met5 the tt value is twice the ss value and
 nearly three times the ff value. These are the tech file's own sidewall coefficients of each
-style. They pass into the ss and ff models and into the ``set_layer_rc`` files of section 11,
+style. They pass into the ss and ff models and into the ``set_layer_rc`` files of section 13,
 whose ss values are therefore not a slow corner on every layer (design review DR34).
 
 5. Field solver
@@ -416,7 +420,10 @@ bottom face as a grounded ceiling. Both planes span the whole box. The bus sits 
 whose side walls, and lid where there is no upper plane, lie 40 um plus ten times the bus span
 from the bus. Laplace's equation is solved by node-centred finite volumes on a graded tensor grid
 (5-point stencil, ``scipy.sparse`` LU, one factorisation and one solve per line), and the charge
-on each line gives the full N x N capacitance matrix per um.
+on each line gives the full N x N capacitance matrix per um. The free block of the matrix is
+symmetric positive definite, so the LU takes diagonal pivots in the minimum-degree order of
+A + A^T, which halves the factor time against the default column order, and every worker of the
+pool runs its BLAS on one thread (design review DR38).
 
 The grid is set by a base length per family, the least of the layer's min width, its thickness,
 its gap to each plane and 0.5 um: 0.14 um on met1 and met2, 0.3 um on met3 and met4, 0.1 um on li1
@@ -462,7 +469,9 @@ corner (design review DR33).
 
 An endless bus is solved as one line in one pitch with periodic side walls and an insulating lid
 40 um above the lines. Its c_ground is the value that the middle line of ever wider buses tends
-to, and the settling count of c_ground is judged against it.
+to. It is the neighbourhood model's g_inf (section 8), and the direct settling count of c_ground
+is judged against it. A lone line is solved at each solver width for the model's limit at wide
+spacing (``build/solver/tt/lone_line.csv``).
 
 A 2D solve has no line end, so each structure's file holds the per-um values times its length,
 and the solver's end terms come out zero.
@@ -473,13 +482,15 @@ and the solver's end terms come out zero.
 Every figure of the solver is checked in two ways at tt (``build/solver/tt/accuracy.csv``), on the
 middle line's c_ground and every c_couple_k above 1% of it. The grid check solves a 5-line bus
 and the endless bus again with every cell split in four. The box check solves buses again with
-the box four times as far out. For the met2 families the grid is checked at the four corners of
-the width and spacing sweep (W = 0.14 and 0.28 um, S = 0.14 and 1.12 um), and the box on the 3-,
-13- and 21-line buses there and on every bus of the widest pitch. For the other families the grid
-is checked at min width at the least and widest solver spacing, and the box on the 3-, 13- and
-21-line buses of the widest spacing, where the bus span is largest. The grid does not depend on
-the corner, so the checks are not repeated at ss and ff. The specification's limit on both is
-0.5%. The worst changes per family are given below.
+the box four times as far out. The grid is checked at each solver width at the least and widest
+fit spacing. The box is checked on the 3-, 9- and 15-line buses there, on every odd fit bus at
+the widest width and spacing of the met2 families, and on the 31-line bus at the widest spacing
+that holds it, where the bus span is largest. A check's production solve is the series' own
+solve of that bus, taken from the run rather than solved again. The grid does not depend on the
+corner, so the checks are not repeated at ss and ff. The specification's limit on both is 0.5%.
+The worst changes per family are given below.
+
+Field-solver grid and box changes per family at tt (limit 0.5%):
 
 .. list-table::
    :header-rows: 1
@@ -491,162 +502,163 @@ the corner, so the checks are not repeated at ss and ff. The specification's lim
      - box worst (%)
      - at
    * - li1_over_sub
-     - 7
-     - 0.412
-     - li1_over_sub_w0p17_s0p17_n5
-     - 0.035
-     - li1_over_sub_w0p17_s1p36_n3
+     - 11
+     - 0.499
+     - li1_over_sub_w0p17_s5p44_n5
+     - 0.102
+     - li1_over_sub_w0p17_s5p44_n3
    * - met1_over_sub
-     - 7
-     - 0.273
-     - met1_over_sub_w0p14_s1p12_n5
-     - 0.169
-     - met1_over_sub_w0p14_s1p12_n13
+     - 11
+     - 0.375
+     - met1_over_sub_w0p14_s4p48_n5
+     - 0.115
+     - met1_over_sub_w0p14_s0p14_n15
    * - met1_over_li1
-     - 7
-     - 0.310
-     - met1_over_li1_w0p14_s1p12_n5
-     - 0.033
-     - met1_over_li1_w0p14_s1p12_n13
+     - 11
+     - 0.450
+     - met1_over_li1_w0p14_s4p48_n5
+     - 0.096
+     - met1_over_li1_w0p14_s4p48_n3
    * - met2_over_sub
-     - 27
-     - 0.269
-     - met2_over_sub_w0p14_s1p12_n5
-     - 0.193
-     - met2_over_sub_w0p28_s1p12_n17
+     - 25
+     - 0.346
+     - met2_over_sub_w0p14_s4p48_n5
+     - 0.166
+     - met2_over_sub_w0p28_s4p48_n7
    * - met2_over_li1
-     - 7
-     - 0.276
-     - met2_over_li1_w0p14_s1p12_n5
-     - 0.100
-     - met2_over_li1_w0p14_s1p12_n13
+     - 11
+     - 0.382
+     - met2_over_li1_w0p14_s4p48_n5
+     - 0.109
+     - met2_over_li1_w0p14_s0p14_n15
    * - met2_over_met1
-     - 27
-     - 0.321
-     - met2_over_met1_w0p14_s1p12_n5
-     - 0.074
-     - met2_over_met1_w0p28_s1p12_n5
+     - 25
+     - 0.266
+     - met2_over_met1_w0p14_s0p14_n5
+     - 0.082
+     - met2_over_met1_w0p14_s0p14_n15
    * - met3_over_sub
-     - 7
-     - 0.260
-     - met3_over_sub_w0p3_s2p4_n5
-     - 0.211
-     - met3_over_sub_w0p3_s2p4_n13
+     - 11
+     - 0.285
+     - met3_over_sub_w0p3_s4p8_n5
+     - 0.208
+     - met3_over_sub_w0p3_s0p3_n3
    * - met3_over_li1
-     - 7
-     - 0.264
-     - met3_over_li1_w0p3_s2p4_n5
-     - 0.077
-     - met3_over_li1_w0p3_s2p4_n13
+     - 11
+     - 0.320
+     - met3_over_li1_w0p3_s4p8_n5
+     - 0.190
+     - met3_over_li1_w0p3_s0p3_n15
    * - met3_over_met1
-     - 7
-     - 0.273
-     - met3_over_met1_w0p3_s2p4_n5
-     - 0.055
-     - met3_over_met1_w0p3_s2p4_n3
+     - 11
+     - 0.349
+     - met3_over_met1_w0p3_s4p8_n5
+     - 0.167
+     - met3_over_met1_w0p3_s0p3_n15
    * - met3_over_met2
-     - 7
-     - 0.312
-     - met3_over_met2_w0p3_s2p4_n5
-     - 0.055
-     - met3_over_met2_w0p3_s2p4_n3
+     - 11
+     - 0.394
+     - met3_over_met2_w0p3_s4p8_n5
+     - 0.108
+     - met3_over_met2_w0p3_s0p3_n9
    * - met4_over_sub
-     - 7
-     - 0.258
-     - met4_over_sub_w0p3_s2p4_n5
-     - 0.231
-     - met4_over_sub_w0p3_s2p4_n13
+     - 11
+     - 0.270
+     - met4_over_sub_w0p3_s4p8_n5
+     - 0.343
+     - met4_over_sub_w0p3_s0p3_n3
    * - met4_over_li1
-     - 7
-     - 0.260
-     - met4_over_li1_w0p3_s2p4_n5
-     - 0.215
-     - met4_over_li1_w0p3_s2p4_n13
+     - 11
+     - 0.280
+     - met4_over_li1_w0p3_s4p8_n5
+     - 0.228
+     - met4_over_li1_w0p3_s0p3_n3
    * - met4_over_met1
-     - 7
-     - 0.260
-     - met4_over_met1_w0p3_s2p4_n5
-     - 0.128
-     - met4_over_met1_w0p3_s2p4_n13
+     - 11
+     - 0.301
+     - met4_over_met1_w0p3_s4p8_n5
+     - 0.200
+     - met4_over_met1_w0p3_s0p3_n15
    * - met4_over_met2
-     - 7
-     - 0.263
-     - met4_over_met2_w0p3_s2p4_n5
-     - 0.077
-     - met4_over_met2_w0p3_s2p4_n13
+     - 11
+     - 0.323
+     - met4_over_met2_w0p3_s4p8_n5
+     - 0.187
+     - met4_over_met2_w0p3_s0p3_n15
    * - met4_over_met3
-     - 7
-     - 0.314
-     - met4_over_met3_w0p3_s2p4_n5
-     - 0.056
-     - met4_over_met3_w0p3_s2p4_n3
+     - 11
+     - 0.397
+     - met4_over_met3_w0p3_s4p8_n5
+     - 0.106
+     - met4_over_met3_w0p3_s0p3_n9
    * - met5_over_sub
-     - 7
+     - 11
      - 0.250
      - met5_over_sub_w1p6_s1p6_n5
-     - 0.096
-     - met5_over_sub_w1p6_s6p4_n3
+     - 0.248
+     - met5_over_sub_w1p6_s1p6_n15
    * - met5_over_li1
-     - 7
+     - 11
      - 0.253
      - met5_over_li1_w1p6_s1p6_n5
-     - 0.092
-     - met5_over_li1_w1p6_s6p4_n3
+     - 0.235
+     - met5_over_li1_w1p6_s1p6_n15
    * - met5_over_met1
-     - 7
+     - 11
      - 0.258
      - met5_over_met1_w1p6_s6p4_n5
-     - 0.090
-     - met5_over_met1_w1p6_s6p4_n3
+     - 0.226
+     - met5_over_met1_w1p6_s1p6_n15
    * - met5_over_met2
-     - 7
+     - 11
      - 0.268
      - met5_over_met2_w1p6_s6p4_n5
-     - 0.089
-     - met5_over_met2_w1p6_s6p4_n3
+     - 0.207
+     - met5_over_met2_w1p6_s1p6_n9
    * - met5_over_met3
-     - 7
+     - 11
      - 0.293
      - met5_over_met3_w1p6_s6p4_n5
-     - 0.088
-     - met5_over_met3_w1p6_s6p4_n3
+     - 0.184
+     - met5_over_met3_w1p6_s1p6_n9
    * - met5_over_met4
-     - 7
+     - 11
      - 0.355
      - met5_over_met4_w1p6_s6p4_n5
      - 0.092
      - met5_over_met4_w1p6_s6p4_n3
    * - met1_between_li1_met2
-     - 7
-     - 0.395
-     - met1_between_li1_met2_w0p14_s1p12_n5
+     - 11
+     - 0.272
+     - met1_between_li1_met2_w0p14_s0p14_n5
      - 0.000
-     - met1_between_li1_met2_w0p14_s1p12_n3
+     - met1_between_li1_met2_w0p14_s0p14_n3
    * - met2_between_met1_met3
-     - 27
-     - 0.382
-     - met2_between_met1_met3_w0p14_s1p12_n5
+     - 25
+     - 0.274
+     - met2_between_met1_met3_w0p14_s0p14_n5
      - 0.001
      - met2_between_met1_met3_w0p14_s0p14_n3
    * - met3_between_met2_met4
-     - 7
+     - 11
      - 0.239
      - met3_between_met2_met4_w0p3_s0p3_n5
      - 0.000
-     - met3_between_met2_met4_w0p3_s2p4_n3
+     - met3_between_met2_met4_w0p3_s0p3_n3
    * - met4_between_met3_met5
-     - 7
+     - 11
      - 0.239
      - met4_between_met3_met5_w0p3_s0p3_n5
      - 0.000
-     - met4_between_met3_met5_w0p3_s2p4_n3
+     - met4_between_met3_met5_w0p3_s0p3_n3
 
-The signoff figures are ``solver.pitch_error_pct = 0.411505`` and
-``solver.box_error_pct = 0.23082`` (rows ``solver_pitch_error`` and ``solver_box_error``, both
-met). The solver was also compared with parallel plates, which it gives exactly, and the
-endless bus with the tail of the finite series (``tests/test_fieldsolver.py``). Over met1 a fit
-of c + a / (N + b) through N = 9 to 21 must meet the endless bus within 1%, and a separate run of
-the same fit gave 0.29%. Between planes the endless bus must equal the middle line of a 9-line
+The signoff figures are ``solver.pitch_error_pct = 0.498556`` (li1_over_sub_w0p17_s5p44_n5) and
+``solver.box_error_pct = 0.342633`` (met4_over_sub_w0p3_s0p3_n3), rows ``solver_pitch_error`` and
+``solver_box_error``, both met. The grid change of li1 over substrate at its widest fit spacing
+(5.44 um) lies within 0.002 points of the limit. The solver was also compared with parallel
+plates, which it gives exactly, and the endless bus with the tail of the finite series
+(``tests/test_fieldsolver.py``). Over met1 a fit of c + a / (N + b) through N = 9 to 21 must meet
+the endless bus within 1%. Between planes the endless bus must equal the middle line of a 9-line
 bus within 0.05%.
 
 7. Neighbour settling
@@ -654,12 +666,16 @@ bus within 0.05%.
 
 The settling count K is the smallest number of neighbours on each side beyond which the middle
 line's c_ground and c_couple_1 both stay within 1% of their settled values
-(``build/model/CORNER/settling.csv``). The solver's c_ground is judged against the endless bus of
-section 5 and its c_couple_1 against N = 21. Magic's values are judged against its largest N
-(15). A count reads "more than 10" where the 21-line bus is still 1% or more from the endless
-bus. The table below gives every family's counts at min width. The last column compares the
-two-plane families' ss and ff solves with tt; the one-plane families take tt's counts at every
-corner (section 5).
+(``build/model/CORNER/settling.csv``). The solver's direct count takes its fit set's odd buses,
+N = 3 to 15: c_ground is judged against the endless bus of section 5 and c_couple_1 against
+N = 15. It reads "more than 7" where the 15-line bus is still 1% or more from the endless bus.
+The model's count (section 8) is judged against the model's own endless bus, for any N, and
+reads "more than 15" past N = 31, the widest bus its held-out set checks. Magic's values are
+judged against its largest N (15). The table below gives every family's counts at min width.
+The last column compares the two-plane families' ss and ff solves with tt; the one-plane
+families take tt's counts at every corner (section 5).
+
+Settling count of the middle line per family:
 
 .. list-table::
    :header-rows: 1
@@ -667,265 +683,1006 @@ corner (section 5).
    * - family
      - H (um)
      - Magic K, every corner
-     - solver K at tt, min width, least and widest S (um), N = 21 against the endless bus
+     - solver K at tt, min width, least and widest S (um), N = 15 against the endless bus
+     - model K against its endless bus
      - solver, ss and ff solves
    * - li1_over_sub
      - 0.936
      - 1
-     - 0.17: more than 10 (+13.99%); 1.36: more than 10 (+2.91%)
+     - 0.17: more than 7 (+18.83%); 5.44: 4 (+0.48%)
+     - 0.17: more than 15; 5.44: 4
      - as tt
    * - met1_over_sub
      - 1.376
      - 1
-     - 0.14: more than 10 (+21.99%); 1.12: more than 10 (+6.19%)
+     - 0.14: more than 7 (+29.43%); 4.48: more than 7 (+1.57%)
+     - 0.14: more than 15; 4.48: 12
      - as tt
    * - met1_over_li1
      - 0.340
      - 1
-     - 0.14: more than 10 (+6.33%); 1.12: more than 10 (+1.75%)
+     - 0.14: more than 7 (+8.48%); 4.48: 2 (+0.29%)
+     - 0.14: more than 15; 4.48: 2
      - as tt
    * - met2_over_sub
      - 2.006
      - 1
-     - 0.14: more than 10 (+30.92%); 1.12: more than 10 (+8.73%)
+     - 0.14: more than 7 (+42.32%); 4.48: more than 7 (+2.50%)
+     - 0.14: more than 15; 4.48: more than 15
      - as tt
    * - met2_over_li1
      - 0.970
      - 1
-     - 0.14: more than 10 (+16.17%); 1.12: more than 10 (+4.49%)
+     - 0.14: more than 7 (+21.46%); 4.48: more than 7 (+1.01%)
+     - 0.14: more than 15; 4.48: 8
      - as tt
    * - met2_over_met1
      - 0.270
      - 1
-     - 0.14: more than 10 (+5.13%); 1.12: more than 10 (+1.43%)
+     - 0.14: more than 7 (+6.90%); 4.48: 2 (+0.23%)
+     - 0.14: more than 15; 4.48: 2
      - as tt
    * - met3_over_sub
      - 2.786
      - 1
-     - 0.3: more than 10 (+20.82%); 2.4: more than 10 (+5.93%)
+     - 0.3: more than 7 (+27.78%); 4.8: more than 7 (+3.97%)
+     - 0.3: more than 15; 4.8: more than 15
      - as tt
    * - met3_over_li1
      - 1.750
      - 1
-     - 0.3: more than 10 (+13.82%); 2.4: more than 10 (+3.89%)
+     - 0.3: more than 7 (+18.33%); 4.8: more than 7 (+2.46%)
+     - 0.3: more than 15; 4.8: more than 15
      - as tt
    * - met3_over_met1
      - 1.050
      - 1
-     - 0.3: more than 10 (+8.75%); 2.4: more than 10 (+2.47%)
+     - 0.3: more than 7 (+11.67%); 4.8: more than 7 (+1.46%)
+     - 0.3: more than 15; 4.8: 12
      - as tt
    * - met3_over_met2
      - 0.420
      - 1
-     - 0.3: more than 10 (+3.81%); 2.4: more than 10 (+1.15%)
+     - 0.3: more than 7 (+5.13%); 4.8: 5 (+0.62%)
+     - 0.3: more than 15; 4.8: 5
      - as tt
    * - met4_over_sub
      - 4.021
      - 1
-     - 0.3: more than 10 (+28.95%); 2.4: more than 10 (+8.26%)
+     - 0.3: more than 7 (+39.43%); 4.8: more than 7 (+5.77%)
+     - 0.3: more than 15; 4.8: more than 15
      - as tt
    * - met4_over_li1
      - 2.985
      - 1
-     - 0.3: more than 10 (+22.13%); 2.4: more than 10 (+6.31%)
+     - 0.3: more than 7 (+29.61%); 4.8: more than 7 (+4.27%)
+     - 0.3: more than 15; 4.8: more than 15
      - as tt
    * - met4_over_met1
      - 2.285
      - 1
-     - 0.3: more than 10 (+17.49%); 2.4: more than 10 (+4.95%)
+     - 0.3: more than 7 (+23.21%); 4.8: more than 7 (+3.24%)
+     - 0.3: more than 15; 4.8: more than 15
      - as tt
    * - met4_over_met2
      - 1.655
      - 1
-     - 0.3: more than 10 (+13.16%); 2.4: more than 10 (+3.70%)
+     - 0.3: more than 7 (+17.45%); 4.8: more than 7 (+2.32%)
+     - 0.3: more than 15; 4.8: more than 15
      - as tt
    * - met4_over_met3
      - 0.390
      - 1
-     - 0.3: more than 10 (+3.56%); 2.4: more than 10 (+1.09%)
+     - 0.3: more than 7 (+4.80%); 4.8: 4 (+0.58%)
+     - 0.3: more than 15; 4.8: 4
      - as tt
    * - met5_over_sub
      - 5.371
      - 1
-     - 1.6: more than 10 (+8.99%); 6.4: more than 10 (+3.73%)
+     - 1.6: more than 7 (+12.17%); 6.4: more than 7 (+5.15%)
+     - 1.6: more than 15; 6.4: more than 15
      - as tt
    * - met5_over_li1
      - 4.335
      - 1
-     - 1.6: more than 10 (+7.41%); 6.4: more than 10 (+3.02%)
+     - 1.6: more than 7 (+10.06%); 6.4: more than 7 (+4.18%)
+     - 1.6: more than 15; 6.4: more than 15
      - as tt
    * - met5_over_met1
      - 3.635
      - 1
-     - 1.6: more than 10 (+6.32%); 6.4: more than 10 (+2.53%)
+     - 1.6: more than 7 (+8.60%); 6.4: more than 7 (+3.51%)
+     - 1.6: more than 15; 6.4: more than 15
      - as tt
    * - met5_over_met2
      - 3.005
      - 1
-     - 1.6: more than 10 (+5.32%); 6.4: more than 10 (+2.10%)
+     - 1.6: more than 7 (+7.26%); 6.4: more than 7 (+2.91%)
+     - 1.6: more than 15; 6.4: more than 15
      - as tt
    * - met5_over_met3
      - 1.740
      - 1
-     - 1.6: more than 10 (+3.24%); 6.4: more than 10 (+1.22%)
+     - 1.6: more than 7 (+4.45%); 6.4: more than 7 (+1.69%)
+     - 1.6: more than 15; 6.4: 13
      - as tt
    * - met5_over_met4
      - 0.505
      - 1
-     - 1.6: more than 10 (+1.09%); 6.4: 4 (+0.38%)
+     - 1.6: more than 7 (+1.51%); 6.4: 4 (+0.53%)
+     - 1.6: 11; 6.4: 4
      - as tt
    * - met1_between_li1_met2
      - 0.340 / 0.270
      - 1
-     - 0.14: 2 (-0.00%); 1.12: 1 (+0.00%)
-     - ss: 0 of 3 differ; ff: 0 of 3 differ
+     - 0.14: 2 (+0.00%); 4.48: 1 (+0.00%)
+     - 0.14: 2; 4.48: 1
+     - ss: 0 of 6 differ; ff: 0 of 6 differ
    * - met2_between_met1_met3
      - 0.270 / 0.420
      - 1
-     - 0.14: 2 (+0.00%); 1.12: 1 (+0.00%)
-     - ss: 1 of 14 differ; ff: 0 of 14 differ
+     - 0.14: 2 (+0.00%); 4.48: 1 (+0.00%)
+     - 0.14: 2; 4.48: 1
+     - ss: 1 of 12 differ; ff: 0 of 12 differ
    * - met3_between_met2_met4
      - 0.420 / 0.390
      - 1
-     - 0.3: 1 (+0.00%); 2.4: 1 (+0.00%)
-     - ss: 0 of 3 differ; ff: 0 of 3 differ
+     - 0.3: 1 (+0.00%); 4.8: 1 (+0.00%)
+     - 0.3: 1; 4.8: 1
+     - ss: 0 of 5 differ; ff: 0 of 5 differ
    * - met4_between_met3_met5
      - 0.390 / 0.505
      - 1
-     - 0.3: 1 (+0.00%); 2.4: 1 (+0.00%)
-     - ss: 0 of 3 differ; ff: 0 of 3 differ
+     - 0.3: 1 (+0.00%); 4.8: 1 (+0.00%)
+     - 0.3: 1; 4.8: 1
+     - ss: 0 of 5 differ; ff: 0 of 5 differ
 
 The plane decides whether the extra lines matter. Between two planes they do not: every
-two-plane family settles at one or two neighbours each side, and its 21-line bus lies within
-0.01% of the endless bus. Over one plane they do at every height in the stack. Every one-plane
-family reads "more than 10" at min spacing, from the nearest plane (met2 over met1, H = 0.27 um,
-5.1% above the endless bus; met3 over met2, H = 0.42 um, 3.8%) to bare substrate (met2 over
-substrate, H = 2.0 um, 31%). The distance falls as the spacing grows, and only met5 over met4,
-whose 1.6 um lines lie 0.5 um over their plane, settles inside the series, at six and four
-neighbours at its two wider spacings, both counts within the solver's own error (below). Magic
-counts one neighbour in every case at every corner, by construction.
+two-plane family settles at one or two neighbours each side. Over one plane they do at every
+height in the stack. Every one-plane family reads "more than 7" directly and "more than 15" in
+the model at min spacing, from the nearest plane (met2 over met1, H = 0.27 um, the 15-line bus
+6.9% above the endless bus; met3 over met2, H = 0.42 um, 5.1%) to bare substrate (met2 over
+substrate, H = 2.0 um, 42%). The distance falls as the spacing grows. Magic counts one neighbour
+in every case at every corner, by construction.
 
-The two-plane solves at ss and ff give tt's count in every case but one: met2 between met1 and
-met3 at W 0.14, S 0.28 um reads K = 2 at tt and K = 1 at ss. It is one of the counts
-whose deciding change lies nearer the 1% threshold than the solver's own error.
+The model's count and the direct count agree in 138 of 139 cases at tt
+(``build/model/tt/settling_agreement.csv``): a direct "more than 7" agrees with any model count
+past 7. The one case that differs is met1 over li1 at W 0.14 um, S 2.24 um, where the direct
+count reads 7 and the model 8. Its deciding change lies 0.035 points from the 1% threshold,
+inside the solver's own error (below). The counts come from every fitted model, written or left
+out (section 8), because the c_ground of every family meets its limit.
 
-The met2 families are solved at both widths and every fit spacing. The table gives the solver's
-count and how far its 21-line bus lies above the endless bus at tt. Magic gives K = 1 in all 42
-cases.
+Settling count of the middle line from the solver's direct series (N = 3 to 15 against the endless bus) and from the neighbourhood model's endless bus:
+
+.. list-table::
+   :header-rows: 1
+
+   * - family
+     - cases
+     - differ
+     - direct / model (model K without the N = 31 cap)
+   * - li1_over_sub
+     - 6
+     - 0
+     - none
+   * - met1_between_li1_met2
+     - 6
+     - 0
+     - none
+   * - met1_over_li1
+     - 6
+     - 1
+     - W 0.14 S 2.24: 7 / 8 (8)
+   * - met1_over_sub
+     - 6
+     - 0
+     - none
+   * - met2_between_met1_met3
+     - 12
+     - 0
+     - none
+   * - met2_over_li1
+     - 6
+     - 0
+     - none
+   * - met2_over_met1
+     - 12
+     - 0
+     - none
+   * - met2_over_sub
+     - 12
+     - 0
+     - none
+   * - met3_between_met2_met4
+     - 5
+     - 0
+     - none
+   * - met3_over_li1
+     - 5
+     - 0
+     - none
+   * - met3_over_met1
+     - 5
+     - 0
+     - none
+   * - met3_over_met2
+     - 5
+     - 0
+     - none
+   * - met3_over_sub
+     - 5
+     - 0
+     - none
+   * - met4_between_met3_met5
+     - 5
+     - 0
+     - none
+   * - met4_over_li1
+     - 5
+     - 0
+     - none
+   * - met4_over_met1
+     - 5
+     - 0
+     - none
+   * - met4_over_met2
+     - 5
+     - 0
+     - none
+   * - met4_over_met3
+     - 5
+     - 0
+     - none
+   * - met4_over_sub
+     - 5
+     - 0
+     - none
+   * - met5_over_li1
+     - 3
+     - 0
+     - none
+   * - met5_over_met1
+     - 3
+     - 0
+     - none
+   * - met5_over_met2
+     - 3
+     - 0
+     - none
+   * - met5_over_met3
+     - 3
+     - 0
+     - none
+   * - met5_over_met4
+     - 3
+     - 0
+     - none
+   * - met5_over_sub
+     - 3
+     - 0
+     - none
+
+The two-plane solves at ss and ff give tt's count in every case but one, which is one of the
+counts whose deciding change lies nearer the 1% threshold than the solver's own error.
+
+The met2 families are solved at both widths and every fit spacing. The table gives both counts
+and how far the solver's 15-line bus lies above the endless bus at tt. Magic gives K = 1 in
+every case.
+
+Settling counts of the met2 families at tt:
 
 .. list-table::
    :header-rows: 1
 
    * - family
      - S (um)
-     - K, W 0.14 um
-     - N = 21 above the endless bus (%)
-     - K, W 0.28 um
-     - N = 21 above the endless bus (%)
-   * - met2_over_met1
-     - 0.14
-     - more than 10
-     - 5.13
-     - more than 10
-     - 3.52
-   * - met2_over_met1
-     - 0.28
-     - more than 10
-     - 3.87
-     - more than 10
-     - 2.88
-   * - met2_over_met1
-     - 0.56
-     - more than 10
-     - 2.65
-     - more than 10
-     - 2.15
-   * - met2_over_met1
-     - 1.12
-     - more than 10
-     - 1.43
-     - more than 10
-     - 1.28
+     - K direct, W 0.14 um
+     - N = 15 above the endless bus (%)
+     - K model
+     - K direct, W 0.28 um
+     - N = 15 above the endless bus (%)
+     - K model
    * - met2_over_sub
      - 0.14
-     - more than 10
-     - 30.92
-     - more than 10
-     - 21.67
+     - more than 7
+     - 42.32
+     - more than 15
+     - more than 7
+     - 29.01
+     - more than 15
    * - met2_over_sub
      - 0.28
-     - more than 10
-     - 22.26
-     - more than 10
-     - 17.28
+     - more than 7
+     - 30.00
+     - more than 15
+     - more than 7
+     - 23.12
+     - more than 15
    * - met2_over_sub
      - 0.56
-     - more than 10
-     - 14.76
-     - more than 10
-     - 12.46
+     - more than 7
+     - 19.89
+     - more than 15
+     - more than 7
+     - 16.81
+     - more than 15
    * - met2_over_sub
      - 1.12
-     - more than 10
-     - 8.73
-     - more than 10
-     - 7.91
+     - more than 7
+     - 11.93
+     - more than 15
+     - more than 7
+     - 10.81
+     - more than 15
+   * - met2_over_sub
+     - 2.24
+     - more than 7
+     - 6.09
+     - more than 15
+     - more than 7
+     - 5.85
+     - more than 15
+   * - met2_over_sub
+     - 4.48
+     - more than 7
+     - 2.50
+     - more than 15
+     - more than 7
+     - 2.52
+     - more than 15
+   * - met2_over_met1
+     - 0.14
+     - more than 7
+     - 6.90
+     - more than 15
+     - more than 7
+     - 4.76
+     - more than 15
+   * - met2_over_met1
+     - 0.28
+     - more than 7
+     - 5.27
+     - more than 15
+     - more than 7
+     - 3.93
+     - more than 15
+   * - met2_over_met1
+     - 0.56
+     - more than 7
+     - 3.65
+     - more than 15
+     - more than 7
+     - 2.96
+     - more than 15
+   * - met2_over_met1
+     - 1.12
+     - more than 7
+     - 1.99
+     - more than 15
+     - more than 7
+     - 1.78
+     - 14
+   * - met2_over_met1
+     - 2.24
+     - 6
+     - 0.77
+     - 6
+     - 6
+     - 0.76
+     - 6
+   * - met2_over_met1
+     - 4.48
+     - 2
+     - 0.23
+     - 2
+     - 2
+     - 0.24
+     - 2
    * - met2_between_met1_met3
      - 0.14
      - 2
      - 0.00
+     - 2
      - 1
      - 0.00
+     - 1
    * - met2_between_met1_met3
      - 0.28
      - 2
      - 0.00
+     - 2
      - 1
      - 0.00
+     - 1
    * - met2_between_met1_met3
      - 0.56
      - 1
      - 0.00
      - 1
+     - 1
      - 0.00
+     - 1
    * - met2_between_met1_met3
      - 1.12
      - 1
      - 0.00
      - 1
+     - 1
      - 0.00
-
-The spacings 0.21, 0.42 and 0.84 um, left out of the table, give counts that lie between those
-of their neighbours. The solver's c_couple_1 settles at K = 1 between two planes and K = 2 over
-one plane, in every case of every family.
+     - 1
+   * - met2_between_met1_met3
+     - 2.24
+     - 1
+     - 0.00
+     - 1
+     - 1
+     - 0.00
+     - 1
+   * - met2_between_met1_met3
+     - 4.48
+     - 1
+     - 0.00
+     - 1
+     - 1
+     - 0.00
+     - 1
 
 The field solver answers the question, and Magic does not. Magic couples a line only to the
 facing edge of its nearest neighbour and shields fringe with the nearest shape only, so its
 middle line has exactly equal values in every bus and settles at one neighbour by construction.
 The solver shows that the plane decides. Between met1 and met3 one or two neighbours each side
-are enough. Over a single plane the middle line's c_ground is still falling at 21 lines, 1.3% to
-5.1% above the endless bus over met1 and 7.9% to 31% over bare substrate, so more than ten
-neighbours each side would have to be counted for 1%. Judged against N = 21 instead, the same
-series would read K = 6 to 9 over one plane in 18 of 28 cases, which is why the endless bus is the
-reference (design review DR27).
+are enough. Over a single plane the middle line's c_ground is still falling at 15 lines, and
+the model, whose tail was checked at 21 and 31 lines, puts the 1% count past 15 neighbours at
+the narrower spacings.
 
-Nine solver counts at tt turn on a change nearer the threshold than the solver's own error, the
-worst grid change plus the worst box change of c_ground over every family (0.374%), and
-``build/report_tt.md`` lists them. Three are of met2 (between met1 and met3 at W 0.14, S 0.28 um
-and at W 0.28, S 0.14 um, and over met1 at W 0.28, S 1.12 um), two are at the widest spacing of
-met3 over met2 and met4 over met3, one is met5 over met3 at 6.4 um, and three are the counts of
-met5 over met4, including its six and four. Their counts may move by one with a finer solve.
+Nineteen solver counts at tt turn on a change nearer the threshold than the solver's own error,
+the worst grid change plus the worst box change of c_ground over every family, and
+``build/report_tt.md`` lists them. Their counts may move by one with a finer solve.
 
 The plots in ``build/plots/tt/`` show c_ground and c_couple_1 against line position (N = 15) and
 against N, with the endless bus dotted, and c_couple_k / c_couple_1 against k, for both
 extractors (solid: solver, dashed: Magic).
 
-8. Couplings past the first neighbour
-=====================================
+8. The neighbourhood model
+==========================
+
+The neighbourhood model reproduces the field solver at tt (``enfringe/rc/neighbourhood.py``). A
+line with m_left and m_right lines between it and the two bus edges has
+
+    c_ground = g_inf + E(m_left, m_right) + E(m_right, m_left)
+
+where g_inf is the endless bus's c_ground (section 5). A side m lines from its edge adds
+E(m, n) = e_m + cross_m / (n + cross_b) for m = 0, 1 and 2, where n counts the lines to the far
+edge, and a / (m + b) for m of 3 or more, a tail that falls towards zero as the bus widens. A
+pair of lines k apart has the coupling exp(log_inner_k) times an edge factor per side, one for a
+side at the bus edge and a smaller one that falls as (2 / (m + 1))^2 with the lines m beyond
+it, and a pair that spans the whole bus has one more term. Each k up to 7 has its own values;
+past k = 7 a law in ln k carries them on. The share of c_ground past the 7th neighbour is written
+as ``beyond_share``. The amplitudes are fitted per width and spacing by linear least squares, and
+the offsets b and cross_b per width over every spacing. Between fit spacings each parameter is
+interpolated in u = S / (S + H), where H is the gap to the plane below, or between two planes the
+gap from plane to plane: ground parameters by PCHIP and coupling parameters by a cubic spline
+where four or more spacings hold them. Past the widest fit spacing the values run as a power of
+(1 - u) to the lone line at u = 1. Between the two fit widths the parameters are interpolated
+linearly. The changes from the plan's form, and the findings that led to them, are DR38 to DR49
+in section 6 of the design review.
+
+The model is judged on the solver's held-out set (section 1), by the same definitions as the
+Magic model: every line's c_ground and every coupling above 1% of the smaller c_ground of the
+pair, within 5%. The held-out set's worst errors per family are given below
+(``build/model/tt/solver_summary.csv``). A family that misses is left out of ``layer_rc.csv``.
+
+Worst held-out errors of the neighbourhood model against the field solver at tt (limit 5%):
+
+.. list-table::
+   :header-rows: 1
+
+   * - family
+     - H (um)
+     - c_ground (%)
+     - coupling (%)
+     - worst coupling at
+     - model
+   * - li1_over_sub
+     - 0.936
+     - 0.525
+     - 1.443
+     - li1_over_sub_w0p17_s3p8467_n14_l100 line 1 c_couple_1
+     - written
+   * - met1_over_sub
+     - 1.376
+     - 1.187
+     - 6.018
+     - met1_over_sub_w0p14_s5p9867_n10_l100 line 0 c_couple_2
+     - left out
+   * - met1_over_li1
+     - 0.340
+     - 0.464
+     - 2.455
+     - met1_over_li1_w0p14_s3p1678_n14_l100 line 1 c_couple_1
+     - written
+   * - met2_over_sub
+     - 2.006
+     - 1.301
+     - 8.821
+     - met2_over_sub_w0p14_s0p198_n21_l100 line 0 c_couple_20
+     - left out
+   * - met2_over_li1
+     - 0.970
+     - 0.871
+     - 2.022
+     - met2_over_li1_w0p14_s0p198_n31_l100 line 0 c_couple_14
+     - written
+   * - met2_over_met1
+     - 0.270
+     - 0.437
+     - 2.687
+     - met2_over_met1_w0p28_s3p1678_n14_l100 line 1 c_couple_1
+     - written
+   * - met3_over_sub
+     - 2.786
+     - 2.620
+     - 9.229
+     - met3_over_sub_w0p3_s6p7882_n6_l100 line 0 c_couple_3
+     - left out
+   * - met3_over_li1
+     - 1.750
+     - 1.645
+     - 10.453
+     - met3_over_li1_w0p3_s6p7882_n6_l100 line 0 c_couple_2
+     - left out
+   * - met3_over_met1
+     - 1.050
+     - 0.830
+     - 3.092
+     - met3_over_met1_w0p3_s6p7882_n6_l100 line 0 c_couple_1
+     - written
+   * - met3_over_met2
+     - 0.420
+     - 0.416
+     - 3.360
+     - met3_over_met2_w0p3_s6p7882_n6_l100 line 0 c_couple_1
+     - written
+   * - met4_over_sub
+     - 4.021
+     - 3.244
+     - 10.370
+     - met4_over_sub_w0p3_s0p4243_n21_l200 line 0 c_couple_20
+     - left out
+   * - met4_over_li1
+     - 2.985
+     - 2.756
+     - 8.363
+     - met4_over_li1_w0p3_s6p7882_n6_l100 line 0 c_couple_3
+     - left out
+   * - met4_over_met1
+     - 2.285
+     - 2.203
+     - 11.191
+     - met4_over_met1_w0p3_s6p7882_n10_l200 line 0 c_couple_3
+     - left out
+   * - met4_over_met2
+     - 1.655
+     - 1.534
+     - 10.998
+     - met4_over_met2_w0p3_s6p7882_n6_l200 line 0 c_couple_2
+     - left out
+   * - met4_over_met3
+     - 0.390
+     - 0.406
+     - 3.393
+     - met4_over_met3_w0p3_s6p7882_n6_l100 line 0 c_couple_1
+     - written
+   * - met5_over_sub
+     - 5.371
+     - 1.083
+     - 1.491
+     - met5_over_sub_w1p6_s4p5255_n14_l100 line 1 c_couple_1
+     - written
+   * - met5_over_li1
+     - 4.335
+     - 1.088
+     - 1.542
+     - met5_over_li1_w1p6_s4p5255_n14_l200 line 1 c_couple_1
+     - written
+   * - met5_over_met1
+     - 3.635
+     - 0.968
+     - 1.610
+     - met5_over_met1_w1p6_s4p5255_n14_l100 line 1 c_couple_1
+     - written
+   * - met5_over_met2
+     - 3.005
+     - 0.829
+     - 1.712
+     - met5_over_met2_w1p6_s4p5255_n14_l100 line 1 c_couple_1
+     - written
+   * - met5_over_met3
+     - 1.740
+     - 0.459
+     - 2.271
+     - met5_over_met3_w1p6_s7p1554_n6_l100 line 0 c_couple_2
+     - written
+   * - met5_over_met4
+     - 0.505
+     - 0.126
+     - 3.319
+     - met5_over_met4_w1p6_s2p2627_n6_l100 line 2 c_couple_1
+     - written
+   * - met1_between_li1_met2
+     - 0.340 / 0.270
+     - 0.327
+     - 1.933
+     - met1_between_li1_met2_w0p14_s0p198_n31_l100 line 14 c_couple_2
+     - written
+   * - met2_between_met1_met3
+     - 0.270 / 0.420
+     - 0.295
+     - 0.773
+     - met2_between_met1_met3_w0p14_s0p198_n6_l100 line 2 c_couple_1
+     - written
+   * - met3_between_met2_met4
+     - 0.420 / 0.390
+     - 0.411
+     - 1.637
+     - met3_between_met2_met4_w0p3_s1p6971_n6_l200 line 1 c_couple_1
+     - written
+   * - met4_between_met3_met5
+     - 0.390 / 0.505
+     - 0.385
+     - 1.265
+     - met4_between_met3_met5_w0p3_s1p6971_n6_l200 line 1 c_couple_1
+     - written
+
+Seventeen families are written. Their worst held-out errors are the ``fit`` bench's
+``fit.solver_ground_unseen_worst_pct = 1.08831`` (met5_over_li1_w1p6_s7p1554_n6_l200 line 2) and
+``fit.solver_coupling_unseen_worst_pct = 3.39337`` (met4_over_met3_w0p3_s6p7882_n6_l100 line 0 c_couple_1), rows
+``solver_ground_unseen`` and ``solver_coupling_unseen``, both met. Every c_ground of every
+family, written or not, lies within 3.3% of the solver, including the middle lines of 21 and 31
+lines whose tail the fit never saw. Eight one-plane families miss on couplings and are left out,
+each listed in ``signoff/pending`` with its error: met1, met2, met3 and met4 over substrate, met3
+and met4 over li1, and met4 over met1 and met2. Two causes are seen. Over a far plane the edge
+line of 21 or 31 lines keeps more than 1% of its c_ground in couplings to the 18th to 20th line,
+past the 14 neighbours of the fit set, and the law in ln k misses them by 5.5% to 10.4%. Past the
+widest fit spacing, on the way to the lone line, c_couple_2 and c_couple_3 of the edge line miss
+by 6.0% to 11.2%. No two-plane family misses: the worst there is 1.9%.
+
+In ``layer_rc.csv`` each written family has a row per width and fit spacing with
+``extractor = solver``, holding c_ground at the edge, 1 to 7 lines in and in the endless bus, the
+tail's a and b, c_couple_1 to c_couple_7 at the edge and inside, ``beyond_share`` and the
+resistance per um. A test writes one such row and compares it with the model by hand
+(``tests/test_neighbourhood.py``).
+
+9. What nearest-neighbour forms miss
+====================================
+
+The rule model's forms, nearest neighbour only and with no dependence on the line's position,
+were fitted to each family's solver fit set and judged on the solver's held-out set
+(``build/model/tt/nearest_by_position.csv``). This is the claim about closed-form models in
+the neighbourhood paper (Jarosz and Pfitzner, "Neighbourhood Problem in Interconnection
+Capacitance Modeling", section 2), measured on sky130. The figures are reported, not gated. The
+worst error of c_ground and of c_couple_1 by the line's position from the nearer edge is given
+below, and the plot is ``build/plots/tt/nearest_by_position.png``.
+
+Worst held-out error (c_ground / c_couple_1, percent) of the nearest-neighbour forms fitted to the field solver, by line position from the nearer edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - family
+     - edge
+     - 1
+     - 2
+     - 4
+     - 7
+     - 14
+     - middle
+   * - li1_over_sub
+     - 9.7 / 63.0
+     - 15.7 / 63.5
+     - 7.3 / 63.6
+     - 12.1 / 63.6
+     - 16.3 / 31.8
+     - 19.0 / 31.8
+     - 19.0 / 31.8
+   * - met1_between_li1_met2
+     - 0.4 / 43.9
+     - 0.5 / 43.9
+     - 0.5 / 43.7
+     - 0.5 / 43.7
+     - 0.3 / 43.7
+     - 0.3 / 43.7
+     - 0.3 / 43.7
+   * - met1_over_li1
+     - 5.2 / 91.1
+     - 6.9 / 91.5
+     - 3.5 / 91.5
+     - 5.5 / 91.5
+     - 7.4 / 42.7
+     - 8.5 / 42.7
+     - 8.5 / 42.7
+   * - met1_over_sub
+     - 12.1 / 43.4
+     - 20.6 / 44.6
+     - 11.2 / 44.7
+     - 17.1 / 44.8
+     - 23.7 / 8.9
+     - 27.6 / 8.9
+     - 27.7 / 8.9
+   * - met2_between_met1_met3
+     - 0.5 / 20371.6
+     - 1.0 / 20371.6
+     - 0.6 / 20371.1
+     - 0.6 / 20371.1
+     - 0.3 / 37.7
+     - 0.3 / 37.7
+     - 0.3 / 37.7
+   * - met2_over_li1
+     - 9.8 / 61.4
+     - 16.4 / 62.4
+     - 8.0 / 62.5
+     - 13.3 / 62.5
+     - 17.9 / 19.5
+     - 20.7 / 19.5
+     - 20.7 / 19.5
+   * - met2_over_met1
+     - 5.2 / 110.8
+     - 6.2 / 111.1
+     - 3.5 / 111.1
+     - 4.0 / 111.1
+     - 5.5 / 46.8
+     - 6.5 / 46.8
+     - 6.5 / 46.8
+   * - met2_over_sub
+     - 17.7 / 28.9
+     - 25.6 / 30.7
+     - 15.7 / 30.9
+     - 21.0 / 30.9
+     - 31.1 / 8.6
+     - 36.9 / 8.6
+     - 37.0 / 8.6
+   * - met3_between_met2_met4
+     - 0.3 / 66.9
+     - 0.5 / 66.9
+     - 0.5 / 66.9
+     - 0.5 / 66.9
+     - 0.1 / 66.9
+     - 0.1 / 66.9
+     - 0.1 / 66.9
+   * - met3_over_li1
+     - 8.1 / 32.3
+     - 14.2 / 34.1
+     - 6.7 / 34.3
+     - 11.5 / 34.4
+     - 15.4 / 7.7
+     - 17.8 / 7.7
+     - 17.8 / 7.7
+   * - met3_over_met1
+     - 5.9 / 51.0
+     - 9.3 / 52.4
+     - 4.4 / 52.5
+     - 7.4 / 52.5
+     - 9.9 / 14.5
+     - 11.5 / 14.5
+     - 11.5 / 14.5
+   * - met3_over_met2
+     - 3.3 / 70.4
+     - 4.6 / 71.2
+     - 2.6 / 71.3
+     - 3.2 / 71.3
+     - 4.4 / 22.3
+     - 5.1 / 22.3
+     - 5.1 / 22.3
+   * - met3_over_sub
+     - 10.7 / 12.9
+     - 19.7 / 15.3
+     - 10.5 / 15.5
+     - 16.3 / 15.6
+     - 22.5 / 4.0
+     - 26.2 / 4.0
+     - 26.2 / 4.0
+   * - met4_between_met3_met5
+     - 0.3 / 62.0
+     - 0.5 / 62.0
+     - 0.5 / 62.0
+     - 0.5 / 62.0
+     - 0.1 / 62.0
+     - 0.1 / 62.0
+     - 0.1 / 62.0
+   * - met4_over_li1
+     - 11.2 / 10.1
+     - 20.6 / 12.6
+     - 11.2 / 12.8
+     - 17.1 / 12.9
+     - 23.8 / 4.0
+     - 27.7 / 4.0
+     - 27.8 / 4.0
+   * - met4_over_met1
+     - 9.5 / 21.2
+     - 17.3 / 23.3
+     - 8.6 / 23.5
+     - 14.2 / 23.6
+     - 19.2 / 3.8
+     - 22.2 / 3.8
+     - 22.3 / 3.8
+   * - met4_over_met2
+     - 7.8 / 34.6
+     - 13.6 / 36.3
+     - 6.3 / 36.5
+     - 11.0 / 36.5
+     - 14.7 / 8.5
+     - 17.0 / 8.5
+     - 17.0 / 8.5
+   * - met4_over_met3
+     - 3.2 / 71.3
+     - 4.4 / 72.1
+     - 2.5 / 72.1
+     - 3.0 / 72.1
+     - 4.1 / 22.7
+     - 4.7 / 22.7
+     - 4.7 / 22.7
+   * - met4_over_sub
+     - 13.3 / 9.0
+     - 24.3 / 9.0
+     - 14.6 / 4.2
+     - 20.6 / 3.8
+     - 29.9 / 3.8
+     - 35.3 / 3.8
+     - 35.3 / 3.8
+   * - met5_over_li1
+     - 4.4 / 4.9
+     - 8.5 / 4.9
+     - 3.8 / 4.4
+     - 7.1 / 4.4
+     - 9.5 / 0.6
+     - 10.9 / 0.6
+     - 10.9 / 0.6
+   * - met5_over_met1
+     - 3.9 / 5.2
+     - 7.3 / 5.3
+     - 3.4 / 5.5
+     - 6.2 / 5.6
+     - 8.2 / 0.4
+     - 9.4 / 0.4
+     - 9.5 / 0.4
+   * - met5_over_met2
+     - 3.4 / 5.5
+     - 6.3 / 6.6
+     - 2.9 / 6.8
+     - 5.3 / 6.9
+     - 7.1 / 1.5
+     - 8.1 / 1.5
+     - 8.1 / 1.5
+   * - met5_over_met3
+     - 2.3 / 8.1
+     - 4.1 / 9.8
+     - 1.9 / 10.0
+     - 3.5 / 10.0
+     - 4.6 / 4.7
+     - 5.2 / 4.7
+     - 5.2 / 4.7
+   * - met5_over_met4
+     - 0.9 / 12.3
+     - 1.5 / 13.2
+     - 0.6 / 13.3
+     - 1.3 / 13.4
+     - 1.7 / 9.1
+     - 2.0 / 9.1
+     - 2.0 / 9.1
+   * - met5_over_sub
+     - 5.1 / 4.5
+     - 10.1 / 4.5
+     - 4.5 / 3.0
+     - 8.5 / 3.0
+     - 11.3 / 1.7
+     - 13.0 / 1.7
+     - 13.0 / 1.7
+
+Over one plane the forms miss c_ground most at the middle line and least at the edge: up to 37%
+over substrate (met2), 27.8% over li1 (met4) and 6.5% over the plane just below (met2 over met1).
+Between two planes they miss by 1% at most. c_couple_1 misses by tens of percent in most
+families at every position. The error of more than 20,000% on met2 between met1 and met3 is at
+S = 3.17 um, where the solver's coupling is 8e-3 aF/um and the rational form in the gap gives
+1.7 aF/um, just above 1% of c_ground.
+
+A nearest-neighbour form also drops every farther coupling. The largest of them on a held-out
+line, as a share of that line's c_ground, is given below
+(``build/model/tt/nearest_far_couplings.csv``). Over substrate the coupling of the line two in from the
+edge to the edge line reaches 97% of its c_ground (met2).
+
+Largest coupling past the first neighbour of a held-out line, as a share of that line's c_ground, on the field solver at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - family
+     - largest share (%)
+     - at
+   * - li1_over_sub
+     - 33.6
+     - li1_over_sub_w0p17_s0p2404_n31_l200 line 28 c_couple_2
+   * - met1_over_sub
+     - 69.7
+     - met1_over_sub_w0p14_s0p198_n31_l100 line 28 c_couple_2
+   * - met1_over_li1
+     - 13.4
+     - met1_over_li1_w0p14_s0p198_n31_l100 line 28 c_couple_2
+   * - met2_over_sub
+     - 96.9
+     - met2_over_sub_w0p14_s0p198_n31_l100 line 28 c_couple_2
+   * - met2_over_li1
+     - 48.8
+     - met2_over_li1_w0p14_s0p198_n31_l100 line 28 c_couple_2
+   * - met2_over_met1
+     - 10.2
+     - met2_over_met1_w0p14_s0p198_n31_l100 line 28 c_couple_2
+   * - met3_over_sub
+     - 66.5
+     - met3_over_sub_w0p3_s0p4243_n31_l100 line 28 c_couple_2
+   * - met3_over_li1
+     - 40.4
+     - met3_over_li1_w0p3_s0p4243_n31_l100 line 28 c_couple_2
+   * - met3_over_met1
+     - 21.4
+     - met3_over_met1_w0p3_s0p4243_n31_l200 line 28 c_couple_2
+   * - met3_over_met2
+     - 7.4
+     - met3_over_met2_w0p3_s0p4243_n31_l200 line 28 c_couple_2
+   * - met4_over_sub
+     - 92.5
+     - met4_over_sub_w0p3_s0p4243_n31_l200 line 28 c_couple_2
+   * - met4_over_li1
+     - 71.0
+     - met4_over_li1_w0p3_s0p4243_n31_l200 line 28 c_couple_2
+   * - met4_over_met1
+     - 54.4
+     - met4_over_met1_w0p3_s0p4243_n31_l100 line 28 c_couple_2
+   * - met4_over_met2
+     - 37.9
+     - met4_over_met2_w0p3_s0p4243_n31_l200 line 28 c_couple_2
+   * - met4_over_met3
+     - 6.9
+     - met4_over_met3_w0p3_s0p4243_n31_l100 line 28 c_couple_2
+   * - met5_over_sub
+     - 18.2
+     - met5_over_sub_w1p6_s2p2627_n31_l200 line 28 c_couple_2
+   * - met5_over_li1
+     - 13.7
+     - met5_over_li1_w1p6_s2p2627_n31_l100 line 28 c_couple_2
+   * - met5_over_met1
+     - 11.0
+     - met5_over_met1_w1p6_s2p2627_n31_l100 line 28 c_couple_2
+   * - met5_over_met2
+     - 8.7
+     - met5_over_met2_w1p6_s2p2627_n31_l200 line 28 c_couple_2
+   * - met5_over_met3
+     - 4.9
+     - met5_over_met3_w1p6_s2p2627_n31_l200 line 28 c_couple_2
+   * - met5_over_met4
+     - 1.6
+     - met5_over_met4_w1p6_s2p2627_n31_l100 line 28 c_couple_2
+   * - met1_between_li1_met2
+     - 1.1
+     - met1_between_li1_met2_w0p14_s0p198_n21_l200 line 18 c_couple_2
+   * - met2_between_met1_met3
+     - 1.7
+     - met2_between_met1_met3_w0p14_s0p198_n21_l100 line 18 c_couple_2
+   * - met3_between_met2_met4
+     - 0.1
+     - met3_between_met2_met4_w0p3_s0p4243_n10_l200 line 7 c_couple_2
+   * - met4_between_met3_met5
+     - 0.2
+     - met4_between_met3_met5_w0p3_s0p4243_n14_l200 line 11 c_couple_2
+
+10. Couplings past the first neighbour
+======================================
 
 Magic gives no coupling past the first neighbour. The solver's are given below for the middle
-line of min-width met2 (N = 21), with the sum of all terms past the first neighbour as a share
-of c_ground.
+line of 15 min-width lines of the met2 families at the three narrowest fit spacings
+(``build/model/tt/couple_ratio.csv``), with the sum of the terms past the first neighbour on one
+side as a share of c_ground. The plot is ``build/plots/tt/couple_ratio.png``.
+
+Couplings of the middle line of 15 min-width lines on the field solver at tt:
 
 .. list-table::
    :header-rows: 1
@@ -934,44 +1691,59 @@ of c_ground.
      - S (um)
      - c_couple_2 / c_couple_1 (%)
      - c_couple_3 / c_couple_1 (%)
-     - couplings past the first / c_ground (%)
+     - couplings past the first, one side / c_ground (%)
+   * - met2_over_sub
+     - 0.14
+     - 5.16
+     - 2.05
+     - 177.3
+   * - met2_over_sub
+     - 0.28
+     - 8.81
+     - 3.37
+     - 120.7
+   * - met2_over_sub
+     - 0.56
+     - 13.43
+     - 4.82
+     - 68.8
    * - met2_over_met1
      - 0.14
-     - 3.17
+     - 3.18
      - 1.16
-     - 20.0
+     - 18.8
    * - met2_over_met1
-     - 1.12
-     - 16.87
-     - 7.13
-     - 4.4
-   * - met2_over_sub
-     - 0.14
-     - 5.15
-     - 2.04
-     - 197
-   * - met2_over_sub
-     - 1.12
-     - 16.92
-     - 5.91
-     - 35.2
+     - 0.28
+     - 5.54
+     - 2.19
+     - 12.8
+   * - met2_over_met1
+     - 0.56
+     - 10.24
+     - 4.20
+     - 8.1
    * - met2_between_met1_met3
      - 0.14
      - 1.47
      - 0.15
      - 3.2
    * - met2_between_met1_met3
-     - 1.12
-     - 0.13
-     - 0.00
-     - 0.0
+     - 0.28
+     - 1.26
+     - 0.06
+     - 0.9
+   * - met2_between_met1_met3
+     - 0.56
+     - 0.64
+     - 0.01
+     - 0.1
 
-Over bare substrate the couplings past the first neighbour add up to twice the middle line's own
-c_ground at min pitch. A model that keeps only the nearest neighbour drops that load, which is
-what the three-line delay figures of section 9 do.
+Over bare substrate the couplings past the first neighbour add up to 1.8 times the middle line's
+own c_ground on each side at min pitch. A model that keeps only the nearest neighbour drops that
+load, which is what the three-line delay figures of section 11 do.
 
-9. The neighbourhood paper's figures on sky130
-==============================================
+11. The neighbourhood paper's figures on sky130
+===============================================
 
 The neighbourhood paper (Jarosz and Pfitzner, "Neighbourhood Problem in Interconnection
 Capacitance Modeling", sections 2 and 3) found a middle-line Caf more than 13% lower with 15
@@ -988,55 +1760,101 @@ values are each corner's own extraction. The met2 families over one plane are so
 (section 5), so the solver's figures use the tt wire values with each corner's transistor
 models. The figures are those of the ``recompute`` bench (``signoff run signoff/enfringe.toml``).
 
-The c_ground change of the middle line from 3 to 15 lines is 0% over both planes in Magic at
-every corner, and -16.37% over met1 and -54.20% over bare substrate in the solver. The delays
-are given below.
+The figures come from three sources: Magic, the field solver and the neighbourhood model
+(``model_`` rows, the model of section 8 taken by name, with the solver's resistance). The
+model's figures use the fitted models of met2 over met1 and over substrate; met2 over substrate
+is left out of ``layer_rc.csv`` for its couplings past 14 lines, which the 15-line bus does not
+reach, and the bench says so in a note line.
+
+Change of the middle line's c_ground and of the 10 mm line's delay, 15-line against 3-line values:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - extractor
+     - source
+     - c_ground, near (%)
+     - c_ground, far (%)
      - three-line deck, near (%)
      - three-line deck, far (%)
      - bus deck, near (%)
      - bus deck, far (%)
    * - tt
      - Magic
+     - +0.00
+     - +0.00
      - +2.63
      - +10.86
      - +3.06
      - +3.71
    * - tt
-     - solver
+     - field solver
+     - -16.37
+     - -54.20
      - -1.70
      - -3.68
      - +4.82
      - +3.56
+   * - tt
+     - neighbourhood model
+     - -16.47
+     - -54.31
+     - -1.69
+     - -3.55
+     - +4.82
+     - +3.69
    * - ss
      - Magic
+     - +0.00
+     - +0.00
      - -0.08
      - +10.09
      - +1.21
      - +3.30
    * - ss
-     - solver
+     - field solver
+     - -16.37
+     - -54.20
      - -1.84
      - -4.00
      - +4.65
      - +3.48
+   * - ss
+     - neighbourhood model
+     - -16.47
+     - -54.31
+     - -1.83
+     - -3.87
+     - +4.65
+     - +3.61
    * - ff
      - Magic
+     - +0.00
+     - +0.00
      - +8.14
      - +7.58
      - +4.76
      - +0.37
    * - ff
-     - solver
+     - field solver
+     - -16.37
+     - -54.20
      - -1.67
      - -3.62
      - +4.85
      - +3.56
+   * - ff
+     - neighbourhood model
+     - -16.47
+     - -54.31
+     - -1.66
+     - -3.48
+     - +4.85
+     - +3.69
+
+The neighbourhood model gives every figure within 0.14 points of the solver's at every corner
+(c_ground change -16.47% and -54.31% against -16.37% and -54.20%), so it carries the neighbourhood
+effect of these buses into a later stage that takes it by name.
 
 Magic's three-line figures move much with the corner (near: -0.08% at ss, +8.14% at ff),
 because in the 3-line bus the neighbours are edge lines, and the gap between an edge line's open
@@ -1044,7 +1862,7 @@ fringe and an inner line's shielded fringe differs between the styles. The solve
 with the same tt wire values at every corner, move by less than half a point.
 
 The three-line deck gives the wrong sign with the solver's values, because the 15-line middle
-line loses the couplings past its first neighbour (section 8) and its two neighbours lose their
+line loses the couplings past its first neighbour (section 10) and its two neighbours lose their
 coupling to the next lines out. With Magic's values the three-line deck overstates the far-plane
 change, because its 3-line neighbours are edge lines, whose c_ground over substrate is 41.4 aF/um
 against 4.8 aF/um for an inner line. The bus deck is the figure to use. On sky130 met2, counting
@@ -1053,12 +1871,15 @@ in Magic at the three corners, against the paper's 15% and 23%. The
 bus deck equals the three-line deck to 1e-4 when the far coupling is zero
 (``tests/test_recompute.py``).
 
-10. Magic, field solver and OpenRCX rules
+12. Magic, field solver and OpenRCX rules
 =========================================
 
 The table gives the middle line of min-width met2 over met1 per um from Magic, from the solver
-(3- and 21-line buses) and from the kit's OpenRCX rules at nom
-(``rules.openrcx.sky130A.nom.calibre``, ``build/model/tt/three_way.csv``), in aF/um.
+(3- and 15-line buses) and from the kit's OpenRCX rules at nom
+(``rules.openrcx.sky130A.nom.calibre``, ``build/model/tt/three_way.csv``), at the spacings that
+Magic's and the solver's fit sets share.
+
+Middle line of min-width met2 over met1 at tt (aF/um):
 
 .. list-table::
    :header-rows: 1
@@ -1066,70 +1887,43 @@ The table gives the middle line of min-width met2 over met1 per um from Magic, f
    * - S (um)
      - c_ground Magic
      - c_ground solver N = 3
-     - c_ground solver N = 21
+     - c_ground solver N = 15
      - c_ground OpenRCX
      - c_couple_1 Magic
      - c_couple_1 solver N = 3
-     - c_couple_1 solver N = 21
+     - c_couple_1 solver N = 15
      - c_couple_1 OpenRCX
    * - 0.14
      - 49.35
      - 45.97
-     - 37.81
+     - 38.45
      - 45.85
      - 113.64
      - 122.73
-     - 119.51
+     - 119.52
      - 99.50
-   * - 0.21
-     - 62.46
-     - 54.21
-     - 45.36
-     - 50.37
-     - 98.04
-     - 84.63
-     - 82.01
-     - 86.33
    * - 0.28
      - 73.65
      - 61.63
-     - 52.21
+     - 52.91
      - 55.16
      - 86.21
      - 64.37
      - 62.19
      - 72.38
-   * - 0.42
-     - 90.78
-     - 74.21
-     - 64.06
-     - 62.78
-     - 69.44
-     - 42.64
-     - 41.09
-     - 54.48
    * - 0.56
      - 102.62
      - 84.13
-     - 73.85
+     - 74.57
      - 69.17
      - 58.14
      - 30.97
-     - 29.85
+     - 29.86
      - 42.77
-   * - 0.84
-     - 117.12
-     - 98.06
-     - 88.65
-     - 78.93
-     - 43.86
-     - 18.71
-     - 18.12
-     - 29.65
    * - 1.12
      - 125.36
-     - 106.82
-     - 98.82
+     - 106.81
+     - 99.36
      - 86.05
      - 35.21
      - 12.52
@@ -1378,7 +2172,7 @@ planes, and 12% to 60% below them over substrate and the farther planes, except 
 met3 and over met3 for met5 (+6% and +5%). The rules come from another extractor and another
 stack, and these differences are reported, not judged.
 
-11. Layer RC for OpenROAD
+13. Layer RC for OpenROAD
 =========================
 
 ``enfringe/write/layer_rc_tcl.py`` writes ``build/write/CORNER/set_layer_rc.tcl`` with one line
@@ -1494,15 +2288,14 @@ LEF's sheet resistance over the width on every layer but met5, where Magic's she
 ohm/um). The ss and ff files follow the kit's Magic styles, so they are not a slow and a fast
 corner on every layer (section 4).
 
-12. Run times
+14. Run times
 =============
 
 The run times below were measured on 2 cores (``taskset -c 0,1``) on the clean clone of section 1
-(``build/run_times.csv`` and the CI log). The budget of the plan held 780 field solves of 0.5 s
-and a sampled Magic sweep at ss and ff. Magic is not sampled at any corner, because its whole
-sweep of three corners takes 4.6 minutes, and the field solver is not sampled either, because
-at ss and ff it solves the four two-plane families only (section 5). CI therefore runs
-the same full ``make run`` as a user does.
+(``build/run_times.csv`` and the CI log). Nothing is sampled: CI runs the same full ``make run``
+as a user does.
+
+Stages of the run on 2 cores:
 
 .. list-table::
    :header-rows: 1
@@ -1512,64 +2305,67 @@ the same full ``make run`` as a user does.
      - wall time (s)
    * - tt
      - Magic extraction
-     - 112
+     - 90
    * - tt
      - layer RC fit and held-out errors
-     - 36
+     - 30
    * - tt
      - set_layer_rc and kit rules
-     - 9
+     - 8
    * - tt
-     - field solver, settling series
-     - 840
+     - field solver, fit and held-out buses
+     - 715
    * - tt
      - field solver, endless bus
-     - 2
+     - 8
    * - tt
      - field solver, grid and box checks
-     - 704
+     - 524
+   * - tt
+     - neighbourhood model, nearest-neighbour forms
+     - 111
    * - tt
      - settling, comparison, plots and report
-     - 97
+     - 93
    * - ss
      - Magic extraction
-     - 86
+     - 95
    * - ss
      - layer RC fit and held-out errors
-     - 17
+     - 20
    * - ss
      - set_layer_rc and kit rules
-     - 7
+     - 8
    * - ss
-     - field solver, settling series
-     - 80
+     - field solver, fit and held-out buses
+     - 42
    * - ss
      - field solver, endless bus
-     - 0
+     - 1
    * - ss
      - settling, comparison, plots and report
-     - 7
+     - 8
    * - ff
      - Magic extraction
-     - 76
+     - 79
    * - ff
      - layer RC fit and held-out errors
-     - 19
+     - 25
    * - ff
      - set_layer_rc and kit rules
+     - 8
+   * - ff
+     - field solver, fit and held-out buses
+     - 38
+   * - ff
+     - field solver, endless bus
+     - 1
+   * - ff
+     - settling, comparison, plots and report
      - 6
-   * - ff
-     - field solver, settling series
-     - 88
-   * - ff
-     - field solver, endless bus
-     - 0
-   * - ff
-     - settling, comparison, plots and report
-     - 10
    * - all
      - whole run
-     - 2195
+     - 1910
 
 The steps of the CI run are given below. The virtual environment was built by its first step.
 
@@ -1580,22 +2376,23 @@ The steps of the CI run are given below. The virtual environment was built by it
      - work
      - time
    * - ``make test`` (with the venv build)
-     - pip install, 297 tests
-     - 114 s
+     - pip install, 488 tests and one listed miss
+     - 108 s
    * - ``make run``
-     - 25 families at three corners: Magic, fit, ``set_layer_rc``, kit rules, field solver, plots
-     - 2,198 s
+     - 25 families at three corners: Magic, fit, ``set_layer_rc``, kit rules; field solver, neighbourhood
+       model and nearest-neighbour forms at tt; two-plane solver fit sets at ss and ff; plots
+     - 1,912 s
    * - ``signoff run signoff/enfringe.toml``
      - ``fit``, ``solver`` and ``kit_rc`` benches, ``recompute`` bench at three corners
-     - 367 s
+     - 355 s
    * - ``.ci/run``
      - all of the above and the open-items check
-     - 2,681 s
+     - 2,378 s
 
-The field solver takes most of the run: the tt settling series (1,080 buses) and the grid and box
-checks (235 cases, two solves each). The specification's limit on a CI run is 60 minutes, and
-the project samples the tt sweep too once a run takes more than 50. The run stays under that
-with 5.3 minutes to spare. The characterisation, stage and crosstalk benches of later issues
-will not fit in that margin, so the solver's time must come down first, or CI must sample the tt
-sweep. A mirror (even and odd) split of each
-symmetric bus, which would roughly halve the solver's time, is not built.
+The field solver still takes most of the run: at tt the fit and held-out buses (1,548 buses) and
+the grid and box checks (317 cases, whose production solves are taken from the series). The
+specification's limit on a CI run is 60 minutes, and the project samples the tt sweep too once
+a run takes more than 50. The run stays under that with 10.4 minutes to spare. The
+characterisation, stage and crosstalk benches of later issues will not all fit in that margin, so
+the solver's time must come down further, or CI must sample the tt sweep. A mirror (even and
+odd) split of each symmetric bus is not built.
