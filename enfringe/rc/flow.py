@@ -41,7 +41,7 @@ def run_extract(kit, build, corner, families, workers=None):
     table.write(out / "lines.csv")
     per_length = extract.per_length(table)
     per_length.to_csv(out / "per_length.csv", index=False, float_format="%.8g")
-    return per_length
+    return table, per_length
 
 
 def solver_families(families, corner):
@@ -82,7 +82,7 @@ def run_solver(kit, build, corner, sets, workers=None, solved=None):
     times.to_csv(out / "times.csv", index=False, float_format="%.4g")
     per_length = extract.per_length(table)
     per_length.to_csv(out / "per_length.csv", index=False, float_format="%.8g")
-    return per_length
+    return table, per_length
 
 
 def within_error(settling, accuracy):
@@ -233,8 +233,8 @@ def run(kit, build="build", workers=None):
 
         solved_families = solver_families(families, corner)
         solved = {}
-        solver_per_length = run_solver(kit, build, corner, solver_structures(kit, solved_families, corner), workers,
-                                       solved)
+        solver_table, solver_per_length = run_solver(kit, build, corner,
+                                                     solver_structures(kit, solved_families, corner), workers, solved)
         clock.mark(corner, "field solver, fit and held-out buses")
         endless = solver.infinite_table(solver_limit_keys(kit, solved_families, corner), kit, corner, workers,
                                         solved)
@@ -244,7 +244,8 @@ def run(kit, build="build", workers=None):
             accuracy = solver.accuracy(families, kit, corner, workers, solved)
             accuracy.to_csv(build / "solver" / corner / "accuracy.csv", index=False, float_format="%.6g")
             clock.mark(corner, "field solver, grid and box checks")
-            solver_models = run_solver_model(kit, build, corner, families, solver_per_length, endless, out, workers)
+            solver_models = run_solver_model(kit, build, corner, families, solver_table, solver_per_length, endless,
+                                             out, workers)
             clock.mark(corner, "neighbourhood model, nearest-neighbour forms")
 
         extractors = {"magic": per_length[per_length["corner"] == corner], "solver": solver_per_length}
@@ -282,13 +283,9 @@ def run(kit, build="build", workers=None):
     return results
 
 
-def run_solver_model(kit, build, corner, families, per_length, endless, out, workers):
+def run_solver_model(kit, build, corner, families, table, per_length, endless, out, workers):
     """Neighbourhood model per family, its held-out errors, and the nearest-neighbour
-    forms fitted to the same solver data.
-
-    The per-line table is read back from its file, so the written and left-out
-    families are judged on the very values the fit bench judges again."""
-    table = extract.LineTable.read(Path(build) / "solver" / corner / "lines.csv")
+    forms fitted to the same solver data."""
     limits = {(row.family, float(row.width), float(row.spacing)): float(row.c_ground)
               for row in endless.itertuples()}
     lone = solver_flow.lone_lines(kit, families, corner, workers)
