@@ -9,7 +9,7 @@ import pandas as pd
 import pytest
 
 import synthetic
-from enfringe.rc import extract, fit
+from enfringe.rc import extract, fit, flow
 from enfringe.rc.structures import Family, Structure
 
 FAMILY = Family("met2", "met1")
@@ -132,12 +132,12 @@ def test_worst_of_missing_rows_fails():
 
 
 def test_limit_is_inclusive_and_just_past_it_fails():
-    assert fit.passes(5.0, 0.0)
-    assert fit.passes(4.999, 4.999)
-    assert not fit.passes(5.001, 0.0)
-    assert not fit.passes(0.0, 5.001)
-    assert not fit.passes(float("inf"), 0.0)
-    assert not fit.passes(float("nan"), 0.0)
+    assert flow.passes(5.0, 0.0)
+    assert flow.passes(4.999, 4.999)
+    assert not flow.passes(5.001, 0.0)
+    assert not flow.passes(0.0, 5.001)
+    assert not flow.passes(float("inf"), 0.0)
+    assert not flow.passes(float("nan"), 0.0)
 
 
 def test_structure_errors_flag_a_missing_structure():

@@ -9,7 +9,7 @@ import pandas as pd
 import pytest
 
 from enfringe.rc import neighbourhood as nb
-from enfringe.rc import fit, solver_flow, structures
+from enfringe.rc import solver_flow, structures
 from enfringe.rc.structures import Family, Structure
 
 FAMILY = Family("met2", "sub")
@@ -216,10 +216,10 @@ def test_missing_endless_bus_fails():
 # ---------------------------------------------------------------------------
 
 def test_limit_is_inclusive_and_nan_fails():
-    assert fit.passes(5.0, 4.9)
-    assert not fit.passes(5.0001, 0.0)
-    assert not fit.passes(0.0, 5.0001)
-    assert not fit.passes(math.nan, 0.0)
+    assert solver_flow.passes(5.0, 4.9)
+    assert not solver_flow.passes(5.0001, 0.0)
+    assert not solver_flow.passes(0.0, 5.0001)
+    assert not solver_flow.passes(math.nan, 0.0)
 
 
 def single_spacing_model(fitted, lone=0.05):

@@ -15,9 +15,6 @@ from enfringe.rc.structures import Family, Structure
 # relative share of c_ground above which a coupling term is checked
 COUPLING_SHARE = 0.01
 
-# the specification's limit on held-out errors (percent)
-UNSEEN_LIMIT_PCT = 5.0
-
 # fixed grid of fringe lengths d (um) that seeds the nonlinear fit
 D_SEEDS = np.geomspace(0.02, 20.0, 61)
 
@@ -326,34 +323,3 @@ def worst(errors, ground):
     magnitude = chosen["error"].abs()
     index = magnitude.idxmax()
     return 100.0 * float(magnitude.loc[index]), chosen.loc[index]
-
-
-def passes(ground_pct, coupling_pct):
-    """Both held-out worst errors within the limit; NaN never passes."""
-    return bool(ground_pct <= UNSEEN_LIMIT_PCT and coupling_pct <= UNSEEN_LIMIT_PCT)
-
-
-def summarise(families, results, corner):
-    """Models, the worst-error summary per family, and the held-out and fit-set error
-    rows, from (model, held-out errors, fit-set errors) per family."""
-    models, summary, unseen_rows, seen_rows = [], [], [], []
-    for family, (model, unseen, seen) in zip(families, results):
-        unseen.insert(0, "family", family.name)
-        seen.insert(0, "family", family.name)
-        ground_pct, ground_row = worst(unseen, ground=True)
-        couple_pct, couple_row = worst(unseen, ground=False)
-        summary.append({"family": family.name, "corner": corner,
-                        "ground_unseen_worst_pct": ground_pct,
-                        "ground_worst_structure": ground_row["structure"],
-                        "ground_worst": f"{ground_row['structure']} line {ground_row['line']}",
-                        "coupling_unseen_worst_pct": couple_pct,
-                        "coupling_worst_structure": couple_row["structure"],
-                        "coupling_worst": f"{couple_row['structure']} line {couple_row['line']} "
-                                          f"{couple_row['quantity']}",
-                        "ground_fit_worst_pct": worst(seen, ground=True)[0],
-                        "coupling_fit_worst_pct": worst(seen, ground=False)[0],
-                        "written": passes(ground_pct, couple_pct)})
-        models.append(model)
-        unseen_rows.append(unseen)
-        seen_rows.append(seen)
-    return models, pd.DataFrame(summary), pd.concat(unseen_rows), pd.concat(seen_rows)

@@ -15,6 +15,8 @@ from enfringe.rc.fieldsolver import ACCURACY_LIMIT_PCT
 from enfringe.rc.structures import Structure
 from enfringe.write import layer_rc_tcl
 
+# the specification's limit on held-out errors (percent)
+UNSEEN_LIMIT_PCT = 5.0
 CORNERS = ("tt", "ss", "ff")
 
 # the corner whose field-solver grid and box are checked, and whose plots are drawn
@@ -82,7 +84,7 @@ def run_solver(kit, build, corner, sets, workers=None, solved=None):
     times.to_csv(out / "times.csv", index=False, float_format="%.4g")
     per_length = extract.per_length(table)
     per_length.to_csv(out / "per_length.csv", index=False, float_format="%.8g")
-    return table, per_length
+    return per_length
 
 
 def within_error(settling, accuracy):
@@ -119,8 +121,29 @@ def fit_families(kit, table, per_length, corner, families, workers=1):
                       kit.sheet_resistance(family.layer, style)))
     results = jobs.map_calls(_fit_one, items, workers)
 
-    return fit.summarise(families, results, corner)
+    models, summary, heldout_rows, fit_rows = [], [], [], []
+    for family, (model, unseen, seen) in zip(families, results):
+        unseen.insert(0, "family", family.name)
+        seen.insert(0, "family", family.name)
+        ground_pct, ground_row = fit.worst(unseen, ground=True)
+        couple_pct, couple_row = fit.worst(unseen, ground=False)
+        written = passes(ground_pct, couple_pct)
+        summary.append({"family": family.name, "corner": corner,
+                        "ground_unseen_worst_pct": ground_pct, "ground_worst_structure": ground_row["structure"],
+                        "coupling_unseen_worst_pct": couple_pct,
+                        "coupling_worst_structure": couple_row["structure"],
+                        "ground_fit_worst_pct": fit.worst(seen, ground=True)[0],
+                        "coupling_fit_worst_pct": fit.worst(seen, ground=False)[0],
+                        "written": written})
+        models.append(model)
+        heldout_rows.append(unseen)
+        fit_rows.append(seen)
+    return models, pd.DataFrame(summary), pd.concat(heldout_rows), pd.concat(fit_rows)
 
+
+def passes(ground_pct, coupling_pct):
+    """Both held-out worst errors within the limit; NaN never passes."""
+    return bool(ground_pct <= UNSEEN_LIMIT_PCT and coupling_pct <= UNSEEN_LIMIT_PCT)
 
 
 def grid_values(kit, model, family):
@@ -179,7 +202,7 @@ def write_solver_model(kit, build, corner, families, models, summary):
 def misses(errors):
     """Held-out rows past the limit, worst first."""
     magnitude = errors["error"].abs() * 100.0
-    out = errors[magnitude > fit.UNSEEN_LIMIT_PCT].copy()
+    out = errors[magnitude > UNSEEN_LIMIT_PCT].copy()
     out["error_pct"] = 100.0 * out["error"]
     return out.reindex(out["error_pct"].abs().sort_values(ascending=False).index)
 
@@ -233,8 +256,8 @@ def run(kit, build="build", workers=None):
 
         solved_families = solver_families(families, corner)
         solved = {}
-        solver_table, solver_per_length = run_solver(kit, build, corner,
-                                                     solver_structures(kit, solved_families, corner), workers, solved)
+        solver_per_length = run_solver(kit, build, corner, solver_structures(kit, solved_families, corner), workers,
+                                       solved)
         clock.mark(corner, "field solver, fit and held-out buses")
         endless = solver.infinite_table(solver_limit_keys(kit, solved_families, corner), kit, corner, workers,
                                         solved)
@@ -244,8 +267,7 @@ def run(kit, build="build", workers=None):
             accuracy = solver.accuracy(families, kit, corner, workers, solved)
             accuracy.to_csv(build / "solver" / corner / "accuracy.csv", index=False, float_format="%.6g")
             clock.mark(corner, "field solver, grid and box checks")
-            solver_models = run_solver_model(kit, build, corner, families, solver_table, solver_per_length, endless,
-                                             out, workers)
+            solver_models = run_solver_model(kit, build, corner, families, solver_per_length, endless, out, workers)
             clock.mark(corner, "neighbourhood model, nearest-neighbour forms")
 
         extractors = {"magic": per_length[per_length["corner"] == corner], "solver": solver_per_length}
@@ -283,9 +305,10 @@ def run(kit, build="build", workers=None):
     return results
 
 
-def run_solver_model(kit, build, corner, families, table, per_length, endless, out, workers):
+def run_solver_model(kit, build, corner, families, per_length, endless, out, workers):
     """Neighbourhood model per family, its held-out errors, and the nearest-neighbour
     forms fitted to the same solver data."""
+    table = extract.LineTable.read(Path(build) / "solver" / corner / "lines.csv")
     limits = {(row.family, float(row.width), float(row.spacing)): float(row.c_ground)
               for row in endless.itertuples()}
     lone = solver_flow.lone_lines(kit, families, corner, workers)
@@ -372,7 +395,7 @@ def write_report(build, corner, summary, heldout, settling, accuracy, three_way,
                                              "ground_fit_worst_pct", "coupling_fit_worst_pct", "written"]]), ""]
     missed = misses(heldout)
     if missed.empty:
-        lines += [f"No held-out line value misses the {fit.UNSEEN_LIMIT_PCT:g}% limit.", ""]
+        lines += [f"No held-out line value misses the {UNSEEN_LIMIT_PCT:g}% limit.", ""]
     else:
         lines += ["Held-out misses:", "",
                   report.markdown_table(missed[["structure", "line", "quantity", "extracted", "model", "error_pct"]]),
@@ -405,7 +428,7 @@ def append_solver_report(build, corner, out, agreement):
     summary = pd.read_csv(out / "solver_summary.csv")
     nearest_table = pd.read_csv(out / "nearest_by_position.csv")
     lines = ["", f"## Neighbourhood model against the field solver, {corner}", "",
-             f"Held-out worst errors by family (percent of the solver; limit {fit.UNSEEN_LIMIT_PCT:g}%):", "",
+             f"Held-out worst errors by family (percent of the solver; limit {solver_flow.UNSEEN_LIMIT_PCT:g}%):", "",
              report.markdown_table(summary[["family", "ground_unseen_worst_pct", "coupling_unseen_worst_pct",
                                             "coupling_worst", "written"]]), ""]
     differ = agreement[~agreement["agree"]]

@@ -13,6 +13,9 @@ from enfringe.rc import extract, fieldsolver, fit, nearest, neighbourhood, settl
 from enfringe.rc.neighbourhood import STATED_DISTANCE
 from enfringe.rc.structures import Structure
 
+# the specification's limit on held-out errors (percent)
+UNSEEN_LIMIT_PCT = 5.0
+
 # largest neighbour count the held-out set checks: N = 31
 VALIDATED_NEIGHBOURS = (max(structures.SOLVER_HELDOUT_COUNTS) - 1) // 2
 
@@ -103,7 +106,30 @@ def fit_models(kit, table, per_length, endless, isolated, corner, families, work
             raise SolverFlowError(f"{item[0].name}: no solver lines at {corner}")
     results = jobs.map_calls(_fit_one, items, workers)
 
-    return fit.summarise(families, results, corner)
+    models, summary, unseen_rows, seen_rows = [], [], [], []
+    for family, (model, unseen, seen) in zip(families, results):
+        unseen.insert(0, "family", family.name)
+        seen.insert(0, "family", family.name)
+        ground_pct, ground_row = fit.worst(unseen, ground=True)
+        couple_pct, couple_row = fit.worst(unseen, ground=False)
+        summary.append({"family": family.name, "corner": corner,
+                        "ground_unseen_worst_pct": ground_pct,
+                        "ground_worst": f"{ground_row['structure']} line {ground_row['line']}",
+                        "coupling_unseen_worst_pct": couple_pct,
+                        "coupling_worst": f"{couple_row['structure']} line {couple_row['line']} "
+                                          f"{couple_row['quantity']}",
+                        "ground_fit_worst_pct": fit.worst(seen, ground=True)[0],
+                        "coupling_fit_worst_pct": fit.worst(seen, ground=False)[0],
+                        "written": passes(ground_pct, couple_pct)})
+        models.append(model)
+        unseen_rows.append(unseen)
+        seen_rows.append(seen)
+    return models, pd.DataFrame(summary), pd.concat(unseen_rows), pd.concat(seen_rows)
+
+
+def passes(ground_pct, coupling_pct):
+    """Both held-out worst errors within the limit; NaN never passes."""
+    return bool(ground_pct <= UNSEEN_LIMIT_PCT and coupling_pct <= UNSEEN_LIMIT_PCT)
 
 
 # ---------------------------------------------------------------------------
