@@ -93,12 +93,14 @@ The first review's findings are listed below, most severe first.
      - medium
      - inv_1 cell_fall crosses zero at 1.5 ns input slew, so a 2% midpoint rule never stops.
      - Refine against 2% or 1 ps, at most 4 values added per axis, caps reported.
-     - Not built yet. Carried by the cell characterisation (``open:cells:*``).
+     - ``tests/test_characterise.py`` (a table crossing zero stops at the 1 ps floor and keeps
+       refining without it, a curved table reaches the cap, each limit just past);
+       ``build/cells/CORNER/grid.csv``.
    * - DR10
      - medium
      - One arc's 7 x 7 grid took 13.1 s at a tstop / 1000 step against 3 s budgeted.
      - Work is budgeted in points and the deck fixes the step at tstop / 200.
-     - Not built yet. Carried by the cell characterisation (``open:cells:*``).
+     - Replaced by DR56 and DR57: a step of tstop / 200 missed signoff's runs by up to 7.7%.
    * - DR11
      - low
      - A round conductor on a 5-point grid errs by 6.2% at radius / 8, so a 1% coaxial check
@@ -151,7 +153,9 @@ written into the part's open item in ``signoff/pending``, where it stands until 
      - A gating bench maps a small combinational design with each written Liberty, fails on
        any unmapped cell and proves equivalence, with a techmap that builds two-input gates
        from the three-input cells.
-     - Not built yet (``open:cells:yosys_mapping``).
+     - ``benches/yosys_map.py`` and the rows ``yosys_unmapped`` and ``yosys_equivalent`` at every
+       corner; ``tests/test_mapping.py`` (a design with a cell the library lacks fails, a wrong
+       function fails the proof, every library with one cell removed still maps).
 
 3. Findings while building
 ==========================
@@ -460,7 +464,8 @@ is listed below with what covers it.
      - high
      - buf_8 at ss is fast against the kit's tables past the plain bound.
      - Left-out rows ``enfringe:liberty:CELL/CORNER/present`` with the measured median.
-     - Not built yet. Carried by the cells (``open:cells:*``).
+     - ``tests/test_pending.py`` (open through leave-out and 'tool:' rows only);
+       ``tests/test_medians.py``; the leave-out row of buf_8 at ss (section 7).
    * - DR22
      - medium
      - Which model feeds the later stages was not stated.
@@ -647,3 +652,75 @@ minutes for the model's fit and held-out buses, 8.7 for the grid and box checks 
 model fits and the nearest-neighbour forms, against 28.6 minutes for the smaller settling series
 and its checks before DR38. The run stays 10.4 minutes under the 50 past which the plan samples
 the tt sweep (results, section 14).
+
+7. The driver and receiver cells
+================================
+
+Characterising the five combinational cells showed the following. Each was found by comparing
+the project's tables with signoff's own ngspice runs (``signoff run --only arcs``) or by timing
+the decks, and each fix was measured again the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR56
+     - high
+     - With the maximum step at tstop / 200 (DR10), seven of 185 arcs items missed signoff's
+       runs at tt, among them the buf_8 fall transition at 1.77 ns input transition and 2.3 fF
+       (+7.7%) and the a21oi_2 B1 fall transition at 23 ps and 35.5 fF (+6.9%). The stop time
+       is set by the input ramp and the settle time, while the output edge is fast, so the
+       step spanned half of the edge.
+     - Each batch of points runs twice. The first pass (tstop / 200) finds each point's delay
+       and output transitions, and the second sizes its window from them (ramp, delay and five
+       transitions) and caps its step at a sixteenth of the faster output transition. An
+       eighth still missed the a21oi_2 B1 fall delay at ss, 1.77 ns and 0.5 fF by 1.45 ps
+       (40.6 ps in signoff's run, 40.9 ps at a 0.1 ps step); a sixteenth is 0.2 ps off.
+     - signoff ``arcs`` at every corner; ``tests/test_cells_ngspice.py`` (a refined point
+       against a second deck at a 0.1 ps step, within 1% or 1 ps).
+   * - DR57
+     - medium
+     - A sweep by ``alterparam`` and ``reset`` re-reads the whole model file at every point:
+       98 points of mux2_4 took 10.5 s, and 7.9 s of it stayed when every transient was cut
+       to 20 ps.
+     - Points change the devices with ``alter`` (the input's PWL vector, the load capacitor and
+       the side inputs' sources), which needs no reset. A point gave the same delay as a fresh
+       deck to every printed digit.
+     - The characterisation time in the budget (results, section 15).
+   * - DR58
+     - medium
+     - The first energy took leakage off as the supply current at each window's end times the
+       window. Where internal nodes had not settled there, that current was far above leakage:
+       mux2_4 from A1 gave 28.5 fJ of rise plus fall energy at 10 ps and 0.5 fF, against 44.6
+       to 46.3 fJ in signoff's run.
+     - Leakage is the static supply current of the vector each window ends in, from the states
+       run. On the rising edge the charge still owed to the load at the window's end is added
+       back before the load's C vdd^2 is taken off. The same point then gave 45.3 fJ.
+     - ``tests/test_cells_ngspice.py`` (each edge's energy against a one-edge deck with a long
+       window, within 3%); signoff ``arcs`` energy items.
+   * - DR59
+     - medium
+     - signoff's ``reference`` item is one median per corner. With every cell in the library
+       the ss median was 21.5%, under the 25% for plain netlists, while buf_8 alone was at
+       26.7%.
+     - The median is measured per cell from signoff's reference tables
+       (``python -m enfringe.cli cell-medians``), and a cell past 25% at a corner is left out of
+       that corner's Liberty under signoff's key with its median (DR21).
+     - ``tests/test_medians.py`` (a median just past 25% in both orders, a garbled or missing
+       table fails); the leave-out row of buf_8 at ss.
+   * - DR60
+     - medium
+     - With buf_8 left out at ss, the first techmap, which built every buffer from buf_8, could
+       not map the sample design there. Synthesis also left a three-input NOR as two ORs and
+       an inverter, so nor3_1 always had one input repeated, and a Liberty function of nor3_1
+       that ignored B passed the proof.
+     - Each gate of the techmap has fallbacks built from the other cells, chosen by the cells
+       the Liberty holds. Yosys's ``extract`` gathers the three-input NOR and AOI patterns
+       first, so nor3_1 and a21oi_2 get three distinct inputs.
+     - ``tests/test_mapping.py`` (every library with one cell removed maps and proves, a
+       nor3_1 function that ignores any one pin fails the proof).

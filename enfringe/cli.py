@@ -7,21 +7,67 @@ import sys
 import time
 from pathlib import Path
 
+import pandas as pd
+
 from enfringe import kit as kit_module
 from enfringe import pending
+from enfringe.cells import flow as cells_flow
+from enfringe.cells import medians
 from enfringe.rc import compare, flow, solver, solver_flow
+
+STAGES = ("rc", "cells")
 
 
 def command_run(args):
     start = time.monotonic()
     kit = kit_module.load(args.kit)
-    results = flow.run(kit, args.build, args.jobs)
-    for corner, summary in results.items():
-        for _, row in summary.iterrows():
-            state = "written" if row["written"] else "left out"
-            print(f"{corner} {row['family']:<26} held-out worst ground {row['ground_unseen_worst_pct']:.4f}% "
-                  f"coupling {row['coupling_unseen_worst_pct']:.4f}% ({state})")
+    stages = args.stage or STAGES
+    if "rc" in stages:
+        results = flow.run(kit, args.build, args.jobs)
+        for corner, summary in results.items():
+            for _, row in summary.iterrows():
+                state = "written" if row["written"] else "left out"
+                print(f"{corner} {row['family']:<26} held-out worst ground {row['ground_unseen_worst_pct']:.4f}% "
+                      f"coupling {row['coupling_unseen_worst_pct']:.4f}% ({state})")
+    if "cells" in stages:
+        began = time.monotonic()
+        models = cells_flow.run(kit, args.build, workers=args.jobs)
+        characterised = time.monotonic()
+        leave_out = cells_flow.left_out(pending.rows(Path(args.pending).read_text(), args.pending))
+        for corner, path in cells_flow.write_libraries(kit, args.build, models, leave_out).items():
+            print(f"{corner}: {path}")
+        for (corner, cell), reason in sorted(leave_out.items()):
+            print(f"{corner}: {cell} left out ({reason})")
+        append_times(Path(args.build) / "run_times.csv",
+                     [("all", "cell characterisation", characterised - began),
+                      ("all", "Liberty writing", time.monotonic() - characterised)])
     print(f"run took {time.monotonic() - start:.1f} s")
+    return 0
+
+
+def append_times(path, rows):
+    """Add stage wall times to run_times.csv, keeping the rows of the other stages."""
+    fresh = pd.DataFrame(rows, columns=["corner", "stage", "wall_s"])
+    if path.is_file():
+        old = pd.read_csv(path)
+        fresh = pd.concat([old[~old["stage"].isin(fresh["stage"])], fresh])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fresh.to_csv(path, index=False, float_format="%.1f")
+
+
+def command_liberty(args):
+    kit = kit_module.load(args.kit)
+    models = cells_flow.read_models(args.build)
+    leave_out = {} if args.every_cell else cells_flow.left_out(pending.rows(Path(args.pending).read_text(),
+                                                                            args.pending))
+    for corner, path in cells_flow.write_libraries(kit, args.build, models, leave_out).items():
+        print(f"{corner}: {path}")
+    return 0
+
+
+def command_cell_medians(args):
+    table = medians.cell_medians(Path(args.report))
+    print(medians.format_table(table))
     return 0
 
 
@@ -81,9 +127,24 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    run = commands.add_parser("run", help="extract, fit and report use case 1")
+    run = commands.add_parser("run", help="extract, fit and report; characterise the cells and write Liberty")
     run.add_argument("--jobs", type=int, default=None, help="worker count (default: the cores)")
+    run.add_argument("--stage", action="append", choices=STAGES, help="run only this stage (repeatable)")
+    run.add_argument("--pending", default="signoff/pending", help="open items, whose leave-out rows are obeyed")
     run.set_defaults(handler=command_run)
+
+    writer = commands.add_parser("liberty", help="write the Liberty files again from build/cells")
+    writer.add_argument("--pending", default="signoff/pending")
+    writer.add_argument("--every-cell", action="store_true",
+                        help="write every characterised cell, for measuring the left-out ones again")
+    writer.set_defaults(handler=command_liberty)
+
+    cell_medians = commands.add_parser("cell-medians",
+                                       help="median error against the kit's tables per cell and corner, "
+                                            "from a signoff run's reference tables")
+    cell_medians.add_argument("report", nargs="?", default="build/signoff/enfringe",
+                              help="signoff's output folder of the run")
+    cell_medians.set_defaults(handler=command_cell_medians)
 
     figures = commands.add_parser("fit-figures", help="held-out worst errors for signoff")
     figures.add_argument("--pending", default="signoff/pending")

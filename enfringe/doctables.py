@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import json
 import math
 import sys
 from pathlib import Path
@@ -10,6 +11,7 @@ from pathlib import Path
 import pandas as pd
 
 from enfringe import kit as kit_module
+from enfringe.cells import medians
 from enfringe.rc import settle, structures
 from enfringe.rc.fieldsolver import plane_gaps
 from enfringe.rc.flow import CORNERS, REFERENCE_CORNER
@@ -366,12 +368,43 @@ def times_table(build):
     return list_table(["corner", "stage", "wall time (s)"], rows, "Stages of the run on 2 cores:")
 
 
+def cells_table(build):
+    """Per cell and corner: refined grid sizes, job time, signoff's arcs items and the
+    median against the kit's tables, from the build and its signoff report."""
+    report = Path(build) / "signoff" / "enfringe"
+    checks = _report(report)["checks"]
+    if "arcs" not in checks:
+        raise TableError(f"{report}/report.json: no arcs check")
+    medians_table = medians.cell_medians(report)
+    rows = []
+    for corner in CORNERS:
+        grid = read_csv(Path(build) / "cells" / corner / "grid.csv")
+        for cell, group in grid.groupby("cell", sort=False):
+            sizes = ", ".join(f"{r.pin} {r.index_1} x {r.index_2}" + (" (cap)" if r.capped_1 or r.capped_2 else "")
+                              for r in group.itertuples())
+            items = [item for item in checks["arcs"]["items"] if item["name"].startswith(f"{cell}/{corner}/")]
+            passed = sum(item["status"] == "pass" for item in items)
+            median = medians_table[(medians_table["corner"] == corner) & (medians_table["cell"] == cell)]
+            rows.append([corner, cell.removeprefix("sky130_fd_sc_hd__"), sizes, f"{group['seconds'].sum():.0f}",
+                         f"{passed} of {len(items)}" if items else "left out",
+                         f"{median['median_pct'].iloc[0]:.1f}" if len(median) else "left out"])
+    return list_table(["corner", "cell", "grid after refinement (slew x load)", "job time (s)", "arcs items passed",
+                       "median against the kit (%)"], rows, "Cells at each corner:")
+
+
+def _report(folder):
+    path = Path(folder) / "report.json"
+    if not path.is_file():
+        raise TableError(f"{path}: missing")
+    return json.loads(path.read_text())
+
+
 TABLES = {"heldout": heldout_table, "histogram": histogram_table, "order": order_table,
           "settling": settling_table, "layer_rc": layer_rc_table, "kit_rules": kit_rules_table,
           "accuracy": accuracy_table, "times": times_table, "paper": paper_table,
           "solver_heldout": solver_heldout_table, "agreement": agreement_table, "nearest": nearest_table,
           "met2_settling": met2_settling_table, "couple_ratio": couple_ratio_table, "three_way": three_way_table,
-          "far_couplings": far_couplings_table}
+          "far_couplings": far_couplings_table, "cells": cells_table}
 
 
 def main(argv=None):

@@ -86,15 +86,32 @@ def check(path):
     return entries
 
 
+# signoff's own keys for a cell or a corner left out of a Liberty
+LEAVE_OUT = re.compile(r"liberty:([A-Za-z0-9_]+/)?[a-z]+/present")
+MEASURED = re.compile(r"[-+]?\d+(\.\d+)?\s*%")
+
+
+def acceptable(key, reason, name="enfringe"):
+    """A row under which signoff may stay open: 'tool:', or a leave-out with its measured error."""
+    if reason.startswith("tool:"):
+        return True
+    part = key.split(":", 1)[1] if ":" in key else ""
+    return bool(LEAVE_OUT.fullmatch(part)) and bool(MEASURED.search(reason))
+
+
 def judge_verdict(output, entries, name="enfringe"):
-    """Accept signoff's last line when it is a pass, or open only through 'tool:' rows."""
+    """Accept signoff's last line when it is a pass, or open only through 'tool:' rows
+    and leave-out rows that carry their measured error."""
     lines = [line.strip() for line in output.strip().splitlines() if line.strip()]
     if not lines:
         raise PendingError("signoff printed no verdict")
     verdict = lines[-1]
     if verdict.startswith("SIGNOFF PASS"):
         return verdict
-    own = [reason for key, reason in entries if key.split(":", 1)[0] == name]
-    if verdict.startswith("SIGNOFF OPEN") and own and all(reason.startswith("tool:") for reason in own):
-        return f"{verdict} (open only through 'tool:' rows)"
+    own = [(key, reason) for key, reason in entries if key.split(":", 1)[0] == name]
+    if verdict.startswith("SIGNOFF OPEN") and own:
+        others = [key for key, reason in own if not acceptable(key, reason, name)]
+        if not others:
+            return f"{verdict} (open only through 'tool:' and leave-out rows)"
+        raise PendingError(f"signoff is open through rows that may not stand: {', '.join(others)}")
     raise PendingError(f"signoff verdict is not a pass: {verdict}")

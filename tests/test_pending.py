@@ -101,6 +101,30 @@ def test_verdicts():
             pending.judge_verdict(output, entries)
 
 
+LEAVE_OUT = ("enfringe:liberty:sky130_fd_sc_hd__buf_8/ss/present",
+             "median 26.7% against the kit's ss_100C_1v60 tables, past the 25% plain bound")
+CORNER_OUT = ("enfringe:liberty:ff/present", "median 25.2% against the kit's tables")
+
+
+@pytest.mark.parametrize("entries", [[LEAVE_OUT], [CORNER_OUT], [LEAVE_OUT, CORNER_OUT],
+                                     [LEAVE_OUT, ("enfringe:spec:x", "tool: the figure is not printed")],
+                                     [("enfringe:spec:x", "tool: the figure is not printed"), LEAVE_OUT]])
+def test_open_through_leave_out_and_tool_rows(entries):
+    assert "leave-out" in pending.judge_verdict("SIGNOFF OPEN enfringe", entries)
+
+
+OTHER = ("enfringe:spec:yosys_unmapped", "the mapping bench is not run yet")
+
+
+@pytest.mark.parametrize("entries", [[OTHER], [LEAVE_OUT, OTHER], [OTHER, LEAVE_OUT],
+                                     [(LEAVE_OUT[0], "left out until it is measured again")],
+                                     [("enfringe:liberty:sky130_fd_sc_hd__buf_8/ss", LEAVE_OUT[1])],
+                                     [("enfringe:arcs:sky130_fd_sc_hd__buf_8/ss/present", LEAVE_OUT[1])]])
+def test_open_through_any_other_row_fails(entries):
+    with pytest.raises(pending.PendingError):
+        pending.judge_verdict("SIGNOFF OPEN enfringe", entries)
+
+
 @pytest.mark.parametrize("key", ["enfringe:spec:stage_delay_*", "enfringe:spec:wireload_median*",
                                  "enfringe:spec:solver_*_unseen", "enfringe:arc*:x", "enfringe:spec:xtalk_[gp]*", "enfringe:spec:*"])
 def test_patterns_that_cover_a_gate_are_refused(key):

@@ -1,0 +1,319 @@
+# ---------------------------------------------------------------------------
+# flow.py: characterisation stage of the cells at every corner
+# ---------------------------------------------------------------------------
+
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+import pandas as pd
+
+from enfringe import jobs
+from enfringe.cells import cells as cells_module
+from enfringe.cells import characterise
+from enfringe.cells.characterise import TOLERANCE, FLOOR_NS, Point
+from enfringe.cells.model import CellModel, Pin, PowerGroup, Table, TimingGroup
+from enfringe.cells import model as model_module
+from enfringe.write import liberty
+
+CORNERS = ("tt", "ss", "ff")
+
+
+
+class CellFlowError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Per-arc results
+# ---------------------------------------------------------------------------
+
+@dataclass
+class ArcResult:
+    arc: object
+    refinement: object
+    grid: dict              # Point -> {state label: Measured}
+    kit_index: tuple        # kit index_1, index_2
+    runs: int
+    simulated: int
+    seconds: float = 0.0    # wall time of the job on its one core
+
+
+def characterise_arc(cell, arc, conditions, header, netlist, folder, kit_index, statics):
+    began = time.monotonic()
+    index_1, index_2 = kit_index
+    leakage = characterise.leakage_currents(statics)
+    runner = characterise.ArcRunner(cell, arc, conditions, header, netlist, folder, max(index_2), leakage)
+    store = {}
+
+    def evaluate(pairs):
+        fresh = [Point(*pair) for pair in pairs if Point(*pair) not in store]
+        store.update(runner.measure(fresh, bounds(store, fresh)))
+        return {pair: vector(store[Point(*pair)], arc) for pair in pairs}
+
+    refinement, _ = characterise.refine(evaluate, index_1, index_2)
+    grid = {Point(x1, x2): store[Point(x1, x2)] for x1 in refinement.index_1 for x2 in refinement.index_2}
+    return ArcResult(arc, refinement, grid, kit_index, runner.runs, runner.simulated, time.monotonic() - began)
+
+
+def bounds(store, points):
+    """Rough values of new points from the measured points around them."""
+    slews = sorted({point.slew for point in store})
+    loads = sorted({point.load for point in store})
+    out = {}
+    for point in points:
+        around = [store[Point(x1, x2)] for x1 in _bracket(slews, point.slew) for x2 in _bracket(loads, point.load)
+                  if Point(x1, x2) in store]
+        if around:
+            out[point] = {label: characterise.Rough.of([by_state[label] for by_state in around])
+                          for label in around[0]}
+    return out
+
+
+def _bracket(values, x):
+    if x in values:
+        return [x]
+    below = [v for v in values if v < x]
+    above = [v for v in values if v > x]
+    return ([below[-1]] if below else []) + ([above[0]] if above else [])
+
+
+def vector(by_state, arc):
+    """Timing values of every state at a point, the quantities refinement judges."""
+    return [getattr(by_state[state.label], name) for state in arc.states for name in characterise.QUANTITIES]
+
+
+# ---------------------------------------------------------------------------
+# Tables
+# ---------------------------------------------------------------------------
+
+def slowest(by_state, labels, edge):
+    """Label of the state with the largest delay of one output edge; ties keep the first."""
+    return max(labels, key=lambda label: getattr(by_state[label], f"delay_{edge}"))
+
+
+def timing_tables(result, labels):
+    """cell_rise, cell_fall and the transitions of the slowest of `labels` at each point,
+    each transition taken from the state whose delay was picked."""
+    index_1, index_2 = result.refinement.index_1, result.refinement.index_2
+    tables = {}
+    for edge in ("rise", "fall"):
+        delays, slews = [], []
+        for x1 in index_1:
+            delay_row, slew_row = [], []
+            for x2 in index_2:
+                by_state = result.grid[Point(x1, x2)]
+                label = slowest(by_state, labels, edge)
+                delay_row.append(getattr(by_state[label], f"delay_{edge}"))
+                slew_row.append(getattr(by_state[label], f"slew_{edge}"))
+            delays.append(delay_row)
+            slews.append(slew_row)
+        tables[f"cell_{edge}"] = Table(list(index_1), list(index_2), delays)
+        tables[f"{edge}_transition"] = Table(list(index_1), list(index_2), slews)
+    return tables
+
+
+def states_differ(result, labels, tolerance=TOLERANCE, floor=FLOOR_NS):
+    """True where some state lies further from the slowest than the interpolation limit."""
+    for by_state in result.grid.values():
+        for edge in ("rise", "fall"):
+            worst = by_state[slowest(by_state, labels, edge)]
+            for label in labels:
+                for name in (f"delay_{edge}", f"slew_{edge}"):
+                    picked, other = getattr(worst, name), getattr(by_state[label], name)
+                    if abs(picked - other) > max(tolerance * abs(picked), floor):
+                        return True
+    return False
+
+
+def timing_groups(result):
+    arc = result.arc
+    senses = arc.senses()
+    groups = []
+    for sense in senses:
+        states = [state for state in arc.states if state.sense == sense]
+        labels = [state.label for state in states]
+        when = "" if len(senses) == 1 else " | ".join(f"({state.when})" if len(states) > 1 else state.when
+                                                        for state in states)
+        groups.append(TimingGroup(arc.pin, sense, when, timing_tables(result, labels)))
+        if len(states) > 1 and states_differ(result, labels):
+            for state in states:
+                groups.append(TimingGroup(arc.pin, sense, state.when, timing_tables(result, [state.label])))
+    return groups
+
+
+def power_group(result):
+    """Internal energy of each output edge, the mean over the arc's side states."""
+    index_1, index_2 = result.refinement.index_1, result.refinement.index_2
+    tables = {}
+    for edge in ("rise", "fall"):
+        rows = []
+        for x1 in index_1:
+            row = []
+            for x2 in index_2:
+                by_state = result.grid[Point(x1, x2)]
+                row.append(sum(getattr(m, f"energy_{edge}") for m in by_state.values()) / len(by_state))
+            rows.append(row)
+        tables[f"{edge}_power"] = Table(list(index_1), list(index_2), rows)
+    return PowerGroup(result.arc.pin, "", tables)
+
+
+def input_capacitance(result):
+    """Charge over swing at the middle of the kit grid, the mean over the side states."""
+    index_1, index_2 = result.kit_index
+    by_state = result.grid[Point(index_1[len(index_1) // 2], index_2[len(index_2) // 2])]
+    rise = sum(m.input_rise for m in by_state.values()) / len(by_state)
+    fall = sum(m.input_fall for m in by_state.values()) / len(by_state)
+    return rise, fall
+
+
+def cell_model(cell, corner, results, statics):
+    pins = []
+    for pin in cell.inputs:
+        rise, fall = input_capacitance(results[pin])
+        pins.append(Pin(pin, "input", rise_capacitance=rise, fall_capacitance=fall))
+    largest = max(max(result.refinement.index_2) for result in results.values())
+    pins.append(Pin(cell.output, "output", function=cell.function.text, max_capacitance=largest))
+    timing = [group for pin in cell.inputs for group in timing_groups(results[pin])]
+    power = [power_group(results[pin]) for pin in cell.inputs]
+    leakage = [(cells_module.state_when(state.levels), state.leakage) for state in statics]
+    grid = {pin: results[pin].refinement.record() for pin in cell.inputs}
+    return CellModel(cell.name, corner, cell.area, pins, timing, power, leakage, grid)
+
+
+# ---------------------------------------------------------------------------
+# Stage
+# ---------------------------------------------------------------------------
+
+def _run_jobs(tasks, workers, start, total, before):
+    """Run (key, function, arguments) tasks on threads; raise after all when any failed."""
+    done, errors = {}, []
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(function, *arguments): key for key, function, arguments in tasks}
+        for count, future in enumerate(as_completed(futures), before + 1):
+            key = futures[future]
+            try:
+                done[key] = future.result()
+            except Exception as error:  # every job runs; the first error is raised after
+                errors.append(f"{key}: {error}")
+            print(f"cells: {count} of {total} jobs done, {time.monotonic() - start:.0f} s "
+                  f"({key[0]} {key[1].removeprefix('sky130_fd_sc_hd__')} {key[2] or 'states'})", flush=True)
+    if errors:
+        raise CellFlowError(f"{len(errors)} of {len(tasks)} characterisation jobs failed; first: {errors[0]}")
+    return done
+
+
+def load_cells(kit, corner, names=cells_module.CELLS):
+    liberty = Path(kit.corner(corner).liberty)
+    text = liberty.read_text()
+    out = []
+    for name in names:
+        cell = cells_module.load_cell(kit, name, text, liberty)
+        block = cells_module.liberty_cell_block(text, name, liberty)
+        grids = {pin: cells_module.liberty_grid(block, pin, liberty) for pin in cell.inputs}
+        out.append((cell, grids))
+    return out
+
+
+def run(kit, build="build", corners=CORNERS, names=cells_module.CELLS, workers=None):
+    """Characterise every cell at every corner; writes build/cells/CORNER/CELL.json."""
+    # decks run in their own folders, so every path they name is absolute
+    build = Path(build).resolve()
+    start = time.monotonic()
+    tasks = []
+    prepared = {}
+    for corner in corners:
+        conditions = characterise.conditions(kit, corner)
+        folder = build / "cells" / corner
+        header = characterise.write_header(kit, conditions, folder / "models.spice")
+        loaded = load_cells(kit, corner, names)
+        netlist = folder / "cells.spice"
+        netlist.write_text("".join(kit.cell_subckt(cell.name) for cell, _ in loaded))
+        prepared[corner] = (conditions, loaded)
+        for cell, grids in loaded:
+            run_folder = folder / "run" / cell.name
+            tasks.append(((corner, cell.name, None), characterise.run_states,
+                          (cell, conditions, header, netlist, run_folder / "states")))
+            for arc in cell.arcs():
+                tasks.append(((corner, cell.name, arc.pin), characterise_arc,
+                              (cell, arc, conditions, header, netlist, run_folder / arc.pin, grids[arc.pin])))
+
+    workers = workers or jobs.worker_count()
+    print(f"cells: {len(tasks)} jobs ({len(names)} cells at {', '.join(corners)}) on {workers} workers", flush=True)
+    done = {}
+    statics = [task for task in tasks if task[0][2] is None]
+    done.update(_run_jobs(statics, workers, start, len(tasks), 0))
+    # longest first, so the last worker is not left with the largest arc
+    arcs = sorted(((key, function, arguments + (done[(key[0], key[1], None)],))
+                   for key, function, arguments in tasks if key[2] is not None),
+                  key=lambda task: -len(task[2][1].states) * len(task[2][6][1]))
+    done.update(_run_jobs(arcs, workers, start, len(tasks), len(statics)))
+
+    models = {}
+    rows = []
+    for corner, (conditions, loaded) in prepared.items():
+        for cell, _ in loaded:
+            results = {pin: done[(corner, cell.name, pin)] for pin in cell.inputs}
+            model = cell_model(cell, corner, results, done[(corner, cell.name, None)])
+            model_module.write(model, build / "cells" / corner / f"{cell.name}.json")
+            models[(corner, cell.name)] = model
+            for pin, result in results.items():
+                rows.append({"corner": corner, "cell": cell.name, "pin": pin, **result.refinement.record(),
+                             "runs": result.runs, "points": result.simulated, "seconds": round(result.seconds, 1)})
+    grid = pd.DataFrame(rows)
+    for corner in corners:
+        grid[grid["corner"] == corner].to_csv(build / "cells" / corner / "grid.csv", index=False)
+    print(f"cells: characterised in {time.monotonic() - start:.0f} s", flush=True)
+    return models
+
+
+# ---------------------------------------------------------------------------
+# Libraries
+# ---------------------------------------------------------------------------
+
+LIBRARY = "enfringe_sky130_fd_sc_hd__{corner}"
+SAMPLE_CELL, SAMPLE_CORNER = "sky130_fd_sc_hd__inv_1", "tt"
+LEAVE_OUT = re.compile(r"enfringe:liberty:(?P<cell>[A-Za-z0-9_]+)/(?P<corner>[a-z]+)/present")
+
+
+def left_out(entries, corners=CORNERS, names=cells_module.CELLS):
+    """{(corner, cell): reason} of the leave-out rows of the open-items list."""
+    out = {}
+    for key, reason in entries:
+        match = LEAVE_OUT.fullmatch(key)
+        if not match:
+            continue
+        cell, corner = match["cell"], match["corner"]
+        if corner not in corners or cell not in names:
+            raise CellFlowError(f"open-items row {key}: no characterised cell {cell} at corner {corner}")
+        out[(corner, cell)] = reason
+    return out
+
+
+def read_models(build, corners=CORNERS, names=cells_module.CELLS):
+    return {(corner, name): model_module.read(Path(build) / "cells" / corner / f"{name}.json")
+            for corner in corners for name in names}
+
+
+def write_libraries(kit, build, models, leave_out, corners=CORNERS):
+    """build/lib/CORNER holds the cells not left out; build/lib_all/CORNER every cell,
+    for measuring a left-out cell again; build/sample the committed sample's twin."""
+    build = Path(build)
+    written = {}
+    for corner in corners:
+        header = liberty.read_header(kit.corner(corner).liberty)
+        name = LIBRARY.format(corner=corner)
+        every = [model for (at, _), model in models.items() if at == corner]
+        kept = [model for model in every if (corner, model.name) not in leave_out]
+        if not kept:
+            raise CellFlowError(f"every cell is left out at {corner}, so no Liberty can be written")
+        command = "python -m enfringe.cli liberty"
+        written[corner] = liberty.write_library(kept, header, build / "lib" / corner / f"{name}.lib", name, command)
+        liberty.write_library(every, header, build / "lib_all" / corner / f"{name}.lib", name, command)
+        if corner == SAMPLE_CORNER:
+            sample = models[(corner, SAMPLE_CELL)]
+            liberty.write_sample(sample, header, build / "sample" / f"{SAMPLE_CELL}__{corner}.lib",
+                                 f"enfringe_{SAMPLE_CELL}__{corner}", command)
+    return written

@@ -1,0 +1,276 @@
+# ---------------------------------------------------------------------------
+# test_characterise.py: functions, arcs, parsing, refinement, state pick
+# ---------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from enfringe.cells import cells, characterise, flow
+from enfringe.cells.characterise import Measured, Point, Refinement
+from enfringe.cells.cells import Function
+
+# ---------------------------------------------------------------------------
+# Functions and arcs
+# ---------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("text, levels, value", [
+    ("(!A)", {"A": 0}, 1),
+    ("(!A1&!B1) | (!A2&!B1)", {"A1": 1, "A2": 0, "B1": 0}, 1),
+    ("(!A1&!B1) | (!A2&!B1)", {"A1": 1, "A2": 1, "B1": 0}, 0),
+    ("(A0&!S) | (A1&S)", {"A0": 0, "A1": 1, "S": 1}, 1),
+    ("A B'", {"A": 1, "B": 0}, 1),
+    ("A ^ B", {"A": 1, "B": 1}, 0),
+    ("A + B * C", {"A": 0, "B": 1, "C": 0}, 0),
+])
+def test_liberty_functions(text, levels, value):
+    assert Function(text)(levels) == value
+
+
+@pytest.mark.parametrize("text", ["(A & B", "A &", "A ) B", "A $ B", ""])
+def test_garbled_functions_fail(text):
+    with pytest.raises(cells.CellError):
+        Function(text)
+
+
+def test_function_of_an_unknown_pin_fails():
+    with pytest.raises(cells.CellError, match="C"):
+        Function("A & C")({"A": 1})
+
+
+def make_cell(inputs, text):
+    return cells.Cell("nokit_cell", tuple(inputs) + ("VGND", "VNB", "VPB", "VPWR", "Y"), tuple(inputs), "Y",
+                      Function(text), 1.0)
+
+
+def test_a21oi_side_states():
+    arcs = {arc.pin: arc for arc in make_cell(("A1", "A2", "B1"), "(!A1&!B1) | (!A2&!B1)").arcs()}
+    assert [state.when for state in arcs["A1"].states] == ["A2&!B1"]
+    assert [state.when for state in arcs["B1"].states] == ["!A1&!A2", "!A1&A2", "A1&!A2"]
+    assert all(state.sense == "negative_unate" for arc in arcs.values() for state in arc.states)
+
+
+def test_mux_select_has_both_senses():
+    arcs = {arc.pin: arc for arc in make_cell(("A0", "A1", "S"), "(A0&!S) | (A1&S)").arcs()}
+    senses = {state.when: state.sense for state in arcs["S"].states}
+    assert senses == {"!A0&A1": "positive_unate", "A0&!A1": "negative_unate"}
+    assert arcs["S"].senses() == ("positive_unate", "negative_unate")
+
+
+def test_input_that_never_sets_the_output_fails():
+    with pytest.raises(cells.CellError, match="B never sets"):
+        make_cell(("A", "B"), "!A").arcs()
+
+
+def test_kit_views_of_a_cell(sky130):
+    text = sky130.corner("tt").liberty.read_text()
+    cell = cells.load_cell(sky130, "sky130_fd_sc_hd__a21oi_2", text, "kit")
+    assert cell.inputs == ("A1", "A2", "B1") and cell.output == "Y"
+    assert cell.area == pytest.approx(8.7584)
+
+
+def test_missing_cell_in_a_kit_liberty_fails():
+    with pytest.raises(cells.CellError, match="nokit_cell"):
+        cells.liberty_cell_block('library (x) {\n  cell ("a") {\n  }\n}\n', "nokit_cell", "x.lib")
+
+
+# ---------------------------------------------------------------------------
+# Driver waveform and thresholds
+# ---------------------------------------------------------------------------
+
+WAVEFORM = """
+normalized_driver_waveform ("driver_waveform_template") {
+    index_1("0.01, 0.5, 1.5");
+    index_2("0.0, 0.5, 1.0");
+    driver_waveform_name : "ramp";
+    values("0.0, %s, 0.016666667", "0.0, 0.41666667, 0.83333333", "0.0, 1.25, 2.5");
+}
+"""
+
+
+def test_straight_driver_waveform():
+    assert characterise.ramp_ratio(WAVEFORM % "0.0083333333", 0.2, 0.8, "x") == pytest.approx(1 / 0.6, rel=1e-6)
+
+
+def test_bent_driver_waveform_fails():
+    with pytest.raises(characterise.CharacteriseError, match="straight ramp"):
+        characterise.ramp_ratio(WAVEFORM % "0.0060", 0.2, 0.8, "x")
+
+
+def test_no_driver_waveform_is_the_default_ramp():
+    assert characterise.ramp_ratio("library (x) {}", 0.1, 0.9, "x") == pytest.approx(1.25)
+
+
+def test_header_without_thresholds_fails(tmp_path, sky130):
+    liberty = tmp_path / "nokit.lib"
+    liberty.write_text('library (nokit) {\n  nom_voltage : 1.8;\n  cell ("x") {\n  }\n}\n')
+    corner = sky130.corner("tt")
+    broken = type(sky130)(**{**sky130.__dict__,
+                             "corners": {"tt": type(corner)(**{**corner.__dict__, "liberty": liberty})}})
+    with pytest.raises(characterise.CharacteriseError, match="input_threshold_pct_rise"):
+        characterise.conditions(broken, "tt")
+
+
+# ---------------------------------------------------------------------------
+# Measurement parsing
+# ---------------------------------------------------------------------------
+
+LOG = """
+point 0
+delay               =  4.173621e-11 targ=  1.050070e-09 trig=  1.008333e-09
+level               =  1.8
+point 1
+delay               =  5.0e-11 targ=  1.050070e-09 trig=  1.008333e-09
+level               =  1.79
+"""
+
+
+def test_blocks_parse():
+    blocks = characterise.parse_blocks(LOG, "point", ("delay", "level"), "x.log")
+    assert blocks[1] == {"delay": 5.0e-11, "level": 1.79}
+
+
+def test_unset_measurement_fails():
+    failed = LOG.replace("level               =  1.79\n", "Error: measure  level  find(AT) : out of interval\n")
+    with pytest.raises(characterise.CharacteriseError, match="point 1: no value of level"):
+        characterise.parse_blocks(failed, "point", ("delay", "level"), "x.log")
+
+
+def test_optional_measurement_may_be_missing():
+    cut = LOG.replace("delay               =  5.0e-11 targ=  1.050070e-09 trig=  1.008333e-09\n", "")
+    blocks = characterise.parse_blocks(cut, "point", ("delay", "level"), "x.log", optional=("delay",))
+    assert blocks[1] == {"level": 1.79}
+    with pytest.raises(characterise.CharacteriseError, match="no value of delay"):
+        characterise.parse_blocks(cut, "point", ("delay", "level"), "x.log")
+
+
+@pytest.mark.parametrize("value", ["4.1x7e-11", "nan", "inf"])
+def test_garbled_measurement_fails(value):
+    with pytest.raises(characterise.CharacteriseError, match="point 0"):
+        characterise.parse_blocks(LOG.replace("4.173621e-11", value), "point", ("delay", "level"), "x.log")
+
+
+def test_measurement_printed_twice_fails():
+    twice = LOG.replace("level               =  1.8\n", "level = 1.8\nlevel = 1.7\n")
+    with pytest.raises(characterise.CharacteriseError, match="twice"):
+        characterise.parse_blocks(twice, "point", ("delay", "level"), "x.log")
+
+
+# ---------------------------------------------------------------------------
+# Refinement
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("middle, past", [(1.0205, True), (1.0195, False), (0.9803, True), (0.9808, False)])
+def test_relative_limit_just_past(middle, past):
+    # the line gives 1.0 at the midpoint; the limit is 2% of the direct value
+    assert (characterise.interpolation_ratio(0.9, 1.1, middle) > 1.0) is past
+
+
+@pytest.mark.parametrize("error, past", [(0.00099, False), (0.00101, True)])
+def test_absolute_floor_just_past(error, past):
+    # 1 ps is the larger limit for values near zero
+    assert (characterise.interpolation_ratio(0.0, 0.0, error) > 1.0) is past
+
+
+def grid_function(function):
+    def evaluate(points):
+        return {point: [function(*point)] for point in points}
+    return evaluate
+
+
+def test_straight_table_gains_nothing():
+    result, grid = characterise.refine(grid_function(lambda s, c: 0.01 + 2 * s + 30 * c), [0.01, 0.1, 1.0],
+                                       [0.001, 0.01, 0.1])
+    assert (result.added_1, result.added_2) == (0, 0)
+    assert len(grid) == 9
+
+
+def test_zero_crossing_stops_at_the_floor():
+    # cell_fall of a slow input at a small load crosses zero; the curvature gives at most
+    # 0.5 ps error at a midpoint, inside the 1 ps floor, while its relative error is huge
+    def delay(slew, load):
+        return 0.02 - 0.04 * slew + 0.008 * slew * slew + 5 * load
+
+    slews, loads = [0.01, 0.3, 0.65, 1.0, 1.5], [0.0005, 0.002]
+    result, _ = characterise.refine(grid_function(delay), slews, loads)
+    assert result.added_1 == 0 and not result.capped_1
+    assert any(abs(delay(s, 0.0005)) < 0.002 for s in [0.65, 1.0])
+    strict, _ = characterise.refine(grid_function(delay), slews, loads, floor=0.0)
+    assert strict.added_1 > 0
+
+
+def test_curved_table_reaches_the_cap():
+    result, grid = characterise.refine(grid_function(lambda s, c: math.exp(4 * s) + 100 * c * c),
+                                       [0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0], [0.0, 0.05, 0.1])
+    assert result.added_1 == characterise.MAX_ADDED and result.capped_1
+    assert result.worst_left > 1.0
+    assert len(result.index_1) == 7 + characterise.MAX_ADDED
+    assert set(grid) == {(s, c) for s in result.index_1 for c in result.index_2}
+
+
+@pytest.mark.parametrize("bend_first", [True, False])
+def test_worst_interval_is_added_first_in_both_orders(bend_first):
+    # two intervals fail, room for one: the one with the larger error is split
+    first, second = (0.5, 0.3) if bend_first else (0.3, 0.5)
+
+    def value(slew, load):
+        return (1.0 + first * max(0.0, 1.0 - abs(slew - 0.5) * 4)
+                + second * max(0.0, 1.0 - abs(slew - 1.5) * 4))
+
+    result, _ = characterise.refine(grid_function(value), [0.0, 1.0, 2.0], [0.0, 1.0], cap=1)
+    assert result.added_1 == 1 and result.capped_1
+    split = [s for s in result.index_1 if s not in (0.0, 1.0, 2.0)][0]
+    assert split == (0.5 if bend_first else 1.5)
+
+
+# ---------------------------------------------------------------------------
+# Side states
+# ---------------------------------------------------------------------------
+
+def measured(delay_rise, slew_rise=0.05, delay_fall=0.02, slew_fall=0.03):
+    return Measured(delay_rise, delay_fall, slew_rise, slew_fall, 0.01, 0.01, 0.002, 0.002)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_slowest_state_in_both_orders(order):
+    by_state = {"a": measured(0.10), "b": measured(0.12)}
+    assert flow.slowest(by_state, list(order), "rise") == "b"
+
+
+def test_tie_keeps_the_first_state():
+    by_state = {"a": measured(0.10), "b": measured(0.10)}
+    assert flow.slowest(by_state, ["b", "a"], "rise") == "b"
+
+
+def one_point_result(by_state, arc):
+    refinement = Refinement([0.1], [0.01])
+    return flow.ArcResult(arc, refinement, {Point(0.1, 0.01): by_state}, ([0.1], [0.01]), 1, 1)
+
+
+def b1_arc():
+    cell = make_cell(("A1", "A2", "B1"), "(!A1&!B1) | (!A2&!B1)")
+    return [arc for arc in cell.arcs() if arc.pin == "B1"][0]
+
+
+@pytest.mark.parametrize("slow", ["!A1&!A2", "A1&!A2"])
+def test_transition_comes_from_the_slowest_delay(slow):
+    arc = b1_arc()
+    by_state = {state.label: measured(0.10, slew_rise=0.30) for state in arc.states}
+    by_state[slow] = measured(0.15, slew_rise=0.20)
+    tables = flow.timing_tables(one_point_result(by_state, arc), [state.label for state in arc.states])
+    assert tables["cell_rise"].values == [[0.15]]
+    assert tables["rise_transition"].values == [[0.20]]
+
+
+@pytest.mark.parametrize("other, conditioned", [(0.1021, True), (0.1025, False)])
+def test_when_tables_only_where_states_differ(other, conditioned):
+    # 2% of the slowest delay 0.1045 is 2.09 ps: 0.1021 lies 2.4 ps away and 0.1025 2.0 ps
+    arc = b1_arc()
+    values = {"!A1&!A2": 0.1045, "!A1&A2": 0.1045, "A1&!A2": other}
+    by_state = {label: measured(value) for label, value in values.items()}
+    groups = flow.timing_groups(one_point_result(by_state, arc))
+    assert groups[0].when == ""
+    assert [group.when for group in groups[1:]] == (["!A1&!A2", "!A1&A2", "A1&!A2"] if conditioned else [])
+    if conditioned:
+        assert groups[3].tables["cell_rise"].values == [[other]]

@@ -31,6 +31,17 @@ ff, whose Magic styles are `ngspice()`, `ngspice(hrhc)` and `ngspice(lrlc)`. Fro
 the run that made each figure, are in `doc/results.rst`. Findings of the design review and where
 each is covered are in `doc/design_review.rst`.
 
+The drivers and receivers of the later stage timing (sky130_fd_sc_hd__inv_1, __buf_8, __a21oi_2,
+__mux2_4 and __nor3_1) are characterised by the project itself, because the kit's own tables do
+not match ngspice on the kit's netlists closely enough to time a wire against. Each cell is run on
+the kit's plain SPICE netlist with the corner's model files from `libs.tech/combined/continuous`,
+one ngspice process per arc and batch of points, over a grid that starts from the kit's 7 x 7
+index values and gains a midpoint where straight-line interpolation errs by more than 2% or 1 ps
+(at most 4 values per axis). A delay table holds the slowest side-input state that its `when`
+allows, and where the states differ by more than that limit each state gets its own conditioned
+table as well. One Liberty per corner is written under the kit header of the same corner. The
+tri-state sky130_fd_sc_hd__ebufn_2 is not characterised yet.
+
 ## Set-up and use
 
 On a fresh machine with the tools below, these two commands are the whole set-up. Each builds
@@ -38,6 +49,10 @@ the virtual environment `.venv` first if it is missing.
 
     make run     # extract, fit and report at tt, ss and ff; writes build/
     make test    # the pytest tests
+
+`make run` runs two stages, `rc` (use case 1) and `cells` (characterisation and Liberty), and
+`python -m enfringe.cli run --stage cells` runs one alone. Each prints its progress as jobs done
+of the total with the elapsed time.
 
 The field solver solves every family at tt and the four two-plane families at ss and ff. Over one
 plane the solver's dielectric is a single permittivity, so a solve at ss or ff is the tt solve
@@ -81,6 +96,12 @@ written families of either model (`extractor` is `magic` or, at tt, `solver`), e
 | `build/plots/tt/` | c_ground and c_couple_1 against line position and bus width, c_couple_k against k |
 | `build/plots/CORNER/heldout_errors.png` | held-out error histogram |
 | `build/report_CORNER.md` | short run report with the misses by structure name |
+| `build/cells/CORNER/CELL.json` | characterised tables of one cell (ns, pF, pJ, nW), read by the Liberty writer |
+| `build/cells/CORNER/grid.csv` | grid size of each arc after refinement, values added per axis, any cap reached, job time |
+| `build/cells/CORNER/run/` | decks and logs of every ngspice run, one folder per arc and batch |
+| `build/lib/CORNER/enfringe_sky130_fd_sc_hd__CORNER.lib` | Liberty of the corner, without the cells left out in `signoff/pending` |
+| `build/lib_all/CORNER/` | the same library with every characterised cell, for measuring a left-out cell again |
+| `build/sample/sky130_fd_sc_hd__inv_1__tt.lib` | the library of inv_1 at tt, twin of the committed `lib/` sample |
 | `build/run_times.csv` | wall time of each stage of the run |
 
 `python -m enfringe.doctables build` prints the summary tables of `doc/results.rst` from a build.
@@ -94,6 +115,24 @@ A 2D solve has no line end, so the solver's end terms are zero.
 after `make run`. Its last line decides, and only SIGNOFF PASS is signed off. What is not met
 or not built yet is listed in `signoff/pending`, which CI prints.
 
+signoff reads each corner's Liberty in OpenSTA and Yosys, simulates the cells' logic, arcs,
+capacitance, leakage and energy again in ngspice, and compares the tables with the kit's. A cell
+whose median error against the kit's tables of a corner exceeds the specification's 25% for plain
+netlists is left out of that corner's Liberty and listed in `signoff/pending` under signoff's
+own key, `enfringe:liberty:CELL/CORNER/present`, with its measured median. `make run` reads these
+rows and leaves the cell out. CI accepts SIGNOFF OPEN only where every row of the project's
+signoff keys is such a leave-out row with its measured error or starts with 'tool:'. The median
+of each cell is measured on the library of every cell:
+
+    python -m enfringe.cli liberty --every-cell
+    signoff run signoff/enfringe.toml --only reference
+    python -m enfringe.cli cell-medians build/signoff/enfringe
+    python -m enfringe.cli liberty
+
+The bench `yosys_map` maps a small combinational design onto each corner's Liberty with a techmap
+built from the cells at hand (`enfringe/prove/`), and proves the mapped netlist equal to the
+design through the Liberty's own functions.
+
 ## Tools
 
 The project needs the following tools on PATH, with the sky130A PDK under `$PDK_ROOT`.
@@ -101,11 +140,11 @@ The project needs the following tools on PATH, with the sky130A PDK under `$PDK_
 | tool | use |
 |------|-----|
 | Magic 8.3 | drawing and extracting the buses |
-| ngspice (45) | delay runs of the recomputed figures |
+| ngspice (45) | characterisation of the cells, delay runs of the recomputed figures |
 | OpenROAD (`openroad`) | an OpenRCX run that shows how the kit's rules tables are read, and reading the written `set_layer_rc` files (tests) |
 | OpenROAD-flow-scripts (`$FLOW_HOME`) | the sky130hd platform's `setRC.tcl`, which the written layer RC is compared with |
 | OpenSTA (`sta`) | stage timing of later use cases |
-| Yosys | mapping with the written Liberty of later use cases |
+| Yosys | mapping the sample design onto each written Liberty, and its equivalence proof |
 | `signoff` | the project's sign-off |
 | Python 3.11 or newer | numpy, scipy, pandas, matplotlib, networkx and pytest, installed by the Makefile |
 
