@@ -6,6 +6,9 @@ PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 
+# CI passes --solver-scope ci, which solves a fixed list of families only
+RUN_ARGS ?=
+
 .PHONY: run test signoff clean
 
 $(VENV)/.ready: pyproject.toml
@@ -15,7 +18,7 @@ $(VENV)/.ready: pyproject.toml
 	touch $@
 
 run: $(VENV)/.ready
-	$(PY) -m enfringe.cli run
+	$(PY) -m enfringe.cli run $(RUN_ARGS)
 
 test: $(VENV)/.ready
 	$(PY) -m pytest -q

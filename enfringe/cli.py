@@ -13,7 +13,7 @@ from enfringe import kit as kit_module
 from enfringe import pending
 from enfringe.cells import flow as cells_flow
 from enfringe.cells import medians
-from enfringe.rc import compare, flow, solver, solver_flow
+from enfringe.rc import compare, flow, solver, solver_flow, structures
 
 STAGES = ("rc", "cells")
 
@@ -23,7 +23,8 @@ def command_run(args):
     kit = kit_module.load(args.kit)
     stages = args.stage or STAGES
     if "rc" in stages:
-        results = flow.run(kit, args.build, args.jobs)
+        scope = structures.ci_solver_families() if args.solver_scope == "ci" else None
+        results = flow.run(kit, args.build, args.jobs, scope)
         for corner, summary in results.items():
             for _, row in summary.iterrows():
                 state = "written" if row["written"] else "left out"
@@ -131,6 +132,8 @@ def main(argv=None):
     run.add_argument("--jobs", type=int, default=None, help="worker count (default: the cores)")
     run.add_argument("--stage", action="append", choices=STAGES, help="run only this stage (repeatable)")
     run.add_argument("--pending", default="signoff/pending", help="open items, whose leave-out rows are obeyed")
+    run.add_argument("--solver-scope", choices=("all", "ci"), default="all",
+                     help="families the field solver takes: all, or CI's fixed list")
     run.set_defaults(handler=command_run)
 
     writer = commands.add_parser("liberty", help="write the Liberty files again from build/cells")

@@ -21,7 +21,6 @@ from enfringe.write import liberty
 CORNERS = ("tt", "ss", "ff")
 
 
-
 class CellFlowError(Exception):
     pass
 

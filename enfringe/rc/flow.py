@@ -46,15 +46,17 @@ def run_extract(kit, build, corner, families, workers=None):
     return table, per_length
 
 
-def solver_families(families, corner):
+def solver_families(families, corner, scope=None):
     """Families solved at a corner: every one at the reference corner, two-plane ones elsewhere.
 
     Over one plane the dielectric is one permittivity, so another corner's solve is
-    the reference solve times a constant and its settling counts are the same.
+    the reference solve times a constant and its settling counts are the same. A scope
+    (a list of families) keeps only those, as CI does.
     """
+    chosen = [family for family in families if scope is None or family in scope]
     if corner == REFERENCE_CORNER:
-        return list(families)
-    return [family for family in families if family.upper]
+        return chosen
+    return [family for family in chosen if family.upper]
 
 
 def solver_structures(kit, families, corner):
@@ -227,8 +229,9 @@ class StageClock:
         pd.DataFrame(self.rows).to_csv(path, index=False, float_format="%.1f")
 
 
-def run(kit, build="build", workers=None):
-    """Every family at every corner, and the field solver as solver_families says."""
+def run(kit, build="build", workers=None, solver_scope=None):
+    """Every family at every corner, and the field solver as solver_families says;
+    solver_scope, a list of families, narrows the solver, its model and its checks."""
     build = Path(build)
     if CORNERS[0] != REFERENCE_CORNER:
         raise FlowError(f"the solver checks run at {REFERENCE_CORNER}, which must come first")
@@ -254,7 +257,7 @@ def run(kit, build="build", workers=None):
         kit_rules.to_csv(out / "kit_rules.csv", index=False, float_format="%.6g")
         clock.mark(corner, "set_layer_rc and kit rules")
 
-        solved_families = solver_families(families, corner)
+        solved_families = solver_families(families, corner, solver_scope)
         solved = {}
         solver_per_length = run_solver(kit, build, corner, solver_structures(kit, solved_families, corner), workers,
                                        solved)
@@ -264,10 +267,11 @@ def run(kit, build="build", workers=None):
         endless.to_csv(build / "solver" / corner / "endless_bus.csv", index=False, float_format="%.8g")
         clock.mark(corner, "field solver, endless bus")
         if corner == REFERENCE_CORNER:
-            accuracy = solver.accuracy(families, kit, corner, workers, solved)
+            accuracy = solver.accuracy(solved_families, kit, corner, workers, solved)
             accuracy.to_csv(build / "solver" / corner / "accuracy.csv", index=False, float_format="%.6g")
             clock.mark(corner, "field solver, grid and box checks")
-            solver_models = run_solver_model(kit, build, corner, families, solver_per_length, endless, out, workers)
+            solver_models = run_solver_model(kit, build, corner, solved_families, solver_per_length, endless, out,
+                                             workers)
             clock.mark(corner, "neighbourhood model, nearest-neighbour forms")
 
         extractors = {"magic": per_length[per_length["corner"] == corner], "solver": solver_per_length}
@@ -280,7 +284,7 @@ def run(kit, build="build", workers=None):
         if corner == REFERENCE_CORNER:
             reference_settling = solved
         else:
-            solved_names = {f.name for f in solver_families(families, corner)}
+            solved_names = {f.name for f in solver_families(families, corner, solver_scope)}
             solved = pd.concat([solved, reference_settling[~reference_settling["family"].isin(solved_names)]])
         settling = pd.concat([settle.settling_table(extractors["magic"], "magic"), solved])
         settling.insert(1, "corner", corner)
@@ -293,7 +297,8 @@ def run(kit, build="build", workers=None):
         if corner == REFERENCE_CORNER:
             three_way = compare.three_way(kit, extractors, structures.Family("met2", "met1"))
             three_way.to_csv(out / "three_way.csv", index=False, float_format="%.6g")
-        plots = write_plots(kit, build, corner, families, extractors, limits, heldout)
+        plots = write_plots(kit, build, corner, solved_families if corner == REFERENCE_CORNER else families,
+                            extractors, limits, heldout)
         write_report(build, corner, summary, heldout, settling, accuracy, three_way, plots, left_out)
         if corner == REFERENCE_CORNER:
             append_solver_report(build, corner, out, agreement)

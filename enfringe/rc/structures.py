@@ -32,6 +32,9 @@ HALO_COUNTS = (3, 6)
 # The three met2 families of the first structures, solved at both widths
 MET2_FAMILIES = (("met2", SUBSTRATE, None), ("met2", "met1", None), ("met2", "met1", "met3"))
 
+# solved in CI beside the met2 and two-plane families
+CI_SOLVER_EXTRA = "li1_over_sub"
+
 # Field-solver sets. Fit spacings double from the min spacing while inside the halo.
 # Held-out spacings lie halfway between two fit spacings on a log scale, one of them
 # in the last interval, or past the widest fit spacing towards the lone line; the met2
@@ -131,6 +134,13 @@ class Structure:
 
 def met2_families():
     return [Family(*spec) for spec in MET2_FAMILIES]
+
+
+def ci_solver_families():
+    """Families the field solver takes in CI, the same on every run: the met2 families,
+    every two-plane family, and li1 over substrate. CI runs past 50 minutes otherwise."""
+    return [family for family in kit_families()
+            if family in met2_families() or family.upper or family.name == CI_SOLVER_EXTRA]
 
 
 def kit_families():
