@@ -691,7 +691,7 @@ the decks, and each fix was measured again the same way.
      - Points change the devices with ``alter`` (the input's PWL vector, the load capacitor and
        the side inputs' sources), which needs no reset. A point gave the same delay as a fresh
        deck to every printed digit.
-     - The characterisation time in the budget (results, section 15).
+     - The characterisation time in the budget (results, sections 14 and 15.5).
    * - DR58
      - medium
      - The first energy took leakage off as the supply current at each window's end times the
@@ -724,3 +724,16 @@ the decks, and each fix was measured again the same way.
        first, so nor3_1 and a21oi_2 get three distinct inputs.
      - ``tests/test_mapping.py`` (every library with one cell removed maps and proves, a
        nor3_1 function that ignores any one pin fails the proof).
+   * - DR61
+     - medium
+     - With the cells added, ``.ci/run`` on a clean clone of ``fbc5d26`` took 53.7 minutes on 2
+       cores, past the 50 at which the plan has CI sample the solver's tt sweep.
+     - CI gives the field solver its fixed list of seven families (met2 over substrate and over
+       met1, the four two-plane families, li1 over substrate), each solved, checked and modelled
+       as in a full run. A user's ``make run`` solves all 25. The run report of such a run
+       names the families the solver took, so a sampled report says so (the reviewer's R5 of
+       section 5).
+     - ``tests/test_structures.py`` (the list, and the families solved per corner with it);
+       ``tests/test_flow.py`` (the report's line with and without the list);
+       ``.ci/run`` on a clean clone of ``16aad48``: 39.3 minutes (results, section 14).
+

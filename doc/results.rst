@@ -1,11 +1,11 @@
 ..
    ---------------------------------------------------------------------------
-   results.rst: use case 1 figures and the runs that made them
+   results.rst: figures of the models and the runs that made them
    ---------------------------------------------------------------------------
 
-=====================================
-Use case 1: the sky130A routing stack
-=====================================
+====================================================
+Results: the sky130A routing stack and the cells
+====================================================
 
 1. Method
 =========
@@ -39,7 +39,8 @@ Every figure below was made by the commands named with it, on a clean clone of c
 ``50eac16`` with an empty HOME, on 2 cores (``taskset -c 0,1``), by ``.ci/run``. Its ``make run``
 wrote ``build/``, and ``signoff run signoff/enfringe.toml`` wrote
 ``build/signoff/enfringe/report.json``. The summary tables were printed from that build by
-``python -m enfringe.doctables build``.
+``python -m enfringe.doctables build``. Sections 14 and 15 name the later runs that made their
+figures.
 
 2. Held-out errors
 ==================
@@ -2291,11 +2292,12 @@ corner on every layer (section 4).
 14. Run times
 =============
 
-The run times below were measured on 2 cores (``taskset -c 0,1``) on the clean clone of section 1
-(``build/run_times.csv`` and the CI log). Nothing is sampled: CI runs the same full ``make run``
-as a user does.
+The run times below were measured on 2 cores (``taskset -c 0,1``) on clean clones with an empty
+HOME (``build/run_times.csv`` and the CI log). The first table is the full ``make run`` of use
+case 1 on the clean clone of section 1, before the cells were added; a user's ``make run`` still
+solves every family in the same way.
 
-Stages of the run on 2 cores:
+Stages of the full run of use case 1 on 2 cores (commit ``50eac16``):
 
 .. list-table::
    :header-rows: 1
@@ -2367,7 +2369,13 @@ Stages of the run on 2 cores:
      - whole run
      - 1910
 
-The steps of the CI run are given below. The virtual environment was built by its first step.
+With the cells added, ``.ci/run`` on a clean clone of commit ``fbc5d26`` took 3,221 s (53.7
+minutes), 2,556 s of it ``make run`` (1,958 s for use case 1 and about 600 s for the cells) and
+485 s ``signoff run``. That passed the 50 minutes past which CI samples the tt sweep, so CI now
+gives the field solver its fixed list of seven families (the three met2 families, the four
+two-plane families and li1 over substrate, ``--solver-scope ci``), each solved, checked and
+modelled as in a full run. The steps of that CI run, on a clean clone of commit ``16aad48``, are
+given below. The virtual environment was built by its first step.
 
 .. list-table::
    :header-rows: 1
@@ -2376,23 +2384,313 @@ The steps of the CI run are given below. The virtual environment was built by it
      - work
      - time
    * - ``make test`` (with the venv build)
-     - pip install, 488 tests and one listed miss
-     - 108 s
-   * - ``make run``
-     - 25 families at three corners: Magic, fit, ``set_layer_rc``, kit rules; field solver, neighbourhood
-       model and nearest-neighbour forms at tt; two-plane solver fit sets at ss and ff; plots
-     - 1,912 s
+     - pip install, 605 tests and one listed miss
+     - 170 s
+   * - ``make run``, use case 1
+     - 25 families at three corners: Magic, fit, ``set_layer_rc``, kit rules; field solver,
+       neighbourhood model and nearest-neighbour forms of the seven CI families at tt; two-plane
+       solver fit sets at ss and ff; plots
+     - 1,062 s
+   * - ``make run``, cells
+     - characterisation of five cells at three corners, Liberty writing
+     - 586 s
    * - ``signoff run signoff/enfringe.toml``
-     - ``fit``, ``solver`` and ``kit_rc`` benches, ``recompute`` bench at three corners
-     - 355 s
+     - ``liberty``, ``logic``, ``arcs`` and ``reference`` on the written libraries; ``fit``,
+       ``solver``, ``kit_rc`` and ``yosys_map`` benches, ``recompute`` bench at three corners
+     - 531 s
    * - ``.ci/run``
      - all of the above and the open-items check
-     - 2,378 s
+     - 2,355 s
 
-The field solver still takes most of the run: at tt the fit and held-out buses (1,548 buses) and
-the grid and box checks (317 cases, whose production solves are taken from the series). The
-specification's limit on a CI run is 60 minutes, and the project samples the tt sweep too once
-a run takes more than 50. The run stays under that with 10.4 minutes to spare. The
-characterisation, stage and crosstalk benches of later issues will not all fit in that margin, so
-the solver's time must come down further, or CI must sample the tt sweep. A mirror (even and
-odd) split of each symmetric bus is not built.
+The run stays 20.7 minutes under the specification's 60. In that CI run the solver gates judge
+the written families of the seven: ``solver_ground_unseen`` 0.524524% and
+``solver_coupling_unseen`` 2.68697%, against 1.08831% and 3.39337% over the 17 written families
+of the full run; ``solver_pitch_error`` is the same 0.498556% and ``solver_box_error`` 0.166379%.
+The stage and crosstalk benches of later issues must fit in the remaining time. A mirror (even
+and odd) split of each symmetric bus is not built.
+
+15. Driver and receiver cells
+=============================
+
+15.1 Method
+-----------
+
+The five combinational cells sky130_fd_sc_hd__inv_1, __buf_8, __a21oi_2, __mux2_4 and __nor3_1
+are characterised at tt, ss and ff on the kit's plain SPICE netlists, with the corner's device
+models from ``libs.tech/combined/continuous`` (the fet files of the corner's process, and the
+resistor and capacitor parameters of its RC setting). Thresholds, slew derating and the driver
+waveform are read from the kit Liberty header of the same corner. The header declares a straight
+ramp whose 20% to 80% time is the table's transition, so every input edge is a linear ramp of
+full swing over the transition divided by 0.6.
+
+Arcs and side states come from the Liberty function of each cell. An input's side states are the
+vectors of the other inputs in which that input alone sets the output, and each state carries
+the sense it gives. The arcs are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arc
+     - side states
+   * - inv_1
+     - A to Y, negative unate
+     - none
+   * - buf_8
+     - A to X, positive unate
+     - none
+   * - a21oi_2
+     - A1, A2 to Y, negative unate
+     - one each (A2 & !B1, A1 & !B1)
+   * - a21oi_2
+     - B1 to Y, negative unate
+     - !A1 & !A2, !A1 & A2, A1 & !A2
+   * - mux2_4
+     - A0 (A1) to X, positive unate
+     - !S with the other data input low and high
+   * - mux2_4
+     - S to X, positive unate when !A0 & A1, negative unate when A0 & !A1
+     - one per sense, written as that group's ``when``
+   * - nor3_1
+     - A, B, C to Y, negative unate
+     - the other two low
+
+One ngspice process runs a batch of points of one arc at one corner, with every side state,
+changing the input ramp, the load and the side inputs with ``alter`` between points (design
+review DR57). Each input edge is its own transient from the operating point. A first pass with a
+generous window finds each point's delays and output transitions, and the pass whose values are
+kept sizes each edge's window from them (the ramp, the delay and five output transitions) and
+caps the time step at an eighth of that edge's output transition, or a sixteenth where the input
+ramp is shorter than 25 output transitions (DR56). A window whose output is not within 0.2% of
+its rail at the end is run again twice as long.
+
+The grid of each arc starts from the kit's 7 x 7 index values of that arc. A midpoint of an
+interval is run on every value of the other axis, and where straight-line interpolation misses
+it by more than 2% or 1 ps, whichever is larger, in any delay or transition of any side state,
+the midpoint is added. Each axis gains at most four values, the worst intervals first, and the
+halves of an added interval are checked in the next round.
+
+A delay table of a timing group holds, at each point, the slowest side state that its ``when``
+allows, and its transition table the transition of that same state. Where some state lies
+further from the slowest than the 2% or 1 ps limit, each state gets a conditioned group of its
+own beside the unconditioned one. Internal energy is the supply's charge times vdd, less the
+static leakage of the vector the window ends in, and on a rising output less the load's
+C vdd^2; it is the mean over the side states. Input capacitance is the charge drawn from the
+input source over its swing, at the middle point of the kit grid. Leakage is the supply current
+of every input vector from an operating point, and ``cell_leakage_power`` is their mean. The
+same runs check each output level against the function within 10% of the rail.
+
+15.2 Results
+------------
+
+The figures below come from ``.ci/run`` on a clean clone of commit ``16aad48`` with an empty
+HOME, on 2 cores (section 14): ``build/cells/CORNER/grid.csv`` for the grids and job times, and
+signoff's ``build/signoff/enfringe/report.json`` for its ``arcs`` items and its reference tables.
+The medians against the kit's tables were taken from signoff's reference tables by
+``python -m enfringe.cli cell-medians``. The medians with every cell, buf_8 at ss among them, were
+measured on the same build afterwards with ``python -m enfringe.cli liberty --every-cell`` and
+``signoff run signoff/enfringe.toml --only reference``.
+
+Cells at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - grid after refinement (slew x load)
+     - largest midpoint error left (times the limit)
+     - job time (s)
+     - arcs items passed
+     - median against the kit (%)
+   * - tt
+     - inv_1
+     - A 11 x 11 (cap)
+     - 1.61
+     - 4
+     - 13 of 13
+     - 11.1
+   * - tt
+     - buf_8
+     - A 11 x 11
+     - 
+     - 40
+     - 13 of 13
+     - 15.3
+   * - tt
+     - a21oi_2
+     - A1 11 x 10, A2 11 x 10, B1 11 x 11 (cap)
+     - 1.40
+     - 83
+     - 56 of 56
+     - 7.4
+   * - tt
+     - mux2_4
+     - A0 10 x 8, A1 10 x 8, S 9 x 7
+     - 
+     - 159
+     - 71 of 71
+     - 10.6
+   * - tt
+     - nor3_1
+     - A 11 x 9, B 11 x 10, C 11 x 11 (cap)
+     - 1.19
+     - 39
+     - 32 of 32
+     - 9.8
+   * - ss
+     - inv_1
+     - A 11 x 11 (cap)
+     - 2.12
+     - 7
+     - 19 of 19
+     - 18.4
+   * - ss
+     - buf_8
+     - A 11 x 11 (cap)
+     - 1.10
+     - 56
+     - left out
+     - left out
+   * - ss
+     - a21oi_2
+     - A1 11 x 11 (cap), A2 11 x 11, B1 11 x 11 (cap)
+     - 1.87
+     - 80
+     - 68 of 68
+     - 18.2
+   * - ss
+     - mux2_4
+     - A0 10 x 10, A1 10 x 10, S 9 x 7
+     - 
+     - 204
+     - 72 of 72
+     - 23.1
+   * - ss
+     - nor3_1
+     - A 11 x 10 (cap), B 11 x 11 (cap), C 11 x 11 (cap)
+     - 1.62
+     - 41
+     - 32 of 32
+     - 17.2
+   * - ff
+     - inv_1
+     - A 11 x 11 (cap)
+     - 1.93
+     - 7
+     - 13 of 13
+     - 14.5
+   * - ff
+     - buf_8
+     - A 11 x 11 (cap)
+     - 1.49
+     - 64
+     - 13 of 13
+     - 8.8
+   * - ff
+     - a21oi_2
+     - A1 11 x 11, A2 11 x 11, B1 11 x 11 (cap)
+     - 1.32
+     - 100
+     - 56 of 56
+     - 11.2
+   * - ff
+     - mux2_4
+     - A0 10 x 10, A1 10 x 10, S 9 x 7
+     - 
+     - 234
+     - 72 of 72
+     - 8.2
+   * - ff
+     - nor3_1
+     - A 11 x 11, B 11 x 11, C 11 x 11
+     - 
+     - 40
+     - 32 of 32
+     - 12.8
+
+signoff read every written library in OpenSTA and Yosys with no warning (``liberty``, 54 of 55
+items; the one open item is buf_8 at ss), simulated every cell's logic at every corner
+(``logic``, 14 of 14) and passed every ``arcs`` item (562 of 562), which covers delay and
+transition on and between grid points, pin capacitance, three leakage states and the rise plus
+fall energy of each pin. Its ``reference`` check gives the corner medians below, against the
+specification's 25% for plain netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - median against the kit's tables (%), written cells
+     - with every cell
+   * - tt
+     - 9.74
+     - 9.74
+   * - ss
+     - 20.89
+     - 21.41
+   * - ff
+     - 9.96
+     - 9.96
+
+buf_8 at ss is left out of the ss Liberty. Its own median is 26.80% over 484 delay and slew
+points, because ngspice on the kit netlist is faster than the kit's ss_100C_1v60 tables. It
+stands in ``signoff/pending`` under ``enfringe:liberty:sky130_fd_sc_hd__buf_8/ss/present`` with
+that figure. Every other cell is within 25% at every corner, the largest being mux2_4 at ss
+(23.1%).
+
+Refinement reached its cap of four values on one axis or both for the arcs marked (cap). The
+largest error left at a checked midpoint that was not added is 2.1 times the 2% or 1 ps limit
+(inv_1 at ss), so interpolation there may err by about 4%. signoff's checks between grid points
+passed on every table.
+
+15.3 Second decks
+-----------------
+
+The figures that signoff compares only within a factor of 1.35 are compared more tightly by
+``tests/test_cells_ngspice.py`` with decks of their own (``tests/cases/single_edge.sp``, one input
+edge with a long window at a fixed 0.1 ps step, and ``tests/cases/lone_device.sp``), on inv_1 and
+a21oi_2 at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - second deck
+     - bound
+   * - cell_fall and fall_transition at a refined slew of inv_1
+     - one rising input edge
+     - 1% or 1 ps
+   * - rise_power and fall_power of inv_1 at 0.6 ns, 50 fF
+     - one input edge each; supply energy less leakage and, on the rising output, C vdd^2
+     - 3% or 0.2 fJ
+   * - rise and fall capacitance of inv_1's A
+     - charge of one input edge over vdd
+     - 2%
+   * - leakage of inv_1 with A high and with A low
+     - the off pull-up and the off pull-down transistor alone, with the supply across it
+     - 10%
+   * - cell_rise of a21oi_2 from B1 when !A1 & A2
+     - one falling B1 edge with A1 low and A2 high
+     - 1% or 1 ps
+
+The two energies of inv_1 have opposite signs at that point, and the two leakage states differ
+by 70%, so a swapped edge or state fails these tests.
+
+15.4 Mapping
+------------
+
+The bench ``yosys_map`` maps a small combinational design (two- and three-input functions, an
+exclusive-or and a multiplexer) onto each corner's Liberty in Yosys, with a techmap that builds
+Yosys's gates from the cells the library holds, and proves the mapped netlist equal to the design
+through the Liberty's own functions. The design maps to 12 cells at tt and ff (5 mux2_4, 3 nor3_1,
+2 a21oi_2, 1 inv_1, 1 buf_8) and to 13 at ss, where the buffer is built from two inv_1. No cell
+is unmapped and the proof holds at every corner.
+
+15.5 Run time
+-------------
+
+The characterisation runs as one pool of jobs for the three corners. In the run of section 15.2
+the job times of one core add up to 326 s at tt, 388 s at ss and 444 s at ff (``grid.csv``), and
+the stage took 585 s of wall time on 2 cores. mux2_4 takes about half of it (159, 204 and 234 s),
+because its output edges are fast against its delay and so need many time steps.
+

@@ -385,11 +385,14 @@ def cells_table(build):
             items = [item for item in checks["arcs"]["items"] if item["name"].startswith(f"{cell}/{corner}/")]
             passed = sum(item["status"] == "pass" for item in items)
             median = medians_table[(medians_table["corner"] == corner) & (medians_table["cell"] == cell)]
-            rows.append([corner, cell.removeprefix("sky130_fd_sc_hd__"), sizes, f"{group['seconds'].sum():.0f}",
+            left = group["worst_left"].max()
+            rows.append([corner, cell.removeprefix("sky130_fd_sc_hd__"), sizes, f"{left:.2f}" if left else "",
+                         f"{group['seconds'].sum():.0f}",
                          f"{passed} of {len(items)}" if items else "left out",
                          f"{median['median_pct'].iloc[0]:.1f}" if len(median) else "left out"])
-    return list_table(["corner", "cell", "grid after refinement (slew x load)", "job time (s)", "arcs items passed",
-                       "median against the kit (%)"], rows, "Cells at each corner:")
+    return list_table(["corner", "cell", "grid after refinement (slew x load)", "largest midpoint error left "
+                       "(times the limit)", "job time (s)", "arcs items passed", "median against the kit (%)"],
+                      rows, "Cells at each corner:")
 
 
 def _report(folder):

@@ -274,3 +274,44 @@ def test_when_tables_only_where_states_differ(other, conditioned):
     assert [group.when for group in groups[1:]] == (["!A1&!A2", "!A1&A2", "A1&!A2"] if conditioned else [])
     if conditioned:
         assert groups[3].tables["cell_rise"].values == [[other]]
+
+
+# ---------------------------------------------------------------------------
+# Window sizing
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_rough_bounds_take_the_largest_and_least_in_both_orders(order):
+    values = [measured(0.10, slew_rise=0.30, delay_fall=0.04, slew_fall=0.02),
+              measured(0.20, slew_rise=0.10, delay_fall=0.03, slew_fall=0.05)]
+    rough = characterise.Rough.of(values if order == 0 else values[::-1])
+    assert rough.delay == {"rise": 0.20, "fall": 0.04}
+    assert rough.slowest == {"rise": 0.30, "fall": 0.05}
+    assert rough.fastest == {"rise": 0.10, "fall": 0.02}
+
+
+def test_new_points_are_bounded_by_their_neighbours():
+    store = {Point(s, c): {"always": measured(s + c)} for s in (0.1, 0.3) for c in (0.01, 0.03)}
+    middle = flow.bounds(store, [Point(0.2, 0.02), Point(0.1, 0.02), Point(0.5, 0.05)])
+    assert middle[Point(0.2, 0.02)]["always"].delay["rise"] == pytest.approx(0.33)
+    assert middle[Point(0.1, 0.02)]["always"].delay["rise"] == pytest.approx(0.13)
+    assert middle[Point(0.5, 0.05)]["always"].delay["rise"] == pytest.approx(0.33)
+
+
+def runner(ramp_per_slew=1 / 0.6):
+    conditions = characterise.Conditions("tt", "tt", "typ", 1.8, 25.0, 0.5, 0.5, 0.2, 0.8, ramp_per_slew)
+    arc = make_cell(("A",), "!A").arcs()[0]
+    return characterise.ArcRunner(None, arc, conditions, None, None, None, 0.1, {}), arc.states[0]
+
+
+@pytest.mark.parametrize("slew, step_share", [(0.03, 16), (3.0, 8)])
+def test_step_is_finer_under_a_short_ramp(slew, step_share):
+    # a 0.1 ns output edge: a 50 ps ramp is shorter than 25 of them, a 5 ns ramp is not
+    run, state = runner()
+    rough = characterise.Rough({"rise": 1.2, "fall": 1.0}, {"rise": 0.1, "fall": 0.1}, {"rise": 0.1, "fall": 0.1})
+    window = run.second_window(Point(slew, 0.01), rough, state, 0)
+    ramp = slew / 0.6 * 1e-9
+    assert window.first == pytest.approx(ramp + 1.0e-9 + 5 * 0.1e-9 + characterise.MARGIN)
+    assert window.second == pytest.approx(ramp + 1.2e-9 + 5 * 0.1e-9 + characterise.MARGIN)
+    assert window.first_step == pytest.approx(0.1e-9 / step_share)
+    assert run.second_window(Point(slew, 0.01), rough, state, 1).first == pytest.approx(2 * window.first)

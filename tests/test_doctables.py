@@ -2,6 +2,8 @@
 # test_doctables.py: heights and error bands of the results tables
 # ---------------------------------------------------------------------------
 
+import json
+
 import pandas as pd
 import pytest
 
@@ -97,3 +99,34 @@ def test_missing_model_files_fail(tmp_path):
                      doctables.couple_ratio_table):
         with pytest.raises(doctables.TableError, match="missing"):
             function(None, tmp_path) if function is doctables.solver_heldout_table else function(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Cells table
+# ---------------------------------------------------------------------------
+
+def write_cells_build(folder, checks):
+    report = folder / "signoff" / "enfringe"
+    (report / "models").mkdir(parents=True)
+    (report / "report.json").write_text(json.dumps({"checks": checks}))
+    for corner in doctables.CORNERS:
+        (report / "models" / f"reference.{corner}.csv").write_text(
+            "cell,arc,timing_type,table,index,own_ps,kit_ps\nsky130_fd_sc_hd__inv_1,A-Y,c,cell_rise,0 0,110,100\n")
+        grid = folder / "cells" / corner / "grid.csv"
+        grid.parent.mkdir(parents=True)
+        grid.write_text("corner,cell,pin,index_1,index_2,added_1,added_2,capped_1,capped_2,worst_left,checked,"
+                        f"runs,points,seconds\n{corner},sky130_fd_sc_hd__inv_1,A,11,11,4,4,False,True,1.6,84,5,214,4.1\n")
+
+
+def test_cells_table_counts_arcs_items(tmp_path):
+    items = [{"name": "sky130_fd_sc_hd__inv_1/tt/delay/A-Y/rise", "status": "pass"},
+             {"name": "sky130_fd_sc_hd__inv_1/tt/slew/A-Y/rise", "status": "fail"}]
+    write_cells_build(tmp_path, {"arcs": {"items": items}})
+    text = doctables.cells_table(tmp_path)
+    assert "1 of 2" in text and "A 11 x 11 (cap)" in text and "10.0" in text
+
+
+def test_cells_table_without_arcs_check_fails(tmp_path):
+    write_cells_build(tmp_path, {"liberty": {"items": []}})
+    with pytest.raises(doctables.TableError, match="no arcs check"):
+        doctables.cells_table(tmp_path)

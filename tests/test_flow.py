@@ -110,3 +110,17 @@ def test_corner_order_needs_every_corner(tmp_path, kit):
     write_corner_models(tmp_path, {"tt": 0.134, "ss": 0.15})
     with pytest.raises(fit.FitError, match="missing"):
         flow.corner_order(kit, tmp_path, [NEAR])
+
+
+@pytest.mark.parametrize("scope", [None, structures.ci_solver_families()])
+def test_report_says_when_the_solver_took_the_ci_list(tmp_path, scope):
+    out = tmp_path / "model" / "tt"
+    out.mkdir(parents=True)
+    pd.DataFrame([{"family": "met2_over_met1", "ground_unseen_worst_pct": 0.4, "coupling_unseen_worst_pct": 1.0,
+                   "coupling_worst": "c_couple_1", "written": True}]).to_csv(out / "solver_summary.csv", index=False)
+    pd.DataFrame([{"family": "met2_over_met1", "position": "middle", "ground_worst_pct": 6.5,
+                   "coupling_worst_pct": 20.0}]).to_csv(out / "nearest_by_position.csv", index=False)
+    (tmp_path / "report_tt.md").write_text("# Use case 1, corner tt\n")
+    flow.append_solver_report(tmp_path, "tt", out, pd.DataFrame({"agree": [True]}), scope)
+    text = (tmp_path / "report_tt.md").read_text()
+    assert ("7 of the 25 families" in text) is (scope is not None)

@@ -301,7 +301,7 @@ def run(kit, build="build", workers=None, solver_scope=None):
                             extractors, limits, heldout)
         write_report(build, corner, summary, heldout, settling, accuracy, three_way, plots, left_out)
         if corner == REFERENCE_CORNER:
-            append_solver_report(build, corner, out, agreement)
+            append_solver_report(build, corner, out, agreement, solver_scope)
         clock.mark(corner, "settling, comparison, plots and report")
         results[corner] = summary
     corner_order(kit, build, families).to_csv(build / "model" / "corner_order.csv", index=False,
@@ -428,14 +428,18 @@ def write_report(build, corner, summary, heldout, settling, accuracy, three_way,
     (Path(build) / f"report_{corner}.md").write_text("\n".join(lines))
 
 
-def append_solver_report(build, corner, out, agreement):
+def append_solver_report(build, corner, out, agreement, scope=None):
     """Neighbourhood model section of the report, from the files the stage wrote."""
     summary = pd.read_csv(out / "solver_summary.csv")
     nearest_table = pd.read_csv(out / "nearest_by_position.csv")
-    lines = ["", f"## Neighbourhood model against the field solver, {corner}", "",
-             f"Held-out worst errors by family (percent of the solver; limit {solver_flow.UNSEEN_LIMIT_PCT:g}%):", "",
-             report.markdown_table(summary[["family", "ground_unseen_worst_pct", "coupling_unseen_worst_pct",
-                                            "coupling_worst", "written"]]), ""]
+    lines = ["", f"## Neighbourhood model against the field solver, {corner}", ""]
+    if scope is not None:
+        lines += [f"This run gave the field solver {len(scope)} of the {len(structures.kit_families())} families "
+                  f"({', '.join(family.name for family in scope)}). The others are absent from its neighbourhood "
+                  "model, its solver figures and its solver settling counts.", ""]
+    lines += [f"Held-out worst errors by family (percent of the solver; limit {solver_flow.UNSEEN_LIMIT_PCT:g}%):", "",
+              report.markdown_table(summary[["family", "ground_unseen_worst_pct", "coupling_unseen_worst_pct",
+                                             "coupling_worst", "written"]]), ""]
     differ = agreement[~agreement["agree"]]
     if differ.empty:
         lines += ["The model's settling count equals the solver's direct count everywhere.", ""]

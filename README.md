@@ -59,6 +59,12 @@ plane the solver's dielectric is a single permittivity, so a solve at ss or ff i
 times a constant, and the settling counts of those families are taken from tt
 (`solver_corner` in `settling.csv`).
 
+CI runs `make run RUN_ARGS="--solver-scope ci"`, which gives the field solver a fixed list of
+seven families: the three met2 families, the four two-plane families and li1 over substrate
+(`structures.ci_solver_families`). Each of them is solved, checked and modelled exactly as in a
+full run, and the other families are absent from CI's neighbourhood model. A full `make run`
+solves all 25, and the documented results of use case 1 come from full runs.
+
 Two layer RC models are fitted. The rule model reproduces Magic at every corner. The
 neighbourhood model reproduces the field solver at tt: a line's c_ground is the endless bus's
 value plus one term per side that depends on how many lines lie between the line and each bus
