@@ -11,6 +11,7 @@ import pandas as pd
 
 from enfringe import kit as kit_module
 from enfringe import pending
+from enfringe.cells import between
 from enfringe.cells import flow as cells_flow
 from enfringe.cells import medians
 from enfringe.rc import compare, flow, solver, solver_flow, structures
@@ -31,14 +32,12 @@ def command_run(args):
                 print(f"{corner} {row['family']:<26} held-out worst ground {row['ground_unseen_worst_pct']:.4f}% "
                       f"coupling {row['coupling_unseen_worst_pct']:.4f}% ({state})")
     if "cells" in stages:
+        # the leave-out rows are read first, so a bad list fails before the long stage
+        leave_out = leave_out_rows(args.pending)
         began = time.monotonic()
         models = cells_flow.run(kit, args.build, workers=args.jobs)
         characterised = time.monotonic()
-        leave_out = cells_flow.left_out(pending.rows(Path(args.pending).read_text(), args.pending))
-        for corner, path in cells_flow.write_libraries(kit, args.build, models, leave_out).items():
-            print(f"{corner}: {path}")
-        for (corner, cell), reason in sorted(leave_out.items()):
-            print(f"{corner}: {cell} left out ({reason})")
+        write_liberty(kit, args.build, models, leave_out)
         append_times(Path(args.build) / "run_times.csv",
                      [("all", "cell characterisation", characterised - began),
                       ("all", "Liberty writing", time.monotonic() - characterised)])
@@ -56,13 +55,24 @@ def append_times(path, rows):
     fresh.to_csv(path, index=False, float_format="%.1f")
 
 
+def leave_out_rows(path):
+    path = Path(path)
+    if not path.is_file():
+        raise pending.PendingError(f"{path}: the list of open items is missing")
+    return cells_flow.left_out(pending.rows(path.read_text(), str(path)))
+
+
+def write_liberty(kit, build, models, leave_out):
+    for corner, path in cells_flow.write_libraries(kit, build, models, leave_out).items():
+        print(f"{corner}: {path}")
+    for (corner, cell), reason in sorted(leave_out.items()):
+        print(f"{corner}: {cell} left out ({reason})")
+
+
 def command_liberty(args):
     kit = kit_module.load(args.kit)
-    models = cells_flow.read_models(args.build)
-    leave_out = {} if args.every_cell else cells_flow.left_out(pending.rows(Path(args.pending).read_text(),
-                                                                            args.pending))
-    for corner, path in cells_flow.write_libraries(kit, args.build, models, leave_out).items():
-        print(f"{corner}: {path}")
+    leave_out = {} if args.every_cell else leave_out_rows(args.pending)
+    write_liberty(kit, args.build, cells_flow.read_models(args.build), leave_out)
     return 0
 
 
@@ -119,6 +129,31 @@ def command_pending(args):
     entries = pending.check(path)
     if args.verdict is not None:
         print(pending.judge_verdict(args.verdict, entries))
+    if args.medians is not None:
+        table = medians.cell_medians(Path(args.medians))
+        print(medians.format_table(table))
+        problems = medians.check_leave_outs(table, cells_flow.left_out(entries))
+        if problems:
+            raise pending.PendingError("leave-out rows disagree with the run of every cell: " + "; ".join(problems))
+        print("every cell past the plain bound is left out, and every leave-out row states its measured median")
+    return 0
+
+
+def command_between_figures(args):
+    kit = kit_module.load(args.kit)
+    frame = between.errors(kit, args.build, leave_out_rows(args.pending))
+    worst = frame.loc[frame["ratio"].idxmax()]
+    print(f"tables = {frame.groupby(['corner', 'cell', 'pin', 'when', 'table']).ngroups}")
+    print(f"centres = {len(frame)}")
+    print(f"worst_ratio = {worst['ratio']:.6g}")
+    print(f"* worst: {worst['cell']} {worst['pin']} {worst['when'] or 'any state'} {worst['table']} at "
+          f"{worst['corner']}, {worst['slew']:.6g} ns, {worst['load']:.6g} pF: table {worst['own']:.6g} ns, "
+          f"direct run {worst['direct']:.6g} ns")
+    return 0
+
+
+def command_every_cell_config(args):
+    print(medians.every_cell_config(args.config, args.out))
     return 0
 
 
@@ -149,6 +184,17 @@ def main(argv=None):
                               help="signoff's output folder of the run")
     cell_medians.set_defaults(handler=command_cell_medians)
 
+    centres = commands.add_parser("between-figures",
+                                  help="worst error of the written tables at their cell centres, for signoff")
+    centres.add_argument("--pending", default="signoff/pending")
+    centres.set_defaults(handler=command_between_figures)
+
+    every = commands.add_parser("every-cell-config",
+                                help="a signoff configuration whose corners read build/lib_all, every cell")
+    every.add_argument("--config", default="signoff/enfringe.toml")
+    every.add_argument("--out", default="build/enfringe_every_cell.toml")
+    every.set_defaults(handler=command_every_cell_config)
+
     figures = commands.add_parser("fit-figures", help="held-out worst errors for signoff")
     figures.add_argument("--pending", default="signoff/pending")
     figures.set_defaults(handler=command_fit_figures)
@@ -163,6 +209,8 @@ def main(argv=None):
     listing = commands.add_parser("pending", help="print the open items; fail on an accuracy row")
     listing.add_argument("path", nargs="?", default="signoff/pending")
     listing.add_argument("--verdict", help="signoff's last line, judged against the list")
+    listing.add_argument("--medians", help="signoff's output folder of a reference run with every cell, "
+                                           "against which the leave-out rows are judged")
     listing.set_defaults(handler=command_pending)
 
     args = parser.parse_args(argv)

@@ -381,17 +381,19 @@ def cells_table(build):
         grid = read_csv(Path(build) / "cells" / corner / "grid.csv")
         for cell, group in grid.groupby("cell", sort=False):
             sizes = ", ".join(f"{r.pin} {r.index_1} x {r.index_2}" + (" (cap)" if r.capped_1 or r.capped_2 else "")
+                              + (f" (+{r.between_added_1}, +{r.between_added_2})"
+                                 if r.between_added_1 or r.between_added_2 else "")
                               for r in group.itertuples())
             items = [item for item in checks["arcs"]["items"] if item["name"].startswith(f"{cell}/{corner}/")]
             passed = sum(item["status"] == "pass" for item in items)
             median = medians_table[(medians_table["corner"] == corner) & (medians_table["cell"] == cell)]
-            left = group["worst_left"].max()
-            rows.append([corner, cell.removeprefix("sky130_fd_sc_hd__"), sizes, f"{left:.2f}" if left else "",
+            rows.append([corner, cell.removeprefix("sky130_fd_sc_hd__"), sizes, f"{group['between_worst'].max():.2f}",
                          f"{group['seconds'].sum():.0f}",
                          f"{passed} of {len(items)}" if items else "left out",
                          f"{median['median_pct'].iloc[0]:.1f}" if len(median) else "left out"])
-    return list_table(["corner", "cell", "grid after refinement (slew x load)", "largest midpoint error left "
-                       "(times the limit)", "job time (s)", "arcs items passed", "median against the kit (%)"],
+    return list_table(["corner", "cell", "grid after refinement (slew x load; values added at centres)",
+                       "worst cell centre (times 5% or 2 ps)", "job time (s)", "arcs items passed",
+                       "median against the kit (%)"],
                       rows, "Cells at each corner:")
 
 

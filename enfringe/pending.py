@@ -14,7 +14,7 @@ CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__a
          "sky130_fd_sc_hd__mux2_4", "sky130_fd_sc_hd__nor3_1", "sky130_fd_sc_hd__ebufn_2")
 
 SPEC_ROWS   = ("fit_ground_unseen", "fit_coupling_unseen", "solver_ground_unseen", "solver_coupling_unseen",
-               "xtalk_glitch", "xtalk_paper_glitch", "wireload_median")
+               "xtalk_glitch", "xtalk_paper_glitch", "wireload_median", "cells_between")
 SOLVER_ROWS = ("solver_pitch_error", "solver_box_error")
 KIT_ROWS    = ("kit_median",)
 
@@ -91,6 +91,13 @@ LEAVE_OUT = re.compile(r"liberty:([A-Za-z0-9_]+/)?[a-z]+/present")
 MEASURED = re.compile(r"[-+]?\d+(\.\d+)?\s*%")
 
 
+def names_this_config(key, name="enfringe"):
+    """A row that signoff applies to the configuration `name`: its NAME part is the name, a
+    pattern that matches it, or one of its variants (name-VARIANT)."""
+    part = key.split(":", 1)[0]
+    return fnmatch.fnmatchcase(name, part) or part.startswith(f"{name}-")
+
+
 def acceptable(key, reason, name="enfringe"):
     """A row under which signoff may stay open: 'tool:', or a leave-out with its measured error."""
     if reason.startswith("tool:"):
@@ -108,7 +115,7 @@ def judge_verdict(output, entries, name="enfringe"):
     verdict = lines[-1]
     if verdict.startswith("SIGNOFF PASS"):
         return verdict
-    own = [(key, reason) for key, reason in entries if key.split(":", 1)[0] == name]
+    own = [(key, reason) for key, reason in entries if names_this_config(key, name)]
     if verdict.startswith("SIGNOFF OPEN") and own:
         others = [key for key, reason in own if not acceptable(key, reason, name)]
         if not others:

@@ -315,3 +315,52 @@ def test_step_is_finer_under_a_short_ramp(slew, step_share):
     assert window.second == pytest.approx(ramp + 1.2e-9 + 5 * 0.1e-9 + characterise.MARGIN)
     assert window.first_step == pytest.approx(0.1e-9 / step_share)
     assert run.second_window(Point(slew, 0.01), rough, state, 1).first == pytest.approx(2 * window.first)
+
+
+# ---------------------------------------------------------------------------
+# Cell centres
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("centre, past", [(1.0527, True), (1.0524, False), (0.9523, True), (0.9525, False)])
+def test_centre_limit_just_past(centre, past):
+    # the four corners give 1.0 at the centre; the bound is 5% of the direct value
+    assert (characterise.centre_ratio([0.9, 1.1, 0.95, 1.05], centre) > 1.0) is past
+
+
+@pytest.mark.parametrize("error, past", [(0.00199, False), (0.00201, True)])
+def test_centre_floor_just_past(error, past):
+    assert (characterise.centre_ratio([0.0, 0.0, 0.0, 0.0], error) > 1.0) is past
+
+
+def start(function, index_1, index_2):
+    result, values = characterise.refine(grid_function(function), index_1, index_2, cap=0)
+    return result, values
+
+
+def test_cross_term_is_exact_between_points():
+    result, values = start(lambda s, c: 0.1 + s * c, [0.0, 1.0, 2.0], [0.0, 1.0])
+    record = characterise.refine_between(grid_function(lambda s, c: 0.1 + s * c), result, values)
+    assert (record.added_1, record.added_2) == (0, 0) and record.worst < 1e-9
+    assert record.centres == [(0.5, 0.5), (1.5, 0.5)]
+
+
+def test_failing_cell_splits_both_axes():
+    # a bump at (1.5, 0.5), the centre of the second cell only
+    def bump(s, c):
+        return 1.0 + 0.5 * max(0.0, 1 - 4 * abs(s - 1.5)) * max(0.0, 1 - 4 * abs(c - 0.5))
+
+    result, values = start(bump, [0.0, 1.0, 2.0], [0.0, 1.0])
+    record = characterise.refine_between(grid_function(bump), result, values, cap=1)
+    assert result.index_1 == [0.0, 1.0, 1.5, 2.0] and result.index_2 == [0.0, 0.5, 1.0]
+    assert (record.added_1, record.added_2) == (1, 1)
+    assert set(record.centres) == set(characterise.cell_centres(result.index_1, result.index_2))
+    assert record.worst > 1.0 and record.worst_at[0] > 1.0
+
+
+def test_cap_leaves_the_miss_recorded():
+    function = lambda s, c: math.exp(6 * s) + c
+    result, values = start(function, [0.0, 1.0, 2.0, 3.0], [0.0, 1.0])
+    record = characterise.refine_between(grid_function(function), result, values, cap=2)
+    assert (record.added_1, record.added_2) == (2, 2)
+    assert record.worst > 1.0
+    assert len(record.centres) == (len(result.index_1) - 1) * (len(result.index_2) - 1)

@@ -115,7 +115,9 @@ def write_cells_build(folder, checks):
         grid = folder / "cells" / corner / "grid.csv"
         grid.parent.mkdir(parents=True)
         grid.write_text("corner,cell,pin,index_1,index_2,added_1,added_2,capped_1,capped_2,worst_left,checked,"
-                        f"runs,points,seconds\n{corner},sky130_fd_sc_hd__inv_1,A,11,11,4,4,False,True,1.6,84,5,214,4.1\n")
+                        "between_added_1,between_added_2,between_checked,between_worst,between_at,"
+                        f"runs,points,seconds\n{corner},sky130_fd_sc_hd__inv_1,A,12,11,4,4,False,True,1.6,84,"
+                        "1,0,110,0.91,0.5 0.01,5,214,4.1\n")
 
 
 def test_cells_table_counts_arcs_items(tmp_path):
@@ -123,7 +125,7 @@ def test_cells_table_counts_arcs_items(tmp_path):
              {"name": "sky130_fd_sc_hd__inv_1/tt/slew/A-Y/rise", "status": "fail"}]
     write_cells_build(tmp_path, {"arcs": {"items": items}})
     text = doctables.cells_table(tmp_path)
-    assert "1 of 2" in text and "A 11 x 11 (cap)" in text and "10.0" in text
+    assert "1 of 2" in text and "A 12 x 11 (cap) (+1, +0)" in text and "10.0" in text and "0.91" in text
 
 
 def test_cells_table_without_arcs_check_fails(tmp_path):

@@ -123,4 +123,4 @@ def test_report_says_when_the_solver_took_the_ci_list(tmp_path, scope):
     (tmp_path / "report_tt.md").write_text("# Use case 1, corner tt\n")
     flow.append_solver_report(tmp_path, "tt", out, pd.DataFrame({"agree": [True]}), scope)
     text = (tmp_path / "report_tt.md").read_text()
-    assert ("7 of the 25 families" in text) is (scope is not None)
+    assert ("9 of the 25 families" in text) is (scope is not None)

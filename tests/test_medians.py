@@ -84,3 +84,46 @@ def test_leave_out_of_an_unknown_cell_or_corner_fails(key):
 def test_format_marks_the_misses():
     table = pd.DataFrame([{"corner": "ss", "cell": "buf", "points": 4, "median_pct": 26.7, "over_bound": True}])
     assert "over 25%" in medians.format_table(table)
+
+
+# ---------------------------------------------------------------------------
+# Leave-out rows against the run of every cell
+# ---------------------------------------------------------------------------
+
+def measured_table(median):
+    return pd.DataFrame([{"corner": "ss", "cell": "buf", "points": 4, "median_pct": median,
+                          "over_bound": median > 25},
+                         {"corner": "ss", "cell": "all", "points": 8, "median_pct": 20.0, "over_bound": False}])
+
+
+def test_leave_out_matching_its_measured_median():
+    assert medians.check_leave_outs(measured_table(26.80), {("ss", "buf"): "its median error is 26.80%"}) == []
+
+
+@pytest.mark.parametrize("median, leave_out, problem", [
+    (25.01, {}, "not left out"),
+    (25.00, {("ss", "buf"): "median 25.00%"}, "within 25%"),
+    (26.80, {("ss", "buf"): "median 26.70%, past the 25% bound"}, "states"),
+    (26.80, {("ss", "buf"): "left out before any measurement; the bound is 25%"}, "no median"),
+    (26.80, {("ss", "buf"): "median 26.80%", ("tt", "buf"): "median 26.80%"}, "did not measure"),
+])
+def test_leave_out_rows_that_disagree_fail(median, leave_out, problem):
+    problems = medians.check_leave_outs(measured_table(median), leave_out)
+    assert problems and any(problem in text for text in problems)
+
+
+def test_every_cell_config_reads_build_lib_all(tmp_path):
+    config = tmp_path / "enfringe.toml"
+    config.write_text('kind = "models"\nkit = "sky130hd"\n[library]\ncells = ["inv"]\n'
+                      '[[corner]]\nname = "ss"\nlib = ["build/lib/ss/*.lib"]\nprocess = "ss"\n'
+                      'vdd = 1.6\ntemp = 100\nres = "high"\ncap = "high"\n')
+    text = medians.every_cell_config(config, tmp_path / "every.toml").read_text()
+    assert 'lib = ["build/lib_all/ss/*.lib"]' in text and "build/lib/" not in text
+
+
+@pytest.mark.parametrize("text", ["", 'kind = "models"\n', "kind = [\n"])
+def test_unreadable_config_fails(tmp_path, text):
+    config = tmp_path / "enfringe.toml"
+    config.write_text(text)
+    with pytest.raises(medians.MediansError):
+        medians.every_cell_config(config, tmp_path / "every.toml")

@@ -27,7 +27,7 @@ CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__a
          "sky130_fd_sc_hd__mux2_4", "sky130_fd_sc_hd__nor3_1", "sky130_fd_sc_hd__ebufn_2")
 
 GATE_ROWS = (("fit_ground_unseen", "fit_coupling_unseen", "solver_ground_unseen", "solver_coupling_unseen",
-              "xtalk_glitch", "xtalk_paper_glitch", "wireload_median", "solver_pitch_error",
+              "xtalk_glitch", "xtalk_paper_glitch", "wireload_median", "cells_between", "solver_pitch_error",
               "solver_box_error", "kit_median")
              + tuple(f"stage_delay_{cell}" for cell in CELLS)
              + tuple(f"stage_delay_{cell.split('__')[1]}" for cell in CELLS))
@@ -114,6 +114,19 @@ def test_open_through_leave_out_and_tool_rows(entries):
 
 
 OTHER = ("enfringe:spec:yosys_unmapped", "the mapping bench is not run yet")
+
+
+@pytest.mark.parametrize("name", ["enfringe*", "enf*", "*", "enfringe-dense", "enfringe-*", "[e]nfringe"])
+def test_patterns_in_the_name_part_count_as_this_configuration(name):
+    with pytest.raises(pending.PendingError, match="may not stand"):
+        pending.judge_verdict("SIGNOFF OPEN enfringe", [LEAVE_OUT, (f"{name}:spec:yosys_equivalent", OTHER[1])])
+    assert "leave-out" in pending.judge_verdict("SIGNOFF OPEN enfringe",
+                                                [(f"{name}:liberty:sky130_fd_sc_hd__buf_8/ss/present", LEAVE_OUT[1])])
+
+
+@pytest.mark.parametrize("name", ["open", "other", "enfringer", "x*"])
+def test_other_names_are_not_this_configuration(name):
+    assert not pending.names_this_config(f"{name}:spec:yosys_equivalent")
 
 
 @pytest.mark.parametrize("entries", [[OTHER], [LEAVE_OUT, OTHER], [OTHER, LEAVE_OUT],

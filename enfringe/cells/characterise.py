@@ -22,6 +22,9 @@ VECTOR_BLOCK = HERE / "vector.sp"
 TOLERANCE     = 0.02      # interpolation error that adds a grid value
 FLOOR_NS      = 0.001     # 1 ps
 MAX_ADDED     = 4         # values added per axis
+SPEC_SHARE    = 0.05      # the specification's bound between grid points: 5% or 2 ps
+SPEC_FLOOR_NS = 0.002
+SPEC_ADDED    = 4         # values the centre stage may add per axis
 SETTLED       = 0.002     # output within this share of the swing at each window end
 WINDOW_TRIES  = 3         # tries of a window, each longer than the last
 FIRST_STEPS   = 200       # first pass: largest step is the stop time over this
@@ -474,6 +477,22 @@ class Refinement:
                 "worst_left": round(self.worst_left, 4), "checked": self.checked}
 
 
+@dataclass
+class Between:
+    """Second stage: cell centres against the specification's bound between grid points."""
+    added_1: int = 0
+    added_2: int = 0
+    checked: int = 0            # centre runs
+    worst: float = 0.0          # largest centre error of the final grid over its limit
+    worst_at: tuple = ()        # (x1, x2) of that centre
+    centres: list = field(default_factory=list)    # every centre of the final grid
+
+    def record(self):
+        return {"between_added_1": self.added_1, "between_added_2": self.added_2,
+                "between_checked": self.checked, "between_worst": round(self.worst, 4),
+                "between_at": " ".join(f"{x:.6g}" for x in self.worst_at)}
+
+
 def interpolation_ratio(low, high, middle, tolerance=TOLERANCE, floor=FLOOR_NS):
     """Error of the straight line between two grid values at their midpoint, over
     the larger of the relative and the absolute limit (above 1 adds a value)."""
@@ -485,8 +504,9 @@ def refine(evaluate, index_1, index_2, tolerance=TOLERANCE, floor=FLOOR_NS, cap=
     """Add midpoints to either axis where straight-line interpolation errs.
 
     evaluate(points) returns {(x1, x2): [value, ...]} for a list of (x1, x2). Each axis
-    gains at most `cap` values; when more of its intervals fail than it has room for,
-    the worst are added and the cap is recorded.
+    gains at most `cap` values, the worst intervals first, and reaching the cap is
+    recorded. The halves of an interval added at the cap are not checked here; the
+    cell centres of refine_between are.
     """
     index_1, index_2 = sorted(index_1), sorted(index_2)
     values = dict(evaluate(list(itertools.product(index_1, index_2))))
@@ -537,6 +557,8 @@ def refine(evaluate, index_1, index_2, tolerance=TOLERANCE, floor=FLOOR_NS, cap=
         result.index_2 = sorted(result.index_2 + new_2)
         result.added_1 += len(new_1)
         result.added_2 += len(new_2)
+        result.capped_1 = result.capped_1 or result.added_1 >= cap
+        result.capped_2 = result.capped_2 or result.added_2 >= cap
         open_1 = [half for a, b in added[1] for half in ((a, (a + b) / 2), ((a + b) / 2, b))]
         open_2 = [half for a, b in added[2] for half in ((a, (a + b) / 2), ((a + b) / 2, b))]
         if result.added_1 >= cap:
@@ -548,6 +570,67 @@ def refine(evaluate, index_1, index_2, tolerance=TOLERANCE, floor=FLOOR_NS, cap=
 
     grid = {(x1, x2): values[(x1, x2)] for x1 in result.index_1 for x2 in result.index_2}
     return result, grid
+
+
+def centre_ratio(corners, centre, share=SPEC_SHARE, floor=SPEC_FLOOR_NS):
+    """Error of the bilinear value at a cell's centre (the mean of its four corners)
+    over the larger of the relative and the absolute bound."""
+    return abs(sum(corners) / 4 - centre) / max(share * abs(centre), floor)
+
+
+def cell_centres(index_1, index_2):
+    """{centre: (x1 low, x1 high, x2 low, x2 high)} of every cell of a grid."""
+    return {((a + b) / 2, (c + d) / 2): (a, b, c, d)
+            for a, b in zip(index_1, index_1[1:]) for c, d in zip(index_2, index_2[1:])}
+
+
+def refine_between(evaluate, result, values, share=SPEC_SHARE, floor=SPEC_FLOOR_NS, cap=SPEC_ADDED):
+    """Run every cell centre, and split the cells whose centre misses the bound.
+
+    A failing cell adds its midpoint on both axes, the worst cells first, at most `cap`
+    values per axis; the new cells' centres are run in the next round. result's indices
+    grow in place, values gains every run. The record holds the worst centre of the
+    final grid, every one of which has been run.
+    """
+    record = Between()
+    ratios = {}
+
+    def score(centres):
+        fresh = [point for point in centres if point not in values]
+        if fresh:
+            values.update(evaluate(fresh))
+            record.checked += len(fresh)
+        for point, (a, b, c, d) in centres.items():
+            if point not in ratios:
+                corners = [values[key] for key in ((a, c), (a, d), (b, c), (b, d))]
+                ratios[point] = max(centre_ratio([corner[i] for corner in corners], centre, share, floor)
+                                    for i, centre in enumerate(values[point]))
+
+    for _ in range(cap + 1):
+        centres = cell_centres(result.index_1, result.index_2)
+        score(centres)
+        failing = sorted(((ratios[point], cell) for point, cell in centres.items() if ratios[point] > 1.0),
+                         reverse=True)
+        new_1, new_2 = [], []
+        for _, (a, b, c, d) in failing:
+            if (a + b) / 2 not in new_1 and len(new_1) < cap - record.added_1:
+                new_1.append((a + b) / 2)
+            if (c + d) / 2 not in new_2 and len(new_2) < cap - record.added_2:
+                new_2.append((c + d) / 2)
+        if not new_1 and not new_2:
+            break
+        result.index_1 = sorted(result.index_1 + new_1)
+        result.index_2 = sorted(result.index_2 + new_2)
+        record.added_1 += len(new_1)
+        record.added_2 += len(new_2)
+        values.update(evaluate([(x1, x2) for x1 in result.index_1 for x2 in result.index_2
+                                if (x1, x2) not in values]))
+
+    centres = cell_centres(result.index_1, result.index_2)
+    score(centres)
+    record.centres = sorted(centres)
+    record.worst, record.worst_at = max((ratios[point], point) for point in centres)
+    return record
 
 
 # ---------------------------------------------------------------------------

@@ -20,6 +20,9 @@ from enfringe.write import liberty
 
 CORNERS = ("tt", "ss", "ff")
 
+POWER_SPREAD   = 0.10     # a state this far from the mean energy gets its own group
+POWER_FLOOR_PJ = 0.0005
+
 
 class CellFlowError(Exception):
     pass
@@ -38,6 +41,8 @@ class ArcResult:
     runs: int
     simulated: int
     seconds: float = 0.0    # wall time of the job on its one core
+    between: object = None  # characterise.Between of the centre stage
+    centres: dict = None    # Point -> {state label: Measured} at every centre of the final grid
 
 
 def characterise_arc(cell, arc, conditions, header, netlist, folder, kit_index, statics):
@@ -52,9 +57,12 @@ def characterise_arc(cell, arc, conditions, header, netlist, folder, kit_index, 
         store.update(runner.measure(fresh, bounds(store, fresh)))
         return {pair: vector(store[Point(*pair)], arc) for pair in pairs}
 
-    refinement, _ = characterise.refine(evaluate, index_1, index_2)
+    refinement, values = characterise.refine(evaluate, index_1, index_2)
+    between = characterise.refine_between(evaluate, refinement, dict(values))
     grid = {Point(x1, x2): store[Point(x1, x2)] for x1 in refinement.index_1 for x2 in refinement.index_2}
-    return ArcResult(arc, refinement, grid, kit_index, runner.runs, runner.simulated, time.monotonic() - began)
+    centres = {Point(*point): store[Point(*point)] for point in between.centres}
+    return ArcResult(arc, refinement, grid, kit_index, runner.runs, runner.simulated, time.monotonic() - began,
+                     between, centres)
 
 
 def bounds(store, points):
@@ -143,20 +151,37 @@ def timing_groups(result):
     return groups
 
 
-def power_group(result):
-    """Internal energy of each output edge, the mean over the arc's side states."""
+def power_groups(result, spread=POWER_SPREAD, floor=POWER_FLOOR_PJ):
+    """Internal energy of each output edge: the mean over the arc's side states, and a
+    conditioned group per state where some state lies further than `spread` from it."""
     index_1, index_2 = result.refinement.index_1, result.refinement.index_2
-    tables = {}
-    for edge in ("rise", "fall"):
-        rows = []
-        for x1 in index_1:
-            row = []
-            for x2 in index_2:
-                by_state = result.grid[Point(x1, x2)]
-                row.append(sum(getattr(m, f"energy_{edge}") for m in by_state.values()) / len(by_state))
-            rows.append(row)
-        tables[f"{edge}_power"] = Table(list(index_1), list(index_2), rows)
-    return PowerGroup(result.arc.pin, "", tables)
+    labels = [state.label for state in result.arc.states]
+
+    def tables(chosen):
+        out = {}
+        for edge in ("rise", "fall"):
+            rows = [[sum(getattr(result.grid[Point(x1, x2)][label], f"energy_{edge}") for label in chosen)
+                     / len(chosen) for x2 in index_2] for x1 in index_1]
+            out[f"{edge}_power"] = Table(list(index_1), list(index_2), rows)
+        return out
+
+    mean = tables(labels)
+    groups = [PowerGroup(result.arc.pin, "", mean)]
+    if len(labels) > 1 and _energies_apart(result, mean, labels, spread, floor):
+        groups += [PowerGroup(result.arc.pin, state.when, tables([state.label])) for state in result.arc.states]
+    return groups
+
+
+def _energies_apart(result, mean, labels, spread, floor):
+    for i, x1 in enumerate(result.refinement.index_1):
+        for j, x2 in enumerate(result.refinement.index_2):
+            by_state = result.grid[Point(x1, x2)]
+            for edge in ("rise", "fall"):
+                middle = mean[f"{edge}_power"].values[i][j]
+                for label in labels:
+                    if abs(getattr(by_state[label], f"energy_{edge}") - middle) > max(spread * abs(middle), floor):
+                        return True
+    return False
 
 
 def input_capacitance(result):
@@ -176,10 +201,18 @@ def cell_model(cell, corner, results, statics):
     largest = max(max(result.refinement.index_2) for result in results.values())
     pins.append(Pin(cell.output, "output", function=cell.function.text, max_capacitance=largest))
     timing = [group for pin in cell.inputs for group in timing_groups(results[pin])]
-    power = [power_group(results[pin]) for pin in cell.inputs]
+    power = [group for pin in cell.inputs for group in power_groups(results[pin])]
     leakage = [(cells_module.state_when(state.levels), state.leakage) for state in statics]
     grid = {pin: results[pin].refinement.record() for pin in cell.inputs}
     return CellModel(cell.name, corner, cell.area, pins, timing, power, leakage, grid)
+
+
+def centre_table(corner, cell, pin, centres):
+    """Rows of the direct runs at every cell centre of an arc's final grid, per side state."""
+    return [{"corner": corner, "cell": cell, "pin": pin, "slew": point.slew, "load": point.load, "state": label,
+             **{name: getattr(measured, name) for name in characterise.QUANTITIES}}
+            for point, by_state in sorted(centres.items(), key=lambda item: (item[0].slew, item[0].load))
+            for label, measured in by_state.items()]
 
 
 # ---------------------------------------------------------------------------
@@ -251,7 +284,7 @@ def run(kit, build="build", corners=CORNERS, names=cells_module.CELLS, workers=N
     done.update(_run_jobs(arcs, workers, start, len(tasks), len(statics)))
 
     models = {}
-    rows = []
+    rows, centre_rows = [], []
     for corner, (conditions, loaded) in prepared.items():
         for cell, _ in loaded:
             results = {pin: done[(corner, cell.name, pin)] for pin in cell.inputs}
@@ -260,10 +293,15 @@ def run(kit, build="build", corners=CORNERS, names=cells_module.CELLS, workers=N
             models[(corner, cell.name)] = model
             for pin, result in results.items():
                 rows.append({"corner": corner, "cell": cell.name, "pin": pin, **result.refinement.record(),
-                             "runs": result.runs, "points": result.simulated, "seconds": round(result.seconds, 1)})
+                             **result.between.record(), "runs": result.runs, "points": result.simulated,
+                             "seconds": round(result.seconds, 1)})
+                centre_rows += centre_table(corner, cell.name, pin, result.centres)
     grid = pd.DataFrame(rows)
+    centres = pd.DataFrame(centre_rows)
     for corner in corners:
         grid[grid["corner"] == corner].to_csv(build / "cells" / corner / "grid.csv", index=False)
+        centres[centres["corner"] == corner].to_csv(build / "cells" / corner / "centres.csv", index=False,
+                                                    float_format="%.9g")
     print(f"cells: characterised in {time.monotonic() - start:.0f} s", flush=True)
     return models
 
@@ -308,7 +346,7 @@ def write_libraries(kit, build, models, leave_out, corners=CORNERS):
         kept = [model for model in every if (corner, model.name) not in leave_out]
         if not kept:
             raise CellFlowError(f"every cell is left out at {corner}, so no Liberty can be written")
-        command = "python -m enfringe.cli liberty"
+        command = "make run, and again by python -m enfringe.cli liberty from build/cells"
         written[corner] = liberty.write_library(kept, header, build / "lib" / corner / f"{name}.lib", name, command)
         liberty.write_library(every, header, build / "lib_all" / corner / f"{name}.lib", name, command)
         if corner == SAMPLE_CORNER:

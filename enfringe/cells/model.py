@@ -41,6 +41,24 @@ class Table:
         if any(not math.isfinite(v) for row in self.values for v in row):
             raise ModelError(f"{where}: a value is not finite")
 
+    def interpolate(self, x1, x2):
+        """Bilinear value at (x1, x2) inside the table, as a Liberty reader takes it."""
+        i, u = _interval(self.index_1, x1, "index_1")
+        j, v = _interval(self.index_2, x2, "index_2")
+        rows = self.values
+        return ((1 - u) * (1 - v) * rows[i][j] + (1 - u) * v * rows[i][j + 1]
+                + u * (1 - v) * rows[i + 1][j] + u * v * rows[i + 1][j + 1])
+
+
+def _interval(index, x, name):
+    """Interval number and fraction of x along an index; the last interval holds its end."""
+    if not index[0] <= x <= index[-1]:
+        raise ModelError(f"{x} lies outside {name} ({index[0]} to {index[-1]})")
+    for number in range(len(index) - 1):
+        if x <= index[number + 1]:
+            return number, (x - index[number]) / (index[number + 1] - index[number])
+    return len(index) - 2, 1.0
+
 
 @dataclass
 class TimingGroup:
@@ -124,6 +142,18 @@ class CellModel:
                 raise ModelError(f"{where}: {group.related_pin} lacks a power table")
             for name, table in group.tables.items():
                 table.check(f"{where} {group.related_pin} {name}")
+        inputs = [pin.name for pin in self.pins if pin.direction == "input"]
+        for name in inputs:
+            if not any(group.related_pin == name for group in self.timing):
+                raise ModelError(f"{where}: no timing group from input {name}")
+            if sum(group.related_pin == name and not group.when for group in self.power) != 1:
+                raise ModelError(f"{where}: input {name} needs one unconditioned internal power group")
+        strays = {group.related_pin for group in self.timing + self.power} - set(inputs)
+        if strays:
+            raise ModelError(f"{where}: groups related to {', '.join(sorted(strays))}, which is no input")
+        states = [when for when, _ in self.leakage]
+        if len(states) != 2 ** len(inputs) or len(set(states)) != len(states):
+            raise ModelError(f"{where}: leakage holds {len(states)} states, not each of the {2 ** len(inputs)} once")
         for when, value in self.leakage:
             if not math.isfinite(value):
                 raise ModelError(f"{where}: leakage at {when} is not finite")

@@ -8,7 +8,10 @@ states: ${cell} at ${corner}
 .include "${netlist}"
 
 .temp ${temp}
-.option seed=1
+
+* gmin is lowered from 1e-12 S, whose current across each off junction is larger
+* than the cell's own leakage (3.5 against 0.23 pW for inv_1 with A low at tt).
+.option seed=1 gmin=1e-15
 
 vpwr  vpwr 0 ${vdd}
 ${input_sources}

@@ -284,7 +284,7 @@ def run(kit, build="build", workers=None, solver_scope=None):
         if corner == REFERENCE_CORNER:
             reference_settling = solved
         else:
-            solved_names = {f.name for f in solver_families(families, corner, solver_scope)}
+            solved_names = {f.name for f in solved_families}
             solved = pd.concat([solved, reference_settling[~reference_settling["family"].isin(solved_names)]])
         settling = pd.concat([settle.settling_table(extractors["magic"], "magic"), solved])
         settling.insert(1, "corner", corner)

@@ -483,7 +483,7 @@ def library_text(models, header, name, command=""):
         f"   Library header copied from the kit file {header.path}.",
     ]
     if command:
-        lines.append(f"   Made by the command {command}")
+        lines.append(f"   Written by {command}")
     lines[-1] += " */"
     return "\n".join(lines + _lines(library, 0)) + "\n"
 

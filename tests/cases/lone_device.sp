@@ -5,6 +5,7 @@ lone device: off current of one transistor
 
 .include "${header}"
 .temp ${temp}
+.option gmin=1e-15
 
 vd  drain 0 ${drain}
 vg  gate  0 ${gate}

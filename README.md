@@ -37,10 +37,14 @@ not match ngspice on the kit's netlists closely enough to time a wire against. E
 the kit's plain SPICE netlist with the corner's model files from `libs.tech/combined/continuous`,
 one ngspice process per arc and batch of points, over a grid that starts from the kit's 7 x 7
 index values and gains a midpoint where straight-line interpolation errs by more than 2% or 1 ps
-(at most 4 values per axis). A delay table holds the slowest side-input state that its `when`
-allows, and where the states differ by more than that limit each state gets its own conditioned
-table as well. One Liberty per corner is written under the kit header of the same corner. The
-tri-state sky130_fd_sc_hd__ebufn_2 is not characterised yet.
+(at most 4 values per axis). Every cell centre of the grid is then run too, and a cell whose
+centre misses the specification's 5% or 2 ps between points is split on both axes (at most 4
+more values per axis). A delay table holds the slowest side-input state that its `when` allows,
+and where the states differ by more than the 2% or 1 ps limit each state gets its own
+conditioned table as well; internal energy is written per state where the states lie more than
+10% apart. Leakage is taken at a gmin of 1e-15 S, since the default gmin current is larger than
+the cells' own leakage. One Liberty per corner is written under the kit header of the same
+corner. The tri-state sky130_fd_sc_hd__ebufn_2 is not characterised yet.
 
 ## Set-up and use
 
@@ -103,7 +107,8 @@ written families of either model (`extractor` is `magic` or, at tt, `solver`), e
 | `build/plots/CORNER/heldout_errors.png` | held-out error histogram |
 | `build/report_CORNER.md` | short run report with the misses by structure name |
 | `build/cells/CORNER/CELL.json` | characterised tables of one cell (ns, pF, pJ, nW), read by the Liberty writer |
-| `build/cells/CORNER/grid.csv` | grid size of each arc after refinement, values added per axis, any cap reached, job time |
+| `build/cells/CORNER/grid.csv` | grid size of each arc after refinement, values added per axis by each stage, any cap reached, the worst cell centre, job time |
+| `build/cells/CORNER/centres.csv` | direct runs at every cell centre of each arc's final grid, per side state |
 | `build/cells/CORNER/run/` | decks and logs of every ngspice run, one folder per arc and batch |
 | `build/lib/CORNER/enfringe_sky130_fd_sc_hd__CORNER.lib` | Liberty of the corner, without the cells left out in `signoff/pending` |
 | `build/lib_all/CORNER/` | the same library with every characterised cell, for measuring a left-out cell again |
@@ -130,10 +135,16 @@ rows and leaves the cell out. CI accepts SIGNOFF OPEN only where every row of th
 signoff keys is such a leave-out row with its measured error or starts with 'tool:'. The median
 of each cell is measured on the library of every cell:
 
-    python -m enfringe.cli liberty --every-cell
-    signoff run signoff/enfringe.toml --only reference
-    python -m enfringe.cli cell-medians build/signoff/enfringe
-    python -m enfringe.cli liberty
+    python -m enfringe.cli every-cell-config
+    signoff run build/enfringe_every_cell.toml --only reference
+    python -m enfringe.cli cell-medians build/signoff/enfringe_every_cell
+
+`.ci/run` makes the same run after the main sign-off and fails unless every cell past 25% at a
+corner is left out there and every leave-out row states the median just measured.
+
+The bench `between` judges the written tables between grid points, which signoff samples once
+per table: at every cell centre of every written table it compares the bilinear value with the
+direct run of `make run`, and the row `cells_between` holds the worst error to 5% or 2 ps.
 
 The bench `yosys_map` maps a small combinational design onto each corner's Liberty with a techmap
 built from the cells at hand (`enfringe/prove/`), and proves the mapped netlist equal to the
