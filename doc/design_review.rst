@@ -737,3 +737,112 @@ the decks, and each fix was measured again the same way.
        ``tests/test_flow.py`` (the report's line with and without the list);
        ``.ci/run`` on a clean clone of ``16aad48``: 39.3 minutes (results, section 14).
 
+8. Review of the cells
+======================
+
+The characterisation, the Liberty writer, the mapping bench, the verdict rule and the CI family
+list then went through the project's design review, by one reviewer who had only the
+specification, the plan and the change (``git diff 6e3031f 3da90e8``) with its built tree. The
+reviewer wrote decks and measurement code of their own (each input edge from the operating point,
+a fixed 0.25 ps step, the kit's ``sky130.lib.spice`` corner), which agreed with the written
+tables within 0.04 to 0.2 ps at 20 grid points, and found nine faults, listed here as DR62 to
+DR70.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR62
+     - high
+     - Review. Between grid points the tables missed 5% or 2 ps, which nothing gated and
+       signoff's one sample per table did not find: inv_1 cell_fall at ff, 0.863 ns and
+       2.648 fF, -23.11 ps against -20.16 ps; nor3_1 C cell_fall at ff, 1.288 ns and 8.18 fF,
+       -8.4%; past 1.5 ns up to -21.4% (a21oi_2 B1 when !A1&A2 at ss, 2.581 ns). The corners of
+       each cell agreed within 0.04 ps, so bilinear interpolation, not the runs, was off.
+     - A second stage runs every cell centre of each arc's grid and splits a cell whose centre
+       misses 5% or 2 ps on both axes (at most 4 more values per axis). The bench ``between``
+       compares every written table with those runs at every centre of its final grid, and the
+       row ``cells_between`` holds the worst to 1 (an accuracy gate).
+     - ``tests/test_characterise.py`` (a cross term is exact, a bump splits its cell, the cap
+       leaves the miss recorded, each limit just past); ``tests/test_between.py``;
+       ``tests/test_cell_model.py`` (lookup off the grid in both axes and the last intervals);
+       the ``cells_between`` row.
+   * - DR63
+     - medium
+     - Review. Once an axis reached its four values, the halves of the intervals added in that
+       round were never checked, so ``capped`` and the error left were understated: a table of
+       x cubed reached no cap, yet the final grid's midpoint between 0.63 and 1.2025 erred 14.6
+       times the limit.
+     - ``capped`` now records that the cap was reached, and the cell centres of DR62 cover what
+       the first stage leaves unchecked; the worst centre of the final grid is reported.
+     - ``tests/test_characterise.py`` (the cap is recorded); ``build/cells/CORNER/grid.csv``
+       (``between_worst``).
+   * - DR64
+     - high
+     - Review. The verdict rule took only rows whose NAME part was exactly ``enfringe``, while
+       signoff also applies rows whose NAME is a pattern: ``enfringe*:spec:yosys_equivalent``
+       would have let CI pass with a failed proof.
+     - Every row whose NAME part matches the configuration's name as a pattern, or names one of
+       its variants, is the configuration's own and must be a leave-out or 'tool:' row.
+     - ``tests/test_pending.py`` (six pattern forms refused, four other names not counted).
+   * - DR65
+     - medium
+     - Review. A leave-out row passed with any number and a percent sign in its reason, such as
+       "left out before any measurement; the bound is 25%".
+     - After the main sign-off, CI measures every cell again (``signoff run
+       build/enfringe_every_cell.toml --only reference`` on ``build/lib_all``) and fails unless
+       every cell past 25% at a corner is left out there and each leave-out row states that
+       median to two decimals.
+     - ``tests/test_medians.py`` (five disagreeing rows fail, the matching row passes);
+       ``.ci/run``.
+   * - DR66
+     - medium
+     - Review. Leakage was mostly ngspice's default gmin current: inv_1 with A low at tt gave
+       3.462 pW, against 0.225 pW at a gmin of 1e-15 S (the kit's table gives 0.196 pW), and
+       a21oi_2 with every input low at ff 15.31 against 0.116 pW.
+     - The states deck sets gmin to 1e-15 S, and so does the second deck of the leakage test.
+     - ``tests/test_cells_ngspice.py`` (each state against the off transistor alone, within 10%:
+       the default gmin fails it); signoff ``arcs`` leakage items, which print both values.
+   * - DR67
+     - medium
+     - Review. A cell file with the B1 groups of a21oi_2 removed was read and written without
+       error, and signoff only noted the missing arc.
+     - A cell file must hold a timing group from every input, one unconditioned energy group
+       per input, no group from a pin that is no input, and each input vector's leakage once.
+     - ``tests/test_cell_model.py``.
+   * - DR68
+     - low
+     - Review. Internal energy was the mean over side states that behave differently: mux2_4
+       from S at tt, 10 ps and 0.5 fF, 26.43 fJ of rise energy from states of 20.17 and
+       33.01 fJ.
+     - Where a state lies more than 10% (or 0.5 fJ) from the mean, each state gets a
+       conditioned ``internal_power`` group beside the mean.
+     - ``tests/test_between.py`` (a state 15% apart gets groups, one 5% apart does not).
+   * - DR69
+     - low
+     - Review. Each edge starts from the operating point of its vector. After an A1 edge 15 ns
+       earlier, a21oi_2 at ss, 0.63 ns and 0.5 fF gave a rise transition of 96.35 ps against the
+       table's 91.18 ps (+5.7%), through an internal node of the stack.
+     - Not changed. The convention is stated in the results (section 15.1); a toggled history is
+       not characterised.
+     - Results, section 15.1.
+   * - DR70
+     - low
+     - Review. CI's solver gates judged 7 of the 25 families, without the two that set the full
+       run's worst held-out coupling (met4 over met3) and box change (met4 over substrate).
+     - Both are added to CI's fixed list, which now holds nine families.
+     - ``tests/test_structures.py``; results, section 14.
+
+The reviewer found no fault in the following: the header copied at tt, ss and ff (thresholds,
+units, load unit, operating conditions, voltage maps and the ramp driver waveform equal the
+kit's); the straight ramp against every row of the kit's waveform; the slowest-state rule (the
+unconditioned tables equal the slowest state at 100 off-grid points of a21oi_2 B1 at ss and at
+five of mux2_4 S at ff); the sense of each edge's energy (inv_1 at ss: 3.846 against 3.848 fJ
+rising and -1.296 against -1.295 fJ falling); the pin capacitance; the mapping bench, its
+fallbacks and its proof through the Liberty's functions; and the verdict rule with exact names.
+

@@ -2371,11 +2371,13 @@ Stages of the full run of use case 1 on 2 cores (commit ``50eac16``):
 
 With the cells added, ``.ci/run`` on a clean clone of commit ``fbc5d26`` took 3,221 s (53.7
 minutes), 2,556 s of it ``make run`` (1,958 s for use case 1 and about 600 s for the cells) and
-485 s ``signoff run``. That passed the 50 minutes past which CI samples the tt sweep, so CI now
-gives the field solver its fixed list of seven families (the three met2 families, the four
-two-plane families and li1 over substrate, ``--solver-scope ci``), each solved, checked and
-modelled as in a full run. The steps of that CI run, on a clean clone of commit ``16aad48``, are
-given below. The virtual environment was built by its first step.
+485 s ``signoff run``. That passed the 50 minutes past which CI samples the tt sweep, so CI gives
+the field solver a fixed list of families (``--solver-scope ci``), each solved, checked and
+modelled as in a full run: the three met2 families, the four two-plane families, li1 over
+substrate, and the two families that set the full run's worst held-out coupling and box change
+(met4 over met3 and met4 over substrate), nine in all. With seven of them, commit ``16aad48``
+took 2,355 s. The steps of the CI run of the present design, on a clean clone of commit
+``8c30fd2``, are given below. The virtual environment was built by its first step.
 
 .. list-table::
    :header-rows: 1
@@ -2384,28 +2386,32 @@ given below. The virtual environment was built by its first step.
      - work
      - time
    * - ``make test`` (with the venv build)
-     - pip install, 605 tests and one listed miss
-     - 170 s
+     - pip install, 677 tests and one listed miss
+     - 160 s
    * - ``make run``, use case 1
      - 25 families at three corners: Magic, fit, ``set_layer_rc``, kit rules; field solver,
-       neighbourhood model and nearest-neighbour forms of the seven CI families at tt; two-plane
+       neighbourhood model and nearest-neighbour forms of the nine CI families at tt; two-plane
        solver fit sets at ss and ff; plots
-     - 1,062 s
+     - 1,202 s
    * - ``make run``, cells
-     - characterisation of five cells at three corners, Liberty writing
-     - 586 s
+     - characterisation of five cells at three corners with the cell centres, Liberty writing
+     - 872 s
    * - ``signoff run signoff/enfringe.toml``
      - ``liberty``, ``logic``, ``arcs`` and ``reference`` on the written libraries; ``fit``,
-       ``solver``, ``kit_rc`` and ``yosys_map`` benches, ``recompute`` bench at three corners
-     - 531 s
+       ``solver``, ``kit_rc``, ``between`` and ``yosys_map`` benches, ``recompute`` bench at
+       three corners
+     - 570 s
+   * - ``signoff run build/enfringe_every_cell.toml --only reference``
+     - the medians of every cell, against which the leave-out rows are checked
+     - 16 s
    * - ``.ci/run``
      - all of the above and the open-items check
-     - 2,355 s
+     - 2,827 s
 
-The run stays 20.7 minutes under the specification's 60. In that CI run the solver gates judge
-the written families of the seven: ``solver_ground_unseen`` 0.524524% and
-``solver_coupling_unseen`` 2.68697%, against 1.08831% and 3.39337% over the 17 written families
-of the full run; ``solver_pitch_error`` is the same 0.498556% and ``solver_box_error`` 0.166379%.
+The run stays 12.9 minutes under the specification's 60. In that CI run the solver gates judge
+the written families of the nine: ``solver_ground_unseen`` 0.524524% against 1.08831% over the
+17 written families of the full run, and ``solver_coupling_unseen`` 3.39337%,
+``solver_pitch_error`` 0.498556% and ``solver_box_error`` 0.342633%, equal to the full run's.
 The stage and crosstalk benches of later issues must fit in the remaining time. A mirror (even
 and odd) split of each symmetric bus is not built.
 
@@ -2468,28 +2474,40 @@ The grid of each arc starts from the kit's 7 x 7 index values of that arc. A mid
 interval is run on every value of the other axis, and where straight-line interpolation misses
 it by more than 2% or 1 ps, whichever is larger, in any delay or transition of any side state,
 the midpoint is added. Each axis gains at most four values, the worst intervals first, and the
-halves of an added interval are checked in the next round.
+halves of an added interval are checked in the next round while the axis has room. A second
+stage then runs the centre of every cell of the grid, where a Liberty reader interpolates in
+both axes at once. A cell whose centre misses the specification's 5% or 2 ps splits on both
+axes, the worst cells first, with at most four more values per axis, and the new cells' centres
+are run in turn. Every centre of the final grid has been run, and those runs are kept in
+``build/cells/CORNER/centres.csv`` for the bench ``between``.
 
 A delay table of a timing group holds, at each point, the slowest side state that its ``when``
 allows, and its transition table the transition of that same state. Where some state lies
 further from the slowest than the 2% or 1 ps limit, each state gets a conditioned group of its
 own beside the unconditioned one. Internal energy is the supply's charge times vdd, less the
 static leakage of the vector the window ends in, and on a rising output less the load's
-C vdd^2; it is the mean over the side states. Input capacitance is the charge drawn from the
+C vdd^2. It is the mean over the side states, and where a state lies more than 10% from that
+mean each state gets a conditioned group as well. Input capacitance is the charge drawn from the
 input source over its swing, at the middle point of the kit grid. Leakage is the supply current
-of every input vector from an operating point, and ``cell_leakage_power`` is their mean. The
-same runs check each output level against the function within 10% of the rail.
+of every input vector from an operating point at a gmin of 1e-15 S, and ``cell_leakage_power``
+is their mean. The same runs check each output level against the function within 10% of the
+rail.
+
+Every edge starts from the operating point of its input vector, so the tables hold a cell that
+has been still for long. A cell toggled shortly before can be slower: after an A1 edge 15 ns
+earlier, a21oi_2 at ss, 0.63 ns and 0.5 fF has a rise transition 5.7% above the table, through
+an internal node of its stack (design review DR69).
 
 15.2 Results
 ------------
 
-The figures below come from ``.ci/run`` on a clean clone of commit ``16aad48`` with an empty
-HOME, on 2 cores (section 14): ``build/cells/CORNER/grid.csv`` for the grids and job times, and
-signoff's ``build/signoff/enfringe/report.json`` for its ``arcs`` items and its reference tables.
-The medians against the kit's tables were taken from signoff's reference tables by
-``python -m enfringe.cli cell-medians``. The medians with every cell, buf_8 at ss among them, were
-measured on the same build afterwards with ``python -m enfringe.cli liberty --every-cell`` and
-``signoff run signoff/enfringe.toml --only reference``.
+The figures below come from ``.ci/run`` on a clean clone of commit ``8c30fd2`` with an empty
+HOME, on 2 cores (section 14): ``build/cells/CORNER/grid.csv`` for the grids and job times,
+signoff's ``build/signoff/enfringe/report.json`` for its ``arcs`` items, and the reference
+tables of the same run's second sign-off with every cell
+(``build/signoff/enfringe_every_cell``) for the medians, taken by
+``python -m enfringe.cli cell-medians``. In the table, (cap) marks an arc whose first stage
+reached four values on an axis, and (+m, +n) the values that the centre stage added.
 
 Cells at each corner:
 
@@ -2498,123 +2516,127 @@ Cells at each corner:
 
    * - corner
      - cell
-     - grid after refinement (slew x load)
-     - largest midpoint error left (times the limit)
+     - grid after refinement (slew x load; values added at centres)
+     - worst cell centre (times 5% or 2 ps)
      - job time (s)
      - arcs items passed
      - median against the kit (%)
    * - tt
      - inv_1
-     - A 11 x 11 (cap)
-     - 1.61
-     - 4
+     - A 12 x 12 (cap) (+1, +1)
+     - 0.90
+     - 7
      - 13 of 13
-     - 11.1
+     - 11.0
    * - tt
      - buf_8
-     - A 11 x 11
-     - 
-     - 40
+     - A 13 x 15 (cap) (+2, +4)
+     - 0.72
+     - 80
      - 13 of 13
-     - 15.3
+     - 14.9
    * - tt
      - a21oi_2
-     - A1 11 x 10, A2 11 x 10, B1 11 x 11 (cap)
-     - 1.40
-     - 83
+     - A1 11 x 10 (cap), A2 11 x 10 (cap), B1 12 x 12 (cap) (+1, +1)
+     - 0.86
+     - 131
      - 56 of 56
-     - 7.4
+     - 7.8
    * - tt
      - mux2_4
      - A0 10 x 8, A1 10 x 8, S 9 x 7
-     - 
-     - 159
+     - 0.40
+     - 234
      - 71 of 71
      - 10.6
    * - tt
      - nor3_1
-     - A 11 x 9, B 11 x 10, C 11 x 11 (cap)
-     - 1.19
-     - 39
+     - A 11 x 9 (cap), B 11 x 10 (cap), C 11 x 11 (cap)
+     - 0.76
+     - 37
      - 32 of 32
      - 9.8
    * - ss
      - inv_1
-     - A 11 x 11 (cap)
-     - 2.12
-     - 7
-     - 19 of 19
+     - A 13 x 15 (cap) (+2, +4)
+     - 0.74
+     - 12
+     - 13 of 13
      - 18.4
    * - ss
      - buf_8
      - A 11 x 11 (cap)
-     - 1.10
-     - 56
+     - 0.54
+     - 63
      - left out
      - left out
    * - ss
      - a21oi_2
-     - A1 11 x 11 (cap), A2 11 x 11, B1 11 x 11 (cap)
-     - 1.87
-     - 80
+     - A1 11 x 11 (cap), A2 11 x 11 (cap), B1 13 x 14 (cap) (+2, +3)
+     - 0.84
+     - 165
      - 68 of 68
-     - 18.2
+     - 19.0
    * - ss
      - mux2_4
      - A0 10 x 10, A1 10 x 10, S 9 x 7
-     - 
-     - 204
+     - 0.53
+     - 295
      - 72 of 72
      - 23.1
    * - ss
      - nor3_1
-     - A 11 x 10 (cap), B 11 x 11 (cap), C 11 x 11 (cap)
-     - 1.62
-     - 41
+     - A 11 x 10 (cap), B 11 x 11 (cap), C 13 x 14 (cap) (+2, +3)
+     - 0.78
+     - 66
      - 32 of 32
-     - 17.2
+     - 17.7
    * - ff
      - inv_1
-     - A 11 x 11 (cap)
-     - 1.93
-     - 7
+     - A 14 x 13 (cap) (+3, +2)
+     - 0.73
+     - 14
      - 13 of 13
-     - 14.5
+     - 15.1
    * - ff
      - buf_8
-     - A 11 x 11 (cap)
-     - 1.49
-     - 64
+     - A 14 x 15 (cap) (+3, +4)
+     - 0.97
+     - 117
      - 13 of 13
-     - 8.8
+     - 8.7
    * - ff
      - a21oi_2
-     - A1 11 x 11, A2 11 x 11, B1 11 x 11 (cap)
-     - 1.32
-     - 100
+     - A1 11 x 11 (cap), A2 11 x 11 (cap), B1 13 x 12 (cap) (+2, +1)
+     - 0.83
+     - 167
      - 56 of 56
-     - 11.2
+     - 11.6
    * - ff
      - mux2_4
      - A0 10 x 10, A1 10 x 10, S 9 x 7
-     - 
-     - 234
+     - 0.43
+     - 276
      - 72 of 72
      - 8.2
    * - ff
      - nor3_1
-     - A 11 x 11, B 11 x 11, C 11 x 11
-     - 
-     - 40
+     - A 11 x 11 (cap), B 11 x 11 (cap), C 12 x 12 (cap) (+1, +1)
+     - 0.97
+     - 54
      - 32 of 32
-     - 12.8
+     - 12.9
 
 signoff read every written library in OpenSTA and Yosys with no warning (``liberty``, 54 of 55
 items; the one open item is buf_8 at ss), simulated every cell's logic at every corner
-(``logic``, 14 of 14) and passed every ``arcs`` item (562 of 562), which covers delay and
-transition on and between grid points, pin capacitance, three leakage states and the rise plus
-fall energy of each pin. Its ``reference`` check gives the corner medians below, against the
-specification's 25% for plain netlists.
+(``logic``, 14 of 14) and passed every ``arcs`` item (556 of 556), which covers delay and
+transition on a grid point and one point between grid points of each table, pin capacitance,
+three leakage states and the rise plus fall energy of each pin. The bench ``between`` compared
+every written delay and transition table with the runs at every centre of its final grid
+(22,344 comparisons over 224 tables): the worst is 0.971782 times 5% or 2 ps, nor3_1 C cell_fall
+at ff, 0.863 ns and 1.91 fF (-31.55 ps in the table, -29.61 ps in the run), against the row
+``cells_between``'s bound of 1. signoff's ``reference`` check gives the corner medians below,
+against the specification's 25% for plain netlists.
 
 .. list-table::
    :header-rows: 1
@@ -2623,25 +2645,20 @@ specification's 25% for plain netlists.
      - median against the kit's tables (%), written cells
      - with every cell
    * - tt
-     - 9.74
-     - 9.74
+     - 10.05
+     - 10.05
    * - ss
-     - 20.89
-     - 21.41
+     - 20.94
+     - 21.40
    * - ff
-     - 9.96
-     - 9.96
+     - 10.25
+     - 10.25
 
 buf_8 at ss is left out of the ss Liberty. Its own median is 26.80% over 484 delay and slew
 points, because ngspice on the kit netlist is faster than the kit's ss_100C_1v60 tables. It
 stands in ``signoff/pending`` under ``enfringe:liberty:sky130_fd_sc_hd__buf_8/ss/present`` with
-that figure. Every other cell is within 25% at every corner, the largest being mux2_4 at ss
-(23.1%).
-
-Refinement reached its cap of four values on one axis or both for the arcs marked (cap). The
-largest error left at a checked midpoint that was not added is 2.1 times the 2% or 1 ps limit
-(inv_1 at ss), so interpolation there may err by about 4%. signoff's checks between grid points
-passed on every table.
+that figure, which ``.ci/run`` checks against this measurement on every run. Every other cell is
+within 25% at every corner, the largest being mux2_4 at ss (23.1%).
 
 15.3 Second decks
 -----------------
@@ -2667,7 +2684,8 @@ a21oi_2 at tt.
      - charge of one input edge over vdd
      - 2%
    * - leakage of inv_1 with A high and with A low
-     - the off pull-up and the off pull-down transistor alone, with the supply across it
+     - the off pull-up and the off pull-down transistor alone, with the supply across it, at a
+       gmin of 1e-15 S
      - 10%
    * - cell_rise of a21oi_2 from B1 when !A1 & A2
      - one falling B1 edge with A1 low and A2 high
@@ -2690,7 +2708,7 @@ is unmapped and the proof holds at every corner.
 -------------
 
 The characterisation runs as one pool of jobs for the three corners. In the run of section 15.2
-the job times of one core add up to 326 s at tt, 388 s at ss and 444 s at ff (``grid.csv``), and
-the stage took 585 s of wall time on 2 cores. mux2_4 takes about half of it (159, 204 and 234 s),
-because its output edges are fast against its delay and so need many time steps.
+the job times of one core add up to 490 s at tt, 601 s at ss and 628 s at ff (``grid.csv``), and
+the stage took 872 s of wall time on 2 cores. mux2_4 takes 40% to 50% of each corner (234, 295
+and 276 s), because its output edges are fast against its delay and so need many time steps.
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from enfringe.cells import flow
+from enfringe.cells import flow, medians
 from enfringe.cells.characterise import QUANTITIES, SPEC_FLOOR_NS, SPEC_SHARE
 
 CORNERS = ("tt", "ss", "ff")
@@ -18,22 +18,7 @@ class BetweenError(Exception):
 
 
 def read_centres(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BetweenError(f"{path}: no centre runs")
-    try:
-        frame = pd.read_csv(path)
-    except (pd.errors.ParserError, pd.errors.EmptyDataError, UnicodeDecodeError) as error:
-        raise BetweenError(f"{path}: unreadable centre runs ({error})") from None
-    missing = [column for column in COLUMNS if column not in frame.columns]
-    if missing:
-        raise BetweenError(f"{path}: no column {', '.join(missing)}")
-    for column in ("slew", "load") + QUANTITIES:
-        values = pd.to_numeric(frame[column], errors="coerce")
-        if values.isna().any():
-            raise BetweenError(f"{path}: line {int(values.isna().idxmax()) + 2}: {column} is not a number")
-        frame[column] = values
-    return frame
+    return medians.read_checked(path, COLUMNS, ("slew", "load") + QUANTITIES, "centre runs", BetweenError)
 
 
 def group_states(arc, group):

@@ -19,28 +19,35 @@ class MediansError(Exception):
     pass
 
 
-def read_reference(path):
-    """One corner's reference table from a signoff run: our value and the kit's per point."""
+def read_checked(path, columns, numeric, what, error=None):
+    """A CSV table holding `columns`, every one of `numeric` finite, with a row or more;
+    anything else raises `error` naming the file and the line."""
+    error = error or MediansError
     path = Path(path)
     if not path.is_file():
-        raise MediansError(f"{path}: no reference table; run signoff with the reference check first")
+        raise error(f"{path}: no {what}")
     try:
         table = pd.read_csv(path)
-    except (pd.errors.ParserError, pd.errors.EmptyDataError, UnicodeDecodeError) as error:
-        raise MediansError(f"{path}: unreadable reference table ({error})") from None
-    missing = [column for column in COLUMNS if column not in table.columns]
+    except (pd.errors.ParserError, pd.errors.EmptyDataError, UnicodeDecodeError) as reason:
+        raise error(f"{path}: unreadable {what} ({reason})") from None
+    missing = [column for column in columns if column not in table.columns]
     if missing:
-        raise MediansError(f"{path}: no column {', '.join(missing)}")
+        raise error(f"{path}: no column {', '.join(missing)}")
     if table.empty:
-        raise MediansError(f"{path}: the reference table is empty")
-    for column in ("own_ps", "kit_ps"):
+        raise error(f"{path}: the {what} is empty")
+    for column in numeric:
         values = pd.to_numeric(table[column], errors="coerce")
-        bad = values.isna() | ~values.map(lambda v: math.isfinite(v) if v == v else False)
+        bad = ~values.map(lambda value: math.isfinite(value) if value == value else False)
         if bad.any():
-            row = int(bad.idxmax()) + 2
-            raise MediansError(f"{path}: line {row}: {column} is not a number ({table[column].iloc[row - 2]!r})")
+            row = int(bad.idxmax())
+            raise error(f"{path}: line {row + 2}: {column} is not a number ({table[column].iloc[row]!r})")
         table[column] = values
     return table
+
+
+def read_reference(path):
+    """One corner's reference table from a signoff run: our value and the kit's per point."""
+    return read_checked(path, COLUMNS, ("own_ps", "kit_ps"), "reference table of signoff's reference check")
 
 
 def cell_medians(report, corners=CORNERS):

@@ -64,7 +64,8 @@ times a constant, and the settling counts of those families are taken from tt
 (`solver_corner` in `settling.csv`).
 
 CI runs `make run RUN_ARGS="--solver-scope ci"`, which gives the field solver a fixed list of
-seven families: the three met2 families, the four two-plane families and li1 over substrate
+nine families: the three met2 families, the four two-plane families, li1 over substrate, and
+met4 over met3 and over substrate, which set the full run's worst held-out coupling and box change
 (`structures.ci_solver_families`). Each of them is solved, checked and modelled exactly as in a
 full run, and the other families are absent from CI's neighbourhood model. A full `make run`
 solves all 25, and the documented results of use case 1 come from full runs.
