@@ -5,7 +5,8 @@
 import os
 import shutil
 import subprocess
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+import time
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -55,13 +56,29 @@ def run_one(job):
     return folder
 
 
-def run_all(jobs, workers=None):
+class Progress:
+    """Prints done of total and the elapsed time at every tenth of a long list."""
+
+    def __init__(self, total, label, steps=10):
+        self.total, self.label, self.steps = total, label, steps
+        self.start = time.monotonic()
+        self.done = 0
+
+    def step(self):
+        self.done += 1
+        if self.done == self.total or self.done * self.steps // self.total > (self.done - 1) * self.steps // self.total:
+            print(f"{self.label}: {self.done} of {self.total} done, {time.monotonic() - self.start:.0f} s", flush=True)
+
+
+def run_all(jobs, workers=None, label="jobs"):
     """Run every job, one folder each; the first failure is raised after all finish."""
     workers = workers or worker_count()
     errors = []
+    progress = Progress(len(jobs), label)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run_one, job) for job in jobs]
-        for future in futures:
+        for future in as_completed(futures):
+            progress.step()
             try:
                 future.result()
             except JobError as error:
@@ -76,11 +93,21 @@ def one_blas_thread():
     threadpool_limits(limits=1)
 
 
-def map_calls(function, items, workers=None):
+def map_calls(function, items, workers=None, label=None):
     """function(item) for every item on a process pool of one BLAS thread each, results
     in item order; one worker or one item runs in this process."""
     workers = workers or worker_count()
+    progress = Progress(len(items), label or function.__name__.strip("_"))
     if workers == 1 or len(items) <= 1:
-        return [function(item) for item in items]
+        results = []
+        for item in items:
+            results.append(function(item))
+            progress.step()
+        return results
+    results = [None] * len(items)
     with ProcessPoolExecutor(max_workers=workers, initializer=one_blas_thread) as pool:
-        return list(pool.map(function, items))
+        futures = {pool.submit(function, item): number for number, item in enumerate(items)}
+        for future in as_completed(futures):
+            results[futures[future]] = future.result()
+            progress.step()
+    return results

@@ -221,7 +221,7 @@ def extract(structures, corner, kit, run_dir, workers=None):
         write_deck(batch, style, folder, kit)
         outputs = [f"{s.name}.spice" for s in batch]
         run_jobs.append(jobs.Job(folder, magic_command(kit), outputs))
-    jobs.run_all(run_jobs, workers)
+    jobs.run_all(run_jobs, workers, f"Magic extraction at {corner}")
 
     rows = []
     for job, batch in zip(run_jobs, batches):

@@ -121,7 +121,7 @@ def fit_families(kit, table, per_length, corner, families, workers=1):
         family_lines = lines_by_family.get(family.name, lines.iloc[0:0])
         items.append((family, corner, rows, family_lines, heldout, seen, kit.sidehalo,
                       kit.sheet_resistance(family.layer, style)))
-    results = jobs.map_calls(_fit_one, items, workers)
+    results = jobs.map_calls(_fit_one, items, workers, f"layer RC fit at {corner}")
 
     models, summary, heldout_rows, fit_rows = [], [], [], []
     for family, (model, unseen, seen) in zip(families, results):
@@ -223,6 +223,7 @@ class StageClock:
     def mark(self, corner, stage):
         now = time.monotonic()
         self.rows.append({"corner": corner, "stage": stage, "wall_s": now - self.start})
+        print(f"rc: {corner} {stage} done in {now - self.start:.0f} s, stage {len(self.rows)}", flush=True)
         self.start = now
 
     def write(self, path):

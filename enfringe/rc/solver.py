@@ -35,7 +35,7 @@ def _solve(task):
 def solve_all(tasks, workers=None):
     """Solution of every task, largest buses first on the pool."""
     order = sorted(range(len(tasks)), key=lambda i: -len(tasks[i].section.lines))
-    results = jobs.map_calls(_solve, [tasks[i] for i in order], workers)
+    results = jobs.map_calls(_solve, [tasks[i] for i in order], workers, "field solver")
     out = [None] * len(tasks)
     for index, solution in zip(order, results):
         out[index] = solution

@@ -104,7 +104,7 @@ def fit_models(kit, table, per_length, endless, isolated, corner, families, work
     for item in items:
         if item[3] is None:
             raise SolverFlowError(f"{item[0].name}: no solver lines at {corner}")
-    results = jobs.map_calls(_fit_one, items, workers)
+    results = jobs.map_calls(_fit_one, items, workers, "neighbourhood model fit")
 
     models, summary, unseen_rows, seen_rows = [], [], [], []
     for family, (model, unseen, seen) in zip(families, results):
@@ -171,7 +171,7 @@ def nearest_forms(kit, table, per_length, corner, families, workers=1):
         rows = per_length[per_length["bus"].isin(fit_buses) & (per_length["corner"] == corner)]
         items.append((family, corner, rows, lines_by_family[family.name], structures.solver_heldout_set(family, kit),
                       kit.sidehalo, kit.sheet_resistance(family.layer, style)))
-    results = jobs.map_calls(_nearest_one, items, workers)
+    results = jobs.map_calls(_nearest_one, items, workers, "nearest-neighbour forms")
     errors = []
     for family, frame in zip(families, results):
         frame.insert(0, "family", family.name)
