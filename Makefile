@@ -6,7 +6,8 @@ PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 
-# CI passes --solver-scope ci, which solves a fixed list of families only
+# CI passes --solver-scope ci, which solves a fixed list of families only, and
+# --stage-lengths ci, which keeps two of the four stage lengths
 RUN_ARGS ?=
 
 .PHONY: run test signoff clean

@@ -15,10 +15,10 @@ from enfringe import pending
 from enfringe.cells import between
 from enfringe.cells import flow as cells_flow
 from enfringe.cells import medians
-from enfringe.prove import ladders, spef_read
+from enfringe.prove import ladders, spef_read, stage
 from enfringe.rc import compare, flow, solver, solver_flow, structures
 
-STAGES = ("rc", "ladders", "cells")
+STAGES = ("rc", "ladders", "cells", "stages")
 
 
 def command_run(args):
@@ -46,6 +46,9 @@ def command_run(args):
         append_times(Path(args.build) / "run_times.csv",
                      [("all", "cell characterisation", characterised - began),
                       ("all", "Liberty writing", time.monotonic() - characterised)])
+    if "stages" in stages:
+        seconds = stage.run(kit, args.build, args.jobs, args.stage_lengths)
+        append_times(Path(args.build) / "run_times.csv", [("all", "stage timing", seconds)])
     print(f"run took {time.monotonic() - start:.1f} s")
     return 0
 
@@ -198,6 +201,18 @@ def command_spef_figures(args):
     return 0
 
 
+def command_stage_figures(args):
+    corner = args.corner or os.environ.get("SIGNOFF_CORNER")
+    if corner not in stage.CORNERS:
+        raise stage.StageError(f"corner {corner!r} is not one of {', '.join(stage.CORNERS)}; give --corner")
+    values, top = stage.figures(args.build, args.cell, corner)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    print(f"* worst: {top['pin']} {top['family']} {top['line']} {top['length_um']:g} um {top['edge']}: "
+          f"OpenSTA {top['sta_arrival_ns']:.6g} ns, replay {top['replay_arrival_ns']:.6g} ns")
+    return 0
+
+
 def command_every_cell_config(args):
     print(medians.every_cell_config(args.config, args.out))
     return 0
@@ -215,6 +230,8 @@ def main(argv=None):
     run.add_argument("--pending", default="signoff/pending", help="open items, whose leave-out rows are obeyed")
     run.add_argument("--solver-scope", choices=("all", "ci"), default="all",
                      help="families the field solver takes: all, or CI's fixed list")
+    run.add_argument("--stage-lengths", choices=("all", "ci"), default="all",
+                     help="stage lengths: all four shares of the longest, or CI's fixed two")
     run.set_defaults(handler=command_run)
 
     writer = commands.add_parser("liberty", help="write the Liberty files again from build/cells")
@@ -244,6 +261,11 @@ def main(argv=None):
     spef_reads = commands.add_parser("spef-figures", help="OpenSTA reads every written SPEF, for signoff")
     spef_reads.add_argument("--corner", help="read the SPEF files of one corner (default: $SIGNOFF_CORNER, else all)")
     spef_reads.set_defaults(handler=command_spef_figures)
+
+    stages = commands.add_parser("stage-figures", help="worst stage error of one driver cell, for signoff")
+    stages.add_argument("--cell", required=True)
+    stages.add_argument("--corner", help="default: $SIGNOFF_CORNER")
+    stages.set_defaults(handler=command_stage_figures)
 
     every = commands.add_parser("every-cell-config",
                                 help="a signoff configuration whose corners read build/lib_all, every cell")

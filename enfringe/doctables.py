@@ -397,6 +397,45 @@ def cells_table(build):
                       rows, "Cells at each corner:")
 
 
+def stage_table(build):
+    """Every stage and input edge: OpenSTA against the replay, the delay-calculation
+    term, the held-neighbour gap and both tools' slews."""
+    frame = read_csv(Path(build) / "stage" / "stages.csv")
+    rows = []
+    for r in frame.itertuples():
+        rows.append([f"{r.cell} {r.pin}", r.corner, r.family.replace("_", " "), r.line, f"{r.length_um:g}", r.edge,
+                     f"{r.sta_arrival_ns:.4f}", f"{r.replay_arrival_ns:.4f}", f"{r.error_pct:+.2f}",
+                     f"{r.dcalc_pct:+.2f}", f"{r.network_pct:+.2f}", f"{r.held_gap_pct:+.1f}",
+                     f"{r.sta_driver_slew_ns:.3f} / {r.replay_driver_slew_ns:.3f}",
+                     f"{r.sta_receiver_slew_ns:.3f} / {r.replay_receiver_slew_ns:.3f}"])
+    return list_table(["driver", "corner", "layer", "line", "length (um)", "input edge", "OpenSTA (ns)",
+                       "replay (ns)", "error (%)", "delay calculation (%)", "network (%)", "held gap (%)",
+                       "driver output slew, OpenSTA / replay (ns)", "receiver input slew, OpenSTA / replay (ns)"],
+                      rows, "Arrival at the receiver output of every stage:")
+
+
+def stage_summary_table(build):
+    """Per driver pin and corner: the worst stage error and delay-calculation term, and
+    the longest length of each layer."""
+    frame = read_csv(Path(build) / "stage" / "stages.csv")
+    rows = []
+    for (cell, pin, corner), group in frame.groupby(["cell", "pin", "corner"], sort=False):
+        worst = group.loc[group["error_pct"].abs().idxmax()]
+        term = group.loc[group["dcalc_pct"].abs().idxmax()]
+        network = group.loc[group["network_pct"].abs().idxmax()]
+        longest = group.groupby("family")["length_um"].max()
+        rows.append([f"{cell} {pin}", corner,
+                     ", ".join(f"{length:g}" for length in (longest.get("met2_over_met1"), longest.get("met3_over_sub"))),
+                     f"{worst['error_pct']:+.2f} ({worst['family'].split('_')[0]} {worst['line']} "
+                     f"{worst['length_um']:g} um {worst['edge']})",
+                     f"{term['dcalc_pct']:+.2f}", f"{network['network_pct']:+.2f}",
+                     f"{group['held_gap_pct'].min():+.1f}"])
+    return list_table(["driver", "corner", "longest length, met2 over met1 and met3 over substrate (um)",
+                       "worst stage error (%)", "worst delay calculation (%)", "worst network (%)",
+                       "largest held gap (%)"],
+                      rows, "Worst figures of each driver pin and corner:")
+
+
 def _report(folder):
     path = Path(folder) / "report.json"
     if not path.is_file():
@@ -409,7 +448,8 @@ TABLES = {"heldout": heldout_table, "histogram": histogram_table, "order": order
           "accuracy": accuracy_table, "times": times_table, "paper": paper_table,
           "solver_heldout": solver_heldout_table, "agreement": agreement_table, "nearest": nearest_table,
           "met2_settling": met2_settling_table, "couple_ratio": couple_ratio_table, "three_way": three_way_table,
-          "far_couplings": far_couplings_table, "cells": cells_table}
+          "far_couplings": far_couplings_table, "cells": cells_table, "stages": stage_table,
+          "stage_summary": stage_summary_table}
 
 
 def main(argv=None):

@@ -15,8 +15,18 @@ ROOT = Path(__file__).resolve().parents[1]
 def test_committed_list_reads_and_holds_no_accuracy_row():
     entries = pending.check(ROOT / "signoff" / "pending")
     keys = [key for key, _ in entries]
-    for part in ("sky130_fd_sc_hd__ebufn_2", "stage_timing", "crosstalk", "wire_load", "klayout_pex"):
+    for part in ("sky130_fd_sc_hd__ebufn_2", "crosstalk", "wire_load", "klayout_pex"):
         assert any(part in key for key in keys), part
+    assert not any("stage_timing" in key or "stage_lengths" in key for key in keys)
+
+
+def test_every_written_driver_has_its_stage_row():
+    config = tomllib.loads((ROOT / "signoff" / "enfringe.toml").read_text())
+    rows = {row["name"]: row for row in config["spec"]}
+    for cell in ("inv_1", "buf_8", "a21oi_2", "mux2_4", "nor3_1"):
+        row = rows[f"stage_delay_{cell}"]
+        assert row["max"] == 10 and row["figure"] == f"stage_{cell}.delay_worst_pct"
+    assert rows["stage_delay_buf_8"]["corners"] == ["tt", "ff"]
 
 
 def test_every_planted_fault_is_an_entry_with_its_patch():

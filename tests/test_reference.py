@@ -223,3 +223,36 @@ def test_paper_reference_converges_in_ngspice(tmp_path):
     # line 4 is mostly its source resistor into 190 fF: the delay lies near 0.69 R_p C
     assert found.outcomes["line4"].delay == pytest.approx(0.693 * 1000.0 * 190.3e-15, rel=0.15)
     assert found.outcomes["line4"].glitch[4] > found.outcomes["line4"].glitch[5] > 0
+
+
+# ---------------------------------------------------------------------------
+# Stage forms of a bus
+# ---------------------------------------------------------------------------
+
+def three_lines():
+    return reference.BusValues("three", 1000.0, [100.0, 110.0, 120.0], [10.0, 11.0, 12.0],
+                               {(0, 1): 3.0, (0, 2): 0.5, (1, 2): 2.0})
+
+
+def test_grounded_puts_each_coupling_on_both_lines():
+    grounded = three_lines().grounded()
+    assert grounded.ground == [13.5, 16.0, 14.5] and grounded.coupling == {}
+
+
+def test_reordered_moves_lines_and_their_couplings():
+    moved = three_lines().reordered([2, 0, 1])
+    assert moved.ground == [12.0, 10.0, 11.0] and moved.resistance == [120.0, 100.0, 110.0]
+    assert moved.coupling == {(0, 1): 0.5, (0, 2): 2.0, (1, 2): 3.0}
+
+
+def test_reordered_with_a_lost_line_fails():
+    with pytest.raises(reference.ReferenceError, match="not an order"):
+        three_lines().reordered([0, 0, 1])
+
+
+def test_elements_keep_a_zero_coupling_only_when_asked():
+    bus = reference.BusValues("two", 100.0, [10.0, 10.0], [1.0, 1.0], {(0, 1): 0.0})
+    node = lambda line, index: f"n{line}_{index}"
+    assert not [e for e in reference.elements(bus, 2, node) if e[0].startswith("Cc")]
+    kept = [e for e in reference.elements(bus, 2, node, keep_zero=True) if e[0].startswith("Cc")]
+    assert [value for _, _, _, value, _ in kept] == [0.0, 0.0, 0.0]

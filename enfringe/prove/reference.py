@@ -40,6 +40,22 @@ class BusValues:
             total[j] += value
         return total
 
+    def reordered(self, order):
+        """The same bus with its lines in the given order."""
+        if sorted(order) != list(range(self.count)):
+            raise ReferenceError(f"{self.name}: {list(order)} is not an order of lines 0 to {self.count - 1}")
+        position = {line: index for index, line in enumerate(order)}
+        coupling = {}
+        for (i, j), value in self.coupling.items():
+            a, b = sorted((position[i], position[j]))
+            coupling[(a, b)] = value
+        return BusValues(self.name, self.length, [self.resistance[line] for line in order],
+                         [self.ground[line] for line in order], coupling)
+
+    def grounded(self):
+        """Every coupling tied to ground at full value on both of its lines."""
+        return BusValues(self.name, self.length, list(self.resistance), self.totals(), {})
+
     def check(self):
         numbers = list(self.resistance) + list(self.ground) + list(self.coupling.values())
         if len(self.resistance) != self.count or not all(math.isfinite(v) and v >= 0 for v in numbers):
@@ -107,28 +123,39 @@ def paper_values(path):
 # Netlist
 # ---------------------------------------------------------------------------
 
+def elements(values, sections, node, keep_zero=False):
+    """(element, node, node, value, unit) of the bus over the given sections: every
+    section a series resistor with half its ground and coupling capacitance at each
+    end. node(line, index) names the nodes; resistances in ohm, capacitances in fF."""
+    weight = [0.5] + [1.0] * (sections - 1) + [0.5]
+    out = []
+    for line in range(values.count):
+        piece = values.resistance[line] / sections
+        out += [(f"Rw{line}_{index}", node(line, index), node(line, index + 1), piece, "")
+                for index in range(sections)]
+    for line in range(values.count):
+        piece = values.ground[line] / sections
+        out += [(f"Cg{line}_{index}", node(line, index), "0", piece * weight[index], "f")
+                for index in range(sections + 1)]
+    for (i, j), value in sorted(values.coupling.items()):
+        if value == 0 and not keep_zero:
+            continue
+        piece = value / sections
+        out += [(f"Cc{i}_{j}_{index}", node(i, index), node(j, index), piece * weight[index], "f")
+                for index in range(sections + 1)]
+    return out
+
+
 def netlist(values, sections, name="network"):
-    """Subcircuit of the bus over the given sections: every section a series resistor
-    with half its ground and coupling capacitance at each end. Ports are the near
-    ends of every line, then the far ends."""
+    """Subcircuit of the bus over the given sections. Ports are the near ends of
+    every line, then the far ends."""
     count = values.count
     ports = [f"n{line}_0" for line in range(count)] + [f"n{line}_{sections}" for line in range(count)]
-    weight = [0.5] + [1.0] * (sections - 1) + [0.5]
     out = [f"* reference network {values.name}: {count} lines, {values.length:g} um, {sections} sections",
            "* written by enfringe/prove/reference.py; capacitances in fF, resistances in ohm",
            f".subckt {name} {' '.join(ports)}"]
-    for line in range(count):
-        piece = values.resistance[line] / sections
-        out += [f"Rw{line}_{index} n{line}_{index} n{line}_{index + 1} {piece:.9g}" for index in range(sections)]
-    for line in range(count):
-        piece = values.ground[line] / sections
-        out += [f"Cg{line}_{index} n{line}_{index} 0 {piece * weight[index]:.9g}f" for index in range(sections + 1)]
-    for (i, j), value in sorted(values.coupling.items()):
-        if value == 0:
-            continue
-        piece = value / sections
-        out += [f"Cc{i}_{j}_{index} n{i}_{index} n{j}_{index} {piece * weight[index]:.9g}f"
-                for index in range(sections + 1)]
+    out += [f"{element} {a} {b} {value:.9g}{unit}"
+            for element, a, b, value, unit in elements(values, sections, lambda line, index: f"n{line}_{index}")]
     out.append(f".ends {name}")
     return "\n".join(out) + "\n"
 

@@ -10,7 +10,9 @@ ext2spice lvs
 ext2spice cthresh 0
 ext2spice rthresh 0
 
-set grid_um [cif scale out]
+# Magic keeps its grid as a single-precision float (0.004999999888 um), whose error
+# passes the check's 0.1 nm past about 4.5 mm, so it is rounded to the picometre.
+set grid_um [expr {round([cif scale out] * 1e6) / 1e6}]
 
 # ---------------------------------------------------------------------------
 # Drawing

@@ -54,9 +54,10 @@ the virtual environment `.venv` first if it is missing.
     make run     # extract, fit and report at tt, ss and ff; writes build/
     make test    # the pytest tests
 
-`make run` runs three stages, `rc` (use case 1), `ladders` (reduced ladders, their references and
-SPEF) and `cells` (characterisation and Liberty), and `python -m enfringe.cli run --stage cells`
-runs one alone. The `ladders` stage reads the models that `rc` writes. Each prints its progress as jobs done
+`make run` runs four stages, `rc` (use case 1), `ladders` (reduced ladders, their references and
+SPEF), `cells` (characterisation and Liberty) and `stages` (stage timing in OpenSTA against
+ngspice), and `python -m enfringe.cli run --stage cells` runs one alone. The `ladders` stage reads
+the models that `rc` writes, and `stages` reads those models and the Liberty that `cells` writes. Each prints its progress as jobs done
 of the total with the elapsed time.
 
 The field solver solves every family at tt and the four two-plane families at ss and ff. Over one
@@ -133,6 +134,30 @@ solver's solve, or from the crosstalk paper's Table I, and import nothing from `
 | `build/replay/ladders.csv` | each reduced ladder's line: sections, resistance, total capacitance, dropped share at the stated distance, far-end Elmore delay |
 | `build/spef/` | KEY.spef and KEY.v of every reduced ladder, and `spef_manifest.csv` with each line's ladder total |
 
+The `stages` stage times a driver, one line of a 5-line bus and an inv_1 receiver. Every written
+combinational driver takes part (inv_1, buf_8, a21oi_2 from B1 and from A1, mux2_4 from S and from
+A0, nor3_1 from A and from C) at each corner of its Liberty, into min-width, min-spacing met2 over
+met1 and met3 over substrate, on the middle and the edge line. The driver's other inputs are tied
+to the first state in which the timed pin alone sets the output, and each quiet line is held by an
+inverter. For each driver, layer and corner a search in OpenSTA fixes the longest length, in
+10 um steps, whose receiver input slew stays within the Liberty's `default_max_transition`
+(1.5 ns), and the stages take 1/8, 1/4, 1/2 and all of it. OpenSTA reads the corner's Liberty, the
+stage Verilog and the reduced ladder's SPEF with its default delay calculator, a 0.1 ns input slew
+and 5 fF on the receiver output, reports the path with `report_checks` and the cell arcs with
+`report_dcalc`, and writes each edge's deck with `write_path_spice`. ngspice replays every deck
+three times with the net's lines replaced: by Magic's extraction of the very bus with each coupling
+tied to ground (the stage error), by the deck's own reduced ladder (OpenSTA's delay calculation
+alone) and by the whole bus with the quiet lines held by their inverters (the crosstalk gap of use
+case 3). The replays add the receiver's load and the corner's temperature, which the decks lack,
+and take the Liberty's driver waveform as the input edge. CI runs `make run RUN_ARGS="--solver-scope
+ci --stage-lengths ci"`, which keeps the longest length and 1/8 of it; a full `make run` runs all four.
+
+| path | contents |
+|------|----------|
+| `build/stage/lengths.csv` | every length timed by the length search, its largest receiver input slew, and the longest within the limit |
+| `build/stage/stages.csv` | per stage and input edge: OpenSTA's and the replays' arrivals at the receiver output, the stage error, the delay-calculation term and the held-neighbour gap (%), the driver output and receiver input slews and the wire delay in both tools, the side state, K_ref and the sections used |
+| `build/stage/run/` | stage Verilog, SPEF, OpenSTA logs, decks and the grouped replay decks and logs |
+
 `python -m enfringe.doctables build` prints the summary tables of `doc/results.rst` from a build.
 
 In `lines.csv`, c_couple_k of line i is its coupling to line i + k, so every pair is held once.
@@ -175,7 +200,10 @@ ladder builder or the matrix reader reruns only the reduced side. The rows `ladd
 reads every written SPEF in OpenSTA with its bus Verilog and the project's Liberty of its corner;
 its rows hold the warnings to zero, each line's wire capacitance to the ladder's total within
 0.01%, and OpenSTA's wire delay to each receiver pin between ln 2 and 1 times the ladder's Elmore
-delay with that pin, within 1%, which tests the resistances as OpenSTA reads them. The five planted faults of the specification are `[[fault]]` entries with their patches in
+delay with that pin, within 1%, which tests the resistances as OpenSTA reads them. The benches
+`stage_CELL` read each driver cell's rows of `build/stage/stages.csv` at the corner; the rows
+`stage_delay_CELL` hold its worst stage error to 10%, and `stage_dcalc_CELL` and
+`stage_held_gap_CELL` report the delay-calculation term and the held-neighbour gap. The five planted faults of the specification are `[[fault]]` entries with their patches in
 `tests/faults/`.
 
 ## Tools
@@ -185,10 +213,10 @@ The project needs the following tools on PATH, with the sky130A PDK under `$PDK_
 | tool | use |
 |------|-----|
 | Magic 8.3 | drawing and extracting the buses |
-| ngspice (45) | characterisation of the cells, delay runs of the recomputed figures, ladder replays |
+| ngspice (45) | characterisation of the cells, delay runs of the recomputed figures, ladder and stage replays |
 | OpenROAD (`openroad`) | an OpenRCX run that shows how the kit's rules tables are read, and reading the written `set_layer_rc` files (tests) |
 | OpenROAD-flow-scripts (`$FLOW_HOME`) | the sky130hd platform's `setRC.tcl`, which the written layer RC is compared with |
-| OpenSTA (`sta`) | reading every written SPEF; stage timing of later use cases |
+| OpenSTA (`sta`) | reading every written SPEF; stage timing, its length search and its `write_path_spice` decks |
 | Yosys | mapping the sample design onto each written Liberty, and its equivalence proof |
 | `signoff` | the project's sign-off |
 | Python 3.11 or newer | numpy, scipy, pandas, matplotlib, networkx and pytest, installed by the Makefile |
