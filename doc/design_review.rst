@@ -68,7 +68,9 @@ The first review's findings are listed below, most severe first.
      - OpenSTA's delay calculation alone was 7.5% and 8.7% fast for buf_8 into 2.0 and 2.5 mm
        of min-width met2, leaving little of the 10% stage bound.
      - The delay calculator is named, its share is measured first, and the rest is shared out.
-     - Not built yet. Carried by use case 2 (``open:use_case_2:stage_timing``).
+     - The delay-calculation column of the stage table (results, section 17): OpenSTA against
+       the replay of its own deck, the reduced ladder in both tools, at every stage point. It
+       is @DCALC@, and the rows ``stage_dcalc_CELL`` print it per driver.
    * - DR6
      - medium
      - A wire-load model gives every fanout-1 net one length, so a median of per-net wire delay
@@ -137,7 +139,9 @@ written into the part's open item in ``signoff/pending``, where it stands until 
      - Stage lengths are fixed beforehand from the 1.5 ns slew limit alone and all are run.
        Each miss is listed by name with its error, or the driver class gets one wider bound
        (at most 20%) with its measured reason.
-     - Not built yet (``open:use_case_2:stage_lengths``).
+     - ``LengthSearch`` in ``enfringe/prove/stage.py`` and ``tests/test_stage.py`` (limit just
+       inside and just past 1.5 ns on a synthetic curve). Every stage of the four lengths is run
+       and judged; none is dropped, and no wider bound was needed (results, section 17).
    * - DR13
      - high
      - The one-section fault aims at the stage row, but with pi sections the far-end Elmore
@@ -857,7 +861,7 @@ Before the ladders and the stage timing were built, the plan's sections on them 
 third review by one reviewer who had only the specification, the plan and the two work items,
 and worked cases with ngspice-45, OpenSTA 3.1.0 and the landed build's Magic and solver tables.
 Its six findings are kept here with the part that carries each. The stage timing is not built
-yet, so DR50 and DR52 stand in ``open:use_case_2:stage_timing``.
+yet then, and DR50 and DR52 are now covered by its parts.
 
 .. list-table::
    :header-rows: 1
@@ -875,7 +879,8 @@ yet, so DR50 and DR52 stand in ``open:use_case_2:stage_timing``.
        5 lines of met2 over met1 arrived 28.3% later with grounded couplings at 1 mm.
      - The stage replay grounds each coupling at full value; the held-neighbour gap is a
        stretch figure beside use case 3.
-     - Not built yet (``open:use_case_2:stage_timing``).
+     - The reference network of every stage replay (``grounded_network``) and the held gap
+       column of the stage table, with the stretch rows ``stage_held_gap_CELL``: @HELD@.
    * - DR51
      - high
      - The replay's source resistance and ramp were open. With one section the Elmore delay
@@ -891,7 +896,9 @@ yet, so DR50 and DR52 stand in ``open:use_case_2:stage_timing``.
        finds no path.
      - Wire delay and receiver slew from ``report_checks -fields {slew cap}``, the net lines cut
        from ``* Net NAME`` to ``.ends``, a virtual clock with I/O delays.
-     - Not built yet (``open:use_case_2:stage_timing``).
+     - ``enfringe/prove/stage.tcl`` and ``stage_sta.py``; ``tests/test_stage.py`` fails on a
+       garbled or missing ``report_checks``, ``report_dcalc`` or deck, and on a deck whose net
+       lines cannot be found.
    * - DR53
      - medium
      - The neighbourhood model carries couplings to k = 7. On li1 over substrate the N = 9
@@ -983,8 +990,7 @@ directions and name map.
 Before the stage timing is built, a prototype outside the project read this build's tt Liberty
 and the SPEF of 5 lines of met2 over met1, 1 mm, in OpenSTA 3.1.0, wrote the path deck with
 ``write_path_spice`` and replayed it in ngspice. It found the three faults below in the plan's
-account of the deck, which the stage timing must carry. They stand with
-``open:use_case_2:stage_timing``.
+account of the deck, which the stage timing carries.
 
 .. list-table::
    :header-rows: 1
@@ -1001,16 +1007,17 @@ account of the deck, which the stage timing must carry. They stand with
        a 1e-4 ohm resistor and no capacitor. buf_8 rising into the middle line then arrived at
        0.3988 ns in ngspice against 0.4878 ns with the 5 fF and the corner's 25 C restored, 18%
        early; the temperature alone moves it by about 0.1%.
-     - The stage code adds the receiver's load to the deck and fails when the output node has
-       none.
-     - Not built yet (``open:use_case_2:stage_timing``).
+     - The stage code adds the receiver's load to the deck.
+     - ``enfringe/prove/stage_replay.py`` (``Cload`` on the path's end) and the hand-built deck
+       of ``tests/test_stage.py``, which carries the same 5 fF.
    * - DR75
      - medium
      - The deck sets no temperature, so ngspice runs the corner's devices at 27 C, and it
        measures nothing (``.print`` only).
      - The stage code sets the corner's temperature and replaces the print with 50%
        measurements from the driver input to the receiver output, failing on an unset one.
-     - Not built yet (``open:use_case_2:stage_timing``).
+     - ``enfringe/prove/stage_replay.py``; ``tests/test_stage.py`` (an unset, negative or
+       garbled measurement fails).
    * - DR76
      - low
      - OpenSTA 3.1.0 has no ``-spice_directory`` option: ``write_path_spice`` takes
@@ -1018,7 +1025,8 @@ account of the deck, which the stage timing must carry. They stand with
        ``-path_args``, ``-lib_subckt_file``, ``-model_file``, ``-power`` and ``-ground``.
      - The stage Tcl uses these options; the indented copy of the cell subcircuits works as
        planned (the kit netlist fails with error 1605).
-     - Not built yet (``open:use_case_2:stage_timing``).
+     - ``enfringe/prove/stage.tcl``; each deck's cells are checked word for word against the
+       corner's indented copy (``tests/test_stage.py``).
 
 With the load and temperature restored and the net's lines replaced by a 40-section ladder of
 Magic's extraction with each coupling grounded, the prototype's arrivals at the receiver output
@@ -1026,3 +1034,159 @@ were, in OpenSTA and ngspice: buf_8 rising 0.4732 and 0.4877 ns (-3.0%), falling
 0.4550 ns; inv_1 rising 1.3684 and 1.3675 ns, falling 2.2101 and 2.1973 ns. At 1 mm inv_1 is past
 its 1.5 ns slew limit, so that length lies outside its stage lengths. These runs are not part of
 the project's results.
+
+12. Findings while building the stage timing
+============================================
+
+Building the stage timing found the faults below. Each came from a run of the stage, whose
+numbers are given, and each is covered as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR77
+     - high
+     - The first stage run left the driver's other inputs as unconstrained ports. OpenSTA then
+       merged the slews of their own arcs into the driven pin: a21oi_2 from B1 rising at ss,
+       into 220 um of met2 over met1, had 0.594 ns at Y, the slew of the A1 arc, against
+       0.325 ns in ngspice, and arrived 15.6% late against the replay of its own deck. Eight
+       a21oi_2 points were past 10%.
+     - The stage Verilog ties the other inputs to a state in which the timed pin alone sets
+       the output (DR82 chose which). OpenSTA then times the conditional arc of that state, and
+       ``write_path_spice`` holds the same levels, which the replay checks.
+     - ``tests/test_stage.py`` (the tied pins in the stage Verilog); the a21oi_2 rows of the
+       stage table (results, section 17).
+   * - DR78
+     - medium
+     - Magic keeps its grid as a single-precision float (0.004999999888 um). The drawing check
+       of ``enfringe/rc/bus.tcl`` allowed 0.1 nm, so a 5,990 um line (buf_8 on met3 over
+       substrate at ff) read 0.13 nm off the grid and its extraction failed.
+     - The grid is rounded to the picometre before the check.
+     - ``tests/test_extract.py`` (a 5,990 um bus, which fails with the old check).
+   * - DR79
+     - medium
+     - ``write_path_spice`` writes ``.tran 1e-13 STOP``, and ngspice then caps its step at
+       0.1 ps: one buf_8 deck at 1 mm took 4.7 s, against 0.43 s at a 5 ps step, with 0.001%
+       change in the arrival.
+     - Each replay takes the smaller of a tenth of the input ramp and 1/250 of OpenSTA's window
+       as its step. Halving that step twice moved no arrival of a buf_8 and an inv_1 group
+       (32 runs) by more than 0.04%.
+     - ``enfringe/prove/stage_replay.py``; the hand-built deck of ``tests/test_stage.py``,
+       which runs at a fixed 0.5 ps and agrees within 0.2%.
+   * - DR80
+     - low
+     - ``report_dcalc`` prints one block for each timing group without its ``when``, so a cell
+       with conditional arcs lists the same arc several times (a21oi_2 from B1: four), and
+       a parser that expects one arc stops.
+     - Every group is read, and the cell arc is the group whose delay equals the path's; no
+       match is an error.
+     - ``tests/test_stage.py`` (two groups, a match and a miss).
+   * - DR81
+     - low
+     - ``write_path_spice`` prints element values with four significant digits, so the deck's
+       own ladder differs from the SPEF by up to 0.05% an element.
+     - The delay-calculation term is measured on the deck as written, so the rounding is part
+       of it; the network column (deck ladder against reference, both in ngspice) shows its
+       size.
+     - The network column of the stage table.
+
+13. Review of the stage timing
+==============================
+
+The stage timing then went through the project's design review, by one reviewer who had only
+the specification, the plan, the work item and the change (``git diff 5083567 04902b5``) with
+the build of a run with two lengths. The reviewer wrote a harness and decks of their own (a
+hand-built a21oi_2 stage, other input slews and loads, other side states, a step ten times
+finer, mutated decks) and found the faults below. DR82 to DR87 are mended; DR88 is reported
+and stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR82
+     - medium
+     - Review. The first sensitizing state of a21oi_2 from B1 (A1 = A2 = 0) is its fastest.
+       With the pins tied there, OpenSTA took that state's delay (0.8089 ns) but merged the
+       slowest arc's slew (1.472 ns, against 1.091 ns in ngspice) into Y, so the receiver was
+       timed at the wrong slew (1% of the arrival), and the arc that a design is timed on was
+       never compared.
+     - The other inputs are tied to the slowest state: the one whose conditional arc has the
+       largest mean cell delay in the corner's characterised tables, or the first state where
+       the tables hold no conditional arc because the states lie together.
+     - ``tests/test_stage.py`` (the slowest state in either order, and the first state
+       without conditional arcs).
+   * - DR83
+     - medium
+     - Review. mux2_4 from S sets X both ways, but only its positive arc was timed. Its negative
+       arc has the larger arrival for a falling S: OpenSTA 1.3434 ns against 1.3913 ns in
+       ngspice (-3.44%) at 1,790 um of met2.
+     - A pin that sets the output both ways is timed once for each sense, with the other
+       inputs tied to the slowest state of that sense (``mux2_4_S_pos``, ``mux2_4_S_neg``).
+     - ``tests/test_stage.py``; the mux2_4 S rows of the stage table.
+   * - DR84
+     - medium
+     - Review. A failed ``alter`` in a grouped ngspice process leaves the element at its last
+       value and the run goes on: a misnamed capacitor printed ``Error: no such device`` and
+       its arrival was accepted.
+     - Any error line in a group's log fails the group.
+     - ``tests/test_stage.py`` (a misnamed alter in a two-run group, run in ngspice).
+   * - DR85
+     - low
+     - Review. Nothing tied the replay's temperature and supply to the Liberty's. The deck sets
+       no temperature, and 27 C in place of 100 C moved an ss arrival by 17%.
+     - The stage fails when the Liberty's ``nom_temperature`` or ``nom_voltage`` differs from
+       the corner's replay temperature or the deck's supply.
+     - ``tests/test_stage.py`` (a Liberty at 27 C and one at 1.6 V fail at tt).
+   * - DR86
+     - low
+     - Review. The deck reader accepted a net capacitor to another net's node and a net whose
+       resistors did not reach the receiver.
+     - Every net capacitor must go to ground, as OpenSTA's deck grounds each coupling, and the
+       net's resistors must join the driver's output to the receiver's input (networkx).
+     - ``tests/test_stage.py`` (both mutations fail).
+   * - DR87
+     - low
+     - Review. Slews were not judged. OpenSTA's receiver input slew was up to 25% off
+       ngspice's (buf_8 at ff on met3, falling), and at some longest lengths ngspice's slew
+       passed 1.5 ns (up to 1.530 ns) while OpenSTA's stayed within it.
+     - The stage table holds the receiver slew error, the benches print its worst per driver
+       (stretch rows ``stage_slew_CELL``), and ``make run`` names every longest length whose
+       replayed slew passes the limit. The length rule stays on OpenSTA's slew, which a
+       design's ``max_transition`` check reads and which is fixed before any comparison.
+     - Results, section 17.
+   * - DR88
+     - medium
+     - Review. At their longest lengths a21oi_2 at tt (7.4% to 9.5%) and mux2_4 at tt on met3
+       over substrate (4.5%) load their outputs past the Liberty's ``max_capacitance``, the last
+       load index, so OpenSTA extrapolates their tables. The stage errors there are small
+       (within 3%), but the plan's budget has no term for it.
+     - The stage table holds each point's load against ``max_capacitance``, and ``make run``
+       names every stage past it. Extending the characterised load axis to the slew-limit
+       load is not built.
+     - ``signoff/pending`` (``open:use_case_2:stage_load_axis``); results, section 17.
+
+The reviewer also found that the held gap is (held - grounded) / grounded, while DR50's 28.3% is
+grounded over held: the same case reads -22% in the project's form. Results section 17 gives
+both. The reviewer found no fault in the following, each by runs: the stage rows against an
+independent harness (within 0.1%); a hand-built a21oi_2 stage without ``write_path_spice``
+(+0.05%); a step ten times finer (0.055% at most in arrival); grouping runs of different
+circuits into one process, in both orders, against one process a run (identical to every
+printed digit); input slews of 0.1, 0.5 and 1.5 ns and loads of 5 and 20 fF (every error within
+10%, the worst buf_8 at ff, -8.83%); the delay-calculation term, which with the line lumped is
+within 1%, so buf_8's -6.3% at 2,390 um is the delay calculator; the terms, whose product
+(1 + delay calculation)(1 + network) - 1 is the stage error; the deck's four-digit values and the
+Liberty ramp (under 0.02% each); the corners' temperatures, supplies and models; the length rule
+(inv_1 at tt keeps 500 um at 1.478 ns, 510 um gives 1.508 ns); and the held network's quiet lines
+and the gap's sign.

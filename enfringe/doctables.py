@@ -397,21 +397,40 @@ def cells_table(build):
                       rows, "Cells at each corner:")
 
 
+def simple_table(header, rows, intro):
+    """A reStructuredText simple table, one line a row, for long tables."""
+    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(row):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
+    return "\n".join([intro, "", rule, line(header), rule] + [line(row) for row in rows] + [rule]) + "\n"
+
+
 def stage_table(build):
-    """Every stage and input edge: OpenSTA against the replay, the delay-calculation
-    term, the held-neighbour gap and both tools' slews."""
+    """Every stage, rise and fall input edge: OpenSTA against the replay, the
+    delay-calculation and network terms, the held-neighbour gap and both tools' slews."""
     frame = read_csv(Path(build) / "stage" / "stages.csv")
+    keys = ["cell", "pin", "corner", "family", "line", "length_um"]
     rows = []
-    for r in frame.itertuples():
-        rows.append([f"{r.cell} {r.pin}", r.corner, r.family.replace("_", " "), r.line, f"{r.length_um:g}", r.edge,
-                     f"{r.sta_arrival_ns:.4f}", f"{r.replay_arrival_ns:.4f}", f"{r.error_pct:+.2f}",
-                     f"{r.dcalc_pct:+.2f}", f"{r.network_pct:+.2f}", f"{r.held_gap_pct:+.1f}",
-                     f"{r.sta_driver_slew_ns:.3f} / {r.replay_driver_slew_ns:.3f}",
-                     f"{r.sta_receiver_slew_ns:.3f} / {r.replay_receiver_slew_ns:.3f}"])
-    return list_table(["driver", "corner", "layer", "line", "length (um)", "input edge", "OpenSTA (ns)",
-                       "replay (ns)", "error (%)", "delay calculation (%)", "network (%)", "held gap (%)",
-                       "driver output slew, OpenSTA / replay (ns)", "receiver input slew, OpenSTA / replay (ns)"],
-                      rows, "Arrival at the receiver output of every stage:")
+    for key, group in frame.groupby(keys, sort=False):
+        edges = {row.edge: row for row in group.itertuples()}
+        if set(edges) != {"rise", "fall"}:
+            raise TableError(f"stage {key} lacks an edge")
+        rise, fall = edges["rise"], edges["fall"]
+
+        def pair(name, form):
+            return f"{format(getattr(rise, name), form)}/{format(getattr(fall, name), form)}"
+        rows.append([f"{rise.cell} {rise.pin}", rise.corner, rise.family.split("_")[0]
+                     + (" sub" if rise.family.endswith("sub") else " m1"), rise.line, f"{rise.length_um:g}",
+                     pair("sta_arrival_ns", ".4f"), pair("replay_arrival_ns", ".4f"), pair("error_pct", "+.2f"),
+                     pair("dcalc_pct", "+.2f"), pair("network_pct", "+.2f"), pair("held_gap_pct", "+.1f"),
+                     pair("sta_driver_slew_ns", ".3f"), pair("replay_driver_slew_ns", ".3f"),
+                     pair("sta_receiver_slew_ns", ".3f"), pair("replay_receiver_slew_ns", ".3f")])
+    header = ["driver", "corner", "layer", "line", "um", "OpenSTA ns", "replay ns", "error %", "dcalc %",
+              "network %", "held %", "drv slew STA", "drv slew spice", "rcv slew STA", "rcv slew spice"]
+    return simple_table(header, rows, "Every stage, each pair rise/fall by the input edge (met2 over met1 is "
+                                      "``met2 m1``, met3 over substrate ``met3 sub``):")
 
 
 def stage_summary_table(build):

@@ -149,3 +149,11 @@ def test_magic_middle_line(sky130, tmp_path):
 
     assert middle["c_ground"] == pytest.approx(ground / 1000, rel=0.01)
     assert middle["c_couple_1"] == pytest.approx(couple / 1000, rel=0.01)
+
+
+def test_magic_long_line_on_the_grid(sky130, tmp_path):
+    """5,990 um is 1,198,000 grid steps; Magic's single-precision grid put it 0.13 nm off,
+    past the drawing check, until the grid was rounded."""
+    structure = Structure.parse(f"{BUS}_l5990")
+    table = extract.extract([structure], "tt", sky130, tmp_path)
+    assert len(table.frame) == structure.count

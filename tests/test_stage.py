@@ -2,6 +2,7 @@
 # test_stage.py: stage lengths, OpenSTA reports, decks and replays
 # ---------------------------------------------------------------------------
 
+import json
 import re
 import shutil
 import subprocess
@@ -119,7 +120,7 @@ def stage_rows(errors):
     return pd.DataFrame({"cell": ["inv_1"] * len(errors), "pin": "A", "corner": "tt", "family": "met2_over_met1",
                          "line": "middle", "length_um": 100.0, "edge": "rise", "sta_arrival_ns": 1.0,
                          "replay_arrival_ns": 1.0, "error_pct": errors, "dcalc_pct": errors,
-                         "held_gap_pct": [-10.0] * len(errors)})
+                         "held_gap_pct": [-10.0] * len(errors), "receiver_slew_pct": [2.0] * len(errors)})
 
 
 def test_figures_read_one_cell_at_one_corner(tmp_path):
@@ -344,7 +345,8 @@ def hand_arrival(folder, header, cells, edge):
 
 def product_arrival(folder, cells, edge, network_name="reference"):
     deck = stage.same_cells(replay.read_deck(folder / f"hand_{edge}_1.sp", sta.VICTIM, "drive"), cells)
-    library = stage.Library(LIBERTY, (INVERTER,), 1.5, 1.0 / (replay.SLEW_HIGH - replay.SLEW_LOW))
+    library = stage.Library(LIBERTY, (INVERTER,), 1.5, 1.0 / (replay.SLEW_HIGH - replay.SLEW_LOW), 25.0, 1.8,
+                            {INVERTER: 0.181284})
     the_stage = stage.Stage(inverter_driver(), "tt", "met2_over_met1", "middle", 1000.0, 1.0)
     if network_name == "reference":
         network = stage.grounded_network(deck, bus_values(), 2, 20)
@@ -401,6 +403,8 @@ def edited_deck(timed, tmp_path, change):
     (lambda text: re.sub(r"^(R1 \S+ \S+ \S+)$", r"\1 extra", text, flags=re.M), "unparsed net line"),
     (lambda text: text.replace("* Gate drive", "* Gate other"), "Gate drive"),
     (lambda text: text.replace("* Path from", "* Paths from"), "title line"),
+    (lambda text: re.sub(r"^(C2) (\S+) 0 ", r"\1 \2 quiet_1:3 ", text, flags=re.M), "not a node and ground"),
+    (lambda text: re.sub(r"^R1 .*\n", "", text, flags=re.M), "do not join"),
 ])
 def test_garbled_deck_fails(timed, tmp_path, change, message):
     with pytest.raises(replay.StageReplayError, match=message):
@@ -438,13 +442,36 @@ def test_replay_log_reads_every_measure():
                                             ("1e-1o", "not a number")])
 def test_unset_or_bad_measure_fails(value, message):
     values = {"arrival": value, "driver_slew": "2e-11", "receiver_slew": "3e-11", "wire": "4e-12"}
-    text = replay_log(values) + "Error: measure r0_arrival: TARG not found\n"
     with pytest.raises(replay.StageReplayError, match=message):
+        replay.parse(replay_log(values), 1, "log")
+
+
+def test_an_error_line_fails_the_group():
+    values = {"arrival": "1e-10", "driver_slew": "2e-11", "receiver_slew": "3e-11", "wire": "4e-12"}
+    text = "Error: no such device or model name c.xstage2.cg9_0\n" + replay_log(values)
+    with pytest.raises(replay.StageReplayError, match="no such device"):
         replay.parse(text, 1, "log")
 
 
+def test_a_misnamed_alter_fails_in_ngspice(timed, tmp_path):
+    """ngspice keeps the old value after a failed alter and measures on; the log's error
+    line must fail the group."""
+    folder, _, cells, _ = timed
+    deck = stage.same_cells(replay.read_deck(folder / "hand_rise_1.sp", sta.VICTIM, "drive"), cells)
+    library = stage.Library(LIBERTY, (INVERTER,), 1.5, 1.0 / 0.6, 25.0, 1.8, {INVERTER: 0.181284})
+    the_stage = stage.Stage(inverter_driver(), "tt", "met2_over_met1", "middle", 1000.0, 1.0)
+    run = stage.replay_run(the_stage, "rise", deck, "deck", replay.Network(list(deck.elements)), library)
+    job = replay.write_group(tmp_path, [run, run], 25.0, stage.LOAD * 1e-12)
+    text = (tmp_path / replay.DECK).read_text()
+    first = next(line for line in text.splitlines() if line.startswith("alter c."))
+    (tmp_path / replay.DECK).write_text(text.replace(first, first.replace("alter c.xstage2.", "alter c.xstage2.no"), 1))
+    jobs.run_one(job)
+    with pytest.raises(replay.StageReplayError, match="no such device"):
+        replay.parse((tmp_path / replay.LOG).read_text(), 2, "group")
+
+
 def test_input_edge_is_the_liberty_ramp():
-    library = stage.Library(LIBERTY, (INVERTER,), 1.5, 1.0 / 0.6)
+    library = stage.Library(LIBERTY, (INVERTER,), 1.5, 1.0 / 0.6, 25.0, 1.8, {INVERTER: 0.181284})
     assert stage.input_pwl(library, 1.8, "fall") == [(0.0, 1.8), (pytest.approx(0.1e-9 / 0.6), 0.0)]
 
 
@@ -473,3 +500,79 @@ def test_held_networks_of_both_lines_share_a_shape(timed):
         return sum(value for name, a, b, value in network.elements if name.startswith("Cc0_"))
     assert victim_coupling(middle) == pytest.approx(2 * COUPLING_FF * 1e-15)
     assert victim_coupling(edge) == pytest.approx(COUPLING_FF * 1e-15)
+
+
+# ---------------------------------------------------------------------------
+# Side states and the written Liberty
+# ---------------------------------------------------------------------------
+
+def timing_group(pin, when, delay):
+    table = {"index_1": [0.1], "index_2": [0.01], "values": [[delay]]}
+    return {"related_pin": pin, "timing_sense": "negative_unate", "when": when,
+            "tables": {"cell_rise": table, "cell_fall": table, "rise_transition": table, "fall_transition": table}}
+
+
+@pytest.fixture
+def characterised(tmp_path):
+    """Cells of the tt corner with conditional B1 arcs of a21oi_2 and none elsewhere."""
+    folder = tmp_path / "cells" / "tt"
+    folder.mkdir(parents=True)
+    for cell, _ in stage.DRIVERS:
+        (folder / f"{cell}.json").write_text('{"timing": []}')
+    return tmp_path, folder
+
+
+@pytest.mark.parametrize("delays, chosen", [((0.3, 0.5, 0.4), "!A1&A2"), ((0.5, 0.3, 0.4), "!A1&!A2")])
+def test_ties_the_slowest_conditional_state(sky130, characterised, delays, chosen):
+    build, folder = characterised
+    groups = [timing_group("B1", when, delay) for when, delay in zip(("!A1&!A2", "!A1&A2", "A1&!A2"), delays)]
+    (folder / "sky130_fd_sc_hd__a21oi_2.json").write_text(json.dumps({"timing": groups}))
+    found = {driver.name: driver for driver in stage.drivers(sky130, build, "tt")}
+    assert found["a21oi_2_B1"].state.when == chosen
+
+
+def test_a_pin_without_conditional_arcs_takes_the_first_state(sky130, characterised):
+    found = {driver.name: driver for driver in stage.drivers(sky130, characterised[0], "tt")}
+    assert found["a21oi_2_B1"].state.when == "!A1&!A2"
+    assert found["nor3_1_C"].state.when == "!A&!B"
+
+
+def test_a_pin_of_both_senses_is_timed_in_each(sky130, characterised):
+    found = {driver.name: driver for driver in stage.drivers(sky130, characterised[0], "tt")}
+    assert found["mux2_4_S_pos"].state.sense == "positive_unate"
+    assert found["mux2_4_S_neg"].state.sense == "negative_unate"
+    assert "mux2_4_S" not in found and "mux2_4_A0" in found
+
+
+def test_unreadable_characterised_cell_fails(sky130, characterised):
+    build, folder = characterised
+    (folder / "sky130_fd_sc_hd__inv_1.json").write_text('{"timing": [{"related_pin": "A", "when": "x"}]}')
+    with pytest.raises(stage.StageError, match="unreadable timing"):
+        stage.drivers(sky130, build, "tt")
+
+
+def written_library(tmp_path, change=lambda text: text):
+    folder = tmp_path / "lib" / "tt"
+    folder.mkdir(parents=True)
+    (folder / LIBERTY.name).write_text(change(LIBERTY.read_text()))
+    return tmp_path
+
+
+def test_library_reads_its_limits(sky130, tmp_path):
+    library = stage.read_library(sky130, written_library(tmp_path), "tt")
+    assert (library.max_transition, library.temp, library.vdd) == (1.5, 25.0, 1.8)
+    assert library.max_capacitance == {INVERTER: 0.181284}
+    assert library.ramp_per_slew == pytest.approx(1.0 / 0.6)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("nom_temperature               : 25.000000000;",
+                               "nom_temperature               : 27.000000000;"), "runs at 25 C"),
+    (lambda text: text.replace("nom_voltage                   : 1.8000000000;",
+                               "nom_voltage                   : 1.6000000000;"), "1.8 V"),
+    (lambda text: text.replace("default_max_transition", "default_max_slew"), "no default_max_transition"),
+    (lambda text: text.replace("max_capacitance     : 0.181284;", ""), "no max_capacitance"),
+])
+def test_library_unlike_its_corner_fails(sky130, tmp_path, change, message):
+    with pytest.raises(stage.StageError, match=message):
+        stage.read_library(sky130, written_library(tmp_path, change), "tt")

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import dataclasses
+import json
 import math
 import re
 import shutil
@@ -66,7 +67,6 @@ LENGTHS = "lengths.csv"
 LIMIT_PCT = 10.0
 
 CELL_NAME       = re.compile(r'^\s*cell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)', re.M)
-MAX_TRANSITION  = re.compile(r"^\s*default_max_transition\s*:\s*([-+0-9.eE]+)\s*;", re.M)
 
 
 class StageError(Exception):
@@ -80,10 +80,12 @@ class Driver:
     output: str
     sides: tuple            # other inputs, in port order
     state: object           # cells.SideState at which the other inputs are tied
+    tag: str = ""           # the sense, for a pin that sets its output both ways
 
     @property
     def name(self):
-        return f"{self.cell.removeprefix(cells_module.CELL_LIBRARY + '__')}_{self.pin}"
+        name = f"{self.cell.removeprefix(cells_module.CELL_LIBRARY + '__')}_{self.pin}"
+        return f"{name}_{self.tag}" if self.tag else name
 
     @property
     def short(self):
@@ -108,10 +110,13 @@ class Stage:
         return f"{self.driver.name}_{self.corner}_{self.family}_{self.line}_l{format_um(self.length)}"
 
 
-def drivers(kit):
-    """Driver of every timed pin. Its other inputs are tied to the first state (in port
-    order, from all low) in which the pin alone sets the output: left as ports, they
-    let OpenSTA merge the slew of their own arcs into the driven pin."""
+def drivers(kit, build, corner):
+    """Driver of every timed pin at a corner, once for each sense in which the pin sets
+    the output. The other inputs are tied to the slowest state of that sense: the state
+    whose conditional arc has the largest mean cell delay in the corner's characterised
+    tables, or the first state (in port order, from all low) where the tables hold no
+    conditional arc because the states lie together. Left as ports, the other inputs
+    would let OpenSTA merge the slews of their own arcs into the driven pin."""
     liberty = Path(kit.corner("tt").liberty)
     text = liberty.read_text()
     out = []
@@ -121,8 +126,34 @@ def drivers(kit):
         if arc is None:
             raise StageError(f"{cell_name} has no arc from {pin}")
         sides = tuple(name for name in cell.inputs if name != pin)
-        out.append(Driver(cell_name, pin, cell.output, sides, arc.states[0]))
+        means = conditional_means(Path(build) / "cells" / corner / f"{cell_name}.json", pin)
+        senses = arc.senses()
+        for sense in senses:
+            states = [state for state in arc.states if state.sense == sense]
+            timed = [state for state in states if state.when in means]
+            state = max(timed, key=lambda chosen: means[chosen.when]) if timed else states[0]
+            tag = {"positive_unate": "pos", "negative_unate": "neg"}[sense] if len(senses) > 1 else ""
+            out.append(Driver(cell_name, pin, cell.output, sides, state, tag))
     return out
+
+
+def conditional_means(path, pin):
+    """{when: mean of cell_rise and cell_fall} of a pin's conditional arcs in a
+    characterised cell (ns)."""
+    if not Path(path).is_file():
+        raise StageError(f"{path}: no characterised cell; the cell stage writes it")
+    try:
+        timing = json.loads(Path(path).read_text())["timing"]
+        means = {}
+        for group in timing:
+            if group["related_pin"] != pin or not group["when"]:
+                continue
+            values = [value for name in ("cell_rise", "cell_fall")
+                      for row in group["tables"][name]["values"] for value in row]
+            means[group["when"]] = sum(values) / len(values)
+    except (KeyError, TypeError, ValueError, ZeroDivisionError) as error:
+        raise StageError(f"{path}: unreadable timing of pin {pin} ({error})") from None
+    return means
 
 
 def structure_of(kit, family, length):
@@ -141,25 +172,49 @@ class Library:
     cells: tuple
     max_transition: float   # ns
     ramp_per_slew: float    # full input ramp over the transition, from the driver waveform
+    temp: float             # C
+    vdd: float              # V
+    max_capacitance: dict   # cell -> pF on its output
 
 
 def read_library(kit, build, corner):
-    """The written Liberty of a corner; its thresholds must be those the replay measures."""
+    """The written Liberty of a corner; its thresholds, temperature and supply must be
+    those the replay takes."""
     found = sorted((Path(build) / "lib" / corner).glob("*.lib"))
     if len(found) != 1:
         raise StageError(f"{Path(build) / 'lib' / corner}: {len(found)} Liberty files, not one")
     path = found[0]
     text = path.read_text()
-    limit = MAX_TRANSITION.search(text)
-    if not limit:
-        raise StageError(f"{path}: no default_max_transition")
+    numbers = {}
+    for name in ("default_max_transition", "nom_temperature", "nom_voltage"):
+        match = re.search(rf"^\s*{name}\s*:\s*([-+0-9.eE]+)\s*;", text, re.M)
+        if not match:
+            raise StageError(f"{path}: no {name}")
+        numbers[name] = float(match.group(1))
+    point = kit.corner(corner)
+    if numbers["nom_temperature"] != point.temp or numbers["nom_voltage"] != point.vdd:
+        raise StageError(f"{path}: {numbers['nom_temperature']:g} C and {numbers['nom_voltage']:g} V, but the "
+                         f"replay of corner {corner} runs at {point.temp:g} C and {point.vdd:g} V")
     kit_conditions = characterise.conditions(kit, corner)
     wanted = (0.5, 0.5, replay.SLEW_LOW, replay.SLEW_HIGH)
     if (kit_conditions.delay_input, kit_conditions.delay_output, kit_conditions.slew_lower,
             kit_conditions.slew_upper) != wanted:
         raise StageError(f"{kit.corner(corner).liberty}: thresholds are not 50% and 20% to 80%")
     ratio = characterise.ramp_ratio(characterise.header_part(text, path), replay.SLEW_LOW, replay.SLEW_HIGH, path)
-    return Library(path, tuple(CELL_NAME.findall(text)), float(limit.group(1)), ratio)
+    cells = tuple(CELL_NAME.findall(text))
+    return Library(path, cells, numbers["default_max_transition"], ratio, point.temp, point.vdd,
+                   {cell: output_max_capacitance(text, cell, path) for cell in cells})
+
+
+def output_max_capacitance(text, cell, source):
+    """max_capacitance of a cell's one output pin (pF)."""
+    block = cells_module.liberty_cell_block(text, cell, source)
+    output, _ = cells_module.liberty_output(block, source)
+    pin = re.search(rf'pin\s*\(\s*"?{re.escape(output)}"?\s*\)\s*{{(.*?)}}', block, re.S)
+    found = re.search(r"max_capacitance\s*:\s*([-+0-9.eE]+)\s*;", pin.group(1)) if pin else None
+    if not found:
+        raise StageError(f"{source}: {cell} has no max_capacitance on {output}")
+    return float(found.group(1))
 
 
 # ---------------------------------------------------------------------------
@@ -283,10 +338,10 @@ def subckts(build, corner):
 
 def search_lengths(kit, build, drivers_, libraries, workers=None):
     """{(driver name, corner, family): longest length} by the slew rule, and the
-    slews timed on the way."""
+    slews timed on the way; drivers_ holds each corner's drivers."""
     searches = {}
     for corner, library in libraries.items():
-        for driver in drivers_:
+        for driver in drivers_[corner]:
             if driver.cell not in library.cells:
                 continue
             for family in FAMILIES:
@@ -317,14 +372,13 @@ def search_lengths(kit, build, drivers_, libraries, workers=None):
         for length, slew in sorted(search.slews.items()):
             rows.append({"driver": driver.name, "corner": corner, "family": family, "length_um": length,
                          "slew_ns": slew, "longest": length == search.longest})
-    return {(driver.name, corner, family): search.longest for (driver, corner, family), search in searches.items()}, \
+    return {(driver, corner, family): search.longest for (driver, corner, family), search in searches.items()}, \
         pd.DataFrame(rows)
 
 
-def stages_of(drivers_, longest, fractions):
+def stages_of(longest, fractions):
     out = []
-    for (name, corner, family), length in sorted(longest.items()):
-        driver = next(driver for driver in drivers_ if driver.name == name)
+    for (driver, corner, family), length in longest.items():
         for fraction in fractions:
             for line, _ in LINES:
                 out.append(Stage(driver, corner, family, line, length * fraction, fraction))
@@ -485,6 +539,8 @@ def replay_run(stage, edge, deck, network_name, network, library):
                          f"{stage.driver.pin} to {stage.driver.output}")
     if deck.edges[0] != edge:
         raise StageError(f"{deck.path}: the deck's input edge is {deck.edges[0]}, not {edge}")
+    if abs(supply - library.vdd) > 1e-6:
+        raise StageError(f"{deck.path}: the driver's supply is {supply:g} V, the Liberty's {library.vdd:g} V")
     state = stage.driver.state
     levels = {pin: level * supply for pin, level in state.levels}
     for pin, level in levels.items():
@@ -562,7 +618,7 @@ def relative_pct(value, reference_value):
     return 100.0 * (value - reference_value) / reference_value
 
 
-def table(stages_, found, runs, measured, buses, sections_of, kit):
+def table(stages_, found, runs, measured, buses, sections_of, kit, libraries):
     """One row per stage and input edge."""
     by_point = {}
     for (stage, edge, network, label, _), values in zip(runs, measured):
@@ -571,6 +627,7 @@ def table(stages_, found, runs, measured, buses, sections_of, kit):
     for stage in stages_:
         structure = structure_of(kit, stage.family, stage.length)
         _, k_ref = buses[bus_key(stage.corner, structure)]
+        max_capacitance = libraries[stage.corner].max_capacitance[stage.driver.cell]
         for edge in ("rise", "fall"):
             path = found[stage.key][edge]
             where = f"{stage.key} {edge}"
@@ -585,7 +642,8 @@ def table(stages_, found, runs, measured, buses, sections_of, kit):
             _, deck = single(by_point[(stage.key, edge, "deck")], where)
             _, held = single(by_point[(stage.key, edge, "held")], where)
             rows.append({
-                "cell": stage.driver.short, "pin": stage.driver.pin, "corner": stage.corner,
+                "cell": stage.driver.short, "pin": stage.driver.pin, "sense": stage.driver.state.sense,
+                "corner": stage.corner,
                 "family": stage.family, "line": stage.line, "length_um": stage.length, "fraction": stage.fraction,
                 "edge": edge, "sta_arrival_ns": arrival, "replay_arrival_ns": mine["arrival"] * 1e9,
                 "error_pct": relative_pct(arrival, mine["arrival"] * 1e9),
@@ -599,7 +657,10 @@ def table(stages_, found, runs, measured, buses, sections_of, kit):
                 "replay_driver_slew_ns": mine["driver_slew"] * 1e9,
                 "sta_wire_ns": received.delay, "replay_wire_ns": mine["wire"] * 1e9,
                 "sta_receiver_slew_ns": received.slew, "replay_receiver_slew_ns": mine["receiver_slew"] * 1e9,
-                "net_cap_pf": driven.cap, "side_state": state, "k_ref": k_ref,
+                "receiver_slew_pct": relative_pct(received.slew, mine["receiver_slew"] * 1e9),
+                "net_cap_pf": driven.cap,
+                "past_max_capacitance_pct": 100.0 * (driven.cap / max_capacitance - 1.0),
+                "side_state": state, "k_ref": k_ref,
                 "sections": sections_of[(stage.driver.name, stage.corner)],
             })
     return pd.DataFrame(rows)
@@ -620,10 +681,11 @@ def read_results(build):
     if not path.is_file():
         raise StageError(f"{path}: missing; make run writes the stage table")
     frame = pd.read_csv(path)
-    for column in ("cell", "pin", "corner", "error_pct", "dcalc_pct", "held_gap_pct"):
+    judged = ["error_pct", "dcalc_pct", "held_gap_pct", "receiver_slew_pct"]
+    for column in ["cell", "pin", "corner"] + judged:
         if column not in frame.columns:
             raise StageError(f"{path}: no column {column}")
-    if frame[["error_pct", "dcalc_pct", "held_gap_pct"]].isna().any().any():
+    if frame[judged].isna().any().any():
         raise StageError(f"{path}: an error is not a number")
     return frame
 
@@ -638,8 +700,10 @@ def figures(build, cell, corner):
     top = worst(mine)
     gap = worst(mine, "held_gap_pct")
     term = worst(mine, "dcalc_pct")
+    slew = worst(mine, "receiver_slew_pct")
     values = {"delay_worst_pct": abs(float(top["error_pct"])), "dcalc_worst_pct": abs(float(term["dcalc_pct"])),
-              "held_gap_pct": float(gap["held_gap_pct"]), "points": len(mine)}
+              "held_gap_pct": float(gap["held_gap_pct"]), "slew_worst_pct": abs(float(slew["receiver_slew_pct"])),
+              "points": len(mine)}
     return values, top
 
 
@@ -652,13 +716,13 @@ def run(kit, build="build", workers=None, scope=None):
     began = time.monotonic()
     fractions = CI_FRACTIONS if scope == "ci" else FRACTIONS
     libraries = {corner: read_library(kit, build, corner) for corner in CORNERS}
-    drivers_ = drivers(kit)
+    drivers_ = {corner: drivers(kit, build, corner) for corner in CORNERS}
 
     longest, searched = search_lengths(kit, build, drivers_, libraries, workers)
     folder = build / STAGE
     folder.mkdir(parents=True, exist_ok=True)
     searched.to_csv(folder / LENGTHS, index=False, float_format="%.9g")
-    stages_ = stages_of(drivers_, longest, fractions)
+    stages_ = stages_of(longest, fractions)
     print(f"stage lengths fixed: {len(longest)} searches, {len(stages_)} stages, {time.monotonic() - began:.0f} s",
           flush=True)
 
@@ -673,13 +737,25 @@ def run(kit, build="build", workers=None, scope=None):
     found = sta_batch(kit, build, stages_, folder / "run" / "sta", True, libraries, workers, "OpenSTA stages")
     runs = build_runs(stages_, folder / "run" / "sta", buses, sections_of, libraries, kit)
     measured = run_replays(kit, build, runs, workers)
-    frame = table(stages_, found, runs, measured, buses, sections_of, kit)
+    frame = table(stages_, found, runs, measured, buses, sections_of, kit, libraries)
     frame.to_csv(folder / RESULTS, index=False, float_format="%.9g")
     for cell, mine in frame.groupby("cell", sort=False):
         top = worst(mine)
         print(f"stage {cell}: worst {top['error_pct']:+.3f}% ({top['pin']} {top['corner']} {top['family']} "
               f"{top['line']} {top['length_um']:g} um {top['edge']}), delay calculation worst "
               f"{worst(mine, 'dcalc_pct')['dcalc_pct']:+.3f}%", flush=True)
+    loaded = frame[frame["past_max_capacitance_pct"] > 0].drop_duplicates(
+        ["cell", "pin", "sense", "corner", "family", "line", "length_um"])
+    for _, row in loaded.iterrows():
+        print(f"stage load past max_capacitance: {row['cell']} {row['pin']} {row['corner']} {row['family']} "
+              f"{row['line']} {row['length_um']:g} um: {row['net_cap_pf']:.4g} pF, "
+              f"{row['past_max_capacitance_pct']:+.1f}%", flush=True)
+    limits = frame["corner"].map(lambda corner: libraries[corner].max_transition)
+    slow = frame[(frame["fraction"] == 1.0) & (frame["replay_receiver_slew_ns"] > limits)]
+    for _, row in slow.iterrows():
+        print(f"stage slew past the limit in ngspice: {row['cell']} {row['pin']} {row['corner']} {row['family']} "
+              f"{row['line']} {row['length_um']:g} um {row['edge']}: {row['replay_receiver_slew_ns']:.4g} ns "
+              f"(OpenSTA {row['sta_receiver_slew_ns']:.4g} ns)", flush=True)
     past = frame[frame["error_pct"].abs() > LIMIT_PCT]
     for _, row in past.iterrows():
         print(f"stage past {LIMIT_PCT:g}%: {row['cell']} {row['pin']} {row['corner']} {row['family']} {row['line']} "

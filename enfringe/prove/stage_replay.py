@@ -7,6 +7,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import networkx as nx
+
 from enfringe import jobs
 
 DECK = "replay.sp"
@@ -164,8 +166,8 @@ def read_deck(path, net, driver):
             raise StageReplayError(f"{path}: unparsed net line of {net}: {stripped!r}")
         elements.append((element.group(1), element.group(2), element.group(3),
                          _float(element.group(4), f"{path} net {net}")))
-    if not any(name.upper().startswith("R") for name, _, _, _ in elements):
-        raise StageReplayError(f"{path}: net {net} has no resistor")
+
+    check_net(elements, f"{driver}/{pins[1]}", "load/A", f"{path}: net {net}")
 
     sources = {}
     for line in block[:first]:
@@ -181,6 +183,20 @@ def read_deck(path, net, driver):
     return Deck(path, title.group(1), title.group(3), (EDGE[title.group(2)], EDGE[title.group(4)]),
                 models, cells, stop, source, pwl, instances, blocks, driver, stage, call, pins,
                 sources, net, elements, (first, len(block) - 1))
+
+
+def check_net(elements, near, far, where):
+    """Every capacitor of the net goes to ground, as OpenSTA's deck grounds each coupling,
+    and its resistors join the driver's output to the receiver's input."""
+    graph = nx.Graph()
+    for name, a, b, _ in elements:
+        if name.upper().startswith("C"):
+            if "0" not in (a, b):
+                raise StageReplayError(f"{where}: capacitor {name} joins {a} and {b}, not a node and ground")
+        else:
+            graph.add_edge(a, b)
+    if near not in graph or far not in graph or not nx.has_path(graph, near, far):
+        raise StageReplayError(f"{where}: its resistors do not join {near} to {far}")
 
 
 def ramp_of(deck):
@@ -319,8 +335,11 @@ def write_group(folder, runs, temp, load):
 
 
 def parse(text, count, where):
-    """[{measure: s}] of every run of a group's log, in run order."""
+    """[{measure: s}] of every run of a group's log, in run order. Any error line fails
+    the group: a failed alter leaves the element at its last value and the run goes on."""
     failure = FAILURE.search(text)
+    if failure:
+        raise StageReplayError(f"{where}: ngspice reported {failure.group(0).strip()!r}")
     found = {}
     for name, value in RESULT.findall(text):
         if name in found:
@@ -332,8 +351,7 @@ def parse(text, count, where):
         for name in MEASURES:
             key = f"r{number}_{name}"
             if not found.get(key):
-                reason = f"; ngspice reported {failure.group(0).strip()!r}" if failure else ""
-                raise StageReplayError(f"{where}: run {number} left {name} unset{reason}")
+                raise StageReplayError(f"{where}: run {number} left {name} unset")
             value = _float(found[key], f"{where} {key}")
             if value <= 0:
                 raise StageReplayError(f"{where}: {key} = {value:g} s is not positive")

@@ -138,8 +138,9 @@ The `stages` stage times a driver, one line of a 5-line bus and an inv_1 receive
 combinational driver takes part (inv_1, buf_8, a21oi_2 from B1 and from A1, mux2_4 from S and from
 A0, nor3_1 from A and from C) at each corner of its Liberty, into min-width, min-spacing met2 over
 met1 and met3 over substrate, on the middle and the edge line. The driver's other inputs are tied
-to the first state in which the timed pin alone sets the output, and each quiet line is held by an
-inverter. For each driver, layer and corner a search in OpenSTA fixes the longest length, in
+to the slowest state in which the timed pin alone sets the output (the largest mean delay of its
+conditional arc in the corner's tables, else the first state), a pin that sets the output both
+ways (mux2_4 from S) is timed once for each sense, and each quiet line is held by an inverter. For each driver, layer and corner a search in OpenSTA fixes the longest length, in
 10 um steps, whose receiver input slew stays within the Liberty's `default_max_transition`
 (1.5 ns), and the stages take 1/8, 1/4, 1/2 and all of it. OpenSTA reads the corner's Liberty, the
 stage Verilog and the reduced ladder's SPEF with its default delay calculator, a 0.1 ns input slew
@@ -155,7 +156,7 @@ ci --stage-lengths ci"`, which keeps the longest length and 1/8 of it; a full `m
 | path | contents |
 |------|----------|
 | `build/stage/lengths.csv` | every length timed by the length search, its largest receiver input slew, and the longest within the limit |
-| `build/stage/stages.csv` | per stage and input edge: OpenSTA's and the replays' arrivals at the receiver output, the stage error, the delay-calculation term and the held-neighbour gap (%), the driver output and receiver input slews and the wire delay in both tools, the side state, K_ref and the sections used |
+| `build/stage/stages.csv` | per stage and input edge: OpenSTA's and the replays' arrivals at the receiver output, the stage error, the delay-calculation and network terms and the held-neighbour gap (%), the driver output and receiver input slews and the wire delay in both tools, the receiver slew error, the load against the driver's max_capacitance, the side state, K_ref and the sections used |
 | `build/stage/run/` | stage Verilog, SPEF, OpenSTA logs, decks and the grouped replay decks and logs |
 
 `python -m enfringe.doctables build` prints the summary tables of `doc/results.rst` from a build.
@@ -202,8 +203,9 @@ its rows hold the warnings to zero, each line's wire capacitance to the ladder's
 0.01%, and OpenSTA's wire delay to each receiver pin between ln 2 and 1 times the ladder's Elmore
 delay with that pin, within 1%, which tests the resistances as OpenSTA reads them. The benches
 `stage_CELL` read each driver cell's rows of `build/stage/stages.csv` at the corner; the rows
-`stage_delay_CELL` hold its worst stage error to 10%, and `stage_dcalc_CELL` and
-`stage_held_gap_CELL` report the delay-calculation term and the held-neighbour gap. The five planted faults of the specification are `[[fault]]` entries with their patches in
+`stage_delay_CELL` hold its worst stage error to 10%, and `stage_dcalc_CELL`, `stage_slew_CELL`
+and `stage_held_gap_CELL` report the delay-calculation term, the receiver slew error and the
+held-neighbour gap. The five planted faults of the specification are `[[fault]]` entries with their patches in
 `tests/faults/`.
 
 ## Tools
