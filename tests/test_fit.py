@@ -147,6 +147,39 @@ def test_structure_errors_flag_a_missing_structure():
         fit.structure_errors(model, table, [Structure(FAMILY, 0.14, 0.14, 5, 100)])
 
 
+def test_structure_errors_flag_a_missing_coupling_column():
+    model = synthetic.known_model()
+    structure = Structure(FAMILY, 0.14, 0.14, 3, 100)
+    table = synthetic.line_table(model, [structure]).frame.drop(columns="c_couple_2")
+    with pytest.raises(fit.FitError, match=f"{structure.name}: no c_couple_2 column"):
+        fit.structure_errors(model, table, [structure])
+
+
+def test_structure_errors_flag_a_missing_line():
+    model = synthetic.known_model()
+    structure = Structure(FAMILY, 0.14, 0.14, 3, 100)
+    table = synthetic.line_table(model, [structure]).frame
+    with pytest.raises(fit.FitError, match="2 lines in the table, expected 3"):
+        fit.structure_errors(model, table[table["line"] != 1], [structure])
+
+
+def test_structure_errors_follow_line_order_of_a_shuffled_table():
+    # rows of other structures and a shuffled order must not change one row of the result
+    model = synthetic.known_model()
+    wanted = [Structure(FAMILY, 0.14, 0.14, 5, 100), Structure(FAMILY, 0.28, 0.21, 4, 200)]
+    other = Structure(FAMILY, 0.14, 0.42, 7, 100)
+    table = synthetic.line_table(model, wanted + [other]).frame.copy()
+    table.loc[table["line"] == 2, "c_ground"] *= 1.02
+    table.loc[table["line"] == 1, "c_couple_1"] *= 0.97
+    ordered = fit.structure_errors(model, table, wanted)
+    shuffled = fit.structure_errors(model, table.sample(frac=1.0, random_state=3), wanted)
+    pd.testing.assert_frame_equal(ordered, shuffled, check_exact=True)
+    assert list(ordered["structure"].unique()) == [s.name for s in wanted]
+    ground = ordered[ordered["quantity"] == "c_ground"]
+    assert list(ground["line"]) == [0, 1, 2, 3, 4, 0, 1, 2, 3]
+    assert ground[ground["line"] == 2]["error"].to_numpy() == pytest.approx(1 / 1.02 - 1, rel=1e-9)
+
+
 def test_coupling_error_is_against_magic():
     model = synthetic.known_model()
     structure = Structure(FAMILY, 0.14, 0.14, 3, 100)

@@ -157,3 +157,22 @@ def test_plots_land_in_the_corner_folder(tmp_path, kit, corner):
     assert {path.name for path in paths} == names
     for path in paths:
         assert path.parent == tmp_path / "plots" / corner and path.is_file()
+
+
+def test_plots_of_one_family_ignore_the_others(tmp_path, kit):
+    family, other = Family("li1", "sub"), Family("met1", "sub")
+    heldout = pd.DataFrame({"quantity": ["c_ground", "c_couple_1"], "error": [0.01, -0.02]})
+    alone = flow.write_plots(kit, tmp_path / "alone", "tt", [family], {"magic": plot_frame(kit, family)}, {},
+                             heldout)
+    mixed = pd.concat([plot_frame(kit, other), plot_frame(kit, family), plot_frame(kit, other, 7)])
+    beside = flow.write_plots(kit, tmp_path / "beside", "tt", [family], {"magic": mixed}, {}, heldout)
+    assert [path.name for path in alone] == [path.name for path in beside]
+    for first, second in zip(alone, beside):
+        assert first.read_bytes() == second.read_bytes(), first.name
+
+
+def test_plot_of_a_family_not_in_the_table_fails(tmp_path, kit):
+    heldout = pd.DataFrame({"quantity": ["c_ground", "c_couple_1"], "error": [0.01, -0.02]})
+    frame = plot_frame(kit, Family("met1", "sub"))
+    with pytest.raises(ValueError, match="magic: no bus li1_over_sub"):
+        flow.write_plots(kit, tmp_path, "tt", [Family("li1", "sub")], {"magic": frame}, {}, heldout)

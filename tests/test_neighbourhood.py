@@ -167,6 +167,25 @@ def test_interpolation_refuses_to_extrapolate(width, spacing, message):
         interpolation_model().at(width, spacing)
 
 
+def test_kept_fit_equals_a_fresh_one():
+    model = interpolation_model()
+    cases = OFF_GRID + [(0.28, 3.0)]
+    kept = [model.at(width, spacing) for width, spacing in cases]
+    for (width, spacing), fitted in zip(cases, kept):
+        fresh = interpolation_model().at(width, spacing)
+        assert model.at(width, spacing) is fitted
+        assert fitted.ground == fresh.ground and fitted.couple == fresh.couple
+        assert fitted.line_ground(2, 5) == fresh.line_ground(2, 5)
+
+
+def test_refused_width_stays_refused():
+    model = interpolation_model()
+    for _ in range(2):
+        with pytest.raises(nb.ModelError, match="outside the fit widths"):
+            model.at(0.3, 0.5)
+    assert model.at(0.28, 0.5).width == 0.28
+
+
 # ---------------------------------------------------------------------------
 # Garbled tables
 # ---------------------------------------------------------------------------

@@ -13,6 +13,9 @@ from enfringe.rc import openrcx, settle, structures
 AF_PER_FF = 1000.0
 RULES_VARIANT = "nom"
 
+# settle copies every column of each bus it groups, so it gets only the ones it reads
+MIDDLE_COLUMNS = ["bus", "line", "c_ground", "c_couple_1"]
+
 
 class CompareError(Exception):
     pass
@@ -40,7 +43,7 @@ def three_way(kit, extractors, family, rules=None):
     width = layer.min_width
     narrow, wide = min(structures.SOLVER_FIT_COUNTS), max(structures.SOLVER_FIT_COUNTS)
     lower = "substrate" if family.lower == structures.SUBSTRATE else family.lower
-    series = {(name, quantity): settle.middle_series(extractors[name], quantity)
+    series = {(name, quantity): settle.middle_series(extractors[name][MIDDLE_COLUMNS], quantity)
               for name in ("magic", "solver") for quantity in ("c_ground", "c_couple_1")}
     rows = []
     shared = [m for m in structures.FIT_SPACINGS if m in structures.SOLVER_FIT_MULTIPLES]
@@ -107,7 +110,7 @@ def kit_rules(kit, per_length, corner, families, rules=None):
     _check_per_length(per_length, corner)
     if rules is None:
         rules = openrcx.read_rules(openrcx.rules_path(kit, variant))
-    series = {quantity: settle.middle_series(per_length, quantity) for quantity in QUANTITIES}
+    series = {quantity: settle.middle_series(per_length[MIDDLE_COLUMNS], quantity) for quantity in QUANTITIES}
     present = {key[0] for key in series["c_ground"]}
 
     rows = []

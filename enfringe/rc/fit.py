@@ -166,10 +166,15 @@ def _line_frame(per_length):
     return frame
 
 
-def _ground_basis(frame, halo, lengths):
+def _geometry(frame):
+    """Width, spacing, line and count columns of a line frame as arrays."""
+    return {name: frame[name].to_numpy() for name in ("width", "spacing", "line", "count")}
+
+
+def _ground_basis(geometry, halo, lengths):
     """Columns multiplying (area_slope, area_offset, shield per length, fringe_open)."""
-    width, spacing = frame["width"].to_numpy(), frame["spacing"].to_numpy()
-    line, count = frame["line"].to_numpy(), frame["count"].to_numpy()
+    width, spacing = geometry["width"], geometry["spacing"]
+    line, count = geometry["line"], geometry["count"]
     inside = spacing < halo
     sides_inside = ((line > 0) & inside).astype(float) + ((line < count - 1) & inside).astype(float)
     sides_open = 2.0 - sides_inside
@@ -200,10 +205,11 @@ def fit_family(per_length, family, corner, halo, sheet_res, terms=None):
     target = frame["c_ground"].to_numpy()
     if np.any(target <= 0):
         raise FitError(f"{family} {corner}: non-positive per-um c_ground in the fit data")
+    geometry = _geometry(frame)
 
     # ground: linear in the amplitudes for given lengths, so seed the lengths on a fixed grid
     def solve_linear(lengths):
-        basis, _ = _ground_basis(frame, halo, lengths)
+        basis, _ = _ground_basis(geometry, halo, lengths)
         weighted = basis / target[:, None]
         coef, *_ = np.linalg.lstsq(weighted, np.ones_like(target), rcond=None)
         return coef, np.sum((weighted @ coef - 1.0) ** 2)
@@ -212,7 +218,7 @@ def fit_family(per_length, family, corner, halo, sheet_res, terms=None):
     coef0, _ = solve_linear(best_lengths)
 
     def residual(x):
-        basis, _ = _ground_basis(frame, halo, x[3 + terms:])
+        basis, _ = _ground_basis(geometry, halo, x[3 + terms:])
         return basis @ x[:3 + terms] / target - 1.0
 
     x0 = np.concatenate([coef0, best_lengths])
@@ -230,7 +236,7 @@ def fit_family(per_length, family, corner, halo, sheet_res, terms=None):
     model.r_per_um_sq = sheet_res
 
     # ground end term, linear in width and open sides
-    _, sides_open = _ground_basis(frame, halo, lengths)
+    _, sides_open = _ground_basis(geometry, halo, lengths)
     end_basis = np.column_stack([frame["width"], np.ones(len(frame)), sides_open])
     end_coef, *_ = np.linalg.lstsq(end_basis, frame["c_ground_end"].to_numpy(), rcond=None)
     model.end_width, model.end_offset, model.end_open = (float(v) for v in end_coef)
@@ -282,24 +288,37 @@ def structure_errors(model, table_frame, structures):
     Returns rows: structure, line, quantity (c_ground or c_couple_k), extracted,
     model, error (relative; inf where the extraction is zero and the model is not).
     """
+    wanted = {structure.name for structure in structures}
+    chosen = table_frame[table_frame["structure"].isin(wanted)]
+    positions = chosen.groupby("structure", sort=False).indices
+    line_numbers = chosen["line"].to_numpy()
+    columns = {column: chosen[column].to_numpy() for column in chosen.columns
+               if column == "c_ground" or column.startswith("c_couple_")}
+
     rows = []
-    by_name = {name: group for name, group in table_frame.groupby("structure")}
     for structure in structures:
-        if structure.name not in by_name:
+        if structure.name not in positions:
             raise FitError(f"{structure.name}: not in the per-line table")
-        group = by_name[structure.name].sort_values("line")
-        if len(group) != structure.count:
-            raise FitError(f"{structure.name}: {len(group)} lines in the table, expected {structure.count}")
+        found = positions[structure.name]
+        if len(found) != structure.count:
+            raise FitError(f"{structure.name}: {len(found)} lines in the table, expected {structure.count}")
+
+        # line order, ties kept as pandas sort_values("line") keeps them
+        order = found[line_numbers[found].argsort(kind="quicksort")]
         ground, pairs = model.predict(structure)
-        extracted_ground = group["c_ground"].to_numpy()
+        extracted_ground = columns["c_ground"][order]
         for line in range(structure.count):
             rows.append(_error_row(structure.name, line, "c_ground", extracted_ground[line], ground[line]))
+
         for (i, j), predicted in pairs.items():
             k = j - i
-            extracted = group.iloc[i][f"c_couple_{k}"]
+            column = f"c_couple_{k}"
+            if column not in columns:
+                raise FitError(f"{structure.name}: no {column} column in the per-line table")
+            extracted = columns[column][order[i]]
             floor = COUPLING_SHARE * min(extracted_ground[i], extracted_ground[j])
             if extracted > floor or predicted > floor:
-                rows.append(_error_row(structure.name, i, f"c_couple_{k}", extracted, predicted))
+                rows.append(_error_row(structure.name, i, column, extracted, predicted))
     return pd.DataFrame(rows, columns=["structure", "line", "quantity", "extracted", "model", "error"])
 
 
@@ -308,8 +327,7 @@ def _error_row(name, line, quantity, extracted, predicted):
         error = 0.0 if predicted == 0 else math.inf
     else:
         error = (predicted - extracted) / extracted
-    return {"structure": name, "line": line, "quantity": quantity,
-            "extracted": extracted, "model": predicted, "error": error}
+    return name, line, quantity, extracted, predicted, error
 
 
 def worst(errors, ground):

@@ -111,8 +111,8 @@ def fit_families(kit, table, per_length, corner, families, workers=1):
     """Fit each family on its fit set; errors on its fit and held-out sets."""
     style = kit.corner(corner).magic_style
     lines = table.frame[table.frame["corner"] == corner]
-    lines_by_family = {name: group for name, group in
-                       lines.groupby(lines["structure"].map(lambda n: Structure.parse(n).family.name))}
+    family_of = {name: Structure.parse(name).family.name for name in lines["structure"].unique()}
+    lines_by_family = {name: group for name, group in lines.groupby(lines["structure"].map(family_of))}
     items = []
     for family in families:
         fit_buses = {s.bus for s in structures.fit_set(family, kit)}
@@ -279,15 +279,15 @@ def run(kit, build="build", workers=None, solver_scope=None):
         limits = solver.infinite_limits(endless)
         # the direct series is the fit set's odd buses, N = 3 to 15; the held-out spacings hold only 21 and 31
         series_buses = {st.bus for f in solved_families for st in structures.solver_fit_set(f, kit)}
-        solved = settle.settling_table(solver_per_length[solver_per_length["bus"].isin(series_buses)], "solver",
-                                       limits)
+        series = solver_per_length[solver_per_length["bus"].isin(series_buses)]
+        solved = settle.settling_table(series[compare.MIDDLE_COLUMNS], "solver", limits)
         solved["solver_corner"] = corner
         if corner == REFERENCE_CORNER:
             reference_settling = solved
         else:
             solved_names = {f.name for f in solved_families}
             solved = pd.concat([solved, reference_settling[~reference_settling["family"].isin(solved_names)]])
-        settling = pd.concat([settle.settling_table(extractors["magic"], "magic"), solved])
+        settling = pd.concat([settle.settling_table(extractors["magic"][compare.MIDDLE_COLUMNS], "magic"), solved])
         settling.insert(1, "corner", corner)
         settling["within_solver_error"] = within_error(settling, accuracy)
         settling.to_csv(out / "settling.csv", index=False)
@@ -356,17 +356,30 @@ def write_plots(kit, build, corner, families, extractors, endless, heldout):
     paths = [report.plot_error_histogram(heldout, f"held-out errors, {corner}", folder / "heldout_errors.png")]
     if corner != REFERENCE_CORNER:
         return paths
+
+    # each plot reads one family, so it gets that family's rows only
+    split = {name: _by_family(frame) for name, frame in extractors.items()}
     for family in families:
         layer = kit.layer(family.layer)
         full = family in structures.met2_families()
         spacings = [round(m * layer.min_spacing, 4) for m in PLOT_SPACINGS]
+        own = {name: frame[frame["bus"].isin(split[name].get(family.name, ()))]
+               for name, frame in extractors.items()}
         for width_mult in structures.WIDTHS if full else structures.WIDTHS[:1]:
             width = round(width_mult * layer.min_width, 4)
-            paths.append(report.plot_position(extractors, family.name, width, spacings,
+            paths.append(report.plot_position(own, family.name, width, spacings,
                                               max(structures.FIT_COUNTS), folder))
-            paths.append(report.plot_bus_width(extractors, family.name, width, spacings, folder, endless))
-            paths.append(report.plot_couple_k(extractors, family.name, width, spacings, folder))
+            paths.append(report.plot_bus_width(own, family.name, width, spacings, folder, endless))
+            paths.append(report.plot_couple_k(own, family.name, width, spacings, folder))
     return paths
+
+
+def _by_family(per_length):
+    """{family name: set of buses} of a per-length table."""
+    buses = {}
+    for bus in per_length["bus"].unique():
+        buses.setdefault(Structure.parse(bus + "_l0").family.name, set()).add(bus)
+    return buses
 
 
 def corner_order(kit, build, families):

@@ -313,6 +313,7 @@ class NeighbourhoodModel:
     height: float                                   # um, line bottom to the plane below
     fits: list                                      # SpacingFit
     isolated: dict                                  # width -> c_ground of a lone line
+    cache: dict = field(default_factory=dict, init=False, repr=False, compare=False)
 
     def widths(self):
         return sorted({f.width for f in self.fits})
@@ -326,6 +327,14 @@ class NeighbourhoodModel:
     def at(self, width, spacing):
         """SpacingFit of the model at any width between the fit widths and any spacing
         at or above the least fit spacing."""
+        # Every bus of one width and spacing shares one interpolated fit, so each is kept.
+        # The fits must not change after the first call, and callers must not edit the result.
+        key = (width, spacing)
+        if key not in self.cache:
+            self.cache[key] = self._interpolated(width, spacing)
+        return self.cache[key]
+
+    def _interpolated(self, width, spacing):
         widths = self.widths()
         if not widths[0] - 1e-9 <= width <= widths[-1] + 1e-9:
             raise ModelError(f"{self.family}: W = {width:g} um lies outside the fit widths "

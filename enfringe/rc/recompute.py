@@ -260,6 +260,10 @@ def recompute(per_length, header, netlist, inv_subckt, folder, vdd, width, spaci
     the couplings past the first neighbour outweigh the middle line's c_ground.
     """
     folder = Path(folder)
+    buses = {bus_name(family, width, spacing, count)
+             for family in (NEAR_FAMILY, FAR_FAMILY) for count in (NARROW, WIDE)}
+    per_length = per_length[per_length["bus"].isin(buses)]
+
     figures = {}
     for plane, family in (("near", NEAR_FAMILY), ("far", FAR_FAMILY)):
         figures[f"caf_change_{plane}_pct"] = caf_change_pct(per_length, family, width, spacing)

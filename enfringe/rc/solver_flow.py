@@ -84,8 +84,8 @@ def _fit_one(item):
 
 def _family_lines(table, corner):
     lines = table.frame[table.frame["corner"] == corner]
-    return {name: group for name, group in
-            lines.groupby(lines["structure"].map(lambda n: Structure.parse(n).family.name))}
+    family_of = {name: Structure.parse(name).family.name for name in lines["structure"].unique()}
+    return {name: group for name, group in lines.groupby(lines["structure"].map(family_of))}
 
 
 def fit_models(kit, table, per_length, endless, isolated, corner, families, workers=1):
