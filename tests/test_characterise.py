@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_characterise.py: functions, arcs, parsing, refinement, state pick
+# test_characterise.py: functions, arcs, parsing, refinement, state pick, job order
 # ---------------------------------------------------------------------------
 
 import math
@@ -364,3 +364,40 @@ def test_cap_leaves_the_miss_recorded():
     assert (record.added_1, record.added_2) == (2, 2)
     assert record.worst > 1.0
     assert len(record.centres) == (len(result.index_1) - 1) * (len(result.index_2) - 1)
+
+
+# ---------------------------------------------------------------------------
+# Job order
+# ---------------------------------------------------------------------------
+
+def test_devices_of_a_kit_cell(sky130):
+    assert flow.device_count(sky130.cell_subckt("sky130_fd_sc_hd__inv_1"), sky130.cell_spice) == 2
+
+
+def test_subckt_without_devices_fails():
+    with pytest.raises(flow.CellFlowError, match="cells.spice: subckt nokit_empty holds no devices"):
+        flow.device_count(".subckt nokit_empty A Y\n* no devices\n.ends\n", "cells.spice")
+
+
+def test_arcs_of_large_cells_come_first(sky130):
+    weights = {}
+    for cell, _ in flow.load_cells(sky130, "tt"):
+        devices = flow.device_count(sky130.cell_subckt(cell.name), sky130.cell_spice)
+        weights.update({(cell.name, arc.pin): flow.job_weight(arc, devices) for arc in cell.arcs()})
+    mux = min(weights[("sky130_fd_sc_hd__mux2_4", pin)] for pin in ("A0", "A1", "S"))
+    assert mux > weights[("sky130_fd_sc_hd__buf_8", "A")] > weights[("sky130_fd_sc_hd__a21oi_2", "A1")]
+    assert weights[("sky130_fd_sc_hd__nor3_1", "A")] > weights[("sky130_fd_sc_hd__inv_1", "A")]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_longest_first_in_both_orders(order):
+    tasks = [(("tt", "buf", "A"), None, ()), (("ff", "mux", "S"), None, ())]
+    weights = {("tt", "buf", "A"): 26, ("ff", "mux", "S"): 44}
+    assert [task[0] for task in flow.longest_first(tasks[::order], weights)] == [("ff", "mux", "S"),
+                                                                                 ("tt", "buf", "A")]
+
+
+def test_equal_weights_keep_their_order():
+    tasks = [(("ss", "nor", pin), None, ()) for pin in ("C", "A", "B")]
+    weights = {task[0]: 10 for task in tasks}
+    assert flow.longest_first(tasks, weights) == tasks

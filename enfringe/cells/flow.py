@@ -23,6 +23,9 @@ CORNERS = ("tt", "ss", "ff")
 POWER_SPREAD   = 0.10     # a state this far from the mean energy gets its own group
 POWER_FLOOR_PJ = 0.0005
 
+# sources and load of a point, in devices, for ordering the arc jobs
+POINT_DEVICES  = 4
+
 
 class CellFlowError(Exception):
     pass
@@ -237,6 +240,26 @@ def _run_jobs(tasks, workers, start, total, before):
     return done
 
 
+def device_count(subckt, source):
+    """Devices of a subcircuit's text, every X or M line inside .subckt and .ends."""
+    count = sum(1 for line in subckt.splitlines() if line[:1].upper() in ("X", "M"))
+    if not count:
+        name = subckt.split(maxsplit=2)[1] if len(subckt.split()) > 1 else "without a name"
+        raise CellFlowError(f"{source}: subckt {name} holds no devices")
+    return count
+
+
+def job_weight(arc, devices):
+    """Rough cost of an arc job, used to start the longest first: every side state
+    runs the same points, each as costly as the cell's devices and the sources."""
+    return len(arc.states) * (devices + POINT_DEVICES)
+
+
+def longest_first(tasks, weights):
+    """(key, function, arguments) tasks by falling weight; equal weights keep their order."""
+    return sorted(tasks, key=lambda task: -weights[task[0]])
+
+
 def load_cells(kit, corner, names=cells_module.CELLS):
     liberty = Path(kit.corner(corner).liberty)
     text = liberty.read_text()
@@ -255,21 +278,25 @@ def run(kit, build="build", corners=CORNERS, names=cells_module.CELLS, workers=N
     build = Path(build).resolve()
     start = time.monotonic()
     tasks = []
+    weights = {}
     prepared = {}
     for corner in corners:
         conditions = characterise.conditions(kit, corner)
         folder = build / "cells" / corner
         header = characterise.write_header(kit, conditions, folder / "models.spice")
         loaded = load_cells(kit, corner, names)
+        subckts = {cell.name: kit.cell_subckt(cell.name) for cell, _ in loaded}
         netlist = folder / "cells.spice"
-        netlist.write_text("".join(kit.cell_subckt(cell.name) for cell, _ in loaded))
+        netlist.write_text("".join(subckts.values()))
         prepared[corner] = (conditions, loaded)
         for cell, grids in loaded:
             run_folder = folder / "run" / cell.name
             tasks.append(((corner, cell.name, None), characterise.run_states,
                           (cell, conditions, header, netlist, run_folder / "states")))
             for arc in cell.arcs():
-                tasks.append(((corner, cell.name, arc.pin), characterise_arc,
+                key = (corner, cell.name, arc.pin)
+                weights[key] = job_weight(arc, device_count(subckts[cell.name], kit.cell_spice))
+                tasks.append((key, characterise_arc,
                               (cell, arc, conditions, header, netlist, run_folder / arc.pin, grids[arc.pin])))
 
     workers = workers or jobs.worker_count()
@@ -277,10 +304,10 @@ def run(kit, build="build", corners=CORNERS, names=cells_module.CELLS, workers=N
     done = {}
     statics = [task for task in tasks if task[0][2] is None]
     done.update(_run_jobs(statics, workers, start, len(tasks), 0))
-    # longest first, so the last worker is not left with the largest arc
-    arcs = sorted(((key, function, arguments + (done[(key[0], key[1], None)],))
-                   for key, function, arguments in tasks if key[2] is not None),
-                  key=lambda task: -len(task[2][1].states) * len(task[2][6][1]))
+    # Every kit grid is 7 by 7, so side states alone ranked buf_8 with inv_1, and its
+    # two-minute job at ff started among the last.
+    arcs = longest_first([(key, function, arguments + (done[(key[0], key[1], None)],))
+                          for key, function, arguments in tasks if key[2] is not None], weights)
     done.update(_run_jobs(arcs, workers, start, len(tasks), len(statics)))
 
     models = {}
