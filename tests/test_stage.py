@@ -174,6 +174,7 @@ Cell: sky130_fd_sc_hd__a21oi_2
 B1 ^ -> Y v
 Delay = 0.074669
 Slew = 0.056199
+Driver waveform slew = 0.055605
 B1 v -> Y ^
 Delay = 0.227020
 Slew = 0.234341
@@ -213,12 +214,17 @@ def test_garbled_checks_fail(change, message):
 def test_dcalc_gives_every_timing_group():
     groups = sta.parse_dcalc(DCALC, "report")
     assert len(groups) == 2
-    assert groups[1][("rise", "fall")] == (0.074105, 0.055605)
+    assert groups[1][("rise", "fall")] == (0.074105, 0.055605, None)
+
+
+def test_dcalc_reads_the_driver_waveform_slew_apart_from_the_slew():
+    groups = sta.parse_dcalc(DCALC, "report")
+    assert groups[0][("rise", "fall")] == (0.074669, 0.056199, 0.055605)
 
 
 def test_the_path_takes_the_group_with_its_delay():
     groups = sta.parse_dcalc(DCALC, "report")
-    assert sta.arc_delay(groups, ("rise", "fall"), 0.074105, "report") == (0.074105, 0.055605)
+    assert sta.arc_delay(groups, ("rise", "fall"), 0.074105, "report") == (0.074105, 0.055605, None)
     with pytest.raises(sta.StageStaError, match="has the path's delay"):
         sta.arc_delay(groups, ("rise", "fall"), 0.0700, "report")
     with pytest.raises(sta.StageStaError, match="has no fall to fall arc"):

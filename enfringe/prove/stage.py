@@ -337,8 +337,8 @@ def subckts(build, corner):
 
 
 def search_lengths(kit, build, drivers_, libraries, workers=None):
-    """{(driver name, corner, family): longest length} by the slew rule, and the
-    slews timed on the way; drivers_ holds each corner's drivers."""
+    """{(driver, corner, family): longest length} by the slew rule, and the slews timed
+    on the way; drivers_ holds each corner's drivers."""
     searches = {}
     for corner, library in libraries.items():
         for driver in drivers_[corner]:
@@ -477,11 +477,6 @@ def _cell_line(instance, cell, cell_ports, signals):
     return f"{instance} {' '.join(nodes)} {cell}"
 
 
-def build_of(decks_folder):
-    """The build folder of build/stage/run/sta."""
-    return Path(decks_folder).parents[2]
-
-
 def subckts_file(build, corner):
     return Path(build) / STAGE / corner / "cells_indented.spice"
 
@@ -554,18 +549,17 @@ def replay_run(stage, edge, deck, network_name, network, library):
     return replay.Run(f"{stage.key} {edge} {network_name}", copy, network, levels, supply, driver_edge)
 
 
-def build_runs(stages_, decks_folder, buses, sections_of, libraries, kit):
-    """[(stage, edge, network, side state, Run)] of every replay."""
+def build_runs(build, stages_, buses, sections_of, libraries, kit):
+    """[(stage, edge, network, Run)] of every replay, from the decks of the OpenSTA runs."""
     out = []
     for stage in stages_:
-        folder = Path(decks_folder) / f"{stage.driver.name}_{stage.corner}"
+        folder = Path(build) / STAGE / "run" / "sta" / f"{stage.driver.name}_{stage.corner}"
         bus, _ = buses[bus_key(stage.corner, structure_of(kit, stage.family, stage.length))]
         sections = sections_of[(stage.driver.name, stage.corner)]
-        cells = subckts_file(build_of(decks_folder), stage.corner)
+        cells = subckts_file(build, stage.corner)
         ports = cell_ports(cells)
         for edge in ("rise", "fall"):
-            deck = replay.read_deck(folder / f"{stage.key}_{edge}_1.sp", sta.VICTIM, "drive")
-            deck = same_cells(deck, cells)
+            deck = same_cells(replay.read_deck(folder / f"{stage.key}_{edge}_1.sp", sta.VICTIM, "drive"), cells)
             supply = deck.sources.get("VPWR", (None, None))[1]
             networks = {
                 "reference": grounded_network(deck, bus, stage.victim, sections),
@@ -573,8 +567,8 @@ def build_runs(stages_, decks_folder, buses, sections_of, libraries, kit):
                 "held": held_network(deck, bus, stage.victim, sections, ports, supply),
             }
             for name in NETWORKS:
-                run = replay_run(stage, edge, deck, name, networks[name], libraries[stage.corner])
-                out.append((stage, edge, name, stage.driver.state.label, run))
+                out.append((stage, edge, name, replay_run(stage, edge, deck, name, networks[name],
+                                                          libraries[stage.corner])))
     return out
 
 
@@ -584,14 +578,14 @@ def run_replays(kit, build, runs, workers=None):
     if folder.exists():
         shutil.rmtree(folder)
     groups = {}
-    for index, (stage, _, network, _, run) in enumerate(runs):
+    for index, (stage, _, network, run) in enumerate(runs):
         temp = kit.corner(stage.corner).temp
         key = (stage.driver.name, stage.corner, network, replay.shape(run, temp, LOAD * 1e-12))
         groups.setdefault(key, []).append(index)
     batch, order = [], []
     for number, ((name, corner, network, _), indices) in enumerate(groups.items()):
         temp = kit.corner(corner).temp
-        batch.append((folder / f"{name}_{corner}_{network}_{number:03d}", [runs[i][4] for i in indices], temp,
+        batch.append((folder / f"{name}_{corner}_{network}_{number:03d}", [runs[i][3] for i in indices], temp,
                       LOAD * 1e-12))
         order.append(indices)
     measured = replay.replay(batch, workers, "stage replays")
@@ -606,12 +600,6 @@ def run_replays(kit, build, runs, workers=None):
 # Results
 # ---------------------------------------------------------------------------
 
-def single(entries, where):
-    if len(entries) != 1:
-        raise StageError(f"{where}: {len(entries)} replays, not one")
-    return entries[0]
-
-
 def relative_pct(value, reference_value):
     if not (math.isfinite(reference_value) and reference_value > 0):
         raise StageError(f"reference arrival {reference_value} cannot scale an error")
@@ -621,8 +609,10 @@ def relative_pct(value, reference_value):
 def table(stages_, found, runs, measured, buses, sections_of, kit, libraries):
     """One row per stage and input edge."""
     by_point = {}
-    for (stage, edge, network, label, _), values in zip(runs, measured):
-        by_point.setdefault((stage.key, edge, network), []).append((label, values))
+    for (stage, edge, network, _), values in zip(runs, measured):
+        if (stage.key, edge, network) in by_point:
+            raise StageError(f"{stage.key} {edge}: two {network} replays")
+        by_point[(stage.key, edge, network)] = values
     rows = []
     for stage in stages_:
         structure = structure_of(kit, stage.family, stage.length)
@@ -634,13 +624,14 @@ def table(stages_, found, runs, measured, buses, sections_of, kit, libraries):
             driven = path.pin(f"drive/{stage.driver.output}", where)
             received = path.pin("load/A", where)
             arrival = list(path.pins.values())[-1].time
-            cell_delay, _ = sta.arc_delay(found[stage.key]["drive"], (edge, driven.edge), driven.delay, where)
+            cell_delay, _, arc_slew = sta.arc_delay(found[stage.key]["drive"], (edge, driven.edge), driven.delay,
+                                                    where)
             receiving = path.pin("load/Y", where)
-            receiver_delay, _ = sta.arc_delay(found[stage.key]["load"], (driven.edge, receiving.edge),
-                                              receiving.delay, where)
-            state, mine = single(by_point[(stage.key, edge, "reference")], where)
-            _, deck = single(by_point[(stage.key, edge, "deck")], where)
-            _, held = single(by_point[(stage.key, edge, "held")], where)
+            receiver_delay, _, _ = sta.arc_delay(found[stage.key]["load"], (driven.edge, receiving.edge),
+                                                 receiving.delay, where)
+            if arc_slew is None:
+                raise StageError(f"{where}: report_dcalc gives no driver waveform slew for the driver's arc")
+            mine, deck, held = (by_point[(stage.key, edge, network)] for network in NETWORKS)
             rows.append({
                 "cell": stage.driver.short, "pin": stage.driver.pin, "sense": stage.driver.state.sense,
                 "corner": stage.corner,
@@ -653,14 +644,15 @@ def table(stages_, found, runs, measured, buses, sections_of, kit, libraries):
                 "held_arrival_ns": held["arrival"] * 1e9,
                 "held_gap_pct": relative_pct(held["arrival"], mine["arrival"]),
                 "sta_driver_delay_ns": cell_delay, "sta_receiver_delay_ns": receiver_delay,
-                "sta_driver_slew_ns": driven.slew,
+                "sta_driver_slew_ns": driven.slew, "sta_arc_slew_ns": arc_slew,
+                "slew_merge_pct": relative_pct(driven.slew, arc_slew),
                 "replay_driver_slew_ns": mine["driver_slew"] * 1e9,
                 "sta_wire_ns": received.delay, "replay_wire_ns": mine["wire"] * 1e9,
                 "sta_receiver_slew_ns": received.slew, "replay_receiver_slew_ns": mine["receiver_slew"] * 1e9,
                 "receiver_slew_pct": relative_pct(received.slew, mine["receiver_slew"] * 1e9),
                 "net_cap_pf": driven.cap,
                 "past_max_capacitance_pct": 100.0 * (driven.cap / max_capacitance - 1.0),
-                "side_state": state, "k_ref": k_ref,
+                "side_state": stage.driver.state.label, "k_ref": k_ref,
                 "sections": sections_of[(stage.driver.name, stage.corner)],
             })
     return pd.DataFrame(rows)
@@ -735,7 +727,7 @@ def run(kit, build="build", workers=None, scope=None):
     print(f"stage references converged: {len(buses)} buses, {time.monotonic() - began:.0f} s", flush=True)
 
     found = sta_batch(kit, build, stages_, folder / "run" / "sta", True, libraries, workers, "OpenSTA stages")
-    runs = build_runs(stages_, folder / "run" / "sta", buses, sections_of, libraries, kit)
+    runs = build_runs(build, stages_, buses, sections_of, libraries, kit)
     measured = run_replays(kit, build, runs, workers)
     frame = table(stages_, found, runs, measured, buses, sections_of, kit, libraries)
     frame.to_csv(folder / RESULTS, index=False, float_format="%.9g")

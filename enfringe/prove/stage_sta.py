@@ -26,7 +26,8 @@ CHECKS    = re.compile(r"^STAGE-CHECKS-BEGIN[ \t]+(\S+)[ \t]+(rise|fall)[ \t]*\n
 DCALC     = re.compile(r"^STAGE-DCALC-BEGIN[ \t]+(\S+)[ \t]+(drive|load)[ \t]*\n(.*?)^STAGE-DCALC-END[ \t]*$",
                        re.M | re.S)
 ARC       = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])[ \t]*$")
-VALUE     = re.compile(r"^(Delay|Slew) = (\S+)[ \t]*$")
+VALUE     = re.compile(r"^(Delay|Slew|Driver waveform slew) = (\S+)[ \t]*$")
+VALUE_NAMES = {"Delay": "delay", "Slew": "slew", "Driver waveform slew": "waveform"}
 COMPLAINT = re.compile(r"^[ \t]*(Warning|Error)\b.*$", re.M)
 NUMBER    = re.compile(r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?")
 
@@ -249,8 +250,9 @@ def parse_checks(body, where):
 # ---------------------------------------------------------------------------
 
 def parse_dcalc(body, where):
-    """[{(from edge, to edge): (delay, slew)}] in ns, one set per timing group that
-    report_dcalc lists (a cell with conditional arcs has several)."""
+    """[{(from edge, to edge): (delay, slew, driver waveform slew)}] in ns, one set per
+    timing group that report_dcalc lists (a cell with conditional arcs has several); the
+    waveform slew is None where the calculator prints none."""
     groups = []
     current = None
     for line in body.splitlines():
@@ -276,19 +278,20 @@ def parse_dcalc(body, where):
                 number = float(value.group(2))
             except ValueError:
                 raise StageStaError(f"{where}: unparsed value: {stripped}") from None
-            groups[-1][current][value.group(1).lower()] = number
+            groups[-1][current][VALUE_NAMES[value.group(1)]] = number
     if not groups or not any(groups):
         raise StageStaError(f"{where}: no arc in the report")
     for group in groups:
         for arc, values in group.items():
-            if set(values) != {"delay", "slew"}:
+            if not {"delay", "slew"} <= set(values):
                 raise StageStaError(f"{where}: arc {arc[0]} to {arc[1]} lacks a delay or a slew")
-    return [{arc: (values["delay"], values["slew"]) for arc, values in group.items()} for group in groups]
+    return [{arc: (values["delay"], values["slew"], values.get("waveform")) for arc, values in group.items()}
+            for group in groups]
 
 
 def arc_delay(groups, arc, delay, where, tolerance=2e-6):
-    """The (delay, slew) of the timing group whose arc has the path's delay: with
-    its other inputs tied, OpenSTA times the one conditional arc they select."""
+    """The (delay, slew, waveform slew) of the timing group whose arc has the path's
+    delay: with its other inputs tied, OpenSTA times the one conditional arc they select."""
     found = [group[arc] for group in groups if arc in group]
     if not found:
         raise StageStaError(f"{where}: report_dcalc has no {arc[0]} to {arc[1]} arc")
