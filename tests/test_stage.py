@@ -335,21 +335,28 @@ def timed(sky130, tmp_path_factory):
     return folder, header, cells, sta.read_log(folder, ["hand"], decks=True)["hand"]
 
 
-def hand_arrival(folder, header, cells, edge):
+def hand_run(folder, header, cells, edge):
+    """arrival, near_slew and far_slew (s) of the hand deck for one input edge."""
     first, last = ("0", "1.8") if edge == "rise" else ("1.8", "0")
+    line_edge, start, stop = ("fall", "1.44", "0.36") if edge == "rise" else ("rise", "0.36", "1.44")
     text = HAND.read_text()
-    for name, value in (("models", header), ("cells", cells), ("first", first), ("last", last)):
+    for name, value in (("models", header), ("cells", cells), ("first", first), ("last", last),
+                        ("edge", line_edge), ("from", start), ("to", stop)):
         text = text.replace(f"@{name}", str(value))
     run = folder / f"hand_{edge}"
     run.mkdir(exist_ok=True)
     (run / "hand.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=run, capture_output=True, text=True)
-    found = re.search(r"^arrival = (\S+)$", done.stdout, re.M)
-    assert found, done.stdout[-2000:]
-    return float(found.group(1))
+    found = dict(re.findall(r"^(arrival|near_slew|far_slew) = (\S+)$", done.stdout, re.M))
+    assert len(found) == 3, done.stdout[-2000:]
+    return {name: float(value) for name, value in found.items()}
 
 
-def product_arrival(folder, cells, edge, network_name="reference"):
+def hand_arrival(folder, header, cells, edge):
+    return hand_run(folder, header, cells, edge)["arrival"]
+
+
+def product_run(folder, cells, edge, network_name="reference"):
     deck = stage.same_cells(replay.read_deck(folder / f"hand_{edge}_1.sp", sta.VICTIM, "drive"), cells)
     library = stage.Library(LIBERTY, (INVERTER,), 1.5, 1.0 / (replay.SLEW_HIGH - replay.SLEW_LOW), 25.0, 1.8,
                             {INVERTER: 0.181284})
@@ -361,7 +368,11 @@ def product_arrival(folder, cells, edge, network_name="reference"):
     run = stage.replay_run(the_stage, edge, deck, network_name, network, library)
     measured, = replay.replay([(folder / f"product_{edge}_{network_name}", [run], 25.0, stage.LOAD * 1e-12)],
                               workers=1)
-    return measured[0]["arrival"]
+    return measured[0]
+
+
+def product_arrival(folder, cells, edge, network_name="reference"):
+    return product_run(folder, cells, edge, network_name)["arrival"]
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -369,6 +380,14 @@ def test_replay_matches_the_hand_deck(timed, edge):
     folder, header, cells, _ = timed
     hand = hand_arrival(folder, header, cells, edge)
     assert product_arrival(folder, cells, edge) == pytest.approx(hand, rel=2e-3)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_replay_slews_match_the_hand_deck(timed, edge):
+    folder, header, cells, _ = timed
+    hand, product = hand_run(folder, header, cells, edge), product_run(folder, cells, edge)
+    assert product["driver_slew"] == pytest.approx(hand["near_slew"], rel=5e-3)
+    assert product["receiver_slew"] == pytest.approx(hand["far_slew"], rel=5e-3)
 
 
 def test_hand_deck_tells_the_edges_apart(timed):

@@ -3,8 +3,9 @@ stage of inv_1 into 1 mm of line and an inv_1 receiver, written by hand
 * stage_inv_1_hand.sp: hand-built stage deck for tests/test_stage.py
 * ---------------------------------------------------------------------------
 * The test fills @models (the tt corner header) and @cells (the kit's inv_1),
-* and @first and @last (the input edge's levels). The line is 893 ohm and
-* 200 fF over 20 pi sections; the receiver drives 5 fF.
+* @first and @last (the input edge's levels) and @edge (the line's edge, the
+* opposite of the input's). The line is 893 ohm and 200 fF over 20 pi sections;
+* the receiver drives 5 fF.
 
 .include "@models"
 .include "@cells"
@@ -49,7 +50,11 @@ Cload out 0 5f
 set num_threads=1
 tran 0.5p 3n 0 0.5p
 meas tran arrival trig v(in) val=0.9 cross=1 targ v(out) val=0.9 cross=1
+meas tran near_slew trig v(near) val=@from @edge=1 targ v(near) val=@to @edge=1
+meas tran far_slew trig v(far) val=@from @edge=1 targ v(far) val=@to @edge=1
 echo "arrival = $&arrival"
+echo "near_slew = $&near_slew"
+echo "far_slew = $&far_slew"
 .endc
 
 .end
