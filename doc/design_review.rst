@@ -70,7 +70,8 @@ The first review's findings are listed below, most severe first.
      - The delay calculator is named, its share is measured first, and the rest is shared out.
      - The delay-calculation column of the stage table (results, section 17): OpenSTA against
        the replay of its own deck, the reduced ladder in both tools, at every stage point. It
-       is @DCALC@, and the rows ``stage_dcalc_CELL`` print it per driver.
+       is the whole of every stage error to within 0.031%, at most 8.77% (buf_8 into 2,500 um of met2
+       at ff), and the rows ``stage_dcalc_CELL`` print it per driver.
    * - DR6
      - medium
      - A wire-load model gives every fanout-1 net one length, so a median of per-net wire delay
@@ -880,7 +881,8 @@ yet then, and DR50 and DR52 are now covered by its parts.
      - The stage replay grounds each coupling at full value; the held-neighbour gap is a
        stretch figure beside use case 3.
      - The reference network of every stage replay (``grounded_network``) and the held gap
-       column of the stage table, with the stretch rows ``stage_held_gap_CELL``: @HELD@.
+       column of the stage table, with the stretch rows ``stage_held_gap_CELL``: -0.2% to -54.6%,
+       and for buf_8 at 1,195 um of met2 -25.8%, or 34.7% in DR50's form (results, section 17.3).
    * - DR51
      - high
      - The replay's source resistance and ramp were open. With one section the Elmore delay
@@ -1103,8 +1105,8 @@ The stage timing then went through the project's design review, by one reviewer 
 the specification, the plan, the work item and the change (``git diff 5083567 04902b5``) with
 the build of a run with two lengths. The reviewer wrote a harness and decks of their own (a
 hand-built a21oi_2 stage, other input slews and loads, other side states, a step ten times
-finer, mutated decks) and found the faults below. DR82 to DR87 are mended; DR88 is reported
-and stays open.
+finer, mutated decks) and found the faults DR82 to DR88 below. DR82 to DR87 are mended, and DR88
+is reported and stays open. DR89 was found while mending DR82.
 
 .. list-table::
    :header-rows: 1
@@ -1176,6 +1178,16 @@ and stays open.
        names every stage past it. Extending the characterised load axis to the slew-limit
        load is not built.
      - ``signoff/pending`` (``open:use_case_2:stage_load_axis``); results, section 17.
+   * - DR89
+     - low
+     - Found while mending DR82. With the other inputs tied, OpenSTA takes the delay of the
+       conditional arc they select but merges the slew of the cell's default arc into the
+       driven pin where that is larger: mux2_4 from A0 carried 11.3% more slew at X than its own
+       arc gives (ss, 240 um of met3).
+     - The stage table holds the path's slew and the selected arc's driver waveform slew side by
+       side; this is OpenSTA's way with a default arc beside conditional ones, and the stage
+       error includes its effect on the receiver.
+     - Results, section 17.4 (mux2_4 from S at most 0.57%; the other drivers 0).
 
 The reviewer also found that the held gap is (held - grounded) / grounded, while DR50's 28.3% is
 grounded over held: the same case reads -22% in the project's form. Results section 17 gives

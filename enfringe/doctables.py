@@ -411,17 +411,21 @@ def stage_table(build):
     """Every stage, rise and fall input edge: OpenSTA against the replay, the
     delay-calculation and network terms, the held-neighbour gap and both tools' slews."""
     frame = read_csv(Path(build) / "stage" / "stages.csv")
-    keys = ["cell", "pin", "corner", "family", "line", "length_um"]
+    keys = ["cell", "pin", "sense", "corner", "family", "line", "length_um"]
+    both = frame.groupby(["cell", "pin"])["sense"].nunique()
     rows = []
     for key, group in frame.groupby(keys, sort=False):
         edges = {row.edge: row for row in group.itertuples()}
-        if set(edges) != {"rise", "fall"}:
-            raise TableError(f"stage {key} lacks an edge")
+        if len(group) != 2 or set(edges) != {"rise", "fall"}:
+            raise TableError(f"stage {key} has not one rise and one fall row")
         rise, fall = edges["rise"], edges["fall"]
+        driver = f"{rise.cell} {rise.pin}"
+        if both[(rise.cell, rise.pin)] > 1:
+            driver += " pos" if rise.sense == "positive_unate" else " neg"
 
         def pair(name, form):
             return f"{format(getattr(rise, name), form)}/{format(getattr(fall, name), form)}"
-        rows.append([f"{rise.cell} {rise.pin}", rise.corner, rise.family.split("_")[0]
+        rows.append([driver, rise.corner, rise.family.split("_")[0]
                      + (" sub" if rise.family.endswith("sub") else " m1"), rise.line, f"{rise.length_um:g}",
                      pair("sta_arrival_ns", ".4f"), pair("replay_arrival_ns", ".4f"), pair("error_pct", "+.2f"),
                      pair("dcalc_pct", "+.2f"), pair("network_pct", "+.2f"), pair("held_gap_pct", "+.1f"),
@@ -430,7 +434,8 @@ def stage_table(build):
     header = ["driver", "corner", "layer", "line", "um", "OpenSTA ns", "replay ns", "error %", "dcalc %",
               "network %", "held %", "drv slew STA", "drv slew spice", "rcv slew STA", "rcv slew spice"]
     return simple_table(header, rows, "Every stage, each pair rise/fall by the input edge (met2 over met1 is "
-                                      "``met2 m1``, met3 over substrate ``met3 sub``):")
+                                      "``met2 m1``, met3 over substrate ``met3 sub``; mux2_4 from S is timed "
+                                      "in its positive and negative sense):")
 
 
 def stage_summary_table(build):

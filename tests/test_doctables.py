@@ -158,3 +158,32 @@ def test_cells_table_without_arcs_check_fails(tmp_path):
     write_cells_build(tmp_path, {"liberty": {"items": []}})
     with pytest.raises(doctables.TableError, match="no arcs check"):
         doctables.cells_table(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Stage table
+# ---------------------------------------------------------------------------
+
+def stage_rows(sense, edges=("rise", "fall")):
+    names = ("sta_arrival_ns", "replay_arrival_ns", "error_pct", "dcalc_pct", "network_pct", "held_gap_pct",
+             "sta_driver_slew_ns", "replay_driver_slew_ns", "sta_receiver_slew_ns", "replay_receiver_slew_ns")
+    return [dict({"cell": "mux2_4", "pin": "S", "sense": sense, "corner": "tt", "family": "met3_over_sub",
+                  "line": "middle", "length_um": 100.0, "edge": edge}, **{name: 1.0 for name in names})
+            for edge in edges]
+
+
+def write_stages(folder, rows):
+    (folder / "stage").mkdir()
+    pd.DataFrame(rows).to_csv(folder / "stage" / "stages.csv", index=False)
+
+
+def test_stage_table_keeps_both_senses_of_a_pin(tmp_path):
+    write_stages(tmp_path, stage_rows("positive_unate") + stage_rows("negative_unate"))
+    text = doctables.stage_table(tmp_path)
+    assert "mux2_4 S pos" in text and "mux2_4 S neg" in text
+
+
+def test_stage_table_without_an_edge_fails(tmp_path):
+    write_stages(tmp_path, stage_rows("positive_unate", ("rise",)))
+    with pytest.raises(doctables.TableError, match="not one rise and one fall"):
+        doctables.stage_table(tmp_path)
