@@ -266,6 +266,7 @@ def test_log_with_every_report_reads(tmp_path):
     (lambda text: text.split("STAGE-DCALC-BEGIN one load")[0], "no load report"),
     (lambda text: "Warning: stage.v line 3, module foo not found.\n" + text, "complained"),
     (lambda text: text.replace("one", "two"), "unknown stage two"),
+    (lambda text: text.replace("STAGE-CHECKS-BEGIN one fall", "STAGE-CHECKS-BEGIN one rise"), "two rise reports"),
 ])
 def test_log_missing_a_report_fails(tmp_path, change, message):
     write_log(tmp_path, change(full_log()))

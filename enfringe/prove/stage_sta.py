@@ -141,7 +141,8 @@ def job(folder, settings, stages, decks):
 
 
 def read_log(folder, keys, decks):
-    """{key: {"rise": Path, "fall": Path, and with decks "drive" and "load": arcs}} from one run."""
+    """{key: {"rise": TimedPath, "fall": TimedPath, and with decks "drive" and "load": timing
+    groups}} from one run; a report missing, doubled or of an unknown stage fails."""
     path = Path(folder) / LOG
     if not path.is_file():
         raise StageStaError(f"{path}: no OpenSTA log")
@@ -154,11 +155,15 @@ def read_log(folder, keys, decks):
         key, edge, body = match.groups()
         if key not in out:
             raise StageStaError(f"{path}: report of unknown stage {key}")
+        if edge in out[key]:
+            raise StageStaError(f"{path}: stage {key} has two {edge} reports")
         out[key][edge] = parse_checks(body, f"{path} {key} {edge}")
     for match in DCALC.finditer(text):
         key, instance, body = match.groups()
         if key not in out:
             raise StageStaError(f"{path}: report of unknown stage {key}")
+        if instance in out[key]:
+            raise StageStaError(f"{path}: stage {key} has two {instance} reports")
         out[key][instance] = parse_dcalc(body, f"{path} {key} {instance}")
     wanted = ("rise", "fall", "drive", "load") if decks else ("rise", "fall")
     for key, found in out.items():
