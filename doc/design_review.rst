@@ -1098,6 +1098,13 @@ numbers are given, and each is covered as stated.
        size.
      - The network column of the stage table.
 
+Two choices differ from the work item's text. The replays of a driver and corner loop by
+``alter`` on every element of the net, not by ``alterparam``, which needs a ``reset`` that reads
+the model files again (80 ms a run, DR57); runs share a process only where their decks match
+apart from values, so a driver and corner takes one process for the reference, one for the held
+bus and one for each section count of its decks' own ladders. The input slew is 0.1 ns at every
+stage, inside every driver's table; the reviewer found every row within 10% at 0.5 and 1.5 ns too.
+
 13. Review of the stage timing
 ==============================
 
