@@ -2459,6 +2459,49 @@ The slower run stays 3.3 minutes under the specification's 60. The stage timing,
 bound and the wire-load models still to come will not fit in that without a shorter run of use
 case 1 or of the cells.
 
+The stage timing of section 17 adds a stage to ``make run`` and five benches to signoff. Before it
+was added, the held-out errors, fits, plots and the recompute bench were made faster without
+changing one written byte (``fit-figures`` went from 132 s to 8 s, and signoff runs it three
+times), and the cell jobs start longest first. The clean-clone CI run of commit ``3b6f935`` then
+took the times below; it ran alone on its 2 cores, with one more stage run on two other cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - work
+     - ``3b6f935``
+   * - ``make test``
+     - pip install, 967 tests and one listed miss
+     - 186 s
+   * - ``make run``, use case 1
+     - as above
+     - 1,153 s
+   * - ``make run``, ladders
+     - as above
+     - 110 s
+   * - ``make run``, cells
+     - as above
+     - 963 s
+   * - ``make run``, stages
+     - CI's two lengths: 52 length searches in 10 OpenSTA rounds (51 s), Magic extraction and
+       K_ref runs of 60 buses (23 s), 26 OpenSTA runs with their decks, 1,248 replays in 97
+       ngspice processes
+     - 167 s
+   * - ``signoff run signoff/enfringe.toml``
+     - as above, with the five stage benches and the five fault reruns (191 s)
+     - 658 s
+   * - ``signoff run build/enfringe_every_cell.toml --only reference``
+     - the medians of every cell
+     - 16 s
+   * - ``.ci/run``
+     - all of the above and the open-items check
+     - 3,260 s
+
+The run stays 5.7 minutes under the specification's 60. The full stage run of section 17, with all
+four lengths, took 193 s on 2 cores. The crosstalk bound and the wire-load models still to come
+must fit in the remaining time.
+
 15. Driver and receiver cells
 =============================
 
