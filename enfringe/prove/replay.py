@@ -167,16 +167,23 @@ def _number(found, name, where):
     return value
 
 
+def printed(text, pattern, where, error=ReplayError):
+    """{name: text} of every 'name = value' line of an ngspice log that the pattern takes;
+    an error line of ngspice or a name printed twice fails."""
+    failure = ERROR.search(text)
+    if failure:
+        raise error(f"{where}: ngspice reported {failure.group(0).strip()!r}")
+    found = {}
+    for name, value in pattern.findall(text):
+        if name in found:
+            raise error(f"{where}: {name} printed twice")
+        found[name] = value
+    return found
+
+
 def parse(text, count, cases, stimulus, where):
     """{case name: Outcome} from the text of a replay log."""
-    error = ERROR.search(text)
-    if error:
-        raise ReplayError(f"{where}: ngspice reported {error.group(0).strip()!r}")
-    found = {}
-    for name, value in RESULT.findall(text):
-        if name in found:
-            raise ReplayError(f"{where}: {name} printed twice")
-        found[name] = value
+    found = printed(text, RESULT, where)
     outcomes = {}
     for case in cases:
         delay = None

@@ -310,7 +310,7 @@ def sta_batch(kit, build, batch, folder, decks, libraries, workers=None, label="
                                                  stage.driver.output, dict(stage.driver.state.levels),
                                                  _ladder(written[corner], kit, stage))
             listed.append((stage.key, verilog, spef_path, stage.driver.pin, stage.driver.output))
-        settings = sta.Settings(libraries[corner].path, INPUT_SLEW, LOAD, subckts(build, corner),
+        settings = sta.Settings(libraries[corner].path, INPUT_SLEW, LOAD, subckts_file(build, corner),
                                 Path(build) / "cells" / corner / "models.spice")
         runs.append((sta.job(run, settings, listed, decks), [stage.key for stage in stages]))
     try:
@@ -708,6 +708,8 @@ def run(kit, build="build", workers=None, scope=None):
     began = time.monotonic()
     fractions = CI_FRACTIONS if scope == "ci" else FRACTIONS
     libraries = {corner: read_library(kit, build, corner) for corner in CORNERS}
+    for corner in CORNERS:
+        subckts(build, corner)
     drivers_ = {corner: drivers(kit, build, corner) for corner in CORNERS}
 
     longest, searched = search_lengths(kit, build, drivers_, libraries, workers)

@@ -10,6 +10,7 @@ from pathlib import Path
 import networkx as nx
 
 from enfringe import jobs
+from enfringe.prove.replay import printed
 
 DECK = "replay.sp"
 LOG  = "replay.log"
@@ -34,7 +35,6 @@ GATE     = re.compile(r"^\* Gate (\S+) (\S+) -> (\S+)\s*$")
 SOURCE   = re.compile(r"^(v\w*)\s+(\S+)/(\w+)\s+0\s+(\S+)\s*$", re.I)
 ELEMENT  = re.compile(r"^([RC]\w*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
 RESULT   = re.compile(r"^(r\d+_[a-z_]+) = (\S*)[ \t]*$", re.M)
-FAILURE  = re.compile(r"^\s*(error|fatal)\b.*$", re.M | re.I)
 
 EDGE     = {"^": "rise", "v": "fall"}
 OPPOSITE = {"rise": "fall", "fall": "rise"}
@@ -337,14 +337,7 @@ def write_group(folder, runs, temp, load):
 def parse(text, count, where):
     """[{measure: s}] of every run of a group's log, in run order. Any error line fails
     the group: a failed alter leaves the element at its last value and the run goes on."""
-    failure = FAILURE.search(text)
-    if failure:
-        raise StageReplayError(f"{where}: ngspice reported {failure.group(0).strip()!r}")
-    found = {}
-    for name, value in RESULT.findall(text):
-        if name in found:
-            raise StageReplayError(f"{where}: {name} printed twice")
-        found[name] = value
+    found = printed(text, RESULT, where, StageReplayError)
     out = []
     for number in range(count):
         values = {}
