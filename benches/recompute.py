@@ -98,9 +98,18 @@ def main():
     inv = kit.cell_subckt("sky130_fd_sc_hd__inv_1")
     sources = {extractor: (prefix, pd.read_csv(path)) for extractor, (prefix, path) in tables.items()}
     sources["model"] = ("model_", model_table(sources["solver"][1], met2.min_width, met2.min_spacing))
+
+    # the decks of all three sources share one job pool
+    decks = {}
+    for extractor, (_, per_length) in sources.items():
+        for key, deck in recompute.write_decks(per_length, header, netlist, inv, folder / extractor,
+                                               met2.min_width, met2.min_spacing).items():
+            decks[(extractor, *key)] = deck
+    delays = dict(zip(decks, recompute.simulate_all(list(decks.values()), vdd)))
+
     for extractor, (prefix, per_length) in sources.items():
-        figures = recompute.recompute(per_length, header, netlist, inv, folder / extractor, vdd,
-                                      met2.min_width, met2.min_spacing)
+        own = {key[1:]: value for key, value in delays.items() if key[0] == extractor}
+        figures = recompute.figures(per_length, own, met2.min_width, met2.min_spacing)
         for name in FIGURES:
             print(f"{prefix}{name} = {figures[name]:.6g}")
         for name in DELAYS:

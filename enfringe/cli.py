@@ -11,12 +11,12 @@ from pathlib import Path
 import pandas as pd
 
 from enfringe import kit as kit_module
-from enfringe import pending
+from enfringe import pending, samples
 from enfringe.cells import between
 from enfringe.cells import flow as cells_flow
 from enfringe.cells import medians
 from enfringe.prove import ladders, spef_read, stage
-from enfringe.rc import compare, flow, solver, solver_flow, structures
+from enfringe.rc import compare, flow, solver, solver_flow
 
 STAGES = ("rc", "ladders", "cells", "stages")
 
@@ -25,9 +25,13 @@ def command_run(args):
     start = time.monotonic()
     kit = kit_module.load(args.kit)
     stages = args.stage or STAGES
+    scope = samples.ci_scope(kit, args.samples) if args.scope == "ci" else samples.FULL
+    for note in scope.notes:
+        print(f"note: {note}", flush=True)
     if "rc" in stages:
-        scope = structures.ci_solver_families() if args.solver_scope == "ci" else None
-        results = flow.run(kit, args.build, args.jobs, scope)
+        results = flow.run(kit, args.build, args.jobs, scope.solver_families, scope.accuracy_cases,
+                           scope.solver_corners)
+        samples.write_digests(kit, args.build, args.scope)
         for corner, summary in results.items():
             for _, row in summary.iterrows():
                 state = "written" if row["written"] else "left out"
@@ -40,16 +44,34 @@ def command_run(args):
         # the leave-out rows are read first, so a bad list fails before the long stage
         leave_out = leave_out_rows(args.pending)
         began = time.monotonic()
-        models = cells_flow.run(kit, args.build, workers=args.jobs)
+        models = cells_flow.run(kit, args.build, workers=args.jobs, final=scope.cell_grids)
         characterised = time.monotonic()
         write_liberty(kit, args.build, models, leave_out)
         append_times(Path(args.build) / "run_times.csv",
                      [("all", "cell characterisation", characterised - began),
                       ("all", "Liberty writing", time.monotonic() - characterised)])
     if "stages" in stages:
-        seconds = stage.run(kit, args.build, args.jobs, args.stage_lengths)
+        seconds = stage.run(kit, args.build, args.jobs)
         append_times(Path(args.build) / "run_times.csv", [("all", "stage timing", seconds)])
     print(f"run took {time.monotonic() - start:.1f} s")
+    return 0
+
+
+def command_ci_samples(args):
+    kit = kit_module.load(args.kit)
+    path = samples.write_config(kit, args.build, made_from=args.made_from)
+    print(f"wrote {path}, {samples.CELL_ARCS} and {samples.CELL_WINDOWS}")
+    return 0
+
+
+def command_samples_check(args):
+    kit = kit_module.load(args.kit)
+    problems, said = samples.check_run(kit, args.build, args.samples)
+    for line in said:
+        print(line)
+    if problems:
+        raise samples.SampleError(f"{len(problems)} of CI's samples differ from the full run: " + "; ".join(problems))
+    print("every listed case of CI's samples ran")
     return 0
 
 
@@ -228,11 +250,20 @@ def main(argv=None):
     run.add_argument("--jobs", type=int, default=None, help="worker count (default: the cores)")
     run.add_argument("--stage", action="append", choices=STAGES, help="run only this stage (repeatable)")
     run.add_argument("--pending", default="signoff/pending", help="open items, whose leave-out rows are obeyed")
-    run.add_argument("--solver-scope", choices=("all", "ci"), default="all",
-                     help="families the field solver takes: all, or CI's fixed list")
-    run.add_argument("--stage-lengths", choices=("all", "ci"), default="all",
-                     help="stage lengths: all four shares of the longest, or CI's fixed two")
+    run.add_argument("--scope", choices=("all", "ci"), default="all",
+                     help="all the work, or CI's fixed samples named in --samples")
+    run.add_argument("--samples", default=str(samples.CONFIG), help="CI's samples configuration")
     run.set_defaults(handler=command_run)
+
+    sampler = commands.add_parser("ci-samples", help="write ci/samples.toml and the committed final grids "
+                                                     "from the build of a full make run")
+    sampler.add_argument("--made-from", default="", help="words naming the run the build came from")
+    sampler.set_defaults(handler=command_ci_samples)
+
+    sample_check = commands.add_parser("samples-check", help="every case of CI's samples ran, with the full "
+                                                             "run's figures where its inputs are unchanged")
+    sample_check.add_argument("--samples", default=str(samples.CONFIG))
+    sample_check.set_defaults(handler=command_samples_check)
 
     writer = commands.add_parser("liberty", help="write the Liberty files again from build/cells")
     writer.add_argument("--pending", default="signoff/pending")

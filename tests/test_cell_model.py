@@ -35,6 +35,18 @@ def test_incomplete_cell_fails(damage):
         cell.check()
 
 
+@pytest.mark.parametrize("edge", ["rise_capacitance", "fall_capacitance"])
+@pytest.mark.parametrize("value, fails", [(0.0, True), (-1e-6, True), (1e-6, False)])
+def test_input_capacitance_must_be_above_zero(edge, value, fails):
+    cell = copy.deepcopy(hand_inverter())
+    setattr(cell.pin("A"), edge, value)
+    if fails:
+        with pytest.raises(model.ModelError, match="no positive capacitance"):
+            cell.check()
+    else:
+        cell.check()
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(model.ModelError, match="no characterised cell file"):
         model.read(tmp_path / "nokit.json")

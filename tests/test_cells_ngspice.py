@@ -2,13 +2,17 @@
 # test_cells_ngspice.py: characterised figures against second decks
 # ---------------------------------------------------------------------------
 
+import dataclasses
+import types
 from pathlib import Path
 from string import Template
 
+import pandas as pd
 import pytest
 
 from enfringe import jobs
-from enfringe.cells import characterise, flow
+from enfringe.cells import characterise, final_grid, flow
+from enfringe.cells import model as model_module
 from enfringe.cells.characterise import Point
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -171,3 +175,69 @@ def test_when_table_against_a_second_deck(sky130, tmp_path):
     slowest = max(table_value(model, "cell_rise", 0.05, 0.004, when=when)
                   for when in ("!A1&!A2", "!A1&A2", "A1&!A2"))
     assert table_value(model, "cell_rise", 0.05, 0.004) == slowest
+
+
+# ---------------------------------------------------------------------------
+# Whole cell flow
+# ---------------------------------------------------------------------------
+
+INVERTER = "sky130_fd_sc_hd__inv_1"
+
+
+@pytest.fixture(scope="module")
+def whole_run(sky130, tmp_path_factory):
+    """inv_1 at tt through the cell flow, refined whole, and its committed final grid."""
+    build = tmp_path_factory.mktemp("whole")
+    models = flow.run(sky130, build, corners=(CORNER,), names=(INVERTER,), workers=2)
+    arcs, windows = build / "ci" / "cells_arcs.csv", build / "ci" / "cells_windows.csv.gz"
+    final_grid.write(build, arcs, windows, (CORNER,))
+    return build, models, final_grid.read(arcs, windows)
+
+
+def test_cell_flow_leaves_its_files(sky130, whole_run):
+    build, models, _ = whole_run
+    folder = build / "cells" / CORNER
+
+    assert (folder / "models.spice").is_file()
+    assert (folder / "cells.spice").read_text() == sky130.cell_subckt(INVERTER)
+    assert model_module.read(folder / f"{INVERTER}.json") == models[(CORNER, INVERTER)]
+    grid = pd.read_csv(folder / "grid.csv")
+    assert list(grid["cell"]) == [INVERTER] and list(grid["pin"]) == ["A"]
+    assert list(grid["source"]) == ["refined"]
+    centres = pd.read_csv(folder / "centres.csv")
+    assert not centres.empty and set(centres["cell"]) == {INVERTER}
+
+
+def test_committed_grid_writes_the_whole_run_byte_for_byte(sky130, whole_run, tmp_path):
+    build, _, committed = whole_run
+    flow.run(sky130, tmp_path, corners=(CORNER,), names=(INVERTER,), workers=2, final=committed)
+    for name in (f"{INVERTER}.json", "centres.csv", "windows.csv"):
+        assert (tmp_path / "cells" / CORNER / name).read_bytes() == (build / "cells" / CORNER / name).read_bytes()
+    grid = pd.read_csv(tmp_path / "cells" / CORNER / "grid.csv")
+    assert list(grid["source"]) == ["committed grid"]
+    whole = pd.read_csv(build / "cells" / CORNER / "grid.csv")
+    assert grid["points"].iloc[0] < whole["points"].iloc[0]
+
+
+def test_changed_digest_refines_the_arc_whole(sky130, whole_run, tmp_path, monkeypatch):
+    _, _, committed = whole_run
+    stale = {key: dataclasses.replace(grid, digest="0" * 16) for key, grid in committed.items()}
+    called = []
+
+    def refined(*arguments):
+        called.append(arguments[1].pin)
+        raise RuntimeError("refinement reached")
+
+    monkeypatch.setattr(flow, "characterise_arc", refined)
+    with pytest.raises(flow.CellFlowError, match="refinement reached"):
+        flow.run(sky130, tmp_path, corners=(CORNER,), names=(INVERTER,), workers=1, final=stale)
+    assert called == ["A"]
+
+
+def test_committed_cell_file_that_differs_fails(whole_run, tmp_path):
+    build, _, committed = whole_run
+    path = tmp_path / f"{INVERTER}.json"
+    path.write_bytes((build / "cells" / CORNER / f"{INVERTER}.json").read_bytes() + b" ")
+    result = types.SimpleNamespace(source="committed grid")
+    with pytest.raises(flow.CellFlowError, match="differs from the file of the full run"):
+        flow.check_committed(path, list(committed.values()), {"A": result})

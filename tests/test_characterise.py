@@ -277,6 +277,25 @@ def test_when_tables_only_where_states_differ(other, conditioned):
 
 
 # ---------------------------------------------------------------------------
+# Measures of one point
+# ---------------------------------------------------------------------------
+
+def test_positive_unate_rise_energy_takes_off_the_load_energy():
+    # 2 V and 0.01 pF: C vdd^2 is 0.04 pJ, 0.1 V still owed to the load is 0.002 pJ
+    conditions = characterise.Conditions("tt", "tt", "typ", 2.0, 25.0, 0.5, 0.5, 0.2, 0.8, 1 / 0.6)
+    state = cells.SideState((), "positive_unate")
+    values = {"delay_first": 0.3e-9, "delay_second": 0.2e-9, "slew_first": 0.15e-9, "slew_second": 0.1e-9,
+              "supply_first": -1e-13, "supply_second": -5e-14, "window_first": 1e-9, "window_second": 1e-9,
+              "level_first": 1.9, "level_second": 0.0, "input_first": -4e-15, "input_second": 3e-15}
+    result = characterise.measured(values, state, conditions, 0.01, 1e-6, 2e-6)
+    # rise: 0.2 supply - 0.002 leakage + 0.002 owed - 0.04 load; fall: 0.1 supply - 0.004 leakage
+    assert result.energy_rise == pytest.approx(0.16, rel=1e-9)
+    assert result.energy_fall == pytest.approx(0.096, rel=1e-9)
+    assert (result.delay_rise, result.delay_fall) == pytest.approx((0.3, 0.2))
+    assert (result.input_rise, result.input_fall) == pytest.approx((0.002, 0.0015))
+
+
+# ---------------------------------------------------------------------------
 # Window sizing
 # ---------------------------------------------------------------------------
 
@@ -362,6 +381,9 @@ def test_cap_leaves_the_miss_recorded():
     result, values = start(function, [0.0, 1.0, 2.0, 3.0], [0.0, 1.0])
     record = characterise.refine_between(grid_function(function), result, values, cap=2)
     assert (record.added_1, record.added_2) == (2, 2)
+    # the three starting cells share one load interval, whose midpoint goes in once
+    assert result.index_1 == [0.0, 1.0, 1.5, 2.0, 2.5, 3.0]
+    assert result.index_2 == [0.0, 0.25, 0.5, 1.0]
     assert record.worst > 1.0
     assert len(record.centres) == (len(result.index_1) - 1) * (len(result.index_2) - 1)
 

@@ -112,7 +112,13 @@ def test_corner_order_needs_every_corner(tmp_path, kit):
         flow.corner_order(kit, tmp_path, [NEAR])
 
 
-@pytest.mark.parametrize("scope", [None, structures.ci_solver_families()])
+SCOPE = [structures.Family.parse(name) for name in ("li1_over_sub", "met2_over_met1", "met2_over_sub",
+                                                    "met4_over_met3", "met5_over_li1", "met1_between_li1_met2",
+                                                    "met2_between_met1_met3", "met3_between_met2_met4",
+                                                    "met4_between_met3_met5")]
+
+
+@pytest.mark.parametrize("scope", [None, SCOPE])
 def test_report_says_when_the_solver_took_the_ci_list(tmp_path, scope):
     out = tmp_path / "model" / "tt"
     out.mkdir(parents=True)
@@ -124,6 +130,25 @@ def test_report_says_when_the_solver_took_the_ci_list(tmp_path, scope):
     flow.append_solver_report(tmp_path, "tt", out, pd.DataFrame({"agree": [True]}), scope)
     text = (tmp_path / "report_tt.md").read_text()
     assert ("9 of the 25 families" in text) is (scope is not None)
+
+
+def test_solver_stage_leaves_its_files(tmp_path, kit):
+    buses = [structures.Structure(NEAR, 0.14, 0.14, 3, length) for length in (100.0, 200.0)]
+    run_dir = tmp_path / "run" / "solver" / "tt"
+    run_dir.mkdir(parents=True)
+    (run_dir / "stale.spice").write_text("")
+    solved = {}
+    per_length = flow.run_solver(kit, tmp_path, "tt", buses, workers=1, solved=solved)
+
+    assert sorted(path.name for path in run_dir.iterdir()) == sorted(f"{bus.name}.spice" for bus in buses)
+    out = tmp_path / "solver" / "tt"
+    assert sorted(path.name for path in out.iterdir()) == ["lines.csv", "per_length.csv", "times.csv"]
+    assert list(pd.read_csv(out / "times.csv")["bus"]) == [buses[0].bus]
+    assert len(pd.read_csv(out / "lines.csv")) == 6
+    written = pd.read_csv(out / "per_length.csv")
+    assert list(written["line"]) == [0, 1, 2] and list(per_length["line"]) == [0, 1, 2]
+    assert written["c_ground"].tolist() == pytest.approx(per_length["c_ground"].tolist(), rel=1e-7)
+    assert len(solved) == 1
 
 
 def plot_frame(kit, family, count=max(structures.FIT_COUNTS)):

@@ -243,6 +243,17 @@ def test_non_positive_nearest_coupling_fails(per_length, value):
         nearest.couple_ratio(per_length, OVER_SUB.name, 0.14, 0.14, 5)
 
 
+@pytest.mark.parametrize("value, fails", [(0.0, True), (-0.01, True), (1e-6, False)])
+def test_middle_line_ground_must_be_above_zero(per_length, value, fails):
+    per_length.loc[(per_length["bus"].str.endswith("_n5")) & (per_length["line"] == 2), "c_ground"] = value
+    if fails:
+        with pytest.raises(nearest.NearestError, match="c_ground of the middle line"):
+            nearest.couple_ratio(per_length, OVER_SUB.name, 0.14, 0.14, 5)
+    else:
+        frame = nearest.couple_ratio(per_length, OVER_SUB.name, 0.14, 0.14, 5)
+        assert list(frame["share_pct"]) == pytest.approx([100 * 0.040 / 1e-6, 100 * 0.004 / 1e-6])
+
+
 def test_missing_far_coupling_fails(per_length):
     per_length.loc[(per_length["bus"].str.endswith("_n5")) & (per_length["line"] == 2), "c_couple_2"] = math.nan
     with pytest.raises(nearest.NearestError, match="c_couple_2"):
@@ -267,6 +278,19 @@ def test_ratio_plot_is_written(per_length, tmp_path):
               for count in (3, 5)}
     path = nearest.plot_couple_ratio(frames, tmp_path / "couple_ratio.png")
     assert path.is_file() and path.read_bytes()[:4] == b"\x89PNG"
+
+
+@pytest.mark.parametrize("dropped", ["k", "ratio"])
+def test_ratio_plot_without_k_or_ratio_fails(per_length, tmp_path, dropped):
+    frame = nearest.couple_ratio(per_length, OVER_SUB.name, 0.14, 0.14, 5)
+    with pytest.raises(nearest.NearestError, match="no k and ratio"):
+        nearest.plot_couple_ratio({"N = 5": frame.drop(columns=[dropped])}, tmp_path / "couple_ratio.png")
+
+
+def test_ratio_plot_of_an_empty_table_fails(per_length, tmp_path):
+    frame = nearest.couple_ratio(per_length, OVER_SUB.name, 0.14, 0.14, 5).iloc[0:0]
+    with pytest.raises(nearest.NearestError, match="no k and ratio"):
+        nearest.plot_couple_ratio({"N = 5": frame}, tmp_path / "couple_ratio.png")
 
 
 def test_empty_plots_fail(tmp_path):

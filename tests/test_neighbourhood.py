@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pandas as pd
@@ -80,6 +81,21 @@ def test_far_coupling_law_is_recovered():
     fitted = fitted_from(known)
     for k in (8, 14, 20, 30):
         assert fitted.coupling(k, 0, 3) == pytest.approx(known.coupling(k, 0, 3), rel=1e-6)
+
+
+# (N, line, k) of the four pairs past k = 7 in buses of 3 to 10 lines
+FAR_PAIRS = [(10, 0, 9), (9, 0, 8), (10, 0, 8), (10, 1, 8)]
+
+
+@pytest.mark.parametrize("pairs, has_law", [(nb.LAW_PAIRS, True), (nb.LAW_PAIRS - 1, False)])
+def test_far_law_needs_law_pairs_past_the_stated_distance(pairs, has_law):
+    rows = nb._with_shape(per_length_rows(known_fit(), range(3, 11)))
+    for count, line, k in FAR_PAIRS[:len(FAR_PAIRS) - pairs]:
+        rows.loc[(rows["count"] == count) & (rows["line"] == line), f"c_couple_{k}"] = np.nan
+    assert (nb._pair_rows(rows)["k"] > nb.STATED_DISTANCE).sum() == pairs
+    couple, law, _ = nb.fit_coupling(rows, "synthetic")
+    assert nb.STATED_DISTANCE in couple
+    assert (law is not None) is has_law
 
 
 # ---------------------------------------------------------------------------
@@ -298,6 +314,25 @@ def test_layer_rows_read_back_by_hand(sky130, tmp_path):
     assert row["r_per_um"] == pytest.approx(100.0 / 0.14)
 
 
+def test_predicted_bus_is_mirror_symmetric_with_its_edge_terms():
+    fitted = known_fit()
+    model = single_spacing_model(fitted)
+    count, length = 7, 10.0
+    ground, pairs = model.predict(Structure(FAMILY, 0.14, 0.14, count, length))
+    assert ground == pytest.approx(ground[::-1], rel=1e-12)
+    for (i, j), value in pairs.items():
+        assert value == pytest.approx(pairs[(count - 1 - j, count - 1 - i)], rel=1e-12)
+
+    # edge line: g_inf + e_0 + cross_0 / (6 + cross_b) + tail_a / (6 + tail_b)
+    assert ground[0] == pytest.approx((0.005 + 0.02 + 0.02 / 9.0 + 0.006 / 6.5) * length, rel=1e-9)
+    # middle line: g_inf + 2 tail_a / (3 + tail_b)
+    assert ground[3] == pytest.approx((0.005 + 2 * 0.006 / 3.5) * length, rel=1e-9)
+    for line in range(count):
+        assert ground[line] == pytest.approx(fitted.line_ground(line, count - 1 - line) * length, rel=1e-9)
+    assert pairs[(0, 1)] == pytest.approx(fitted.coupling(1, 0, 5) * length, rel=1e-9)
+    assert pairs[(2, 4)] == pytest.approx(fitted.coupling(2, 2, 2) * length, rel=1e-9)
+
+
 def test_per_length_frame_feeds_the_paper_figure():
     from enfringe.rc import recompute
     fitted = known_fit()
@@ -330,6 +365,23 @@ def test_worst_of_refuses_nan_and_nothing():
         solver_flow.worst_of([(1.0, "a"), (math.nan, "b")])
     with pytest.raises(solver_flow.SolverFlowError, match="no held-out error"):
         solver_flow.worst_of([])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fit_set_worst_errors_in_both_orders(sky130, monkeypatch, order):
+    errors = pd.DataFrame([("bus", 0, "c_ground", 0.01), ("bus", 1, "c_ground", -0.02),
+                           ("bus", 0, "c_couple_1", -0.05), ("bus", 1, "c_couple_2", 0.03)][::order],
+                          columns=["structure", "line", "quantity", "error"])
+    monkeypatch.setattr(solver_flow, "_fit_one", lambda item: (None, errors.copy(), errors.copy()))
+    family = Family("met5", "met4")
+    name = structures.solver_fit_set(family, sky130)[0].name
+    table = SimpleNamespace(frame=pd.DataFrame({"structure": [name], "corner": ["tt"]}))
+    _, summary, _, _ = solver_flow.fit_models(sky130, table, pd.DataFrame(columns=["bus", "corner"]), {}, {},
+                                              "tt", [family])
+    row = summary.iloc[0]
+    assert (row["ground_fit_worst_pct"], row["coupling_fit_worst_pct"]) == pytest.approx((2.0, 5.0))
+    assert (row["ground_unseen_worst_pct"], row["coupling_unseen_worst_pct"]) == pytest.approx((2.0, 5.0))
+    assert row["coupling_worst"] == "bus line 0 c_couple_1"
 
 
 def test_left_out_family_needs_its_measured_error():

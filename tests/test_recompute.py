@@ -273,3 +273,42 @@ def test_bus_deck_refuses_bad_values(tmp_path, cells, change, reason):
     change(values)
     with pytest.raises(recompute.DelayError, match=reason):
         recompute.write_bus_deck(values, *cells, tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Figures from the pooled runs
+# ---------------------------------------------------------------------------
+
+def test_figures_keep_plane_and_count_apart(per_length):
+    delays = {("paper", "near", 3): recompute.Delays(1.0e-9, 9.0), ("paper", "near", 15): recompute.Delays(1.1e-9, 9.0),
+              ("paper", "far", 3): recompute.Delays(2.0e-9, 9.0), ("paper", "far", 15): recompute.Delays(1.5e-9, 9.0),
+              ("bus", "near", 3): recompute.Delays(4.0e-9, 9.0), ("bus", "near", 15): recompute.Delays(5.0e-9, 9.0),
+              ("bus", "far", 3): recompute.Delays(8.0e-9, 9.0), ("bus", "far", 15): recompute.Delays(6.0e-9, 9.0)}
+    figures = recompute.figures(per_length, delays, 0.14, 0.14)
+    assert figures["delay_change_near_pct"] == pytest.approx(10.0)
+    assert figures["delay_change_far_pct"] == pytest.approx(-25.0)
+    assert figures["bus_delay_change_near_pct"] == pytest.approx(25.0)
+    assert figures["bus_delay_change_far_pct"] == pytest.approx(-25.0)
+    assert figures["delay_15_far_s"] == 1.5e-9
+    assert figures["bus_delay_3_near_s"] == 4.0e-9
+
+
+def test_pooled_runs_come_back_in_deck_order(tmp_path):
+    decks = []
+    for name, resistance in (("slow", "20k"), ("fast", "5k")):
+        deck = tmp_path / name / "lumped_rc.sp"
+        deck.parent.mkdir()
+        deck.write_text(_Deck(LUMPED.read_text()).substitute(resistance=resistance, capacitance="1p"))
+        decks.append(deck)
+    slow, fast = recompute.simulate_all(decks, VDD, workers=2)
+    assert slow.rise == pytest.approx(math.log(2) * 20e3 * 1e-12, rel=0.02)
+    assert fast.rise == pytest.approx(math.log(2) * 5e3 * 1e-12, rel=0.02)
+
+
+def test_one_failed_run_of_the_pool_fails_the_figure(tmp_path):
+    good, bad = tmp_path / "good" / "lumped_rc.sp", tmp_path / "bad" / "lumped_rc.sp"
+    for deck, capacitance in ((good, "1p"), (bad, "-1p")):
+        deck.parent.mkdir()
+        deck.write_text(_Deck(LUMPED.read_text()).substitute(resistance="10k", capacitance=capacitance))
+    with pytest.raises(recompute.DelayError, match="bad"):
+        recompute.simulate_all([good, bad], VDD, workers=2)

@@ -34,6 +34,25 @@ def test_threshold_just_inside_and_past(change, more_than):
     assert settle.settling_count(series).more_than is more_than
 
 
+# 1 in 100 is the threshold exactly in floating point, where 0.01 in 1 is not
+@pytest.mark.parametrize("largest_judged, expected", [(100.9, Settling(1, False)),
+                                                      (101.0, Settling(7, True)),
+                                                      (101.1, Settling(7, True))])
+def test_change_of_exactly_the_threshold_at_the_largest_judged_bus_is_not_settled(largest_judged, expected):
+    series = {n: 100.0 for n in COUNTS}
+    series[13] = largest_judged
+    assert settle.settling_count(series) == expected
+
+
+@pytest.mark.parametrize("value, expected", [(100.9, Settling(1, False)),
+                                             (101.0, Settling(3, False)),
+                                             (101.1, Settling(3, False))])
+def test_change_of_exactly_the_threshold_inside_the_series_is_not_settled(value, expected):
+    series = {n: 100.0 for n in COUNTS}
+    series[5] = value
+    assert settle.settling_count(series) == expected
+
+
 def test_rising_series_counts_too():
     series = {3: 0.80, 5: 0.95, 7: 0.995, 9: 1.0, 11: 1.0, 13: 1.0, 15: 1.0}
     assert settle.settling_count(series) == Settling(3, False)

@@ -145,6 +145,43 @@ def test_figures_without_the_table_fail(tmp_path):
 
 
 # ---------------------------------------------------------------------------
+# Stage table
+# ---------------------------------------------------------------------------
+
+def timed_path(edge, arrival):
+    """An inv_1 to inv_1 path for one input edge; the driven line takes the other edge."""
+    driven = "fall" if edge == "rise" else "rise"
+    pins = [sta.Pin("drive/Y", driven, 0.02, 0.05, 0.07, 0.07),
+            sta.Pin("load/A", driven, None, 0.06, 0.001, 0.071),
+            sta.Pin("load/Y", edge, 0.005, 0.04, 0.03, 0.101),
+            sta.Pin("out_v", edge, None, 0.04, 0.0, arrival)]
+    return sta.TimedPath({pin.name: pin for pin in pins})
+
+
+def test_stage_table_gives_the_replay_in_ns(sky130):
+    driver = inverter_driver()
+    one = stage.Stage(driver, "tt", "met2_over_sub", "middle", 100.0, 0.125)
+    found = {one.key: {"rise": timed_path("rise", 0.101), "fall": timed_path("fall", 0.101),
+                       "drive": [{("rise", "fall"): (0.07, 0.05, 0.05), ("fall", "rise"): (0.07, 0.05, 0.05)}],
+                       "load": [{("fall", "rise"): (0.03, 0.04, None), ("rise", "fall"): (0.03, 0.04, None)}]}}
+    runs = [(one, edge, network, None) for edge in ("rise", "fall") for network in stage.NETWORKS]
+    measured = [{"arrival": 0.1e-9, "driver_slew": 0.045e-9, "wire": 0.002e-9, "receiver_slew": 0.05e-9}
+                for _ in runs]
+    buses = {stage.bus_key("tt", stage.structure_of(sky130, one.family, one.length)): (None, 3)}
+    library = stage.Library(LIBERTY, (INVERTER,), 1.5, 1 / 0.6, 25.0, 1.8, {INVERTER: 0.04})
+    frame = stage.table([one], found, runs, measured, buses, {(driver.name, "tt"): 10}, sky130, {"tt": library})
+
+    assert list(frame["edge"]) == ["rise", "fall"]
+    row = frame.iloc[0]
+    assert row["replay_receiver_slew_ns"] == pytest.approx(0.05)
+    assert row["receiver_slew_pct"] == pytest.approx(20.0)
+    assert (row["replay_arrival_ns"], row["error_pct"]) == pytest.approx((0.1, 1.0))
+    assert (row["replay_driver_slew_ns"], row["replay_wire_ns"]) == pytest.approx((0.045, 0.002))
+    assert row["past_max_capacitance_pct"] == pytest.approx(-50.0)
+    assert (row["k_ref"], row["sections"]) == (3, 10)
+
+
+# ---------------------------------------------------------------------------
 # OpenSTA reports
 # ---------------------------------------------------------------------------
 

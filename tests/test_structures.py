@@ -146,12 +146,3 @@ def test_solver_families_per_corner():
             "met1_between_li1_met2", "met2_between_met1_met3", "met3_between_met2_met4", "met4_between_met3_met5"]
 
 
-def test_ci_solver_list():
-    names = [f.name for f in structures.ci_solver_families()]
-    assert names == ["li1_over_sub", "met2_over_sub", "met2_over_met1", "met4_over_sub", "met4_over_met3",
-                     "met1_between_li1_met2", "met2_between_met1_met3", "met3_between_met2_met4",
-                     "met4_between_met3_met5"]
-    families = structures.kit_families()
-    scope = structures.ci_solver_families()
-    assert flow.solver_families(families, "tt", scope) == scope
-    assert [f.name for f in flow.solver_families(families, "ss", scope)] == names[5:]

@@ -313,6 +313,7 @@ class ArcRunner:
     leakage: dict           # input vector as a sorted tuple of (pin, level) -> supply current (A)
     runs: int = 0
     simulated: int = 0
+    windows: dict = field(default_factory=dict)     # (Point, state label) -> Window of the kept run
 
     def deck(self, batch):
         conditions_ = self.conditions
@@ -383,9 +384,25 @@ class ArcRunner:
                 for label, values in by_state.items():
                     rough.setdefault(point, {})[label] = Rough.of([values])
         return self.sweep(wanted, lambda point, state, tries: self.second_window(
-            point, rough[point][state.label], state, tries))
+            point, rough[point][state.label], state, tries), keep=True)
 
-    def sweep(self, wanted, window_of):
+    def measure_in(self, points, windows):
+        """{Point: {state label: Measured}} in the given windows, {(Point, state label):
+        Window}, as a full run kept them. These are the windows that settled there, so
+        one that does not settle here is an error rather than a retry."""
+        def window_of(point, state, tries):
+            if (point, state.label) not in windows:
+                raise CharacteriseError(f"{self.folder}: {self.arc.name} at {self.conditions.corner}: no window "
+                                        f"for state {state.label} at slew {point.slew} ns, load {point.load} pF")
+            if tries:
+                raise CharacteriseError(f"{self.folder}: {self.arc.name} at {self.conditions.corner}, state "
+                                        f"{state.label}, slew {point.slew} ns, load {point.load} pF: the output "
+                                        "did not settle in the window of the full run")
+            return windows[(point, state.label)]
+
+        return self.sweep([(point, state) for point in points for state in self.arc.states], window_of, keep=True)
+
+    def sweep(self, wanted, window_of, keep=False):
         results = {}
         tries = {key: 0 for key in wanted}
         while wanted:
@@ -411,6 +428,8 @@ class ArcRunner:
                 first, second = self.vectors(state)
                 results.setdefault(point, {})[state.label] = measured(
                     values, state, self.conditions, point.load, self.leakage[first], self.leakage[second])
+                if keep:
+                    self.windows[(point, state.label)] = window
             wanted = retry
         return results
 
@@ -584,6 +603,17 @@ def cell_centres(index_1, index_2):
             for a, b in zip(index_1, index_1[1:]) for c, d in zip(index_2, index_2[1:])}
 
 
+def centre_ratios(values, centres, share=SPEC_SHARE, floor=SPEC_FLOOR_NS):
+    """{centre: largest centre_ratio over its values} of cells {centre: (a, b, c, d)},
+    from values {(x1, x2): [value, ...]} that hold each centre and its four corners."""
+    out = {}
+    for point, (a, b, c, d) in centres.items():
+        corners = [values[key] for key in ((a, c), (a, d), (b, c), (b, d))]
+        out[point] = max(centre_ratio([corner[i] for corner in corners], centre, share, floor)
+                         for i, centre in enumerate(values[point]))
+    return out
+
+
 def refine_between(evaluate, result, values, share=SPEC_SHARE, floor=SPEC_FLOOR_NS, cap=SPEC_ADDED):
     """Run every cell centre, and split the cells whose centre misses the bound.
 
@@ -600,11 +630,8 @@ def refine_between(evaluate, result, values, share=SPEC_SHARE, floor=SPEC_FLOOR_
         if fresh:
             values.update(evaluate(fresh))
             record.checked += len(fresh)
-        for point, (a, b, c, d) in centres.items():
-            if point not in ratios:
-                corners = [values[key] for key in ((a, c), (a, d), (b, c), (b, d))]
-                ratios[point] = max(centre_ratio([corner[i] for corner in corners], centre, share, floor)
-                                    for i, centre in enumerate(values[point]))
+        ratios.update(centre_ratios(values, {point: cell for point, cell in centres.items() if point not in ratios},
+                                    share, floor))
 
     for _ in range(cap + 1):
         centres = cell_centres(result.index_1, result.index_2)

@@ -12,7 +12,7 @@ import pandas as pd
 
 from enfringe import jobs
 from enfringe.cells import cells as cells_module
-from enfringe.cells import characterise
+from enfringe.cells import characterise, final_grid
 from enfringe.cells.characterise import TOLERANCE, FLOOR_NS, Point
 from enfringe.cells.model import CellModel, Pin, PowerGroup, Table, TimingGroup
 from enfringe.cells import model as model_module
@@ -25,6 +25,9 @@ POWER_FLOOR_PJ = 0.0005
 
 # sources and load of a point, in devices, for ordering the arc jobs
 POINT_DEVICES  = 4
+
+# rough points of an arc refined whole, in the same order
+REFINED_POINTS = 300
 
 
 class CellFlowError(Exception):
@@ -46,6 +49,9 @@ class ArcResult:
     seconds: float = 0.0    # wall time of the job on its one core
     between: object = None  # characterise.Between of the centre stage
     centres: dict = None    # Point -> {state label: Measured} at every centre of the final grid
+    windows: dict = None    # (Point, state label) -> Window of every grid point and centre
+    digest: str = ""        # of the arc's inputs, final_grid.arc_digest
+    source: str = "refined"     # or "committed grid", where the run took a committed final grid
 
 
 def characterise_arc(cell, arc, conditions, header, netlist, folder, kit_index, statics):
@@ -64,8 +70,34 @@ def characterise_arc(cell, arc, conditions, header, netlist, folder, kit_index, 
     between = characterise.refine_between(evaluate, refinement, dict(values))
     grid = {Point(x1, x2): store[Point(x1, x2)] for x1 in refinement.index_1 for x2 in refinement.index_2}
     centres = {Point(*point): store[Point(*point)] for point in between.centres}
+    windows = {key: window for key, window in runner.windows.items() if key[0] in grid or key[0] in centres}
     return ArcResult(arc, refinement, grid, kit_index, runner.runs, runner.simulated, time.monotonic() - began,
-                     between, centres)
+                     between, centres, windows)
+
+
+def characterise_final(cell, arc, conditions, header, netlist, folder, kit_index, final, statics):
+    """An arc on a committed final grid: every grid point and cell centre run once in the
+    window that the full run kept, with the grid record of that run."""
+    began = time.monotonic()
+    leakage = characterise.leakage_currents(statics)
+    runner = characterise.ArcRunner(cell, arc, conditions, header, netlist, folder, max(kit_index[1]), leakage)
+    points = [Point(x1, x2) for x1 in final.index_1 for x2 in final.index_2]
+    cells = characterise.cell_centres(final.index_1, final.index_2)
+    centres = [Point(*point) for point in sorted(cells)]
+    store = runner.measure_in(points + centres, final.windows)
+
+    refinement = characterise.Refinement(list(final.index_1), list(final.index_2), **final.refinement)
+    values = {(point.slew, point.load): vector(by_state, arc) for point, by_state in store.items()}
+    ratios = characterise.centre_ratios(values, cells)
+    worst, worst_at = max((ratio, point) for point, ratio in ratios.items())
+    between = characterise.Between(final.between["added_1"], final.between["added_2"], final.between["checked"],
+                                   worst, worst_at, sorted(cells))
+    if round(worst, 4) != final.between["worst"]:
+        raise CellFlowError(f"{folder}: {arc.name} at {conditions.corner}: worst centre {worst:.4f} of its limit, "
+                            f"the full run found {final.between['worst']:.4f} on the same grid")
+    return ArcResult(arc, refinement, {point: store[point] for point in points}, kit_index, runner.runs,
+                     runner.simulated, time.monotonic() - began, between, {point: store[point] for point in centres},
+                     dict(runner.windows))
 
 
 def bounds(store, points):
@@ -272,18 +304,27 @@ def load_cells(kit, corner, names=cells_module.CELLS):
     return out
 
 
-def run(kit, build="build", corners=CORNERS, names=cells_module.CELLS, workers=None):
-    """Characterise every cell at every corner; writes build/cells/CORNER/CELL.json."""
+def run(kit, build="build", corners=CORNERS, names=cells_module.CELLS, workers=None, final=None):
+    """Characterise every cell at every corner; writes build/cells/CORNER/CELL.json.
+
+    final, {(corner, cell, pin): FinalGrid} of committed final grids, lets an arc whose
+    inputs still have the committed digest run its final grid and centres alone; every
+    other arc is refined whole.
+    """
     # decks run in their own folders, so every path they name is absolute
     build = Path(build).resolve()
     start = time.monotonic()
+    final = final or {}
+    code = final_grid.code_parts()
     tasks = []
     weights = {}
     prepared = {}
+    digests = {}
     for corner in corners:
         conditions = characterise.conditions(kit, corner)
         folder = build / "cells" / corner
         header = characterise.write_header(kit, conditions, folder / "models.spice")
+        corner_parts = final_grid.corner_parts(conditions, header)
         loaded = load_cells(kit, corner, names)
         subckts = {cell.name: kit.cell_subckt(cell.name) for cell, _ in loaded}
         netlist = folder / "cells.spice"
@@ -293,11 +334,22 @@ def run(kit, build="build", corners=CORNERS, names=cells_module.CELLS, workers=N
             run_folder = folder / "run" / cell.name
             tasks.append(((corner, cell.name, None), characterise.run_states,
                           (cell, conditions, header, netlist, run_folder / "states")))
+            devices = device_count(subckts[cell.name], kit.cell_spice)
             for arc in cell.arcs():
                 key = (corner, cell.name, arc.pin)
-                weights[key] = job_weight(arc, device_count(subckts[cell.name], kit.cell_spice))
-                tasks.append((key, characterise_arc,
-                              (cell, arc, conditions, header, netlist, run_folder / arc.pin, grids[arc.pin])))
+                digests[key] = final_grid.arc_digest(code, corner_parts, cell, arc, subckts[cell.name],
+                                                     grids[arc.pin])
+                arguments = (cell, arc, conditions, header, netlist, run_folder / arc.pin, grids[arc.pin])
+                committed = final.get(key)
+                if committed is not None and committed.digest == digests[key]:
+                    weights[key] = len(committed.windows) * (devices + POINT_DEVICES)
+                    tasks.append((key, characterise_final, arguments + (committed,)))
+                else:
+                    if committed is not None:
+                        print(f"cells: {' '.join(key)} has changed inputs (digest {digests[key]}, committed "
+                              f"{committed.digest}), so it is refined whole", flush=True)
+                    weights[key] = REFINED_POINTS * job_weight(arc, devices)
+                    tasks.append((key, characterise_arc, arguments))
 
     workers = workers or jobs.worker_count()
     print(f"cells: {len(tasks)} jobs ({len(names)} cells at {', '.join(corners)}) on {workers} workers", flush=True)
@@ -311,26 +363,51 @@ def run(kit, build="build", corners=CORNERS, names=cells_module.CELLS, workers=N
     done.update(_run_jobs(arcs, workers, start, len(tasks), len(statics)))
 
     models = {}
-    rows, centre_rows = [], []
+    rows, centre_rows, window_rows = [], [], []
     for corner, (conditions, loaded) in prepared.items():
         for cell, _ in loaded:
             results = {pin: done[(corner, cell.name, pin)] for pin in cell.inputs}
+            for pin, result in results.items():
+                result.digest = digests[(corner, cell.name, pin)]
+                if (corner, cell.name, pin) in final and result.digest == final[(corner, cell.name, pin)].digest:
+                    result.source = "committed grid"
             model = cell_model(cell, corner, results, done[(corner, cell.name, None)])
-            model_module.write(model, build / "cells" / corner / f"{cell.name}.json")
+            path = build / "cells" / corner / f"{cell.name}.json"
+            model_module.write(model, path)
             models[(corner, cell.name)] = model
+            check_committed(path, [final.get((corner, cell.name, pin)) for pin in cell.inputs], results)
             for pin, result in results.items():
                 rows.append({"corner": corner, "cell": cell.name, "pin": pin, **result.refinement.record(),
                              **result.between.record(), "runs": result.runs, "points": result.simulated,
-                             "seconds": round(result.seconds, 1)})
+                             "seconds": round(result.seconds, 1), "source": result.source, "digest": result.digest,
+                             "index_1_values": " ".join(map(repr, result.refinement.index_1)),
+                             "index_2_values": " ".join(map(repr, result.refinement.index_2))})
                 centre_rows += centre_table(corner, cell.name, pin, result.centres)
+                window_rows += final_grid.window_rows(corner, cell.name, pin, result.windows)
     grid = pd.DataFrame(rows)
     centres = pd.DataFrame(centre_rows)
+    windows = pd.DataFrame(window_rows)
     for corner in corners:
         grid[grid["corner"] == corner].to_csv(build / "cells" / corner / "grid.csv", index=False)
         centres[centres["corner"] == corner].to_csv(build / "cells" / corner / "centres.csv", index=False,
                                                     float_format="%.9g")
-    print(f"cells: characterised in {time.monotonic() - start:.0f} s", flush=True)
+        windows[windows["corner"] == corner].to_csv(build / "cells" / corner / "windows.csv", index=False)
+    committed = int((grid["source"] == "committed grid").sum())
+    print(f"cells: characterised in {time.monotonic() - start:.0f} s, {committed} of {len(grid)} arcs on "
+          "committed final grids", flush=True)
     return models
+
+
+def check_committed(path, committed, results):
+    """A cell whose every arc took its committed grid must write the full run's file, byte for byte."""
+    if any(result.source != "committed grid" for result in results.values()):
+        return
+    wanted = {grid.cell_json for grid in committed}
+    if len(wanted) != 1:
+        raise CellFlowError(f"{path}: the committed arcs of this cell name {len(wanted)} different files")
+    if final_grid.file_sha(path) != wanted.pop():
+        raise CellFlowError(f"{path} differs from the file of the full run that committed its grids, "
+                            "though every input digest matches")
 
 
 # ---------------------------------------------------------------------------

@@ -44,9 +44,8 @@ COUNT    = 5
 LINES    = (("middle", 2), ("edge", 0))
 CORNERS  = ("tt", "ss", "ff")
 
-# lengths as shares of the longest within the slew limit; CI keeps two of them
-FRACTIONS    = (0.125, 0.25, 0.5, 1.0)
-CI_FRACTIONS = (0.125, 1.0)
+# lengths as shares of the longest within the slew limit
+FRACTIONS = (0.125, 0.25, 0.5, 1.0)
 
 INPUT_SLEW = 0.1            # ns, at the driver input
 LOAD       = 0.005          # pF, on the receiver output, inside inv_1's table
@@ -703,10 +702,9 @@ def figures(build, cell, corner):
 # make run stage
 # ---------------------------------------------------------------------------
 
-def run(kit, build="build", workers=None, scope=None):
+def run(kit, build="build", workers=None):
     build = Path(build)
     began = time.monotonic()
-    fractions = CI_FRACTIONS if scope == "ci" else FRACTIONS
     libraries = {corner: read_library(kit, build, corner) for corner in CORNERS}
     for corner in CORNERS:
         subckts(build, corner)
@@ -716,7 +714,7 @@ def run(kit, build="build", workers=None, scope=None):
     folder = build / STAGE
     folder.mkdir(parents=True, exist_ok=True)
     searched.to_csv(folder / LENGTHS, index=False, float_format="%.9g")
-    stages_ = stages_of(longest, fractions)
+    stages_ = stages_of(longest, FRACTIONS)
     print(f"stage lengths fixed: {len(longest)} searches, {len(stages_)} stages, {time.monotonic() - began:.0f} s",
           flush=True)
 

@@ -230,9 +230,13 @@ class StageClock:
         pd.DataFrame(self.rows).to_csv(path, index=False, float_format="%.1f")
 
 
-def run(kit, build="build", workers=None, solver_scope=None):
-    """Every family at every corner, and the field solver as solver_families says;
-    solver_scope, a list of families, narrows the solver, its model and its checks."""
+def run(kit, build="build", workers=None, solver_scope=None, accuracy_cases=None, solver_corners=CORNERS):
+    """Every family at every corner, and the field solver as solver_families says.
+
+    CI narrows the solver: solver_scope, a list of families, its model and its
+    checks; accuracy_cases, a set of (check, bus), the grid and box checks, which then
+    take those cases alone; solver_corners, the corners at which it solves.
+    """
     build = Path(build)
     if CORNERS[0] != REFERENCE_CORNER:
         raise FlowError(f"the solver checks run at {REFERENCE_CORNER}, which must come first")
@@ -258,17 +262,24 @@ def run(kit, build="build", workers=None, solver_scope=None):
         kit_rules.to_csv(out / "kit_rules.csv", index=False, float_format="%.6g")
         clock.mark(corner, "set_layer_rc and kit rules")
 
-        solved_families = solver_families(families, corner, solver_scope)
+        if corner not in solver_corners and corner == REFERENCE_CORNER:
+            raise FlowError(f"the solver checks run at {REFERENCE_CORNER}, so it must be solved there")
+        solved_families = solver_families(families, corner, solver_scope) if corner in solver_corners else []
         solved = {}
-        solver_per_length = run_solver(kit, build, corner, solver_structures(kit, solved_families, corner), workers,
-                                       solved)
-        clock.mark(corner, "field solver, fit and held-out buses")
-        endless = solver.infinite_table(solver_limit_keys(kit, solved_families, corner), kit, corner, workers,
-                                        solved)
-        endless.to_csv(build / "solver" / corner / "endless_bus.csv", index=False, float_format="%.8g")
-        clock.mark(corner, "field solver, endless bus")
+        if solved_families:
+            solver_per_length = run_solver(kit, build, corner, solver_structures(kit, solved_families, corner),
+                                           workers, solved)
+            clock.mark(corner, "field solver, fit and held-out buses")
+            endless = solver.infinite_table(solver_limit_keys(kit, solved_families, corner), kit, corner, workers,
+                                            solved)
+            endless.to_csv(build / "solver" / corner / "endless_bus.csv", index=False, float_format="%.8g")
+            clock.mark(corner, "field solver, endless bus")
+        else:
+            # another corner's solver counts come from the reference corner, as over one plane
+            solver_per_length = pd.DataFrame(columns=compare.MIDDLE_COLUMNS)
+            endless = pd.DataFrame(columns=["family", "width", "spacing", "c_ground"])
         if corner == REFERENCE_CORNER:
-            accuracy = solver.accuracy(solved_families, kit, corner, workers, solved)
+            accuracy = solver.accuracy(solved_families, kit, corner, workers, solved, accuracy_cases)
             accuracy.to_csv(build / "solver" / corner / "accuracy.csv", index=False, float_format="%.6g")
             clock.mark(corner, "field solver, grid and box checks")
             solver_models = run_solver_model(kit, build, corner, solved_families, solver_per_length, endless, out,
@@ -280,13 +291,15 @@ def run(kit, build="build", workers=None, solver_scope=None):
         # the direct series is the fit set's odd buses, N = 3 to 15; the held-out spacings hold only 21 and 31
         series_buses = {st.bus for f in solved_families for st in structures.solver_fit_set(f, kit)}
         series = solver_per_length[solver_per_length["bus"].isin(series_buses)]
-        solved = settle.settling_table(series[compare.MIDDLE_COLUMNS], "solver", limits)
-        solved["solver_corner"] = corner
+        solved = settle.settling_table(series[compare.MIDDLE_COLUMNS], "solver", limits) if solved_families else None
+        if solved is not None:
+            solved["solver_corner"] = corner
         if corner == REFERENCE_CORNER:
             reference_settling = solved
         else:
             solved_names = {f.name for f in solved_families}
-            solved = pd.concat([solved, reference_settling[~reference_settling["family"].isin(solved_names)]])
+            solved = pd.concat([frame for frame in (solved, reference_settling[~reference_settling["family"].isin(
+                solved_names)]) if frame is not None])
         settling = pd.concat([settle.settling_table(extractors["magic"][compare.MIDDLE_COLUMNS], "magic"), solved])
         settling.insert(1, "corner", corner)
         settling["within_solver_error"] = within_error(settling, accuracy)

@@ -210,15 +210,23 @@ def _number(found, name, folder, log):
 
 def simulate(deck, vdd):
     """Run one deck in its own folder; 50% delays of the middle line in seconds."""
-    deck = Path(deck)
-    folder = deck.parent
+    return simulate_all([deck], vdd, workers=1)[0]
+
+
+def simulate_all(decks, vdd, workers=None):
+    """Run every deck in its own folder on the job pool; Delays of each, in deck order."""
+    decks = [Path(deck) for deck in decks]
+    batch = [jobs.Job(deck.parent, [jobs.require_tool("ngspice"), "-b", deck.name], log=deck.stem + ".log")
+             for deck in decks]
     try:
-        job = jobs.Job(folder, [jobs.require_tool("ngspice"), "-b", deck.name], log=deck.stem + ".log")
-        jobs.run_one(job)
+        jobs.run_all(batch, workers, "recompute decks")
     except jobs.JobError as error:
         raise DelayError(str(error)) from None
+    return [read_delays(job.folder, Path(job.folder) / job.log, vdd) for job in batch]
 
-    log = folder / job.log
+
+def read_delays(folder, log, vdd):
+    """Delays of a finished run from its log, after its supply and settling checks."""
     text = log.read_text(errors="replace")
     error = ERROR.search(text)
     if error:
@@ -252,35 +260,48 @@ def paper_delay(values, header, netlist, inv_subckt, folder, vdd):
 # Figure
 # ---------------------------------------------------------------------------
 
-def recompute(per_length, header, netlist, inv_subckt, folder, vdd, width, spacing):
-    """Caf and rising delay change from the 3-line to the 15-line values, near and far plane.
+def write_decks(per_length, header, netlist, inv_subckt, folder, width, spacing):
+    """{(kind, plane, count): deck} of the figure: the paper's three-line deck and the
+    whole-bus deck of each plane and line count."""
+    folder = Path(folder)
+    decks = {}
+    for plane, family in (("near", NEAR_FAMILY), ("far", FAR_FAMILY)):
+        for count in (NARROW, WIDE):
+            values = three_line_values(per_length, family, width, spacing, count)
+            decks[("paper", plane, count)] = write_deck(values, header, netlist, inv_subckt,
+                                                        folder / f"{plane}_{count}")
+        for count in (NARROW, WIDE):
+            values = bus_values(per_length, family, width, spacing, count)
+            decks[("bus", plane, count)] = write_bus_deck(values, header, netlist, inv_subckt,
+                                                          folder / f"bus_{plane}_{count}")
+    return decks
+
+
+def figures(per_length, delays, width, spacing):
+    """Caf and rising delay change from the 3-line to the 15-line values, near and far
+    plane, from {(kind, plane, count): Delays} of write_decks."""
+    out = {}
+    for plane, family in (("near", NEAR_FAMILY), ("far", FAR_FAMILY)):
+        out[f"caf_change_{plane}_pct"] = caf_change_pct(per_length, family, width, spacing)
+    for plane in ("near", "far"):
+        for kind, prefix in (("paper", "delay"), ("bus", "bus_delay")):
+            rise = {count: delays[(kind, plane, count)].rise for count in (NARROW, WIDE)}
+            for count in (NARROW, WIDE):
+                out[f"{prefix}_{count}_{plane}_s"] = rise[count]
+            out[f"{prefix}_change_{plane}_pct"] = 100.0 * (rise[WIDE] - rise[NARROW]) / rise[NARROW]
+    return out
+
+
+def recompute(per_length, header, netlist, inv_subckt, folder, vdd, width, spacing, workers=None):
+    """The figures of one per-length table, its decks run on the job pool.
 
     The paper's delay takes three lines with the middle three lines' values. The
     bus delay simulates every line with every coupling, because over a far plane
     the couplings past the first neighbour outweigh the middle line's c_ground.
     """
-    folder = Path(folder)
     buses = {bus_name(family, width, spacing, count)
              for family in (NEAR_FAMILY, FAR_FAMILY) for count in (NARROW, WIDE)}
     per_length = per_length[per_length["bus"].isin(buses)]
-
-    figures = {}
-    for plane, family in (("near", NEAR_FAMILY), ("far", FAR_FAMILY)):
-        figures[f"caf_change_{plane}_pct"] = caf_change_pct(per_length, family, width, spacing)
-
-    for plane, family in (("near", NEAR_FAMILY), ("far", FAR_FAMILY)):
-        rise = {}
-        for count in (NARROW, WIDE):
-            values = three_line_values(per_length, family, width, spacing, count)
-            delays = paper_delay(values, header, netlist, inv_subckt, folder / f"{plane}_{count}", vdd)
-            rise[count] = delays.rise
-            figures[f"delay_{count}_{plane}_s"] = delays.rise
-        figures[f"delay_change_{plane}_pct"] = 100.0 * (rise[WIDE] - rise[NARROW]) / rise[NARROW]
-
-        for count in (NARROW, WIDE):
-            values = bus_values(per_length, family, width, spacing, count)
-            deck = write_bus_deck(values, header, netlist, inv_subckt, folder / f"bus_{plane}_{count}")
-            rise[count] = simulate(deck, vdd).rise
-            figures[f"bus_delay_{count}_{plane}_s"] = rise[count]
-        figures[f"bus_delay_change_{plane}_pct"] = 100.0 * (rise[WIDE] - rise[NARROW]) / rise[NARROW]
-    return figures
+    decks = write_decks(per_length, header, netlist, inv_subckt, folder, width, spacing)
+    delays = dict(zip(decks, simulate_all(list(decks.values()), vdd, workers)))
+    return figures(per_length, delays, width, spacing)

@@ -184,19 +184,34 @@ def accuracy_cases(family, kit, corner):
     return cases
 
 
-def accuracy(families, kit, corner, workers=None, solved=None):
+def accuracy(families, kit, corner, workers=None, solved=None, sample=None):
     """Middle-line change (percent) of every accuracy case; one row per case.
 
     A production solve already in solved {(cross-section, grid): solution}, from the
-    series or the endless buses, is taken from there rather than solved again."""
+    series or the endless buses, is taken from there rather than solved again. A
+    sample, a set of (family name, check, bus), takes those cases alone, of any
+    family, and every one of them must still exist."""
+    if sample is not None:
+        names = {name for name, _, _ in sample}
+        families = [family for family in structures.kit_families() if family.name in names]
+        unknown = names - {family.name for family in families}
+        if unknown:
+            raise SolverError(f"accuracy sample names no family of the kit: {', '.join(sorted(unknown))}")
     cases, tasks = [], []
     for family in families:
         spec = GridSpec.production(fieldsolver.grid_base(family, kit))
         for check, name, section in accuracy_cases(family, kit, corner):
+            if sample is not None and (family.name, check, name) not in sample:
+                continue
             pair = fieldsolver.check_pair(check, section, spec)
             for role, part in zip(("reference", "production"), pair):
                 tasks.append(Task(f"{name} {check} {role}", *part))
             cases.append((family, check, name, section))
+    if sample is not None:
+        stale = sample - {(family.name, check, name) for family, check, name, _ in cases}
+        if stale:
+            raise SolverError("accuracy sample names cases the solver no longer checks: "
+                              + ", ".join(" ".join(case) for case in sorted(stale)))
     solved = solved or {}
     missing = [task for task in tasks if (task.section, task.spec) not in solved]
     fresh = dict(zip(((task.section, task.spec) for task in missing), solve_all(missing, workers)))

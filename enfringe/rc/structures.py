@@ -32,11 +32,6 @@ HALO_COUNTS = (3, 6)
 # The three met2 families of the first structures, solved at both widths
 MET2_FAMILIES = (("met2", SUBSTRATE, None), ("met2", "met1", None), ("met2", "met1", "met3"))
 
-# Solved in CI beside the met2 and two-plane families: li1 over substrate, which the
-# solver replay row uses, and the two families that set the full run's worst held-out
-# coupling (met4 over met3) and box change (met4 over substrate).
-CI_SOLVER_EXTRA = ("li1_over_sub", "met4_over_sub", "met4_over_met3")
-
 # Field-solver sets. Fit spacings double from the min spacing while inside the halo.
 # Held-out spacings lie halfway between two fit spacings on a log scale, one of them
 # in the last interval, or past the widest fit spacing towards the lone line; the met2
@@ -136,13 +131,6 @@ class Structure:
 
 def met2_families():
     return [Family(*spec) for spec in MET2_FAMILIES]
-
-
-def ci_solver_families():
-    """Families the field solver takes in CI, the same on every run: the met2 families,
-    every two-plane family and CI_SOLVER_EXTRA. CI runs past 50 minutes otherwise."""
-    return [family for family in kit_families()
-            if family in met2_families() or family.upper or family.name in CI_SOLVER_EXTRA]
 
 
 def kit_families():
