@@ -467,13 +467,36 @@ def _report(folder):
     return json.loads(path.read_text())
 
 
+def cell_cost_table(build):
+    """Per arc and corner: side states, points run, ngspice processes and job time, the
+    cost of a point, and whether the arc was refined or took a committed grid."""
+    rows = []
+    for corner in CORNERS:
+        grid = read_csv(Path(build) / "cells" / corner / "grid.csv")
+        for row in grid.itertuples():
+            rows.append([corner, f"{row.cell.removeprefix('sky130_fd_sc_hd__')} {row.pin}",
+                         f"{row.index_1} x {row.index_2}", str(row.points), str(row.runs), f"{row.seconds:.1f}",
+                         f"{row.seconds / row.points:.3f}", row.source])
+    return simple_table(["corner", "arc", "final grid", "points", "runs", "job time (s)", "s a point", "grid"],
+                        rows, "Cost of each arc's job on one core:")
+
+
+def ci_profile_table(build):
+    """Steps of a .ci/run with their wall time and the busy share of its cores."""
+    frame = read_csv(Path(build) / "ci_profile.csv")
+    rows = [[r.step, f"{r.wall_s:.0f}", f"{r.busy_pct:.0f}"] for r in frame.itertuples()]
+    rows.append(["all", f"{frame['wall_s'].sum():.0f}", ""])
+    return list_table(["step", "wall time (s)", "cores busy (%)"], rows,
+                      f"Steps of .ci/run on cores {frame['cores'].iloc[0]}:")
+
+
 TABLES = {"heldout": heldout_table, "histogram": histogram_table, "order": order_table,
           "settling": settling_table, "layer_rc": layer_rc_table, "kit_rules": kit_rules_table,
           "accuracy": accuracy_table, "times": times_table, "paper": paper_table,
           "solver_heldout": solver_heldout_table, "agreement": agreement_table, "nearest": nearest_table,
           "met2_settling": met2_settling_table, "couple_ratio": couple_ratio_table, "three_way": three_way_table,
           "far_couplings": far_couplings_table, "cells": cells_table, "stages": stage_table,
-          "stage_summary": stage_summary_table}
+          "stage_summary": stage_summary_table, "cell_cost": cell_cost_table, "ci_profile": ci_profile_table}
 
 
 def main(argv=None):

@@ -187,3 +187,27 @@ def test_stage_table_without_an_edge_fails(tmp_path):
     write_stages(tmp_path, stage_rows("positive_unate", ("rise",)))
     with pytest.raises(doctables.TableError, match="not one rise and one fall"):
         doctables.stage_table(tmp_path)
+
+
+def test_cell_cost_is_seconds_a_point(tmp_path):
+    for corner in doctables.CORNERS:
+        folder = tmp_path / "cells" / corner
+        folder.mkdir(parents=True)
+        pd.DataFrame([{"cell": "sky130_fd_sc_hd__buf_8", "pin": "A", "index_1": 11, "index_2": 12, "points": 400,
+                       "runs": 9, "seconds": 80.0, "source": "committed grid"}]).to_csv(folder / "grid.csv",
+                                                                                        index=False)
+    text = doctables.cell_cost_table(tmp_path)
+    assert "buf_8 A" in text and " 0.200 " in text and "11 x 12" in text
+
+
+def test_ci_profile_sums_the_steps(tmp_path):
+    pd.DataFrame([{"step": "make test", "wall_s": 100, "busy_pct": 97, "cores": "0,1"},
+                  {"step": "make run, rc", "wall_s": 50, "busy_pct": 88, "cores": "0,1"}]).to_csv(
+        tmp_path / "ci_profile.csv", index=False)
+    text = doctables.ci_profile_table(tmp_path)
+    assert "cores 0,1" in text and "* - all\n     - 150" in text
+
+
+def test_ci_profile_missing_fails(tmp_path):
+    with pytest.raises(doctables.TableError, match="ci_profile.csv: missing"):
+        doctables.ci_profile_table(tmp_path)

@@ -34,3 +34,16 @@ def failing(value):
 def test_map_calls_raises_a_failed_item():
     with pytest.raises(ValueError, match="item"):
         jobs.map_calls(failing, [1, 2], 2)
+
+
+@pytest.mark.parametrize("value, count", [("1", 1), ("3", 3)])
+def test_worker_count_takes_the_environment(monkeypatch, value, count):
+    monkeypatch.setenv("ENFRINGE_JOBS", value)
+    assert jobs.worker_count() == count
+
+
+@pytest.mark.parametrize("value", ["0", "-1", "two", "1.5"])
+def test_worker_count_refuses_a_garbled_count(monkeypatch, value):
+    monkeypatch.setenv("ENFRINGE_JOBS", value)
+    with pytest.raises(jobs.JobError, match="positive count"):
+        jobs.worker_count()

@@ -52,7 +52,7 @@ On a fresh machine with the tools below, these two commands are the whole set-up
 the virtual environment `.venv` first if it is missing.
 
     make run     # extract, fit and report at tt, ss and ff; writes build/
-    make test    # the pytest tests
+    make test    # the pytest tests, one test file a worker on every core
 
 `make run` runs four stages, `rc` (use case 1), `ladders` (reduced ladders, their references and
 SPEF), `cells` (characterisation and Liberty) and `stages` (stage timing in OpenSTA against
@@ -65,12 +65,33 @@ plane the solver's dielectric is a single permittivity, so a solve at ss or ff i
 times a constant, and the settling counts of those families are taken from tt
 (`solver_corner` in `settling.csv`).
 
-CI runs `make run RUN_ARGS="--solver-scope ci"`, which gives the field solver a fixed list of
-nine families: the three met2 families, the four two-plane families, li1 over substrate, and
-met4 over met3 and over substrate, which set the full run's worst held-out coupling and box change
-(`structures.ci_solver_families`). Each of them is solved, checked and modelled exactly as in a
-full run, and the other families are absent from CI's neighbourhood model. A full `make run`
-solves all 25, and the documented results of use case 1 come from full runs.
+CI runs `make run RUN_ARGS="--scope ci"`, which takes the fixed samples that `ci/samples.toml`
+names. That file is written by `python -m enfringe.cli ci-samples` from the build of a full
+`make run`, and each of its lists carries a digest of the inputs that made it: the source files,
+the kit's layer data and the numpy, scipy and pandas versions for the solver lists, and per arc
+the deck templates, characterisation code, corner model files, cell netlist, kit grid and ngspice
+binary for the cells. Where a digest no longer matches, CI does that work whole and says so. The
+samples are these:
+
+| sample | CI runs | full-run cases it holds |
+|--------|---------|-------------------------|
+| solver families | the written families above half the 5% held-out limit, the worst of `solver_ground_unseen` and of `solver_coupling_unseen`, and the families that other parts of CI read (li1 over substrate for the solver replay row, met2 over met1 and over substrate for the recompute bench), at tt only | every family's held-out figures, in `[[solver.family]]` |
+| grid and box checks | every case above half the 0.5% limit, the worst of each check and the largest c_ground change of each check | each case's change, in `[[accuracy.case]]` |
+| cells | every grid point and every cell centre of each arc's committed final grid (`ci/cells_arcs.csv`), each in the window that the full run kept (`ci/cells_windows.csv.gz`) | every case of `cells_between`; the arcs above half its bound are named in `[[cells.case]]` |
+
+The solver's ss and ff runs give only the settling counts of the two-plane families at those
+corners, which no row judges, so CI solves at tt alone. Every other part of `make run` runs whole in
+CI, the stage timing included. A point's window depends on the neighbours measured before it during
+refinement, so the committed grid carries each point's window; with it, CI's cell files equal the
+full run's byte for byte, and the cell flow fails where a cell file whose arcs all matched their
+digests does not. `python -m enfringe.cli samples-check` then fails unless every listed case ran
+and, where its inputs kept their digest, gave the full run's figure. The solver figures of CI are
+therefore the full run's (`solver_ground_unseen`, `solver_coupling_unseen`, `solver_pitch_error` and
+`solver_box_error`), and the families outside the list are absent from CI's neighbourhood model,
+its settling counts and its plots. A full `make run` solves all 25 families at every corner and
+checks every grid and box case, and the documented results of use case 1 come from full runs.
+`ci/constraints.txt` holds the package versions of the full run behind the samples, which the
+Makefile installs.
 
 Two layer RC models are fitted. The rule model reproduces Magic at every corner. The
 neighbourhood model reproduces the field solver at tt: a line's c_ground is the endless bus's
@@ -110,13 +131,16 @@ written families of either model (`extractor` is `magic` or, at tt, `solver`), e
 | `build/plots/CORNER/heldout_errors.png` | held-out error histogram |
 | `build/report_CORNER.md` | short run report with the misses by structure name |
 | `build/cells/CORNER/CELL.json` | characterised tables of one cell (ns, pF, pJ, nW), read by the Liberty writer |
-| `build/cells/CORNER/grid.csv` | grid size of each arc after refinement, values added per axis by each stage, any cap reached, the worst cell centre, job time |
+| `build/cells/CORNER/grid.csv` | grid size and index values of each arc after refinement, values added per axis by each stage, any cap reached, the worst cell centre, job time, the digest of its inputs and whether it was refined or took a committed grid |
+| `build/cells/CORNER/windows.csv` | the transient window and largest step of each edge of every grid point and cell centre, as run |
 | `build/cells/CORNER/centres.csv` | direct runs at every cell centre of each arc's final grid, per side state |
 | `build/cells/CORNER/run/` | decks and logs of every ngspice run, one folder per arc and batch |
 | `build/lib/CORNER/enfringe_sky130_fd_sc_hd__CORNER.lib` | Liberty of the corner, without the cells left out in `signoff/pending` |
 | `build/lib_all/CORNER/` | the same library with every characterised cell, for measuring a left-out cell again |
 | `build/sample/sky130_fd_sc_hd__inv_1__tt.lib` | the library of inv_1 at tt, twin of the committed `lib/` sample |
 | `build/run_times.csv` | wall time of each stage of the run |
+| `build/sample_digests.csv` | digests of the solver's inputs in this run, and whether it was full or took CI's samples |
+| `build/ci_profile.csv` | written by `.ci/run`: wall time and busy share of the cores of each step |
 
 The `ladders` stage builds K-section pi ladders (`enfringe/write/ladder.py`, K = max(10, ceil(L /
 100 um))) from the Magic model, from the neighbourhood model, or from a coupling matrix read by
@@ -150,8 +174,7 @@ three times with the net's lines replaced: by Magic's extraction of the very bus
 tied to ground (the stage error), by the deck's own reduced ladder (OpenSTA's delay calculation
 alone) and by the whole bus with the quiet lines held by their inverters (the crosstalk gap of use
 case 3). The replays add the receiver's load and the corner's temperature, which the decks lack,
-and take the Liberty's driver waveform as the input edge. CI runs `make run RUN_ARGS="--solver-scope
-ci --stage-lengths ci"`, which keeps the longest length and 1/8 of it; a full `make run` runs all four.
+and take the Liberty's driver waveform as the input edge. CI runs all four lengths.
 
 | path | contents |
 |------|----------|
