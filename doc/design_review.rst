@@ -1209,3 +1209,96 @@ within 1%, so buf_8's -6.3% at 2,390 um is the delay calculator; the terms, whos
 Liberty ramp (under 0.02% each); the corners' temperatures, supplies and models; the length rule
 (inv_1 at tt keeps 500 um at 1.478 ns, 510 um gives 1.508 ns); and the held network's quiet lines
 and the gap's sign.
+
+14. Review of the CI cut
+========================
+
+Before CI was cut, one reviewer read the work item, the budget of results section 14, the
+landed code and a clean-clone CI build, and computed the savings. The five findings below are
+the review's; DR100 and DR101 were found while building the cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR95
+     - high
+     - Review. Running the recompute bench at tt alone would drop the ss and ff figures that
+       results section 11 documents (Magic, near plane: -0.08% at ss, +8.14% at ff), and the
+       bench is their only source. The saving was also overstated: tt and ss ran together, ff
+       alone with one core idle, about 163 s in all.
+     - All three corners stay. The bench writes its 24 decks a corner first and runs them on
+       the job pool, so the ff run takes both cores.
+     - ``tests/test_recompute.py`` (pooled runs return in deck order, one failed run fails the
+       figure, the figures keep plane and line count apart); the recompute rows at three
+       corners in CI's sign-off (results, section 14).
+   * - DR96
+     - high
+     - Review. A fixed sample of cell centres misses where the worst centre moves between
+       corners (inv_1 A at 1.288 ns and 0.92 fF at tt, 4.597 ns and 271.8 fF at ss), 8 of 33
+       arc-corners stand above 0.83 of the bound, and a committed grid goes stale when a deck,
+       tolerance, window rule or model file changes.
+     - CI runs every grid point and every cell centre of each arc's committed final grid. The
+       grid carries a digest of the arc's inputs (deck templates, characterisation code,
+       corner header and every model file it includes, cell netlist, kit grid, ngspice binary),
+       and an arc whose digest differs is refined whole. A cell whose arcs all kept their
+       digests must write the full run's file byte for byte, or the cell flow fails.
+     - ``tests/test_cells_ngspice.py`` (the committed grid writes the whole run's files byte
+       for byte, a changed digest refines the arc whole, a differing cell file fails);
+       ``tests/test_final_grid.py``; ``cells_between`` and ``samples-check`` in CI.
+   * - DR97
+     - medium
+     - Review. The solver's CI list left out met5 over li1, which sets the full run's
+       ``solver_ground_unseen`` (1.08831% against 0.524524% in CI), and a grid and box check of
+       the worst structure alone (li1 over substrate, 0.4986% of 0.5%) misses the next ones at
+       0.4115% and 0.3972%.
+     - The family list holds the worst family of each held-out figure, every written family
+       above half the limit and the families that other parts of CI read, each with its
+       reason. The grid and box checks keep every case above half the limit (38 of the full
+       run's 317 with the largest c_ground change of each check). Either list gives way to the
+       whole work when the digest of its inputs changes.
+     - ``tests/test_samples.py`` (picks in both orders and just past half the limit, a changed
+       digest gives the whole work, a listed case that no longer exists fails);
+       ``solver_ground_unseen``, ``solver_coupling_unseen``, ``solver_pitch_error`` and
+       ``solver_box_error`` in CI, which ``samples-check`` holds to the full run's figures.
+   * - DR98
+     - low
+     - Review. pytest-xdist's default distribution builds each module fixture (the wide-bus
+       solves, the stage timing, the inverter runs) once per worker, and each worker's job pool
+       takes both cores.
+     - ``--dist loadfile``, one job pool worker a test worker, pytest-xdist in the test extra.
+     - ``make test``'s time (results, section 14).
+   * - DR99
+     - medium-high
+     - Review. A cut to 2,700 s measured on a fast run is about 2,970 s on a slow one, and with
+       the 635 s still to come reaches 3,605 to 3,670 s.
+     - The target is 2,600 s on 2 cores on today's content.
+     - CI's measured time (results, section 14).
+   * - DR100
+     - high
+     - Building. A committed grid alone does not give the full run's tables. The window and
+       step of each point's transient are sized from the points measured around it before it
+       ran, and a cell centre's from refinement midpoints that are not on the final grid, so a
+       run of the final grid with fresh windows differs in the last digits.
+     - The committed grid carries the window of every grid point and centre as the full run
+       kept it (``ci/cells_windows.csv.gz``). Runs of the same points in one batch, in reverse
+       and one a process gave the same values to every printed digit (inv_1 A at tt, a21oi_2
+       B1 at ss, mux2_4 S at ff), so a point's value does not depend on its batch.
+     - ``tests/test_cells_ngspice.py`` (byte for byte); the cell flow's own check of every
+       cell file.
+   * - DR101
+     - medium
+     - Building. The samples' digests include the numpy, scipy and pandas versions, and the
+       Makefile installed the newest ones, so a package release would have made CI solve and
+       check every family whole (over 20 minutes more) on the day it appeared.
+     - ``ci/constraints.txt`` holds the versions of the full run behind the samples, and the
+       Makefile installs with it.
+     - ``.ci/run`` on a clean clone.
+
+The stage timing took two of its four lengths in CI; a full stage run takes about 25 s longer on
+2 cores, so CI now runs all four lengths and the stage rows of CI are the full run's.

@@ -51,7 +51,7 @@ def command_run(args):
                      [("all", "cell characterisation", characterised - began),
                       ("all", "Liberty writing", time.monotonic() - characterised)])
     if "stages" in stages:
-        seconds = stage.run(kit, args.build, args.jobs)
+        seconds = stage.run(kit, args.build, args.jobs, scope.stages)
         append_times(Path(args.build) / "run_times.csv", [("all", "stage timing", seconds)])
     print(f"run took {time.monotonic() - start:.1f} s")
     return 0

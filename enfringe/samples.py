@@ -117,10 +117,37 @@ def kit_parts(kit):
 
 
 def library_parts():
+    import networkx
     import numpy
     import pandas
     import scipy
-    return [("numpy", numpy.__version__), ("scipy", scipy.__version__), ("pandas", pandas.__version__)]
+    return [("numpy", numpy.__version__), ("scipy", scipy.__version__), ("pandas", pandas.__version__),
+            ("networkx", networkx.__version__)]
+
+
+# what a stage's figures rest on besides the built Liberty, cells and Magic model
+STAGE_SOURCES = ("enfringe/prove", "enfringe/write")
+STAGE_FILES = ("enfringe/rc/extract.py", "enfringe/rc/bus.tcl", "enfringe/rc/models.py", "enfringe/rc/fit.py",
+               "enfringe/rc/neighbourhood.py", "enfringe/rc/structures.py", "enfringe/cells/cells.py",
+               "enfringe/cells/characterise.py", "enfringe/cells/model.py", "enfringe/kit.py")
+
+
+def stage_digest(kit, build, corners=("tt", "ss", "ff")):
+    """Digest of the stage timing's code, tools and the built files it reads: each
+    corner's Liberty, cell files, model header and Magic layer model."""
+    build = Path(build)
+    files = sorted(str(path.relative_to(ROOT)) for folder in STAGE_SOURCES for path in (ROOT / folder).iterdir()
+                   if path.suffix in (".py", ".tcl", ".sp", ".v", ".ys"))
+    parts = source_parts(files + list(STAGE_FILES))
+    for corner in corners:
+        built = sorted((build / "lib" / corner).glob("*.lib")) + sorted((build / "cells" / corner).glob("*.json"))
+        built += [build / "cells" / corner / "models.spice", build / "model" / corner / "layer_rc_params.csv"]
+        for path in built:
+            if not path.is_file():
+                raise SampleError(f"stage digest input {path} is missing")
+            parts.append((str(path.relative_to(build)), path.read_bytes()))
+    parts += [file_part(kit.cell_spice)] + [tool_part(name) for name in ("sta", "ngspice", "magic")]
+    return digest(parts + library_parts())
 
 
 def solver_digest(kit):
@@ -188,6 +215,30 @@ def pick_accuracy_cases(accuracy, limit):
     return picked
 
 
+STAGE_KEY = ("cell", "pin", "sense", "corner", "family", "line", "fraction")
+
+
+def pick_stage_cases(frame, bound):
+    """{(cell, pin, sense, corner, family, line, fraction, edge): [reasons]}: each driver's
+    worst stage at each corner, which sets its stage_delay row there, and every stage
+    above half the bound. NaN is no figure and fails."""
+    errors = frame["error_pct"].astype(float)
+    if frame.empty or errors.isna().any():
+        raise SampleError("a stage of the full run has no error")
+    picked = {}
+
+    def key(row):
+        return tuple(row[name] for name in STAGE_KEY) + (row["edge"],)
+
+    for (cell, corner), rows in frame.groupby(["cell", "corner"], sort=True):
+        row = rows.loc[rows["error_pct"].astype(float).abs().idxmax()]
+        _add(picked, key(row), f"sets the full run's stage_delay_{cell} at {corner} ({float(row['error_pct']):+.6g}%)")
+    for row, value in zip(frame.to_dict("records"), errors):
+        if abs(value) > bound / 2:
+            _add(picked, key(row), f"{value:+.6g}%, above half the {bound:g}% bound")
+    return picked
+
+
 # ---------------------------------------------------------------------------
 # The CI scope of make run
 # ---------------------------------------------------------------------------
@@ -196,12 +247,26 @@ class Scope:
     """What make run takes: everything (the defaults), or CI's samples."""
 
     def __init__(self, solver_families=None, solver_corners=("tt", "ss", "ff"), accuracy_cases=None,
-                 cell_grids=None, notes=()):
+                 cell_grids=None, stages=None, notes=()):
         self.solver_families = solver_families      # list of Family, or None for every family
         self.solver_corners = tuple(solver_corners)
         self.accuracy_cases = accuracy_cases        # set of (family, check, bus), or None for every case
         self.cell_grids = cell_grids                # {(corner, cell, pin): FinalGrid}, or None
+        self.stages = stages                        # StageSample, or None for every stage
         self.notes = list(notes)
+
+
+class StageSample:
+    """Stages CI times: every one at the listed shares of the longest length, and the
+    listed cases of the full run; the stage flow takes them while its digest holds."""
+
+    def __init__(self, digest_value, fractions, cases):
+        self.digest = digest_value
+        self.fractions = tuple(float(value) for value in fractions)
+        self.cases = set(cases)             # STAGE_KEY tuples
+
+    def holds(self, key):
+        return key[-1] in self.fractions or key in self.cases
 
 
 FULL = Scope()
@@ -247,7 +312,18 @@ def ci_scope(kit, path=CONFIG):
         if name not in cells_part:
             raise SampleError(f"{path}: [cells] names no {name} file")
     grids = final_grid.read(cells_part["arcs"], cells_part["windows"])
-    return Scope(chosen, corners, cases, grids, notes)
+
+    stage_part = section(config, "stages", path)
+    fractions = stage_part.get("fractions")
+    if not fractions or "digest" not in stage_part:
+        raise SampleError(f"{path}: [stages] needs digest and fractions")
+    stage_cases = set()
+    for entry in stage_part.get("case", []):
+        if any(name not in entry for name in STAGE_KEY):
+            raise SampleError(f"{path}: every [[stages.case]] needs {', '.join(STAGE_KEY)}")
+        stage_cases.add(tuple(entry[name] if name != "fraction" else float(entry[name]) for name in STAGE_KEY))
+    stages = StageSample(stage_part["digest"], fractions, stage_cases)
+    return Scope(chosen, corners, cases, grids, stages, notes)
 
 
 # ---------------------------------------------------------------------------
@@ -261,6 +337,10 @@ CELL_WINDOWS = Path("ci") / "cells_windows.csv.gz"
 # the cells_between row's bound on a centre, as a share of 5% or 2 ps
 BETWEEN_BOUND = 1.0
 
+# the stage_delay rows' bound, and the shares of the longest length that CI times whole
+STAGE_BOUND_PCT = 10.0
+STAGE_FRACTIONS = (0.125, 1.0)
+
 
 def required_families():
     """{family: reason} of the solver families that CI reads beyond the held-out figures."""
@@ -271,14 +351,20 @@ def required_families():
             recompute.FAR_FAMILY: "the recompute bench's far-plane solver and model figures"}
 
 
-def write_digests(kit, build, scope_name):
-    """build/sample_digests.csv: the digests of the inputs this run's solver work rested on."""
+def record_digest(build, item, value, scope_name):
+    """Set one item's row of build/sample_digests.csv, keeping the other items' rows."""
     import pandas as pd
-    frame = pd.DataFrame([{"item": "solver", "digest": solver_digest(kit), "scope": scope_name},
-                          {"item": "accuracy", "digest": accuracy_digest(kit), "scope": scope_name}])
     path = Path(build) / DIGESTS
+    rows = pd.read_csv(path, dtype=str).to_dict("records") if path.is_file() else []
+    rows = [row for row in rows if row["item"] != item] + [{"item": item, "digest": value, "scope": scope_name}]
     path.parent.mkdir(parents=True, exist_ok=True)
-    frame.to_csv(path, index=False)
+    pd.DataFrame(rows, columns=["item", "digest", "scope"]).to_csv(path, index=False)
+
+
+def write_digests(kit, build, scope_name):
+    """The digests of the inputs this run's solver work rested on."""
+    record_digest(build, "solver", solver_digest(kit), scope_name)
+    record_digest(build, "accuracy", accuracy_digest(kit), scope_name)
 
 
 def _quoted(text):
@@ -299,9 +385,11 @@ def write_config(kit, build, folder=ROOT, made_from=""):
         raise SampleError(f"{build / DIGESTS} is missing; run make run first")
     if set(recorded["scope"]) != {"all"}:
         raise SampleError(f"{build} was made by a make run with CI's samples, not a full one")
-    now = {"solver": solver_digest(kit), "accuracy": accuracy_digest(kit)}
+    now = {"solver": solver_digest(kit), "accuracy": accuracy_digest(kit), "stages": stage_digest(kit, build)}
+    if set(recorded["item"]) != set(now):
+        raise SampleError(f"{build / DIGESTS} does not hold {', '.join(sorted(now))}; run the whole make run")
     for row in recorded.itertuples():
-        if now.get(row.item) != row.digest:
+        if now[row.item] != row.digest:
             raise SampleError(f"{build}: its {row.item} inputs differ from the present ones; run make run again")
 
     summary = pd.read_csv(build / "model" / "tt" / "solver_summary.csv")
@@ -347,6 +435,21 @@ def write_config(kit, build, folder=ROOT, made_from=""):
                   f"worst_pct    = {float(row['worst_pct']):.6g}",
                   f"c_ground_pct = {float(row['c_ground_pct']):.6g}",
                   ""]
+    stages = pd.read_csv(build / "stage" / "stages.csv")
+    picked = pick_stage_cases(stages, STAGE_BOUND_PCT)
+    lines += ["[stages]", f"digest = {_quoted(now['stages'])}",
+              f"fractions = [{', '.join(repr(value) for value in STAGE_FRACTIONS)}]",
+              f"stages_in_full_run = {len(stages)}",
+              "# every stage at these shares of its longest length, and the stages below", ""]
+    by_key = {tuple(row[name] for name in STAGE_KEY) + (row["edge"],): row for row in stages.to_dict("records")}
+    for key in sorted(picked, key=lambda key: -abs(float(by_key[key]["error_pct"]))):
+        row = by_key[key]
+        lines += ["[[stages.case]]"]
+        lines += [f"{name:<8} = {_quoted(row[name])}" for name in STAGE_KEY if name != "fraction"]
+        lines += [f"fraction = {float(row['fraction'])!r}", f"edge     = {_quoted(row['edge'])}",
+                  f"length_um = {float(row['length_um']):g}",
+                  f"reason   = {_quoted('; '.join(picked[key]))}",
+                  f"error_pct = {float(row['error_pct']):.6g}", ""]
     lines += ["[cells]", f"arcs    = {_quoted(CELL_ARCS)}", f"windows = {_quoted(CELL_WINDOWS)}",
               f"arcs_in_full_run = {arcs}",
               '# CI runs every grid point and every cell centre of each committed grid, so it holds every',
@@ -415,6 +518,23 @@ def check_run(kit, build, path=CONFIG):
                                 f"{float(entry[column]):.6g}")
     said.append(f"accuracy: {len(accuracy_part.get('case', []))} cases "
                 + ("held with the full run's changes" if compare else "held; inputs changed, not compared"))
+
+    stage_part = section(config, "stages", path)
+    stages = _read(build / "stage" / "stages.csv", STAGE_KEY + ("edge", "error_pct"))
+    recorded = _read(build / DIGESTS, ("item", "digest"))
+    ran = recorded[recorded["item"] == "stages"]["digest"].tolist()
+    compare = ran == [stage_part.get("digest")]
+    rows = {tuple(row[name] for name in STAGE_KEY) + (row["edge"],): row for row in stages.to_dict("records")}
+    for entry in stage_part.get("case", []):
+        key = tuple(entry[name] for name in STAGE_KEY) + (entry["edge"],)
+        row = rows.get(key)
+        if row is None:
+            problems.append(f"stage {' '.join(map(str, key))} was not timed")
+        elif compare and not _same(row["error_pct"], entry["error_pct"]):
+            problems.append(f"stage {' '.join(map(str, key))}: error {float(row['error_pct']):.6g}%, the full run's "
+                            f"{float(entry['error_pct']):.6g}%")
+    said.append(f"stages: {len(stage_part.get('case', []))} listed stages "
+                + ("held with the full run's errors" if compare else "held; inputs changed, not compared"))
 
     cells_part = section(config, "cells", path)
     from enfringe.cells import final_grid

@@ -157,6 +157,20 @@ bus = "li1_over_sub_w0p17_s0p17_n5"
 worst_pct = 0.4
 c_ground_pct = 0.3
 
+[stages]
+digest = "z"
+fractions = [0.125, 1.0]
+[[stages.case]]
+cell = "a21oi_2"
+pin = "B1"
+sense = "negative_unate"
+corner = "ss"
+family = "met2_over_met1"
+line = "middle"
+fraction = 0.25
+edge = "rise"
+error_pct = -5.76
+
 [cells]
 arcs = "{arcs}"
 windows = "{windows}"
@@ -186,6 +200,11 @@ def test_scope_takes_the_lists_whose_digests_match(tmp_path, sky130):
     assert scope.solver_corners == ("tt",)
     assert scope.accuracy_cases == {("li1_over_sub", "pitch", "li1_over_sub_w0p17_s0p17_n5")}
     assert list(scope.cell_grids) == [("tt", "sky130_fd_sc_hd__inv_1", "A")]
+    assert scope.stages.digest == "z"
+    assert scope.stages.holds(("buf_8", "A", "positive_unate", "tt", "met3_over_sub", "edge", 1.0))
+    assert scope.stages.holds(("a21oi_2", "B1", "negative_unate", "ss", "met2_over_met1", "middle", 0.25))
+    assert not scope.stages.holds(("a21oi_2", "B1", "negative_unate", "ss", "met2_over_met1", "edge", 0.25))
+    assert not scope.stages.holds(("a21oi_2", "B1", "negative_unate", "tt", "met2_over_met1", "middle", 0.25))
     assert scope.notes == []
 
 
@@ -204,7 +223,9 @@ def test_scope_runs_the_whole_work_where_a_digest_differs(tmp_path, sky130):
     (lambda text: text.replace("[cells]", "[cell]"), r"no \[cells\] section"),
     (lambda text: text.replace('check = "pitch"\n', ""), "needs family, check and bus"),
     (lambda text: text.replace("[solver]", "[solver"), "samples.toml"),
-], ids=["unknown family", "no tt", "no cells", "no check", "garbled"])
+    (lambda text: text.replace('line = "middle"\n', ""), "needs cell, pin, sense"),
+    (lambda text: text.replace("fractions = [0.125, 1.0]\n", ""), "needs digest and fractions"),
+], ids=["unknown family", "no tt", "no cells", "no check", "garbled", "no line", "no fractions"])
 def test_scope_refuses_a_bad_configuration(tmp_path, sky130, change, message):
     path = write_config(tmp_path, text=change(CONFIG))
     with pytest.raises(samples.SampleError, match=message):
@@ -220,7 +241,8 @@ def test_missing_configuration_fails(tmp_path, sky130):
 # CI's run against the configuration
 # ---------------------------------------------------------------------------
 
-def ci_build(tmp_path, coupling=3.0, worst=0.4, source="committed grid", families=("li1_over_sub",)):
+def ci_build(tmp_path, coupling=3.0, worst=0.4, source="committed grid", families=("li1_over_sub",),
+             stage_error=-5.76, stage_digest="z"):
     build = tmp_path / "build"
     (build / "model" / "tt").mkdir(parents=True)
     (build / "solver" / "tt").mkdir(parents=True)
@@ -229,6 +251,13 @@ def ci_build(tmp_path, coupling=3.0, worst=0.4, source="committed grid", familie
     pd.DataFrame([{"family": "li1_over_sub", "check": "pitch", "bus": "li1_over_sub_w0p17_s0p17_n5",
                    "worst_pct": worst, "c_ground_pct": 0.3}]).to_csv(build / "solver" / "tt" / "accuracy.csv",
                                                                       index=False)
+    (build / "stage").mkdir()
+    pd.DataFrame([{"cell": "a21oi_2", "pin": "B1", "sense": "negative_unate", "corner": "ss",
+                   "family": "met2_over_met1", "line": "middle", "fraction": 0.25, "edge": edge,
+                   "error_pct": stage_error if edge == "rise" else 1.0} for edge in ("rise", "fall")]).to_csv(
+        build / "stage" / "stages.csv", index=False)
+    pd.DataFrame([{"item": "stages", "digest": stage_digest, "scope": "ci"}]).to_csv(build / "sample_digests.csv",
+                                                                                  index=False)
     for corner in ("tt", "ss", "ff"):
         (build / "cells" / corner).mkdir(parents=True)
         rows = [{"corner": "tt", "cell": "sky130_fd_sc_hd__inv_1", "pin": "A", "source": source,
@@ -250,7 +279,8 @@ def test_run_holding_every_case_with_its_figures_passes(tmp_path, sky130):
     ({"coupling": 3.001}, "coupling_unseen_worst_pct 3.001, the full run's 3"),
     ({"worst": 0.41}, "worst_pct 0.41, the full run's 0.4"),
     ({"families": ("met2_over_met1",)}, "li1_over_sub was not solved"),
-], ids=["same to six digits", "coupling", "grid change", "family missing"])
+    ({"stage_error": -5.7}, "error -5.7%, the full run's -5.76%"),
+], ids=["same to six digits", "coupling", "grid change", "family missing", "stage error"])
 def test_run_differing_from_the_full_run_is_a_problem(tmp_path, sky130, build_options, message):
     path = write_config(tmp_path, samples.solver_digest(sky130), samples.accuracy_digest(sky130))
     problems, _ = samples.check_run(sky130, ci_build(tmp_path, **build_options), path)
@@ -260,11 +290,19 @@ def test_run_differing_from_the_full_run_is_a_problem(tmp_path, sky130, build_op
 
 
 def test_changed_inputs_are_held_but_not_compared(tmp_path, sky130):
-    problems, said = samples.check_run(sky130, ci_build(tmp_path, coupling=4.0, worst=0.1, source="refined"),
-                                       write_config(tmp_path))
+    build = ci_build(tmp_path, coupling=4.0, worst=0.1, source="refined", stage_error=-4.0, stage_digest="other")
+    problems, said = samples.check_run(sky130, build, write_config(tmp_path))
     assert problems == []
-    assert "not compared" in said[0] and "not compared" in said[1]
-    assert "0 of 1 arcs on their committed grids, 1 refined whole" in said[2]
+    assert all("not compared" in line for line in said[:3])
+    assert "0 of 1 arcs on their committed grids, 1 refined whole" in said[3]
+
+
+def test_listed_stage_that_was_not_timed_is_a_problem(tmp_path, sky130):
+    build = ci_build(tmp_path)
+    frame = pd.read_csv(build / "stage" / "stages.csv")
+    frame[frame["edge"] == "fall"].to_csv(build / "stage" / "stages.csv", index=False)
+    problems, _ = samples.check_run(sky130, build, write_config(tmp_path))
+    assert problems == ["stage a21oi_2 B1 negative_unate ss met2_over_met1 middle 0.25 rise was not timed"]
 
 
 def test_run_without_its_tables_fails(tmp_path, sky130):
@@ -277,3 +315,84 @@ def test_run_without_its_tables_fails(tmp_path, sky130):
 def test_family_list_with_unsolved_family_of_the_kit(tmp_path, sky130):
     assert Family.parse("li1_over_sub") in samples.ci_scope(
         sky130, write_config(tmp_path, samples.solver_digest(sky130))).solver_families
+
+
+# ---------------------------------------------------------------------------
+# Stages
+# ---------------------------------------------------------------------------
+
+def stage_rows(rows):
+    return pd.DataFrame([{"cell": cell, "pin": "A", "sense": "positive_unate", "corner": corner,
+                          "family": "met2_over_met1", "line": "middle", "fraction": fraction, "edge": "rise",
+                          "error_pct": error} for cell, corner, fraction, error in rows])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_stage_of_each_driver_and_corner_in_both_orders(order):
+    rows = [("buf_8", "tt", 1.0, -3.0), ("buf_8", "tt", 0.5, 4.0), ("buf_8", "ff", 1.0, 1.0), ("inv_1", "tt", 1.0, 0.5)]
+    picked = samples.pick_stage_cases(stage_rows(rows[::order]), 10.0)
+    assert sorted((key[0], key[3], key[6]) for key in picked) == [("buf_8", "ff", 1.0), ("buf_8", "tt", 0.5),
+                                                                   ("inv_1", "tt", 1.0)]
+
+
+@pytest.mark.parametrize("error, kept", [(-5.0, False), (-5.0001, True)])
+def test_stage_just_past_half_the_bound_is_kept(error, kept):
+    rows = [("buf_8", "tt", 1.0, -8.0), ("buf_8", "tt", 0.25, error)]
+    picked = samples.pick_stage_cases(stage_rows(rows), 10.0)
+    assert (("buf_8", "A", "positive_unate", "tt", "met2_over_met1", "middle", 0.25, "rise") in picked) is kept
+
+
+def test_stage_pick_refuses_a_missing_error():
+    with pytest.raises(samples.SampleError, match="has no error"):
+        samples.pick_stage_cases(stage_rows([("buf_8", "tt", 1.0, math.nan)]), 10.0)
+
+
+def stage_build(tmp_path):
+    build = tmp_path / "build"
+    for corner in ("tt", "ss", "ff"):
+        for folder, name in (("lib", "a.lib"), ("cells", "inv_1.json"), ("cells", "models.spice"),
+                             ("model", "layer_rc_params.csv")):
+            (build / folder / corner).mkdir(parents=True, exist_ok=True)
+            (build / folder / corner / name).write_text(f"{corner} {name}\n")
+    return build
+
+
+def test_stage_digest_follows_the_built_liberty(tmp_path, sky130):
+    build = stage_build(tmp_path)
+    before = samples.stage_digest(sky130, build)
+    (build / "lib" / "ss" / "a.lib").write_text("ss a.lib, rewritten\n")
+    assert samples.stage_digest(sky130, build) != before
+
+
+def test_stage_digest_needs_every_built_file(tmp_path, sky130):
+    build = stage_build(tmp_path)
+    (build / "model" / "ff" / "layer_rc_params.csv").unlink()
+    with pytest.raises(samples.SampleError, match="layer_rc_params.csv is missing"):
+        samples.stage_digest(sky130, build)
+
+
+def test_recorded_digests_keep_the_other_items(tmp_path):
+    samples.record_digest(tmp_path, "solver", "a", "all")
+    samples.record_digest(tmp_path, "stages", "b", "ci")
+    samples.record_digest(tmp_path, "solver", "c", "all")
+    frame = pd.read_csv(tmp_path / samples.DIGESTS, dtype=str)
+    assert dict(zip(frame["item"], frame["digest"])) == {"stages": "b", "solver": "c"}
+
+
+@pytest.mark.parametrize("scope, digest, message", [
+    ("ci", None, "with CI's samples, not a full one"),
+    ("all", "0" * 16, "its solver inputs differ from the present ones"),
+], ids=["ci build", "stale build"])
+def test_configuration_needs_a_full_build_of_the_present_inputs(tmp_path, sky130, scope, digest, message):
+    build = stage_build(tmp_path)
+    for item, value in (("solver", digest or samples.solver_digest(sky130)),
+                        ("accuracy", samples.accuracy_digest(sky130)),
+                        ("stages", samples.stage_digest(sky130, build))):
+        samples.record_digest(build, item, value, scope)
+    with pytest.raises(samples.SampleError, match=message):
+        samples.write_config(sky130, build, tmp_path / "out")
+
+
+def test_configuration_needs_a_build(tmp_path, sky130):
+    with pytest.raises(samples.SampleError, match="sample_digests.csv is missing"):
+        samples.write_config(sky130, tmp_path, tmp_path / "out")

@@ -12,7 +12,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from enfringe import jobs
+from enfringe import jobs, samples
 from enfringe.cells import characterise
 from enfringe.cells.cells import SideState
 from enfringe.prove import reference, stage
@@ -639,3 +639,17 @@ def test_library_reads_its_limits(sky130, tmp_path):
 def test_library_unlike_its_corner_fails(sky130, tmp_path, change, message):
     with pytest.raises(stage.StageError, match=message):
         stage.read_library(sky130, written_library(tmp_path, change), "tt")
+
+
+# ---------------------------------------------------------------------------
+# CI's stage sample
+# ---------------------------------------------------------------------------
+
+def test_sample_holds_its_shares_and_its_listed_stages():
+    driver = stage.Driver(INVERTER, "A", "Y", (), SideState((), "negative_unate"))
+    longest = {(driver, "ss", "met2_over_met1"): 400.0}
+    listed = ("inv_1", "A", "negative_unate", "ss", "met2_over_met1", "edge", 0.5)
+    sample = samples.StageSample("digest", (0.125, 1.0), {listed})
+    kept = [(one.line, one.fraction) for one in stage.stages_of(longest, stage.FRACTIONS)
+            if sample.holds(stage.sample_key(one))]
+    assert sorted(kept) == [("edge", 0.125), ("edge", 0.5), ("edge", 1.0), ("middle", 0.125), ("middle", 1.0)]

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from enfringe import jobs
+from enfringe import jobs, samples
 from enfringe.cells import cells as cells_module
 from enfringe.cells import characterise
 from enfringe.prove import ladders, reference
@@ -375,6 +375,11 @@ def search_lengths(kit, build, drivers_, libraries, workers=None):
         pd.DataFrame(rows)
 
 
+def sample_key(stage):
+    return (stage.driver.short, stage.driver.pin, stage.driver.state.sense, stage.corner, stage.family, stage.line,
+            stage.fraction)
+
+
 def stages_of(longest, fractions):
     out = []
     for (driver, corner, family), length in longest.items():
@@ -702,9 +707,17 @@ def figures(build, cell, corner):
 # make run stage
 # ---------------------------------------------------------------------------
 
-def run(kit, build="build", workers=None):
+def run(kit, build="build", workers=None, sample=None):
+    """Every stage at every share of the longest length; a sample (samples.StageSample)
+    takes its shares and listed stages while the digest of the inputs holds."""
     build = Path(build)
     began = time.monotonic()
+    digest = samples.stage_digest(kit, build, CORNERS)
+    samples.record_digest(build, "stages", digest, "all" if sample is None else "ci")
+    if sample is not None and sample.digest != digest:
+        print("note: the stage timing's inputs differ from the committed stage sample's, so every stage is timed",
+              flush=True)
+        sample = None
     libraries = {corner: read_library(kit, build, corner) for corner in CORNERS}
     for corner in CORNERS:
         subckts(build, corner)
@@ -715,6 +728,8 @@ def run(kit, build="build", workers=None):
     folder.mkdir(parents=True, exist_ok=True)
     searched.to_csv(folder / LENGTHS, index=False, float_format="%.9g")
     stages_ = stages_of(longest, FRACTIONS)
+    if sample is not None:
+        stages_ = [stage for stage in stages_ if sample.holds(sample_key(stage))]
     print(f"stage lengths fixed: {len(longest)} searches, {len(stages_)} stages, {time.monotonic() - began:.0f} s",
           flush=True)
 

@@ -50,6 +50,9 @@ proc draw_bus {name paint width spacing count length planes margin} {
 
     extract all
     ext2spice -o $name.spice
+
+    # the .ext file serves ext2spice alone, and kept it doubled the files of a build
+    file delete $name.ext
 }
 
 # ---------------------------------------------------------------------------

@@ -15,7 +15,10 @@ from enfringe.kit import MAGIC_PAINT
 from enfringe.rc.structures import Structure
 
 TEMPLATE = Path(__file__).with_name("bus.tcl")
-BATCH_SIZE = 64
+
+# Magic takes 0.8 s to start with the kit's tech file, more than 64 small buses take to
+# draw and extract, so a process takes 256 of them; its per-line table is the same
+BATCH_SIZE = 256
 
 # relative tolerance of the mirror check; Magic prints 6 significant digits
 MIRROR_TOLERANCE = 1e-4

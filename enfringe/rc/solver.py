@@ -32,9 +32,15 @@ def _solve(task):
     return solution
 
 
+def grid_nodes(task):
+    x, z = fieldsolver.make_grid(task.section, task.spec)
+    return len(x) * len(z)
+
+
 def solve_all(tasks, workers=None):
-    """Solution of every task, largest buses first on the pool."""
-    order = sorted(range(len(tasks)), key=lambda i: -len(tasks[i].section.lines))
+    """Solution of every task, largest grids first on the pool: a four times finer grid
+    of a wide bus took 54 s where most solves take under 2 s."""
+    order = sorted(range(len(tasks)), key=lambda i: -grid_nodes(tasks[i]))
     results = jobs.map_calls(_solve, [tasks[i] for i in order], workers, "field solver")
     out = [None] * len(tasks)
     for index, solution in zip(order, results):

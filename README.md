@@ -68,7 +68,7 @@ times a constant, and the settling counts of those families are taken from tt
 CI runs `make run RUN_ARGS="--scope ci"`, which takes the fixed samples that `ci/samples.toml`
 names. That file is written by `python -m enfringe.cli ci-samples` from the build of a full
 `make run`, and each of its lists carries a digest of the inputs that made it: the source files,
-the kit's layer data and the numpy, scipy and pandas versions for the solver lists, and per arc
+the kit's layer data and the numpy, scipy, pandas and networkx versions for the solver lists, and per arc
 the deck templates, characterisation code, corner model files, cell netlist, kit grid and ngspice
 binary for the cells. Where a digest no longer matches, CI does that work whole and says so. The
 samples are these:
@@ -78,18 +78,22 @@ samples are these:
 | solver families | the written families above half the 5% held-out limit, the worst of `solver_ground_unseen` and of `solver_coupling_unseen`, and the families that other parts of CI read (li1 over substrate for the solver replay row, met2 over met1 and over substrate for the recompute bench), at tt only | every family's held-out figures, in `[[solver.family]]` |
 | grid and box checks | every case above half the 0.5% limit, the worst of each check and the largest c_ground change of each check | each case's change, in `[[accuracy.case]]` |
 | cells | every grid point and every cell centre of each arc's committed final grid (`ci/cells_arcs.csv`), each in the window that the full run kept (`ci/cells_windows.csv.gz`) | every case of `cells_between`; the arcs above half its bound are named in `[[cells.case]]` |
+| stages | every stage at the longest length and at 1/8 of it, and the listed stages: each driver's worst stage at each corner and every stage above half the 10% bound | each listed stage's error, in `[[stages.case]]` |
 
 The solver's ss and ff runs give only the settling counts of the two-plane families at those
-corners, which no row judges, so CI solves at tt alone. Every other part of `make run` runs whole in
-CI, the stage timing included. A point's window depends on the neighbours measured before it during
+corners, which no row judges, so CI solves at tt alone. The stage sample's digest covers the stage
+code, OpenSTA, ngspice and Magic, and the Liberty, cell files, model header and Magic layer model
+that CI has just built, so the sample holds only while those equal the full run's. Every other part
+of `make run` runs whole in CI. A point's window depends on the neighbours measured before it during
 refinement, so the committed grid carries each point's window; with it, CI's cell files equal the
 full run's byte for byte, and the cell flow fails where a cell file whose arcs all matched their
 digests does not. `python -m enfringe.cli samples-check` then fails unless every listed case ran
 and, where its inputs kept their digest, gave the full run's figure. The solver figures of CI are
 therefore the full run's (`solver_ground_unseen`, `solver_coupling_unseen`, `solver_pitch_error` and
-`solver_box_error`), and the families outside the list are absent from CI's neighbourhood model,
-its settling counts and its plots. A full `make run` solves all 25 families at every corner and
-checks every grid and box case, and the documented results of use case 1 come from full runs.
+`solver_box_error`), as are its stage rows, and the families outside the list are absent from CI's
+neighbourhood model, its settling counts and its plots. A full `make run` solves all 25 families at
+every corner, checks every grid and box case and times every stage, and the documented results come
+from full runs.
 `ci/constraints.txt` holds the package versions of the full run behind the samples, which the
 Makefile installs.
 
@@ -174,7 +178,8 @@ three times with the net's lines replaced: by Magic's extraction of the very bus
 tied to ground (the stage error), by the deck's own reduced ladder (OpenSTA's delay calculation
 alone) and by the whole bus with the quiet lines held by their inverters (the crosstalk gap of use
 case 3). The replays add the receiver's load and the corner's temperature, which the decks lack,
-and take the Liberty's driver waveform as the input edge. CI runs all four lengths.
+and take the Liberty's driver waveform as the input edge. CI times the longest length and 1/8 of it,
+with the stages that `ci/samples.toml` lists, so its stage rows are the full run's.
 
 | path | contents |
 |------|----------|
