@@ -3161,9 +3161,10 @@ slew limit alone (DR12). OpenSTA times the stage on a doubling grid from 20 um t
 then halves the interval to 10 um, and the longest length is the last 10 um step whose receiver
 input slew, the larger of both lines and both edges, stays within the Liberty's
 ``default_max_transition`` of 1.5 ns. The stages take 1/8, 1/4, 1/2 and all of it. CI takes 1/8
-and all of it (``--stage-lengths ci``). In the full run below that sample holds the worst point of
-inv_1, buf_8 and mux2_4; a21oi_2's lies at 1/4 (-5.76%, against -5.00% at 1/8) and nor3_1's at
-1/2 (-4.13%, against -3.60%).
+and all of it, with the stages that ``ci/samples.toml`` lists: each driver's worst stage at each
+corner and every stage above half the bound. In the full run below, a21oi_2's worst lies at 1/4
+(-5.76%) and nor3_1's at 1/2 (-4.13%), which the list adds, so CI's stage rows are the full run's
+(section 14.1).
 
 OpenSTA reads the corner's Liberty, the stage Verilog and the SPEF of the Magic model's reduced
 ladder, with its default delay calculator, a virtual clock with input and output delays, a 0.1 ns
