@@ -1214,8 +1214,8 @@ and the gap's sign.
 ========================
 
 Before CI was cut, one reviewer read the work item, the budget of results section 14, the
-landed code and a clean-clone CI build, and computed the savings. The five findings below are
-the review's; DR100 and DR101 were found while building the cut.
+landed code and a clean-clone CI build, and computed the savings. The first five findings below
+are the review's, and DR100 to DR102 were found while building the cut.
 
 .. list-table::
    :header-rows: 1
@@ -1299,6 +1299,15 @@ the review's; DR100 and DR101 were found while building the cut.
      - ``ci/constraints.txt`` holds the versions of the full run behind the samples, and the
        Makefile installs with it.
      - ``.ci/run`` on a clean clone.
-
-The stage timing took two of its four lengths in CI; a full stage run takes about 25 s longer on
-2 cores, so CI now runs all four lengths and the stage rows of CI are the full run's.
+   * - DR102
+     - medium
+     - Building. CI timed the stages at the longest length and 1/8 of it. In the full run 6 of
+       the 12 stage edges above half the 10% bound lie at 1/4 or 1/2, among them a21oi_2 from B1
+       at ss at 1/4 (-5.76%), which sets that driver's row at ss, so CI's row read -5.00%.
+       Timing all four lengths in CI took 253 s against 154 s.
+     - CI keeps the two lengths and adds the stages that ``ci/samples.toml`` lists: each
+       driver's worst stage at each corner and every stage above half the bound. Their digest
+       covers the stage code, OpenSTA, ngspice, Magic and the Liberty, cell files, model header
+       and Magic model that CI has just built, and a changed digest times every stage.
+     - ``tests/test_samples.py`` and ``tests/test_stage.py`` (the picks, the digest, the
+       sample's stages); the stage rows in CI, which ``samples-check`` holds to the full run's.

@@ -2502,6 +2502,266 @@ The run stays 5.7 minutes under the specification's 60. The full stage run of se
 four lengths, took 193 s on 2 cores. The crosstalk bound and the wire-load models still to come
 must fit in the remaining time.
 
+14.1 The CI cut
+---------------
+
+With the stage timing landed, CI took 3,225 s to 3,375 s of the specification's 3,600 s, and the
+crosstalk bound, ebufn_2 and the wire-load models still have to land in it (about 635 s, DR90).
+CI was therefore cut to run within 2,600 s on 2 cores without dropping a gate's bound, corner,
+written cell or written family-corner, and without changing a byte that a full ``make run``
+writes (DR95 to DR101 of the design review). ``.ci/run`` now times each of its steps and reads
+the busy share of its cores from ``/proc/stat``, runs ``make run`` one stage a step, and keeps
+the profile in ``build/ci_profile.csv`` (``python -m enfringe.doctables build ci_profile``).
+
+Every run below is ``.ci/run`` on a clean clone with an empty HOME, on 2 cores
+(``taskset -c 0,1``), with no other run on the machine. The first column is the profile of commit
+``6ce8b27`` that the work item measured in the same way. ``902e275`` held every cut but the stage
+sample, Magic's larger batches and the smaller build, which ``9c66e12`` adds. The steps are given
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - ``6ce8b27`` (s)
+     - ``902e275`` (s)
+     - ``9c66e12`` (s)
+     - cores busy, ``9c66e12`` (%)
+   * - install (venv and pip)
+     - in ``make test``
+     - 62
+     - 60
+     - 49
+   * - ``make test``
+     - 191
+     - 125
+     - 109
+     - 88
+   * - ``make run``, use case 1
+     - about 1,190
+     - 971
+     - 848
+     - 93
+   * - ``make run``, ladders
+     - 85
+     - 104
+     - 106
+     - 89
+   * - ``make run``, cells
+     - 923
+     - 521
+     - 441
+     - 97
+   * - ``make run``, stages
+     - about 150
+     - 253 (all four lengths)
+     - 154
+     - 86
+   * - ``samples-check``
+     - none
+     - 4
+     - 4
+     - 52
+   * - ``signoff run signoff/enfringe.toml``
+     - 663
+     - 641
+     - 630
+     - 96
+   * - the reference run with every cell and the open items
+     - about 23
+     - 15
+     - 15
+     - 52
+   * - ``.ci/run``
+     - 3,225
+     - 2,696
+     - 2,367
+     -
+
+In ``9c66e12`` Magic took 75 s at tt, 68 s at ss and 70 s at ff (310 s at three corners before,
+``build/run_times.csv``). The solver's fit and held-out buses of its eight families took 280 s at
+tt (391 s for nine families before), and it solved nothing at ss and ff (93 s before). The grid
+and box checks took 251 s (267 s), and the fits, ``set_layer_rc``, kit rules, neighbourhood model,
+plots and reports 118 s. Inside sign-off, whose checks run side by side, the spec check took
+489 s, the five fault reruns 139 s (195 s before), arcs 147 s and logic 76 s.
+
+The cuts and what each saved are listed below. Each was measured on 2 cores before and after
+it, as the last column says.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cut
+     - before
+     - after
+     - measured
+   * - tests in two processes, one test file a worker, one BLAS thread a worker (DR98)
+     - 138 s, the suite of ``6ce8b27`` in one process, beside a full run on six other cores
+     - 109 s to 125 s in the CI runs, with 109 more tests (about 16 s of them ngspice runs of the
+       cell flow)
+     - beside the same full run, one BLAS thread a worker took the suite's CPU time from 258 s
+       to 180 s, since OpenBLAS threads spin while they wait
+   * - the recompute bench's 24 decks a corner on the job pool, all three corners kept (DR95)
+     - 182 s for the ff bench alone
+     - 109 s, with the same printed figures
+     - ``benches/recompute.py`` of ``6ce8b27`` and of ``902e275`` on the build of ``902e275``.
+       In sign-off tt and ss still run together (206 s), and ff (100 s) now takes both cores
+   * - cells on committed final grids: every grid point and cell centre, in the full run's
+       windows (DR96, DR100)
+     - 923 s, 19,960 points
+     - 441 s to 521 s, 10,651 points, 852 CPU seconds (0.080 s a point)
+     - the CI runs
+   * - solver families: the list of ``ci/samples.toml`` (eight) and tt alone (DR97)
+     - 391 s at tt, 93 s at ss and ff
+     - 280 s at tt
+     - the CI runs
+   * - grid and box checks: every case above half the limit (38 of 317) (DR97)
+     - 267 s over nine families
+     - 251 s to 265 s
+     - the CI runs. The wide-spacing cases on a grid four times finer dominate (54 s for
+       li1 over substrate at 5.44 um), and 23 of the 38 cases lie outside CI's families
+   * - Magic in batches of 256 structures, not 64, with the ``.ext`` files removed once
+       converted
+     - 102 s, 84 s and 92 s for the extraction jobs at tt, ss and ff
+     - 65 s, 59 s and 61 s
+     - the CI runs. Magic takes 0.8 s to start, and a batch of 64 small buses 1.3 s in all. A
+       tt extraction in batches of 256 wrote the same ``lines.csv`` byte for byte
+   * - a build of 24,000 files, not 45,000, which every fault rerun copies (11 s a copy
+       before)
+     - 198 s of fault reruns
+     - 139 s
+     - the CI runs
+   * - stages: the longest length and 1/8 of it, with 23 listed stages
+     - 253 s for all four lengths
+     - 154 s
+     - the CI runs
+
+The cells' jobs in CI run one arc each, on one core, longest first. Their cost in the CI run of
+``9c66e12`` is given below (``python -m enfringe.doctables build cell_cost``). A point is one side
+state at one slew and load, both input edges. buf_8 costs 0.13 s to 0.18 s a point and inv_1
+0.017 s to 0.026 s.
+
+======  ==========  ==========  ======  ====  ============  =========  ==============
+corner  arc         final grid  points  runs  job time (s)  s a point  grid
+======  ==========  ==========  ======  ====  ============  =========  ==============
+tt      inv_1 A     12 x 12     265     1     6.8           0.026      committed grid
+tt      buf_8 A     13 x 15     363     1     59.4          0.164      committed grid
+tt      a21oi_2 A1  11 x 10     200     1     11.4          0.057      committed grid
+tt      a21oi_2 A2  11 x 10     200     1     14.7          0.073      committed grid
+tt      a21oi_2 B1  12 x 12     795     1     62.1          0.078      committed grid
+tt      mux2_4 A0   10 x 8      286     1     28.7          0.100      committed grid
+tt      mux2_4 A1   10 x 8      286     1     29.8          0.104      committed grid
+tt      mux2_4 S    9 x 7       222     1     26.1          0.118      committed grid
+tt      nor3_1 A    11 x 9      179     1     5.9           0.033      committed grid
+tt      nor3_1 B    11 x 10     200     1     6.5           0.033      committed grid
+tt      nor3_1 C    11 x 11     221     1     8.3           0.038      committed grid
+ss      inv_1 A     13 x 15     363     1     6.0           0.017      committed grid
+ss      buf_8 A     11 x 11     221     1     28.8          0.130      committed grid
+ss      a21oi_2 A1  11 x 11     221     1     14.2          0.064      committed grid
+ss      a21oi_2 A2  11 x 11     221     1     14.4          0.065      committed grid
+ss      a21oi_2 B1  13 x 14     1014    1     74.6          0.074      committed grid
+ss      mux2_4 A0   10 x 10     362     1     42.0          0.116      committed grid
+ss      mux2_4 A1   10 x 10     362     1     36.4          0.101      committed grid
+ss      mux2_4 S    9 x 7       222     1     27.4          0.123      committed grid
+ss      nor3_1 A    11 x 10     200     1     8.2           0.041      committed grid
+ss      nor3_1 B    11 x 11     221     1     10.4          0.047      committed grid
+ss      nor3_1 C    13 x 14     338     1     11.5          0.034      committed grid
+ff      inv_1 A     14 x 13     338     1     7.9           0.023      committed grid
+ff      buf_8 A     14 x 15     392     1     70.2          0.179      committed grid
+ff      a21oi_2 A1  11 x 11     221     1     18.4          0.083      committed grid
+ff      a21oi_2 A2  11 x 11     221     1     16.0          0.072      committed grid
+ff      a21oi_2 B1  13 x 12     864     1     64.9          0.075      committed grid
+ff      mux2_4 A0   10 x 10     362     1     42.1          0.116      committed grid
+ff      mux2_4 A1   10 x 10     362     1     38.9          0.107      committed grid
+ff      mux2_4 S    9 x 7       222     1     28.3          0.127      committed grid
+ff      nor3_1 A    11 x 11     221     1     9.1           0.041      committed grid
+ff      nor3_1 B    11 x 11     221     1     10.0          0.045      committed grid
+ff      nor3_1 C    12 x 12     265     1     12.3          0.046      committed grid
+======  ==========  ==========  ======  ====  ============  =========  ==============
+
+CI takes fixed samples, each named in ``ci/samples.toml`` with the cases of the full run that it
+holds and the digest of the inputs it rests on. ``ci/samples.toml`` and the committed final grids
+were written by ``python -m enfringe.cli ci-samples`` from the full ``make run`` of commit
+``67cc641`` (1,342 s on 6 cores). Its per-line, solver, accuracy, model, settling, Liberty, cell
+centre, stage and replay tables equal those of the full run of ``66e3b1f`` byte for byte.
+The samples are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - CI runs
+     - full-run cases it names
+   * - solver families
+     - li1 over substrate, met2 over met1 and over substrate, met3 over met1 and over met2, met4
+       over met3, met5 over li1 and over met4, at tt
+     - the worst of ``solver_ground_unseen`` (met5 over li1, 1.08831%) and of
+       ``solver_coupling_unseen`` (met4 over met3, 3.39337%), the five written families above
+       2.5% (met4 over met3, met3 over met2, met5 over met4, met3 over met1, met2 over met1),
+       and the three families that the solver replay row and the recompute bench read
+   * - grid and box checks
+     - 38 cases
+     - every case above 0.25% (37, at most 0.498556%, li1 over substrate at 5.44 um), and the
+       largest c_ground change of the grid check (met3 between met2 and met4, 0.207549%)
+   * - cells
+     - every grid point and cell centre of the 33 arc-corners
+     - every centre of ``cells_between``. 26 arc-corners stand above half its bound, the worst
+       nor3_1 C at ff (0.9718)
+   * - stages
+     - 438 of the 832 stage edges: the longest length and 1/8 of it, and the listed stages
+     - each driver's worst stage at each corner and the 12 stage edges above 5% (a21oi_2 from B1
+       at ss at 1/4 and 1/2, buf_8 at ff at 1/2 among them)
+
+In both CI runs every arc took its committed grid, the cell flow found every cell file equal to
+the full run's byte for byte, and ``samples-check`` found every listed case run with the full
+run's figure. The CI figures of every gate are therefore the full run's. What differs is listed
+below.
+
+- the settling counts of the two-plane families at ss and ff are the tt counts in CI;
+- the families outside the solver list are absent from CI's neighbourhood model, settling counts
+  and plots, and from the fit bench's count of written solver families;
+- of the stretch rows, ``stage_slew_inv_1`` at ff (2.14% in CI, 2.31% in the full run) and
+  ``stage_slew_nor3_1`` at tt (3.42% and 3.45%) take their worst from stages that CI does not time,
+  and each stage bench prints the count of its own points.
+
+The budget below holds the measured steps of ``9c66e12`` and the parts still to come, whose times
+are the design review's estimates (DR90).
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time on 2 cores
+   * - install and tests
+     - 169 s
+   * - use case 1
+     - 848 s
+   * - ladders
+     - 106 s
+   * - cells
+     - 441 s
+   * - stages
+     - 154 s
+   * - samples check, sign-off, the run with every cell and the open items
+     - 649 s
+   * - total, measured
+     - 2,367 s
+   * - crosstalk: linear cases and the transistor-level replays
+     - about 200 s
+   * - ebufn_2: characterisation, stages, sign-off arcs
+     - about 320 s
+   * - wire-load: two designs from fixtures, OpenSTA twice each
+     - about 40 s
+   * - two fault reruns on the paper's glitch row
+     - about 75 s
+   * - total with the parts to come
+     - about 3,000 s
+
+That leaves about 600 s of the specification's 3,600 s, and about 360 s on a run 10% slower. The
+two CI runs of this section differed by 329 s. The stage sample, Magic's batches and the smaller
+build account for about 280 s of it, and the machine for the rest: the cells, unchanged between
+the runs, took 521 s and 441 s, and the spec check 440 s and 489 s.
+
 15. Driver and receiver cells
 =============================
 

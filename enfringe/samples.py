@@ -485,56 +485,43 @@ def check_run(kit, build, path=CONFIG):
     build = Path(build)
     problems, said = [], []
 
+    def held(label, entries, rows, key_of, columns, compare, what):
+        for entry in entries:
+            key = key_of(entry)
+            row = rows.get(key)
+            name = f"{label} {' '.join(map(str, key))}"
+            if row is None:
+                problems.append(f"{name} was not {what}")
+                continue
+            for column in columns:
+                if compare and not _same(row[column], entry[column]):
+                    problems.append(f"{name}: {column} {float(row[column]):.6g}, the full run's "
+                                    f"{float(entry[column]):.6g}")
+        said.append(f"{label}: {len(entries)} listed, "
+                    + ("each with the full run's figures" if compare else "each run; inputs changed, not compared"))
+
     solver_part = section(config, "solver", path)
-    summary = _read(build / "model" / "tt" / "solver_summary.csv", ("family", "ground_unseen_worst_pct",
-                                                                     "coupling_unseen_worst_pct"))
-    compare = solver_part.get("digest") == solver_digest(kit)
-    by_family = {row["family"]: row for row in summary.to_dict("records")}
-    for entry in solver_part.get("family", []):
-        row = by_family.get(entry["name"])
-        if row is None:
-            problems.append(f"solver family {entry['name']} was not solved")
-            continue
-        for column in ("ground_unseen_worst_pct", "coupling_unseen_worst_pct"):
-            if compare and not _same(row[column], entry[column]):
-                problems.append(f"solver family {entry['name']}: {column} {float(row[column]):.6g}, the full run's "
-                                f"{float(entry[column]):.6g}")
-    said.append(f"solver: {len(solver_part.get('family', []))} families "
-                + ("held with the full run's held-out figures" if compare else "held; inputs changed, not compared"))
+    columns = ("ground_unseen_worst_pct", "coupling_unseen_worst_pct")
+    summary = _read(build / "model" / "tt" / "solver_summary.csv", ("family",) + columns)
+    held("solver family", solver_part.get("family", []), {(row["family"],): row for row in summary.to_dict("records")},
+         lambda entry: (entry["name"],), columns, solver_part.get("digest") == solver_digest(kit), "solved")
 
     accuracy_part = section(config, "accuracy", path)
-    accuracy = _read(build / "solver" / "tt" / "accuracy.csv", ("family", "check", "bus", "worst_pct", "c_ground_pct"))
-    compare = accuracy_part.get("digest") == accuracy_digest(kit)
-    rows = {(row["family"], row["check"], row["bus"]): row for row in accuracy.to_dict("records")}
-    for entry in accuracy_part.get("case", []):
-        key = (entry["family"], entry["check"], entry["bus"])
-        row = rows.get(key)
-        if row is None:
-            problems.append(f"accuracy case {' '.join(key)} was not checked")
-            continue
-        for column in ("worst_pct", "c_ground_pct"):
-            if compare and not _same(row[column], entry[column]):
-                problems.append(f"accuracy case {' '.join(key)}: {column} {float(row[column]):.6g}, the full run's "
-                                f"{float(entry[column]):.6g}")
-    said.append(f"accuracy: {len(accuracy_part.get('case', []))} cases "
-                + ("held with the full run's changes" if compare else "held; inputs changed, not compared"))
+    columns = ("worst_pct", "c_ground_pct")
+    accuracy = _read(build / "solver" / "tt" / "accuracy.csv", ("family", "check", "bus") + columns)
+    held("accuracy case", accuracy_part.get("case", []),
+         {(row["family"], row["check"], row["bus"]): row for row in accuracy.to_dict("records")},
+         lambda entry: (entry["family"], entry["check"], entry["bus"]), columns,
+         accuracy_part.get("digest") == accuracy_digest(kit), "checked")
 
     stage_part = section(config, "stages", path)
     stages = _read(build / "stage" / "stages.csv", STAGE_KEY + ("edge", "error_pct"))
     recorded = _read(build / DIGESTS, ("item", "digest"))
     ran = recorded[recorded["item"] == "stages"]["digest"].tolist()
-    compare = ran == [stage_part.get("digest")]
-    rows = {tuple(row[name] for name in STAGE_KEY) + (row["edge"],): row for row in stages.to_dict("records")}
-    for entry in stage_part.get("case", []):
-        key = tuple(entry[name] for name in STAGE_KEY) + (entry["edge"],)
-        row = rows.get(key)
-        if row is None:
-            problems.append(f"stage {' '.join(map(str, key))} was not timed")
-        elif compare and not _same(row["error_pct"], entry["error_pct"]):
-            problems.append(f"stage {' '.join(map(str, key))}: error {float(row['error_pct']):.6g}%, the full run's "
-                            f"{float(entry['error_pct']):.6g}%")
-    said.append(f"stages: {len(stage_part.get('case', []))} listed stages "
-                + ("held with the full run's errors" if compare else "held; inputs changed, not compared"))
+    held("stage", stage_part.get("case", []),
+         {tuple(row[name] for name in STAGE_KEY) + (row["edge"],): row for row in stages.to_dict("records")},
+         lambda entry: tuple(entry[name] for name in STAGE_KEY) + (entry["edge"],), ("error_pct",),
+         ran == [stage_part.get("digest")], "timed")
 
     cells_part = section(config, "cells", path)
     from enfringe.cells import final_grid

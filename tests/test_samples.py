@@ -271,7 +271,7 @@ def test_run_holding_every_case_with_its_figures_passes(tmp_path, sky130):
     path = write_config(tmp_path, samples.solver_digest(sky130), samples.accuracy_digest(sky130))
     problems, said = samples.check_run(sky130, ci_build(tmp_path), path)
     assert problems == []
-    assert "held with the full run's held-out figures" in said[0]
+    assert said[0] == "solver family: 1 listed, each with the full run's figures"
 
 
 @pytest.mark.parametrize("build_options, message", [
@@ -279,7 +279,7 @@ def test_run_holding_every_case_with_its_figures_passes(tmp_path, sky130):
     ({"coupling": 3.001}, "coupling_unseen_worst_pct 3.001, the full run's 3"),
     ({"worst": 0.41}, "worst_pct 0.41, the full run's 0.4"),
     ({"families": ("met2_over_met1",)}, "li1_over_sub was not solved"),
-    ({"stage_error": -5.7}, "error -5.7%, the full run's -5.76%"),
+    ({"stage_error": -5.7}, "error_pct -5.7, the full run's -5.76"),
 ], ids=["same to six digits", "coupling", "grid change", "family missing", "stage error"])
 def test_run_differing_from_the_full_run_is_a_problem(tmp_path, sky130, build_options, message):
     path = write_config(tmp_path, samples.solver_digest(sky130), samples.accuracy_digest(sky130))

@@ -97,7 +97,7 @@ def characterise_final(cell, arc, conditions, header, netlist, folder, kit_index
                             f"the full run found {final.between['worst']:.4f} on the same grid")
     return ArcResult(arc, refinement, {point: store[point] for point in points}, kit_index, runner.runs,
                      runner.simulated, time.monotonic() - began, between, {point: store[point] for point in centres},
-                     dict(runner.windows))
+                     dict(runner.windows), source="committed grid")
 
 
 def bounds(store, points):
@@ -369,8 +369,6 @@ def run(kit, build="build", corners=CORNERS, names=cells_module.CELLS, workers=N
             results = {pin: done[(corner, cell.name, pin)] for pin in cell.inputs}
             for pin, result in results.items():
                 result.digest = digests[(corner, cell.name, pin)]
-                if (corner, cell.name, pin) in final and result.digest == final[(corner, cell.name, pin)].digest:
-                    result.source = "committed grid"
             model = cell_model(cell, corner, results, done[(corner, cell.name, None)])
             path = build / "cells" / corner / f"{cell.name}.json"
             model_module.write(model, path)

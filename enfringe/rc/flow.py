@@ -234,8 +234,8 @@ def run(kit, build="build", workers=None, solver_scope=None, accuracy_cases=None
     """Every family at every corner, and the field solver as solver_families says.
 
     CI narrows the solver: solver_scope, a list of families, its model and its
-    checks; accuracy_cases, a set of (check, bus), the grid and box checks, which then
-    take those cases alone; solver_corners, the corners at which it solves.
+    checks; accuracy_cases, a set of (family, check, bus), the grid and box checks, which
+    then take those cases alone; solver_corners, the corners at which it solves.
     """
     build = Path(build)
     if CORNERS[0] != REFERENCE_CORNER:
