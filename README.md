@@ -249,7 +249,7 @@ The project needs the following tools on PATH, with the sky130A PDK under `$PDK_
 | OpenSTA (`sta`) | reading every written SPEF; stage timing, its length search and its `write_path_spice` decks |
 | Yosys | mapping the sample design onto each written Liberty, and its equivalence proof |
 | `signoff` | the project's sign-off |
-| Python 3.11 or newer | numpy, scipy, pandas, matplotlib, networkx and pytest, installed by the Makefile |
+| Python 3.11 or newer | numpy, scipy, pandas, matplotlib, networkx, threadpoolctl, pytest and pytest-xdist, installed by the Makefile at the versions of `ci/constraints.txt` |
 
 Every Python package named by the project is installed from PyPI under its own name, so no
 package is substituted.
