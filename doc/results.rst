@@ -2514,7 +2514,9 @@ the busy share of its cores from ``/proc/stat``, runs ``make run`` one stage a s
 the profile in ``build/ci_profile.csv`` (``python -m enfringe.doctables build ci_profile``).
 
 Every run below is ``.ci/run`` on a clean clone with an empty HOME, on 2 cores
-(``taskset -c 0,1``), with no other run on the machine. The first column is the profile of commit
+(``taskset -c 0,1``), with no other run on those cores. During the run of ``902e275`` short Magic
+and solver timings ran on cores 4 and 5, and the later runs had the machine to themselves. The
+first column is the profile of commit
 ``6ce8b27`` that the work item measured in the same way. ``902e275`` held every cut but the stage
 sample, Magic's larger batches and the smaller build, which ``9c66e12`` adds. The steps are given
 below.
@@ -2757,8 +2759,10 @@ are the design review's estimates (DR90).
    * - total with the parts to come
      - about 3,000 s
 
-That leaves about 600 s of the specification's 3,600 s, and about 360 s on a run 10% slower. The
-two CI runs of this section differed by 329 s. The stage sample, Magic's batches and the smaller
+That leaves about 600 s of the specification's 3,600 s, and about 360 s on a run 10% slower. A
+third run, of commit ``d15a554`` with only the documents changed, took 2,416 s: use case 1 909 s,
+cells 525 s, stages 168 s and sign-off 509 s (spec 387 s, fault reruns 119 s). The first two CI
+runs of this section differed by 329 s. The stage sample, Magic's batches and the smaller
 build account for about 280 s of it, and the machine for the rest: the cells, unchanged between
 the runs, took 521 s and 441 s, and the spec check 440 s and 489 s.
 
