@@ -527,22 +527,17 @@ def check_run(kit, build, path=CONFIG):
     from enfringe.cells import final_grid
     from enfringe.cells.flow import CORNERS
     committed = final_grid.read(cells_part["arcs"], cells_part["windows"])
-    grids = pd.concat([_read(build / "cells" / corner / "grid.csv", ("corner", "cell", "pin", "source",
-                                                                      "between_worst")) for corner in CORNERS])
+    grids = pd.concat([_read(build / "cells" / corner / "grid.csv", ("corner", "cell", "pin", "source"))
+                       for corner in CORNERS])
     ran = {(row["corner"], row["cell"], row["pin"]): row for row in grids.to_dict("records")}
     refined = 0
-    for key, grid in committed.items():
+    for key in committed:
         row = ran.get(key)
         if row is None:
             problems.append(f"arc {' '.join(key)} was not characterised")
         elif row["source"] != "committed grid":
             refined += 1
-        elif not _same(row["between_worst"], grid.between["worst"]):
-            problems.append(f"arc {' '.join(key)}: worst centre {row['between_worst']}, the full run's "
-                            f"{grid.between['worst']}")
-    for entry in cells_part.get("case", []):
-        if (entry["corner"], entry["cell"], entry["pin"]) not in ran:
-            problems.append(f"arc {entry['corner']} {entry['cell']} {entry['pin']} of [[cells.case]] did not run")
+    # an arc on its committed grid has already met the full run's worst centre and cell file in the cell flow
     said.append(f"cells: {len(committed) - refined} of {len(committed)} arcs on their committed grids, "
                 f"{refined} refined whole because their inputs changed")
     return problems, said

@@ -262,7 +262,9 @@ def paper_delay(values, header, netlist, inv_subckt, folder, vdd):
 
 def write_decks(per_length, header, netlist, inv_subckt, folder, width, spacing):
     """{(kind, plane, count): deck} of the figure: the paper's three-line deck and the
-    whole-bus deck of each plane and line count."""
+    whole-bus deck of each plane and line count. The bus deck holds every line and
+    coupling, because over a far plane the couplings past the first neighbour outweigh
+    the middle line's c_ground."""
     folder = Path(folder)
     decks = {}
     for plane, family in (("near", NEAR_FAMILY), ("far", FAR_FAMILY)):
@@ -290,18 +292,3 @@ def figures(per_length, delays, width, spacing):
                 out[f"{prefix}_{count}_{plane}_s"] = rise[count]
             out[f"{prefix}_change_{plane}_pct"] = 100.0 * (rise[WIDE] - rise[NARROW]) / rise[NARROW]
     return out
-
-
-def recompute(per_length, header, netlist, inv_subckt, folder, vdd, width, spacing, workers=None):
-    """The figures of one per-length table, its decks run on the job pool.
-
-    The paper's delay takes three lines with the middle three lines' values. The
-    bus delay simulates every line with every coupling, because over a far plane
-    the couplings past the first neighbour outweigh the middle line's c_ground.
-    """
-    buses = {bus_name(family, width, spacing, count)
-             for family in (NEAR_FAMILY, FAR_FAMILY) for count in (NARROW, WIDE)}
-    per_length = per_length[per_length["bus"].isin(buses)]
-    decks = write_decks(per_length, header, netlist, inv_subckt, folder, width, spacing)
-    delays = dict(zip(decks, simulate_all(list(decks.values()), vdd, workers)))
-    return figures(per_length, delays, width, spacing)
