@@ -1311,3 +1311,96 @@ are the review's, and DR100 to DR102 were found while building the cut.
        and Magic model that CI has just built, and a changed digest times every stage.
      - ``tests/test_samples.py`` and ``tests/test_stage.py`` (the picks, the digest, the
        sample's stages); the stage rows in CI, which ``samples-check`` holds to the full run's.
+
+15. The crosstalk bound
+=======================
+
+The third review of the plan (DR90 to DR94) measured use case 3's cost and the neighbour distance
+of its solver row before it was built. DR103 to DR106 were found while building it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR90
+     - high
+     - Review. With buf_8 and inv_1 cells every case costs 0.55 s (5 lines) to 0.83 s (7 lines),
+       and the li1 line a 25 ns window: 2,286 runs, about 1,140 s of CI on 2 cores.
+     - Every combination runs with linear drivers read from the corner's Liberty (buf_8's output
+       resistance and ramp for the aggressors, inv_1's for the holder, by the rule of results
+       section 18.1); the cells replay every victim's all-aggressor cases and each direction's
+       worst. One ngspice process runs every case of a bus, network, corner and driver kind,
+       changing sources and switch resistors with ``alter``.
+     - ``tests/test_crosstalk.py`` (the linear driver against inv_1's own run into 50 fF, within
+       1.1%; the replayed cases in both orders); the rows ``xtalk_glitch``,
+       ``xtalk_solver_glitch`` and ``xtalk_paper_glitch`` and CI's measured time (results,
+       sections 18.4 and 18.10).
+   * - DR93
+     - medium
+     - Review. The solver row took the family's settling count as its neighbour distance, but li1
+       over substrate settles past 7 lines, so on N = 7 both planned distances keep every
+       coupling.
+     - The Magic and solver rows gate at N - 1 and the paper's at 2. The li1 bus's reduced ladder
+       also runs at every distance from 1 to N - 1 on every case, linear and cells, and the
+       smallest distance from which on every case meets the bound is a stretch row.
+     - ``tests/test_crosstalk.py`` (the smallest distance with a later miss and with none);
+       ``xtalk_solver_distance``, 3 in the crosstalk run of results section 18.5.
+   * - DR103
+     - medium
+     - Building. With windows of 3 time constants, 2,000 linear steps and a cell step of a tenth
+       of the input ramp, the stage took 205 s on 6 cores (0.17 s a linear case on 5 lines, 1.7 s
+       a cell case), about 450 s of CI.
+     - 500 linear steps and 250 cell steps a window. Against the finer steps no glitch moved by
+       more than 0.67 mV (150 linear cases) or 0.91 mV (12 cell cases), under 5% of the 20 mV
+       floor, with the same step on both networks. A run fails where the victim has not come back
+       within half its peak of its rail by the window's end. A shorter window of 1.5 time
+       constants failed that check on the paper's bus and was not taken.
+     - ``tests/test_crosstalk.py`` (a window that ends too soon fails); the stage's time, 116 s on
+       2 cores (results, section 18.10).
+   * - DR104
+     - low
+     - Building. buf_8 is left out of the ss Liberty (pending row
+       ``enfringe:liberty:sky130_fd_sc_hd__buf_8/ss/present``), so the ss aggressors have no
+       driver in the Liberty that the rule reads.
+     - A cell left out of a corner's Liberty takes its tables from ``build/lib_all``, which the
+       same writer fills with every characterised cell; the cells replay buf_8's kit netlist at
+       ss as at the other corners, and ``drivers.csv`` names the Liberty of each driver.
+     - ``xtalk_glitch`` at ss (0.0117); results, section 18.1.
+   * - DR105
+     - low
+     - Building. The crosstalk paper assumes that every aggressor together gives the worst
+       glitch. On the met2 bus's edge lines, and at ss on lines 1 and 3, a line held by buf_8 at
+       rest gives a glitch 0.2% to 0.7% larger than the same line switching with the others.
+     - ``pick`` reports for each bus, corner, victim and direction whether all together is the
+       worst; the cells replay each direction's worst case beside the all-aggressor ones.
+     - ``tests/test_crosstalk.py`` (the pick with the all-aggressor case second, in both orders);
+       ``xtalk_all_together``; results, section 18.3.
+   * - DR106
+     - medium
+     - Building. The stage sample's digest covers every source file of ``enfringe/prove``, so
+       adding the crosstalk files there would have made CI time every stage whole (about 100 s
+       more) until a new full run rewrote the samples.
+     - The digest leaves out ``crosstalk.py`` and ``crosstalk.sp``, which stage timing does not
+       import; its value over the remaining files is the committed one.
+     - ``samples-check`` in CI (every listed stage with the full run's figure).
+   * - DR107
+     - medium
+     - Building. signoff runs its benches with a start-up file of its own
+       (``SPICE_USERINIT_DIR``), which sets ``ngbehavior=hsa`` as the kit's own ngspice
+       start-up file does, while ``make run`` runs ngspice in its default mode, in which the cells
+       were characterised. The bench's cell reruns of the reduced ladder then differed from
+       ``make run``'s references by up to 4.1 mV (828.0 against 823.9 mV, met2 at ff, victim 0
+       rising), and ``xtalk_glitch`` at ff read 0.1028 instead of 0.0389.
+     - Every crosstalk run takes a start-up file in its own folder and names it by
+       ``SPICE_USERINIT_DIR``, so the references and the reruns read the cells in the same mode;
+       the decks include the corner header and cells by absolute path. That the characterisation
+       runs without ``ngbehavior=hsa`` is not changed here: signoff's arcs check, which runs with
+       it, passes on every written arc, and 4.1 mV of 824 mV (0.5%) is the size of the difference
+       on one glitch.
+     - The bench at ff under signoff's start-up file gives the ``make run`` figure, 0.0389; the
+       rows in CI's sign-off.

@@ -4170,3 +4170,638 @@ nor3_1 C      ff      met3 sub  middle  300     0.2732/1.0670  0.2747/1.0800  -0
 nor3_1 C      ff      met3 sub  edge    300     0.2228/0.8107  0.2242/0.8191  -0.59/-1.02  -0.60/-1.03  +0.01/+0.01  -16.3/-6.7   0.126/1.065   0.124/1.072     0.126/1.065   0.124/1.072
 ============  ======  ========  ======  ======  =============  =============  ===========  ===========  ===========  ===========  ============  ==============  ============  ==============
 
+
+18. Crosstalk bound
+===================
+
+18.1 Method
+-----------
+
+Use case 3 holds a victim line quiet by its own driver and switches every non-empty subset of
+the other lines in one direction: rising with the victim held low, falling with it held high. A
+line that does not switch is held at the victim's level by its own driver. Every line ends in an
+inv_1 receiver with 5 fF on its output, and the glitch is the largest excursion of the victim's
+receiver input from its held rail (``enfringe/prove/crosstalk.py``, deck template
+``enfringe/prove/crosstalk.sp``). Each case runs on two networks with the same drivers: the
+reduced ladder that the SPEF carries (the written model's values, ``section_count(L)`` sections,
+couplings to the neighbour distance) and the reference netlist of the same bus from section 16,
+with every coupling kept, at its K_ref from ``build/replay/references.csv``. The figure of a
+case is |reduced - reference| / max(20 mV, 0.05 x reference), and a row's figure is the worst
+over its cases; the bound is 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - bus
+     - victims
+     - distance of the reduced ladder
+     - corners
+     - linear cases a corner
+     - cases replayed with cells a corner
+   * - ``xtalk_glitch``
+     - 5 lines of met2 over met1, min width and spacing, 1 mm
+     - every line
+     - 4
+     - tt, ss, ff
+     - 150
+     - 10
+   * - ``xtalk_glitch``
+     - 7 lines of met3 over substrate, min width and spacing, 1 mm
+     - line 3
+     - 6
+     - tt, ss, ff
+     - 126
+     - 2
+   * - ``xtalk_solver_glitch``
+     - 7 lines of li1 over substrate, min width and spacing, 1 mm
+     - line 3
+     - 6
+     - tt
+     - 126
+     - 2
+   * - ``xtalk_paper_glitch``
+     - the crosstalk paper's 7 lines, 1300 um
+     - line 4
+     - 2
+     - none
+     - 126
+     - none
+
+Every case runs with linear drivers (DR90). The rule reads the project's Liberty of the corner:
+for each output edge, the transition table at the stage input slew of section 17 (0.1 ns,
+linear between its two rows around it), its slope over the load between the two table loads
+around the line's load (its total capacitance of the reference netlist plus inv_1's input pin)
+divided by ln 4, since an RC step takes ln 4 x RC from 20% to 80%, is the resistance; the
+table's value at zero load on the same line, divided by the thresholds' span of 0.6, is the full
+time of the source ramp. An aggressor takes buf_8's rising or falling driver, a line at rest
+buf_8's driver towards the victim's rail, the victim inv_1's driver towards its held rail, and
+each far end inv_1's pin capacitance. buf_8 is left out of the ss Liberty (its pending row), so
+at ss its drivers come from ``build/lib_all/ss``, the same writer's library of every
+characterised cell. ``build/crosstalk/drivers.csv`` holds every line's drivers; their
+ranges are given below.
+
+.. table crosstalk_drivers, printed by python -m enfringe.doctables
+
+.. list-table::
+   :header-rows: 1
+
+   * - bus
+     - corner
+     - aggressor rising: ohm, ramp ps
+     - aggressor falling
+     - holder, victim low
+     - holder, victim high
+   * - met2 over met1, N = 5
+     - tt
+     - 946 to 946, 12.5
+     - 367 to 378, 20.1
+     - 3048 to 3048, 3.9
+     - 7566 to 7566, 10.3
+   * - met3 over sub, N = 7
+     - tt
+     - 946 to 946, 12.4
+     - 367 to 367, 20.1
+     - 3048 to 3048, 3.9
+     - 7566 to 7566, 10.3
+   * - met2 over met1, N = 5
+     - ss
+     - 1287 to 1287, 18.9
+     - 584 to 584, 19.1
+     - 4698 to 4698, 6.3
+     - 10300 to 10300, 14.6
+   * - met3 over sub, N = 7
+     - ss
+     - 1288 to 1288, 18.8
+     - 570 to 570, 26.6
+     - 4698 to 4698, 6.3
+     - 10300 to 10300, 14.6
+   * - met2 over met1, N = 5
+     - ff
+     - 872 to 873, 10.2
+     - 256 to 265, 18.6
+     - 2154 to 2154, 2.7
+     - 6982 to 6982, 9.0
+   * - met3 over sub, N = 7
+     - ff
+     - 872 to 873, 10.1
+     - 245 to 251, 22.7
+     - 2154 to 2154, 2.7
+     - 6982 to 6983, 9.0
+   * - li1 over sub, N = 7
+     - tt
+     - 943 to 943, 13.3
+     - 354 to 354, 24.3
+     - 3048 to 3048, 3.9
+     - 7566 to 7566, 10.3
+   * - paper
+     - none
+     - 1000 to 1000, 10.0
+     - 1000 to 1000, 10.0
+     - 1000 to 1000, 10.0
+     - 1000 to 1000, 10.0
+
+The cells then replay, on both networks, the all-aggressor case of every victim in both
+directions and the case of each direction with the largest reference glitch of the linear runs,
+where it is another: buf_8 aggressors from the stage input ramp, an inv_1 holding the victim, inv_1
+receivers with 5 fF, the indented subcircuits and corner header of section 17. Each line's
+near end joins its buf_8 and its inv_1 through two resistors, one of 1 mohm and one of 1 Tohm,
+which each case sets by ``alter`` with the sources, so one ngspice process runs every case of a
+bus, network, corner and driver kind (DR90). The paper's row keeps its Section III drivers
+(5 V through R_p = 1 kohm, 0.01 ns ramps) and no cells.
+
+A window runs 50 ps, the slowest ramp, then 3 time constants of the slowest line (its largest
+driver resistance plus its own, times its total capacitance and the receiver pin). A linear
+window takes 500 steps and a cell window 250. A run whose victim ends more than half its peak
+(or 1 mV) from its held rail fails, so no peak can lie past a window's end. On the tt met2
+reference, 2,000 linear steps moved no glitch by more than 0.67 mV of the 150 cases; on the tt
+li1 and ss met2 references a cell step of the smaller of a tenth of the input ramp and a 250th
+of the window moved none by more than 0.91 mV of 12 cases. Each is under 5% of the 20 mV floor,
+and both networks run with the same window and step.
+
+The figures below come from ``make run --stage crosstalk`` on a copy of the build of the full
+run of ``67cc641`` (section 14.1), with this section's code; its rc, ladder, cell and stage
+files are those that this code's full run writes. Its tables are ``build/crosstalk/``
+``results.csv``, ``references.csv``, ``picks.csv``, ``sweep.csv`` and ``drivers.csv``.
+
+18.2 Rows
+---------
+
+Every row is met with room. The worst case of each row and corner is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - corner
+     - cases
+     - figure
+     - worst case
+     - reduced / reference (mV)
+   * - ``xtalk_glitch``
+     - tt
+     - 288
+     - 0.0055
+     - met2, victim 0 rising, lines 1, 3, 4, linear
+     - 488.40 / 488.26
+   * - ``xtalk_glitch``
+     - ss
+     - 288
+     - 0.0117
+     - met2, victim 0 rising, every other line, cells
+     - 417.30 / 417.06
+   * - ``xtalk_glitch``
+     - ff
+     - 288
+     - 0.0389
+     - met2, victim 2 falling, every other line, cells
+     - 1754.56 / 1751.15
+   * - ``xtalk_solver_glitch``
+     - tt
+     - 128
+     - 0.0420
+     - li1, victim 3 rising, lines 2 and 4, linear
+     - 690.44 / 691.89
+   * - ``xtalk_paper_glitch``
+     - none
+     - 126
+     - 0.0010
+     - victim 4 (position 3) falling, positions 0, 2 and 4, linear
+     - 361.56 / 361.54
+
+Magic couples facing edges only, so on its buses the two networks differ by the layer RC fit and
+the section count, and the figures stay under 0.04 of the bound. The largest glitches are large:
+with min spacing at 1 mm the victim's total capacitance is mostly coupling, and an inv_1 holding it
+against four buf_8 aggressors lets it move by 1,751 mV of 1,950 mV at ff (met2, victim 2 falling),
+1,399 mV of 1,800 mV at tt and 978 mV of 1,600 mV at ss. The inv_1 receivers of such victims
+switch; the row judges the models, not the bus.
+
+.. table crosstalk, printed by python -m enfringe.doctables
+Largest peak glitch of each victim on both networks at the gating distance, and the worst case against the bound:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - bus
+     - corner
+     - victim
+     - largest glitch, linear: reference / reduced (mV)
+     - its case
+     - largest glitch, cells: reference / reduced (mV)
+     - its case
+     - worst ratio to the bound (case)
+   * - magic
+     - met2 over met1, N = 5
+     - tt
+     - 0
+     - 794.5 / 794.6
+     - fall, lines 1,2,3
+     - 798.7 / 798.8
+     - fall, every other
+     - 0.0055 (linear, rise, lines 1,3,4)
+   * - magic
+     - met2 over met1, N = 5
+     - tt
+     - 1
+     - 1299.2 / 1299.3
+     - fall, every other
+     - 1340.0 / 1340.1
+     - fall, every other
+     - 0.0054 (linear, rise, lines 2,4)
+   * - magic
+     - met2 over met1, N = 5
+     - tt
+     - 2
+     - 1359.2 / 1359.3
+     - fall, every other
+     - 1399.1 / 1399.2
+     - fall, every other
+     - 0.0047 (linear, rise, lines 1,3)
+   * - magic
+     - met2 over met1, N = 5
+     - tt
+     - 3
+     - 1299.2 / 1299.3
+     - fall, every other
+     - 1340.0 / 1340.1
+     - fall, every other
+     - 0.0054 (linear, rise, lines 0,2)
+   * - magic
+     - met2 over met1, N = 5
+     - tt
+     - 4
+     - 794.5 / 794.6
+     - fall, lines 1,2,3
+     - 798.7 / 798.8
+     - fall, every other
+     - 0.0055 (linear, rise, lines 0,1,3)
+   * - magic
+     - met3 over sub, N = 7
+     - tt
+     - 3
+     - 1727.1 / 1727.2
+     - fall, every other
+     - 1743.6 / 1743.6
+     - fall, every other
+     - 0.0018 (linear, fall, lines 0,6)
+   * - magic
+     - met2 over met1, N = 5
+     - ss
+     - 0
+     - 560.1 / 560.2
+     - fall, lines 1,2
+     - 559.0 / 559.0
+     - fall, every other
+     - 0.0117 (cells, rise, lines 1,2,3,4)
+   * - magic
+     - met2 over met1, N = 5
+     - ss
+     - 1
+     - 928.7 / 928.8
+     - fall, lines 0,2,3
+     - 955.9 / 956.0
+     - fall, every other
+     - 0.0038 (linear, rise, lines 0,2,3,4)
+   * - magic
+     - met2 over met1, N = 5
+     - ss
+     - 2
+     - 948.2 / 948.3
+     - fall, every other
+     - 977.5 / 977.5
+     - fall, every other
+     - 0.0102 (cells, rise, lines 0,1,3,4)
+   * - magic
+     - met2 over met1, N = 5
+     - ss
+     - 3
+     - 928.7 / 928.8
+     - fall, lines 1,2,4
+     - 955.9 / 956.0
+     - fall, every other
+     - 0.0038 (linear, rise, lines 0,1,2,4)
+   * - magic
+     - met2 over met1, N = 5
+     - ss
+     - 4
+     - 560.1 / 560.2
+     - fall, lines 2,3
+     - 559.0 / 559.0
+     - fall, every other
+     - 0.0117 (cells, rise, lines 0,1,2,3)
+   * - magic
+     - met3 over sub, N = 7
+     - ss
+     - 3
+     - 1490.1 / 1490.1
+     - fall, every other
+     - 1516.1 / 1516.1
+     - fall, every other
+     - 0.0011 (linear, rise, lines 0,1,5,6)
+   * - magic
+     - met2 over met1, N = 5
+     - ff
+     - 0
+     - 1089.2 / 1089.4
+     - fall, lines 1,2,3
+     - 1097.4 / 1099.1
+     - fall, every other
+     - 0.0317 (cells, fall, lines 1,2,3,4)
+   * - magic
+     - met2 over met1, N = 5
+     - ff
+     - 1
+     - 1630.1 / 1630.3
+     - fall, every other
+     - 1671.8 / 1672.6
+     - fall, every other
+     - 0.0093 (cells, fall, lines 0,2,3,4)
+   * - magic
+     - met2 over met1, N = 5
+     - ff
+     - 2
+     - 1714.1 / 1714.3
+     - fall, every other
+     - 1751.1 / 1754.6
+     - fall, every other
+     - 0.0389 (cells, fall, lines 0,1,3,4)
+   * - magic
+     - met2 over met1, N = 5
+     - ff
+     - 3
+     - 1630.1 / 1630.3
+     - fall, every other
+     - 1671.8 / 1672.6
+     - fall, every other
+     - 0.0093 (cells, fall, lines 0,1,2,4)
+   * - magic
+     - met2 over met1, N = 5
+     - ff
+     - 4
+     - 1089.2 / 1089.4
+     - fall, lines 1,2,3
+     - 1097.4 / 1099.1
+     - fall, every other
+     - 0.0317 (cells, fall, lines 0,1,2,3)
+   * - magic
+     - met3 over sub, N = 7
+     - ff
+     - 3
+     - 1883.1 / 1883.1
+     - fall, every other
+     - 1900.8 / 1900.8
+     - fall, every other
+     - 0.0023 (linear, rise, lines 0,1,5,6)
+   * - solver
+     - li1 over sub, N = 7
+     - tt
+     - 3
+     - 1189.3 / 1187.5
+     - fall, every other
+     - 1149.6 / 1148.1
+     - fall, every other
+     - 0.0420 (linear, rise, lines 2,4)
+   * - paper
+     - paper
+     - none
+     - 3
+     - 441.2 / 441.2
+     - rise, every other
+     - none
+     - none
+     - 0.0010 (linear, fall, lines 0,2,4)
+
+
+18.3 Worst victim and combination
+---------------------------------
+
+``pick`` in ``crosstalk.py`` finds the largest glitch of a set of cases and says whether every
+other line switching together gives it; ``build/crosstalk/picks.csv`` holds its answer for each
+bus, corner and driver kind, over all cases and for each victim and direction. On every bus and
+corner the worst victim is the middle line (line 2 of the met2 bus, line 3 of the others) with
+every other line falling: falling aggressors are stronger (buf_8's falling driver has 40% of
+the rising one's resistance) and the victim held high is held by inv_1's weaker pull-up. The
+paper's worst is line 4 held low with the six others rising (441.2 mV).
+
+The crosstalk paper assumes that all aggressors together give the worst glitch. With linear
+drivers that holds for 30 of the 40 victim and direction pairs of the reference runs:
+every pair of the met3, li1 and paper buses, 8 of 10 of the met2 bus at tt and at ff, and 4 of 10
+at ss. Where it fails, on the met2 bus's edge lines and at ss its lines 1 and 3, a line at rest
+and held by buf_8 gives a larger glitch than the same line falling with the others, by 0.2% to
+0.7% (victim 0 falling at ss: 560.1 mV with lines 1 and 2 against 556.4 mV with all four). Magic
+couples facing edges only, so a line past the first neighbour acts on the victim only through the
+lines between, and a line at rest through buf_8's stronger falling or rising driver damps those
+lines less than one that switches. The largest glitch of each direction over all victims was an
+all-aggressor case on every bus and corner, so the cells replay those cases alone. The share is
+printed by the stretch row
+``xtalk_all_together`` (0.83 at tt and ff, 0.5 at ss on the Magic buses).
+
+18.4 Linear drivers against cells
+---------------------------------
+
+Each case replayed with cells is also a linear case, so the two drivers meet on the same
+reference network below. The linear drivers read from 6.3% low to 6.5% high; the cells give the
+larger glitch in 30 of the 38 cases. A linear holder keeps one resistance while the inv_1 holding
+the victim starts in its linear region and weakens as the glitch grows, and the buf_8 aggressor's
+edge is not a ramp through a resistor. The stretch rows ``xtalk_linear_gap`` (-4.9%, -6.3% and
++6.5% at tt, ss and ff, the largest of each corner) and ``xtalk_solver_linear_gap`` (-3.5%)
+print it. Both kinds of case are judged by the rows.
+
+.. table crosstalk_gap, printed by python -m enfringe.doctables
+Reference glitch of each case replayed with cells, linear drivers against cells (gap = (cells - linear) / cells):
+
+=====================  ======  ======  =========  ===========  =========  ========  =====
+bus                    corner  victim  direction  aggressors   linear mV  cells mV  gap %
+=====================  ======  ======  =========  ===========  =========  ========  =====
+met2 over met1, N = 5  tt      0       rise       1,2,3,4      636.0      606.2     -4.9
+met2 over met1, N = 5  tt      0       fall       1,2,3,4      789.1      798.7     +1.2
+met2 over met1, N = 5  tt      1       rise       0,2,3,4      1042.9     1073.5    +2.9
+met2 over met1, N = 5  tt      1       fall       0,2,3,4      1299.2     1340.0    +3.0
+met2 over met1, N = 5  tt      2       rise       0,1,3,4      1111.3     1161.1    +4.3
+met2 over met1, N = 5  tt      2       fall       0,1,3,4      1359.2     1399.1    +2.9
+met2 over met1, N = 5  tt      3       rise       0,1,2,4      1042.9     1073.5    +2.9
+met2 over met1, N = 5  tt      3       fall       0,1,2,4      1299.2     1340.0    +3.0
+met2 over met1, N = 5  tt      4       rise       0,1,2,3      636.0      606.2     -4.9
+met2 over met1, N = 5  tt      4       fall       0,1,2,3      789.1      798.7     +1.2
+met3 over sub, N = 7   tt      3       rise       0,1,2,4,5,6  1519.9     1593.4    +4.6
+met3 over sub, N = 7   tt      3       fall       0,1,2,4,5,6  1727.1     1743.6    +0.9
+met2 over met1, N = 5  ss      0       rise       1,2,3,4      443.2      417.1     -6.3
+met2 over met1, N = 5  ss      0       fall       1,2,3,4      556.4      559.0     +0.5
+met2 over met1, N = 5  ss      1       rise       0,2,3,4      745.9      750.9     +0.7
+met2 over met1, N = 5  ss      1       fall       0,2,3,4      926.3      955.9     +3.1
+met2 over met1, N = 5  ss      2       rise       0,1,3,4      774.7      788.5     +1.8
+met2 over met1, N = 5  ss      2       fall       0,1,3,4      948.2      977.5     +3.0
+met2 over met1, N = 5  ss      3       rise       0,1,2,4      745.9      750.9     +0.7
+met2 over met1, N = 5  ss      3       fall       0,1,2,4      926.3      955.9     +3.1
+met2 over met1, N = 5  ss      4       rise       0,1,2,3      443.2      417.1     -6.3
+met2 over met1, N = 5  ss      4       fall       0,1,2,3      556.4      559.0     +0.5
+met3 over sub, N = 7   ss      3       rise       0,1,2,4,5,6  1322.0     1392.0    +5.0
+met3 over sub, N = 7   ss      3       fall       0,1,2,4,5,6  1490.1     1516.1    +1.7
+met2 over met1, N = 5  ff      0       rise       1,2,3,4      849.5      823.7     -3.1
+met2 over met1, N = 5  ff      0       fall       1,2,3,4      1084.9     1097.4    +1.1
+met2 over met1, N = 5  ff      1       rise       0,2,3,4      1278.1     1343.3    +4.8
+met2 over met1, N = 5  ff      1       fall       0,2,3,4      1630.1     1671.8    +2.5
+met2 over met1, N = 5  ff      2       rise       0,1,3,4      1368.7     1463.9    +6.5
+met2 over met1, N = 5  ff      2       fall       0,1,3,4      1714.1     1751.1    +2.1
+met2 over met1, N = 5  ff      3       rise       0,1,2,4      1278.1     1343.3    +4.8
+met2 over met1, N = 5  ff      3       fall       0,1,2,4      1630.1     1671.8    +2.5
+met2 over met1, N = 5  ff      4       rise       0,1,2,3      849.5      823.7     -3.1
+met2 over met1, N = 5  ff      4       fall       0,1,2,3      1084.9     1097.4    +1.1
+met3 over sub, N = 7   ff      3       rise       0,1,2,4,5,6  1584.9     1669.7    +5.1
+met3 over sub, N = 7   ff      3       fall       0,1,2,4,5,6  1883.1     1900.8    +0.9
+li1 over sub, N = 7    tt      3       rise       0,1,2,4,5,6  1141.0     1121.6    -1.7
+li1 over sub, N = 7    tt      3       fall       0,1,2,4,5,6  1189.3     1149.6    -3.5
+=====================  ======  ======  =========  ===========  =========  ========  =====
+
+
+18.5 Neighbour distance
+-----------------------
+
+The Magic and solver rows gate at N - 1 and the paper's at 2 (DR93). On the li1 bus, whose
+family settles past 7 lines in both the solver and the neighbourhood model (section 7), the
+reduced ladder was also run at every distance from 1 to N - 1 on every case, linear and
+cells; ``build/crosstalk/sweep.csv`` holds the worst of each distance. From distance 3 on every
+case meets the bound (stretch row ``xtalk_solver_distance``): the neighbourhood question asked
+of the glitch is answered at three neighbours a side for the middle line of 7. At distances 1
+and 2 the worst case is the victim held high with lines 0, 1 and 6 falling, whose couplings past
+the first neighbour carry most of the glitch.
+
+.. table crosstalk_sweep, printed by python -m enfringe.doctables
+The li1 bus's reduced ladder at each neighbour distance, every case:
+
+.. list-table::
+   :header-rows: 1
+
+   * - neighbour distance
+     - worst ratio to the bound
+     - worst case
+     - reduced / reference (mV)
+   * - 1
+     - 5.3275
+     - linear, victim 3 fall, lines 0,1,6
+     - 263.8 / 370.4
+   * - 2
+     - 1.8545
+     - linear, victim 3 fall, lines 0,1,6
+     - 333.3 / 370.4
+   * - 3
+     - 0.2930
+     - linear, victim 3 fall, lines 0,1,6
+     - 364.5 / 370.4
+   * - 4
+     - 0.0555
+     - linear, victim 3 fall, lines 0,1,6
+     - 369.3 / 370.4
+   * - 5
+     - 0.0420
+     - linear, victim 3 rise, lines 2,4
+     - 690.4 / 691.9
+   * - 6
+     - 0.0420
+     - linear, victim 3 rise, lines 2,4
+     - 690.4 / 691.9
+
+
+18.6 The crosstalk paper's figures
+----------------------------------
+
+The paper's Section III gives 700 mV on line 5 and 110 mV on line 6 with line 4 switching, and
+1.9 V on line 4 with lines 2, 3, 5 and 6 switching, from a circuit with inductance. The reduced RC
+ladder at distance 2 gives, beside them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - glitch
+     - the paper (mV)
+     - reduced ladder (mV)
+     - from
+   * - line 5, line 4 switching
+     - 700
+     - 179.2
+     - ``paper_glitch_line5``, section 16
+   * - line 6, line 4 switching
+     - 110
+     - 38.7
+     - ``paper_glitch_line6``, section 16
+   * - line 4 held low, lines 2, 3, 5 and 6 rising
+     - 1,900
+     - 434.5
+     - ``xtalk_paper_glitch_line4``, this section
+   * - line 4 held low, every other line rising
+     - none
+     - 441.2
+     - the largest of the row's reference cases
+
+The RC network reaches about a quarter of each of the paper's figures; with the paper's 1 kohm
+sources and 0.01 ns edges the lines' own 78 ohm and 190 fF set the glitch, and the paper's
+inductance, which this network leaves out, adds the ringing that its figures include.
+``xtalk_paper_glitch`` judges the reduced ladder against the same RC network's reference only.
+
+18.7 Planted faults
+-------------------
+
+Two more fault entries stand against ``xtalk_paper_glitch``, each a patch already planted against
+``paper_ladder_replay`` (section 16.3): ``pf_as_ff_glitch`` reads the paper's pF/m as fF/m, and
+``second_neighbour_glitch`` keeps only first neighbours whatever distance is stated. Their figures
+below come from signoff's ``faults`` check of ``signoff run signoff/enfringe.toml --only
+spec,faults`` on the build of this section. Each must move the row by three times its bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - row
+     - figure with the fault
+     - times the bound
+   * - pF/m read as fF/m
+     - ``xtalk_paper_glitch``
+     - 18.97
+     - 19.0
+   * - second neighbour dropped
+     - ``xtalk_paper_glitch``
+     - 3.063
+     - 3.06
+
+Read as fF/m, every coupling of the reduced network shrinks a thousandfold and its glitches
+nearly vanish, so the figure is the reference glitch over its bound, 441 mV over 22 mV at most.
+With the second neighbours dropped the largest miss is a victim whose glitch comes through lines
+two away: 3.06 times the bound, as the design review's RC replay found with lines 1, 2, 6 and 7
+switching. The margin is 2% above the three times that the specification asks.
+
+18.8 Hand checks
+----------------
+
+``tests/test_crosstalk.py`` holds each figure of this section that signoff does not simulate again
+against a second calculation:
+
+- the glitch, through the project's own deck and parser: three lumped lines, the middle one held
+  through 1 Mohm with c_ground equal to each coupling, both outer lines stepped in 1 ps through
+  1 ohm. By charge sharing the glitch is Vdd 2 Cc / (2 Cc + Cg) = 1.2 V at 1.8 V; the run gives
+  1.2002 V rising and 1.2001 V falling. A coupling counted once gives 0.9 V and a swapped rail
+  0.6 V;
+- the linear driver: inv_1 of the committed tt Liberty, its cell in ngspice and its linear driver
+  each into 50 fF give 213.6 and 211.2 ps falling and 530.5 and 524.7 ps rising (20% to 80%),
+  within 1.1%; a resistance off by 2 would move the linear one by about 100%;
+- the case count (2^(N-1) - 1 per victim and direction), the pick in both orders, and cases just
+  past 20 mV and just past 5% of an 800 mV glitch, which fail the row.
+
+18.9 The held gap beside the rows
+---------------------------------
+
+The stage timing of section 17 grounds every coupling at full value, as OpenSTA does without
+crosstalk analysis, and reports as a stretch figure how much earlier the receiver switches when
+the quiet lines are held by their inverters through their own lines: 0.2% to 54.6% (section 17.3,
+rows ``stage_held_gap_*``). Those figures and the glitches here are two sides of the same
+couplings: a quiet neighbour held through a weak driver moves, which speeds the victim's own
+edge and sets the glitch of this section.
+
+18.10 Run time
+--------------
+
+The crosstalk stage of ``make run`` runs 1,080 linear cases on each network and the li1 bus's
+reduced ladder at five more distances (21 ngspice processes), then 86 replays with cells
+(19 processes). On cores 2 and 3 it took 116 s: 88 s of linear runs and 27 s of cell replays.
+Before the windows and steps of section 18.1 were set it took 205 s on 6 cores, with 2,000 linear
+steps and a cell step of at most a tenth of the input ramp.

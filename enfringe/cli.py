@@ -15,10 +15,10 @@ from enfringe import pending, samples
 from enfringe.cells import between
 from enfringe.cells import flow as cells_flow
 from enfringe.cells import medians
-from enfringe.prove import ladders, spef_read, stage
+from enfringe.prove import crosstalk, ladders, spef_read, stage
 from enfringe.rc import compare, flow, solver, solver_flow
 
-STAGES = ("rc", "ladders", "cells", "stages")
+STAGES = ("rc", "ladders", "cells", "stages", "crosstalk")
 
 
 def command_run(args):
@@ -53,6 +53,9 @@ def command_run(args):
     if "stages" in stages:
         seconds = stage.run(kit, args.build, args.jobs, scope.stages)
         append_times(Path(args.build) / "run_times.csv", [("all", "stage timing", seconds)])
+    if "crosstalk" in stages:
+        seconds = crosstalk.run(kit, args.build, args.jobs)
+        append_times(Path(args.build) / "run_times.csv", [("all", "crosstalk cases", seconds)])
     print(f"run took {time.monotonic() - start:.1f} s")
     return 0
 
@@ -208,6 +211,23 @@ def command_replay_figures(args):
     return 0
 
 
+def command_crosstalk_figures(args):
+    kit = kit_module.load(args.kit)
+    corners, work = bench_scope(args, crosstalk.MAGIC_CORNERS)
+    if args.row == "paper":
+        corners = None      # the paper's network has no corner
+    elif args.row == "solver" and corners is not None and corners != list(crosstalk.SOLVER_CORNERS):
+        raise crosstalk.CrosstalkError(f"the solver bus runs at {', '.join(crosstalk.SOLVER_CORNERS)} only, "
+                                       f"not at {corners[0]}")
+    values, _, top = crosstalk.figures(kit, args.build, args.row, corners=corners, work=work)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    print(f"* worst: {top['corner']} {top['bus']} {top['kind']} drivers, victim {top['victim']} {top['direction']}, "
+          f"aggressors {top['aggressors']}: reduced {1e3 * top['reduced']:.4g} mV, reference "
+          f"{1e3 * top['reference']:.4g} mV")
+    return 0
+
+
 def command_spef_figures(args):
     build = Path(args.build)
     corners, work = bench_scope(args, ladders.MAGIC_CORNERS)
@@ -288,6 +308,13 @@ def main(argv=None):
     replays.add_argument("--row", choices=ladders.ROWS, required=True)
     replays.add_argument("--corner", help="extraction corner of the bus rows (default: $SIGNOFF_CORNER, else all)")
     replays.set_defaults(handler=command_replay_figures)
+
+    glitches = commands.add_parser("crosstalk-figures",
+                                   help="worst glitch difference of the reduced ladders from their references, "
+                                        "for signoff")
+    glitches.add_argument("--row", choices=crosstalk.ROWS, required=True)
+    glitches.add_argument("--corner", help="corner of the Magic and solver rows (default: $SIGNOFF_CORNER, else all)")
+    glitches.set_defaults(handler=command_crosstalk_figures)
 
     spef_reads = commands.add_parser("spef-figures", help="OpenSTA reads every written SPEF, for signoff")
     spef_reads.add_argument("--corner", help="read the SPEF files of one corner (default: $SIGNOFF_CORNER, else all)")

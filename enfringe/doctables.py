@@ -24,11 +24,11 @@ class TableError(Exception):
     pass
 
 
-def read_csv(path):
+def read_csv(path, dtype=None):
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: missing")
-    return pd.read_csv(path)
+    return pd.read_csv(path, dtype=dtype)
 
 
 def list_table(header, rows, intro):
@@ -490,13 +490,87 @@ def ci_profile_table(build):
                       f"Steps of .ci/run on cores {frame['cores'].iloc[0]}:")
 
 
+def _lines(aggressors):
+    return "all" if aggressors == "all" else ",".join(str(aggressors))
+
+
+def crosstalk_table(build):
+    """Per row, bus, corner and victim: the largest glitch of each network with linear
+    drivers and with cells, the worst combination, and the worst ratio to the bound."""
+    frame = read_csv(Path(build) / "crosstalk" / "results.csv", {"aggressors": str})
+    frame = frame[frame["distance"] == frame["gate_distance"]]
+    rows = []
+    for (row, bus, corner, victim), group in frame.groupby(["row", "bus", "corner", "victim"], sort=False):
+        count = int(group["lines"].iloc[0])
+        everyone = "".join(str(line) for line in range(count) if line != victim)
+        out = [row, bus.replace("_over_", " over ").replace("_n", ", N = "), corner, str(victim)]
+        for kind in ("linear", "cells"):
+            mine = group[group["kind"] == kind]
+            if mine.empty:
+                out += ["none", "none"]
+                continue
+            top = mine.loc[mine["reference"].idxmax()]
+            together = "every other" if top["aggressors"] == everyone else f"lines {_lines(top['aggressors'])}"
+            out += [f"{1e3 * top['reference']:.1f} / {1e3 * top['reduced']:.1f}", f"{top['direction']}, {together}"]
+        worst = group.loc[group["ratio"].idxmax()]
+        out.append(f"{worst['ratio']:.4f} ({worst['kind']}, {worst['direction']}, lines {_lines(worst['aggressors'])})")
+        rows.append(out)
+    return list_table(["row", "bus", "corner", "victim", "largest glitch, linear: reference / reduced (mV)",
+                       "its case", "largest glitch, cells: reference / reduced (mV)", "its case",
+                       "worst ratio to the bound (case)"], rows,
+                      "Largest peak glitch of each victim on both networks at the gating distance, and the "
+                      "worst case against the bound:")
+
+
+def crosstalk_gap_table(build):
+    """The cases replayed with cells: reference glitch with linear drivers and with
+    cells, and their gap."""
+    frame = read_csv(Path(build) / "crosstalk" / "references.csv", {"aggressors": str})
+    keys = ["row", "bus", "corner", "victim", "direction", "aggressors"]
+    both = frame[frame["kind"] == "cells"].merge(frame[frame["kind"] == "linear"], on=keys,
+                                                 suffixes=("_cells", "_linear"))
+    rows = [[r.bus.replace("_over_", " over ").replace("_n", ", N = "), r.corner, str(r.victim), r.direction,
+             _lines(r.aggressors), f"{1e3 * r.glitch_linear:.1f}", f"{1e3 * r.glitch_cells:.1f}",
+             f"{100.0 * (r.glitch_cells - r.glitch_linear) / r.glitch_cells:+.1f}"] for r in both.itertuples()]
+    return simple_table(["bus", "corner", "victim", "direction", "aggressors", "linear mV", "cells mV", "gap %"],
+                        rows, "Reference glitch of each case replayed with cells, linear drivers against cells "
+                              "(gap = (cells - linear) / cells):")
+
+
+def crosstalk_sweep_table(build):
+    frame = read_csv(Path(build) / "crosstalk" / "sweep.csv", {"aggressors": str})
+    rows = [[str(r.distance), f"{r.worst_ratio:.4f}",
+             f"{r.kind}, victim {r.victim} {r.direction}, lines {_lines(r.aggressors)}",
+             f"{1e3 * r.reduced:.1f} / {1e3 * r.reference:.1f}"] for r in frame.itertuples()]
+    return list_table(["neighbour distance", "worst ratio to the bound", "worst case",
+                       "reduced / reference (mV)"], rows,
+                      "The li1 bus's reduced ladder at each neighbour distance, every case:")
+
+
+def crosstalk_drivers_table(build):
+    frame = read_csv(Path(build) / "crosstalk" / "drivers.csv")
+    rows = []
+    for (row, bus, corner), group in frame.groupby(["row", "bus", "corner"], sort=False):
+        cells = []
+        for kind, side in (("aggressor", "rise"), ("aggressor", "fall"), ("holder", "low"), ("holder", "high")):
+            mine = group[(group["kind"] == kind) & (group["side"] == side)]
+            cells.append(f"{mine['r_ohm'].min():.0f} to {mine['r_ohm'].max():.0f}, "
+                         f"{1e12 * mine['ramp_s'].max():.1f}")
+        rows.append([bus.replace("_over_", " over ").replace("_n", ", N = "), corner] + cells)
+    return list_table(["bus", "corner", "aggressor rising: ohm, ramp ps", "aggressor falling",
+                       "holder, victim low", "holder, victim high"], rows,
+                      "Linear drivers of each bus, over its lines:")
+
+
 TABLES = {"heldout": heldout_table, "histogram": histogram_table, "order": order_table,
           "settling": settling_table, "layer_rc": layer_rc_table, "kit_rules": kit_rules_table,
           "accuracy": accuracy_table, "times": times_table, "paper": paper_table,
           "solver_heldout": solver_heldout_table, "agreement": agreement_table, "nearest": nearest_table,
           "met2_settling": met2_settling_table, "couple_ratio": couple_ratio_table, "three_way": three_way_table,
           "far_couplings": far_couplings_table, "cells": cells_table, "stages": stage_table,
-          "stage_summary": stage_summary_table, "cell_cost": cell_cost_table, "ci_profile": ci_profile_table}
+          "stage_summary": stage_summary_table, "cell_cost": cell_cost_table, "ci_profile": ci_profile_table,
+          "crosstalk": crosstalk_table, "crosstalk_gap": crosstalk_gap_table,
+          "crosstalk_sweep": crosstalk_sweep_table, "crosstalk_drivers": crosstalk_drivers_table}
 
 
 def main(argv=None):

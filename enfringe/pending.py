@@ -14,8 +14,9 @@ CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__a
          "sky130_fd_sc_hd__mux2_4", "sky130_fd_sc_hd__nor3_1", "sky130_fd_sc_hd__ebufn_2")
 
 SPEC_ROWS   = ("fit_ground_unseen", "fit_coupling_unseen", "solver_ground_unseen", "solver_coupling_unseen",
-               "xtalk_glitch", "xtalk_paper_glitch", "wireload_median", "cells_between", "ladder_replay",
-               "solver_ladder_replay", "paper_ladder_replay", "spef_warnings", "spef_total", "spef_wire")
+               "xtalk_glitch", "xtalk_solver_glitch", "xtalk_paper_glitch", "wireload_median", "cells_between",
+               "ladder_replay", "solver_ladder_replay", "paper_ladder_replay", "spef_warnings", "spef_total",
+               "spef_wire")
 SOLVER_ROWS = ("solver_pitch_error", "solver_box_error")
 KIT_ROWS    = ("kit_median",)
 

@@ -125,8 +125,10 @@ def library_parts():
             ("networkx", networkx.__version__)]
 
 
-# what a stage's figures rest on besides the built Liberty, cells and Magic model
+# what a stage's figures rest on besides the built Liberty, cells and Magic model; the
+# crosstalk files stand in the same folder, but stage timing imports none of them
 STAGE_SOURCES = ("enfringe/prove", "enfringe/write")
+NOT_STAGE = ("crosstalk",)
 STAGE_FILES = ("enfringe/rc/extract.py", "enfringe/rc/bus.tcl", "enfringe/rc/models.py", "enfringe/rc/fit.py",
                "enfringe/rc/neighbourhood.py", "enfringe/rc/structures.py", "enfringe/cells/cells.py",
                "enfringe/cells/characterise.py", "enfringe/cells/model.py", "enfringe/kit.py")
@@ -137,7 +139,7 @@ def stage_digest(kit, build, corners=("tt", "ss", "ff")):
     corner's Liberty, cell files, model header and Magic layer model."""
     build = Path(build)
     files = sorted(str(path.relative_to(ROOT)) for folder in STAGE_SOURCES for path in (ROOT / folder).iterdir()
-                   if path.suffix in (".py", ".tcl", ".sp", ".v", ".ys"))
+                   if path.suffix in (".py", ".tcl", ".sp", ".v", ".ys") and path.stem not in NOT_STAGE)
     parts = source_parts(files + list(STAGE_FILES))
     for corner in corners:
         built = sorted((build / "lib" / corner).glob("*.lib")) + sorted((build / "cells" / corner).glob("*.json"))

@@ -15,8 +15,9 @@ ROOT = Path(__file__).resolve().parents[1]
 def test_committed_list_reads_and_holds_no_accuracy_row():
     entries = pending.check(ROOT / "signoff" / "pending")
     keys = [key for key, _ in entries]
-    for part in ("sky130_fd_sc_hd__ebufn_2", "crosstalk", "wire_load", "klayout_pex"):
+    for part in ("sky130_fd_sc_hd__ebufn_2", "wire_load", "klayout_pex"):
         assert any(part in key for key in keys), part
+    assert not any("crosstalk" in key or "use_case_3" in key for key in keys)
     assert not any("stage_timing" in key or "stage_lengths" in key for key in keys)
 
 
@@ -34,7 +35,8 @@ def test_every_planted_fault_is_an_entry_with_its_patch():
     faults = {fault["name"]: fault for fault in config["fault"]}
     expected = {"one_section": "spec:ladder_replay", "ground_wrong_end": "spec:ladder_replay",
                 "pf_as_ff": "spec:paper_ladder_replay", "second_neighbour_paper": "spec:paper_ladder_replay",
-                "second_neighbour_solver": "spec:solver_ladder_replay"}
+                "second_neighbour_solver": "spec:solver_ladder_replay", "pf_as_ff_glitch": "spec:xtalk_paper_glitch",
+                "second_neighbour_glitch": "spec:xtalk_paper_glitch"}
     assert {name: fault["fails"] for name, fault in faults.items()} == expected
     for fault in faults.values():
         patch = ROOT / fault["patch"]
@@ -49,7 +51,8 @@ CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__a
          "sky130_fd_sc_hd__mux2_4", "sky130_fd_sc_hd__nor3_1", "sky130_fd_sc_hd__ebufn_2")
 
 GATE_ROWS = (("fit_ground_unseen", "fit_coupling_unseen", "solver_ground_unseen", "solver_coupling_unseen",
-              "xtalk_glitch", "xtalk_paper_glitch", "wireload_median", "cells_between", "solver_pitch_error",
+              "xtalk_glitch", "xtalk_solver_glitch", "xtalk_paper_glitch", "wireload_median", "cells_between",
+              "solver_pitch_error",
               "solver_box_error", "kit_median", "ladder_replay", "solver_ladder_replay", "paper_ladder_replay",
               "spef_warnings", "spef_total", "spef_wire")
              + tuple(f"stage_delay_{cell}" for cell in CELLS)

@@ -54,11 +54,12 @@ the virtual environment `.venv` first if it is missing.
     make run     # extract, fit and report at tt, ss and ff; writes build/
     make test    # the pytest tests, one test file a worker on every core
 
-`make run` runs four stages, `rc` (use case 1), `ladders` (reduced ladders, their references and
-SPEF), `cells` (characterisation and Liberty) and `stages` (stage timing in OpenSTA against
-ngspice), and `python -m enfringe.cli run --stage cells` runs one alone. The `ladders` stage reads
-the models that `rc` writes, and `stages` reads those models and the Liberty that `cells` writes. Each prints its progress as jobs done
-of the total with the elapsed time.
+`make run` runs five stages, `rc` (use case 1), `ladders` (reduced ladders, their references and
+SPEF), `cells` (characterisation and Liberty), `stages` (stage timing in OpenSTA against
+ngspice) and `crosstalk` (use case 3), and `python -m enfringe.cli run --stage cells` runs one
+alone. The `ladders` stage reads the models that `rc` writes, `stages` reads those models and the
+Liberty that `cells` writes, and `crosstalk` reads all of these and the references of `ladders`.
+Each prints its progress as jobs done of the total with the elapsed time.
 
 The field solver solves every family at tt and the four two-plane families at ss and ff. Over one
 plane the solver's dielectric is a single permittivity, so a solve at ss or ff is the tt solve
@@ -83,8 +84,9 @@ samples are these:
 The solver's ss and ff runs give only the settling counts of the two-plane families at those
 corners, which no row judges, so CI solves at tt alone. The stage sample's digest covers the stage
 code, OpenSTA, ngspice and Magic, and the Liberty, cell files, model header and Magic layer model
-that CI has just built, so the sample holds only while those equal the full run's. Every other part
-of `make run` runs whole in CI. A point's window depends on the neighbours measured before it during
+that CI has just built, so the sample holds only while those equal the full run's; it leaves out
+`crosstalk.py` and `crosstalk.sp`, which stage timing does not import. Every other part of
+`make run`, the crosstalk stage among them, runs whole in CI. A point's window depends on the neighbours measured before it during
 refinement, so the committed grid carries each point's window; with it, CI's cell files equal the
 full run's byte for byte, and the cell flow fails where a cell file whose arcs all matched their
 digests does not. `python -m enfringe.cli samples-check` then fails unless every listed case ran
@@ -187,6 +189,25 @@ with the stages that `ci/samples.toml` lists, so its stage rows are the full run
 | `build/stage/stages.csv` | per stage and input edge: OpenSTA's and the replays' arrivals at the receiver output, the stage error, the delay-calculation and network terms and the held-neighbour gap (%), the driver output and receiver input slews and the wire delay in both tools, the receiver slew error, the load against the driver's max_capacitance, the side state, K_ref and the sections used |
 | `build/stage/run/` | stage Verilog, SPEF, OpenSTA logs, decks and the grouped replay decks and logs |
 
+The `crosstalk` stage holds a victim line quiet and switches every non-empty subset of the other
+lines, rising with the victim held low and falling with it held high, on 5 lines of met2 over met1
+(every victim) and 7 lines of met3 over substrate (the middle one) at tt, ss and ff, 7 lines of li1
+over substrate at tt, and the crosstalk paper's 7 lines (line 4). Each case runs on the reduced
+ladder and on the reference netlist of `ladders`, with linear drivers read from the corner's
+Liberty (buf_8 aggressors, an inv_1 holder, inv_1 receiver pins); buf_8, inv_1 and inv_1
+receivers with 5 fF then replay each victim's all-aggressor cases and each direction's worst.
+The li1 bus's reduced ladder also runs at every neighbour distance from 1 to N - 1. The glitch is
+the largest excursion of the victim's far end from its held rail.
+
+| path | contents |
+|------|----------|
+| `build/crosstalk/references.csv` | every case's reference glitch, linear and cells, with its window and step |
+| `build/crosstalk/results.csv` | every reduced case at each distance: reduced and reference glitch and the ratio to max(20 mV, 5% of the reference) |
+| `build/crosstalk/drivers.csv` | each line's linear drivers: resistance and full ramp time, and the Liberty they came from |
+| `build/crosstalk/picks.csv` | worst victim and combination of each bus, corner and driver kind, and whether every aggressor together is the worst |
+| `build/crosstalk/sweep.csv` | the li1 bus's worst case at each neighbour distance |
+| `build/crosstalk/run/` | the decks and logs, one ngspice process per bus, network, distance, corner and driver kind |
+
 `python -m enfringe.doctables build` prints the summary tables of `doc/results.rst` from a build.
 
 In `lines.csv`, c_couple_k of line i is its coupling to line i + k, so every pair is held once.
@@ -233,8 +254,14 @@ delay with that pin, within 1%, which tests the resistances as OpenSTA reads the
 `stage_CELL` read each driver cell's rows of `build/stage/stages.csv` at the corner; the rows
 `stage_delay_CELL` hold its worst stage error to 10%, and `stage_dcalc_CELL`, `stage_slew_CELL`
 and `stage_held_gap_CELL` report the delay-calculation term, the receiver slew error and the
-held-neighbour gap. The five planted faults of the specification are `[[fault]]` entries with their patches in
-`tests/faults/`.
+held-neighbour gap. The benches `xtalk`, `xtalk_solver` and `xtalk_paper` run the reduced ladders
+of every crosstalk case again, at the corner, with the cases, drivers and windows of the
+references that `make run` stored; the rows `xtalk_glitch`, `xtalk_solver_glitch` and
+`xtalk_paper_glitch` hold each case's |reduced - reference| / max(20 mV, 5% of the reference) to 1.
+The planted faults of the specification are `[[fault]]` entries with their patches in
+`tests/faults/`: `pf_as_ff` and `second_neighbour` stand against `paper_ladder_replay` and
+`xtalk_paper_glitch`, `second_neighbour` against `solver_ladder_replay` too, and `one_section` and
+`ground_wrong_end` against `ladder_replay`.
 
 ## Tools
 
@@ -243,7 +270,7 @@ The project needs the following tools on PATH, with the sky130A PDK under `$PDK_
 | tool | use |
 |------|-----|
 | Magic 8.3 | drawing and extracting the buses |
-| ngspice (45) | characterisation of the cells, delay runs of the recomputed figures, ladder and stage replays |
+| ngspice (45) | characterisation of the cells, delay runs of the recomputed figures, ladder and stage replays, crosstalk cases |
 | OpenROAD (`openroad`) | an OpenRCX run that shows how the kit's rules tables are read, and reading the written `set_layer_rc` files (tests) |
 | OpenROAD-flow-scripts (`$FLOW_HOME`) | the sky130hd platform's `setRC.tcl`, which the written layer RC is compared with |
 | OpenSTA (`sta`) | reading every written SPEF; stage timing, its length search and its `write_path_spice` decks |
