@@ -4784,8 +4784,12 @@ against a second calculation:
 - the linear driver: inv_1 of the committed tt Liberty, its cell in ngspice and its linear driver
   each into 50 fF give 213.6 and 211.2 ps falling and 530.5 and 524.7 ps rising (20% to 80%),
   within 1.1%; a resistance off by 2 would move the linear one by about 100%;
-- the case count (2^(N-1) - 1 per victim and direction), the pick in both orders, and cases just
-  past 20 mV and just past 5% of an 800 mV glitch, which fail the row.
+- the driver rule's reading of a transition table, off the grid in the slew and the load, in the
+  last interval and past the table, on a synthetic table whose corners all differ, against its
+  closed form;
+- the case count (2^(N-1) - 1 per victim and direction), the pick, the linear gap and the sweep's
+  worst in both orders, and cases just past 20 mV and just past 5% of an 800 mV glitch, which fail
+  the row.
 
 18.9 The held gap beside the rows
 ---------------------------------

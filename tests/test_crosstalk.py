@@ -326,3 +326,95 @@ def test_every_run_takes_the_start_up_file_of_its_own_folder(tmp_path):
     assert job.command[:2] == ["env", f"SPICE_USERINIT_DIR={(tmp_path / 'run').resolve()}"]
     assert (tmp_path / "run" / ".spiceinit").read_text() == xt.SPICEINIT
     assert "ngbehavior" not in xt.SPICEINIT
+
+
+# ---------------------------------------------------------------------------
+# The driver rule's interpolation, off the grid
+# ---------------------------------------------------------------------------
+
+SLEWS = (0.01, 0.1, 1.0)
+LOADS = (0.001, 0.01, 0.1)
+# t = a + b s + c C + d s C, ns: linear in each axis, so the rule's answer is exact, and the
+# four corners of every grid cell differ
+TABLES = {"rise_transition": (0.02, 0.3, 4.0, 2.0), "fall_transition": (0.03, 0.2, 1.5, 1.0)}
+
+
+def _transition(name, slew, load):
+    a, b, c, d = TABLES[name]
+    return a + b * slew + c * load + d * slew * load
+
+
+def _liberty():
+    def table(name):
+        rows = ", ".join('"' + ", ".join(f"{_transition(name, s, c):.12g}" for c in LOADS) + '"' for s in SLEWS)
+        return (f'{name} ("t3x3") {{ index_1("{", ".join(map(str, SLEWS))}"); '
+                f'index_2("{", ".join(map(str, LOADS))}"); values({rows}); }}')
+    return ('library (x) {\n lu_table_template ("t3x3") { variable_1 : input_net_transition; '
+            'variable_2 : total_output_net_capacitance; }\n'
+            ' cell ("cellx") {\n  pin ("A") { direction : input; capacitance : 0.002; }\n'
+            '  pin ("Y") { direction : output; function : "(!A)";\n'
+            '   timing () { related_pin : "A"; timing_sense : negative_unate;\n'
+            f'    {table("rise_transition")}\n    {table("fall_transition")}\n   }}\n  }}\n }}\n}}\n')
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("slew, load", [(0.05, 0.005), (0.5, 0.05), (0.05, 0.05), (0.5, 0.005), (0.3, 0.5),
+                                        (0.02, 0.0005)])
+def test_the_driver_rule_is_exact_off_the_grid_in_both_axes_and_the_last_interval(edge, slew, load):
+    """Between rows along the slew, between loads (the last interval past the table),
+    the slope over the load gives c + d s and the zero-load value a + b s."""
+    a, b, c, d = TABLES[f"{edge}_transition"]
+    found = xt.linear_driver(_liberty(), "cellx", "A", edge, load, "synthetic", slew_ns=slew)
+    assert found.r_ohm == pytest.approx(1e3 * (c + d * slew) / math.log(4.0), rel=1e-9)
+    assert found.ramp_s == pytest.approx(1e-9 * (a + b * slew) / 0.6, rel=1e-9)
+
+
+def test_the_driver_rule_reads_the_edges_own_table():
+    rise = xt.linear_driver(_liberty(), "cellx", "A", "rise", 0.005, "synthetic", slew_ns=0.05)
+    fall = xt.linear_driver(_liberty(), "cellx", "A", "fall", 0.005, "synthetic", slew_ns=0.05)
+    assert rise.r_ohm == pytest.approx(1e3 * (4.0 + 2.0 * 0.05) / math.log(4.0))
+    assert fall.r_ohm == pytest.approx(1e3 * (1.5 + 1.0 * 0.05) / math.log(4.0))
+    assert xt.pin_capacitance(_liberty(), "cellx", "A", "synthetic") == 0.002
+
+
+def test_a_table_whose_axes_are_load_then_slew_fails():
+    text = _liberty().replace("variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;",
+                              "variable_1 : total_output_net_capacitance; variable_2 : input_net_transition;")
+    with pytest.raises(xt.CrosstalkError, match="not input slew then load"):
+        xt.linear_driver(text, "cellx", "A", "rise", 0.005, "synthetic", slew_ns=0.05)
+
+
+def _references(rows):
+    return pd.DataFrame([{"bus": "b_n3", "corner": "tt", "victim": 1, "direction": d, "aggressors": a, "kind": k,
+                          "glitch": g} for k, d, a, g in rows])
+
+
+def test_the_linear_gap_is_the_largest_in_both_orders():
+    frame = _references([("linear", "rise", "02", 0.50), ("cells", "rise", "02", 0.52),
+                         ("linear", "fall", "02", 0.60), ("cells", "fall", "02", 0.55),
+                         ("linear", "rise", "0", 0.30)])
+    for ordered in (frame, frame.iloc[::-1]):
+        top = xt.linear_gap(ordered)
+        assert top["direction"] == "fall"
+        assert top["gap_pct"] == pytest.approx(100.0 * (0.55 - 0.60) / 0.55)
+
+
+def test_a_cell_case_without_its_linear_run_fails():
+    frame = _references([("linear", "rise", "02", 0.50), ("cells", "fall", "02", 0.55)])
+    with pytest.raises(xt.CrosstalkError, match="no linear run"):
+        xt.linear_gap(frame)
+
+
+def test_the_sweep_keeps_each_distances_worst_in_both_orders():
+    rows = []
+    for distance, ratios in ((1, (3.0, 0.2)), (2, (0.4, 0.9))):
+        for aggressors, ratio in zip(("0", "2"), ratios):
+            rows.append({"bus": "b_n3", "corner": "tt", "distance": distance, "ratio": ratio, "kind": "linear",
+                         "victim": 1, "direction": "rise", "aggressors": aggressors, "reduced": 0.1,
+                         "reference": 0.1})
+    frame = pd.DataFrame(rows)
+    for ordered in (frame, frame.iloc[::-1]):
+        found = xt.sweep(ordered).sort_values("distance")
+        assert list(found["worst_ratio"]) == [3.0, 0.9]
+        assert list(found["aggressors"]) == ["0", "2"]
+        assert xt.smallest_distance(found) == 2
