@@ -4319,10 +4319,11 @@ li1 and ss met2 references a cell step of the smaller of a tenth of the input ra
 of the window moved none by more than 0.91 mV of 12 cases. Each is under 5% of the 20 mV floor,
 and both networks run with the same window and step.
 
-The figures below come from ``make run --stage crosstalk`` on a copy of the build of the full
-run of ``67cc641`` (section 14.1), with this section's code; its rc, ladder, cell and stage
-files are those that this code's full run writes. Its tables are ``build/crosstalk/``
-``results.csv``, ``references.csv``, ``picks.csv``, ``sweep.csv`` and ``drivers.csv``.
+The figures below come from the full ``make run`` of ``cb16d53`` on 6 cores (1,147 s, of which the
+crosstalk stage took 50 s), in its ``build/crosstalk/`` tables ``results.csv``, ``references.csv``,
+``picks.csv``, ``sweep.csv`` and ``drivers.csv``. The same stage run on a copy of the full build of
+``67cc641`` (section 14.1) wrote the same tables byte for byte, but for the Liberty paths that
+``drivers.csv`` names, and that full run's reference, replay and stage tables equal ``cb16d53``'s.
 
 18.2 Rows
 ---------
@@ -4601,7 +4602,7 @@ printed by the stretch row
 ---------------------------------
 
 Each case replayed with cells is also a linear case, so the two drivers meet on the same
-reference network below. The linear drivers read from 6.3% low to 6.5% high; the cells give the
+reference network below. The linear drivers read from 6.5% low to 6.3% high; the cells give the
 larger glitch in 30 of the 38 cases. A linear holder keeps one resistance while the inv_1 holding
 the victim starts in its linear region and weakens as the glitch grows, and the buf_8 aggressor's
 edge is not a ramp through a resistor. The stretch rows ``xtalk_linear_gap`` (-4.9%, -6.3% and
