@@ -2726,40 +2726,57 @@ below.
   ``stage_slew_nor3_1`` at tt (3.42% and 3.45%) take their worst from stages that CI does not time,
   and each stage bench prints the count of its own points.
 
-The budget below holds the measured steps of ``9c66e12`` and the parts still to come, whose times
-are the design review's estimates (DR90).
+The budget below holds the measured steps of ``9c66e12``, those of ``cb16d53``, in which the
+crosstalk bound of section 18 landed, and the parts still to come, whose times are the design
+review's estimates (DR90).
 
 .. list-table::
    :header-rows: 1
 
    * - step
-     - time on 2 cores
+     - ``9c66e12``, 2 cores
+     - ``cb16d53``, 2 cores
    * - install and tests
      - 169 s
+     - 154 s
    * - use case 1
      - 848 s
+     - 814 s
    * - ladders
      - 106 s
+     - 110 s
    * - cells
      - 441 s
+     - 418 s
    * - stages
      - 154 s
+     - 135 s
+   * - crosstalk: linear cases and the cell replays
+     - about 200 s (estimate)
+     - 122 s
    * - samples check, sign-off, the run with every cell and the open items
      - 649 s
+     - 706 s (sign-off 689 s: spec 478 s, seven fault reruns 208 s)
    * - total, measured
      - 2,367 s
-   * - crosstalk: linear cases and the transistor-level replays
-     - about 200 s
+     - 2,459 s
    * - ebufn_2: characterisation, stages, sign-off arcs
+     - about 320 s
      - about 320 s
    * - wire-load: two designs from fixtures, OpenSTA twice each
      - about 40 s
+     - about 40 s
    * - two fault reruns on the paper's glitch row
      - about 75 s
+     - in sign-off above
    * - total with the parts to come
      - about 3,000 s
+     - about 2,820 s
 
-That leaves about 600 s of the specification's 3,600 s, and about 360 s on a run 10% slower. A
+With ``9c66e12`` that left about 600 s of the specification's 3,600 s, and about 360 s on a run
+10% slower; with ``cb16d53`` it leaves about 780 s, and about 500 s on a run 10% slower. The run
+of ``cb16d53`` had cores 0 and 1 to itself; a full ``make run`` on cores 2 to 7 ran beside its
+first 1,200 s, and a second ``.ci/run`` on cores 4 and 5 beside its last 1,070 s. A
 third run, of commit ``d15a554`` with only the documents changed, took 2,416 s: use case 1 909 s,
 cells 525 s, stages 168 s and sign-off 509 s (spec 387 s, fault reruns 119 s). The first two CI
 runs of this section differed by 329 s. The stage sample, Magic's batches and the smaller
@@ -4807,6 +4824,9 @@ edge and sets the glitch of this section.
 
 The crosstalk stage of ``make run`` runs 1,080 linear cases on each network and the li1 bus's
 reduced ladder at five more distances (21 ngspice processes), then 86 replays with cells
-(19 processes). On cores 2 and 3 it took 116 s: 88 s of linear runs and 27 s of cell replays.
-Before the windows and steps of section 18.1 were set it took 205 s on 6 cores, with 2,000 linear
-steps and a cell step of at most a tenth of the input ramp.
+(19 processes). In CI's run of ``cb16d53`` on 2 cores it took 122 s, and on cores 2 and 3 alone
+116 s: 88 s of linear runs and 27 s of cell replays. Before the windows and steps of section 18.1
+were set it took 205 s on 6 cores, with 2,000 linear steps and a cell step of at most a tenth of
+the input ramp. In the same CI run the three crosstalk benches ran inside sign-off's spec check
+(478 s with every other bench), and the two new fault reruns raised the fault check from 139 s to
+208 s, 69 s against the 75 s that DR90 estimated (section 14.1).
