@@ -491,7 +491,11 @@ def ci_profile_table(build):
 
 
 def _lines(aggressors):
-    return "all" if aggressors == "all" else ",".join(str(aggressors))
+    return ",".join(str(aggressors))
+
+
+def _bus(name):
+    return name.replace("_over_", " over ").replace("_n", ", N = ")
 
 
 def crosstalk_table(build):
@@ -503,7 +507,7 @@ def crosstalk_table(build):
     for (row, bus, corner, victim), group in frame.groupby(["row", "bus", "corner", "victim"], sort=False):
         count = int(group["lines"].iloc[0])
         everyone = "".join(str(line) for line in range(count) if line != victim)
-        out = [row, bus.replace("_over_", " over ").replace("_n", ", N = "), corner, str(victim)]
+        out = [row, _bus(bus), corner, str(victim)]
         for kind in ("linear", "cells"):
             mine = group[group["kind"] == kind]
             if mine.empty:
@@ -529,7 +533,7 @@ def crosstalk_gap_table(build):
     keys = ["row", "bus", "corner", "victim", "direction", "aggressors"]
     both = frame[frame["kind"] == "cells"].merge(frame[frame["kind"] == "linear"], on=keys,
                                                  suffixes=("_cells", "_linear"))
-    rows = [[r.bus.replace("_over_", " over ").replace("_n", ", N = "), r.corner, str(r.victim), r.direction,
+    rows = [[_bus(r.bus), r.corner, str(r.victim), r.direction,
              _lines(r.aggressors), f"{1e3 * r.glitch_linear:.1f}", f"{1e3 * r.glitch_cells:.1f}",
              f"{100.0 * (r.glitch_cells - r.glitch_linear) / r.glitch_cells:+.1f}"] for r in both.itertuples()]
     return simple_table(["bus", "corner", "victim", "direction", "aggressors", "linear mV", "cells mV", "gap %"],
@@ -556,7 +560,7 @@ def crosstalk_drivers_table(build):
             mine = group[(group["kind"] == kind) & (group["side"] == side)]
             cells.append(f"{mine['r_ohm'].min():.0f} to {mine['r_ohm'].max():.0f}, "
                          f"{1e12 * mine['ramp_s'].max():.1f}")
-        rows.append([bus.replace("_over_", " over ").replace("_n", ", N = "), corner] + cells)
+        rows.append([_bus(bus), corner] + cells)
     return list_table(["bus", "corner", "aggressor rising: ohm, ramp ps", "aggressor falling",
                        "holder, victim low", "holder, victim high"], rows,
                       "Linear drivers of each bus, over its lines:")

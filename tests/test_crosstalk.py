@@ -418,3 +418,9 @@ def test_the_sweep_keeps_each_distances_worst_in_both_orders():
         assert list(found["worst_ratio"]) == [3.0, 0.9]
         assert list(found["aggressors"]) == ["0", "2"]
         assert xt.smallest_distance(found) == 2
+
+
+def test_the_cell_replays_need_the_stage_timings_indented_cells(sky130, tmp_path, monkeypatch):
+    monkeypatch.setattr(xt.stage_module, "read_library", lambda kit, build, corner: None)
+    with pytest.raises(xt.CrosstalkError, match="cells_indented.spice: missing"):
+        xt.cells_of(sky130, tmp_path, "tt")

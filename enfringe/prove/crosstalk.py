@@ -426,8 +426,12 @@ def _k_ref(references, key, row):
 
 
 def cells_of(kit, build, corner):
+    """The corner's header, the indented cell subcircuits that the stage timing wrote, and
+    the stage input ramp of its Liberty."""
     library = stage_module.read_library(kit, build, corner)
-    subckts = stage_module.subckts(build, corner)
+    subckts = stage_module.subckts_file(build, corner)
+    if not subckts.is_file():
+        raise CrosstalkError(f"{subckts}: missing; make run's stage timing writes the indented cell subcircuits")
     point = kit.corner(corner)
     pwl = stage_module.input_pwl(library, point.vdd, "rise")
     return Cells((Path(build) / "cells" / corner / "models.spice").resolve(), Path(subckts).resolve(), point.temp,
@@ -441,7 +445,7 @@ def buses(kit, build, rows=ROWS, corners=None, root="."):
     if "magic" in rows:
         table = LineTable.read(build / ladders.REPLAY / "magic_lines.csv")
         references = ladders.read_references(build, "ladder")
-        for corner in _chosen(MAGIC_CORNERS, corners):
+        for corner in ladders._chosen(MAGIC_CORNERS, corners, "crosstalk"):
             cells = cells_of(kit, build, corner)
             for family, count, which in MAGIC_BUSES:
                 structure = structure_of(kit, family, count)
@@ -452,7 +456,7 @@ def buses(kit, build, rows=ROWS, corners=None, root="."):
     if "solver" in rows:
         references = ladders.read_references(build, "solver")
         family, count, which = SOLVER_BUS
-        for corner in _chosen(SOLVER_CORNERS, corners):
+        for corner in ladders._chosen(SOLVER_CORNERS, corners, "crosstalk solver"):
             structure = structure_of(kit, family, count)
             path = build / "solver" / corner / "per_length.csv"
             if not path.is_file():
@@ -466,15 +470,6 @@ def buses(kit, build, rows=ROWS, corners=None, root="."):
         values = reference.paper_values(Path(root) / ladders.PAPER_TEXT)
         out.append(Bus("paper", "paper", "none", (PAPER_VICTIM,), values, _k_ref(references, "paper", "paper")))
     return out
-
-
-def _chosen(known, corners):
-    if corners is None:
-        return known
-    unknown = [corner for corner in corners if corner not in known]
-    if unknown:
-        raise CrosstalkError(f"no crosstalk bus at corner {', '.join(unknown)} (corners: {', '.join(known)})")
-    return [corner for corner in known if corner in corners]
 
 
 def reduced_ladder(kit, build, bus, distance=None, root="."):
@@ -947,7 +942,7 @@ DRIVER_COLUMNS = ["row", "bus", "corner", "supply", "receiver_ff", "source", "ki
 
 def rerun(kit, build, row, corners=None, work=None, workers=None, root="."):
     """The reduced networks of one row at its gating distance, with the drivers, cases
-    and windows of make run's references; one frame row per case."""
+    and windows of make run's references; one frame row per case, and those references."""
     build = Path(build)
     references_ = read_table(build, REFERENCES, REFERENCE_COLUMNS)
     drivers_frame = read_table(build, DRIVERS, DRIVER_COLUMNS)
@@ -979,7 +974,7 @@ def rerun(kit, build, row, corners=None, work=None, workers=None, root="."):
     if not tagged:
         raise CrosstalkError(f"no bus of row {row}")
     frames = _run_tagged(tagged, workers, f"crosstalk {row} reduced runs")
-    return compare(pd.concat(frames, ignore_index=True), references_)
+    return compare(pd.concat(frames, ignore_index=True), references_), references_
 
 
 def linear_gap(references_):
@@ -996,9 +991,8 @@ def linear_gap(references_):
 
 def figures(kit, build, row, corners=None, work=None, workers=None, root="."):
     """Printed figures of one crosstalk row."""
-    frame = rerun(kit, build, row, corners, work, workers, root)
+    frame, references_ = rerun(kit, build, row, corners, work, workers, root)
     top = worst(frame)
-    references_ = read_table(build, REFERENCES, REFERENCE_COLUMNS)
     mine = references_[references_["row"] == row]
     if corners is not None:
         mine = mine[mine["corner"].isin(corners)]
