@@ -12,7 +12,7 @@ import pandas as pd
 
 from enfringe import kit as kit_module
 from enfringe import pending, samples
-from enfringe.cells import between
+from enfringe.cells import between, last_interval
 from enfringe.cells import flow as cells_flow
 from enfringe.cells import medians
 from enfringe.prove import crosstalk, ladders, spef_read, stage
@@ -185,6 +185,15 @@ def command_between_figures(args):
     return 0
 
 
+def command_last_interval_figures(args):
+    kit = kit_module.load(args.kit)
+    corners, work = bench_scope(args, last_interval.CORNERS)
+    for line in last_interval.figures(kit, args.build, leave_out_rows(args.pending), corners or last_interval.CORNERS,
+                                      work, args.jobs):
+        print(line, flush=True)
+    return 0
+
+
 def bench_scope(args, known):
     """Corners a bench takes, and the folder it works in: signoff runs each bench once per
     corner in a folder of its own, so both come from its environment there."""
@@ -302,6 +311,14 @@ def main(argv=None):
                                   help="worst error of the written tables at their cell centres, for signoff")
     centres.add_argument("--pending", default="signoff/pending")
     centres.set_defaults(handler=command_between_figures)
+
+    slow_end = commands.add_parser("last-interval-figures",
+                                   help="worst error of the written tables over the last slew interval of their "
+                                        "grids against runs in the kit's ngspice mode, for signoff")
+    slow_end.add_argument("--pending", default="signoff/pending")
+    slow_end.add_argument("--corner", help="default: $SIGNOFF_CORNER, else every corner")
+    slow_end.add_argument("--jobs", type=int, default=None, help="worker count (default: the cores)")
+    slow_end.set_defaults(handler=command_last_interval_figures)
 
     replays = commands.add_parser("replay-figures",
                                   help="worst difference of the reduced ladders from their references, for signoff")

@@ -41,6 +41,16 @@ def require_tool(name):
     return path
 
 
+def ngspice_job(folder, deck, log, start):
+    """A batch ngspice run of `deck` that takes the start-up file `start` from its own
+    folder, whatever start-up file the caller's environment names (signoff's benches
+    name their own), so that make run and a bench rerun read the cells in one mode."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(start)
+    return Job(folder, ["env", f"SPICE_USERINIT_DIR={folder.resolve()}", require_tool("ngspice"), "-b", deck],
+               log=log)
+
+
 def run_one(job):
     """Run a job in its own folder; raise naming the folder when it fails."""
     folder = Path(job.folder)

@@ -84,6 +84,7 @@ class Kit:
     tech_lef: Path
     magic_tech: Path
     cell_spice: Path
+    spinit: Path             # the kit's ngspice start-up file, which sets its simulator mode
     layers: dict
     sidehalo: float
     fringeshieldhalo: float
@@ -124,6 +125,18 @@ class Kit:
             raise KitError(f"{self.cell_spice}: no subckt {cell}")
         return match.group(0) + "\n"
 
+    def spice_start(self):
+        """Text of the start-up file of every ngspice run of cells: the kit's own set
+        lines (sky130A: ngbehavior=hsa and ng_nomodcheck) and one thread."""
+        return spice_start(self.spinit.read_text(), self.spinit)
+
+
+def spice_start(text, source):
+    lines = [line.strip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    if not lines or any(not line.startswith("set ") for line in lines):
+        raise KitError(f"{source}: a start-up file of set lines alone is expected, found {lines!r}")
+    return "\n".join([f"* written by enfringe from {source}", *lines, "set num_threads=1"]) + "\n"
+
 
 # ---------------------------------------------------------------------------
 # Loading
@@ -139,7 +152,8 @@ def load(name="sky130A", pdk_root=None):
     tech_lef = cells / "techlef" / f"{CELL_LIBRARY}__nom.tlef"
     magic_tech = kit_dir / "libs.tech" / "magic" / f"{name}.tech"
     cell_spice = cells / "spice" / f"{CELL_LIBRARY}.spice"
-    for path in (tech_lef, magic_tech, cell_spice):
+    spinit = kit_dir / "libs.tech" / "ngspice" / "spinit"
+    for path in (tech_lef, magic_tech, cell_spice, spinit):
         if not path.is_file():
             raise KitError(f"kit {name}: missing {path}")
 
@@ -172,7 +186,7 @@ def load(name="sky130A", pdk_root=None):
             raise KitError(f"{magic_tech}: no extraction variant for style {style}")
         corners[corner] = Corner(corner, lib_corner[:2], vdd, temp, liberty, style, rc)
 
-    return Kit(name, kit_dir, tech_lef, magic_tech, cell_spice, layers,
+    return Kit(name, kit_dir, tech_lef, magic_tech, cell_spice, spinit, layers,
                extract["sidehalo"], extract["fringeshieldhalo"],
                extract["sheet_res"], extract["caps"], corners)
 

@@ -60,7 +60,7 @@ class Setup:
             output_edge=output_edge, slew_from=low if output_edge == "rise" else high,
             slew_to=high if output_edge == "rise" else low)
         (folder / "edge.sp").write_text(text)
-        jobs.run_one(jobs.Job(folder, ["ngspice", "-b", "edge.sp"], log="edge.log"))
+        jobs.run_one(jobs.ngspice_job(folder, "edge.sp", "edge.log", self.conditions.spice_start))
         names = ("delay", "transition", "supply", "input", "settled")
         values = characterise.parse_blocks("point 0\n" + (folder / "edge.log").read_text(), "point", names,
                                            folder / "edge.log")[0]
@@ -138,7 +138,7 @@ def lone_current(setup, model, width, gate, drain, bulk):
         header=setup.header, temp=setup.conditions.temp, drain=drain, gate=gate, source=bulk, bulk=bulk,
         model=model, width=width)
     (folder / "lone.sp").write_text(text)
-    jobs.run_one(jobs.Job(folder, ["ngspice", "-b", "lone.sp"], log="lone.log"))
+    jobs.run_one(jobs.ngspice_job(folder, "lone.sp", "lone.log", setup.conditions.spice_start))
     log = folder / "lone.log"
     return abs(characterise.parse_blocks("point 0\n" + log.read_text(), "point", ("current",), log)[0]["current"])
 

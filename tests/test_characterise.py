@@ -282,7 +282,7 @@ def test_when_tables_only_where_states_differ(other, conditioned):
 
 def test_positive_unate_rise_energy_takes_off_the_load_energy():
     # 2 V and 0.01 pF: C vdd^2 is 0.04 pJ, 0.1 V still owed to the load is 0.002 pJ
-    conditions = characterise.Conditions("tt", "tt", "typ", 2.0, 25.0, 0.5, 0.5, 0.2, 0.8, 1 / 0.6)
+    conditions = characterise.Conditions("tt", "tt", "typ", 2.0, 25.0, 0.5, 0.5, 0.2, 0.8, 1 / 0.6, "")
     state = cells.SideState((), "positive_unate")
     values = {"delay_first": 0.3e-9, "delay_second": 0.2e-9, "slew_first": 0.15e-9, "slew_second": 0.1e-9,
               "supply_first": -1e-13, "supply_second": -5e-14, "window_first": 1e-9, "window_second": 1e-9,
@@ -318,22 +318,37 @@ def test_new_points_are_bounded_by_their_neighbours():
 
 
 def runner(ramp_per_slew=1 / 0.6):
-    conditions = characterise.Conditions("tt", "tt", "typ", 1.8, 25.0, 0.5, 0.5, 0.2, 0.8, ramp_per_slew)
+    conditions = characterise.Conditions("tt", "tt", "typ", 1.8, 25.0, 0.5, 0.5, 0.2, 0.8, ramp_per_slew, "")
     arc = make_cell(("A",), "!A").arcs()[0]
     return characterise.ArcRunner(None, arc, conditions, None, None, None, 0.1, {}), arc.states[0]
 
 
-@pytest.mark.parametrize("slew, step_share", [(0.03, 16), (3.0, 8)])
-def test_step_is_finer_under_a_short_ramp(slew, step_share):
-    # a 0.1 ns output edge: a 50 ps ramp is shorter than 25 of them, a 5 ns ramp is not
+@pytest.mark.parametrize("slew, step", [(0.03, 0.1e-9 / 64), (1.2, 2e-12), (3.0, 5e-12), (30.0, 0.1e-9 / 8)])
+def test_step_is_the_ramps_share_between_the_edge_and_its_floor(slew, step):
+    # a 0.1 ns output edge: the ramp over 1000 lies below the floor at 50 ps of ramp,
+    # between floor and edge at 2 ns and 5 ns, and above the edge's eighth at 50 ns
     run, state = runner()
     rough = characterise.Rough({"rise": 1.2, "fall": 1.0}, {"rise": 0.1, "fall": 0.1}, {"rise": 0.1, "fall": 0.1})
     window = run.second_window(Point(slew, 0.01), rough, state, 0)
     ramp = slew / 0.6 * 1e-9
     assert window.first == pytest.approx(ramp + 1.0e-9 + 5 * 0.1e-9 + characterise.MARGIN)
     assert window.second == pytest.approx(ramp + 1.2e-9 + 5 * 0.1e-9 + characterise.MARGIN)
-    assert window.first_step == pytest.approx(0.1e-9 / step_share)
+    assert window.first_step == pytest.approx(step, rel=1e-9, abs=0)
     assert run.second_window(Point(slew, 0.01), rough, state, 1).first == pytest.approx(2 * window.first)
+
+
+@pytest.mark.parametrize("fastest, ramp, step", [(0.5186e-9, 8.3333e-9, 8.3333e-12), (0.5186e-9, 0.8e-9, 0.5186e-9 / 64),
+                                                 (0.02e-9, 8.3333e-9, 0.02e-9 / 8)])
+def test_step_rule_under_a_long_ramp(fastest, ramp, step):
+    """a21oi_2 B1 at ss, 5 ns into 2.09 fF: a 519 ps output under an 8.33 ns ramp takes the
+    ramp over 1000; a ramp ten times shorter meets the floor, and a fast output its eighth."""
+    assert characterise.STEPS.step(fastest, ramp) == pytest.approx(step, rel=1e-9, abs=0)
+
+
+def test_bench_steps_are_finer_than_the_characterisations():
+    for fastest, ramp in ((0.5e-9, 8e-9), (0.5e-9, 0.1e-9), (0.01e-9, 8e-9)):
+        assert characterise.BENCH_STEPS.step(fastest, ramp) == pytest.approx(
+            characterise.STEPS.step(fastest, ramp) / 2, rel=1e-9, abs=0)
 
 
 # ---------------------------------------------------------------------------

@@ -19,6 +19,7 @@ from enfringe.prove.replay import printed
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 LIBERTY = ROOT / "lib" / "sky130_fd_sc_hd__inv_1__tt.lib"
+START = "* a start-up file of the test\nset num_threads=1\n"
 
 
 # ---------------------------------------------------------------------------
@@ -244,7 +245,8 @@ def _floating_glitch(tmp_path, direction, supply=1.8):
     case = xt.Case(1, direction, (0, 2))
     # the victim decays through 1 Mohm x 300 fF = 300 ns; the window takes five of them
     window = xt.Window(1.5e-6, 1.5e-6 / xt.LINEAR_STEPS)
-    job = xt.write_deck(tmp_path / direction, reference.netlist(values, 1), 3, [case], drivers, window, "hand")
+    job = xt.write_deck(tmp_path / direction, reference.netlist(values, 1), 3, [case], drivers, window, "hand",
+                        start=START)
     jobs.run_one(job)
     return xt.parse((Path(job.folder) / job.log).read_text(), [case], supply, "hand")[0]
 
@@ -305,7 +307,7 @@ def test_the_linear_drivers_transition_matches_the_cells_own_run_at_one_load(sky
         out_start=0 if rising else vdd, out_end=vdd if rising else 0, lin_end_time=100e-12 + driver.ramp_s,
         r_ohm=driver.r_ohm, stop=3e-9, **{"from": (0.2 if rising else 0.8) * vdd, "to": (0.8 if rising else 0.2) * vdd})
     (tmp_path / "deck.sp").write_text(deck)
-    jobs.run_one(jobs.Job(tmp_path, [jobs.require_tool("ngspice"), "-b", "deck.sp"], log="deck.log"))
+    jobs.run_one(jobs.ngspice_job(tmp_path, "deck.sp", "deck.log", conditions.spice_start))
     found = printed((tmp_path / "deck.log").read_text(), re.compile(r"^(\w+_transition) = (\S+)", re.M), "deck")
     cell, linear = float(found["cell_transition"]), float(found["linear_transition"])
     assert math.isfinite(cell) and cell > 0
@@ -322,10 +324,9 @@ def test_every_run_takes_the_start_up_file_of_its_own_folder(tmp_path):
     drivers = xt.Drivers(1.8, {"rise": [one] * 3, "fall": [one] * 3}, {"low": [one] * 3, "high": [one] * 3},
                          0.0, "by hand")
     job = xt.write_deck(tmp_path / "run", reference.netlist(values, 1), 3, [xt.Case(1, "rise", (0,))], drivers,
-                        xt.Window(1e-9, 1e-12), "start-up")
+                        xt.Window(1e-9, 1e-12), "start-up", start=START)
     assert job.command[:2] == ["env", f"SPICE_USERINIT_DIR={(tmp_path / 'run').resolve()}"]
-    assert (tmp_path / "run" / ".spiceinit").read_text() == xt.SPICEINIT
-    assert "ngbehavior" not in xt.SPICEINIT
+    assert (tmp_path / "run" / ".spiceinit").read_text() == START
 
 
 # ---------------------------------------------------------------------------

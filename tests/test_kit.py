@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from enfringe.kit import KitError, load, parse_magic_extract, parse_tech_lef, parse_tech_lef_tracks
+from enfringe.kit import KitError, load, parse_magic_extract, parse_tech_lef, parse_tech_lef_tracks, spice_start
 
 CASES = Path(__file__).with_name("cases")
 
@@ -57,6 +57,18 @@ def test_three_corners(sky130):
 # ---------------------------------------------------------------------------
 # Rejections
 # ---------------------------------------------------------------------------
+
+def test_spice_start_is_the_kits_mode_with_one_thread(sky130):
+    lines = sky130.spice_start().splitlines()
+    assert lines[0].startswith("* written by enfringe from ")
+    assert lines[1:] == ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
+
+
+@pytest.mark.parametrize("text", ["* only a comment\n", "set ngbehavior=hsa\nsource nokit.spice\n"])
+def test_spice_start_of_no_set_line_or_another_command_fails(text):
+    with pytest.raises(KitError, match="set lines alone"):
+        spice_start(text, "spinit")
+
 
 def test_unknown_kit():
     with pytest.raises(KitError, match="nokit"):

@@ -24,6 +24,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LIBERTY = ROOT / "lib" / "sky130_fd_sc_hd__inv_1__tt.lib"
 HAND = ROOT / "tests" / "cases" / "stage_inv_1_hand.sp"
 INVERTER = "sky130_fd_sc_hd__inv_1"
+START = "kit.spiceinit"        # the kit's ngspice start-up file, kept in the stage folder
 
 # the hand deck's line: 893 ohm, 150 fF ground and 25 fF to each neighbour
 LINE_OHM = 893.0
@@ -361,6 +362,7 @@ def timed(sky130, tmp_path_factory):
     """The inv_1 stage of the hand deck's line, timed by OpenSTA with its decks."""
     folder = tmp_path_factory.mktemp("stage")
     header = characterise.write_header(sky130, characterise.conditions(sky130, "tt"), folder / "models.spice")
+    (folder / START).write_text(sky130.spice_start())
     cells = folder / "cells_indented.spice"
     cells.write_text(re.sub(r"^([XxMm])", r" \1", sky130.cell_subckt(INVERTER), flags=re.M))
     values = bus_values()
@@ -384,7 +386,10 @@ def hand_run(folder, header, cells, edge):
     run = folder / f"hand_{edge}"
     run.mkdir(exist_ok=True)
     (run / "hand.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=run, capture_output=True, text=True)
+    # the kit's ngspice mode, in which the cells were characterised
+    (run / ".spiceinit").write_text((folder / START).read_text())
+    done = subprocess.run(["env", f"SPICE_USERINIT_DIR={run.resolve()}", "ngspice", "-b", "hand.sp"], cwd=run,
+                          capture_output=True, text=True)
     found = dict(re.findall(r"^(arrival|near_slew|far_slew) = (\S+)$", done.stdout, re.M))
     assert len(found) == 3, done.stdout[-2000:]
     return {name: float(value) for name, value in found.items()}
@@ -404,8 +409,8 @@ def product_run(folder, cells, edge, network_name="reference"):
     else:
         network = replay.Network(list(deck.elements))
     run = stage.replay_run(the_stage, edge, deck, network_name, network, library)
-    measured, = replay.replay([(folder / f"product_{edge}_{network_name}", [run], 25.0, stage.LOAD * 1e-12)],
-                              workers=1)
+    measured, = replay.replay([(folder / f"product_{edge}_{network_name}", [run], 25.0, stage.LOAD * 1e-12,
+                                (folder / START).read_text())], workers=1)
     return measured[0]
 
 
@@ -524,7 +529,7 @@ def test_a_misnamed_alter_fails_in_ngspice(timed, tmp_path):
     library = stage.Library(LIBERTY, (INVERTER,), 1.5, 1.0 / 0.6, 25.0, 1.8, {INVERTER: 0.181284})
     the_stage = stage.Stage(inverter_driver(), "tt", "met2_over_met1", "middle", 1000.0, 1.0)
     run = stage.replay_run(the_stage, "rise", deck, "deck", replay.Network(list(deck.elements)), library)
-    job = replay.write_group(tmp_path, [run, run], 25.0, stage.LOAD * 1e-12)
+    job = replay.write_group(tmp_path, [run, run], 25.0, stage.LOAD * 1e-12, (folder / START).read_text())
     text = (tmp_path / replay.DECK).read_text()
     first = next(line for line in text.splitlines() if line.startswith("alter c."))
     (tmp_path / replay.DECK).write_text(text.replace(first, first.replace("alter c.xstage2.", "alter c.xstage2.no"), 1))

@@ -28,8 +28,6 @@ SPEC_ADDED    = 4         # values the centre stage may add per axis
 SETTLED       = 0.002     # output within this share of the swing at each window end
 WINDOW_TRIES  = 3         # tries of a window, each longer than the last
 FIRST_STEPS   = 200       # first pass: largest step is the stop time over this
-EDGE_STEPS    = 8         # second pass: largest step is the output transition over this
-RAMP_STEPS    = 200       # and down to half that where the input ramp over this is shorter
 MIN_STEP      = 0.1e-12   # s
 MARGIN        = 50e-12    # s, added to each second-pass window
 START         = 50e-12    # s, first input edge
@@ -68,6 +66,7 @@ class Conditions:
     slew_lower: float
     slew_upper: float
     ramp_per_slew: float        # full input ramp time over the table's transition
+    spice_start: str            # ngspice start-up file of every run: the kit's mode, one thread
 
 
 NUMBER = r"([-+0-9.eE]+)"
@@ -140,7 +139,7 @@ def conditions(kit, corner):
     lower, upper = values["lower_rise"] / 100, values["upper_rise"] / 100
     return Conditions(corner, point.process, point.rc, point.vdd, point.temp,
                       values["input_rise"] / 100, values["output_rise"] / 100, lower, upper,
-                      ramp_ratio(header, lower, upper, point.liberty))
+                      ramp_ratio(header, lower, upper, point.liberty), kit.spice_start())
 
 
 def write_header(kit, conditions_, path):
@@ -283,6 +282,30 @@ class Rough:
 
 
 @dataclass(frozen=True)
+class StepRule:
+    """Largest step of a kept transient, from its input ramp and the fastest output
+    transition of its edge: that transition over `edge`, down to the ramp over `ramp`
+    where that is shorter, but not below the transition over `floor`.
+
+    Under a long ramp the delay is the few picoseconds by which the output's half-way
+    time differs from the ramp's, and its step error falls with the square of the step;
+    the convergence runs of results section 15.1 size both rules. The floor keeps a
+    short ramp into a slow output from steps of the ramp's size.
+    """
+    edge: float
+    ramp: float
+    floor: float
+
+    def step(self, fastest, ramp):
+        return max(min(fastest / self.edge, ramp / self.ramp), fastest / self.floor)
+
+
+# the characterisation's rule, and the finer one of the last-interval bench
+STEPS = StepRule(edge=8, ramp=1000, floor=64)
+BENCH_STEPS = StepRule(edge=16, ramp=2000, floor=128)
+
+
+@dataclass(frozen=True)
 class Window:
     """Length and largest step (s) of each input edge's transient, rising edge first."""
     first: float
@@ -293,15 +316,14 @@ class Window:
 
 @dataclass
 class ArcRunner:
-    """Runs points of one arc at one corner, one ngspice process per batch.
+    """Runs points of one arc at one corner, one ngspice process per batch, in the
+    kit's ngspice mode.
 
     Each input edge is its own transient from the operating point, and each batch
     runs twice. A first pass with a generous window and a step of a 200th of the
     stop time finds each point's delays and output transitions; the second pass,
-    whose values are kept, sizes each edge's window from them and caps its step at
-    a sixteenth of that edge's output transition. A step of stop / 200 alone erred
-    7.7% on the buf_8 fall transition at 1.77 ns input transition, where a long
-    input ramp sets the stop time and the output edge is fast.
+    whose values are kept, sizes each edge's window from them and bounds its step by
+    `steps` (StepRule).
     """
     cell: object
     arc: object
@@ -311,6 +333,7 @@ class ArcRunner:
     folder: Path
     largest_load: float
     leakage: dict           # input vector as a sorted tuple of (pin, level) -> supply current (A)
+    steps: StepRule = STEPS
     runs: int = 0
     simulated: int = 0
     windows: dict = field(default_factory=dict)     # (Point, state label) -> Window of the kept run
@@ -363,8 +386,7 @@ class ArcRunner:
         for edge in self.output_edges(state):
             length = (self.ramp(point) + max(rough.delay[edge], 0.0) * 1e-9 + 5 * rough.slowest[edge] * 1e-9
                       + MARGIN) * 2 ** tries
-            fastest = rough.fastest[edge] * 1e-9
-            edge_step = max(min(fastest / EDGE_STEPS, self.ramp(point) / RAMP_STEPS), fastest / 2 / EDGE_STEPS)
+            edge_step = self.steps.step(rough.fastest[edge] * 1e-9, self.ramp(point))
             step = min((START + length) / FIRST_STEPS, max(edge_step, MIN_STEP))
             sizes += [length, step]
         return Window(*sizes)
@@ -452,7 +474,7 @@ class ArcRunner:
         folder = Path(self.folder) / f"run{self.runs:02d}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "arc.sp").write_text(self.deck(batch))
-        jobs.run_one(jobs.Job(folder, [jobs.require_tool("ngspice"), "-b", "arc.sp"], log="arc.log"))
+        jobs.run_one(jobs.ngspice_job(folder, "arc.sp", "arc.log", self.conditions.spice_start))
         # an edge cut off by a short window leaves its transition unmeasured, and is retried
         blocks = parse_blocks((folder / "arc.log").read_text(), "point", POINT_MEASURES, folder / "arc.log",
                               optional=EDGE_MEASURES)
@@ -693,7 +715,7 @@ def run_states(cell, conditions_, header, netlist, folder):
             levels="\n".join(f"alter vin_{pin} = {_si(level * conditions_.vdd)}" for pin, level in levels.items()))
             for number, levels in enumerate(vectors)))
     (folder / "states.sp").write_text(text)
-    jobs.run_one(jobs.Job(folder, [jobs.require_tool("ngspice"), "-b", "states.sp"], log="states.log"))
+    jobs.run_one(jobs.ngspice_job(folder, "states.sp", "states.log", conditions_.spice_start))
     log = folder / "states.log"
     blocks = parse_blocks(log.read_text(), "vector", ("level", "supply"), log)
 

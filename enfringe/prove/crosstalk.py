@@ -86,9 +86,6 @@ PICKS = "picks.csv"
 
 RESULT = re.compile(r"^(c\d+_[a-z]+) = (\S*)[ \t]*$", re.M)
 
-# ngspice's start-up file in each run folder: the default mode in which the cells were
-# characterised, whatever start-up file the caller's environment names
-SPICEINIT = "* written by enfringe/prove/crosstalk.py\nset num_threads=1\n"
 MEASURES = ("high", "low", "end")
 
 
@@ -594,7 +591,7 @@ def _output(cell, ports):
     return next(port for port in ports[cell] if port in ("X", "Y"))
 
 
-def write_deck(folder, network, count, listed, drivers, window_, title, cells=None):
+def write_deck(folder, network, count, listed, drivers, window_, title, cells=None, *, start):
     """One ngspice process over the listed cases of one bus and network. With cells, the
     lines are driven by buf_8 and inv_1 and read by inv_1; otherwise by linear drivers."""
     if not listed:
@@ -639,11 +636,9 @@ def write_deck(folder, network, count, listed, drivers, window_, title, cells=No
     folder.mkdir(parents=True, exist_ok=True)
     (folder / NETWORK).write_text(network)
     (folder / DECK).write_text(text)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    # the references of make run and the reruns of a sign-off bench must read the cells in the
-    # same ngspice mode: every run takes this folder's start-up file, not one from its caller
-    return jobs.Job(folder, ["env", f"SPICE_USERINIT_DIR={folder.resolve()}", jobs.require_tool("ngspice"), "-b",
-                             DECK], log=LOG)
+    # the references of make run and the reruns of a sign-off bench read the cells in the
+    # characterisation's mode, the kit's start-up file `start`, whatever the caller names
+    return jobs.ngspice_job(folder, DECK, LOG, start)
 
 
 # ---------------------------------------------------------------------------
@@ -680,10 +675,10 @@ def parse(text, listed, supply, where):
     return out
 
 
-def run_jobs(items, workers=None, label="crosstalk runs"):
+def run_jobs(items, start, workers=None, label="crosstalk runs"):
     """items: (folder, network, count, cases, drivers, window, title, cells); one ngspice
-    process each. Returns the glitches of every item, in order."""
-    batch = [write_deck(*item) for item in items]
+    process each, with the start-up file `start`. Returns the glitches of every item, in order."""
+    batch = [write_deck(*item, start=start) for item in items]
     jobs.run_all(batch, workers, label)
     out = []
     for job, item in zip(batch, items):
@@ -776,7 +771,7 @@ def run(kit, build="build", workers=None, root=".", rows=ROWS):
                              listed, drivers[bus.key], window_, f"{bus.key} reference, K_ref {bus.k_ref}", "linear")))
         tagged += reduced_items(kit, build, bus, drivers[bus.key], [("linear", listed, window_)], folder,
                                 distances_of(bus, True), root)
-    frames = _run_tagged(tagged, workers, "crosstalk linear runs")
+    frames = _run_tagged(tagged, kit.spice_start(), workers, "crosstalk linear runs")
     print(f"crosstalk: linear runs done, {time.monotonic() - began:.0f} s", flush=True)
 
     # cell replays of the chosen cases
@@ -794,7 +789,7 @@ def run(kit, build="build", workers=None, root=".", rows=ROWS):
                              listed, drivers[bus.key], window_, f"{bus.key} reference, K_ref {bus.k_ref}", "cells")))
         tagged += reduced_items(kit, build, bus, drivers[bus.key], [("cells", listed, window_)], folder,
                                 distances_of(bus, True), root)
-    frames += _run_tagged(tagged, workers, "crosstalk cell replays")
+    frames += _run_tagged(tagged, kit.spice_start(), workers, "crosstalk cell replays")
     print(f"crosstalk: cell replays done, {time.monotonic() - began:.0f} s", flush=True)
 
     every_run = pd.concat(frames, ignore_index=True)
@@ -825,8 +820,8 @@ def run(kit, build="build", workers=None, root=".", rows=ROWS):
     return time.monotonic() - began
 
 
-def _run_tagged(tagged, workers, label):
-    glitches = run_jobs([item for _, item in tagged], workers, label)
+def _run_tagged(tagged, start, workers, label):
+    glitches = run_jobs([item for _, item in tagged], start, workers, label)
     frames = []
     for (tag, _), found in zip(tagged, glitches):
         bus, kind, network, distance, listed, window_ = tag
@@ -973,7 +968,7 @@ def rerun(kit, build, row, corners=None, work=None, workers=None, root="."):
         tagged += reduced_items(kit, build, bus, drivers, plan, folder, (gate_distance(bus),), root)
     if not tagged:
         raise CrosstalkError(f"no bus of row {row}")
-    frames = _run_tagged(tagged, workers, f"crosstalk {row} reduced runs")
+    frames = _run_tagged(tagged, kit.spice_start(), workers, f"crosstalk {row} reduced runs")
     return compare(pd.concat(frames, ignore_index=True), references_), references_
 
 

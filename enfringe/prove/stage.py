@@ -587,10 +587,11 @@ def run_replays(kit, build, runs, workers=None):
         key = (stage.driver.name, stage.corner, network, replay.shape(run, temp, LOAD * 1e-12))
         groups.setdefault(key, []).append(index)
     batch, order = [], []
+    start = kit.spice_start()
     for number, ((name, corner, network, _), indices) in enumerate(groups.items()):
         temp = kit.corner(corner).temp
         batch.append((folder / f"{name}_{corner}_{network}_{number:03d}", [runs[i][3] for i in indices], temp,
-                      LOAD * 1e-12))
+                      LOAD * 1e-12, start))
         order.append(indices)
     measured = replay.replay(batch, workers, "stage replays")
     out = [None] * len(runs)

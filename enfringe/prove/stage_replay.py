@@ -315,8 +315,9 @@ def control(number, run):
     return out
 
 
-def write_group(folder, runs, temp, load):
-    """One deck for runs of one shape; returns its job."""
+def write_group(folder, runs, temp, load, start):
+    """One deck for runs of one shape; returns its job, which reads the start-up file
+    `start`, the one of the characterisation's runs."""
     if not runs:
         raise StageReplayError(f"{folder}: no run to replay")
     first = shape(runs[0], temp, load)
@@ -331,7 +332,7 @@ def write_group(folder, runs, temp, load):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / DECK).write_text("\n".join(lines) + "\n")
-    return jobs.Job(folder, [jobs.require_tool("ngspice"), "-b", DECK], log=LOG)
+    return jobs.ngspice_job(folder, DECK, LOG, start)
 
 
 def parse(text, count, where):
@@ -354,12 +355,12 @@ def parse(text, count, where):
 
 
 def replay(groups, workers=None, label="stage replays"):
-    """groups: [(folder, runs, temp, load)]; one ngspice process each. Returns the
-    measures of every run, group by group."""
+    """groups: [(folder, runs, temp, load, start-up file)]; one ngspice process each.
+    Returns the measures of every run, group by group."""
     batch = [write_group(*group) for group in groups]
     jobs.run_all(batch, workers, label)
     results = []
-    for job, (_, runs, _, _) in zip(batch, groups):
+    for job, (_, runs, *_) in zip(batch, groups):
         log = Path(job.folder) / job.log
         results.append(parse(log.read_text(errors="replace"), len(runs), str(job.folder)))
     return results
