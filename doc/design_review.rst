@@ -687,9 +687,10 @@ the decks, and each fix was measured again the same way.
        step spanned half of the edge.
      - Each batch of points runs twice. The first pass (tstop / 200) finds each point's delay
        and output transitions, and the second sizes its window from them (ramp, delay and five
-       transitions) and caps its step at a sixteenth of the faster output transition. An
-       eighth still missed the a21oi_2 B1 fall delay at ss, 1.77 ns and 0.5 fF by 1.45 ps
-       (40.6 ps in signoff's run, 40.9 ps at a 0.1 ps step); a sixteenth is 0.2 ps off.
+       transitions) and bounds its step by the faster output transition and the input ramp
+       (the rule is in results, section 15.1). An eighth of the transition alone missed the
+       a21oi_2 B1 fall delay at ss, 1.77 ns and 0.5 fF by 1.45 ps (40.6 ps in signoff's run,
+       40.9 ps at a 0.1 ps step).
      - signoff ``arcs`` at every corner; ``tests/test_cells_ngspice.py`` (a refined point
        against a second deck at a 0.1 ps step, within 1% or 1 ps).
    * - DR57
@@ -1396,11 +1397,30 @@ of its solver row before it was built. DR103 to DR106 were found while building 
        were characterised. The bench's cell reruns of the reduced ladder then differed from
        ``make run``'s references by up to 4.1 mV (828.0 against 823.9 mV, met2 at ff, victim 0
        rising), and ``xtalk_glitch`` at ff read 0.1028 instead of 0.0389.
-     - Every crosstalk run takes a start-up file in its own folder and names it by
-       ``SPICE_USERINIT_DIR``, so the references and the reruns read the cells in the same mode;
-       the decks include the corner header and cells by absolute path. That the characterisation
-       runs without ``ngbehavior=hsa`` is not changed here: signoff's arcs check, which runs with
-       it, passes on every written arc, and 4.1 mV of 824 mV (0.5%) is the size of the difference
-       on one glitch.
-     - The bench at ff under signoff's start-up file gives the ``make run`` figure, 0.0389; the
-       rows in CI's sign-off.
+     - Every ngspice run of the cells (the characterisation, the stage replays, the crosstalk runs
+       and the bench ``last_interval``) takes a start-up file in its own folder and names it by
+       ``SPICE_USERINIT_DIR``: the set lines of the kit's own start-up file
+       (``ngbehavior=hsa``, ``ng_nomodcheck``) and one thread. ``make run`` and signoff's
+       benches then read the cells in one mode; the decks include the corner header and cells by
+       absolute path.
+     - The crosstalk rows in CI's sign-off, whose bench reruns the cells under signoff's
+       start-up file; ``tests/test_kit.py`` (the start-up text); ``cells_last_interval``.
+
+16. The slow end of the slew axis
+=================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR108
+     - high
+     - ngspice's default mode and a step of the ramp over 200 put buf_8 at ff, 5 ns, 3.4 times
+       2 ps off a converged run in the kit's mode.
+     - The kit's mode (DR107); the step rule of results, section 15.1.
+     - ``cells_last_interval``

@@ -2831,12 +2831,52 @@ the sense it gives. The arcs are listed below.
 
 One ngspice process runs a batch of points of one arc at one corner, with every side state,
 changing the input ramp, the load and the side inputs with ``alter`` between points (design
-review DR57). Each input edge is its own transient from the operating point. A first pass with a
-generous window finds each point's delays and output transitions, and the pass whose values are
-kept sizes each edge's window from them (the ramp, the delay and five output transitions) and
-caps the time step at an eighth of that edge's output transition, or a sixteenth where the input
-ramp is shorter than 25 output transitions (DR56). A window whose output is not within 0.2% of
-its rail at the end is run again twice as long.
+review DR57). Every ngspice run of the cells, here and in sections 17 and 18, takes a start-up
+file in its own folder, named by ``SPICE_USERINIT_DIR``: the set lines of the kit's own
+``libs.tech/ngspice/spinit`` (``ngbehavior=hsa``, ngspice's BSIM compatibility mode, and
+``ng_nomodcheck``) and one thread. signoff simulates in the same mode (DR107).
+
+Each input edge is its own transient from the operating point. A first pass with a generous
+window finds each point's delays and output transitions, and the pass whose values are kept
+sizes each edge's window from them (the ramp, the delay and five output transitions). Its time
+step is the input ramp over 1,000, but at most the edge's fastest output transition over 8 and
+at least a floor: that transition over 16, shrunk in proportion to the ramp where the ramp is
+longer than four transitions (DR56, DR108). Under a long ramp the delay is the few picoseconds
+by which the output's half-way time differs from the input's, and the step's error on it falls
+with the square of the step. Under a short ramp the output transition alone sets the step. A
+window whose output is not within 0.2% of its rail at the end is run again twice as long.
+
+The runs below are ``python -m enfringe.cells.convergence`` with the characterisation code of
+commit ``8abf72d``. Each is the characterisation's own deck in the kit's mode, at the points of
+the slow end where a coarser step erred, and each delay is given against the same window at a
+0.5 ps step. The bench ``last_interval`` (section 15.2) runs at half the characterisation's step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - delay at 0.5 ps (ps)
+     - characterisation's step (ps): error (ps)
+     - bench's step (ps): error (ps)
+     - 20 ps and 41.7 ps steps: error (ps)
+   * - buf_8 A rising at ff, 5 ns, 232.079 fF
+     - -22.200
+     - 8.333: +0.011
+     - 4.167: -0.006
+     - +0.131, +0.648
+   * - buf_8 A rising at ff, 4.60 ns, 209 fF
+     - -9.077
+     - 7.667: +0.009
+     - 3.833: -0.009
+     - +0.137, +0.598
+   * - a21oi_2 B1 rising at ss, A1 high and A2 low, 5 ns, 2.0867 fF
+     - -25.397
+     - 8.333: +0.099
+     - 4.167: +0.025
+     - +0.540, +2.343
+
+The delays of the other edge at these points, near 1 ns, lie within 0.14 ps of the 0.5 ps run at
+the characterisation's step and at every fixed step from 10 ps to 1 ps.
 
 The grid of each arc starts from the kit's 7 x 7 index values of that arc. A midpoint of an
 interval is run on every value of the other axis, and where straight-line interpolation misses

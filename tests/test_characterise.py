@@ -323,10 +323,12 @@ def runner(ramp_per_slew=1 / 0.6):
     return characterise.ArcRunner(None, arc, conditions, None, None, None, 0.1, {}), arc.states[0]
 
 
-@pytest.mark.parametrize("slew, step", [(0.03, 0.1e-9 / 64), (1.2, 2e-12), (3.0, 5e-12), (30.0, 0.1e-9 / 8)])
+@pytest.mark.parametrize("slew, step", [(0.03, 0.1e-9 / 16), (0.6, 0.1e-9 / 16 * 0.4), (3.0, 5e-12),
+                                        (30.0, 0.1e-9 / 8)])
 def test_step_is_the_ramps_share_between_the_edge_and_its_floor(slew, step):
-    # a 0.1 ns output edge: the ramp over 1000 lies below the floor at 50 ps of ramp,
-    # between floor and edge at 2 ns and 5 ns, and above the edge's eighth at 50 ns
+    # a 0.1 ns output edge: under a 50 ps ramp the floor is the transition over 16; a 1 ns
+    # ramp is 10 transitions, so the floor shrinks by 4 / 10 and lies above the ramp over
+    # 1000; at 5 ns the ramp's share lies between floor and edge, and above the edge at 50 ns
     run, state = runner()
     rough = characterise.Rough({"rise": 1.2, "fall": 1.0}, {"rise": 0.1, "fall": 0.1}, {"rise": 0.1, "fall": 0.1})
     window = run.second_window(Point(slew, 0.01), rough, state, 0)
@@ -337,11 +339,13 @@ def test_step_is_the_ramps_share_between_the_edge_and_its_floor(slew, step):
     assert run.second_window(Point(slew, 0.01), rough, state, 1).first == pytest.approx(2 * window.first)
 
 
-@pytest.mark.parametrize("fastest, ramp, step", [(0.5186e-9, 8.3333e-9, 8.3333e-12), (0.5186e-9, 0.8e-9, 0.5186e-9 / 64),
-                                                 (0.02e-9, 8.3333e-9, 0.02e-9 / 8)])
+@pytest.mark.parametrize("fastest, ramp, step", [(0.5186e-9, 8.3333e-9, 8.3333e-12),
+                                                 (0.5186e-9, 3e-9, 0.5186e-9 / 16 * 4 * 0.5186 / 3),
+                                                 (0.5186e-9, 0.8e-9, 0.5186e-9 / 16), (0.02e-9, 8.3333e-9, 0.02e-9 / 8)])
 def test_step_rule_under_a_long_ramp(fastest, ramp, step):
     """a21oi_2 B1 at ss, 5 ns into 2.09 fF: a 519 ps output under an 8.33 ns ramp takes the
-    ramp over 1000; a ramp ten times shorter meets the floor, and a fast output its eighth."""
+    ramp over 1000, above the shrunk floor; at 3 ns of ramp the shrunk floor holds, under
+    four transitions the whole floor, and a fast output takes its eighth."""
     assert characterise.STEPS.step(fastest, ramp) == pytest.approx(step, rel=1e-9, abs=0)
 
 

@@ -285,24 +285,28 @@ class Rough:
 class StepRule:
     """Largest step of a kept transient, from its input ramp and the fastest output
     transition of its edge: that transition over `edge`, down to the ramp over `ramp`
-    where that is shorter, but not below the transition over `floor`.
+    where that is shorter, but not below a floor. The floor is the transition over
+    `floor`, and shrinks in proportion to the ramp where the ramp is longer than `long`
+    transitions.
 
     Under a long ramp the delay is the few picoseconds by which the output's half-way
     time differs from the ramp's, and its step error falls with the square of the step;
-    the convergence runs of results section 15.1 size both rules. The floor keeps a
-    short ramp into a slow output from steps of the ramp's size.
+    the convergence runs of results section 15.1 size the rule. Under a short ramp the
+    output transition alone sets the step.
     """
     edge: float
     ramp: float
     floor: float
+    long: float
 
     def step(self, fastest, ramp):
-        return max(min(fastest / self.edge, ramp / self.ramp), fastest / self.floor)
+        floor = fastest / self.floor * min(1.0, self.long * fastest / ramp)
+        return min(fastest / self.edge, max(ramp / self.ramp, floor))
 
 
-# the characterisation's rule, and the finer one of the last-interval bench
-STEPS = StepRule(edge=8, ramp=1000, floor=64)
-BENCH_STEPS = StepRule(edge=16, ramp=2000, floor=128)
+# the characterisation's rule, and the bench last_interval's at half its step
+STEPS = StepRule(edge=8, ramp=1000, floor=16, long=4)
+BENCH_STEPS = StepRule(edge=16, ramp=2000, floor=32, long=4)
 
 
 @dataclass(frozen=True)

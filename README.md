@@ -35,6 +35,7 @@ The drivers and receivers of the later stage timing (sky130_fd_sc_hd__inv_1, __b
 __mux2_4 and __nor3_1) are characterised by the project itself, because the kit's own tables do
 not match ngspice on the kit's netlists closely enough to time a wire against. Each cell is run on
 the kit's plain SPICE netlist with the corner's model files from `libs.tech/combined/continuous`,
+in the kit's ngspice mode (the set lines of its `libs.tech/ngspice/spinit`, `ngbehavior=hsa`),
 one ngspice process per arc and batch of points, over a grid that starts from the kit's 7 x 7
 index values and gains a midpoint where straight-line interpolation errs by more than 2% or 1 ps
 (at most 4 values per axis). Every cell centre of the grid is then run too, and a cell whose
@@ -238,6 +239,12 @@ corner is left out there and every leave-out row states the median just measured
 The bench `between` judges the written tables between grid points, which signoff samples once
 per table: at every cell centre of every written table it compares the bilinear value with the
 direct run of `make run`, and the row `cells_between` holds the worst error to 5% or 2 ps.
+The bench `last_interval` runs the cells again at each corner over the last slew interval of
+every written table (the last two slew values and their midpoint, at every grid load and load
+midpoint, every side state and edge), in the kit's ngspice mode at half the characterisation's
+step, and the row `cells_last_interval` holds the worst error of the written tables there to 5%
+or 2 ps. `python -m enfringe.cells.convergence` runs the characterisation's deck at the slow-end
+points of results section 15.1 over steps from 41.7 ps to 0.5 ps.
 
 The bench `yosys_map` maps a small combinational design onto each corner's Liberty with a techmap
 built from the cells at hand (`enfringe/prove/`), and proves the mapped netlist equal to the
