@@ -2684,8 +2684,9 @@ ff      nor3_1 C    12 x 12     265     1     12.3          0.046      committed
 CI takes fixed samples, each named in ``ci/samples.toml`` with the cases of the full run that it
 holds and the digest of the inputs it rests on. ``ci/samples.toml`` and the committed final grids
 were written by ``python -m enfringe.cli ci-samples`` from the full ``make run`` of commit
-``67cc641`` (1,342 s on 6 cores). Its per-line, solver, accuracy, model, settling, Liberty, cell
-centre, stage and replay tables equal those of the full run of ``66e3b1f`` byte for byte.
+``855996c`` (673 s on 6 cores). Its per-line, solver, accuracy, model, settling and replay tables
+equal those of the full run of ``2d3e830`` byte for byte; its cell, stage and crosstalk tables
+come from the characterisation of section 15.1.
 The samples are listed below.
 
 .. list-table::
@@ -2707,12 +2708,12 @@ The samples are listed below.
        largest c_ground change of the grid check (met3 between met2 and met4, 0.207549%)
    * - cells
      - every grid point and cell centre of the 33 arc-corners
-     - every centre of ``cells_between``. 26 arc-corners stand above half its bound, the worst
-       nor3_1 C at ff (0.9718)
+     - every centre of ``cells_between``. 24 arc-corners stand above half its bound, the worst
+       inv_1 A at tt (0.9984)
    * - stages
-     - 438 of the 832 stage edges: the longest length and 1/8 of it, and the listed stages
-     - each driver's worst stage at each corner and the 12 stage edges above 5% (a21oi_2 from B1
-       at ss at 1/4 and 1/2, buf_8 at ff at 1/2 among them)
+     - 436 of the 832 stage edges: the longest length and 1/8 of it, and the listed stages
+     - each driver's worst stage at each corner and the 12 stage edges above 5% (buf_8 at tt and
+       ff at the longest length, a21oi_2 from B1 at ss at 1/4 and 1/2)
 
 In both CI runs every arc took its committed grid, the cell flow found every cell file equal to
 the full run's byte for byte, and ``samples-check`` found every listed case run with the full
@@ -2847,7 +2848,7 @@ with the square of the step. Under a short ramp the output transition alone sets
 window whose output is not within 0.2% of its rail at the end is run again twice as long.
 
 The runs below are ``python -m enfringe.cells.convergence`` with the characterisation code of
-commit ``8abf72d``. Each is the characterisation's own deck in the kit's mode, at the points of
+commit ``855996c``. Each is the characterisation's own deck in the kit's mode, at the points of
 the slow end where a coarser step erred, and each delay is given against the same window at a
 0.5 ps step. The bench ``last_interval`` (section 15.2) runs at half the characterisation's step.
 
@@ -2909,10 +2910,10 @@ an internal node of its stack (design review DR69).
 15.2 Results
 ------------
 
-The figures below come from ``.ci/run`` on a clean clone of commit ``8c30fd2`` with an empty
-HOME, on 2 cores (section 14): ``build/cells/CORNER/grid.csv`` for the grids and job times,
-signoff's ``build/signoff/enfringe/report.json`` for its ``arcs`` items, and the reference
-tables of the same run's second sign-off with every cell
+The figures below come from the full ``make run`` of commit ``855996c`` on 6 cores and
+``signoff run signoff/enfringe.toml`` on its build: ``build/cells/CORNER/grid.csv`` for the grids
+and job times, signoff's ``build/signoff/enfringe/report.json`` for its ``arcs`` items and the
+benches' figures, and the reference tables of the same build's second sign-off with every cell
 (``build/signoff/enfringe_every_cell``) for the medians, taken by
 ``python -m enfringe.cli cell-medians``. In the table, (cap) marks an arc whose first stage
 reached four values on an axis, and (+m, +n) the values that the centre stage added.
@@ -2931,109 +2932,109 @@ Cells at each corner:
      - median against the kit (%)
    * - tt
      - inv_1
-     - A 12 x 12 (cap) (+1, +1)
-     - 0.90
-     - 7
+     - A 11 x 11 (cap)
+     - 1.00
+     - 4
      - 13 of 13
-     - 11.0
+     - 11.1
    * - tt
      - buf_8
      - A 13 x 15 (cap) (+2, +4)
      - 0.72
-     - 80
+     - 85
      - 13 of 13
-     - 14.9
+     - 15.0
    * - tt
      - a21oi_2
      - A1 11 x 10 (cap), A2 11 x 10 (cap), B1 12 x 12 (cap) (+1, +1)
      - 0.86
-     - 131
+     - 91
      - 56 of 56
      - 7.8
    * - tt
      - mux2_4
      - A0 10 x 8, A1 10 x 8, S 9 x 7
      - 0.40
-     - 234
+     - 211
      - 71 of 71
      - 10.6
    * - tt
      - nor3_1
-     - A 11 x 9 (cap), B 11 x 10 (cap), C 11 x 11 (cap)
+     - A 11 x 8 (cap), B 11 x 11 (cap), C 11 x 11 (cap)
      - 0.76
-     - 37
+     - 23
      - 32 of 32
      - 9.8
    * - ss
      - inv_1
      - A 13 x 15 (cap) (+2, +4)
      - 0.74
-     - 12
+     - 10
      - 13 of 13
-     - 18.4
+     - 18.6
    * - ss
      - buf_8
      - A 11 x 11 (cap)
      - 0.54
-     - 63
+     - 54
      - left out
      - left out
    * - ss
      - a21oi_2
-     - A1 11 x 11 (cap), A2 11 x 11 (cap), B1 13 x 14 (cap) (+2, +3)
-     - 0.84
-     - 165
+     - A1 11 x 11 (cap), A2 11 x 11 (cap), B1 13 x 15 (cap) (+2, +4)
+     - 0.80
+     - 135
      - 68 of 68
      - 19.0
    * - ss
      - mux2_4
      - A0 10 x 10, A1 10 x 10, S 9 x 7
-     - 0.53
-     - 295
+     - 0.46
+     - 272
      - 72 of 72
-     - 23.1
+     - 23.0
    * - ss
      - nor3_1
      - A 11 x 10 (cap), B 11 x 11 (cap), C 13 x 14 (cap) (+2, +3)
-     - 0.78
-     - 66
+     - 0.79
+     - 38
      - 32 of 32
      - 17.7
    * - ff
      - inv_1
      - A 14 x 13 (cap) (+3, +2)
      - 0.73
-     - 14
+     - 9
      - 13 of 13
-     - 15.1
+     - 14.5
    * - ff
      - buf_8
      - A 14 x 15 (cap) (+3, +4)
      - 0.97
-     - 117
+     - 86
      - 13 of 13
      - 8.7
    * - ff
      - a21oi_2
      - A1 11 x 11 (cap), A2 11 x 11 (cap), B1 13 x 12 (cap) (+2, +1)
-     - 0.83
-     - 167
+     - 0.84
+     - 102
      - 56 of 56
-     - 11.6
+     - 11.5
    * - ff
      - mux2_4
-     - A0 10 x 10, A1 10 x 10, S 9 x 7
+     - A0 10 x 10, A1 10 x 10, S 9 x 8
      - 0.43
-     - 276
+     - 262
      - 72 of 72
-     - 8.2
+     - 7.8
    * - ff
      - nor3_1
      - A 11 x 11 (cap), B 11 x 11 (cap), C 12 x 12 (cap) (+1, +1)
      - 0.97
-     - 54
+     - 28
      - 32 of 32
-     - 12.9
+     - 12.8
 
 signoff read every written library in OpenSTA and Yosys with no warning (``liberty``, 54 of 55
 items; the one open item is buf_8 at ss), simulated every cell's logic at every corner
@@ -3041,10 +3042,43 @@ items; the one open item is buf_8 at ss), simulated every cell's logic at every 
 transition on a grid point and one point between grid points of each table, pin capacitance,
 three leakage states and the rise plus fall energy of each pin. The bench ``between`` compared
 every written delay and transition table with the runs at every centre of its final grid
-(22,344 comparisons over 224 tables): the worst is 0.971782 times 5% or 2 ps, nor3_1 C cell_fall
-at ff, 0.863 ns and 1.91 fF (-31.55 ps in the table, -29.61 ps in the run), against the row
-``cells_between``'s bound of 1. signoff's ``reference`` check gives the corner medians below,
-against the specification's 25% for plain netlists.
+(22,516 comparisons over 224 tables): the worst is 0.998387 times 5% or 2 ps, inv_1 A cell_fall
+at tt, 0.863 ns and 1.89 fF (30.09 ps in the table, 32.09 ps in the run), against the row
+``cells_between``'s bound of 1. The centre stage stops adding values once every centre is within
+the bound, so this arc's last split left its worst centre just inside it.
+
+The bench ``last_interval`` ran each corner again in signoff, over the last slew interval of every
+written table: the last two slew values of the final grid and their midpoint, at every grid load
+and load midpoint, every side state and both input edges, in the kit's ngspice mode at half the
+characterisation's step. Its worst figures against the row ``cells_last_interval``'s bound of 1
+are given below. Each corner took 159 s to 171 s on 6 cores, beside signoff's other benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tables, comparisons
+     - worst (times 5% or 2 ps)
+     - where
+   * - tt
+     - 76, 4,236
+     - 0.898106
+     - inv_1 A cell_fall, 1.288 ns and 0.918 fF: -27.83 ps in the table, -26.03 ps in the run
+   * - ss
+     - 72, 4,728
+     - 0.803789
+     - inv_1 A cell_fall, 5 ns and 1.92 fF: 39.67 ps in the table, 41.33 ps in the run
+   * - ff
+     - 76, 4,764
+     - 0.883979
+     - nor3_1 B cell_fall, 1.288 ns and 8.18 fF: 46.08 ps in the table, 48.21 ps in the run
+
+Each worst lies between grid points, where the table interpolates: at a cell centre at tt and ff,
+and at the last slew value between two grid loads at ss. buf_8 at ss is left out of the ss
+Liberty and so of the bench.
+
+signoff's ``reference`` check gives the corner medians below, against the specification's 25%
+for plain netlists.
 
 .. list-table::
    :header-rows: 1
@@ -3053,20 +3087,20 @@ against the specification's 25% for plain netlists.
      - median against the kit's tables (%), written cells
      - with every cell
    * - tt
-     - 10.05
-     - 10.05
+     - 10.10
+     - 10.10
    * - ss
-     - 20.94
-     - 21.40
+     - 20.95
+     - 21.42
    * - ff
-     - 10.25
-     - 10.25
+     - 9.92
+     - 9.92
 
-buf_8 at ss is left out of the ss Liberty. Its own median is 26.80% over 484 delay and slew
+buf_8 at ss is left out of the ss Liberty. Its own median is 26.69% over 484 delay and slew
 points, because ngspice on the kit netlist is faster than the kit's ss_100C_1v60 tables. It
 stands in ``signoff/pending`` under ``enfringe:liberty:sky130_fd_sc_hd__buf_8/ss/present`` with
 that figure, which ``.ci/run`` checks against this measurement on every run. Every other cell is
-within 25% at every corner, the largest being mux2_4 at ss (23.1%).
+within 25% at every corner, the largest being mux2_4 at ss (23.0%).
 
 15.3 Second decks
 -----------------
@@ -3074,7 +3108,7 @@ within 25% at every corner, the largest being mux2_4 at ss (23.1%).
 The figures that signoff compares only within a factor of 1.35 are compared more tightly by
 ``tests/test_cells_ngspice.py`` with decks of their own (``tests/cases/single_edge.sp``, one input
 edge with a long window at a fixed 0.1 ps step, and ``tests/cases/lone_device.sp``), on inv_1 and
-a21oi_2 at tt.
+a21oi_2 at tt, in the kit's ngspice mode as the characterisation runs.
 
 .. list-table::
    :header-rows: 1
@@ -3115,10 +3149,11 @@ is unmapped and the proof holds at every corner.
 15.5 Run time
 -------------
 
-The characterisation runs as one pool of jobs for the three corners. In the run of section 15.2
-the job times of one core add up to 490 s at tt, 601 s at ss and 628 s at ff (``grid.csv``), and
-the stage took 872 s of wall time on 2 cores. mux2_4 takes 40% to 50% of each corner (234, 295
-and 276 s), because its output edges are fast against its delay and so need many time steps.
+The characterisation runs as one pool of jobs for the three corners. In the full ``make run`` of
+commit ``855996c`` the job times of one core add up to 415 s at tt, 508 s at ss and 487 s at ff
+(``grid.csv``), and the stage took 253 s of wall time on 6 cores. mux2_4 takes 51% to 54% of
+each corner (211, 272 and 262 s), because its output edges are fast against its delay and so
+need many time steps. CI's time for the stage on 2 cores is in section 14.1.
 
 
 16. Reduced ladders and SPEF
@@ -3484,7 +3519,7 @@ input slew, the larger of both lines and both edges, stays within the Liberty's
 ``default_max_transition`` of 1.5 ns. The stages take 1/8, 1/4, 1/2 and all of it. CI takes 1/8
 and all of it, with the stages that ``ci/samples.toml`` lists: each driver's worst stage at each
 corner and every stage above half the bound. In the full run below, a21oi_2's worst lies at 1/4
-(-5.76%) and nor3_1's at 1/2 (-4.13%), which the list adds, so CI's stage rows are the full run's
+(-5.78%) and nor3_1's at 1/2 (-4.15%), which the list adds, so CI's stage rows are the full run's
 (section 14.1).
 
 OpenSTA reads the corner's Liberty, the stage Verilog and the SPEF of the Magic model's reduced
@@ -3519,10 +3554,9 @@ every element of each run.
 17.2 Stage rows
 ---------------
 
-The figures of this section come from the full stage run of commit ``37785d6`` (all four
-lengths, 2 cores, 193 s), on the libraries and models of the clean-clone CI run of commit
-``04902b5``, whose cells and models are unchanged since. Its 832 points (416 stages, both
-edges) give the worst error below, the largest in size, in percent, with the bound of 10.
+The figures of this section come from the full ``make run`` of commit ``855996c`` on 6 cores
+(673 s, of which stage timing took 44 s), at all four lengths. Its 832 points (416 stages,
+both edges) give the worst error below, the largest in size, in percent, with the bound of 10.
 
 .. list-table::
    :header-rows: 1
@@ -3534,36 +3568,36 @@ edges) give the worst error below, the largest in size, in percent, with the bou
      - worst point
    * - ``stage_delay_inv_1``
      - -2.12
-     - -3.91
-     - -1.01
+     - -3.93
+     - -1.03
      - A, ss, met2, middle line, 30 um, rising
    * - ``stage_delay_buf_8``
      - -6.26
      - left out
-     - -8.77
-     - A, ff, met2, middle line, 2,500 um, rising
+     - -8.74
+     - A, ff, met2, middle line, 2,520 um, rising
    * - ``stage_delay_a21oi_2``
      - -3.57
-     - -5.76
+     - -5.78
      - -1.53
      - B1, ss, met2, middle line, 55 um, rising
    * - ``stage_delay_mux2_4``
      - -3.55
      - -1.97
-     - -4.59
-     - A0, ff, met2, middle line, 1,840 um, rising
+     - -4.85
+     - S (positive sense), ff, met2, middle line, 1,880 um, rising
    * - ``stage_delay_nor3_1``
      - -2.34
-     - -4.13
-     - +1.38
+     - -4.15
+     - +1.43
      - C, ss, met2, middle line, 30 um, rising
 
 No point is past 10%, so no class of drivers needed a wider bound. 12 of the 832 points lie past
-5%, all of them rising: buf_8 at its longest lengths at tt and ff (and 1,250 um at ff), and
-a21oi_2 from B1 at ss at 1/4 and 1/2 of its lengths. The
+5%, all of them rising: buf_8 at its longest lengths at tt and ff, and a21oi_2 from B1 at ss
+at 1/4 and 1/2 of its lengths. The
 delay-calculation term is the whole of each error to within 0.031%: the network term lies between
--0.025% and +0.031%. buf_8 into 2,390 um of met2 at tt is 6.26% fast, and into 2,500 um at ff
-8.77% fast, as DR5 found for 2.0 and 2.5 mm (7.5% and 8.7%). The plan's other budget terms
+-0.027% and +0.031%. buf_8 into 2,390 um of met2 at tt is 6.26% fast, and into 2,520 um at ff
+8.74% fast, as DR5 found for 2.0 and 2.5 mm (7.5% and 8.7%). The plan's other budget terms
 (Liberty interpolation under 1%, layer RC fit under 1% in delay, section count under 0.1%) are
 within the network term here, which holds the fit and the sections together, and within the
 ``cells_between`` row for the tables.
@@ -3591,7 +3625,7 @@ Worst figures of each driver pin and corner:
      - tt
      - 2390, 4640
      - -6.26 (met2 middle 2390 um rise)
-     - -6.26
+     - -6.25
      - +0.03
      - -52.1
    * - a21oi_2 B1
@@ -3618,15 +3652,15 @@ Worst figures of each driver pin and corner:
    * - mux2_4 A0
      - tt
      - 1790, 2550
-     - -3.54 (met2 middle 1790 um rise)
+     - -3.53 (met2 middle 1790 um rise)
      - -3.54
      - +0.02
      - -41.7
    * - nor3_1 A
      - tt
      - 150, 200
-     - -1.96 (met2 edge 75 um rise)
-     - -1.95
+     - -1.86 (met2 edge 75 um rise)
+     - -1.86
      - -0.02
      - -18.8
    * - nor3_1 C
@@ -3639,31 +3673,31 @@ Worst figures of each driver pin and corner:
    * - inv_1 A
      - ss
      - 240, 480
-     - -3.91 (met2 middle 30 um rise)
-     - -3.90
+     - -3.93 (met2 middle 30 um rise)
+     - -3.92
      - +0.03
      - -24.1
    * - a21oi_2 B1
      - ss
-     - 220, 450
-     - -5.76 (met2 middle 55 um rise)
-     - -5.76
-     - +0.01
-     - -29.6
+     - 220, 440
+     - -5.78 (met2 middle 55 um rise)
+     - -5.78
+     - -0.01
+     - -29.4
    * - a21oi_2 A1
      - ss
      - 220, 450
-     - -4.22 (met2 middle 27.5 um rise)
-     - -4.22
+     - -4.24 (met2 middle 27.5 um rise)
+     - -4.24
      - +0.01
-     - -23.5
+     - -23.6
    * - mux2_4 S
      - ss
      - 930, 1920
      - -1.97 (met2 edge 116.25 um rise)
      - -1.97
      - +0.02
-     - -33.3
+     - -33.4
    * - mux2_4 A0
      - ss
      - 930, 1920
@@ -3673,81 +3707,81 @@ Worst figures of each driver pin and corner:
      - -33.4
    * - nor3_1 A
      - ss
-     - 60, 140
-     - -3.55 (met3 edge 70 um rise)
-     - -3.55
-     - -0.01
-     - -13.0
+     - 60, 130
+     - -3.57 (met2 middle 30 um rise)
+     - -3.56
+     - +0.01
+     - -12.4
    * - nor3_1 C
      - ss
-     - 60, 140
-     - -4.13 (met2 middle 30 um rise)
-     - -4.12
-     - -0.02
-     - -13.9
+     - 60, 130
+     - -4.15 (met2 middle 30 um rise)
+     - -4.14
+     - +0.01
+     - -13.2
    * - inv_1 A
      - ff
-     - 510, 850
-     - -1.01 (met3 middle 850 um fall)
-     - -0.99
-     - -0.02
-     - -35.8
+     - 530, 870
+     - -1.03 (met3 middle 870 um fall)
+     - -1.02
+     - -0.03
+     - -35.6
    * - buf_8 A
      - ff
-     - 2500, 5990
-     - -8.77 (met2 middle 2500 um rise)
-     - -8.77
-     - +0.02
-     - -54.6
+     - 2520, 6090
+     - -8.74 (met2 middle 2520 um rise)
+     - -8.73
+     - +0.03
+     - -54.7
    * - a21oi_2 B1
      - ff
-     - 560, 920
-     - -1.53 (met3 edge 460 um rise)
+     - 570, 940
+     - -1.53 (met3 edge 470 um rise)
      - -1.53
      - +0.02
-     - -40.6
+     - -40.8
    * - a21oi_2 A1
      - ff
-     - 560, 930
-     - -1.16 (met3 edge 232.5 um rise)
-     - -1.16
+     - 570, 940
+     - -1.14 (met2 edge 142.5 um rise)
+     - -1.14
      - +0.02
-     - -38.3
+     - -38.1
    * - mux2_4 S
      - ff
-     - 1840, 3370
-     - -4.59 (met2 middle 1840 um rise)
-     - -4.60
+     - 1880, 3460
+     - -4.85 (met2 middle 1880 um rise)
+     - -4.86
      - +0.02
-     - -46.1
+     - -46.3
    * - mux2_4 A0
      - ff
-     - 1840, 3370
-     - -4.59 (met2 middle 1840 um rise)
-     - -4.60
-     - +0.02
-     - -46.0
+     - 1880, 3460
+     - -4.79 (met2 middle 1880 um rise)
+     - -4.79
+     - -0.02
+     - -46.3
    * - nor3_1 A
      - ff
-     - 180, 300
-     - +1.38 (met3 edge 37.5 um rise)
-     - +1.38
+     - 180, 310
+     - +1.43 (met2 edge 22.5 um rise)
+     - +1.43
      - +0.02
-     - -23.7
+     - -23.9
    * - nor3_1 C
      - ff
-     - 180, 300
-     - -1.20 (met3 middle 300 um fall)
-     - -1.20
+     - 180, 310
+     - -1.22 (met3 middle 310 um fall)
+     - -1.21
      - +0.02
-     - -24.7
+     - -24.9
 
 
 17.3 Held gap
 -------------
 
 With the quiet lines held by their inverters through their own lines, every stage reaches the
-receiver earlier than with the couplings grounded, by 0.2% to 54.6% (buf_8, ff, 5,990 um of met3,
+receiver earlier than with the couplings grounded, by 0.2% to 54.7% (buf_8, ff, 6,090 um of met3,
 middle line, rising). For buf_8 into the middle line of met2 over met1 at tt, rising, the gap is
 -15.4%, -20.9%, -25.8% and -29.3% at 299, 598, 1,195 and 2,390 um. DR50 gave 28.3% at 1 mm as
 the grounded arrival over the held one; at 1,195 um that form reads 34.7% here. The gap is a
@@ -3757,9 +3791,9 @@ crosstalk figure of use case 3 and no stage error.
 --------------------
 
 Slews are reported and gate nothing. OpenSTA's receiver input slew lies within 5.2% of the
-replay's for inv_1, a21oi_2 and nor3_1, but up to 26.9% high for buf_8 (ff, 2,500 um of met2,
-falling) and 23.7% for mux2_4, where the far end of a long line is slow while the driver is
-strong (DR87). At 28 of the longest-length points the replayed receiver slew passes 1.5 ns, by up
+replay's for inv_1, a21oi_2 and nor3_1, but up to 26.9% high for buf_8 (ff, 2,520 um of met2,
+falling) and 24.1% for mux2_4, where the far end of a long line is slow while the driver is
+strong (DR87). At 27 of the longest-length points the replayed receiver slew passes 1.5 ns, by up
 to 1.530 ns, while OpenSTA's, which sets the length, stays within it.
 
 With the other inputs tied, OpenSTA takes the delay of the conditional arc that they select but
@@ -3801,6 +3835,10 @@ Each kind of stage figure was compared once with a second simulation.
      - the reviewer's own harness and a hand-built a21oi_2 stage (design review, section 13)
      - 0.1%, 0.05%
 
+The replay arrival and slews are tests of every ``make test``. The time-step and stage-row
+checks were made on the cells of the characterisation before section 15.1's ngspice mode and
+step, and were not made again.
+
 17.6 Every stage
 ----------------
 
@@ -3809,422 +3847,422 @@ Every stage, each pair rise/fall by the input edge (met2 over met1 is ``met2 m1`
 ============  ======  ========  ======  ======  =============  =============  ===========  ===========  ===========  ===========  ============  ==============  ============  ==============
 driver        corner  layer     line    um      OpenSTA ns     replay ns      error %      dcalc %      network %    held %       drv slew STA  drv slew spice  rcv slew STA  rcv slew spice
 ============  ======  ========  ======  ======  =============  =============  ===========  ===========  ===========  ===========  ============  ==============  ============  ==============
-inv_1 A       tt      met2 m1   middle  62.5    0.1933/0.2704  0.1975/0.2713  -2.12/-0.34  -2.12/-0.35  +0.00/+0.00  -7.4/-6.1    0.087/0.208   0.086/0.212     0.087/0.208   0.086/0.212
-inv_1 A       tt      met2 m1   edge    62.5    0.1759/0.2394  0.1791/0.2408  -1.77/-0.58  -1.77/-0.57  -0.01/-0.01  -4.4/-4.0    0.075/0.172   0.073/0.175     0.075/0.172   0.073/0.175
-inv_1 A       tt      met2 m1   middle  125     0.2807/0.4126  0.2853/0.4149  -1.61/-0.54  -1.61/-0.55  +0.00/+0.00  -12.1/-8.6   0.160/0.389   0.157/0.394     0.160/0.389   0.157/0.394
-inv_1 A       tt      met2 m1   edge    125     0.2461/0.3569  0.2509/0.3586  -1.91/-0.48  -1.90/-0.47  -0.01/-0.01  -7.5/-5.8    0.130/0.316   0.127/0.321     0.130/0.316   0.128/0.321
-inv_1 A       tt      met2 m1   middle  250     0.4471/0.6800  0.4498/0.6833  -0.60/-0.48  -0.61/-0.49  +0.00/+0.00  -16.3/-10.9  0.309/0.751   0.305/0.759     0.310/0.751   0.305/0.759
+inv_1 A       tt      met2 m1   middle  62.5    0.1933/0.2704  0.1975/0.2713  -2.12/-0.34  -2.12/-0.34  +0.00/+0.00  -7.4/-6.1    0.087/0.208   0.086/0.212     0.087/0.208   0.086/0.212
+inv_1 A       tt      met2 m1   edge    62.5    0.1759/0.2394  0.1791/0.2408  -1.77/-0.57  -1.77/-0.57  -0.01/-0.01  -4.4/-4.0    0.075/0.172   0.073/0.175     0.075/0.172   0.073/0.175
+inv_1 A       tt      met2 m1   middle  125     0.2807/0.4127  0.2853/0.4149  -1.61/-0.54  -1.61/-0.54  +0.00/+0.00  -12.1/-8.6   0.160/0.389   0.157/0.394     0.160/0.389   0.157/0.394
+inv_1 A       tt      met2 m1   edge    125     0.2461/0.3569  0.2509/0.3586  -1.91/-0.47  -1.90/-0.47  -0.01/-0.01  -7.5/-5.8    0.130/0.316   0.127/0.321     0.130/0.316   0.128/0.321
+inv_1 A       tt      met2 m1   middle  250     0.4471/0.6793  0.4498/0.6833  -0.60/-0.59  -0.60/-0.60  +0.00/+0.00  -16.3/-10.9  0.309/0.751   0.305/0.759     0.310/0.751   0.305/0.759
 inv_1 A       tt      met2 m1   edge    250     0.3825/0.5753  0.3855/0.5778  -0.79/-0.43  -0.80/-0.43  +0.00/+0.00  -10.3/-7.5   0.249/0.606   0.245/0.612     0.250/0.606   0.246/0.612
-inv_1 A       tt      met2 m1   middle  500     0.7607/1.1873  0.7610/1.1952  -0.05/-0.66  -0.03/-0.65  -0.01/-0.02  -19.7/-12.8  0.611/1.477   0.603/1.494     0.613/1.478   0.605/1.494
-inv_1 A       tt      met2 m1   edge    500     0.6389/0.9874  0.6399/0.9937  -0.15/-0.63  -0.15/-0.63  -0.00/-0.01  -12.5/-9.0   0.490/1.186   0.484/1.199     0.492/1.186   0.485/1.199
-inv_1 A       tt      met3 sub  middle  80      0.1942/0.2721  0.1984/0.2731  -2.11/-0.36  -2.13/-0.37  +0.01/+0.01  -10.7/-8.3   0.088/0.210   0.087/0.214     0.088/0.210   0.087/0.214
-inv_1 A       tt      met3 sub  edge    80      0.1675/0.2247  0.1702/0.2261  -1.59/-0.64  -1.58/-0.63  -0.01/-0.01  -7.1/-6.4    0.068/0.155   0.067/0.157     0.068/0.155   0.067/0.157
-inv_1 A       tt      met3 sub  middle  160     0.2821/0.4155  0.2866/0.4178  -1.58/-0.54  -1.58/-0.55  +0.01/+0.01  -17.8/-11.6  0.162/0.394   0.158/0.398     0.162/0.394   0.158/0.398
-inv_1 A       tt      met3 sub  edge    160     0.2290/0.3302  0.2337/0.3312  -2.02/-0.29  -2.02/-0.29  -0.00/-0.00  -12.7/-9.6   0.116/0.282   0.114/0.286     0.116/0.282   0.114/0.286
-inv_1 A       tt      met3 sub  middle  320     0.4482/0.6838  0.4509/0.6873  -0.59/-0.51  -0.59/-0.51  +0.00/+0.00  -24.6/-14.6  0.312/0.760   0.307/0.766     0.313/0.760   0.307/0.766
-inv_1 A       tt      met3 sub  edge    320     0.3493/0.5232  0.3526/0.5255  -0.91/-0.45  -0.92/-0.46  +0.01/+0.01  -18.2/-12.7  0.221/0.537   0.217/0.542     0.221/0.537   0.217/0.542
-inv_1 A       tt      met3 sub  middle  640     0.7570/1.1885  0.7574/1.1970  -0.06/-0.71  -0.06/-0.71  +0.01/+0.01  -30.1/-17.1  0.615/1.494   0.605/1.503     0.615/1.494   0.605/1.503
-inv_1 A       tt      met3 sub  edge    640     0.5722/0.8852  0.5739/0.8903  -0.30/-0.57  -0.30/-0.58  +0.00/+0.00  -22.6/-15.2  0.431/1.047   0.424/1.055     0.431/1.047   0.424/1.055
+inv_1 A       tt      met2 m1   middle  500     0.7607/1.1873  0.7610/1.1952  -0.04/-0.66  -0.03/-0.65  -0.01/-0.02  -19.7/-12.8  0.611/1.477   0.603/1.494     0.613/1.478   0.605/1.494
+inv_1 A       tt      met2 m1   edge    500     0.6390/0.9875  0.6399/0.9937  -0.15/-0.63  -0.14/-0.62  -0.00/-0.01  -12.5/-9.0   0.490/1.186   0.484/1.199     0.492/1.186   0.485/1.199
+inv_1 A       tt      met3 sub  middle  80      0.1942/0.2722  0.1984/0.2731  -2.11/-0.35  -2.13/-0.37  +0.01/+0.01  -10.7/-8.3   0.088/0.210   0.087/0.214     0.088/0.210   0.087/0.214
+inv_1 A       tt      met3 sub  edge    80      0.1675/0.2247  0.1702/0.2261  -1.59/-0.63  -1.58/-0.62  -0.01/-0.01  -7.1/-6.4    0.068/0.155   0.067/0.157     0.068/0.155   0.067/0.157
+inv_1 A       tt      met3 sub  middle  160     0.2821/0.4156  0.2866/0.4178  -1.58/-0.54  -1.58/-0.54  +0.01/+0.01  -17.8/-11.6  0.162/0.394   0.158/0.398     0.162/0.394   0.158/0.398
+inv_1 A       tt      met3 sub  edge    160     0.2290/0.3302  0.2337/0.3312  -2.02/-0.28  -2.02/-0.28  -0.00/-0.00  -12.7/-9.6   0.116/0.282   0.114/0.286     0.116/0.282   0.114/0.286
+inv_1 A       tt      met3 sub  middle  320     0.4482/0.6830  0.4509/0.6873  -0.58/-0.62  -0.59/-0.62  +0.00/+0.00  -24.6/-14.6  0.312/0.760   0.307/0.766     0.313/0.760   0.307/0.766
+inv_1 A       tt      met3 sub  edge    320     0.3493/0.5232  0.3526/0.5255  -0.91/-0.45  -0.92/-0.45  +0.01/+0.01  -18.2/-12.7  0.221/0.537   0.217/0.542     0.221/0.537   0.217/0.542
+inv_1 A       tt      met3 sub  middle  640     0.7570/1.1886  0.7574/1.1970  -0.05/-0.70  -0.06/-0.71  +0.01/+0.01  -30.1/-17.1  0.615/1.494   0.605/1.503     0.615/1.494   0.605/1.503
+inv_1 A       tt      met3 sub  edge    640     0.5722/0.8850  0.5739/0.8903  -0.30/-0.59  -0.30/-0.60  +0.00/+0.00  -22.6/-15.2  0.431/1.047   0.424/1.055     0.431/1.047   0.424/1.055
 buf_8 A       tt      met2 m1   middle  298.75  0.2207/0.2403  0.2236/0.2468  -1.31/-2.63  -1.31/-2.63  +0.00/+0.00  -15.4/-9.6   0.118/0.058   0.123/0.058     0.120/0.061   0.124/0.060
 buf_8 A       tt      met2 m1   edge    298.75  0.1995/0.2277  0.2028/0.2333  -1.64/-2.38  -1.64/-2.38  +0.00/+0.00  -8.7/-5.2    0.096/0.048   0.100/0.049     0.097/0.051   0.101/0.051
 buf_8 A       tt      met2 m1   middle  597.5   0.3280/0.3183  0.3325/0.3272  -1.36/-2.74  -1.37/-2.75  +0.01/+0.01  -20.9/-15.1  0.227/0.099   0.244/0.098     0.241/0.128   0.249/0.117
-buf_8 A       tt      met2 m1   edge    597.5   0.2883/0.2923  0.2925/0.3000  -1.41/-2.58  -1.43/-2.61  +0.03/+0.02  -12.1/-8.4   0.184/0.085   0.197/0.082     0.195/0.107   0.201/0.096
-buf_8 A       tt      met2 m1   middle  1195    0.5484/0.5312  0.5684/0.5271  -3.53/+0.76  -3.55/+0.74  +0.02/+0.02  -25.8/-21.3  0.439/0.161   0.481/0.147     0.543/0.360   0.542/0.295
-buf_8 A       tt      met2 m1   edge    1195    0.4695/0.4665  0.4854/0.4652  -3.29/+0.29  -3.31/+0.27  +0.02/+0.02  -15.3/-12.2  0.352/0.131   0.386/0.122     0.436/0.288   0.435/0.237
-buf_8 A       tt      met2 m1   middle  2390    1.0897/1.1696  1.1624/1.1318  -6.26/+3.34  -6.26/+3.35  -0.00/-0.01  -29.3/-27.2  0.766/0.141   0.851/0.159     1.497/1.203   1.361/0.957
-buf_8 A       tt      met2 m1   edge    2390    0.9108/0.9902  0.9684/0.9601  -5.95/+3.13  -5.95/+3.13  +0.00/-0.00  -17.8/-16.2  0.614/0.115   0.681/0.131     1.200/0.963   1.089/0.767
-buf_8 A       tt      met3 sub  middle  580     0.2679/0.2662  0.2706/0.2722  -1.01/-2.18  -0.99/-2.17  -0.02/-0.01  -30.2/-20.7  0.176/0.080   0.179/0.079     0.176/0.081   0.180/0.079
-buf_8 A       tt      met3 sub  edge    580     0.2234/0.2388  0.2261/0.2446  -1.22/-2.36  -1.22/-2.37  +0.00/+0.00  -18.7/-11.8  0.125/0.059   0.128/0.059     0.125/0.060   0.128/0.060
-buf_8 A       tt      met3 sub  middle  1160    0.4094/0.3568  0.4123/0.3639  -0.70/-1.94  -0.70/-1.94  -0.00/-0.00  -39.3/-30.8  0.343/0.147   0.353/0.147     0.346/0.152   0.354/0.150
-buf_8 A       tt      met3 sub  edge    1160    0.3269/0.3047  0.3293/0.3117  -0.73/-2.26  -0.74/-2.27  +0.01/+0.00  -25.3/-18.5  0.242/0.106   0.249/0.106     0.243/0.110   0.249/0.108
-buf_8 A       tt      met3 sub  middle  2320    0.6859/0.5445  0.6920/0.5519  -0.88/-1.34  -0.87/-1.33  -0.01/-0.01  -46.7/-40.9  0.682/0.286   0.714/0.285     0.701/0.331   0.719/0.311
-buf_8 A       tt      met3 sub  edge    2320    0.5269/0.4413  0.5310/0.4489  -0.78/-1.68  -0.79/-1.68  +0.00/+0.00  -31.1/-25.9  0.477/0.201   0.500/0.201     0.490/0.232   0.503/0.219
-buf_8 A       tt      met3 sub  middle  4640    1.2414/0.9969  1.2873/0.9863  -3.57/+1.08  -3.56/+1.09  -0.01/-0.01  -52.1/-49.3  1.345/0.537   1.465/0.503     1.498/0.865   1.530/0.740
-buf_8 A       tt      met3 sub  edge    4640    0.9259/0.7683  0.9563/0.7637  -3.19/+0.60  -3.18/+0.61  -0.01/-0.01  -35.6/-32.5  0.938/0.374   1.023/0.352     1.045/0.603   1.068/0.517
-a21oi_2 B1    tt      met2 m1   middle  61.25   0.1476/0.3002  0.1513/0.3005  -2.44/-0.08  -2.43/-0.07  -0.01/-0.01  -5.9/-5.1    0.056/0.229   0.056/0.237     0.056/0.229   0.056/0.237
-a21oi_2 B1    tt      met2 m1   edge    61.25   0.1384/0.2700  0.1417/0.2701  -2.30/-0.01  -2.31/-0.02  +0.01/+0.01  -3.3/-3.2    0.050/0.194   0.051/0.202     0.050/0.194   0.051/0.202
-a21oi_2 B1    tt      met2 m1   middle  122.5   0.1906/0.4431  0.1977/0.4445  -3.57/-0.31  -3.57/-0.31  +0.00/+0.00  -11.3/-7.7   0.086/0.406   0.086/0.414     0.086/0.406   0.086/0.414
-a21oi_2 B1    tt      met2 m1   edge    122.5   0.1735/0.3867  0.1795/0.3879  -3.39/-0.31  -3.39/-0.31  -0.00/-0.00  -6.5/-5.1    0.073/0.335   0.074/0.343     0.073/0.335   0.074/0.343
-a21oi_2 B1    tt      met2 m1   middle  245     0.2786/0.7120  0.2861/0.7146  -2.63/-0.36  -2.63/-0.36  +0.00/-0.00  -17.3/-10.3  0.158/0.761   0.156/0.768     0.158/0.761   0.157/0.768
-a21oi_2 B1    tt      met2 m1   edge    245     0.2441/0.6066  0.2518/0.6083  -3.07/-0.27  -3.07/-0.26  -0.00/-0.00  -10.1/-7.0   0.128/0.618   0.128/0.626     0.129/0.618   0.128/0.626
-a21oi_2 B1    tt      met2 m1   middle  490     0.4507/1.2237  0.4560/1.2297  -1.15/-0.49  -1.17/-0.51  +0.02/+0.02  -22.3/-12.5  0.306/1.472   0.305/1.480     0.311/1.473   0.307/1.480
-a21oi_2 B1    tt      met2 m1   edge    490     0.3851/1.0220  0.3910/1.0267  -1.49/-0.46  -1.49/-0.46  +0.00/+0.00  -13.3/-8.7   0.247/1.186   0.246/1.194     0.250/1.187   0.248/1.194
+buf_8 A       tt      met2 m1   edge    597.5   0.2884/0.2923  0.2925/0.3000  -1.41/-2.59  -1.43/-2.61  +0.03/+0.02  -12.1/-8.4   0.184/0.085   0.197/0.082     0.195/0.107   0.201/0.096
+buf_8 A       tt      met2 m1   middle  1195    0.5484/0.5312  0.5684/0.5271  -3.52/+0.76  -3.54/+0.74  +0.02/+0.02  -25.8/-21.3  0.439/0.161   0.481/0.147     0.543/0.360   0.542/0.295
+buf_8 A       tt      met2 m1   edge    1195    0.4695/0.4665  0.4854/0.4652  -3.29/+0.29  -3.30/+0.27  +0.02/+0.02  -15.3/-12.2  0.352/0.131   0.386/0.122     0.436/0.288   0.435/0.237
+buf_8 A       tt      met2 m1   middle  2390    1.0897/1.1697  1.1624/1.1318  -6.26/+3.34  -6.25/+3.35  -0.00/-0.01  -29.3/-27.2  0.766/0.141   0.851/0.159     1.497/1.203   1.361/0.957
+buf_8 A       tt      met2 m1   edge    2390    0.9108/0.9891  0.9684/0.9601  -5.95/+3.02  -5.95/+3.02  +0.00/-0.00  -17.8/-16.2  0.614/0.115   0.681/0.131     1.200/0.963   1.089/0.767
+buf_8 A       tt      met3 sub  middle  580     0.2679/0.2662  0.2706/0.2722  -1.00/-2.18  -0.99/-2.17  -0.02/-0.01  -30.2/-20.7  0.176/0.080   0.179/0.079     0.176/0.081   0.180/0.079
+buf_8 A       tt      met3 sub  edge    580     0.2234/0.2388  0.2261/0.2446  -1.22/-2.37  -1.22/-2.37  +0.00/+0.00  -18.7/-11.8  0.125/0.059   0.128/0.059     0.125/0.060   0.128/0.060
+buf_8 A       tt      met3 sub  middle  1160    0.4094/0.3568  0.4123/0.3639  -0.70/-1.94  -0.69/-1.94  -0.00/-0.00  -39.3/-30.8  0.343/0.147   0.353/0.147     0.346/0.152   0.354/0.150
+buf_8 A       tt      met3 sub  edge    1160    0.3269/0.3047  0.3293/0.3117  -0.73/-2.26  -0.73/-2.27  +0.01/+0.00  -25.3/-18.5  0.242/0.106   0.249/0.106     0.243/0.110   0.249/0.108
+buf_8 A       tt      met3 sub  middle  2320    0.6856/0.5445  0.6920/0.5519  -0.93/-1.34  -0.92/-1.33  -0.01/-0.01  -46.7/-40.9  0.682/0.286   0.714/0.285     0.701/0.331   0.719/0.311
+buf_8 A       tt      met3 sub  edge    2320    0.5269/0.4413  0.5310/0.4489  -0.78/-1.68  -0.78/-1.68  +0.00/+0.00  -31.1/-25.9  0.477/0.201   0.500/0.201     0.490/0.232   0.503/0.219
+buf_8 A       tt      met3 sub  middle  4640    1.2415/0.9949  1.2873/0.9863  -3.56/+0.87  -3.55/+0.88  -0.01/-0.01  -52.1/-49.3  1.345/0.537   1.465/0.503     1.498/0.865   1.530/0.740
+buf_8 A       tt      met3 sub  edge    4640    0.9257/0.7683  0.9563/0.7637  -3.21/+0.60  -3.20/+0.61  -0.01/-0.01  -35.6/-32.5  0.938/0.374   1.023/0.352     1.045/0.603   1.068/0.517
+a21oi_2 B1    tt      met2 m1   middle  61.25   0.1476/0.3002  0.1513/0.3005  -2.44/-0.07  -2.43/-0.06  -0.01/-0.01  -5.9/-5.1    0.056/0.229   0.056/0.237     0.056/0.229   0.056/0.237
+a21oi_2 B1    tt      met2 m1   edge    61.25   0.1384/0.2700  0.1417/0.2701  -2.31/-0.00  -2.31/-0.02  +0.01/+0.01  -3.3/-3.2    0.050/0.194   0.051/0.202     0.050/0.194   0.051/0.202
+a21oi_2 B1    tt      met2 m1   middle  122.5   0.1906/0.4431  0.1977/0.4445  -3.57/-0.30  -3.57/-0.31  +0.00/+0.00  -11.3/-7.7   0.086/0.406   0.086/0.414     0.086/0.406   0.086/0.414
+a21oi_2 B1    tt      met2 m1   edge    122.5   0.1735/0.3867  0.1795/0.3879  -3.39/-0.30  -3.39/-0.30  -0.00/-0.00  -6.5/-5.1    0.073/0.335   0.074/0.343     0.073/0.335   0.074/0.343
+a21oi_2 B1    tt      met2 m1   middle  245     0.2786/0.7112  0.2861/0.7146  -2.63/-0.47  -2.63/-0.47  +0.00/-0.00  -17.3/-10.3  0.158/0.761   0.156/0.768     0.158/0.761   0.157/0.768
+a21oi_2 B1    tt      met2 m1   edge    245     0.2441/0.6067  0.2518/0.6083  -3.07/-0.26  -3.07/-0.26  -0.00/-0.00  -10.1/-7.0   0.128/0.618   0.128/0.626     0.129/0.618   0.128/0.626
+a21oi_2 B1    tt      met2 m1   middle  490     0.4507/1.2238  0.4560/1.2297  -1.15/-0.48  -1.17/-0.50  +0.02/+0.02  -22.3/-12.5  0.306/1.472   0.305/1.480     0.311/1.473   0.307/1.480
+a21oi_2 B1    tt      met2 m1   edge    490     0.3851/1.0221  0.3910/1.0267  -1.49/-0.46  -1.49/-0.46  +0.00/+0.00  -13.3/-8.7   0.247/1.186   0.246/1.194     0.250/1.187   0.248/1.194
 a21oi_2 B1    tt      met3 sub  middle  78.75   0.1480/0.3027  0.1518/0.3029  -2.47/-0.09  -2.47/-0.09  -0.00/-0.00  -8.6/-7.0    0.056/0.233   0.056/0.241     0.056/0.233   0.056/0.241
-a21oi_2 B1    tt      met3 sub  edge    78.75   0.1341/0.2557  0.1370/0.2559  -2.11/-0.11  -2.11/-0.10  -0.00/-0.01  -5.3/-5.1    0.047/0.178   0.048/0.185     0.047/0.178   0.048/0.185
-a21oi_2 B1    tt      met3 sub  middle  157.5   0.1912/0.4473  0.1982/0.4488  -3.53/-0.33  -3.53/-0.33  +0.00/+0.00  -17.3/-10.6  0.087/0.412   0.087/0.420     0.087/0.412   0.087/0.420
-a21oi_2 B1    tt      met3 sub  edge    157.5   0.1648/0.3606  0.1703/0.3613  -3.23/-0.20  -3.23/-0.20  +0.00/+0.00  -10.6/-8.4   0.067/0.303   0.068/0.311     0.067/0.303   0.068/0.311
-a21oi_2 B1    tt      met3 sub  middle  315     0.2783/0.7183  0.2855/0.7213  -2.51/-0.42  -2.51/-0.42  +0.00/-0.00  -27.8/-14.0  0.159/0.772   0.158/0.778     0.159/0.773   0.158/0.778
-a21oi_2 B1    tt      met3 sub  edge    315     0.2257/0.5558  0.2333/0.5576  -3.22/-0.32  -3.22/-0.32  -0.00/-0.00  -17.6/-11.8  0.114/0.553   0.114/0.560     0.114/0.553   0.114/0.560
-a21oi_2 B1    tt      met3 sub  middle  630     0.4444/1.2304  0.4491/1.2376  -1.05/-0.59  -1.05/-0.59  +0.00/+0.00  -37.3/-16.8  0.308/1.494   0.305/1.496     0.309/1.494   0.305/1.496
-a21oi_2 B1    tt      met3 sub  edge    630     0.3459/0.9226  0.3516/0.9269  -1.61/-0.46  -1.61/-0.46  -0.00/-0.00  -24.4/-14.7  0.218/1.055   0.216/1.060     0.218/1.055   0.216/1.060
-a21oi_2 A1    tt      met2 m1   middle  62.5    0.1916/0.3011  0.1971/0.3016  -2.80/-0.17  -2.80/-0.18  +0.00/+0.00  -6.2/-5.5    0.083/0.221   0.084/0.227     0.083/0.221   0.084/0.227
-a21oi_2 A1    tt      met2 m1   edge    62.5    0.1767/0.2697  0.1815/0.2704  -2.63/-0.27  -2.62/-0.27  -0.00/-0.01  -3.6/-3.5    0.072/0.185   0.073/0.190     0.072/0.185   0.073/0.190
+a21oi_2 B1    tt      met3 sub  edge    78.75   0.1341/0.2557  0.1370/0.2559  -2.11/-0.10  -2.11/-0.10  -0.00/-0.01  -5.3/-5.1    0.047/0.178   0.048/0.185     0.047/0.178   0.048/0.185
+a21oi_2 B1    tt      met3 sub  middle  157.5   0.1912/0.4473  0.1982/0.4488  -3.53/-0.32  -3.53/-0.33  +0.00/+0.00  -17.3/-10.6  0.087/0.412   0.087/0.420     0.087/0.412   0.087/0.420
+a21oi_2 B1    tt      met3 sub  edge    157.5   0.1648/0.3606  0.1703/0.3613  -3.23/-0.19  -3.23/-0.19  +0.00/+0.00  -10.6/-8.4   0.067/0.303   0.068/0.311     0.067/0.303   0.068/0.311
+a21oi_2 B1    tt      met3 sub  middle  315     0.2783/0.7174  0.2855/0.7213  -2.51/-0.54  -2.51/-0.54  +0.00/-0.00  -27.8/-14.0  0.159/0.772   0.158/0.778     0.159/0.773   0.158/0.778
+a21oi_2 B1    tt      met3 sub  edge    315     0.2257/0.5559  0.2333/0.5576  -3.22/-0.32  -3.22/-0.31  -0.00/-0.00  -17.6/-11.8  0.114/0.553   0.114/0.560     0.114/0.553   0.114/0.560
+a21oi_2 B1    tt      met3 sub  middle  630     0.4444/1.2304  0.4491/1.2376  -1.05/-0.58  -1.05/-0.58  +0.00/+0.00  -37.3/-16.8  0.308/1.494   0.305/1.496     0.309/1.494   0.305/1.496
+a21oi_2 B1    tt      met3 sub  edge    630     0.3459/0.9225  0.3516/0.9269  -1.61/-0.47  -1.61/-0.47  -0.00/-0.00  -24.4/-14.7  0.218/1.055   0.216/1.060     0.218/1.055   0.216/1.060
+a21oi_2 A1    tt      met2 m1   middle  62.5    0.1916/0.3011  0.1971/0.3016  -2.80/-0.17  -2.80/-0.17  +0.00/+0.00  -6.2/-5.5    0.083/0.221   0.084/0.227     0.083/0.221   0.084/0.227
+a21oi_2 A1    tt      met2 m1   edge    62.5    0.1767/0.2697  0.1815/0.2704  -2.63/-0.27  -2.62/-0.26  -0.00/-0.01  -3.6/-3.5    0.072/0.185   0.073/0.190     0.072/0.185   0.073/0.190
 a21oi_2 A1    tt      met2 m1   middle  125     0.2656/0.4475  0.2716/0.4489  -2.21/-0.31  -2.21/-0.31  +0.00/+0.00  -11.0/-8.2   0.144/0.402   0.144/0.407     0.144/0.402   0.145/0.407
-a21oi_2 A1    tt      met2 m1   edge    125     0.2365/0.3898  0.2424/0.3910  -2.43/-0.32  -2.43/-0.31  -0.01/-0.01  -6.6/-5.5    0.120/0.329   0.120/0.335     0.120/0.330   0.120/0.335
-a21oi_2 A1    tt      met2 m1   middle  250     0.4086/0.7222  0.4114/0.7247  -0.66/-0.35  -0.67/-0.35  +0.00/+0.00  -16.0/-10.6  0.270/0.764   0.270/0.768     0.270/0.764   0.271/0.768
-a21oi_2 A1    tt      met2 m1   edge    250     0.3530/0.6147  0.3569/0.6162  -1.09/-0.25  -1.10/-0.25  +0.00/+0.00  -9.8/-7.3    0.219/0.618   0.220/0.623     0.220/0.618   0.220/0.623
-a21oi_2 A1    tt      met2 m1   middle  500     0.6769/1.2450  0.6764/1.2503  +0.08/-0.43  +0.09/-0.41  -0.01/-0.02  -20.1/-12.7  0.524/1.491   0.525/1.494     0.527/1.492   0.527/1.494
-a21oi_2 A1    tt      met2 m1   edge    500     0.5726/1.0388  0.5737/1.0433  -0.18/-0.43  -0.18/-0.43  -0.00/-0.01  -12.5/-8.8   0.422/1.199   0.424/1.203     0.425/1.200   0.425/1.203
-a21oi_2 A1    tt      met3 sub  middle  78.75   0.1911/0.3005  0.1966/0.3010  -2.79/-0.18  -2.79/-0.18  -0.00/-0.00  -8.7/-7.5    0.083/0.221   0.084/0.226     0.083/0.221   0.084/0.226
-a21oi_2 A1    tt      met3 sub  edge    78.75   0.1688/0.2527  0.1730/0.2537  -2.42/-0.40  -2.42/-0.40  -0.01/-0.01  -5.6/-5.6    0.066/0.166   0.067/0.171     0.066/0.166   0.067/0.171
-a21oi_2 A1    tt      met3 sub  middle  157.5   0.2643/0.4460  0.2702/0.4475  -2.18/-0.34  -2.18/-0.34  +0.00/+0.00  -16.1/-11.1  0.143/0.401   0.144/0.405     0.144/0.401   0.144/0.405
-a21oi_2 A1    tt      met3 sub  edge    157.5   0.2201/0.3591  0.2261/0.3597  -2.64/-0.18  -2.64/-0.18  +0.00/+0.00  -10.9/-8.9   0.107/0.291   0.107/0.296     0.107/0.291   0.107/0.296
-a21oi_2 A1    tt      met3 sub  middle  315     0.4045/0.7179  0.4072/0.7208  -0.67/-0.40  -0.67/-0.40  -0.00/-0.00  -24.2/-14.4  0.269/0.761   0.268/0.764     0.269/0.761   0.268/0.764
-a21oi_2 A1    tt      met3 sub  edge    315     0.3209/0.5551  0.3253/0.5567  -1.33/-0.28  -1.33/-0.28  -0.00/-0.00  -16.9/-12.2  0.192/0.542   0.192/0.546     0.192/0.542   0.192/0.545
-a21oi_2 A1    tt      met3 sub  middle  630     0.6633/1.2311  0.6630/1.2377  +0.05/-0.53  +0.05/-0.54  +0.00/+0.00  -31.5/-17.1  0.520/1.483   0.517/1.482     0.520/1.483   0.517/1.482
-a21oi_2 A1    tt      met3 sub  edge    630     0.5078/0.9226  0.5101/0.9267  -0.45/-0.43  -0.45/-0.43  -0.00/-0.00  -22.4/-14.9  0.367/1.044   0.366/1.045     0.367/1.044   0.366/1.045
+a21oi_2 A1    tt      met2 m1   edge    125     0.2365/0.3898  0.2424/0.3910  -2.43/-0.31  -2.43/-0.31  -0.01/-0.01  -6.6/-5.5    0.120/0.329   0.120/0.335     0.120/0.330   0.120/0.335
+a21oi_2 A1    tt      met2 m1   middle  250     0.4086/0.7214  0.4114/0.7247  -0.67/-0.46  -0.67/-0.46  +0.00/+0.00  -16.0/-10.6  0.270/0.764   0.270/0.768     0.270/0.764   0.271/0.768
+a21oi_2 A1    tt      met2 m1   edge    250     0.3530/0.6147  0.3569/0.6162  -1.09/-0.24  -1.10/-0.25  +0.00/+0.00  -9.8/-7.3    0.219/0.618   0.220/0.623     0.220/0.618   0.220/0.623
+a21oi_2 A1    tt      met2 m1   middle  500     0.6769/1.2450  0.6764/1.2503  +0.08/-0.43  +0.10/-0.41  -0.01/-0.02  -20.1/-12.7  0.524/1.491   0.525/1.494     0.527/1.492   0.527/1.494
+a21oi_2 A1    tt      met2 m1   edge    500     0.5726/1.0388  0.5737/1.0433  -0.18/-0.43  -0.17/-0.42  -0.00/-0.01  -12.5/-8.8   0.422/1.199   0.424/1.203     0.425/1.200   0.425/1.203
+a21oi_2 A1    tt      met3 sub  middle  78.75   0.1911/0.3005  0.1966/0.3010  -2.79/-0.18  -2.79/-0.17  -0.00/-0.00  -8.7/-7.5    0.083/0.221   0.084/0.226     0.083/0.221   0.084/0.226
+a21oi_2 A1    tt      met3 sub  edge    78.75   0.1688/0.2527  0.1730/0.2537  -2.42/-0.40  -2.42/-0.39  -0.01/-0.01  -5.6/-5.6    0.066/0.166   0.067/0.171     0.066/0.166   0.067/0.171
+a21oi_2 A1    tt      met3 sub  middle  157.5   0.2643/0.4460  0.2702/0.4475  -2.18/-0.33  -2.18/-0.34  +0.00/+0.00  -16.1/-11.1  0.143/0.401   0.144/0.405     0.144/0.401   0.144/0.405
+a21oi_2 A1    tt      met3 sub  edge    157.5   0.2201/0.3591  0.2261/0.3597  -2.64/-0.17  -2.64/-0.17  +0.00/+0.00  -10.9/-8.9   0.107/0.291   0.107/0.296     0.107/0.291   0.107/0.296
+a21oi_2 A1    tt      met3 sub  middle  315     0.4045/0.7171  0.4072/0.7208  -0.67/-0.51  -0.67/-0.51  -0.00/-0.00  -24.2/-14.4  0.269/0.761   0.268/0.764     0.269/0.761   0.268/0.764
+a21oi_2 A1    tt      met3 sub  edge    315     0.3209/0.5551  0.3253/0.5567  -1.33/-0.28  -1.33/-0.27  -0.00/-0.00  -16.9/-12.2  0.192/0.542   0.192/0.546     0.192/0.542   0.192/0.545
+a21oi_2 A1    tt      met3 sub  middle  630     0.6633/1.2311  0.6630/1.2377  +0.05/-0.53  +0.05/-0.53  +0.00/+0.00  -31.5/-17.1  0.520/1.483   0.517/1.482     0.520/1.483   0.517/1.482
+a21oi_2 A1    tt      met3 sub  edge    630     0.5078/0.9224  0.5101/0.9267  -0.45/-0.46  -0.45/-0.45  -0.00/-0.00  -22.4/-14.9  0.367/1.044   0.366/1.045     0.367/1.044   0.366/1.045
 mux2_4 S pos  tt      met2 m1   middle  223.75  0.3289/0.4462  0.3308/0.4504  -0.58/-0.93  -0.59/-0.93  +0.00/+0.00  -11.8/-6.8   0.177/0.105   0.183/0.108     0.178/0.106   0.183/0.109
-mux2_4 S pos  tt      met2 m1   edge    223.75  0.3004/0.4289  0.3022/0.4297  -0.60/-0.20  -0.60/-0.20  +0.00/+0.00  -6.8/-3.8    0.147/0.098   0.150/0.096     0.147/0.099   0.150/0.096
-mux2_4 S pos  tt      met2 m1   middle  447.5   0.4680/0.5441  0.4705/0.5486  -0.51/-0.83  -0.51/-0.83  +0.00/+0.00  -16.9/-11.0  0.342/0.175   0.352/0.171     0.344/0.180   0.352/0.174
-mux2_4 S pos  tt      met2 m1   edge    447.5   0.4155/0.5070  0.4170/0.5128  -0.37/-1.14  -0.38/-1.14  +0.00/+0.00  -9.9/-6.1    0.276/0.147   0.284/0.146     0.278/0.151   0.285/0.149
-mux2_4 S pos  tt      met2 m1   middle  895     0.7421/0.7364  0.7473/0.7406  -0.69/-0.56  -0.71/-0.58  +0.02/+0.01  -21.7/-16.2  0.670/0.298   0.705/0.296     0.693/0.348   0.712/0.328
+mux2_4 S pos  tt      met2 m1   edge    223.75  0.3004/0.4289  0.3022/0.4297  -0.59/-0.20  -0.60/-0.20  +0.00/+0.00  -6.8/-3.8    0.147/0.098   0.150/0.096     0.147/0.099   0.150/0.096
+mux2_4 S pos  tt      met2 m1   middle  447.5   0.4681/0.5441  0.4705/0.5486  -0.51/-0.83  -0.51/-0.83  +0.00/+0.00  -16.9/-11.0  0.342/0.175   0.352/0.171     0.344/0.180   0.352/0.174
+mux2_4 S pos  tt      met2 m1   edge    447.5   0.4155/0.5070  0.4170/0.5128  -0.37/-1.14  -0.37/-1.14  +0.00/+0.00  -9.9/-6.1    0.276/0.147   0.284/0.146     0.278/0.151   0.285/0.149
+mux2_4 S pos  tt      met2 m1   middle  895     0.7418/0.7364  0.7473/0.7406  -0.73/-0.56  -0.75/-0.58  +0.02/+0.01  -21.7/-16.2  0.670/0.298   0.705/0.296     0.693/0.348   0.712/0.328
 mux2_4 S pos  tt      met2 m1   edge    895     0.6390/0.6685  0.6431/0.6726  -0.64/-0.62  -0.65/-0.63  +0.01/+0.01  -13.0/-9.1   0.538/0.244   0.566/0.245     0.557/0.284   0.572/0.270
-mux2_4 S pos  tt      met2 m1   middle  1790    1.2950/1.2020  1.3426/1.1856  -3.55/+1.38  -3.55/+1.38  +0.00/+0.00  -25.5/-21.8  1.316/0.536   1.434/0.494     1.497/0.902   1.519/0.762
-mux2_4 S pos  tt      met2 m1   edge    1790    1.0888/1.0496  1.1265/1.0379  -3.35/+1.13  -3.36/+1.12  +0.01/+0.01  -15.6/-12.6  1.054/0.433   1.149/0.404     1.199/0.723   1.217/0.614
-mux2_4 S pos  tt      met3 sub  middle  318.75  0.3441/0.4538  0.3457/0.4590  -0.44/-1.12  -0.44/-1.12  -0.00/-0.00  -18.8/-11.9  0.198/0.112   0.201/0.115     0.198/0.112   0.202/0.115
+mux2_4 S pos  tt      met2 m1   middle  1790    1.2950/1.2003  1.3426/1.1856  -3.55/+1.24  -3.55/+1.24  +0.00/+0.00  -25.5/-21.8  1.316/0.536   1.434/0.494     1.497/0.902   1.519/0.762
+mux2_4 S pos  tt      met2 m1   edge    1790    1.0888/1.0489  1.1265/1.0379  -3.35/+1.06  -3.36/+1.05  +0.01/+0.01  -15.6/-12.6  1.054/0.433   1.149/0.404     1.199/0.723   1.217/0.614
+mux2_4 S pos  tt      met3 sub  middle  318.75  0.3442/0.4538  0.3457/0.4590  -0.44/-1.12  -0.44/-1.12  -0.00/-0.00  -18.8/-11.9  0.198/0.112   0.201/0.115     0.198/0.112   0.202/0.115
 mux2_4 S pos  tt      met3 sub  edge    318.75  0.2962/0.4251  0.2979/0.4252  -0.57/-0.04  -0.57/-0.04  +0.00/+0.00  -11.9/-6.9   0.145/0.097   0.146/0.094     0.145/0.097   0.146/0.094
 mux2_4 S pos  tt      met3 sub  middle  637.5   0.4908/0.5541  0.4932/0.5571  -0.47/-0.54  -0.46/-0.53  -0.01/-0.01  -27.2/-19.3  0.381/0.187   0.386/0.183     0.381/0.187   0.386/0.184
-mux2_4 S pos  tt      met3 sub  edge    637.5   0.4039/0.4938  0.4055/0.5001  -0.40/-1.25  -0.40/-1.25  +0.00/+0.00  -17.7/-11.2  0.270/0.141   0.274/0.142     0.270/0.141   0.274/0.142
-mux2_4 S pos  tt      met3 sub  middle  1275    0.7689/0.7304  0.7716/0.7338  -0.36/-0.47  -0.35/-0.47  -0.00/-0.00  -35.2/-28.4  0.747/0.328   0.760/0.326     0.749/0.332   0.761/0.328
-mux2_4 S pos  tt      met3 sub  edge    1275    0.6045/0.6285  0.6065/0.6312  -0.33/-0.43  -0.31/-0.42  -0.01/-0.01  -23.5/-16.9  0.524/0.238   0.534/0.239     0.525/0.240   0.534/0.241
-mux2_4 S pos  tt      met3 sub  middle  2550    1.3098/1.0752  1.3166/1.0773  -0.51/-0.19  -0.51/-0.19  -0.00/+0.00  -41.7/-38.2  1.486/0.636   1.526/0.628     1.499/0.666   1.529/0.644
-mux2_4 S pos  tt      met3 sub  edge    2550    0.9920/0.8780  0.9963/0.8805  -0.44/-0.28  -0.42/-0.27  -0.01/-0.01  -28.6/-23.8  1.038/0.451   1.067/0.445     1.047/0.471   1.069/0.457
+mux2_4 S pos  tt      met3 sub  edge    637.5   0.4039/0.4938  0.4055/0.5001  -0.39/-1.25  -0.40/-1.25  +0.00/+0.00  -17.7/-11.2  0.270/0.141   0.274/0.142     0.270/0.141   0.274/0.142
+mux2_4 S pos  tt      met3 sub  middle  1275    0.7682/0.7304  0.7716/0.7338  -0.45/-0.47  -0.44/-0.47  -0.00/-0.00  -35.2/-28.4  0.747/0.328   0.760/0.326     0.749/0.332   0.761/0.328
+mux2_4 S pos  tt      met3 sub  edge    1275    0.6045/0.6285  0.6065/0.6312  -0.32/-0.43  -0.31/-0.42  -0.01/-0.01  -23.5/-16.9  0.524/0.238   0.534/0.239     0.525/0.240   0.534/0.241
+mux2_4 S pos  tt      met3 sub  middle  2550    1.3098/1.0751  1.3166/1.0773  -0.51/-0.20  -0.51/-0.20  -0.00/+0.00  -41.7/-38.2  1.486/0.636   1.526/0.628     1.499/0.666   1.529/0.644
+mux2_4 S pos  tt      met3 sub  edge    2550    0.9918/0.8780  0.9963/0.8805  -0.45/-0.28  -0.44/-0.27  -0.01/-0.01  -28.6/-23.8  1.038/0.451   1.067/0.445     1.047/0.471   1.069/0.457
 mux2_4 S neg  tt      met2 m1   middle  223.75  0.4486/0.3775  0.4534/0.3799  -1.06/-0.65  -1.06/-0.65  +0.00/+0.00  -6.8/-10.2   0.105/0.177   0.108/0.183     0.106/0.178   0.109/0.183
 mux2_4 S neg  tt      met2 m1   edge    223.75  0.4313/0.3489  0.4327/0.3513  -0.34/-0.67  -0.34/-0.67  +0.00/+0.00  -3.7/-5.8    0.098/0.147   0.096/0.150     0.099/0.147   0.096/0.150
 mux2_4 S neg  tt      met2 m1   middle  447.5   0.5466/0.5168  0.5517/0.5196  -0.93/-0.53  -0.93/-0.53  +0.00/+0.00  -10.9/-15.3  0.175/0.342   0.171/0.352     0.180/0.344   0.174/0.352
-mux2_4 S neg  tt      met2 m1   edge    447.5   0.5095/0.4642  0.5159/0.4661  -1.25/-0.41  -1.25/-0.42  +0.00/+0.00  -6.0/-8.8    0.147/0.276   0.146/0.284     0.151/0.278   0.149/0.285
-mux2_4 S neg  tt      met2 m1   middle  895     0.7390/0.7899  0.7438/0.7962  -0.65/-0.80  -0.66/-0.81  +0.01/+0.01  -16.1/-20.3  0.298/0.670   0.296/0.705     0.348/0.693   0.328/0.712
-mux2_4 S neg  tt      met2 m1   edge    895     0.6711/0.6872  0.6758/0.6922  -0.70/-0.71  -0.71/-0.73  +0.01/+0.01  -9.1/-12.0   0.244/0.538   0.245/0.566     0.284/0.557   0.270/0.572
-mux2_4 S neg  tt      met2 m1   middle  1790    1.2046/1.3434  1.1889/1.3914  +1.33/-3.45  +1.32/-3.45  +0.00/+0.00  -21.7/-24.6  0.536/1.316   0.494/1.434     0.902/1.497   0.762/1.519
-mux2_4 S neg  tt      met2 m1   edge    1790    1.0522/1.1373  1.0415/1.1752  +1.02/-3.23  +1.01/-3.24  +0.01/+0.01  -12.6/-14.9  0.433/1.054   0.404/1.149     0.723/1.199   0.614/1.217
+mux2_4 S neg  tt      met2 m1   edge    447.5   0.5095/0.4642  0.5159/0.4661  -1.25/-0.41  -1.25/-0.41  +0.00/+0.00  -6.0/-8.8    0.147/0.276   0.146/0.284     0.151/0.278   0.149/0.285
+mux2_4 S neg  tt      met2 m1   middle  895     0.7390/0.7896  0.7438/0.7962  -0.65/-0.84  -0.66/-0.85  +0.01/+0.01  -16.1/-20.3  0.298/0.670   0.296/0.705     0.348/0.693   0.328/0.712
+mux2_4 S neg  tt      met2 m1   edge    895     0.6711/0.6873  0.6758/0.6922  -0.70/-0.71  -0.71/-0.72  +0.01/+0.01  -9.1/-12.0   0.244/0.538   0.245/0.566     0.284/0.557   0.270/0.572
+mux2_4 S neg  tt      met2 m1   middle  1790    1.2030/1.3435  1.1889/1.3914  +1.19/-3.44  +1.18/-3.45  +0.00/+0.00  -21.7/-24.6  0.536/1.316   0.494/1.434     0.902/1.497   0.762/1.519
+mux2_4 S neg  tt      met2 m1   edge    1790    1.0515/1.1373  1.0415/1.1752  +0.96/-3.22  +0.95/-3.24  +0.01/+0.01  -12.6/-14.9  0.433/1.054   0.404/1.149     0.723/1.199   0.614/1.217
 mux2_4 S neg  tt      met3 sub  middle  318.75  0.4563/0.3928  0.4620/0.3948  -1.25/-0.53  -1.24/-0.53  -0.00/-0.00  -11.8/-16.5  0.112/0.198   0.115/0.201     0.112/0.198   0.115/0.202
 mux2_4 S neg  tt      met3 sub  edge    318.75  0.4275/0.3448  0.4283/0.3471  -0.18/-0.65  -0.18/-0.65  +0.00/+0.00  -6.8/-10.2   0.097/0.145   0.094/0.146     0.097/0.145   0.094/0.146
 mux2_4 S neg  tt      met3 sub  middle  637.5   0.5567/0.5395  0.5602/0.5423  -0.63/-0.51  -0.62/-0.50  -0.01/-0.01  -19.2/-24.8  0.187/0.381   0.183/0.386     0.187/0.381   0.184/0.386
-mux2_4 S neg  tt      met3 sub  edge    637.5   0.4963/0.4525  0.5032/0.4546  -1.36/-0.47  -1.36/-0.47  +0.00/+0.00  -11.2/-15.8  0.141/0.270   0.142/0.274     0.141/0.270   0.142/0.274
-mux2_4 S neg  tt      met3 sub  middle  1275    0.7331/0.8172  0.7371/0.8206  -0.54/-0.42  -0.54/-0.41  -0.00/-0.00  -28.3/-33.1  0.328/0.747   0.326/0.760     0.332/0.749   0.328/0.761
-mux2_4 S neg  tt      met3 sub  edge    1275    0.6311/0.6531  0.6344/0.6555  -0.51/-0.37  -0.50/-0.35  -0.01/-0.01  -16.9/-21.8  0.238/0.524   0.239/0.534     0.240/0.525   0.241/0.534
-mux2_4 S neg  tt      met3 sub  middle  2550    1.0781/1.3580  1.0809/1.3653  -0.26/-0.53  -0.26/-0.53  +0.00/-0.00  -38.0/-40.2  0.636/1.486   0.628/1.526     0.666/1.499   0.644/1.529
-mux2_4 S neg  tt      met3 sub  edge    2550    0.8807/1.0404  0.8838/1.0450  -0.34/-0.44  -0.33/-0.43  -0.01/-0.01  -23.7/-27.2  0.451/1.038   0.445/1.067     0.471/1.047   0.457/1.069
-mux2_4 A0     tt      met2 m1   middle  223.75  0.3291/0.4397  0.3309/0.4396  -0.54/+0.03  -0.55/+0.02  +0.00/+0.00  -11.7/-7.0   0.178/0.114   0.183/0.108     0.178/0.114   0.184/0.109
-mux2_4 A0     tt      met2 m1   edge    223.75  0.3006/0.4221  0.3022/0.4190  -0.53/+0.75  -0.54/+0.74  +0.00/+0.00  -6.7/-3.9    0.147/0.105   0.151/0.096     0.147/0.105   0.151/0.096
+mux2_4 S neg  tt      met3 sub  edge    637.5   0.4963/0.4525  0.5032/0.4546  -1.36/-0.46  -1.36/-0.47  +0.00/+0.00  -11.2/-15.8  0.141/0.270   0.142/0.274     0.141/0.270   0.142/0.274
+mux2_4 S neg  tt      met3 sub  middle  1275    0.7331/0.8165  0.7371/0.8206  -0.54/-0.51  -0.54/-0.50  -0.00/-0.00  -28.3/-33.1  0.328/0.747   0.326/0.760     0.332/0.749   0.328/0.761
+mux2_4 S neg  tt      met3 sub  edge    1275    0.6311/0.6531  0.6344/0.6555  -0.51/-0.36  -0.50/-0.35  -0.01/-0.01  -16.9/-21.8  0.238/0.524   0.239/0.534     0.240/0.525   0.241/0.534
+mux2_4 S neg  tt      met3 sub  middle  2550    1.0779/1.3580  1.0809/1.3653  -0.27/-0.53  -0.27/-0.53  +0.00/-0.00  -38.0/-40.2  0.636/1.486   0.628/1.526     0.666/1.499   0.644/1.529
+mux2_4 S neg  tt      met3 sub  edge    2550    0.8808/1.0402  0.8838/1.0450  -0.34/-0.46  -0.33/-0.45  -0.01/-0.01  -23.7/-27.2  0.451/1.038   0.445/1.067     0.471/1.047   0.457/1.069
+mux2_4 A0     tt      met2 m1   middle  223.75  0.3291/0.4397  0.3309/0.4396  -0.54/+0.03  -0.54/+0.02  +0.00/+0.00  -11.7/-7.0   0.178/0.114   0.183/0.108     0.178/0.114   0.184/0.109
+mux2_4 A0     tt      met2 m1   edge    223.75  0.3006/0.4221  0.3022/0.4190  -0.53/+0.75  -0.53/+0.74  +0.00/+0.00  -6.7/-3.9    0.147/0.105   0.151/0.096     0.147/0.105   0.151/0.096
 mux2_4 A0     tt      met2 m1   middle  447.5   0.4681/0.5378  0.4705/0.5379  -0.51/-0.02  -0.51/-0.02  +0.00/+0.00  -16.8/-11.2  0.341/0.185   0.351/0.171     0.344/0.190   0.352/0.174
 mux2_4 A0     tt      met2 m1   edge    447.5   0.4156/0.5004  0.4171/0.5021  -0.36/-0.34  -0.36/-0.34  +0.00/+0.00  -9.9/-6.2    0.276/0.156   0.284/0.146     0.278/0.160   0.285/0.149
-mux2_4 A0     tt      met2 m1   middle  895     0.7420/0.7279  0.7471/0.7298  -0.68/-0.27  -0.70/-0.28  +0.02/+0.01  -21.7/-16.4  0.671/0.306   0.705/0.296     0.693/0.355   0.711/0.328
-mux2_4 A0     tt      met2 m1   edge    895     0.6390/0.6604  0.6430/0.6619  -0.63/-0.24  -0.65/-0.25  +0.01/+0.01  -13.0/-9.3   0.538/0.253   0.566/0.245     0.557/0.291   0.572/0.270
-mux2_4 A0     tt      met2 m1   middle  1790    1.2948/1.1925  1.3423/1.1748  -3.54/+1.51  -3.54/+1.50  +0.00/+0.00  -25.5/-22.0  1.317/0.546   1.434/0.494     1.497/0.907   1.519/0.762
-mux2_4 A0     tt      met2 m1   edge    1790    1.0886/1.0402  1.1262/1.0271  -3.33/+1.28  -3.35/+1.27  +0.01/+0.01  -15.6/-12.7  1.054/0.443   1.148/0.404     1.199/0.728   1.217/0.614
-mux2_4 A0     tt      met3 sub  middle  318.75  0.3443/0.4474  0.3457/0.4483  -0.42/-0.19  -0.42/-0.19  -0.00/-0.00  -18.8/-12.2  0.199/0.121   0.202/0.115     0.199/0.121   0.202/0.115
+mux2_4 A0     tt      met2 m1   middle  895     0.7417/0.7279  0.7471/0.7298  -0.72/-0.27  -0.74/-0.28  +0.02/+0.01  -21.7/-16.4  0.671/0.306   0.705/0.296     0.693/0.355   0.711/0.328
+mux2_4 A0     tt      met2 m1   edge    895     0.6390/0.6604  0.6430/0.6619  -0.63/-0.24  -0.64/-0.25  +0.01/+0.01  -13.0/-9.3   0.538/0.253   0.566/0.245     0.557/0.291   0.572/0.270
+mux2_4 A0     tt      met2 m1   middle  1790    1.2948/1.1909  1.3423/1.1748  -3.53/+1.37  -3.54/+1.36  +0.00/+0.00  -25.5/-22.0  1.317/0.546   1.434/0.494     1.497/0.907   1.519/0.762
+mux2_4 A0     tt      met2 m1   edge    1790    1.0886/1.0395  1.1262/1.0271  -3.33/+1.21  -3.34/+1.19  +0.01/+0.01  -15.6/-12.7  1.054/0.443   1.148/0.404     1.199/0.728   1.217/0.614
+mux2_4 A0     tt      met3 sub  middle  318.75  0.3443/0.4474  0.3457/0.4483  -0.41/-0.19  -0.41/-0.19  -0.00/-0.00  -18.8/-12.2  0.199/0.121   0.202/0.115     0.199/0.121   0.202/0.115
 mux2_4 A0     tt      met3 sub  edge    318.75  0.2964/0.4180  0.2980/0.4145  -0.51/+0.85  -0.51/+0.85  +0.00/+0.00  -11.9/-7.1   0.145/0.103   0.147/0.094     0.145/0.103   0.147/0.094
 mux2_4 A0     tt      met3 sub  middle  637.5   0.4908/0.5478  0.4932/0.5464  -0.47/+0.27  -0.46/+0.27  -0.01/-0.01  -27.2/-19.7  0.381/0.197   0.386/0.183     0.381/0.197   0.386/0.184
-mux2_4 A0     tt      met3 sub  edge    637.5   0.4039/0.4872  0.4055/0.4894  -0.39/-0.45  -0.40/-0.45  +0.00/+0.00  -17.7/-11.5  0.270/0.150   0.274/0.142     0.270/0.150   0.274/0.142
-mux2_4 A0     tt      met3 sub  middle  1275    0.7688/0.7219  0.7715/0.7231  -0.35/-0.17  -0.35/-0.17  -0.00/-0.00  -35.2/-28.8  0.743/0.335   0.760/0.326     0.745/0.339   0.760/0.328
+mux2_4 A0     tt      met3 sub  edge    637.5   0.4040/0.4872  0.4055/0.4894  -0.39/-0.45  -0.39/-0.45  +0.00/+0.00  -17.7/-11.5  0.270/0.150   0.274/0.142     0.270/0.150   0.274/0.142
+mux2_4 A0     tt      met3 sub  middle  1275    0.7681/0.7219  0.7715/0.7231  -0.44/-0.17  -0.43/-0.17  -0.00/-0.00  -35.2/-28.8  0.743/0.335   0.760/0.326     0.745/0.339   0.760/0.328
 mux2_4 A0     tt      met3 sub  edge    1275    0.6044/0.6204  0.6064/0.6205  -0.32/-0.02  -0.31/-0.01  -0.01/-0.01  -23.5/-17.2  0.524/0.244   0.534/0.239     0.525/0.247   0.534/0.241
-mux2_4 A0     tt      met3 sub  middle  2550    1.3095/1.0659  1.3162/1.0665  -0.50/-0.05  -0.50/-0.05  -0.00/-0.00  -41.7/-38.5  1.487/0.642   1.526/0.628     1.499/0.672   1.529/0.644
-mux2_4 A0     tt      met3 sub  edge    2550    0.9918/0.8691  0.9960/0.8697  -0.42/-0.07  -0.41/-0.06  -0.01/-0.01  -28.6/-24.1  1.038/0.457   1.067/0.445     1.047/0.477   1.069/0.457
-nor3_1 A      tt      met2 m1   middle  18.75   0.1430/0.3602  0.1433/0.3591  -0.22/+0.30  -0.22/+0.30  -0.00/-0.00  -1.5/-1.1    0.049/0.275   0.049/0.283     0.049/0.275   0.049/0.283
-nor3_1 A      tt      met2 m1   edge    18.75   0.1376/0.3324  0.1373/0.3313  +0.25/+0.33  +0.25/+0.33  +0.00/-0.00  -0.8/-0.7    0.045/0.242   0.046/0.250     0.045/0.242   0.046/0.250
-nor3_1 A      tt      met2 m1   middle  37.5    0.1698/0.4911  0.1723/0.4919  -1.41/-0.15  -1.40/-0.13  -0.01/-0.02  -3.9/-2.1    0.067/0.431   0.067/0.444     0.067/0.431   0.067/0.444
-nor3_1 A      tt      met2 m1   edge    37.5    0.1593/0.4385  0.1608/0.4393  -0.93/-0.18  -0.92/-0.18  -0.00/-0.00  -2.2/-1.4    0.059/0.366   0.060/0.379     0.059/0.366   0.060/0.379
-nor3_1 A      tt      met2 m1   middle  75      0.2232/0.7406  0.2275/0.7428  -1.89/-0.29  -1.89/-0.29  +0.00/+0.00  -7.8/-3.1    0.108/0.758   0.108/0.767     0.108/0.758   0.108/0.767
-nor3_1 A      tt      met2 m1   edge    75      0.2017/0.6421  0.2057/0.6435  -1.96/-0.21  -1.95/-0.19  -0.01/-0.02  -4.7/-2.2    0.091/0.627   0.091/0.637     0.091/0.627   0.091/0.637
-nor3_1 A      tt      met2 m1   middle  150     0.3284/1.2129  0.3312/1.2191  -0.87/-0.51  -0.86/-0.50  -0.00/-0.01  -12.4/-4.1   0.197/1.413   0.195/1.414     0.197/1.413   0.196/1.414
+mux2_4 A0     tt      met3 sub  middle  2550    1.3096/1.0657  1.3162/1.0665  -0.50/-0.07  -0.50/-0.07  -0.00/-0.00  -41.7/-38.5  1.487/0.642   1.526/0.628     1.499/0.672   1.529/0.644
+mux2_4 A0     tt      met3 sub  edge    2550    0.9916/0.8691  0.9960/0.8697  -0.44/-0.07  -0.42/-0.06  -0.01/-0.01  -28.6/-24.1  1.038/0.457   1.067/0.445     1.047/0.477   1.069/0.457
+nor3_1 A      tt      met2 m1   middle  18.75   0.1430/0.3602  0.1433/0.3591  -0.21/+0.31  -0.21/+0.31  -0.00/-0.00  -1.5/-1.1    0.049/0.275   0.049/0.283     0.049/0.275   0.049/0.283
+nor3_1 A      tt      met2 m1   edge    18.75   0.1376/0.3325  0.1373/0.3313  +0.25/+0.34  +0.25/+0.34  +0.00/-0.00  -0.8/-0.7    0.045/0.242   0.046/0.250     0.045/0.242   0.046/0.250
+nor3_1 A      tt      met2 m1   middle  37.5    0.1699/0.4911  0.1723/0.4919  -1.40/-0.15  -1.38/-0.13  -0.01/-0.02  -3.9/-2.1    0.067/0.431   0.067/0.444     0.067/0.431   0.067/0.444
+nor3_1 A      tt      met2 m1   edge    37.5    0.1593/0.4385  0.1608/0.4393  -0.93/-0.18  -0.93/-0.17  -0.00/-0.00  -2.2/-1.4    0.059/0.366   0.060/0.379     0.059/0.366   0.060/0.379
+nor3_1 A      tt      met2 m1   middle  75      0.2233/0.7399  0.2275/0.7428  -1.84/-0.39  -1.85/-0.40  +0.00/+0.00  -7.8/-3.1    0.109/0.758   0.108/0.767     0.109/0.758   0.108/0.767
+nor3_1 A      tt      met2 m1   edge    75      0.2019/0.6422  0.2057/0.6435  -1.86/-0.20  -1.85/-0.19  -0.01/-0.02  -4.7/-2.2    0.092/0.627   0.091/0.637     0.092/0.627   0.091/0.637
+nor3_1 A      tt      met2 m1   middle  150     0.3284/1.2130  0.3312/1.2191  -0.87/-0.51  -0.86/-0.50  -0.00/-0.01  -12.4/-4.1   0.197/1.413   0.195/1.414     0.197/1.413   0.196/1.414
 nor3_1 A      tt      met2 m1   edge    150     0.2865/1.0255  0.2906/1.0303  -1.42/-0.46  -1.42/-0.46  +0.00/+0.00  -7.7/-3.0    0.161/1.149   0.160/1.153     0.161/1.149   0.160/1.153
-nor3_1 A      tt      met3 sub  middle  25      0.1452/0.3678  0.1449/0.3667  +0.23/+0.29  +0.23/+0.29  +0.00/+0.00  -2.2/-1.6    0.051/0.284   0.050/0.292     0.051/0.284   0.050/0.292
-nor3_1 A      tt      met3 sub  edge    25      0.1359/0.3236  0.1353/0.3224  +0.44/+0.36  +0.44/+0.37  -0.00/-0.00  -1.3/-1.1    0.044/0.232   0.045/0.240     0.044/0.232   0.045/0.240
-nor3_1 A      tt      met3 sub  middle  50      0.1726/0.5060  0.1753/0.5062  -1.50/-0.04  -1.49/-0.02  -0.01/-0.02  -5.8/-2.9    0.069/0.455   0.069/0.462     0.069/0.455   0.069/0.462
+nor3_1 A      tt      met3 sub  middle  25      0.1452/0.3678  0.1449/0.3667  +0.23/+0.30  +0.23/+0.29  +0.00/+0.00  -2.2/-1.6    0.051/0.284   0.050/0.292     0.051/0.284   0.050/0.292
+nor3_1 A      tt      met3 sub  edge    25      0.1359/0.3236  0.1353/0.3224  +0.44/+0.37  +0.44/+0.37  -0.00/-0.00  -1.3/-1.1    0.044/0.232   0.045/0.240     0.044/0.232   0.045/0.240
+nor3_1 A      tt      met3 sub  middle  50      0.1727/0.5060  0.1753/0.5062  -1.47/-0.03  -1.46/-0.01  -0.01/-0.02  -5.8/-2.9    0.069/0.455   0.069/0.462     0.069/0.455   0.069/0.462
 nor3_1 A      tt      met3 sub  edge    50      0.1557/0.4220  0.1569/0.4223  -0.78/-0.06  -0.78/-0.06  +0.00/+0.00  -3.6/-2.3    0.057/0.351   0.057/0.358     0.057/0.351   0.057/0.358
-nor3_1 A      tt      met3 sub  middle  100     0.2287/0.7676  0.2330/0.7698  -1.86/-0.28  -1.86/-0.29  +0.01/+0.01  -11.7/-4.4   0.113/0.796   0.112/0.802     0.113/0.796   0.112/0.802
-nor3_1 A      tt      met3 sub  edge    100     0.1945/0.6098  0.1983/0.6111  -1.92/-0.21  -1.92/-0.21  +0.00/+0.00  -7.9/-3.8    0.085/0.589   0.086/0.595     0.085/0.589   0.086/0.595
-nor3_1 A      tt      met3 sub  middle  200     0.3383/1.2644  0.3410/1.2700  -0.77/-0.45  -0.78/-0.45  +0.00/+0.01  -18.8/-5.8   0.206/1.479   0.205/1.485     0.206/1.479   0.205/1.485
-nor3_1 A      tt      met3 sub  edge    200     0.2721/0.9646  0.2763/0.9684  -1.53/-0.39  -1.53/-0.39  -0.01/-0.01  -13.5/-5.2   0.149/1.064   0.148/1.069     0.149/1.064   0.148/1.069
-nor3_1 C      tt      met2 m1   middle  20      0.1368/0.3272  0.1371/0.3260  -0.21/+0.36  -0.21/+0.36  +0.00/+0.00  -1.9/-1.4    0.046/0.286   0.046/0.293     0.046/0.286   0.046/0.293
-nor3_1 C      tt      met2 m1   edge    20      0.1305/0.2976  0.1305/0.2965  +0.02/+0.39  +0.02/+0.39  -0.00/-0.00  -1.1/-0.8    0.043/0.251   0.043/0.259     0.043/0.251   0.043/0.259
-nor3_1 C      tt      met2 m1   middle  40      0.1649/0.4666  0.1678/0.4671  -1.77/-0.12  -1.78/-0.14  +0.01/+0.02  -4.6/-2.4    0.065/0.453   0.064/0.465     0.065/0.453   0.064/0.465
-nor3_1 C      tt      met2 m1   edge    40      0.1537/0.4105  0.1557/0.4113  -1.26/-0.20  -1.26/-0.20  +0.00/+0.00  -2.7/-1.6    0.056/0.383   0.057/0.396     0.056/0.383   0.057/0.396
-nor3_1 C      tt      met2 m1   middle  80      0.2210/0.7308  0.2261/0.7336  -2.30/-0.39  -2.30/-0.39  +0.00/+0.00  -8.9/-3.5    0.108/0.801   0.107/0.810     0.108/0.801   0.107/0.810
-nor3_1 C      tt      met2 m1   edge    80      0.1984/0.6266  0.2032/0.6282  -2.34/-0.27  -2.35/-0.27  +0.00/+0.00  -5.4/-2.4    0.090/0.661   0.089/0.671     0.090/0.661   0.089/0.671
-nor3_1 C      tt      met2 m1   middle  160     0.3324/1.2313  0.3358/1.2399  -1.00/-0.70  -1.00/-0.70  +0.00/-0.00  -13.5/-4.4   0.204/1.498   0.200/1.500     0.204/1.498   0.200/1.500
-nor3_1 C      tt      met2 m1   edge    160     0.2880/1.0322  0.2928/1.0392  -1.64/-0.67  -1.64/-0.68  +0.00/+0.00  -8.4/-3.2    0.165/1.218   0.162/1.222     0.165/1.218   0.163/1.222
-nor3_1 C      tt      met3 sub  middle  25      0.1369/0.3258  0.1367/0.3246  +0.12/+0.37  +0.12/+0.37  +0.00/+0.00  -2.6/-1.8    0.047/0.284   0.046/0.292     0.047/0.284   0.046/0.292
+nor3_1 A      tt      met3 sub  middle  100     0.2287/0.7666  0.2330/0.7698  -1.85/-0.42  -1.86/-0.43  +0.01/+0.01  -11.7/-4.4   0.113/0.796   0.112/0.802     0.113/0.796   0.112/0.802
+nor3_1 A      tt      met3 sub  edge    100     0.1947/0.6099  0.1983/0.6111  -1.81/-0.20  -1.82/-0.21  +0.00/+0.00  -7.9/-3.8    0.086/0.589   0.086/0.595     0.086/0.589   0.086/0.595
+nor3_1 A      tt      met3 sub  middle  200     0.3383/1.2644  0.3410/1.2700  -0.77/-0.44  -0.78/-0.45  +0.00/+0.01  -18.8/-5.8   0.206/1.479   0.205/1.485     0.206/1.479   0.205/1.485
+nor3_1 A      tt      met3 sub  edge    200     0.2721/0.9645  0.2763/0.9684  -1.53/-0.40  -1.53/-0.39  -0.01/-0.01  -13.5/-5.2   0.149/1.064   0.148/1.069     0.149/1.064   0.148/1.069
+nor3_1 C      tt      met2 m1   middle  20      0.1368/0.3272  0.1371/0.3260  -0.21/+0.37  -0.21/+0.37  +0.00/+0.00  -1.9/-1.4    0.046/0.286   0.046/0.293     0.046/0.286   0.046/0.293
+nor3_1 C      tt      met2 m1   edge    20      0.1305/0.2976  0.1305/0.2965  +0.02/+0.39  +0.02/+0.40  -0.00/-0.00  -1.1/-0.8    0.043/0.251   0.043/0.259     0.043/0.251   0.043/0.259
+nor3_1 C      tt      met2 m1   middle  40      0.1649/0.4666  0.1678/0.4671  -1.77/-0.11  -1.78/-0.14  +0.01/+0.02  -4.6/-2.4    0.065/0.453   0.064/0.465     0.065/0.453   0.064/0.465
+nor3_1 C      tt      met2 m1   edge    40      0.1537/0.4105  0.1557/0.4113  -1.26/-0.19  -1.26/-0.19  +0.00/+0.00  -2.7/-1.6    0.056/0.383   0.057/0.396     0.056/0.383   0.057/0.396
+nor3_1 C      tt      met2 m1   middle  80      0.2210/0.7297  0.2261/0.7336  -2.30/-0.54  -2.30/-0.54  +0.00/+0.00  -8.9/-3.5    0.108/0.801   0.107/0.810     0.108/0.801   0.107/0.810
+nor3_1 C      tt      met2 m1   edge    80      0.1984/0.6265  0.2032/0.6282  -2.34/-0.28  -2.35/-0.28  +0.00/+0.00  -5.4/-2.4    0.090/0.661   0.089/0.671     0.090/0.661   0.089/0.671
+nor3_1 C      tt      met2 m1   middle  160     0.3324/1.2313  0.3358/1.2399  -1.00/-0.69  -1.00/-0.69  +0.00/-0.00  -13.5/-4.4   0.204/1.498   0.200/1.500     0.204/1.498   0.200/1.500
+nor3_1 C      tt      met2 m1   edge    160     0.2880/1.0322  0.2928/1.0392  -1.64/-0.67  -1.64/-0.67  +0.00/+0.00  -8.4/-3.2    0.165/1.218   0.162/1.222     0.165/1.218   0.163/1.222
+nor3_1 C      tt      met3 sub  middle  25      0.1368/0.3258  0.1367/0.3246  +0.12/+0.37  +0.11/+0.37  +0.00/+0.00  -2.6/-1.8    0.047/0.284   0.046/0.292     0.047/0.284   0.046/0.292
 nor3_1 C      tt      met3 sub  edge    25      0.1275/0.2814  0.1268/0.2801  +0.55/+0.45  +0.55/+0.45  -0.00/-0.00  -1.6/-1.3    0.042/0.232   0.041/0.240     0.042/0.232   0.041/0.240
-nor3_1 C      tt      met3 sub  middle  50      0.1642/0.4640  0.1671/0.4643  -1.74/-0.06  -1.72/-0.03  -0.01/-0.02  -6.4/-3.2    0.064/0.455   0.064/0.462     0.064/0.455   0.064/0.462
-nor3_1 C      tt      met3 sub  edge    50      0.1476/0.3800  0.1488/0.3802  -0.85/-0.06  -0.85/-0.06  +0.00/+0.00  -4.0/-2.6    0.053/0.351   0.053/0.358     0.053/0.351   0.053/0.358
-nor3_1 C      tt      met3 sub  middle  100     0.2194/0.7253  0.2245/0.7281  -2.28/-0.37  -2.29/-0.39  +0.01/+0.01  -12.6/-4.7   0.107/0.796   0.106/0.802     0.107/0.796   0.106/0.802
-nor3_1 C      tt      met3 sub  edge    100     0.1857/0.5679  0.1900/0.5693  -2.26/-0.25  -2.26/-0.25  +0.00/+0.00  -8.6/-4.1    0.080/0.589   0.080/0.595     0.080/0.589   0.080/0.595
-nor3_1 C      tt      met3 sub  middle  200     0.3287/1.2204  0.3321/1.2287  -1.02/-0.67  -1.03/-0.68  +0.00/+0.01  -19.8/-6.0   0.201/1.479   0.198/1.485     0.201/1.479   0.198/1.485
+nor3_1 C      tt      met3 sub  middle  50      0.1642/0.4641  0.1671/0.4643  -1.74/-0.05  -1.72/-0.03  -0.01/-0.02  -6.4/-3.2    0.064/0.455   0.064/0.462     0.064/0.455   0.064/0.462
+nor3_1 C      tt      met3 sub  edge    50      0.1476/0.3800  0.1488/0.3802  -0.85/-0.05  -0.85/-0.05  +0.00/+0.00  -4.0/-2.6    0.053/0.351   0.053/0.358     0.053/0.351   0.053/0.358
+nor3_1 C      tt      met3 sub  middle  100     0.2194/0.7243  0.2245/0.7281  -2.28/-0.52  -2.29/-0.53  +0.01/+0.01  -12.6/-4.7   0.107/0.796   0.106/0.802     0.107/0.796   0.106/0.802
+nor3_1 C      tt      met3 sub  edge    100     0.1857/0.5679  0.1900/0.5693  -2.26/-0.24  -2.26/-0.25  +0.00/+0.00  -8.6/-4.1    0.080/0.589   0.080/0.595     0.080/0.589   0.080/0.595
+nor3_1 C      tt      met3 sub  middle  200     0.3287/1.2205  0.3321/1.2287  -1.02/-0.67  -1.03/-0.67  +0.00/+0.01  -19.8/-6.0   0.201/1.479   0.198/1.485     0.201/1.479   0.198/1.485
 nor3_1 C      tt      met3 sub  edge    200     0.2627/0.9218  0.2676/0.9269  -1.86/-0.55  -1.86/-0.54  -0.01/-0.01  -14.2/-5.5   0.144/1.063   0.141/1.069     0.144/1.063   0.141/1.069
-inv_1 A       ss      met2 m1   middle  30      0.2391/0.3236  0.2488/0.3251  -3.91/-0.45  -3.90/-0.44  -0.01/-0.01  -3.5/-3.2    0.102/0.218   0.099/0.220     0.102/0.218   0.099/0.220
-inv_1 A       ss      met2 m1   edge    30      0.2194/0.2894  0.2278/0.2915  -3.69/-0.73  -3.69/-0.73  +0.00/+0.00  -2.1/-2.0    0.086/0.183   0.084/0.184     0.086/0.183   0.084/0.184
-inv_1 A       ss      met2 m1   middle  60      0.3426/0.4886  0.3532/0.4899  -2.99/-0.26  -3.00/-0.27  +0.01/+0.01  -6.2/-4.7    0.185/0.401   0.182/0.405     0.185/0.401   0.182/0.405
-inv_1 A       ss      met2 m1   edge    60      0.3030/0.4253  0.3139/0.4280  -3.47/-0.64  -3.47/-0.64  +0.00/+0.00  -3.8/-3.1    0.153/0.330   0.150/0.334     0.153/0.330   0.150/0.334
-inv_1 A       ss      met2 m1   middle  120     0.5387/0.7921  0.5471/0.7954  -1.53/-0.41  -1.53/-0.41  -0.00/-0.00  -8.7/-6.1    0.354/0.764   0.349/0.770     0.354/0.764   0.349/0.770
-inv_1 A       ss      met2 m1   edge    120     0.4646/0.6802  0.4744/0.6804  -2.06/-0.04  -2.06/-0.04  +0.00/+0.00  -5.6/-4.2    0.289/0.624   0.284/0.630     0.289/0.624   0.285/0.630
-inv_1 A       ss      met2 m1   middle  240     0.9034/1.3643  0.9073/1.3683  -0.43/-0.29  -0.46/-0.31  +0.02/+0.02  -10.8/-7.3   0.692/1.493   0.684/1.501     0.692/1.494   0.685/1.501
-inv_1 A       ss      met2 m1   edge    240     0.7682/1.1510  0.7725/1.1522  -0.55/-0.11  -0.55/-0.11  -0.00/-0.00  -7.0/-5.1    0.562/1.213   0.555/1.220     0.562/1.213   0.556/1.220
-inv_1 A       ss      met3 sub  middle  60      0.2392/0.3243  0.2489/0.3253  -3.90/-0.31  -3.89/-0.29  -0.01/-0.02  -7.1/-6.0    0.102/0.220   0.099/0.220     0.102/0.220   0.099/0.220
-inv_1 A       ss      met3 sub  edge    60      0.2119/0.2769  0.2197/0.2786  -3.55/-0.62  -3.55/-0.62  +0.00/+0.00  -4.7/-4.3    0.081/0.172   0.078/0.171     0.081/0.172   0.078/0.171
-inv_1 A       ss      met3 sub  middle  120     0.3426/0.4889  0.3532/0.4902  -2.98/-0.26  -2.97/-0.26  -0.00/-0.00  -12.9/-8.9   0.185/0.401   0.182/0.406     0.185/0.401   0.182/0.406
-inv_1 A       ss      met3 sub  edge    120     0.2878/0.4014  0.2987/0.4042  -3.63/-0.70  -3.62/-0.69  -0.01/-0.01  -8.9/-6.8    0.141/0.304   0.137/0.307     0.141/0.304   0.137/0.307
-inv_1 A       ss      met3 sub  middle  240     0.5382/0.7921  0.5465/0.7954  -1.52/-0.41  -1.52/-0.41  -0.00/-0.00  -18.9/-11.5  0.354/0.765   0.349/0.770     0.354/0.765   0.349/0.770
-inv_1 A       ss      met3 sub  edge    240     0.4360/0.6350  0.4457/0.6360  -2.18/-0.16  -2.18/-0.16  +0.00/+0.00  -13.5/-9.2   0.264/0.572   0.260/0.577     0.264/0.572   0.260/0.577
-inv_1 A       ss      met3 sub  middle  480     0.9004/1.3623  0.9044/1.3664  -0.44/-0.30  -0.47/-0.33  +0.03/+0.03  -24.1/-13.8  0.692/1.495   0.683/1.500     0.692/1.495   0.683/1.500
-inv_1 A       ss      met3 sub  edge    480     0.7129/1.0646  0.7179/1.0674  -0.70/-0.26  -0.70/-0.26  +0.00/+0.00  -17.4/-11.3  0.512/1.107   0.506/1.113     0.512/1.107   0.506/1.112
-a21oi_2 B1    ss      met2 m1   middle  27.5    0.1814/0.3696  0.1909/0.3691  -4.96/+0.11  -4.96/+0.12  -0.00/-0.00  -2.5/-2.4    0.060/0.247   0.060/0.254     0.060/0.247   0.060/0.254
-a21oi_2 B1    ss      met2 m1   edge    27.5    0.1726/0.3375  0.1808/0.3365  -4.54/+0.31  -4.54/+0.31  -0.00/-0.00  -1.4/-1.5    0.054/0.214   0.054/0.221     0.054/0.214   0.054/0.221
-a21oi_2 B1    ss      met2 m1   middle  55      0.2282/0.5323  0.2422/0.5307  -5.76/+0.31  -5.76/+0.31  -0.00/-0.00  -5.4/-3.9    0.095/0.420   0.095/0.430     0.095/0.420   0.095/0.430
-a21oi_2 B1    ss      met2 m1   edge    55      0.2103/0.4699  0.2228/0.4698  -5.61/+0.01  -5.61/+0.02  -0.01/-0.01  -3.1/-2.5    0.082/0.354   0.081/0.363     0.082/0.354   0.081/0.363
-a21oi_2 B1    ss      met2 m1   middle  110     0.3239/0.8305  0.3393/0.8319  -4.53/-0.16  -4.53/-0.16  -0.00/-0.00  -8.9/-5.4    0.171/0.768   0.171/0.775     0.171/0.768   0.171/0.775
-a21oi_2 B1    ss      met2 m1   edge    110     0.2872/0.7201  0.3029/0.7184  -5.18/+0.24  -5.18/+0.23  +0.00/+0.00  -5.2/-3.6    0.141/0.634   0.141/0.643     0.142/0.634   0.141/0.643
-a21oi_2 B1    ss      met2 m1   middle  220     0.5077/1.3958  0.5217/1.3973  -2.69/-0.11  -2.70/-0.12  +0.00/+0.00  -12.1/-6.8   0.324/1.466   0.325/1.467     0.325/1.466   0.326/1.467
-a21oi_2 B1    ss      met2 m1   edge    220     0.4391/1.1848  0.4539/1.1838  -3.25/+0.09  -3.25/+0.09  -0.00/-0.00  -7.3/-4.6    0.265/1.197   0.266/1.201     0.265/1.197   0.267/1.201
-a21oi_2 B1    ss      met3 sub  middle  56.25   0.1825/0.3748  0.1921/0.3732  -5.00/+0.43  -5.00/+0.42  +0.01/+0.01  -5.3/-4.7    0.061/0.258   0.061/0.259     0.061/0.258   0.061/0.259
-a21oi_2 B1    ss      met3 sub  edge    56.25   0.1699/0.3294  0.1777/0.3269  -4.40/+0.77  -4.40/+0.77  -0.00/-0.00  -3.1/-3.2    0.052/0.211   0.053/0.211     0.052/0.211   0.053/0.211
-a21oi_2 B1    ss      met3 sub  middle  112.5   0.2302/0.5399  0.2442/0.5381  -5.74/+0.33  -5.74/+0.32  +0.01/+0.01  -11.9/-7.7   0.097/0.429   0.096/0.438     0.097/0.429   0.096/0.438
-a21oi_2 B1    ss      met3 sub  edge    112.5   0.2048/0.4516  0.2169/0.4519  -5.56/-0.06  -5.55/-0.05  -0.00/-0.01  -7.2/-5.6    0.078/0.334   0.077/0.343     0.078/0.334   0.077/0.343
-a21oi_2 B1    ss      met3 sub  middle  225     0.3275/0.8436  0.3426/0.8453  -4.41/-0.20  -4.41/-0.20  -0.00/-0.00  -20.8/-10.6  0.175/0.785   0.174/0.792     0.175/0.785   0.174/0.792
-a21oi_2 B1    ss      met3 sub  edge    225     0.2758/0.6860  0.2913/0.6847  -5.30/+0.19  -5.31/+0.18  +0.01/+0.01  -12.9/-8.1   0.133/0.595   0.132/0.604     0.133/0.595   0.132/0.604
-a21oi_2 B1    ss      met3 sub  middle  450     0.5131/1.4192  0.5261/1.4214  -2.46/-0.15  -2.47/-0.16  +0.00/+0.00  -29.6/-13.1  0.333/1.499   0.331/1.499     0.333/1.499   0.331/1.499
-a21oi_2 B1    ss      met3 sub  edge    450     0.4169/1.1189  0.4307/1.1196  -3.20/-0.07  -3.20/-0.06  -0.00/-0.00  -18.8/-10.5  0.249/1.119   0.248/1.123     0.249/1.119   0.248/1.123
-a21oi_2 A1    ss      met2 m1   middle  27.5    0.2464/0.3676  0.2572/0.3687  -4.22/-0.30  -4.21/-0.30  -0.00/-0.00  -2.5/-2.6    0.102/0.231   0.102/0.236     0.102/0.231   0.102/0.236
-a21oi_2 A1    ss      met2 m1   edge    27.5    0.2296/0.3343  0.2396/0.3360  -4.14/-0.48  -4.14/-0.48  -0.00/-0.00  -1.5/-1.6    0.089/0.198   0.089/0.202     0.089/0.198   0.089/0.202
-a21oi_2 A1    ss      met2 m1   middle  55      0.3335/0.5306  0.3451/0.5306  -3.38/+0.00  -3.38/+0.01  -0.00/-0.00  -5.1/-4.1    0.171/0.405   0.172/0.411     0.171/0.405   0.172/0.411
-a21oi_2 A1    ss      met2 m1   edge    55      0.3002/0.4682  0.3120/0.4696  -3.78/-0.32  -3.77/-0.31  -0.01/-0.01  -3.1/-2.7    0.144/0.338   0.145/0.344     0.144/0.338   0.145/0.344
-a21oi_2 A1    ss      met2 m1   middle  110     0.4992/0.8305  0.5089/0.8319  -1.91/-0.17  -1.90/-0.16  -0.00/-0.00  -7.9/-5.6    0.311/0.753   0.312/0.756     0.311/0.753   0.312/0.756
-a21oi_2 A1    ss      met2 m1   edge    110     0.4373/0.7194  0.4475/0.7184  -2.28/+0.15  -2.29/+0.14  +0.00/+0.00  -4.9/-3.8    0.257/0.619   0.258/0.623     0.257/0.619   0.258/0.623
-a21oi_2 A1    ss      met2 m1   middle  220     0.8111/1.3958  0.8136/1.3976  -0.30/-0.13  -0.31/-0.13  +0.00/+0.00  -10.4/-6.9   0.593/1.451   0.592/1.447     0.594/1.451   0.593/1.447
-a21oi_2 A1    ss      met2 m1   edge    220     0.6950/1.1847  0.6996/1.1841  -0.66/+0.05  -0.66/+0.05  -0.00/-0.00  -6.6/-4.7    0.485/1.181   0.485/1.181     0.485/1.182   0.485/1.181
-a21oi_2 A1    ss      met3 sub  middle  56.25   0.2484/0.3723  0.2593/0.3728  -4.21/-0.12  -4.22/-0.14  +0.01/+0.01  -5.2/-5.0    0.104/0.239   0.104/0.240     0.104/0.239   0.104/0.240
-a21oi_2 A1    ss      met3 sub  edge    56.25   0.2248/0.3256  0.2343/0.3264  -4.08/-0.24  -4.08/-0.24  -0.00/-0.00  -3.3/-3.4    0.085/0.192   0.085/0.192     0.085/0.192   0.085/0.192
-a21oi_2 A1    ss      met3 sub  middle  112.5   0.3374/0.5383  0.3489/0.5380  -3.31/+0.05  -3.32/+0.04  +0.01/+0.01  -10.6/-7.9   0.174/0.413   0.175/0.419     0.174/0.413   0.175/0.419
-a21oi_2 A1    ss      met3 sub  edge    112.5   0.2903/0.4499  0.3021/0.4517  -3.90/-0.40  -3.90/-0.39  -0.00/-0.01  -7.1/-5.9    0.137/0.319   0.137/0.324     0.137/0.319   0.137/0.324
-a21oi_2 A1    ss      met3 sub  middle  225     0.5061/0.8437  0.5156/0.8454  -1.84/-0.20  -1.84/-0.20  -0.00/-0.00  -17.2/-10.8  0.318/0.770   0.318/0.772     0.318/0.770   0.318/0.772
-a21oi_2 A1    ss      met3 sub  edge    225     0.4187/0.6851  0.4287/0.6847  -2.33/+0.06  -2.33/+0.05  +0.01/+0.01  -11.9/-8.4   0.241/0.580   0.242/0.585     0.241/0.580   0.242/0.585
-a21oi_2 A1    ss      met3 sub  middle  450     0.8221/1.4195  0.8242/1.4217  -0.26/-0.16  -0.26/-0.16  +0.00/+0.00  -23.5/-13.2  0.606/1.484   0.604/1.478     0.606/1.484   0.604/1.478
-a21oi_2 A1    ss      met3 sub  edge    450     0.6587/1.1189  0.6634/1.1199  -0.71/-0.09  -0.71/-0.08  -0.00/-0.00  -16.5/-10.6  0.453/1.103   0.452/1.103     0.453/1.103   0.452/1.103
-mux2_4 S pos  ss      met2 m1   middle  116.25  0.4553/0.6128  0.4593/0.6243  -0.87/-1.84  -0.87/-1.85  +0.00/+0.00  -5.9/-3.6    0.205/0.137   0.207/0.140     0.205/0.137   0.207/0.140
-mux2_4 S pos  ss      met2 m1   edge    116.25  0.4212/0.5879  0.4255/0.5990  -1.01/-1.85  -1.01/-1.85  -0.00/-0.00  -3.4/-2.0    0.171/0.121   0.174/0.125     0.171/0.121   0.174/0.125
-mux2_4 S pos  ss      met2 m1   middle  232.5   0.6232/0.7349  0.6259/0.7436  -0.43/-1.18  -0.44/-1.18  +0.00/+0.00  -8.9/-5.8    0.375/0.210   0.384/0.216     0.375/0.211   0.384/0.216
-mux2_4 S pos  ss      met2 m1   edge    232.5   0.5607/0.6962  0.5642/0.7011  -0.62/-0.69  -0.62/-0.69  +0.00/+0.00  -5.2/-3.3    0.310/0.193   0.315/0.187     0.311/0.194   0.316/0.187
-mux2_4 S pos  ss      met2 m1   middle  465     0.9379/0.9474  0.9404/0.9582  -0.27/-1.13  -0.26/-1.12  -0.01/-0.00  -11.8/-8.8   0.733/0.374   0.749/0.372     0.738/0.384   0.751/0.378
-mux2_4 S pos  ss      met2 m1   edge    465     0.8233/0.8693  0.8244/0.8819  -0.13/-1.43  -0.13/-1.43  +0.00/+0.00  -7.1/-4.9    0.596/0.311   0.610/0.312     0.600/0.319   0.611/0.317
-mux2_4 S pos  ss      met2 m1   middle  930     1.5570/1.3684  1.5617/1.3829  -0.30/-1.05  -0.32/-1.07  +0.02/+0.02  -14.4/-12.1  1.451/0.692   1.509/0.702     1.490/0.772   1.519/0.750
-mux2_4 S pos  ss      met2 m1   edge    930     1.3340/1.2233  1.3360/1.2354  -0.15/-0.98  -0.16/-1.00  +0.01/+0.01  -8.8/-7.0    1.176/0.567   1.223/0.576     1.207/0.631   1.232/0.614
-mux2_4 S pos  ss      met3 sub  middle  240     0.4601/0.6158  0.4640/0.6271  -0.82/-1.79  -0.82/-1.79  -0.00/-0.00  -12.7/-8.6   0.210/0.139   0.212/0.142     0.210/0.139   0.212/0.142
-mux2_4 S pos  ss      met3 sub  edge    240     0.4117/0.5806  0.4159/0.5910  -1.01/-1.77  -1.01/-1.77  +0.00/+0.00  -7.8/-4.9    0.163/0.117   0.165/0.121     0.163/0.117   0.165/0.121
-mux2_4 S pos  ss      met3 sub  middle  480     0.6302/0.7363  0.6325/0.7455  -0.37/-1.23  -0.39/-1.24  +0.02/+0.01  -19.6/-14.7  0.388/0.214   0.393/0.219     0.388/0.214   0.393/0.219
-mux2_4 S pos  ss      met3 sub  edge    480     0.5415/0.6798  0.5452/0.6857  -0.68/-0.86  -0.68/-0.86  +0.00/+0.00  -12.3/-8.4   0.294/0.182   0.296/0.178     0.294/0.182   0.296/0.178
-mux2_4 S pos  ss      met3 sub  middle  960     0.9425/0.9419  0.9453/0.9523  -0.30/-1.09  -0.30/-1.09  +0.00/+0.00  -26.9/-22.5  0.754/0.379   0.762/0.377     0.755/0.381   0.762/0.378
-mux2_4 S pos  ss      met3 sub  edge    960     0.7817/0.8348  0.7833/0.8473  -0.20/-1.48  -0.21/-1.48  +0.01/+0.00  -17.3/-13.0  0.560/0.291   0.566/0.293     0.560/0.293   0.567/0.293
-mux2_4 S pos  ss      met3 sub  middle  1920    1.5405/1.3317  1.5416/1.3381  -0.07/-0.48  -0.08/-0.49  +0.01/+0.01  -33.3/-31.3  1.488/0.710   1.512/0.712     1.494/0.721   1.514/0.718
-mux2_4 S pos  ss      met3 sub  edge    1920    1.2330/1.1376  1.2339/1.1430  -0.07/-0.47  -0.08/-0.47  +0.01/+0.01  -21.9/-18.6  1.100/0.541   1.117/0.534     1.104/0.549   1.118/0.539
-mux2_4 S neg  ss      met2 m1   middle  116.25  0.6307/0.5176  0.6433/0.5223  -1.96/-0.90  -1.96/-0.90  +0.00/+0.00  -3.5/-5.2    0.137/0.205   0.140/0.207     0.137/0.205   0.140/0.207
-mux2_4 S neg  ss      met2 m1   edge    116.25  0.6057/0.4834  0.6179/0.4885  -1.97/-1.03  -1.97/-1.03  -0.00/-0.00  -1.9/-3.0    0.121/0.171   0.125/0.174     0.121/0.171   0.125/0.174
-mux2_4 S neg  ss      met2 m1   middle  232.5   0.7528/0.6856  0.7626/0.6889  -1.29/-0.48  -1.29/-0.49  +0.00/+0.00  -5.7/-8.1    0.210/0.375   0.216/0.384     0.211/0.375   0.217/0.384
-mux2_4 S neg  ss      met2 m1   edge    232.5   0.7141/0.6231  0.7200/0.6272  -0.82/-0.66  -0.83/-0.66  +0.00/+0.00  -3.2/-4.7    0.193/0.310   0.187/0.315     0.194/0.311   0.188/0.316
-mux2_4 S neg  ss      met2 m1   middle  465     0.9652/1.0002  0.9773/1.0037  -1.24/-0.34  -1.24/-0.34  -0.00/-0.01  -8.6/-11.1   0.374/0.733   0.373/0.749     0.384/0.738   0.378/0.751
-mux2_4 S neg  ss      met2 m1   edge    465     0.8871/0.8858  0.9010/0.8877  -1.54/-0.21  -1.54/-0.21  +0.00/+0.00  -4.8/-6.6    0.311/0.596   0.313/0.610     0.319/0.600   0.317/0.611
-mux2_4 S neg  ss      met2 m1   middle  930     1.3860/1.6196  1.4025/1.6251  -1.18/-0.34  -1.19/-0.36  +0.02/+0.02  -12.0/-13.8  0.692/1.451   0.703/1.509     0.772/1.490   0.750/1.519
-mux2_4 S neg  ss      met2 m1   edge    930     1.2410/1.3966  1.2549/1.3993  -1.11/-0.19  -1.12/-0.21  +0.01/+0.01  -6.9/-8.4    0.567/1.176   0.576/1.223     0.631/1.207   0.614/1.232
-mux2_4 S neg  ss      met3 sub  middle  240     0.6337/0.5225  0.6460/0.5270  -1.91/-0.86  -1.91/-0.86  -0.00/-0.00  -8.3/-11.2   0.139/0.210   0.142/0.212     0.139/0.210   0.142/0.212
-mux2_4 S neg  ss      met3 sub  edge    240     0.5984/0.4739  0.6099/0.4789  -1.90/-1.03  -1.90/-1.03  +0.00/+0.00  -4.8/-6.8    0.117/0.163   0.121/0.165     0.117/0.163   0.121/0.165
-mux2_4 S neg  ss      met3 sub  middle  480     0.7542/0.6926  0.7645/0.6956  -1.34/-0.43  -1.36/-0.44  +0.01/+0.02  -14.4/-17.8  0.214/0.388   0.219/0.393     0.214/0.388   0.219/0.393
-mux2_4 S neg  ss      met3 sub  edge    480     0.6977/0.6039  0.7046/0.6083  -0.99/-0.71  -0.99/-0.71  +0.00/+0.00  -8.2/-11.0   0.182/0.294   0.178/0.296     0.182/0.294   0.179/0.296
-mux2_4 S neg  ss      met3 sub  middle  960     0.9597/1.0050  0.9714/1.0086  -1.21/-0.36  -1.21/-0.36  +0.00/+0.00  -22.1/-25.2  0.379/0.754   0.377/0.762     0.381/0.755   0.378/0.762
-mux2_4 S neg  ss      met3 sub  edge    960     0.8526/0.8442  0.8664/0.8465  -1.59/-0.27  -1.59/-0.28  +0.00/+0.00  -12.7/-16.0  0.291/0.560   0.293/0.566     0.293/0.560   0.294/0.567
-mux2_4 S neg  ss      met3 sub  middle  1920    1.3493/1.6029  1.3576/1.6048  -0.61/-0.12  -0.62/-0.13  +0.01/+0.01  -30.9/-32.0  0.710/1.488   0.712/1.512     0.721/1.494   0.718/1.514
-mux2_4 S neg  ss      met3 sub  edge    1920    1.1553/1.2956  1.1622/1.2972  -0.59/-0.13  -0.60/-0.14  +0.01/+0.01  -18.3/-20.8  0.541/1.100   0.534/1.117     0.549/1.104   0.539/1.118
-mux2_4 A0     ss      met2 m1   middle  116.25  0.4543/0.6112  0.4563/0.6076  -0.43/+0.60  -0.43/+0.60  +0.00/+0.00  -6.0/-3.7    0.206/0.157   0.208/0.140     0.206/0.157   0.208/0.140
-mux2_4 A0     ss      met2 m1   edge    116.25  0.4193/0.5830  0.4224/0.5822  -0.71/+0.14  -0.71/+0.14  -0.00/-0.00  -3.5/-2.1    0.173/0.137   0.176/0.125     0.173/0.137   0.176/0.125
-mux2_4 A0     ss      met2 m1   middle  232.5   0.6204/0.7262  0.6229/0.7269  -0.40/-0.10  -0.41/-0.10  +0.00/+0.00  -8.9/-6.0    0.375/0.225   0.384/0.216     0.376/0.226   0.385/0.217
-mux2_4 A0     ss      met2 m1   edge    232.5   0.5581/0.6866  0.5612/0.6843  -0.57/+0.34  -0.57/+0.33  +0.00/+0.00  -5.2/-3.4    0.309/0.203   0.316/0.187     0.310/0.203   0.317/0.188
-mux2_4 A0     ss      met2 m1   middle  465     0.9349/0.9420  0.9372/0.9415  -0.25/+0.06  -0.24/+0.07  -0.01/-0.00  -11.9/-8.9   0.733/0.392   0.749/0.373     0.738/0.401   0.750/0.378
-mux2_4 A0     ss      met2 m1   edge    465     0.8204/0.8621  0.8213/0.8652  -0.11/-0.36  -0.11/-0.36  +0.00/+0.00  -7.1/-5.0    0.596/0.328   0.610/0.313     0.600/0.335   0.611/0.317
-mux2_4 A0     ss      met2 m1   middle  930     1.5523/1.3539  1.5581/1.3662  -0.38/-0.90  -0.40/-0.92  +0.02/+0.02  -14.4/-12.3  1.452/0.697   1.508/0.703     1.490/0.776   1.519/0.750
-mux2_4 A0     ss      met2 m1   edge    930     1.3297/1.2112  1.3324/1.2187  -0.20/-0.62  -0.22/-0.63  +0.01/+0.01  -8.8/-7.1    1.176/0.573   1.222/0.576     1.207/0.636   1.231/0.614
-mux2_4 A0     ss      met3 sub  middle  240     0.4594/0.6148  0.4610/0.6103  -0.36/+0.75  -0.36/+0.75  -0.00/-0.00  -12.7/-8.8   0.212/0.159   0.213/0.142     0.212/0.159   0.213/0.142
-mux2_4 A0     ss      met3 sub  edge    240     0.4097/0.5748  0.4127/0.5742  -0.73/+0.10  -0.74/+0.10  +0.00/+0.00  -7.9/-5.1    0.165/0.132   0.167/0.121     0.165/0.132   0.167/0.121
-mux2_4 A0     ss      met3 sub  middle  480     0.6274/0.7276  0.6296/0.7287  -0.35/-0.15  -0.37/-0.16  +0.02/+0.01  -19.7/-15.1  0.388/0.229   0.393/0.219     0.388/0.229   0.393/0.219
-mux2_4 A0     ss      met3 sub  edge    480     0.5392/0.6708  0.5423/0.6689  -0.58/+0.28  -0.58/+0.28  +0.00/+0.00  -12.4/-8.6   0.293/0.192   0.297/0.178     0.293/0.193   0.297/0.179
-mux2_4 A0     ss      met3 sub  middle  960     0.9394/0.9330  0.9420/0.9356  -0.28/-0.27  -0.28/-0.28  +0.00/+0.00  -27.0/-23.0  0.752/0.384   0.761/0.377     0.753/0.385   0.761/0.378
-mux2_4 A0     ss      met3 sub  edge    960     0.7787/0.8272  0.7801/0.8306  -0.18/-0.40  -0.18/-0.41  +0.01/+0.00  -17.3/-13.3  0.559/0.306   0.566/0.293     0.560/0.308   0.566/0.294
-mux2_4 A0     ss      met3 sub  middle  1920    1.5358/1.3169  1.5379/1.3214  -0.14/-0.34  -0.14/-0.35  +0.01/+0.01  -33.4/-31.7  1.488/0.715   1.512/0.712     1.494/0.726   1.513/0.718
-mux2_4 A0     ss      met3 sub  edge    1920    1.2286/1.1245  1.2304/1.1263  -0.14/-0.16  -0.15/-0.16  +0.01/+0.01  -21.9/-18.9  1.098/0.543   1.116/0.534     1.102/0.551   1.117/0.539
-nor3_1 A      ss      met2 m1   middle  7.5     0.1791/0.4602  0.1827/0.4579  -1.96/+0.50  -1.96/+0.50  -0.00/-0.00  -0.4/-0.4    0.054/0.304   0.053/0.311     0.054/0.304   0.053/0.311
-nor3_1 A      ss      met2 m1   edge    7.5     0.1741/0.4337  0.1771/0.4312  -1.68/+0.59  -1.68/+0.58  +0.00/+0.00  -0.2/-0.2    0.050/0.276   0.049/0.282     0.050/0.276   0.049/0.282
-nor3_1 A      ss      met2 m1   middle  15      0.2052/0.5961  0.2116/0.5921  -3.02/+0.69  -3.02/+0.69  +0.00/+0.00  -1.3/-0.8    0.072/0.447   0.072/0.458     0.072/0.447   0.072/0.458
-nor3_1 A      ss      met2 m1   edge    15      0.1953/0.5447  0.2006/0.5411  -2.64/+0.66  -2.64/+0.66  -0.00/-0.00  -0.7/-0.5    0.065/0.392   0.064/0.402     0.065/0.392   0.064/0.402
-nor3_1 A      ss      met2 m1   middle  30      0.2577/0.8478  0.2672/0.8463  -3.55/+0.17  -3.54/+0.18  -0.01/-0.01  -3.1/-1.4    0.113/0.734   0.112/0.743     0.113/0.734   0.112/0.743
-nor3_1 A      ss      met2 m1   edge    30      0.2374/0.7544  0.2461/0.7501  -3.54/+0.58  -3.54/+0.57  +0.00/+0.00  -1.8/-1.0    0.097/0.623   0.096/0.633     0.097/0.623   0.096/0.633
-nor3_1 A      ss      met2 m1   middle  60      0.3625/1.3264  0.3717/1.3263  -2.48/+0.00  -2.48/-0.01  +0.01/+0.01  -5.6/-2.0    0.196/1.309   0.195/1.315     0.196/1.309   0.195/1.315
-nor3_1 A      ss      met2 m1   edge    60      0.3224/1.1444  0.3324/1.1446  -3.02/-0.02  -3.02/-0.02  +0.00/+0.00  -3.5/-1.4    0.164/1.085   0.163/1.095     0.164/1.085   0.163/1.095
-nor3_1 A      ss      met3 sub  middle  17.5    0.1845/0.4833  0.1876/0.4809  -1.66/+0.49  -1.66/+0.49  +0.00/+0.00  -1.0/-0.9    0.059/0.328   0.056/0.337     0.059/0.328   0.056/0.337
-nor3_1 A      ss      met3 sub  edge    17.5    0.1763/0.4406  0.1786/0.4382  -1.25/+0.55  -1.25/+0.56  -0.00/-0.00  -0.6/-0.6    0.053/0.283   0.050/0.289     0.053/0.283   0.050/0.289
-nor3_1 A      ss      met3 sub  middle  35      0.2139/0.6394  0.2211/0.6359  -3.26/+0.55  -3.26/+0.55  -0.00/-0.00  -3.1/-1.9    0.079/0.496   0.078/0.506     0.079/0.496   0.078/0.506
-nor3_1 A      ss      met3 sub  edge    35      0.1979/0.5584  0.2034/0.5545  -2.75/+0.70  -2.75/+0.70  +0.00/+0.00  -1.9/-1.3    0.066/0.406   0.066/0.417     0.066/0.406   0.066/0.417
-nor3_1 A      ss      met3 sub  middle  70      0.2754/0.9291  0.2852/0.9293  -3.44/-0.02  -3.43/-0.01  -0.01/-0.01  -7.3/-3.1    0.127/0.830   0.126/0.839     0.127/0.830   0.126/0.839
-nor3_1 A      ss      met3 sub  edge    70      0.2426/0.7790  0.2516/0.7754  -3.55/+0.47  -3.55/+0.48  -0.01/-0.01  -4.8/-2.3    0.101/0.652   0.100/0.662     0.101/0.652   0.100/0.662
-nor3_1 A      ss      met3 sub  middle  140     0.3970/1.4817  0.4051/1.4830  -1.98/-0.09  -1.99/-0.10  +0.01/+0.01  -13.0/-4.2   0.224/1.499   0.223/1.507     0.224/1.499   0.223/1.507
-nor3_1 A      ss      met3 sub  edge    140     0.3326/1.1932  0.3425/1.1925  -2.89/+0.05  -2.89/+0.05  +0.00/+0.01  -9.0/-3.4    0.172/1.144   0.172/1.152     0.172/1.144   0.172/1.152
-nor3_1 C      ss      met2 m1   middle  7.5     0.1677/0.3960  0.1706/0.3932  -1.69/+0.72  -1.69/+0.72  -0.00/-0.00  -0.5/-0.5    0.047/0.304   0.046/0.311     0.047/0.304   0.046/0.311
-nor3_1 C      ss      met2 m1   edge    7.5     0.1626/0.3694  0.1649/0.3664  -1.42/+0.81  -1.42/+0.81  +0.00/+0.00  -0.3/-0.3    0.044/0.276   0.043/0.282     0.044/0.276   0.043/0.282
-nor3_1 C      ss      met2 m1   middle  15      0.1930/0.5320  0.1993/0.5277  -3.18/+0.81  -3.18/+0.81  +0.00/+0.00  -1.5/-1.0    0.065/0.447   0.063/0.458     0.065/0.447   0.063/0.458
-nor3_1 C      ss      met2 m1   edge    15      0.1833/0.4806  0.1883/0.4767  -2.69/+0.81  -2.69/+0.81  -0.00/-0.00  -0.8/-0.6    0.057/0.392   0.056/0.402     0.057/0.392   0.056/0.402
-nor3_1 C      ss      met2 m1   middle  30      0.2440/0.7840  0.2545/0.7825  -4.13/+0.20  -4.12/+0.21  -0.01/-0.01  -3.4/-1.6    0.104/0.734   0.102/0.743     0.104/0.734   0.102/0.743
-nor3_1 C      ss      met2 m1   edge    30      0.2242/0.6903  0.2336/0.6861  -4.04/+0.61  -4.04/+0.61  +0.00/+0.00  -2.0/-1.0    0.089/0.623   0.087/0.633     0.089/0.623   0.087/0.633
-nor3_1 C      ss      met2 m1   middle  60      0.3476/1.2626  0.3585/1.2627  -3.06/-0.01  -3.07/-0.02  +0.01/+0.01  -6.0/-2.2    0.188/1.309   0.185/1.315     0.188/1.309   0.185/1.315
-nor3_1 C      ss      met2 m1   edge    60      0.3079/1.0809  0.3194/1.0809  -3.60/-0.00  -3.60/-0.00  +0.00/+0.00  -3.7/-1.5    0.155/1.085   0.153/1.095     0.155/1.085   0.153/1.095
-nor3_1 C      ss      met3 sub  middle  17.5    0.1726/0.4191  0.1754/0.4163  -1.60/+0.68  -1.60/+0.68  +0.00/+0.00  -1.2/-1.1    0.051/0.328   0.049/0.337     0.051/0.328   0.049/0.337
-nor3_1 C      ss      met3 sub  edge    17.5    0.1645/0.3763  0.1664/0.3734  -1.09/+0.78  -1.09/+0.78  -0.00/-0.00  -0.7/-0.7    0.046/0.283   0.044/0.289     0.046/0.283   0.044/0.289
-nor3_1 C      ss      met3 sub  middle  35      0.2014/0.5753  0.2088/0.5717  -3.50/+0.62  -3.50/+0.63  -0.00/-0.00  -3.6/-2.1    0.071/0.495   0.069/0.506     0.071/0.495   0.069/0.506
-nor3_1 C      ss      met3 sub  edge    35      0.1858/0.4943  0.1912/0.4901  -2.83/+0.86  -2.83/+0.86  +0.00/+0.00  -2.2/-1.5    0.059/0.406   0.058/0.417     0.059/0.406   0.058/0.417
-nor3_1 C      ss      met3 sub  middle  70      0.2613/0.8656  0.2724/0.8655  -4.07/+0.02  -4.06/+0.03  -0.01/-0.01  -8.0/-3.3    0.118/0.830   0.116/0.839     0.118/0.830   0.116/0.839
-nor3_1 C      ss      met3 sub  edge    70      0.2293/0.7150  0.2390/0.7115  -4.09/+0.49  -4.08/+0.51  -0.01/-0.02  -5.3/-2.6    0.093/0.652   0.091/0.662     0.093/0.652   0.091/0.662
-nor3_1 C      ss      met3 sub  middle  140     0.3820/1.4178  0.3918/1.4195  -2.50/-0.12  -2.51/-0.13  +0.01/+0.01  -13.9/-4.4   0.216/1.499   0.213/1.507     0.216/1.499   0.213/1.507
-nor3_1 C      ss      met3 sub  edge    140     0.3180/1.1296  0.3294/1.1288  -3.46/+0.07  -3.47/+0.06  +0.01/+0.01  -9.7/-3.6    0.164/1.144   0.161/1.152     0.164/1.144   0.161/1.152
-inv_1 A       ff      met2 m1   middle  63.75   0.1556/0.2336  0.1562/0.2343  -0.38/-0.27  -0.38/-0.28  +0.00/+0.01  -10.2/-8.5   0.071/0.207   0.071/0.210     0.071/0.207   0.071/0.210
-inv_1 A       ff      met2 m1   edge    63.75   0.1373/0.1960  0.1375/0.1968  -0.13/-0.43  -0.13/-0.43  +0.00/+0.00  -6.4/-6.3    0.059/0.156   0.059/0.160     0.059/0.156   0.059/0.160
-inv_1 A       ff      met2 m1   middle  127.5   0.2198/0.3600  0.2208/0.3623  -0.45/-0.63  -0.45/-0.63  +0.00/+0.00  -17.4/-11.8  0.124/0.388   0.121/0.393     0.124/0.388   0.121/0.393
-inv_1 A       ff      met2 m1   edge    127.5   0.1843/0.2912  0.1855/0.2923  -0.68/-0.37  -0.68/-0.36  -0.01/-0.01  -11.3/-9.2   0.094/0.287   0.092/0.291     0.094/0.287   0.092/0.291
-inv_1 A       ff      met2 m1   middle  255     0.3421/0.6007  0.3428/0.6051  -0.20/-0.72  -0.20/-0.72  -0.00/-0.00  -24.2/-14.7  0.238/0.753   0.234/0.759     0.238/0.753   0.234/0.759
-inv_1 A       ff      met2 m1   edge    255     0.2752/0.4695  0.2766/0.4722  -0.49/-0.56  -0.49/-0.56  +0.00/+0.00  -16.2/-11.9  0.174/0.550   0.171/0.556     0.174/0.551   0.171/0.556
-inv_1 A       ff      met2 m1   middle  510     0.5769/1.0644  0.5761/1.0751  +0.14/-0.99  +0.14/-0.99  +0.00/-0.00  -29.5/-17.0  0.471/1.481   0.463/1.495     0.473/1.482   0.465/1.496
-inv_1 A       ff      met2 m1   edge    510     0.4495/0.8112  0.4501/0.8179  -0.13/-0.82  -0.15/-0.83  +0.01/+0.01  -20.1/-14.2  0.342/1.077   0.337/1.088     0.344/1.077   0.338/1.088
-inv_1 A       ff      met3 sub  middle  106.25  0.1561/0.2350  0.1568/0.2357  -0.41/-0.29  -0.40/-0.28  -0.00/-0.00  -11.9/-9.6   0.071/0.209   0.071/0.212     0.071/0.209   0.071/0.212
-inv_1 A       ff      met3 sub  edge    106.25  0.1369/0.1954  0.1370/0.1962  -0.13/-0.43  -0.12/-0.41  -0.01/-0.01  -7.6/-7.3    0.059/0.156   0.058/0.159     0.059/0.156   0.058/0.159
-inv_1 A       ff      met3 sub  middle  212.5   0.2205/0.3623  0.2215/0.3646  -0.46/-0.63  -0.46/-0.63  -0.00/-0.00  -20.7/-13.3  0.125/0.393   0.122/0.397     0.125/0.393   0.122/0.397
-inv_1 A       ff      met3 sub  edge    212.5   0.1832/0.2898  0.1845/0.2908  -0.68/-0.35  -0.69/-0.36  +0.00/+0.00  -13.4/-10.7  0.093/0.286   0.092/0.290     0.093/0.286   0.092/0.290
-inv_1 A       ff      met3 sub  middle  425     0.3424/0.6038  0.3430/0.6082  -0.18/-0.72  -0.18/-0.72  -0.00/-0.00  -29.1/-16.5  0.240/0.761   0.236/0.766     0.240/0.761   0.236/0.766
-inv_1 A       ff      met3 sub  edge    425     0.2723/0.4658  0.2737/0.4685  -0.49/-0.56  -0.49/-0.56  -0.00/-0.00  -19.5/-13.9  0.173/0.547   0.169/0.551     0.173/0.547   0.169/0.551
-inv_1 A       ff      met3 sub  middle  850     0.5724/1.0653  0.5716/1.0762  +0.14/-1.01  +0.16/-0.99  -0.02/-0.02  -35.8/-18.9  0.473/1.496   0.465/1.505     0.473/1.497   0.465/1.505
-inv_1 A       ff      met3 sub  edge    850     0.4406/0.8004  0.4412/0.8072  -0.14/-0.85  -0.12/-0.83  -0.01/-0.02  -24.5/-16.4  0.338/1.069   0.332/1.076     0.338/1.069   0.332/1.076
-buf_8 A       ff      met2 m1   middle  312.5   0.1820/0.2044  0.1834/0.2074  -0.80/-1.42  -0.81/-1.42  +0.00/+0.00  -23.7/-12.6  0.120/0.048   0.124/0.047     0.122/0.052   0.125/0.049
-buf_8 A       ff      met2 m1   edge    312.5   0.1557/0.1906  0.1572/0.1928  -0.98/-1.15  -0.99/-1.15  +0.00/+0.00  -14.2/-6.9   0.089/0.039   0.092/0.038     0.090/0.041   0.093/0.039
-buf_8 A       ff      met2 m1   middle  625     0.2781/0.2689  0.2824/0.2720  -1.55/-1.13  -1.56/-1.13  +0.00/+0.01  -31.6/-20.5  0.233/0.078   0.248/0.075     0.245/0.111   0.252/0.097
-buf_8 A       ff      met2 m1   edge    625     0.2282/0.2389  0.2316/0.2422  -1.48/-1.37  -1.50/-1.38  +0.02/+0.02  -19.7/-11.7  0.170/0.061   0.181/0.059     0.179/0.084   0.184/0.073
-buf_8 A       ff      met2 m1   middle  1250    0.4746/0.4525  0.4998/0.4417  -5.06/+2.45  -5.06/+2.44  +0.01/+0.02  -38.4/-30.4  0.450/0.113   0.490/0.100     0.549/0.331   0.545/0.262
-buf_8 A       ff      met2 m1   edge    1250    0.3749/0.3766  0.3930/0.3703  -4.62/+1.71  -4.63/+1.69  +0.02/+0.02  -24.7/-18.3  0.327/0.084   0.356/0.078     0.398/0.240   0.396/0.191
-buf_8 A       ff      met2 m1   middle  2500    0.9566/1.0284  1.0485/0.9892  -8.77/+3.96  -8.77/+3.97  -0.00/-0.01  -43.4/-40.2  0.801/0.090   0.867/0.102     1.495/1.137   1.348/0.896
-buf_8 A       ff      met2 m1   edge    2500    0.7335/0.8044  0.7967/0.7760  -7.93/+3.65  -7.93/+3.65  +0.00/-0.00  -28.7/-25.5  0.584/0.069   0.628/0.080     1.084/0.823   0.976/0.649
-buf_8 A       ff      met3 sub  middle  748.75  0.2178/0.2195  0.2195/0.2227  -0.78/-1.42  -0.79/-1.42  +0.00/+0.00  -32.6/-19.0  0.170/0.061   0.174/0.061     0.171/0.062   0.174/0.061
-buf_8 A       ff      met3 sub  edge    748.75  0.1815/0.2008  0.1828/0.2036  -0.69/-1.34  -0.70/-1.34  +0.00/+0.00  -20.2/-10.7  0.123/0.047   0.126/0.047     0.123/0.047   0.126/0.048
-buf_8 A       ff      met3 sub  middle  1497.5  0.3416/0.2886  0.3441/0.2920  -0.73/-1.16  -0.73/-1.16  +0.00/+0.00  -41.8/-28.9  0.334/0.111   0.343/0.110     0.337/0.120   0.344/0.115
-buf_8 A       ff      met3 sub  edge    1497.5  0.2731/0.2514  0.2747/0.2552  -0.61/-1.50  -0.62/-1.51  +0.01/+0.01  -26.8/-17.1  0.239/0.082   0.246/0.081     0.241/0.088   0.247/0.085
-buf_8 A       ff      met3 sub  middle  2995    0.5869/0.4411  0.5970/0.4412  -1.69/-0.02  -1.69/-0.02  -0.00/-0.00  -49.3/-39.6  0.663/0.211   0.697/0.202     0.688/0.281   0.703/0.249
-buf_8 A       ff      met3 sub  edge    2995    0.4523/0.3646  0.4590/0.3658  -1.45/-0.33  -1.46/-0.34  +0.01/+0.01  -32.7/-24.7  0.473/0.152   0.497/0.146     0.490/0.201   0.501/0.179
-buf_8 A       ff      met3 sub  middle  5990    1.0915/0.8521  1.1546/0.8241  -5.46/+3.39  -5.46/+3.40  -0.01/-0.00  -54.6/-50.1  1.306/0.357   1.418/0.303     1.496/0.824   1.507/0.656
-buf_8 A       ff      met3 sub  edge    5990    0.8190/0.6665  0.8620/0.6463  -4.98/+3.12  -5.00/+3.11  +0.02/+0.01  -37.0/-32.4  0.929/0.255   1.009/0.218     1.064/0.586   1.072/0.467
-a21oi_2 B1    ff      met2 m1   middle  70      0.1250/0.2562  0.1260/0.2568  -0.84/-0.21  -0.84/-0.21  -0.00/-0.00  -9.4/-7.9    0.052/0.226   0.053/0.233     0.052/0.226   0.053/0.233
-a21oi_2 B1    ff      met2 m1   edge    70      0.1133/0.2186  0.1144/0.2191  -0.92/-0.22  -0.92/-0.21  -0.00/-0.01  -5.8/-5.6    0.045/0.176   0.047/0.183     0.045/0.176   0.047/0.183
-a21oi_2 B1    ff      met2 m1   middle  140     0.1622/0.3847  0.1643/0.3866  -1.28/-0.49  -1.28/-0.50  +0.00/+0.00  -16.6/-11.8  0.077/0.407   0.076/0.414     0.077/0.407   0.077/0.414
-a21oi_2 B1    ff      met2 m1   edge    140     0.1417/0.3145  0.1437/0.3156  -1.40/-0.35  -1.41/-0.35  +0.00/+0.00  -9.9/-8.9    0.062/0.306   0.063/0.314     0.062/0.306   0.063/0.314
-a21oi_2 B1    ff      met2 m1   middle  280     0.2343/0.6299  0.2371/0.6340  -1.19/-0.66  -1.19/-0.66  +0.00/+0.00  -25.5/-15.4  0.136/0.771   0.134/0.779     0.137/0.771   0.134/0.779
-a21oi_2 B1    ff      met2 m1   edge    280     0.1951/0.4963  0.1980/0.4986  -1.47/-0.45  -1.47/-0.46  +0.01/+0.00  -15.6/-12.0  0.102/0.569   0.101/0.577     0.102/0.569   0.102/0.577
-a21oi_2 B1    ff      met2 m1   middle  560     0.3780/1.1059  0.3795/1.1141  -0.41/-0.74  -0.43/-0.76  +0.02/+0.02  -33.1/-18.2  0.264/1.492   0.262/1.512     0.271/1.493   0.265/1.512
-a21oi_2 B1    ff      met2 m1   edge    560     0.3023/0.8468  0.3043/0.8516  -0.68/-0.56  -0.67/-0.54  -0.01/-0.02  -21.0/-14.7  0.193/1.089   0.190/1.106     0.198/1.090   0.194/1.106
-a21oi_2 B1    ff      met3 sub  middle  115     0.1245/0.2557  0.1256/0.2563  -0.84/-0.21  -0.84/-0.21  -0.00/-0.00  -10.9/-8.9   0.052/0.225   0.052/0.233     0.052/0.225   0.052/0.233
-a21oi_2 B1    ff      met3 sub  edge    115     0.1125/0.2165  0.1135/0.2170  -0.88/-0.23  -0.89/-0.24  +0.01/+0.01  -6.8/-6.4    0.045/0.173   0.046/0.180     0.045/0.173   0.046/0.180
-a21oi_2 B1    ff      met3 sub  middle  230     0.1609/0.3833  0.1630/0.3852  -1.27/-0.51  -1.27/-0.51  +0.00/+0.00  -19.6/-13.2  0.077/0.406   0.076/0.413     0.077/0.406   0.076/0.413
-a21oi_2 B1    ff      met3 sub  edge    230     0.1398/0.3103  0.1418/0.3113  -1.41/-0.33  -1.41/-0.33  -0.00/-0.00  -11.7/-10.2  0.061/0.301   0.062/0.308     0.061/0.301   0.062/0.308
-a21oi_2 B1    ff      met3 sub  middle  460     0.2305/0.6256  0.2332/0.6300  -1.18/-0.70  -1.18/-0.69  -0.00/-0.00  -30.8/-17.2  0.134/0.768   0.132/0.775     0.134/0.768   0.132/0.775
-a21oi_2 B1    ff      met3 sub  edge    460     0.1903/0.4872  0.1932/0.4895  -1.53/-0.47  -1.53/-0.47  -0.00/-0.00  -18.8/-13.9  0.099/0.558   0.099/0.565     0.099/0.558   0.099/0.565
-a21oi_2 B1    ff      met3 sub  middle  920     0.3645/1.0900  0.3662/1.1009  -0.45/-0.99  -0.45/-1.00  +0.01/+0.01  -40.6/-20.3  0.260/1.492   0.257/1.499     0.260/1.492   0.257/1.499
-a21oi_2 B1    ff      met3 sub  edge    920     0.2885/0.8237  0.2909/0.8302  -0.83/-0.79  -0.82/-0.78  -0.01/-0.02  -25.8/-17.0  0.186/1.072   0.184/1.079     0.187/1.072   0.185/1.079
-a21oi_2 A1    ff      met2 m1   middle  70      0.1537/0.2553  0.1552/0.2558  -1.00/-0.21  -1.00/-0.21  -0.00/-0.00  -9.4/-8.6    0.068/0.216   0.069/0.221     0.068/0.216   0.069/0.221
-a21oi_2 A1    ff      met2 m1   edge    70      0.1381/0.2170  0.1390/0.2176  -0.66/-0.30  -0.65/-0.29  -0.00/-0.00  -5.7/-6.2    0.056/0.165   0.058/0.170     0.057/0.165   0.058/0.170
-a21oi_2 A1    ff      met2 m1   middle  140     0.2092/0.3846  0.2112/0.3867  -0.98/-0.55  -0.98/-0.55  +0.00/+0.00  -16.9/-12.4  0.113/0.397   0.113/0.402     0.113/0.397   0.113/0.402
-a21oi_2 A1    ff      met2 m1   edge    140     0.1787/0.3140  0.1808/0.3151  -1.16/-0.35  -1.16/-0.35  +0.00/+0.00  -10.5/-9.4   0.087/0.296   0.088/0.301     0.087/0.296   0.088/0.301
-a21oi_2 A1    ff      met2 m1   middle  280     0.3170/0.6307  0.3174/0.6350  -0.13/-0.67  -0.13/-0.67  +0.00/+0.00  -24.7/-15.7  0.211/0.761   0.211/0.766     0.212/0.761   0.211/0.766
-a21oi_2 A1    ff      met2 m1   edge    280     0.2582/0.4967  0.2601/0.4991  -0.72/-0.49  -0.73/-0.49  +0.00/+0.01  -15.8/-12.4  0.156/0.559   0.156/0.564     0.156/0.559   0.156/0.564
-a21oi_2 A1    ff      met2 m1   middle  560     0.5236/1.1060  0.5221/1.1155  +0.28/-0.85  +0.26/-0.87  +0.02/+0.02  -31.2/-18.4  0.412/1.489   0.414/1.499     0.417/1.491   0.416/1.499
-a21oi_2 A1    ff      met2 m1   edge    560     0.4130/0.8471  0.4125/0.8527  +0.12/-0.66  +0.14/-0.64  -0.01/-0.02  -20.5/-14.9  0.301/1.085   0.303/1.094     0.304/1.086   0.304/1.094
-a21oi_2 A1    ff      met3 sub  middle  116.25  0.1538/0.2562  0.1554/0.2568  -1.01/-0.23  -1.00/-0.22  -0.00/-0.01  -10.9/-9.8   0.068/0.217   0.069/0.222     0.068/0.217   0.069/0.222
-a21oi_2 A1    ff      met3 sub  edge    116.25  0.1375/0.2159  0.1384/0.2166  -0.64/-0.30  -0.64/-0.31  +0.01/+0.01  -6.7/-7.2    0.056/0.164   0.058/0.169     0.056/0.164   0.058/0.169
-a21oi_2 A1    ff      met3 sub  middle  232.5   0.2091/0.3859  0.2111/0.3881  -0.96/-0.56  -0.97/-0.57  +0.00/+0.01  -20.1/-14.0  0.113/0.400   0.113/0.404     0.113/0.400   0.113/0.404
-a21oi_2 A1    ff      met3 sub  edge    232.5   0.1772/0.3118  0.1793/0.3129  -1.16/-0.35  -1.16/-0.35  +0.00/+0.00  -12.5/-10.9  0.087/0.294   0.087/0.298     0.087/0.294   0.087/0.298
-a21oi_2 A1    ff      met3 sub  middle  465     0.3153/0.6317  0.3157/0.6363  -0.11/-0.72  -0.11/-0.72  +0.00/+0.00  -30.0/-17.7  0.212/0.766   0.211/0.770     0.212/0.766   0.211/0.770
-a21oi_2 A1    ff      met3 sub  edge    465     0.2543/0.4913  0.2561/0.4940  -0.72/-0.53  -0.72/-0.53  +0.00/+0.00  -19.2/-14.4  0.154/0.554   0.154/0.558     0.154/0.554   0.154/0.558
-a21oi_2 A1    ff      met3 sub  middle  930     0.5145/1.1020  0.5131/1.1127  +0.27/-0.95  +0.26/-0.97  +0.01/+0.01  -38.3/-20.5  0.412/1.498   0.410/1.502     0.413/1.498   0.410/1.502
-a21oi_2 A1    ff      met3 sub  edge    930     0.4014/0.8326  0.4007/0.8389  +0.16/-0.76  +0.16/-0.76  +0.00/+0.00  -25.1/-17.3  0.296/1.073   0.295/1.077     0.296/1.073   0.295/1.077
-mux2_4 S pos  ff      met2 m1   middle  230     0.2613/0.3596  0.2626/0.3606  -0.50/-0.28  -0.50/-0.28  +0.00/+0.00  -18.8/-9.5   0.176/0.085   0.180/0.088     0.176/0.086   0.180/0.089
-mux2_4 S pos  ff      met2 m1   edge    230     0.2261/0.3370  0.2273/0.3385  -0.54/-0.44  -0.54/-0.43  -0.00/-0.00  -11.5/-5.4   0.131/0.076   0.134/0.075     0.131/0.076   0.134/0.075
-mux2_4 S pos  ff      met2 m1   middle  460     0.3854/0.4339  0.3878/0.4364  -0.62/-0.57  -0.64/-0.59  +0.02/+0.01  -26.0/-15.2  0.342/0.139   0.351/0.136     0.344/0.145   0.351/0.140
-mux2_4 S pos  ff      met2 m1   edge    460     0.3194/0.3960  0.3210/0.3983  -0.51/-0.57  -0.51/-0.57  +0.00/+0.00  -16.4/-8.7   0.250/0.109   0.257/0.110     0.252/0.113   0.257/0.112
-mux2_4 S pos  ff      met2 m1   middle  920     0.6326/0.5870  0.6402/0.5869  -1.18/+0.02  -1.19/+0.01  +0.01/+0.01  -32.5/-22.8  0.676/0.232   0.706/0.227     0.696/0.288   0.711/0.263
-mux2_4 S pos  ff      met2 m1   edge    920     0.5028/0.5146  0.5080/0.5138  -1.01/+0.16  -1.01/+0.16  -0.00/+0.00  -21.1/-13.3  0.492/0.190   0.513/0.176     0.506/0.227   0.517/0.200
-mux2_4 S pos  ff      met2 m1   middle  1840    1.1362/0.9787  1.1908/0.9531  -4.59/+2.69  -4.60/+2.68  +0.01/+0.01  -37.2/-31.6  1.333/0.396   1.439/0.347     1.493/0.790   1.507/0.639
-mux2_4 S pos  ff      met2 m1   edge    1840    0.8744/0.8031  0.9125/0.7873  -4.17/+2.01  -4.19/+1.99  +0.02/+0.01  -24.9/-19.3  0.965/0.293   1.042/0.264     1.081/0.573   1.092/0.468
-mux2_4 S pos  ff      met3 sub  middle  421.25  0.2730/0.3637  0.2741/0.3658  -0.41/-0.59  -0.41/-0.59  +0.00/+0.00  -23.4/-12.2  0.194/0.090   0.197/0.093     0.194/0.090   0.197/0.093
-mux2_4 S pos  ff      met3 sub  edge    421.25  0.2329/0.3413  0.2342/0.3416  -0.56/-0.09  -0.57/-0.09  +0.00/+0.00  -14.4/-6.9   0.142/0.079   0.144/0.078     0.142/0.079   0.144/0.078
-mux2_4 S pos  ff      met3 sub  middle  842.5   0.4030/0.4376  0.4053/0.4401  -0.58/-0.58  -0.58/-0.59  +0.00/+0.00  -32.3/-19.4  0.377/0.146   0.382/0.145     0.377/0.147   0.382/0.145
-mux2_4 S pos  ff      met3 sub  edge    842.5   0.3295/0.3961  0.3309/0.3994  -0.42/-0.81  -0.44/-0.82  +0.02/+0.01  -20.5/-11.2  0.271/0.113   0.275/0.115     0.271/0.114   0.275/0.115
-mux2_4 S pos  ff      met3 sub  middle  1685    0.6539/0.5748  0.6580/0.5750  -0.62/-0.04  -0.61/-0.04  -0.01/-0.01  -40.2/-28.3  0.744/0.255   0.756/0.253     0.746/0.261   0.757/0.256
-mux2_4 S pos  ff      met3 sub  edge    1685    0.5128/0.5007  0.5151/0.5013  -0.45/-0.13  -0.47/-0.13  +0.02/+0.01  -26.2/-16.8  0.531/0.188   0.540/0.190     0.533/0.193   0.541/0.192
-mux2_4 S pos  ff      met3 sub  middle  3370    1.1519/0.8428  1.1645/0.8456  -1.09/-0.34  -1.07/-0.32  -0.02/-0.01  -46.1/-38.5  1.482/0.490   1.524/0.478     1.499/0.542   1.528/0.508
-mux2_4 S pos  ff      met3 sub  edge    3370    0.8733/0.6981  0.8815/0.7006  -0.93/-0.35  -0.95/-0.36  +0.02/+0.01  -30.9/-23.7  1.055/0.354   1.085/0.347     1.067/0.391   1.088/0.368
-mux2_4 S neg  ff      met2 m1   middle  230     0.3506/0.3032  0.3521/0.3048  -0.44/-0.53  -0.44/-0.53  +0.00/+0.00  -9.7/-16.2   0.085/0.176   0.088/0.180     0.086/0.176   0.089/0.180
-mux2_4 S neg  ff      met2 m1   edge    230     0.3279/0.2678  0.3300/0.2695  -0.61/-0.61  -0.61/-0.61  -0.00/-0.00  -5.6/-9.7    0.076/0.131   0.075/0.134     0.076/0.131   0.075/0.134
-mux2_4 S neg  ff      met2 m1   middle  460     0.4249/0.4273  0.4279/0.4300  -0.70/-0.64  -0.72/-0.66  +0.01/+0.02  -15.6/-23.5  0.139/0.342   0.136/0.351     0.145/0.344   0.140/0.351
-mux2_4 S neg  ff      met2 m1   edge    460     0.3870/0.3614  0.3898/0.3632  -0.72/-0.51  -0.72/-0.51  +0.00/+0.00  -8.9/-14.5   0.109/0.250   0.110/0.257     0.113/0.252   0.112/0.257
-mux2_4 S neg  ff      met2 m1   middle  920     0.5780/0.6749  0.5785/0.6825  -0.08/-1.12  -0.09/-1.13  +0.01/+0.01  -23.1/-30.5  0.232/0.676   0.227/0.706     0.288/0.696   0.263/0.711
-mux2_4 S neg  ff      met2 m1   edge    920     0.5056/0.5449  0.5054/0.5502  +0.05/-0.97  +0.05/-0.97  +0.00/-0.00  -13.6/-19.5  0.190/0.492   0.176/0.513     0.227/0.506   0.200/0.517
-mux2_4 S neg  ff      met2 m1   middle  1840    0.9698/1.1788  0.9451/1.2332  +2.61/-4.41  +2.61/-4.42  +0.01/+0.01  -31.9/-35.9  0.396/1.333   0.347/1.439     0.790/1.493   0.639/1.507
-mux2_4 S neg  ff      met2 m1   edge    1840    0.7940/0.9168  0.7791/0.9549  +1.92/-3.99  +1.91/-4.01  +0.01/+0.02  -19.5/-23.8  0.293/0.965   0.264/1.042     0.573/1.081   0.468/1.092
-mux2_4 S neg  ff      met3 sub  middle  421.25  0.3546/0.3148  0.3573/0.3164  -0.76/-0.48  -0.76/-0.48  +0.00/+0.00  -12.5/-20.3  0.090/0.194   0.093/0.197     0.090/0.194   0.093/0.197
-mux2_4 S neg  ff      met3 sub  edge    421.25  0.3322/0.2747  0.3331/0.2764  -0.26/-0.63  -0.26/-0.63  +0.00/+0.00  -7.1/-12.2   0.079/0.142   0.078/0.144     0.079/0.142   0.078/0.144
-mux2_4 S neg  ff      met3 sub  middle  842.5   0.4286/0.4450  0.4317/0.4476  -0.71/-0.58  -0.71/-0.58  +0.00/+0.00  -19.8/-29.3  0.146/0.377   0.145/0.382     0.147/0.377   0.145/0.382
-mux2_4 S neg  ff      met3 sub  edge    842.5   0.3871/0.3714  0.3909/0.3731  -0.96/-0.46  -0.96/-0.47  +0.01/+0.01  -11.4/-18.2  0.113/0.271   0.115/0.275     0.114/0.271   0.115/0.275
-mux2_4 S neg  ff      met3 sub  middle  1685    0.5660/0.6962  0.5666/0.7004  -0.11/-0.60  -0.11/-0.59  -0.01/-0.01  -28.8/-37.7  0.255/0.744   0.253/0.756     0.261/0.746   0.256/0.757
-mux2_4 S neg  ff      met3 sub  edge    1685    0.4917/0.5550  0.4929/0.5575  -0.23/-0.44  -0.24/-0.46  +0.01/+0.02  -17.1/-24.2  0.188/0.531   0.190/0.540     0.193/0.533   0.192/0.541
-mux2_4 S neg  ff      met3 sub  middle  3370    0.8344/1.1948  0.8375/1.2070  -0.37/-1.01  -0.36/-0.99  -0.01/-0.02  -38.8/-44.5  0.490/1.482   0.478/1.524     0.542/1.499   0.508/1.528
-mux2_4 S neg  ff      met3 sub  edge    3370    0.6895/0.9158  0.6923/0.9240  -0.40/-0.88  -0.41/-0.90  +0.01/+0.02  -24.0/-29.5  0.354/1.055   0.347/1.085     0.391/1.067   0.368/1.088
-mux2_4 A0     ff      met2 m1   middle  230     0.2618/0.3529  0.2633/0.3512  -0.57/+0.49  -0.57/+0.49  +0.00/+0.00  -18.6/-9.7   0.176/0.091   0.180/0.088     0.176/0.092   0.180/0.089
-mux2_4 A0     ff      met2 m1   edge    230     0.2268/0.3315  0.2280/0.3291  -0.51/+0.72  -0.51/+0.72  -0.00/-0.00  -11.4/-5.6   0.131/0.080   0.135/0.075     0.131/0.080   0.135/0.075
-mux2_4 A0     ff      met2 m1   middle  460     0.3857/0.4271  0.3884/0.4270  -0.69/+0.03  -0.71/+0.02  +0.02/+0.01  -26.0/-15.6  0.342/0.146   0.351/0.136     0.344/0.152   0.351/0.140
-mux2_4 A0     ff      met2 m1   edge    460     0.3198/0.3894  0.3217/0.3889  -0.58/+0.14  -0.58/+0.14  +0.00/+0.00  -16.3/-9.0   0.250/0.116   0.257/0.110     0.252/0.120   0.257/0.112
-mux2_4 A0     ff      met2 m1   middle  920     0.6329/0.5793  0.6407/0.5774  -1.23/+0.32  -1.24/+0.31  +0.01/+0.01  -32.4/-23.1  0.675/0.240   0.706/0.227     0.696/0.294   0.711/0.263
-mux2_4 A0     ff      met2 m1   edge    920     0.5031/0.5080  0.5086/0.5044  -1.07/+0.71  -1.07/+0.71  -0.00/+0.00  -21.1/-13.6  0.491/0.201   0.513/0.176     0.506/0.236   0.517/0.200
-mux2_4 A0     ff      met2 m1   middle  1840    1.1367/0.9677  1.1914/0.9436  -4.59/+2.55  -4.60/+2.55  +0.01/+0.01  -37.2/-31.9  1.330/0.395   1.438/0.347     1.491/0.787   1.507/0.639
-mux2_4 A0     ff      met2 m1   edge    1840    0.8747/0.7952  0.9130/0.7779  -4.20/+2.23  -4.22/+2.22  +0.02/+0.01  -24.9/-19.5  0.965/0.304   1.042/0.264     1.081/0.578   1.092/0.468
-mux2_4 A0     ff      met3 sub  middle  421.25  0.2734/0.3570  0.2748/0.3564  -0.49/+0.15  -0.49/+0.15  +0.00/+0.00  -23.3/-12.6  0.194/0.096   0.197/0.093     0.194/0.096   0.197/0.093
-mux2_4 A0     ff      met3 sub  edge    421.25  0.2335/0.3349  0.2349/0.3322  -0.58/+0.81  -0.58/+0.81  +0.00/+0.00  -14.3/-7.1   0.142/0.083   0.144/0.078     0.142/0.083   0.144/0.078
-mux2_4 A0     ff      met3 sub  middle  842.5   0.4033/0.4308  0.4059/0.4307  -0.65/+0.02  -0.65/+0.02  +0.00/+0.00  -32.2/-19.8  0.377/0.154   0.381/0.145     0.377/0.155   0.381/0.145
-mux2_4 A0     ff      met3 sub  edge    842.5   0.3299/0.3894  0.3315/0.3900  -0.49/-0.15  -0.51/-0.16  +0.02/+0.01  -20.4/-11.4  0.271/0.120   0.275/0.115     0.271/0.120   0.275/0.115
-mux2_4 A0     ff      met3 sub  middle  1685    0.6541/0.5675  0.6585/0.5656  -0.66/+0.34  -0.65/+0.35  -0.01/-0.01  -40.1/-28.8  0.744/0.261   0.756/0.253     0.746/0.267   0.756/0.256
-mux2_4 A0     ff      met3 sub  edge    1685    0.5131/0.4936  0.5157/0.4919  -0.52/+0.35  -0.54/+0.34  +0.02/+0.01  -26.2/-17.1  0.531/0.195   0.540/0.190     0.532/0.199   0.541/0.192
-mux2_4 A0     ff      met3 sub  middle  3370    1.1520/0.8340  1.1651/0.8362  -1.12/-0.26  -1.10/-0.25  -0.02/-0.01  -46.0/-38.9  1.481/0.488   1.523/0.478     1.498/0.540   1.528/0.508
-mux2_4 A0     ff      met3 sub  edge    3370    0.8736/0.6909  0.8821/0.6912  -0.96/-0.04  -0.97/-0.05  +0.02/+0.01  -30.8/-24.1  1.055/0.361   1.085/0.347     1.067/0.397   1.088/0.368
-nor3_1 A      ff      met2 m1   middle  22.5    0.1206/0.2979  0.1193/0.2986  +1.06/-0.22  +1.06/-0.22  -0.00/-0.00  -2.9/-2.0    0.046/0.263   0.047/0.268     0.046/0.263   0.047/0.268
-nor3_1 A      ff      met2 m1   edge    22.5    0.1130/0.2631  0.1115/0.2633  +1.37/-0.06  +1.37/-0.06  +0.00/+0.00  -1.8/-1.4    0.042/0.216   0.043/0.222     0.042/0.216   0.043/0.222
-nor3_1 A      ff      met2 m1   middle  45      0.1447/0.4185  0.1445/0.4208  +0.18/-0.56  +0.17/-0.58  +0.01/+0.02  -6.5/-3.5    0.061/0.427   0.062/0.437     0.061/0.427   0.062/0.437
-nor3_1 A      ff      met2 m1   edge    45      0.1318/0.3520  0.1309/0.3537  +0.71/-0.49  +0.71/-0.49  +0.00/-0.00  -4.0/-2.6    0.053/0.332   0.054/0.343     0.053/0.332   0.054/0.343
-nor3_1 A      ff      met2 m1   middle  90      0.1903/0.6492  0.1915/0.6542  -0.59/-0.76  -0.59/-0.75  -0.00/-0.01  -12.8/-5.0   0.096/0.768   0.096/0.776     0.096/0.768   0.096/0.776
-nor3_1 A      ff      met2 m1   edge    90      0.1652/0.5226  0.1658/0.5258  -0.33/-0.62  -0.32/-0.61  -0.01/-0.01  -8.0/-4.1    0.076/0.578   0.077/0.588     0.076/0.578   0.077/0.588
-nor3_1 A      ff      met2 m1   middle  180     0.2792/1.0910  0.2802/1.1027  -0.36/-1.06  -0.36/-1.06  +0.00/+0.00  -19.9/-6.4   0.175/1.450   0.173/1.454     0.175/1.450   0.173/1.454
-nor3_1 A      ff      met2 m1   edge    180     0.2309/0.8482  0.2320/0.8557  -0.45/-0.87  -0.45/-0.87  +0.00/-0.00  -13.0/-5.5   0.131/1.070   0.130/1.078     0.131/1.070   0.130/1.078
-nor3_1 A      ff      met3 sub  middle  37.5    0.1209/0.2995  0.1196/0.3002  +1.06/-0.24  +1.06/-0.24  +0.00/+0.00  -3.3/-2.3    0.046/0.265   0.048/0.271     0.046/0.265   0.048/0.271
-nor3_1 A      ff      met3 sub  edge    37.5    0.1129/0.2627  0.1114/0.2629  +1.38/-0.07  +1.38/-0.07  +0.00/+0.00  -2.0/-1.6    0.042/0.215   0.043/0.221     0.042/0.215   0.043/0.221
-nor3_1 A      ff      met3 sub  middle  75      0.1452/0.4213  0.1449/0.4237  +0.16/-0.58  +0.16/-0.58  -0.00/-0.01  -7.6/-3.9    0.061/0.437   0.062/0.442     0.061/0.437   0.062/0.442
-nor3_1 A      ff      met3 sub  edge    75      0.1315/0.3509  0.1306/0.3528  +0.71/-0.52  +0.71/-0.52  +0.00/-0.00  -4.7/-3.1    0.052/0.337   0.054/0.342     0.052/0.337   0.054/0.342
-nor3_1 A      ff      met3 sub  middle  150     0.1910/0.6544  0.1921/0.6595  -0.60/-0.77  -0.60/-0.77  -0.00/-0.00  -15.0/-5.7   0.097/0.780   0.097/0.784     0.097/0.780   0.097/0.784
-nor3_1 A      ff      met3 sub  edge    150     0.1645/0.5206  0.1651/0.5240  -0.34/-0.65  -0.34/-0.65  +0.00/+0.00  -9.5/-4.8    0.076/0.580   0.076/0.585     0.076/0.580   0.076/0.585
-nor3_1 A      ff      met3 sub  middle  300     0.2799/1.1004  0.2809/1.1123  -0.36/-1.07  -0.36/-1.07  -0.00/-0.00  -23.7/-7.2   0.177/1.466   0.175/1.470     0.177/1.466   0.175/1.470
-nor3_1 A      ff      met3 sub  edge    300     0.2292/0.8440  0.2302/0.8515  -0.45/-0.88  -0.45/-0.89  +0.01/+0.01  -15.6/-6.4   0.130/1.065   0.129/1.072     0.130/1.065   0.129/1.072
-nor3_1 C      ff      met2 m1   middle  22.5    0.1138/0.2654  0.1129/0.2660  +0.81/-0.24  +0.81/-0.24  +0.00/-0.00  -3.4/-2.2    0.043/0.263   0.044/0.268     0.043/0.263   0.044/0.268
-nor3_1 C      ff      met2 m1   edge    22.5    0.1056/0.2306  0.1046/0.2307  +1.01/-0.05  +1.01/-0.05  +0.00/+0.00  -2.2/-1.6    0.039/0.215   0.040/0.221     0.039/0.215   0.040/0.221
-nor3_1 C      ff      met2 m1   middle  45      0.1385/0.3859  0.1387/0.3883  -0.13/-0.62  -0.14/-0.64  +0.01/+0.02  -7.1/-3.7    0.058/0.427   0.058/0.437     0.058/0.427   0.058/0.437
-nor3_1 C      ff      met2 m1   edge    45      0.1254/0.3194  0.1249/0.3211  +0.37/-0.54  +0.37/-0.54  +0.00/-0.00  -4.5/-2.9    0.050/0.332   0.050/0.343     0.050/0.332   0.050/0.343
-nor3_1 C      ff      met2 m1   middle  90      0.1840/0.6163  0.1855/0.6217  -0.81/-0.88  -0.80/-0.87  -0.01/-0.01  -13.5/-5.3   0.092/0.768   0.092/0.776     0.093/0.768   0.092/0.776
-nor3_1 C      ff      met2 m1   edge    90      0.1592/0.4899  0.1600/0.4933  -0.49/-0.69  -0.48/-0.68  -0.01/-0.01  -8.5/-4.4    0.073/0.578   0.072/0.588     0.073/0.578   0.073/0.588
-nor3_1 C      ff      met2 m1   middle  180     0.2725/1.0577  0.2741/1.0703  -0.56/-1.18  -0.56/-1.18  +0.00/+0.00  -20.7/-6.6   0.171/1.449   0.168/1.454     0.171/1.449   0.168/1.454
-nor3_1 C      ff      met2 m1   edge    180     0.2245/0.8149  0.2259/0.8232  -0.61/-1.01  -0.61/-1.01  +0.00/-0.00  -13.6/-5.8   0.127/1.070   0.125/1.078     0.127/1.070   0.125/1.078
-nor3_1 C      ff      met3 sub  middle  37.5    0.1141/0.2669  0.1132/0.2676  +0.80/-0.26  +0.80/-0.26  +0.00/+0.00  -3.9/-2.5    0.044/0.265   0.044/0.270     0.044/0.265   0.044/0.270
-nor3_1 C      ff      met3 sub  edge    37.5    0.1055/0.2302  0.1044/0.2303  +1.01/-0.06  +1.01/-0.06  +0.00/+0.00  -2.5/-1.8    0.039/0.215   0.039/0.221     0.039/0.215   0.039/0.221
-nor3_1 C      ff      met3 sub  middle  75      0.1390/0.3887  0.1392/0.3912  -0.16/-0.65  -0.16/-0.65  -0.00/-0.01  -8.2/-4.2    0.058/0.437   0.059/0.442     0.058/0.437   0.059/0.442
-nor3_1 C      ff      met3 sub  edge    75      0.1251/0.3184  0.1247/0.3202  +0.37/-0.58  +0.37/-0.58  +0.00/-0.00  -5.3/-3.4    0.050/0.337   0.050/0.342     0.050/0.337   0.050/0.342
-nor3_1 C      ff      met3 sub  middle  150     0.1847/0.6214  0.1862/0.6271  -0.82/-0.91  -0.82/-0.90  -0.00/-0.00  -15.8/-6.0   0.093/0.779   0.092/0.784     0.093/0.779   0.092/0.784
-nor3_1 C      ff      met3 sub  edge    150     0.1585/0.4879  0.1593/0.4914  -0.50/-0.72  -0.50/-0.73  +0.00/+0.00  -10.1/-5.1   0.073/0.580   0.072/0.585     0.073/0.580   0.072/0.585
-nor3_1 C      ff      met3 sub  middle  300     0.2732/1.0670  0.2747/1.0800  -0.56/-1.20  -0.56/-1.20  -0.00/-0.00  -24.7/-7.4   0.173/1.465   0.170/1.470     0.173/1.465   0.170/1.470
-nor3_1 C      ff      met3 sub  edge    300     0.2228/0.8107  0.2242/0.8191  -0.59/-1.02  -0.60/-1.03  +0.01/+0.01  -16.3/-6.7   0.126/1.065   0.124/1.072     0.126/1.065   0.124/1.072
+inv_1 A       ss      met2 m1   middle  30      0.2394/0.3244  0.2491/0.3259  -3.93/-0.44  -3.92/-0.43  -0.01/-0.01  -3.5/-3.2    0.102/0.219   0.099/0.221     0.102/0.219   0.099/0.221
+inv_1 A       ss      met2 m1   edge    30      0.2197/0.2901  0.2281/0.2922  -3.70/-0.72  -3.70/-0.72  +0.00/+0.00  -2.1/-2.0    0.086/0.184   0.084/0.185     0.086/0.184   0.084/0.185
+inv_1 A       ss      met2 m1   middle  60      0.3429/0.4900  0.3536/0.4912  -3.02/-0.24  -3.03/-0.25  +0.01/+0.01  -6.2/-4.7    0.185/0.402   0.182/0.407     0.185/0.402   0.182/0.407
+inv_1 A       ss      met2 m1   edge    60      0.3033/0.4264  0.3143/0.4291  -3.49/-0.63  -3.49/-0.63  +0.00/+0.00  -3.8/-3.1    0.153/0.331   0.150/0.335     0.153/0.331   0.150/0.335
+inv_1 A       ss      met2 m1   middle  120     0.5392/0.7943  0.5477/0.7976  -1.55/-0.41  -1.55/-0.41  -0.00/-0.00  -8.7/-6.1    0.354/0.767   0.349/0.773     0.354/0.767   0.349/0.773
+inv_1 A       ss      met2 m1   edge    120     0.4651/0.6821  0.4749/0.6823  -2.07/-0.03  -2.08/-0.03  +0.00/+0.00  -5.6/-4.2    0.289/0.626   0.284/0.632     0.289/0.626   0.285/0.632
+inv_1 A       ss      met2 m1   middle  240     0.9044/1.3684  0.9083/1.3723  -0.44/-0.29  -0.46/-0.31  +0.02/+0.02  -10.8/-7.4   0.692/1.499   0.684/1.506     0.692/1.499   0.685/1.506
+inv_1 A       ss      met2 m1   edge    240     0.7690/1.1543  0.7733/1.1556  -0.56/-0.12  -0.55/-0.11  -0.00/-0.00  -7.0/-5.1    0.562/1.217   0.555/1.224     0.562/1.217   0.556/1.224
+inv_1 A       ss      met3 sub  middle  60      0.2394/0.3251  0.2492/0.3261  -3.92/-0.30  -3.90/-0.28  -0.01/-0.02  -7.1/-6.0    0.102/0.221   0.099/0.221     0.102/0.221   0.099/0.221
+inv_1 A       ss      met3 sub  edge    60      0.2122/0.2775  0.2200/0.2792  -3.56/-0.62  -3.56/-0.62  +0.00/+0.00  -4.7/-4.4    0.081/0.172   0.078/0.172     0.081/0.172   0.078/0.172
+inv_1 A       ss      met3 sub  middle  120     0.3430/0.4903  0.3536/0.4915  -3.00/-0.24  -3.00/-0.24  -0.00/-0.00  -12.9/-8.9   0.185/0.402   0.182/0.407     0.185/0.402   0.182/0.407
+inv_1 A       ss      met3 sub  edge    120     0.2881/0.4024  0.2990/0.4052  -3.65/-0.70  -3.64/-0.69  -0.01/-0.01  -8.9/-6.8    0.141/0.305   0.137/0.308     0.141/0.305   0.137/0.308
+inv_1 A       ss      met3 sub  middle  240     0.5387/0.7943  0.5471/0.7976  -1.54/-0.41  -1.53/-0.41  -0.00/-0.00  -18.9/-11.6  0.354/0.768   0.349/0.773     0.354/0.768   0.349/0.773
+inv_1 A       ss      met3 sub  edge    240     0.4365/0.6368  0.4462/0.6377  -2.20/-0.15  -2.20/-0.15  +0.00/+0.00  -13.5/-9.2   0.264/0.574   0.260/0.579     0.264/0.574   0.260/0.579
+inv_1 A       ss      met3 sub  middle  480     0.9014/1.3663  0.9054/1.3704  -0.44/-0.30  -0.47/-0.33  +0.03/+0.03  -24.1/-13.9  0.692/1.500   0.683/1.505     0.692/1.500   0.683/1.505
+inv_1 A       ss      met3 sub  edge    480     0.7137/1.0678  0.7187/1.0705  -0.70/-0.26  -0.70/-0.26  +0.00/+0.00  -17.5/-11.3  0.512/1.111   0.506/1.116     0.512/1.111   0.506/1.116
+a21oi_2 B1    ss      met2 m1   middle  27.5    0.1817/0.3708  0.1912/0.3704  -4.97/+0.11  -4.97/+0.11  -0.00/-0.00  -2.5/-2.4    0.060/0.248   0.060/0.255     0.060/0.248   0.060/0.256
+a21oi_2 B1    ss      met2 m1   edge    27.5    0.1728/0.3387  0.1810/0.3376  -4.55/+0.32  -4.54/+0.32  -0.00/-0.00  -1.4/-1.5    0.054/0.215   0.054/0.221     0.054/0.215   0.054/0.222
+a21oi_2 B1    ss      met2 m1   middle  55      0.2285/0.5344  0.2425/0.5326  -5.78/+0.33  -5.78/+0.33  -0.00/-0.00  -5.4/-3.9    0.095/0.422   0.095/0.432     0.095/0.422   0.095/0.432
+a21oi_2 B1    ss      met2 m1   edge    55      0.2106/0.4716  0.2232/0.4715  -5.63/+0.03  -5.62/+0.04  -0.01/-0.01  -3.1/-2.5    0.082/0.355   0.081/0.364     0.082/0.355   0.081/0.364
+a21oi_2 B1    ss      met2 m1   middle  110     0.3242/0.8337  0.3397/0.8350  -4.56/-0.16  -4.56/-0.16  -0.00/-0.00  -8.9/-5.4    0.171/0.772   0.171/0.779     0.171/0.772   0.171/0.779
+a21oi_2 B1    ss      met2 m1   edge    110     0.2875/0.7228  0.3033/0.7211  -5.20/+0.23  -5.21/+0.23  +0.00/+0.00  -5.2/-3.7    0.141/0.637   0.141/0.645     0.142/0.637   0.141/0.645
+a21oi_2 B1    ss      met2 m1   middle  220     0.5082/1.4013  0.5223/1.4029  -2.71/-0.11  -2.71/-0.11  +0.00/+0.00  -12.1/-6.8   0.324/1.472   0.325/1.473     0.325/1.472   0.326/1.473
+a21oi_2 B1    ss      met2 m1   edge    220     0.4395/1.1896  0.4544/1.1885  -3.27/+0.09  -3.27/+0.10  -0.00/-0.00  -7.3/-4.6    0.265/1.203   0.266/1.206     0.265/1.203   0.267/1.206
+a21oi_2 B1    ss      met3 sub  middle  55      0.1817/0.3723  0.1912/0.3706  -4.96/+0.46  -4.96/+0.46  -0.00/-0.00  -5.1/-4.6    0.060/0.255   0.060/0.256     0.060/0.255   0.060/0.256
+a21oi_2 B1    ss      met3 sub  edge    55      0.1694/0.3276  0.1771/0.3251  -4.36/+0.76  -4.36/+0.76  +0.00/+0.00  -3.0/-3.1    0.052/0.209   0.052/0.209     0.052/0.209   0.052/0.209
+a21oi_2 B1    ss      met3 sub  middle  110     0.2284/0.5347  0.2423/0.5329  -5.76/+0.32  -5.75/+0.33  -0.00/-0.01  -11.6/-7.6   0.095/0.423   0.095/0.432     0.095/0.423   0.095/0.432
+a21oi_2 B1    ss      met3 sub  edge    110     0.2035/0.4478  0.2155/0.4481  -5.54/-0.06  -5.54/-0.06  -0.00/-0.00  -7.0/-5.5    0.077/0.330   0.076/0.339     0.077/0.330   0.076/0.339
+a21oi_2 B1    ss      met3 sub  middle  220     0.3235/0.8338  0.3388/0.8353  -4.51/-0.18  -4.52/-0.18  +0.00/+0.00  -20.5/-10.5  0.171/0.772   0.171/0.779     0.171/0.772   0.171/0.779
+a21oi_2 B1    ss      met3 sub  edge    220     0.2729/0.6785  0.2884/0.6772  -5.37/+0.18  -5.37/+0.19  -0.01/-0.01  -12.7/-8.1   0.130/0.586   0.130/0.595     0.130/0.586   0.130/0.595
+a21oi_2 B1    ss      met3 sub  middle  440     0.5055/1.4000  0.5188/1.4020  -2.55/-0.14  -2.55/-0.14  +0.00/+0.00  -29.4/-13.0  0.326/1.473   0.324/1.474     0.326/1.473   0.324/1.474
+a21oi_2 B1    ss      met3 sub  edge    440     0.4114/1.1042  0.4252/1.1051  -3.25/-0.09  -3.25/-0.09  -0.00/-0.00  -18.6/-10.4  0.243/1.101   0.243/1.105     0.243/1.101   0.243/1.105
+a21oi_2 A1    ss      met2 m1   middle  27.5    0.2466/0.3688  0.2575/0.3699  -4.24/-0.31  -4.23/-0.30  -0.00/-0.00  -2.5/-2.6    0.102/0.232   0.102/0.237     0.102/0.232   0.102/0.237
+a21oi_2 A1    ss      met2 m1   edge    27.5    0.2299/0.3355  0.2399/0.3371  -4.16/-0.47  -4.16/-0.47  -0.00/-0.00  -1.5/-1.6    0.089/0.198   0.089/0.203     0.089/0.198   0.089/0.203
+a21oi_2 A1    ss      met2 m1   middle  55      0.3338/0.5326  0.3455/0.5325  -3.41/+0.02  -3.41/+0.02  -0.00/-0.00  -5.1/-4.1    0.171/0.407   0.172/0.412     0.171/0.407   0.172/0.413
+a21oi_2 A1    ss      met2 m1   edge    55      0.3005/0.4698  0.3124/0.4713  -3.81/-0.31  -3.80/-0.30  -0.01/-0.01  -3.1/-2.7    0.144/0.340   0.145/0.345     0.144/0.340   0.145/0.345
+a21oi_2 A1    ss      met2 m1   middle  110     0.4997/0.8336  0.5095/0.8350  -1.93/-0.17  -1.92/-0.16  -0.00/-0.00  -7.9/-5.6    0.311/0.756   0.312/0.759     0.311/0.756   0.312/0.759
+a21oi_2 A1    ss      met2 m1   edge    110     0.4377/0.7222  0.4480/0.7210  -2.31/+0.16  -2.31/+0.16  +0.00/+0.00  -4.9/-3.8    0.257/0.622   0.258/0.626     0.257/0.622   0.258/0.626
+a21oi_2 A1    ss      met2 m1   middle  220     0.8120/1.4014  0.8145/1.4032  -0.31/-0.13  -0.31/-0.13  +0.00/+0.00  -10.4/-6.9   0.593/1.458   0.592/1.453     0.594/1.458   0.593/1.453
+a21oi_2 A1    ss      met2 m1   edge    220     0.6957/1.1894  0.7004/1.1887  -0.67/+0.06  -0.67/+0.06  -0.00/-0.00  -6.6/-4.7    0.485/1.187   0.485/1.186     0.485/1.187   0.485/1.186
+a21oi_2 A1    ss      met3 sub  middle  56.25   0.2487/0.3735  0.2596/0.3740  -4.23/-0.13  -4.24/-0.14  +0.01/+0.01  -5.2/-5.0    0.104/0.240   0.104/0.241     0.104/0.240   0.104/0.241
+a21oi_2 A1    ss      met3 sub  edge    56.25   0.2250/0.3267  0.2346/0.3274  -4.10/-0.22  -4.09/-0.22  -0.00/-0.00  -3.3/-3.4    0.085/0.193   0.085/0.193     0.085/0.193   0.085/0.193
+a21oi_2 A1    ss      met3 sub  middle  112.5   0.3377/0.5403  0.3493/0.5399  -3.34/+0.07  -3.34/+0.06  +0.01/+0.01  -10.7/-8.0   0.174/0.415   0.175/0.421     0.174/0.415   0.175/0.421
+a21oi_2 A1    ss      met3 sub  edge    112.5   0.2905/0.4515  0.3024/0.4532  -3.93/-0.39  -3.93/-0.39  -0.00/-0.01  -7.1/-5.9    0.137/0.320   0.137/0.325     0.137/0.320   0.137/0.325
+a21oi_2 A1    ss      met3 sub  middle  225     0.5066/0.8469  0.5161/0.8486  -1.86/-0.20  -1.86/-0.19  -0.00/-0.00  -17.2/-10.8  0.318/0.773   0.318/0.775     0.318/0.773   0.318/0.775
+a21oi_2 A1    ss      met3 sub  edge    225     0.4191/0.6878  0.4292/0.6873  -2.35/+0.07  -2.36/+0.06  +0.01/+0.01  -11.9/-8.4   0.241/0.583   0.242/0.587     0.241/0.583   0.242/0.587
+a21oi_2 A1    ss      met3 sub  middle  450     0.8230/1.4252  0.8251/1.4274  -0.26/-0.16  -0.27/-0.16  +0.00/+0.00  -23.6/-13.2  0.606/1.490   0.604/1.485     0.606/1.490   0.604/1.485
+a21oi_2 A1    ss      met3 sub  edge    450     0.6594/1.1234  0.6642/1.1243  -0.72/-0.08  -0.72/-0.08  -0.00/-0.00  -16.5/-10.6  0.453/1.108   0.452/1.108     0.453/1.108   0.452/1.108
+mux2_4 S pos  ss      met2 m1   middle  116.25  0.4560/0.6148  0.4600/0.6264  -0.86/-1.85  -0.86/-1.85  +0.00/+0.00  -6.0/-3.6    0.205/0.137   0.207/0.140     0.205/0.137   0.207/0.140
+mux2_4 S pos  ss      met2 m1   edge    116.25  0.4218/0.5898  0.4261/0.6009  -1.01/-1.85  -1.01/-1.85  -0.00/-0.00  -3.4/-2.0    0.172/0.121   0.174/0.125     0.172/0.121   0.174/0.125
+mux2_4 S pos  ss      met2 m1   middle  232.5   0.6244/0.7370  0.6271/0.7459  -0.42/-1.18  -0.43/-1.18  +0.00/+0.00  -8.9/-5.8    0.376/0.210   0.385/0.216     0.377/0.211   0.385/0.217
+mux2_4 S pos  ss      met2 m1   edge    232.5   0.5617/0.6983  0.5652/0.7032  -0.62/-0.70  -0.62/-0.70  +0.00/+0.00  -5.2/-3.3    0.311/0.193   0.316/0.187     0.312/0.194   0.317/0.188
+mux2_4 S pos  ss      met2 m1   middle  465     0.9401/0.9498  0.9426/0.9607  -0.26/-1.13  -0.26/-1.13  -0.01/-0.00  -11.9/-8.8   0.736/0.374   0.752/0.373     0.740/0.384   0.753/0.378
+mux2_4 S pos  ss      met2 m1   edge    465     0.8252/0.8716  0.8262/0.8843  -0.12/-1.44  -0.12/-1.44  +0.00/+0.00  -7.1/-4.9    0.598/0.311   0.612/0.313     0.602/0.319   0.613/0.317
+mux2_4 S pos  ss      met2 m1   middle  930     1.5610/1.3713  1.5655/1.3859  -0.29/-1.05  -0.31/-1.07  +0.02/+0.02  -14.4/-12.1  1.456/0.692   1.513/0.703     1.494/0.772   1.524/0.750
+mux2_4 S pos  ss      met2 m1   edge    930     1.3372/1.2260  1.3392/1.2383  -0.15/-0.99  -0.16/-1.00  +0.01/+0.01  -8.8/-7.0    1.180/0.567   1.227/0.576     1.211/0.631   1.236/0.614
+mux2_4 S pos  ss      met3 sub  middle  240     0.4609/0.6178  0.4647/0.6291  -0.82/-1.79  -0.82/-1.79  -0.00/-0.00  -12.7/-8.6   0.211/0.140   0.212/0.142     0.211/0.140   0.212/0.142
+mux2_4 S pos  ss      met3 sub  edge    240     0.4123/0.5825  0.4165/0.5930  -1.00/-1.77  -1.01/-1.77  +0.00/+0.00  -7.8/-4.9    0.163/0.117   0.165/0.121     0.163/0.117   0.165/0.121
+mux2_4 S pos  ss      met3 sub  middle  480     0.6315/0.7385  0.6338/0.7477  -0.36/-1.23  -0.38/-1.25  +0.02/+0.01  -19.7/-14.7  0.389/0.214   0.394/0.219     0.389/0.214   0.394/0.219
+mux2_4 S pos  ss      met3 sub  edge    480     0.5425/0.6819  0.5462/0.6878  -0.68/-0.86  -0.68/-0.86  +0.00/+0.00  -12.3/-8.4   0.295/0.183   0.297/0.179     0.295/0.183   0.297/0.179
+mux2_4 S pos  ss      met3 sub  middle  960     0.9447/0.9443  0.9475/0.9548  -0.29/-1.09  -0.29/-1.09  +0.00/+0.00  -26.9/-22.5  0.757/0.380   0.764/0.377     0.757/0.381   0.765/0.378
+mux2_4 S pos  ss      met3 sub  edge    960     0.7835/0.8370  0.7850/0.8496  -0.19/-1.49  -0.20/-1.49  +0.01/+0.00  -17.3/-13.0  0.561/0.292   0.568/0.293     0.562/0.293   0.568/0.294
+mux2_4 S pos  ss      met3 sub  middle  1920    1.5445/1.3345  1.5455/1.3410  -0.06/-0.48  -0.07/-0.49  +0.01/+0.01  -33.4/-31.3  1.493/0.710   1.517/0.712     1.498/0.721   1.518/0.718
+mux2_4 S pos  ss      met3 sub  edge    1920    1.2362/1.1403  1.2369/1.1457  -0.06/-0.47  -0.07/-0.48  +0.01/+0.01  -21.9/-18.6  1.104/0.541   1.121/0.534     1.108/0.549   1.122/0.539
+mux2_4 S neg  ss      met2 m1   middle  116.25  0.6326/0.5186  0.6453/0.5232  -1.96/-0.89  -1.96/-0.89  +0.00/+0.00  -3.5/-5.2    0.137/0.205   0.140/0.207     0.137/0.205   0.140/0.207
+mux2_4 S neg  ss      met2 m1   edge    116.25  0.6076/0.4843  0.6198/0.4893  -1.97/-1.03  -1.97/-1.03  -0.00/-0.00  -1.9/-3.0    0.121/0.172   0.125/0.174     0.121/0.172   0.125/0.174
+mux2_4 S neg  ss      met2 m1   middle  232.5   0.7549/0.6871  0.7648/0.6904  -1.29/-0.48  -1.30/-0.48  +0.00/+0.00  -5.7/-8.1    0.210/0.376   0.216/0.385     0.211/0.377   0.217/0.385
+mux2_4 S neg  ss      met2 m1   edge    232.5   0.7162/0.6243  0.7222/0.6285  -0.83/-0.66  -0.83/-0.66  +0.00/+0.00  -3.2/-4.7    0.193/0.311   0.187/0.316     0.194/0.312   0.188/0.317
+mux2_4 S neg  ss      met2 m1   middle  465     0.9676/1.0026  0.9798/1.0060  -1.25/-0.34  -1.24/-0.33  -0.00/-0.01  -8.6/-11.1   0.374/0.736   0.373/0.752     0.384/0.740   0.379/0.753
+mux2_4 S neg  ss      met2 m1   edge    465     0.8894/0.8879  0.9034/0.8896  -1.54/-0.20  -1.55/-0.20  +0.00/+0.00  -4.8/-6.6    0.311/0.598   0.313/0.612     0.319/0.602   0.317/0.613
+mux2_4 S neg  ss      met2 m1   middle  930     1.3889/1.6237  1.4054/1.6291  -1.18/-0.33  -1.19/-0.35  +0.02/+0.02  -12.0/-13.8  0.692/1.456   0.703/1.513     0.772/1.494   0.750/1.524
+mux2_4 S neg  ss      met2 m1   edge    930     1.2437/1.4000  1.2577/1.4027  -1.11/-0.19  -1.13/-0.20  +0.01/+0.01  -6.9/-8.4    0.567/1.180   0.576/1.227     0.631/1.211   0.614/1.236
+mux2_4 S neg  ss      met3 sub  middle  240     0.6356/0.5235  0.6480/0.5280  -1.91/-0.85  -1.91/-0.85  -0.00/-0.00  -8.3/-11.2   0.140/0.211   0.142/0.212     0.140/0.211   0.142/0.212
+mux2_4 S neg  ss      met3 sub  edge    240     0.6003/0.4748  0.6119/0.4797  -1.90/-1.02  -1.90/-1.02  +0.00/+0.00  -4.8/-6.8    0.117/0.163   0.121/0.165     0.117/0.163   0.121/0.165
+mux2_4 S neg  ss      met3 sub  middle  480     0.7563/0.6942  0.7667/0.6970  -1.35/-0.41  -1.36/-0.43  +0.01/+0.02  -14.4/-17.9  0.214/0.389   0.219/0.394     0.214/0.389   0.220/0.394
+mux2_4 S neg  ss      met3 sub  edge    480     0.6997/0.6052  0.7067/0.6095  -0.99/-0.71  -0.99/-0.71  +0.00/+0.00  -8.1/-11.1   0.183/0.295   0.179/0.297     0.183/0.295   0.179/0.297
+mux2_4 S neg  ss      met3 sub  middle  960     0.9621/1.0074  0.9739/1.0110  -1.21/-0.35  -1.21/-0.35  +0.00/+0.00  -22.1/-25.2  0.380/0.757   0.377/0.764     0.381/0.757   0.378/0.764
+mux2_4 S neg  ss      met3 sub  edge    960     0.8548/0.8461  0.8687/0.8484  -1.60/-0.26  -1.60/-0.27  +0.00/+0.00  -12.7/-16.0  0.292/0.561   0.293/0.568     0.293/0.562   0.294/0.568
+mux2_4 S neg  ss      met3 sub  middle  1920    1.3522/1.6072  1.3605/1.6091  -0.61/-0.11  -0.62/-0.12  +0.01/+0.01  -30.8/-32.0  0.710/1.493   0.712/1.517     0.721/1.498   0.718/1.518
+mux2_4 S neg  ss      met3 sub  edge    1920    1.1580/1.2990  1.1649/1.3005  -0.59/-0.11  -0.60/-0.13  +0.01/+0.01  -18.3/-20.8  0.541/1.104   0.535/1.121     0.549/1.108   0.539/1.122
+mux2_4 A0     ss      met2 m1   middle  116.25  0.4551/0.6132  0.4570/0.6095  -0.42/+0.60  -0.43/+0.60  +0.00/+0.00  -6.0/-3.7    0.207/0.157   0.209/0.140     0.207/0.157   0.209/0.140
+mux2_4 A0     ss      met2 m1   edge    116.25  0.4200/0.5849  0.4230/0.5841  -0.71/+0.14  -0.71/+0.14  -0.00/-0.00  -3.5/-2.1    0.174/0.137   0.176/0.125     0.174/0.137   0.176/0.125
+mux2_4 A0     ss      met2 m1   middle  232.5   0.6217/0.7283  0.6242/0.7291  -0.39/-0.10  -0.40/-0.10  +0.00/+0.00  -8.9/-6.0    0.376/0.225   0.385/0.216     0.377/0.226   0.386/0.217
+mux2_4 A0     ss      met2 m1   edge    232.5   0.5592/0.6887  0.5623/0.6864  -0.56/+0.34  -0.56/+0.34  +0.00/+0.00  -5.2/-3.3    0.310/0.203   0.317/0.187     0.311/0.204   0.318/0.188
+mux2_4 A0     ss      met2 m1   middle  465     0.9371/0.9445  0.9393/0.9439  -0.24/+0.06  -0.24/+0.07  -0.01/-0.00  -11.9/-8.9   0.735/0.392   0.751/0.373     0.740/0.401   0.752/0.379
+mux2_4 A0     ss      met2 m1   edge    465     0.8223/0.8645  0.8231/0.8676  -0.10/-0.36  -0.10/-0.36  +0.00/+0.00  -7.1/-5.0    0.598/0.328   0.612/0.313     0.602/0.335   0.613/0.317
+mux2_4 A0     ss      met2 m1   middle  930     1.5562/1.3568  1.5619/1.3691  -0.37/-0.90  -0.38/-0.92  +0.02/+0.02  -14.4/-12.3  1.456/0.697   1.513/0.703     1.495/0.777   1.524/0.750
+mux2_4 A0     ss      met2 m1   edge    930     1.3329/1.2140  1.3356/1.2215  -0.20/-0.62  -0.21/-0.63  +0.01/+0.01  -8.8/-7.1    1.180/0.573   1.226/0.576     1.211/0.636   1.235/0.614
+mux2_4 A0     ss      met3 sub  middle  240     0.4602/0.6168  0.4618/0.6123  -0.35/+0.75  -0.35/+0.75  -0.00/-0.00  -12.8/-8.8   0.212/0.160   0.214/0.142     0.212/0.160   0.214/0.142
+mux2_4 A0     ss      met3 sub  edge    240     0.4103/0.5767  0.4134/0.5761  -0.73/+0.10  -0.73/+0.10  +0.00/+0.00  -7.9/-5.0    0.165/0.132   0.167/0.121     0.165/0.132   0.167/0.121
+mux2_4 A0     ss      met3 sub  middle  480     0.6287/0.7298  0.6309/0.7309  -0.34/-0.15  -0.36/-0.16  +0.02/+0.01  -19.7/-15.1  0.389/0.229   0.394/0.219     0.390/0.229   0.395/0.220
+mux2_4 A0     ss      met3 sub  edge    480     0.5402/0.6728  0.5433/0.6710  -0.58/+0.28  -0.58/+0.28  +0.00/+0.00  -12.4/-8.6   0.294/0.193   0.298/0.179     0.294/0.193   0.298/0.179
+mux2_4 A0     ss      met3 sub  middle  960     0.9416/0.9355  0.9442/0.9380  -0.28/-0.27  -0.28/-0.27  +0.00/+0.00  -27.0/-22.9  0.755/0.384   0.764/0.377     0.756/0.386   0.764/0.378
+mux2_4 A0     ss      met3 sub  edge    960     0.7805/0.8295  0.7819/0.8329  -0.17/-0.41  -0.17/-0.41  +0.01/+0.00  -17.3/-13.3  0.561/0.307   0.568/0.293     0.562/0.308   0.568/0.294
+mux2_4 A0     ss      met3 sub  middle  1920    1.5398/1.3197  1.5419/1.3242  -0.14/-0.34  -0.14/-0.35  +0.01/+0.01  -33.4/-31.7  1.493/0.715   1.516/0.712     1.499/0.726   1.518/0.718
+mux2_4 A0     ss      met3 sub  edge    1920    1.2318/1.1272  1.2334/1.1289  -0.13/-0.15  -0.14/-0.16  +0.01/+0.01  -21.9/-18.9  1.102/0.543   1.120/0.535     1.106/0.551   1.121/0.539
+nor3_1 A      ss      met2 m1   middle  7.5     0.1794/0.4619  0.1830/0.4596  -1.97/+0.51  -1.97/+0.51  -0.00/-0.00  -0.4/-0.4    0.054/0.305   0.053/0.313     0.054/0.305   0.053/0.313
+nor3_1 A      ss      met2 m1   edge    7.5     0.1744/0.4353  0.1774/0.4328  -1.69/+0.59  -1.69/+0.59  +0.00/+0.00  -0.2/-0.2    0.050/0.277   0.049/0.283     0.050/0.277   0.049/0.283
+nor3_1 A      ss      met2 m1   middle  15      0.2055/0.5984  0.2119/0.5943  -3.03/+0.69  -3.03/+0.69  +0.00/+0.00  -1.3/-0.8    0.072/0.449   0.072/0.460     0.072/0.449   0.072/0.460
+nor3_1 A      ss      met2 m1   edge    15      0.1955/0.5468  0.2008/0.5432  -2.65/+0.67  -2.65/+0.67  -0.00/-0.00  -0.7/-0.5    0.065/0.394   0.064/0.404     0.065/0.394   0.064/0.404
+nor3_1 A      ss      met2 m1   middle  30      0.2580/0.8512  0.2675/0.8498  -3.57/+0.16  -3.56/+0.18  -0.01/-0.01  -3.1/-1.4    0.113/0.737   0.112/0.747     0.113/0.737   0.112/0.747
+nor3_1 A      ss      met2 m1   edge    30      0.2377/0.7575  0.2464/0.7531  -3.55/+0.58  -3.55/+0.58  +0.00/+0.00  -1.8/-1.0    0.097/0.626   0.096/0.636     0.097/0.626   0.096/0.636
+nor3_1 A      ss      met2 m1   middle  60      0.3628/1.3320  0.3721/1.3319  -2.50/+0.01  -2.51/-0.00  +0.01/+0.01  -5.6/-2.0    0.196/1.316   0.195/1.321     0.196/1.316   0.195/1.321
+nor3_1 A      ss      met2 m1   edge    60      0.3226/1.1493  0.3328/1.1494  -3.04/-0.01  -3.04/-0.01  +0.00/+0.00  -3.5/-1.4    0.164/1.091   0.163/1.100     0.164/1.091   0.163/1.100
+nor3_1 A      ss      met3 sub  middle  16.25   0.1825/0.4736  0.1854/0.4712  -1.56/+0.50  -1.56/+0.50  +0.00/+0.00  -0.9/-0.8    0.057/0.317   0.054/0.326     0.057/0.317   0.054/0.326
+nor3_1 A      ss      met3 sub  edge    16.25   0.1749/0.4338  0.1770/0.4312  -1.17/+0.60  -1.17/+0.60  +0.00/+0.00  -0.5/-0.5    0.052/0.276   0.049/0.281     0.052/0.276   0.049/0.281
+nor3_1 A      ss      met3 sub  middle  32.5    0.2098/0.6204  0.2167/0.6166  -3.16/+0.60  -3.16/+0.60  -0.00/-0.00  -2.8/-1.8    0.075/0.474   0.075/0.484     0.075/0.474   0.075/0.484
+nor3_1 A      ss      met3 sub  edge    32.5    0.1949/0.5438  0.2002/0.5402  -2.63/+0.66  -2.63/+0.66  -0.00/-0.00  -1.7/-1.2    0.064/0.391   0.064/0.401     0.064/0.391   0.064/0.401
+nor3_1 A      ss      met3 sub  middle  65      0.2668/0.8924  0.2766/0.8920  -3.51/+0.04  -3.52/+0.04  +0.00/+0.01  -6.7/-2.9    0.120/0.786   0.119/0.795     0.120/0.786   0.119/0.795
+nor3_1 A      ss      met3 sub  edge    65      0.2365/0.7518  0.2451/0.7475  -3.53/+0.56  -3.53/+0.57  -0.01/-0.01  -4.4/-2.2    0.096/0.620   0.095/0.630     0.096/0.620   0.095/0.630
+nor3_1 A      ss      met3 sub  middle  130     0.3802/1.4107  0.3889/1.4116  -2.22/-0.06  -2.23/-0.06  +0.00/+0.00  -12.4/-4.1   0.210/1.410   0.210/1.419     0.210/1.410   0.210/1.419
+nor3_1 A      ss      met3 sub  edge    130     0.3201/1.1389  0.3302/1.1390  -3.06/-0.01  -3.07/-0.02  +0.01/+0.01  -8.5/-3.3    0.162/1.078   0.161/1.087     0.162/1.078   0.161/1.087
+nor3_1 C      ss      met2 m1   middle  7.5     0.1679/0.3975  0.1708/0.3946  -1.69/+0.73  -1.69/+0.73  -0.00/-0.00  -0.5/-0.5    0.047/0.305   0.046/0.313     0.047/0.305   0.046/0.313
+nor3_1 C      ss      met2 m1   edge    7.5     0.1628/0.3707  0.1652/0.3677  -1.43/+0.82  -1.43/+0.82  +0.00/+0.00  -0.3/-0.3    0.044/0.277   0.043/0.283     0.044/0.277   0.043/0.283
+nor3_1 C      ss      met2 m1   middle  15      0.1932/0.5341  0.1996/0.5298  -3.19/+0.81  -3.19/+0.81  +0.00/+0.00  -1.4/-1.0    0.065/0.449   0.063/0.460     0.065/0.449   0.063/0.460
+nor3_1 C      ss      met2 m1   edge    15      0.1835/0.4825  0.1886/0.4785  -2.70/+0.83  -2.69/+0.83  -0.00/-0.00  -0.8/-0.6    0.057/0.394   0.056/0.404     0.057/0.394   0.056/0.404
+nor3_1 C      ss      met2 m1   middle  30      0.2443/0.7872  0.2548/0.7857  -4.15/+0.19  -4.14/+0.21  -0.01/-0.01  -3.4/-1.6    0.104/0.737   0.102/0.747     0.104/0.737   0.102/0.747
+nor3_1 C      ss      met2 m1   edge    30      0.2244/0.6931  0.2339/0.6888  -4.05/+0.62  -4.05/+0.62  +0.00/+0.00  -2.0/-1.0    0.089/0.626   0.087/0.636     0.089/0.626   0.087/0.636
+nor3_1 C      ss      met2 m1   middle  60      0.3479/1.2680  0.3590/1.2681  -3.09/-0.01  -3.10/-0.02  +0.01/+0.01  -6.0/-2.1    0.188/1.315   0.185/1.321     0.188/1.315   0.185/1.321
+nor3_1 C      ss      met2 m1   edge    60      0.3082/1.0855  0.3198/1.0854  -3.63/+0.01  -3.63/+0.01  +0.00/+0.00  -3.7/-1.5    0.155/1.090   0.153/1.100     0.155/1.090   0.153/1.100
+nor3_1 C      ss      met3 sub  middle  16.25   0.1707/0.4091  0.1733/0.4063  -1.45/+0.70  -1.45/+0.70  +0.00/+0.00  -1.1/-1.0    0.050/0.317   0.047/0.326     0.050/0.317   0.047/0.326
+nor3_1 C      ss      met3 sub  edge    16.25   0.1631/0.3691  0.1648/0.3661  -1.03/+0.83  -1.03/+0.82  +0.00/+0.00  -0.6/-0.6    0.045/0.276   0.043/0.281     0.045/0.276   0.043/0.281
+nor3_1 C      ss      met3 sub  middle  32.5    0.1975/0.5560  0.2043/0.5521  -3.36/+0.70  -3.35/+0.70  -0.00/-0.00  -3.2/-2.0    0.068/0.474   0.066/0.484     0.068/0.474   0.066/0.484
+nor3_1 C      ss      met3 sub  edge    32.5    0.1830/0.4794  0.1880/0.4755  -2.66/+0.81  -2.65/+0.82  -0.00/-0.00  -2.0/-1.4    0.057/0.391   0.056/0.401     0.057/0.391   0.056/0.401
+nor3_1 C      ss      met3 sub  middle  65      0.2530/0.8285  0.2639/0.8278  -4.12/+0.08  -4.13/+0.08  +0.00/+0.01  -7.4/-3.2    0.111/0.786   0.109/0.795     0.111/0.786   0.109/0.795
+nor3_1 C      ss      met3 sub  edge    65      0.2233/0.6874  0.2326/0.6833  -4.02/+0.60  -4.01/+0.61  -0.01/-0.01  -4.9/-2.4    0.088/0.620   0.086/0.630     0.088/0.620   0.086/0.630
+nor3_1 C      ss      met3 sub  middle  130     0.3651/1.3467  0.3757/1.3478  -2.80/-0.08  -2.80/-0.09  +0.00/+0.00  -13.2/-4.3   0.202/1.410   0.199/1.418     0.202/1.410   0.199/1.418
+nor3_1 C      ss      met3 sub  edge    130     0.3057/1.0751  0.3172/1.0751  -3.64/+0.01  -3.65/-0.01  +0.01/+0.01  -9.2/-3.5    0.154/1.078   0.151/1.087     0.154/1.078   0.151/1.087
+inv_1 A       ff      met2 m1   middle  66.25   0.1574/0.2350  0.1580/0.2357  -0.41/-0.28  -0.42/-0.29  +0.01/+0.01  -10.6/-8.7   0.073/0.208   0.073/0.212     0.073/0.208   0.073/0.212
+inv_1 A       ff      met2 m1   edge    66.25   0.1385/0.1971  0.1386/0.1979  -0.09/-0.42  -0.08/-0.42  -0.01/-0.01  -6.6/-6.4    0.061/0.157   0.060/0.161     0.061/0.157   0.060/0.161
+inv_1 A       ff      met2 m1   middle  132.5   0.2241/0.3626  0.2252/0.3650  -0.49/-0.64  -0.49/-0.63  -0.00/-0.01  -17.7/-12.1  0.128/0.392   0.126/0.396     0.128/0.392   0.126/0.396
+inv_1 A       ff      met2 m1   edge    132.5   0.1872/0.2932  0.1886/0.2943  -0.73/-0.38  -0.73/-0.38  +0.00/+0.00  -11.5/-9.4   0.096/0.290   0.095/0.294     0.096/0.290   0.095/0.294
+inv_1 A       ff      met2 m1   middle  265     0.3514/0.6058  0.3520/0.6103  -0.18/-0.73  -0.18/-0.73  +0.00/-0.00  -24.3/-15.0  0.247/0.760   0.243/0.767     0.247/0.760   0.243/0.766
+inv_1 A       ff      met2 m1   edge    265     0.2820/0.4734  0.2832/0.4760  -0.45/-0.56  -0.45/-0.56  +0.00/+0.00  -16.4/-12.2  0.181/0.555   0.177/0.561     0.181/0.555   0.178/0.561
+inv_1 A       ff      met2 m1   middle  530     0.5957/1.0748  0.5948/1.0856  +0.14/-1.00  +0.14/-1.00  +0.00/-0.00  -29.5/-17.3  0.489/1.497   0.482/1.512     0.492/1.498   0.483/1.512
+inv_1 A       ff      met2 m1   edge    530     0.4632/0.8187  0.4638/0.8257  -0.13/-0.85  -0.11/-0.82  -0.02/-0.03  -20.2/-14.4  0.355/1.088   0.350/1.099     0.357/1.088   0.351/1.099
+inv_1 A       ff      met3 sub  middle  108.75  0.1569/0.2344  0.1576/0.2351  -0.42/-0.27  -0.42/-0.28  +0.00/+0.00  -12.2/-9.8   0.072/0.207   0.072/0.211     0.072/0.207   0.072/0.211
+inv_1 A       ff      met3 sub  edge    108.75  0.1372/0.1949  0.1374/0.1957  -0.10/-0.42  -0.09/-0.41  -0.01/-0.01  -7.7/-7.4    0.060/0.155   0.059/0.158     0.060/0.155   0.059/0.158
+inv_1 A       ff      met3 sub  middle  217.5   0.2229/0.3611  0.2240/0.3635  -0.48/-0.64  -0.48/-0.64  +0.00/+0.00  -20.8/-13.5  0.128/0.390   0.125/0.394     0.128/0.390   0.125/0.394
+inv_1 A       ff      met3 sub  edge    217.5   0.1847/0.2890  0.1860/0.2900  -0.70/-0.35  -0.69/-0.34  -0.01/-0.01  -13.6/-10.9  0.095/0.284   0.093/0.288     0.095/0.284   0.094/0.288
+inv_1 A       ff      met3 sub  middle  435     0.3479/0.6016  0.3484/0.6061  -0.17/-0.74  -0.17/-0.74  -0.00/-0.00  -29.1/-16.7  0.245/0.757   0.241/0.762     0.245/0.757   0.241/0.762
+inv_1 A       ff      met3 sub  edge    435     0.2761/0.4643  0.2774/0.4669  -0.47/-0.56  -0.46/-0.56  -0.00/-0.01  -19.6/-14.1  0.176/0.544   0.173/0.549     0.176/0.544   0.173/0.549
+inv_1 A       ff      met3 sub  middle  870     0.5836/1.0610  0.5828/1.0721  +0.14/-1.03  +0.15/-1.02  -0.01/-0.01  -35.6/-19.2  0.484/1.490   0.476/1.498     0.484/1.490   0.476/1.498
+inv_1 A       ff      met3 sub  edge    870     0.4485/0.7973  0.4491/0.8042  -0.14/-0.86  -0.16/-0.88  +0.02/+0.02  -24.5/-16.6  0.346/1.064   0.340/1.071     0.346/1.064   0.340/1.071
+buf_8 A       ff      met2 m1   middle  315     0.1802/0.2028  0.1817/0.2060  -0.82/-1.54  -0.82/-1.55  +0.01/+0.00  -23.6/-12.8  0.118/0.047   0.122/0.047     0.119/0.051   0.123/0.049
+buf_8 A       ff      met2 m1   edge    315     0.1544/0.1889  0.1559/0.1913  -0.96/-1.20  -0.96/-1.20  +0.00/+0.00  -14.2/-7.1   0.087/0.039   0.091/0.038     0.088/0.041   0.091/0.039
+buf_8 A       ff      met2 m1   middle  630     0.2752/0.2684  0.2795/0.2714  -1.54/-1.11  -1.55/-1.12  +0.01/+0.01  -31.6/-20.7  0.228/0.078   0.244/0.075     0.241/0.112   0.248/0.098
+buf_8 A       ff      met2 m1   edge    630     0.2259/0.2380  0.2294/0.2413  -1.53/-1.36  -1.56/-1.38  +0.03/+0.02  -19.6/-11.9  0.167/0.062   0.178/0.059     0.177/0.085   0.182/0.074
+buf_8 A       ff      met2 m1   middle  1260    0.4709/0.4551  0.4951/0.4440  -4.89/+2.51  -4.90/+2.49  +0.01/+0.02  -38.4/-30.6  0.441/0.113   0.480/0.100     0.545/0.335   0.540/0.265
+buf_8 A       ff      met2 m1   edge    1260    0.3723/0.3781  0.3895/0.3715  -4.42/+1.77  -4.42/+1.76  +0.00/+0.01  -24.7/-18.5  0.322/0.084   0.349/0.077     0.396/0.243   0.392/0.193
+buf_8 A       ff      met2 m1   middle  2520    0.9528/1.0410  1.0440/1.0011  -8.74/+3.98  -8.73/+4.00  -0.01/-0.01  -43.5/-40.1  0.778/0.090   0.846/0.101     1.500/1.154   1.349/0.909
+buf_8 A       ff      met2 m1   edge    2520    0.7286/0.8134  0.7935/0.7844  -8.17/+3.69  -8.16/+3.71  -0.01/-0.02  -28.7/-25.6  0.564/0.069   0.612/0.079     1.087/0.835   0.977/0.659
+buf_8 A       ff      met3 sub  middle  761.25  0.2164/0.2188  0.2181/0.2220  -0.77/-1.45  -0.76/-1.45  -0.01/-0.01  -32.6/-19.4  0.168/0.062   0.172/0.061     0.169/0.063   0.172/0.062
+buf_8 A       ff      met3 sub  edge    761.25  0.1805/0.1997  0.1818/0.2025  -0.68/-1.40  -0.68/-1.40  +0.00/+0.00  -20.2/-10.9  0.122/0.047   0.124/0.048     0.122/0.048   0.125/0.048
+buf_8 A       ff      met3 sub  middle  1522.5  0.3394/0.2894  0.3418/0.2927  -0.70/-1.15  -0.69/-1.14  -0.01/-0.01  -41.9/-29.3  0.330/0.113   0.340/0.112     0.334/0.122   0.341/0.117
+buf_8 A       ff      met3 sub  edge    1522.5  0.2713/0.2514  0.2730/0.2552  -0.64/-1.52  -0.63/-1.51  -0.02/-0.01  -26.9/-17.4  0.237/0.083   0.244/0.082     0.239/0.090   0.245/0.086
+buf_8 A       ff      met3 sub  middle  3045    0.5835/0.4455  0.5936/0.4455  -1.69/+0.00  -1.68/+0.02  -0.02/-0.02  -49.4/-40.0  0.657/0.214   0.691/0.204     0.683/0.288   0.698/0.254
+buf_8 A       ff      met3 sub  edge    3045    0.4497/0.3674  0.4565/0.3685  -1.48/-0.29  -1.46/-0.27  -0.02/-0.02  -32.7/-25.0  0.468/0.154   0.493/0.148     0.487/0.206   0.498/0.182
+buf_8 A       ff      met3 sub  middle  6090    1.0866/0.8688  1.1513/0.8397  -5.62/+3.47  -5.61/+3.48  -0.01/-0.01  -54.7/-50.4  1.293/0.359   1.405/0.304     1.498/0.846   1.505/0.674
+buf_8 A       ff      met3 sub  edge    6090    0.8154/0.6784  0.8596/0.6571  -5.15/+3.24  -5.16/+3.23  +0.01/+0.01  -37.0/-32.7  0.918/0.257   0.999/0.219     1.064/0.602   1.071/0.480
+a21oi_2 B1    ff      met2 m1   middle  71.25   0.1249/0.2562  0.1259/0.2567  -0.80/-0.20  -0.80/-0.20  -0.00/-0.00  -9.5/-8.0    0.053/0.225   0.053/0.232     0.053/0.225   0.053/0.232
+a21oi_2 B1    ff      met2 m1   edge    71.25   0.1130/0.2185  0.1141/0.2189  -0.93/-0.22  -0.93/-0.22  +0.00/+0.01  -5.9/-5.7    0.046/0.175   0.047/0.182     0.046/0.175   0.047/0.182
+a21oi_2 B1    ff      met2 m1   middle  142.5   0.1628/0.3848  0.1649/0.3867  -1.25/-0.49  -1.25/-0.50  +0.00/+0.01  -16.8/-11.9  0.078/0.407   0.077/0.414     0.078/0.407   0.078/0.414
+a21oi_2 B1    ff      met2 m1   edge    142.5   0.1419/0.3145  0.1439/0.3156  -1.41/-0.35  -1.41/-0.35  +0.00/+0.00  -10.0/-8.9   0.063/0.306   0.063/0.313     0.063/0.306   0.063/0.313
+a21oi_2 B1    ff      met2 m1   middle  285     0.2364/0.6302  0.2392/0.6344  -1.19/-0.66  -1.19/-0.66  +0.00/-0.00  -25.7/-15.5  0.138/0.770   0.136/0.778     0.139/0.771   0.137/0.778
+a21oi_2 B1    ff      met2 m1   edge    285     0.1964/0.4965  0.1994/0.4988  -1.46/-0.46  -1.46/-0.46  +0.00/-0.00  -15.7/-12.1  0.103/0.569   0.103/0.576     0.104/0.569   0.103/0.576
+a21oi_2 B1    ff      met2 m1   middle  570     0.3832/1.1070  0.3846/1.1153  -0.38/-0.74  -0.38/-0.74  +0.00/-0.00  -33.1/-18.3  0.269/1.492   0.266/1.513     0.276/1.493   0.270/1.513
+a21oi_2 B1    ff      met2 m1   edge    570     0.3059/0.8476  0.3079/0.8524  -0.64/-0.57  -0.66/-0.59  +0.02/+0.02  -21.1/-14.8  0.196/1.089   0.193/1.107     0.202/1.090   0.197/1.107
+a21oi_2 B1    ff      met3 sub  middle  117.5   0.1246/0.2561  0.1256/0.2567  -0.79/-0.21  -0.79/-0.22  +0.00/+0.01  -11.1/-9.0   0.053/0.226   0.053/0.233     0.053/0.226   0.053/0.233
+a21oi_2 B1    ff      met3 sub  edge    117.5   0.1123/0.2167  0.1133/0.2172  -0.91/-0.23  -0.92/-0.24  +0.01/+0.01  -7.0/-6.5    0.045/0.173   0.047/0.180     0.045/0.173   0.047/0.180
+a21oi_2 B1    ff      met3 sub  middle  235     0.1618/0.3843  0.1639/0.3862  -1.24/-0.51  -1.23/-0.51  -0.00/-0.00  -19.9/-13.4  0.078/0.407   0.077/0.414     0.078/0.407   0.077/0.414
+a21oi_2 B1    ff      met3 sub  edge    235     0.1401/0.3109  0.1422/0.3120  -1.42/-0.34  -1.42/-0.34  +0.00/+0.00  -11.9/-10.3  0.062/0.302   0.062/0.309     0.062/0.302   0.062/0.309
+a21oi_2 B1    ff      met3 sub  middle  470     0.2329/0.6277  0.2357/0.6321  -1.18/-0.71  -1.19/-0.71  +0.00/+0.00  -31.1/-17.3  0.137/0.770   0.135/0.777     0.137/0.770   0.135/0.777
+a21oi_2 B1    ff      met3 sub  edge    470     0.1918/0.4886  0.1948/0.4910  -1.53/-0.48  -1.53/-0.49  +0.00/+0.01  -19.0/-14.1  0.101/0.560   0.101/0.566     0.101/0.560   0.101/0.566
+a21oi_2 B1    ff      met3 sub  middle  940     0.3703/1.0942  0.3718/1.1053  -0.42/-1.01  -0.43/-1.03  +0.01/+0.02  -40.8/-20.4  0.265/1.498   0.262/1.505     0.266/1.498   0.262/1.505
+a21oi_2 B1    ff      met3 sub  edge    940     0.2924/0.8267  0.2948/0.8333  -0.79/-0.79  -0.81/-0.81  +0.02/+0.02  -26.0/-17.1  0.190/1.076   0.188/1.083     0.191/1.076   0.188/1.083
+a21oi_2 A1    ff      met2 m1   middle  71.25   0.1540/0.2547  0.1555/0.2553  -0.99/-0.21  -0.99/-0.20  -0.00/-0.00  -9.5/-8.7    0.069/0.215   0.070/0.220     0.069/0.215   0.070/0.220
+a21oi_2 A1    ff      met2 m1   edge    71.25   0.1381/0.2164  0.1390/0.2170  -0.65/-0.29  -0.65/-0.30  +0.00/+0.01  -5.8/-6.3    0.057/0.165   0.058/0.170     0.057/0.165   0.058/0.170
+a21oi_2 A1    ff      met2 m1   middle  142.5   0.2106/0.3842  0.2126/0.3863  -0.95/-0.55  -0.96/-0.55  +0.01/+0.01  -17.0/-12.5  0.115/0.397   0.115/0.401     0.115/0.397   0.115/0.401
+a21oi_2 A1    ff      met2 m1   edge    142.5   0.1795/0.3136  0.1816/0.3147  -1.14/-0.35  -1.14/-0.35  +0.00/+0.00  -10.6/-9.5   0.089/0.296   0.089/0.301     0.089/0.296   0.089/0.301
+a21oi_2 A1    ff      met2 m1   middle  285     0.3205/0.6306  0.3209/0.6349  -0.13/-0.67  -0.13/-0.67  +0.00/-0.00  -24.8/-15.9  0.215/0.761   0.215/0.766     0.215/0.761   0.215/0.766
+a21oi_2 A1    ff      met2 m1   edge    285     0.2606/0.4965  0.2625/0.4989  -0.70/-0.49  -0.71/-0.49  +0.00/-0.00  -15.9/-12.5  0.159/0.559   0.159/0.564     0.159/0.559   0.159/0.564
+a21oi_2 A1    ff      met2 m1   middle  570     0.5315/1.1083  0.5299/1.1162  +0.31/-0.71  +0.30/-0.71  +0.00/-0.00  -31.1/-18.5  0.420/1.482   0.421/1.500     0.424/1.484   0.424/1.500
+a21oi_2 A1    ff      met2 m1   edge    570     0.4185/0.8487  0.4180/0.8531  +0.11/-0.51  +0.09/-0.53  +0.02/+0.02  -20.5/-15.0  0.306/1.079   0.308/1.094     0.310/1.080   0.310/1.094
+a21oi_2 A1    ff      met3 sub  middle  117.5   0.1537/0.2547  0.1553/0.2553  -0.99/-0.22  -1.00/-0.22  +0.00/+0.01  -11.0/-9.8   0.069/0.215   0.070/0.220     0.069/0.215   0.070/0.220
+a21oi_2 A1    ff      met3 sub  edge    117.5   0.1372/0.2147  0.1381/0.2153  -0.63/-0.30  -0.64/-0.31  +0.01/+0.01  -6.8/-7.2    0.056/0.163   0.058/0.168     0.056/0.163   0.058/0.168
+a21oi_2 A1    ff      met3 sub  middle  235     0.2098/0.3837  0.2118/0.3859  -0.94/-0.56  -0.94/-0.56  -0.00/-0.00  -20.1/-14.1  0.114/0.397   0.114/0.401     0.114/0.397   0.114/0.401
+a21oi_2 A1    ff      met3 sub  edge    235     0.1775/0.3101  0.1795/0.3112  -1.14/-0.34  -1.14/-0.34  +0.00/+0.00  -12.5/-11.0  0.087/0.292   0.088/0.296     0.087/0.292   0.088/0.296
+a21oi_2 A1    ff      met3 sub  middle  470     0.3174/0.6282  0.3177/0.6328  -0.12/-0.72  -0.12/-0.73  +0.00/+0.00  -29.9/-17.8  0.214/0.761   0.213/0.764     0.214/0.761   0.213/0.764
+a21oi_2 A1    ff      met3 sub  edge    470     0.2555/0.4886  0.2573/0.4912  -0.71/-0.54  -0.71/-0.55  +0.00/+0.01  -19.2/-14.5  0.156/0.550   0.155/0.554     0.156/0.550   0.155/0.554
+a21oi_2 A1    ff      met3 sub  middle  940     0.5192/1.0956  0.5178/1.1065  +0.28/-0.98  +0.27/-1.00  +0.01/+0.01  -38.1/-20.7  0.417/1.488   0.414/1.492     0.417/1.488   0.415/1.492
+a21oi_2 A1    ff      met3 sub  edge    940     0.4045/0.8279  0.4039/0.8342  +0.16/-0.76  +0.14/-0.78  +0.02/+0.02  -25.0/-17.3  0.299/1.066   0.298/1.070     0.299/1.066   0.298/1.070
+mux2_4 S pos  ff      met2 m1   middle  235     0.2607/0.3575  0.2620/0.3587  -0.49/-0.33  -0.49/-0.33  +0.00/+0.00  -18.8/-9.7   0.175/0.086   0.179/0.089     0.175/0.087   0.179/0.089
+mux2_4 S pos  ff      met2 m1   edge    235     0.2259/0.3360  0.2268/0.3362  -0.42/-0.07  -0.42/-0.07  +0.00/+0.00  -11.5/-5.5   0.129/0.074   0.133/0.075     0.130/0.075   0.134/0.076
+mux2_4 S pos  ff      met2 m1   middle  470     0.3843/0.4336  0.3868/0.4360  -0.65/-0.55  -0.65/-0.55  +0.00/+0.00  -26.2/-15.5  0.339/0.141   0.349/0.137     0.342/0.147   0.350/0.141
+mux2_4 S pos  ff      met2 m1   edge    470     0.3187/0.3949  0.3203/0.3971  -0.50/-0.56  -0.53/-0.57  +0.02/+0.01  -16.4/-8.9   0.248/0.110   0.256/0.111     0.251/0.115   0.256/0.113
+mux2_4 S pos  ff      met2 m1   middle  940     0.6315/0.5908  0.6392/0.5905  -1.21/+0.05  -1.23/+0.03  +0.02/+0.02  -32.6/-23.1  0.671/0.236   0.704/0.231     0.693/0.295   0.709/0.269
+mux2_4 S pos  ff      met2 m1   edge    940     0.5020/0.5168  0.5073/0.5156  -1.03/+0.23  -1.05/+0.22  +0.02/+0.01  -21.2/-13.6  0.489/0.193   0.512/0.178     0.505/0.233   0.516/0.204
+mux2_4 S pos  ff      met2 m1   middle  1880    1.1350/0.9975  1.1929/0.9698  -4.85/+2.85  -4.86/+2.84  +0.01/+0.01  -37.4/-31.9  1.321/0.400   1.433/0.350     1.497/0.818   1.512/0.660
+mux2_4 S pos  ff      met2 m1   edge    1880    0.8737/0.8161  0.9140/0.7987  -4.41/+2.18  -4.40/+2.18  -0.01/-0.01  -25.0/-19.5  0.957/0.296   1.038/0.266     1.084/0.593   1.096/0.483
+mux2_4 S pos  ff      met3 sub  middle  432.5   0.2728/0.3620  0.2740/0.3643  -0.41/-0.64  -0.41/-0.65  +0.00/+0.00  -23.6/-12.5  0.194/0.091   0.197/0.094     0.194/0.091   0.197/0.094
+mux2_4 S pos  ff      met3 sub  edge    432.5   0.2330/0.3396  0.2341/0.3396  -0.49/-0.00  -0.49/-0.00  +0.00/+0.00  -14.5/-7.1   0.141/0.077   0.144/0.078     0.141/0.077   0.144/0.078
+mux2_4 S pos  ff      met3 sub  middle  865     0.4031/0.4379  0.4051/0.4403  -0.51/-0.54  -0.51/-0.54  -0.01/-0.00  -32.6/-19.8  0.376/0.149   0.381/0.147     0.377/0.150   0.381/0.147
+mux2_4 S pos  ff      met3 sub  edge    865     0.3294/0.3954  0.3308/0.3986  -0.42/-0.79  -0.40/-0.79  -0.01/-0.01  -20.6/-11.4  0.270/0.115   0.274/0.116     0.271/0.116   0.274/0.116
+mux2_4 S pos  ff      met3 sub  middle  1730    0.6538/0.5787  0.6580/0.5789  -0.64/-0.03  -0.62/-0.02  -0.02/-0.01  -40.4/-28.9  0.742/0.261   0.756/0.258     0.745/0.268   0.757/0.262
+mux2_4 S pos  ff      met3 sub  edge    1730    0.5128/0.5029  0.5151/0.5032  -0.45/-0.05  -0.43/-0.03  -0.02/-0.01  -26.3/-17.1  0.530/0.192   0.540/0.194     0.532/0.197   0.541/0.196
+mux2_4 S pos  ff      met3 sub  middle  3460    1.1528/0.8553  1.1661/0.8582  -1.14/-0.34  -1.16/-0.35  +0.01/+0.01  -46.3/-39.0  1.480/0.502   1.525/0.490     1.499/0.558   1.530/0.522
+mux2_4 S pos  ff      met3 sub  edge    3460    0.8740/0.7062  0.8826/0.7087  -0.98/-0.35  -0.95/-0.33  -0.02/-0.02  -31.0/-24.1  1.054/0.363   1.086/0.355     1.067/0.402   1.090/0.378
+mux2_4 S neg  ff      met2 m1   middle  235     0.3484/0.3022  0.3501/0.3038  -0.49/-0.53  -0.49/-0.53  +0.00/+0.00  -9.9/-16.3   0.086/0.175   0.089/0.179     0.087/0.175   0.089/0.179
+mux2_4 S neg  ff      met2 m1   edge    235     0.3268/0.2673  0.3276/0.2687  -0.24/-0.52  -0.24/-0.52  +0.00/+0.00  -5.7/-9.7    0.074/0.129   0.075/0.133     0.075/0.130   0.076/0.134
+mux2_4 S neg  ff      met2 m1   middle  470     0.4245/0.4260  0.4274/0.4287  -0.68/-0.63  -0.69/-0.63  +0.00/+0.00  -15.9/-23.6  0.141/0.339   0.137/0.349     0.147/0.342   0.141/0.350
+mux2_4 S neg  ff      met2 m1   edge    470     0.3858/0.3604  0.3885/0.3622  -0.71/-0.50  -0.72/-0.52  +0.01/+0.02  -9.1/-14.5   0.110/0.248   0.111/0.256     0.115/0.251   0.113/0.256
+mux2_4 S neg  ff      met2 m1   middle  940     0.5817/0.6734  0.5820/0.6813  -0.05/-1.15  -0.07/-1.17  +0.02/+0.02  -23.5/-30.6  0.236/0.671   0.231/0.704     0.295/0.693   0.269/0.709
+mux2_4 S neg  ff      met2 m1   edge    940     0.5077/0.5439  0.5071/0.5492  +0.12/-0.98  +0.11/-0.99  +0.01/+0.02  -13.8/-19.6  0.193/0.489   0.178/0.512     0.233/0.505   0.204/0.516
+mux2_4 S neg  ff      met2 m1   middle  1880    0.9884/1.1770  0.9619/1.2349  +2.76/-4.70  +2.76/-4.70  +0.01/+0.01  -32.2/-36.1  0.400/1.321   0.350/1.433     0.818/1.497   0.660/1.512
+mux2_4 S neg  ff      met2 m1   edge    1880    0.8069/0.9156  0.7907/0.9561  +2.05/-4.23  +2.06/-4.22  -0.01/-0.01  -19.7/-23.9  0.296/0.957   0.266/1.038     0.593/1.084   0.483/1.096
+mux2_4 S neg  ff      met3 sub  middle  432.5   0.3529/0.3144  0.3557/0.3159  -0.81/-0.48  -0.81/-0.48  +0.00/+0.00  -12.8/-20.5  0.091/0.194   0.094/0.197     0.091/0.194   0.094/0.197
+mux2_4 S neg  ff      met3 sub  edge    432.5   0.3305/0.2744  0.3310/0.2760  -0.17/-0.57  -0.17/-0.57  +0.00/+0.00  -7.3/-12.3   0.077/0.141   0.078/0.144     0.077/0.141   0.078/0.144
+mux2_4 S neg  ff      met3 sub  middle  865     0.4288/0.4445  0.4317/0.4471  -0.67/-0.56  -0.66/-0.56  -0.00/-0.01  -20.2/-29.5  0.149/0.376   0.147/0.381     0.150/0.377   0.147/0.381
+mux2_4 S neg  ff      met3 sub  edge    865     0.3863/0.3710  0.3900/0.3727  -0.94/-0.45  -0.94/-0.44  -0.01/-0.01  -11.7/-18.3  0.115/0.270   0.116/0.274     0.116/0.271   0.116/0.274
+mux2_4 S neg  ff      met3 sub  middle  1730    0.5698/0.6957  0.5704/0.7001  -0.10/-0.63  -0.09/-0.62  -0.01/-0.01  -29.3/-38.0  0.261/0.742   0.258/0.756     0.268/0.745   0.262/0.757
+mux2_4 S neg  ff      met3 sub  edge    1730    0.4939/0.5548  0.4946/0.5571  -0.15/-0.42  -0.13/-0.40  -0.01/-0.02  -17.4/-24.4  0.192/0.530   0.194/0.540     0.197/0.532   0.196/0.541
+mux2_4 S neg  ff      met3 sub  middle  3460    0.8468/1.1947  0.8498/1.2083  -0.35/-1.13  -0.36/-1.14  +0.01/+0.01  -39.4/-44.7  0.502/1.480   0.490/1.525     0.558/1.499   0.522/1.530
+mux2_4 S neg  ff      met3 sub  edge    3460    0.6974/0.9159  0.7003/0.9248  -0.41/-0.96  -0.40/-0.94  -0.02/-0.02  -24.4/-29.6  0.363/1.054   0.355/1.086     0.402/1.067   0.378/1.090
+mux2_4 A0     ff      met2 m1   middle  235     0.2612/0.3515  0.2627/0.3499  -0.56/+0.44  -0.56/+0.44  +0.00/+0.00  -18.7/-9.9   0.175/0.092   0.179/0.089     0.175/0.093   0.179/0.089
+mux2_4 A0     ff      met2 m1   edge    235     0.2264/0.3299  0.2275/0.3274  -0.49/+0.74  -0.49/+0.74  +0.00/+0.00  -11.4/-5.7   0.130/0.080   0.134/0.075     0.130/0.081   0.134/0.076
+mux2_4 A0     ff      met2 m1   middle  470     0.3848/0.4275  0.3875/0.4272  -0.70/+0.06  -0.71/+0.06  +0.00/+0.00  -26.1/-15.9  0.339/0.148   0.349/0.137     0.342/0.155   0.350/0.141
+mux2_4 A0     ff      met2 m1   edge    470     0.3192/0.3889  0.3210/0.3884  -0.57/+0.15  -0.59/+0.14  +0.02/+0.01  -16.4/-9.1   0.248/0.117   0.256/0.111     0.250/0.121   0.256/0.113
+mux2_4 A0     ff      met2 m1   middle  940     0.6319/0.5838  0.6398/0.5817  -1.24/+0.35  -1.25/+0.33  +0.02/+0.02  -32.6/-23.5  0.672/0.244   0.704/0.231     0.694/0.302   0.709/0.269
+mux2_4 A0     ff      met2 m1   edge    940     0.5024/0.5108  0.5079/0.5068  -1.08/+0.78  -1.09/+0.77  +0.02/+0.01  -21.2/-13.8  0.489/0.204   0.511/0.178     0.505/0.241   0.516/0.204
+mux2_4 A0     ff      met2 m1   middle  1880    1.1364/0.9870  1.1935/0.9610  -4.79/+2.70  -4.79/+2.70  +0.01/+0.01  -37.3/-32.2  1.318/0.399   1.433/0.350     1.494/0.815   1.512/0.660
+mux2_4 A0     ff      met2 m1   edge    1880    0.8743/0.8089  0.9146/0.7899  -4.40/+2.40  -4.39/+2.41  -0.01/-0.01  -25.0/-19.7  0.958/0.308   1.037/0.266     1.085/0.598   1.096/0.483
+mux2_4 A0     ff      met3 sub  middle  432.5   0.2734/0.3559  0.2747/0.3556  -0.48/+0.10  -0.48/+0.10  +0.00/+0.00  -23.5/-12.9  0.194/0.097   0.197/0.094     0.194/0.097   0.197/0.094
+mux2_4 A0     ff      met3 sub  edge    432.5   0.2335/0.3337  0.2348/0.3309  -0.56/+0.86  -0.56/+0.85  +0.00/+0.00  -14.4/-7.3   0.141/0.084   0.144/0.078     0.141/0.084   0.144/0.078
+mux2_4 A0     ff      met3 sub  middle  865     0.4035/0.4318  0.4058/0.4315  -0.56/+0.07  -0.55/+0.07  -0.01/-0.00  -32.5/-20.2  0.375/0.157   0.381/0.147     0.375/0.157   0.381/0.147
+mux2_4 A0     ff      met3 sub  edge    865     0.3299/0.3893  0.3314/0.3898  -0.48/-0.14  -0.47/-0.13  -0.01/-0.01  -20.5/-11.7  0.270/0.121   0.274/0.116     0.271/0.122   0.274/0.116
+mux2_4 A0     ff      met3 sub  middle  1730    0.6544/0.5721  0.6586/0.5701  -0.63/+0.35  -0.62/+0.36  -0.02/-0.01  -40.4/-29.3  0.743/0.267   0.756/0.258     0.745/0.273   0.756/0.262
+mux2_4 A0     ff      met3 sub  edge    1730    0.5132/0.4964  0.5158/0.4944  -0.51/+0.42  -0.48/+0.43  -0.02/-0.01  -26.3/-17.4  0.530/0.199   0.540/0.194     0.532/0.204   0.541/0.196
+mux2_4 A0     ff      met3 sub  middle  3460    1.1533/0.8470  1.1667/0.8494  -1.14/-0.28  -1.16/-0.29  +0.02/+0.01  -46.3/-39.4  1.478/0.500   1.525/0.490     1.497/0.556   1.530/0.522
+mux2_4 A0     ff      met3 sub  edge    3460    0.8750/0.6995  0.8832/0.6999  -0.94/-0.05  -0.91/-0.03  -0.02/-0.02  -31.0/-24.4  1.054/0.370   1.086/0.355     1.068/0.408   1.090/0.378
+nor3_1 A      ff      met2 m1   middle  22.5    0.1197/0.2952  0.1184/0.2958  +1.11/-0.23  +1.11/-0.22  -0.00/-0.00  -2.9/-2.0    0.046/0.259   0.047/0.265     0.046/0.259   0.047/0.265
+nor3_1 A      ff      met2 m1   edge    22.5    0.1122/0.2608  0.1106/0.2609  +1.43/-0.04  +1.43/-0.04  +0.00/+0.00  -1.8/-1.4    0.042/0.213   0.043/0.219     0.042/0.213   0.043/0.219
+nor3_1 A      ff      met2 m1   middle  45      0.1440/0.4143  0.1437/0.4166  +0.22/-0.57  +0.21/-0.59  +0.01/+0.02  -6.5/-3.5    0.061/0.421   0.062/0.432     0.061/0.421   0.062/0.432
+nor3_1 A      ff      met2 m1   edge    45      0.1310/0.3486  0.1300/0.3503  +0.75/-0.47  +0.75/-0.47  -0.00/-0.00  -4.0/-2.6    0.053/0.328   0.054/0.339     0.053/0.328   0.054/0.339
+nor3_1 A      ff      met2 m1   middle  90      0.1897/0.6423  0.1908/0.6472  -0.57/-0.76  -0.57/-0.75  -0.00/-0.01  -12.7/-5.0   0.096/0.758   0.096/0.766     0.096/0.758   0.096/0.766
+nor3_1 A      ff      met2 m1   edge    90      0.1646/0.5172  0.1651/0.5204  -0.30/-0.60  -0.30/-0.59  -0.01/-0.01  -8.0/-4.1    0.076/0.571   0.077/0.580     0.076/0.571   0.077/0.580
+nor3_1 A      ff      met2 m1   middle  180     0.2789/1.0785  0.2799/1.0902  -0.36/-1.07  -0.36/-1.07  +0.00/-0.00  -19.7/-6.4   0.175/1.430   0.173/1.435     0.175/1.430   0.174/1.435
+nor3_1 A      ff      met2 m1   edge    180     0.2305/0.8387  0.2315/0.8461  -0.45/-0.88  -0.45/-0.88  +0.00/-0.00  -13.0/-5.5   0.131/1.056   0.130/1.063     0.131/1.056   0.130/1.063
+nor3_1 A      ff      met3 sub  middle  38.75   0.1210/0.3009  0.1196/0.3016  +1.13/-0.24  +1.13/-0.24  +0.00/+0.00  -3.5/-2.3    0.047/0.267   0.048/0.273     0.047/0.267   0.048/0.273
+nor3_1 A      ff      met3 sub  edge    38.75   0.1127/0.2633  0.1112/0.2635  +1.38/-0.08  +1.38/-0.08  +0.00/+0.00  -2.1/-1.7    0.042/0.216   0.044/0.222     0.042/0.216   0.044/0.222
+nor3_1 A      ff      met3 sub  middle  77.5    0.1460/0.4250  0.1458/0.4274  +0.12/-0.58  +0.12/-0.58  +0.00/+0.00  -7.8/-4.0    0.062/0.442   0.063/0.447     0.062/0.442   0.063/0.447
+nor3_1 A      ff      met3 sub  edge    77.5    0.1319/0.3532  0.1309/0.3551  +0.72/-0.53  +0.72/-0.53  +0.00/-0.00  -4.8/-3.1    0.053/0.341   0.054/0.346     0.053/0.341   0.054/0.346
+nor3_1 A      ff      met3 sub  middle  155     0.1934/0.6625  0.1946/0.6676  -0.59/-0.77  -0.60/-0.78  +0.00/+0.01  -15.3/-5.8   0.100/0.792   0.099/0.796     0.100/0.792   0.099/0.796
+nor3_1 A      ff      met3 sub  edge    155     0.1661/0.5261  0.1666/0.5295  -0.34/-0.65  -0.33/-0.63  -0.01/-0.01  -9.8/-4.9    0.078/0.589   0.078/0.593     0.078/0.589   0.078/0.593
+nor3_1 A      ff      met3 sub  middle  310     0.2854/1.1168  0.2863/1.1290  -0.31/-1.08  -0.31/-1.08  -0.00/-0.00  -23.9/-7.2   0.182/1.492   0.180/1.495     0.182/1.492   0.180/1.495
+nor3_1 A      ff      met3 sub  edge    310     0.2329/0.8555  0.2340/0.8632  -0.46/-0.90  -0.47/-0.90  +0.00/+0.00  -15.9/-6.5   0.134/1.083   0.132/1.089     0.134/1.083   0.132/1.089
+nor3_1 C      ff      met2 m1   middle  22.5    0.1129/0.2634  0.1120/0.2641  +0.83/-0.24  +0.83/-0.24  +0.00/-0.00  -3.4/-2.2    0.043/0.259   0.044/0.265     0.043/0.259   0.044/0.265
+nor3_1 C      ff      met2 m1   edge    22.5    0.1047/0.2291  0.1036/0.2292  +1.03/-0.03  +1.03/-0.03  +0.00/+0.00  -2.2/-1.6    0.039/0.213   0.040/0.218     0.039/0.213   0.040/0.218
+nor3_1 C      ff      met2 m1   middle  45      0.1378/0.3825  0.1379/0.3849  -0.11/-0.63  -0.12/-0.65  +0.01/+0.02  -7.1/-3.8    0.058/0.421   0.058/0.432     0.058/0.421   0.058/0.432
+nor3_1 C      ff      met2 m1   edge    45      0.1246/0.3168  0.1241/0.3185  +0.39/-0.52  +0.39/-0.52  +0.00/-0.00  -4.5/-2.9    0.050/0.328   0.050/0.339     0.050/0.328   0.050/0.339
+nor3_1 C      ff      met2 m1   middle  90      0.1834/0.6101  0.1849/0.6155  -0.80/-0.88  -0.79/-0.87  -0.01/-0.01  -13.4/-5.3   0.092/0.757   0.092/0.766     0.093/0.757   0.092/0.766
+nor3_1 C      ff      met2 m1   edge    90      0.1585/0.4854  0.1592/0.4887  -0.47/-0.68  -0.47/-0.67  -0.01/-0.01  -8.5/-4.4    0.073/0.571   0.072/0.580     0.073/0.571   0.073/0.580
+nor3_1 C      ff      met2 m1   middle  180     0.2722/1.0461  0.2737/1.0587  -0.57/-1.19  -0.57/-1.19  +0.00/+0.00  -20.5/-6.6   0.171/1.429   0.168/1.435     0.171/1.429   0.168/1.435
+nor3_1 C      ff      met2 m1   edge    180     0.2240/0.8063  0.2254/0.8145  -0.61/-1.01  -0.61/-1.01  +0.00/-0.00  -13.6/-5.8   0.127/1.056   0.125/1.063     0.127/1.056   0.125/1.063
+nor3_1 C      ff      met3 sub  middle  38.75   0.1142/0.2691  0.1133/0.2698  +0.82/-0.25  +0.82/-0.26  +0.00/+0.00  -4.1/-2.6    0.044/0.267   0.045/0.273     0.044/0.267   0.045/0.273
+nor3_1 C      ff      met3 sub  edge    38.75   0.1053/0.2316  0.1043/0.2318  +1.03/-0.07  +1.03/-0.07  +0.00/+0.00  -2.6/-1.9    0.039/0.216   0.040/0.222     0.039/0.216   0.040/0.222
+nor3_1 C      ff      met3 sub  middle  77.5    0.1397/0.3932  0.1400/0.3957  -0.20/-0.64  -0.20/-0.65  +0.00/+0.00  -8.5/-4.3    0.059/0.442   0.060/0.447     0.059/0.442   0.060/0.447
+nor3_1 C      ff      met3 sub  edge    77.5    0.1255/0.3215  0.1250/0.3234  +0.39/-0.59  +0.39/-0.59  +0.00/+0.00  -5.4/-3.4    0.051/0.341   0.051/0.346     0.051/0.341   0.051/0.346
+nor3_1 C      ff      met3 sub  middle  155     0.1871/0.6302  0.1886/0.6360  -0.82/-0.91  -0.83/-0.92  +0.00/+0.01  -16.2/-6.1   0.096/0.792   0.095/0.796     0.096/0.792   0.095/0.796
+nor3_1 C      ff      met3 sub  edge    155     0.1600/0.4942  0.1608/0.4978  -0.48/-0.73  -0.47/-0.72  -0.01/-0.01  -10.3/-5.2   0.075/0.589   0.074/0.593     0.075/0.589   0.074/0.593
+nor3_1 C      ff      met3 sub  middle  310     0.2787/1.0842  0.2801/1.0975  -0.51/-1.22  -0.51/-1.21  -0.00/-0.00  -24.9/-7.5   0.178/1.491   0.175/1.495     0.178/1.491   0.175/1.495
+nor3_1 C      ff      met3 sub  edge    310     0.2264/0.8230  0.2279/0.8316  -0.62/-1.04  -0.62/-1.04  +0.00/+0.00  -16.6/-6.7   0.130/1.082   0.128/1.089     0.130/1.082   0.128/1.089
 ============  ======  ========  ======  ======  =============  =============  ===========  ===========  ===========  ===========  ============  ==============  ============  ==============
 
 
@@ -4323,28 +4361,28 @@ ranges are given below.
      - 7566 to 7566, 10.3
    * - met2 over met1, N = 5
      - ss
-     - 1287 to 1287, 18.9
-     - 584 to 584, 19.1
+     - 1292 to 1292, 19.0
+     - 584 to 584, 19.2
      - 4698 to 4698, 6.3
-     - 10300 to 10300, 14.6
+     - 10334 to 10334, 14.6
    * - met3 over sub, N = 7
      - ss
-     - 1288 to 1288, 18.8
-     - 570 to 570, 26.6
+     - 1292 to 1292, 18.8
+     - 570 to 570, 26.8
      - 4698 to 4698, 6.3
-     - 10300 to 10300, 14.6
+     - 10334 to 10334, 14.6
    * - met2 over met1, N = 5
      - ff
-     - 872 to 873, 10.2
-     - 256 to 265, 18.6
+     - 849 to 849, 10.1
+     - 257 to 265, 18.1
      - 2154 to 2154, 2.7
-     - 6982 to 6982, 9.0
+     - 6793 to 6793, 8.8
    * - met3 over sub, N = 7
      - ff
-     - 872 to 873, 10.1
-     - 245 to 251, 22.7
+     - 849 to 850, 9.9
+     - 246 to 252, 22.1
      - 2154 to 2154, 2.7
-     - 6982 to 6983, 9.0
+     - 6793 to 6794, 8.8
    * - li1 over sub, N = 7
      - tt
      - 943 to 943, 13.3
@@ -4374,13 +4412,12 @@ window takes 500 steps and a cell window 250. A run whose victim ends more than 
 reference, 2,000 linear steps moved no glitch by more than 0.67 mV of the 150 cases; on the tt
 li1 and ss met2 references a cell step of the smaller of a tenth of the input ramp and a 250th
 of the window moved none by more than 0.91 mV of 12 cases. Each is under 5% of the 20 mV floor,
-and both networks run with the same window and step.
+and both networks run with the same window and step. These step runs were made on the cells of
+the characterisation before section 15.1's ngspice mode and step, and were not made again.
 
-The figures below come from the full ``make run`` of ``cb16d53`` on 6 cores (1,147 s, of which the
-crosstalk stage took 50 s), in its ``build/crosstalk/`` tables ``results.csv``, ``references.csv``,
-``picks.csv``, ``sweep.csv`` and ``drivers.csv``. The same stage run on a copy of the full build of
-``67cc641`` (section 14.1) wrote the same tables byte for byte, but for the Liberty paths that
-``drivers.csv`` names, and that full run's reference, replay and stage tables equal ``cb16d53``'s.
+The figures below come from the full ``make run`` of commit ``855996c`` on 6 cores (673 s, of which
+the crosstalk stage took 28 s), in its ``build/crosstalk/`` tables ``results.csv``,
+``references.csv``, ``picks.csv``, ``sweep.csv`` and ``drivers.csv``.
 
 18.2 Rows
 ---------
@@ -4405,15 +4442,15 @@ Every row is met with room. The worst case of each row and corner is given below
    * - ``xtalk_glitch``
      - ss
      - 288
-     - 0.0117
-     - met2, victim 0 rising, every other line, cells
-     - 417.30 / 417.06
+     - 0.0110
+     - met2, victim 2 rising, every other line, cells
+     - 787.45 / 787.89
    * - ``xtalk_glitch``
      - ff
      - 288
-     - 0.0389
-     - met2, victim 2 falling, every other line, cells
-     - 1754.56 / 1751.15
+     - 0.0310
+     - met2, victim 0 falling, every other line, cells
+     - 1097.85 / 1096.15
    * - ``xtalk_solver_glitch``
      - tt
      - 128
@@ -4430,7 +4467,7 @@ Every row is met with room. The worst case of each row and corner is given below
 Magic couples facing edges only, so on its buses the two networks differ by the layer RC fit and
 the section count, and the figures stay under 0.04 of the bound. The largest glitches are large:
 with min spacing at 1 mm the victim's total capacitance is mostly coupling, and an inv_1 holding it
-against four buf_8 aggressors lets it move by 1,751 mV of 1,950 mV at ff (met2, victim 2 falling),
+against four buf_8 aggressors lets it move by 1,750 mV of 1,950 mV at ff (met2, victim 2 falling),
 1,399 mV of 1,800 mV at tt and 978 mV of 1,600 mV at ss. The inv_1 receivers of such victims
 switch; the row judges the models, not the bus.
 
@@ -4507,110 +4544,110 @@ Largest peak glitch of each victim on both networks at the gating distance, and 
      - met2 over met1, N = 5
      - ss
      - 0
-     - 560.1 / 560.2
+     - 560.3 / 560.3
      - fall, lines 1,2
-     - 559.0 / 559.0
+     - 559.2 / 559.2
      - fall, every other
-     - 0.0117 (cells, rise, lines 1,2,3,4)
+     - 0.0106 (cells, rise, lines 1,2,3,4)
    * - magic
      - met2 over met1, N = 5
      - ss
      - 1
-     - 928.7 / 928.8
+     - 929.0 / 929.1
      - fall, lines 0,2,3
-     - 955.9 / 956.0
+     - 956.2 / 956.2
      - fall, every other
      - 0.0038 (linear, rise, lines 0,2,3,4)
    * - magic
      - met2 over met1, N = 5
      - ss
      - 2
-     - 948.2 / 948.3
+     - 948.5 / 948.6
      - fall, every other
-     - 977.5 / 977.5
+     - 977.7 / 977.8
      - fall, every other
-     - 0.0102 (cells, rise, lines 0,1,3,4)
+     - 0.0110 (cells, rise, lines 0,1,3,4)
    * - magic
      - met2 over met1, N = 5
      - ss
      - 3
-     - 928.7 / 928.8
+     - 929.0 / 929.1
      - fall, lines 1,2,4
-     - 955.9 / 956.0
+     - 956.2 / 956.2
      - fall, every other
      - 0.0038 (linear, rise, lines 0,1,2,4)
    * - magic
      - met2 over met1, N = 5
      - ss
      - 4
-     - 560.1 / 560.2
+     - 560.3 / 560.3
      - fall, lines 2,3
-     - 559.0 / 559.0
+     - 559.2 / 559.2
      - fall, every other
-     - 0.0117 (cells, rise, lines 0,1,2,3)
+     - 0.0106 (cells, rise, lines 0,1,2,3)
    * - magic
      - met3 over sub, N = 7
      - ss
      - 3
-     - 1490.1 / 1490.1
+     - 1490.3 / 1490.3
      - fall, every other
-     - 1516.1 / 1516.1
+     - 1516.2 / 1516.2
      - fall, every other
-     - 0.0011 (linear, rise, lines 0,1,5,6)
+     - 0.0012 (linear, rise, lines 0,1,5,6)
    * - magic
      - met2 over met1, N = 5
      - ff
      - 0
-     - 1089.2 / 1089.4
+     - 1087.4 / 1087.4
      - fall, lines 1,2,3
-     - 1097.4 / 1099.1
+     - 1096.1 / 1097.8
      - fall, every other
-     - 0.0317 (cells, fall, lines 1,2,3,4)
+     - 0.0310 (cells, fall, lines 1,2,3,4)
    * - magic
      - met2 over met1, N = 5
      - ff
      - 1
-     - 1630.1 / 1630.3
+     - 1627.4 / 1627.7
      - fall, every other
-     - 1671.8 / 1672.6
+     - 1670.4 / 1670.9
      - fall, every other
-     - 0.0093 (cells, fall, lines 0,2,3,4)
+     - 0.0075 (linear, fall, lines 3)
    * - magic
      - met2 over met1, N = 5
      - ff
      - 2
-     - 1714.1 / 1714.3
+     - 1711.8 / 1712.1
      - fall, every other
-     - 1751.1 / 1754.6
+     - 1750.3 / 1752.8
      - fall, every other
-     - 0.0389 (cells, fall, lines 0,1,3,4)
+     - 0.0282 (cells, fall, lines 0,1,3,4)
    * - magic
      - met2 over met1, N = 5
      - ff
      - 3
-     - 1630.1 / 1630.3
+     - 1627.4 / 1627.7
      - fall, every other
-     - 1671.8 / 1672.6
+     - 1670.4 / 1670.9
      - fall, every other
-     - 0.0093 (cells, fall, lines 0,1,2,4)
+     - 0.0075 (linear, fall, lines 1)
    * - magic
      - met2 over met1, N = 5
      - ff
      - 4
-     - 1089.2 / 1089.4
+     - 1087.4 / 1087.4
      - fall, lines 1,2,3
-     - 1097.4 / 1099.1
+     - 1096.1 / 1097.8
      - fall, every other
-     - 0.0317 (cells, fall, lines 0,1,2,3)
+     - 0.0310 (cells, fall, lines 0,1,2,3)
    * - magic
      - met3 over sub, N = 7
      - ff
      - 3
-     - 1883.1 / 1883.1
+     - 1883.5 / 1883.5
      - fall, every other
-     - 1900.8 / 1900.8
+     - 1898.6 / 1898.6
      - fall, every other
-     - 0.0023 (linear, rise, lines 0,1,5,6)
+     - 0.0024 (linear, rise, lines 0,1,5,6)
    * - solver
      - li1 over sub, N = 7
      - tt
@@ -4647,7 +4684,7 @@ drivers that holds for 30 of the 40 victim and direction pairs of the reference 
 every pair of the met3, li1 and paper buses, 8 of 10 of the met2 bus at tt and at ff, and 4 of 10
 at ss. Where it fails, on the met2 bus's edge lines and at ss its lines 1 and 3, a line at rest
 and held by buf_8 gives a larger glitch than the same line falling with the others, by 0.2% to
-0.7% (victim 0 falling at ss: 560.1 mV with lines 1 and 2 against 556.4 mV with all four). Magic
+0.7% (victim 0 falling at ss: 560.3 mV with lines 1 and 2 against 556.6 mV with all four). Magic
 couples facing edges only, so a line past the first neighbour acts on the victim only through the
 lines between, and a line at rest through buf_8's stronger falling or rising driver damps those
 lines less than one that switches. The largest glitch of each direction over all victims was an
@@ -4659,11 +4696,11 @@ printed by the stretch row
 ---------------------------------
 
 Each case replayed with cells is also a linear case, so the two drivers meet on the same
-reference network below. The linear drivers read from 6.5% low to 6.3% high; the cells give the
+reference network below. The linear drivers read from 6.3% low to 6.3% high; the cells give the
 larger glitch in 30 of the 38 cases. A linear holder keeps one resistance while the inv_1 holding
 the victim starts in its linear region and weakens as the glitch grows, and the buf_8 aggressor's
 edge is not a ramp through a resistor. The stretch rows ``xtalk_linear_gap`` (-4.9%, -6.3% and
-+6.5% at tt, ss and ff, the largest of each corner) and ``xtalk_solver_linear_gap`` (-3.5%)
++6.3% at tt, ss and ff, the largest of each corner) and ``xtalk_solver_linear_gap`` (-3.5%)
 print it. Both kinds of case are judged by the rows.
 
 .. table crosstalk_gap, printed by python -m enfringe.doctables
@@ -4684,30 +4721,30 @@ met2 over met1, N = 5  tt      4       rise       0,1,2,3      636.0      606.2 
 met2 over met1, N = 5  tt      4       fall       0,1,2,3      789.1      798.7     +1.2
 met3 over sub, N = 7   tt      3       rise       0,1,2,4,5,6  1519.9     1593.4    +4.6
 met3 over sub, N = 7   tt      3       fall       0,1,2,4,5,6  1727.1     1743.6    +0.9
-met2 over met1, N = 5  ss      0       rise       1,2,3,4      443.2      417.1     -6.3
-met2 over met1, N = 5  ss      0       fall       1,2,3,4      556.4      559.0     +0.5
-met2 over met1, N = 5  ss      1       rise       0,2,3,4      745.9      750.9     +0.7
-met2 over met1, N = 5  ss      1       fall       0,2,3,4      926.3      955.9     +3.1
-met2 over met1, N = 5  ss      2       rise       0,1,3,4      774.7      788.5     +1.8
-met2 over met1, N = 5  ss      2       fall       0,1,3,4      948.2      977.5     +3.0
-met2 over met1, N = 5  ss      3       rise       0,1,2,4      745.9      750.9     +0.7
-met2 over met1, N = 5  ss      3       fall       0,1,2,4      926.3      955.9     +3.1
-met2 over met1, N = 5  ss      4       rise       0,1,2,3      443.2      417.1     -6.3
-met2 over met1, N = 5  ss      4       fall       0,1,2,3      556.4      559.0     +0.5
-met3 over sub, N = 7   ss      3       rise       0,1,2,4,5,6  1322.0     1392.0    +5.0
-met3 over sub, N = 7   ss      3       fall       0,1,2,4,5,6  1490.1     1516.1    +1.7
-met2 over met1, N = 5  ff      0       rise       1,2,3,4      849.5      823.7     -3.1
-met2 over met1, N = 5  ff      0       fall       1,2,3,4      1084.9     1097.4    +1.1
-met2 over met1, N = 5  ff      1       rise       0,2,3,4      1278.1     1343.3    +4.8
-met2 over met1, N = 5  ff      1       fall       0,2,3,4      1630.1     1671.8    +2.5
-met2 over met1, N = 5  ff      2       rise       0,1,3,4      1368.7     1463.9    +6.5
-met2 over met1, N = 5  ff      2       fall       0,1,3,4      1714.1     1751.1    +2.1
-met2 over met1, N = 5  ff      3       rise       0,1,2,4      1278.1     1343.3    +4.8
-met2 over met1, N = 5  ff      3       fall       0,1,2,4      1630.1     1671.8    +2.5
-met2 over met1, N = 5  ff      4       rise       0,1,2,3      849.5      823.7     -3.1
-met2 over met1, N = 5  ff      4       fall       0,1,2,3      1084.9     1097.4    +1.1
-met3 over sub, N = 7   ff      3       rise       0,1,2,4,5,6  1584.9     1669.7    +5.1
-met3 over sub, N = 7   ff      3       fall       0,1,2,4,5,6  1883.1     1900.8    +0.9
+met2 over met1, N = 5  ss      0       rise       1,2,3,4      442.9      416.7     -6.3
+met2 over met1, N = 5  ss      0       fall       1,2,3,4      556.6      559.2     +0.5
+met2 over met1, N = 5  ss      1       rise       0,2,3,4      745.4      750.3     +0.7
+met2 over met1, N = 5  ss      1       fall       0,2,3,4      926.6      956.2     +3.1
+met2 over met1, N = 5  ss      2       rise       0,1,3,4      774.2      787.9     +1.7
+met2 over met1, N = 5  ss      2       fall       0,1,3,4      948.5      977.7     +3.0
+met2 over met1, N = 5  ss      3       rise       0,1,2,4      745.4      750.3     +0.7
+met2 over met1, N = 5  ss      3       fall       0,1,2,4      926.6      956.2     +3.1
+met2 over met1, N = 5  ss      4       rise       0,1,2,3      442.9      416.7     -6.3
+met2 over met1, N = 5  ss      4       fall       0,1,2,3      556.6      559.2     +0.5
+met3 over sub, N = 7   ss      3       rise       0,1,2,4,5,6  1321.4     1391.5    +5.0
+met3 over sub, N = 7   ss      3       fall       0,1,2,4,5,6  1490.3     1516.2    +1.7
+met2 over met1, N = 5  ff      0       rise       1,2,3,4      853.8      829.2     -3.0
+met2 over met1, N = 5  ff      0       fall       1,2,3,4      1083.1     1096.1    +1.2
+met2 over met1, N = 5  ff      1       rise       0,2,3,4      1284.7     1350.4    +4.9
+met2 over met1, N = 5  ff      1       fall       0,2,3,4      1627.4     1670.4    +2.6
+met2 over met1, N = 5  ff      2       rise       0,1,3,4      1376.0     1469.3    +6.3
+met2 over met1, N = 5  ff      2       fall       0,1,3,4      1711.8     1750.3    +2.2
+met2 over met1, N = 5  ff      3       rise       0,1,2,4      1284.7     1350.4    +4.9
+met2 over met1, N = 5  ff      3       fall       0,1,2,4      1627.4     1670.4    +2.6
+met2 over met1, N = 5  ff      4       rise       0,1,2,3      853.8      829.2     -3.0
+met2 over met1, N = 5  ff      4       fall       0,1,2,3      1083.1     1096.1    +1.2
+met3 over sub, N = 7   ff      3       rise       0,1,2,4,5,6  1590.3     1671.9    +4.9
+met3 over sub, N = 7   ff      3       fall       0,1,2,4,5,6  1883.5     1898.6    +0.8
 li1 over sub, N = 7    tt      3       rise       0,1,2,4,5,6  1141.0     1121.6    -1.7
 li1 over sub, N = 7    tt      3       fall       0,1,2,4,5,6  1189.3     1149.6    -3.5
 =====================  ======  ======  =========  ===========  =========  ========  =====
@@ -4748,9 +4785,9 @@ The li1 bus's reduced ladder at each neighbour distance, every case:
      - linear, victim 3 fall, lines 0,1,6
      - 364.5 / 370.4
    * - 4
-     - 0.0555
-     - linear, victim 3 fall, lines 0,1,6
-     - 369.3 / 370.4
+     - 0.0552
+     - linear, victim 3 rise, lines 0,2,6
+     - 496.9 / 498.2
    * - 5
      - 0.0420
      - linear, victim 3 rise, lines 2,4
@@ -4803,8 +4840,8 @@ inductance, which this network leaves out, adds the ringing that its figures inc
 Two more fault entries stand against ``xtalk_paper_glitch``, each a patch already planted against
 ``paper_ladder_replay`` (section 16.3): ``pf_as_ff_glitch`` reads the paper's pF/m as fF/m, and
 ``second_neighbour_glitch`` keeps only first neighbours whatever distance is stated. Their figures
-below come from signoff's ``faults`` check of ``signoff run signoff/enfringe.toml --only
-spec,faults`` on the build of this section. Each must move the row by three times its bound.
+below come from the ``faults`` check of ``signoff run signoff/enfringe.toml`` on the build of
+this section. Each must move the row by three times its bound.
 
 .. list-table::
    :header-rows: 1
@@ -4854,7 +4891,7 @@ against a second calculation:
 
 The stage timing of section 17 grounds every coupling at full value, as OpenSTA does without
 crosstalk analysis, and reports as a stretch figure how much earlier the receiver switches when
-the quiet lines are held by their inverters through their own lines: 0.2% to 54.6% (section 17.3,
+the quiet lines are held by their inverters through their own lines: 0.2% to 54.7% (section 17.3,
 rows ``stage_held_gap_*``). Those figures and the glitches here are two sides of the same
 couplings: a quiet neighbour held through a weak driver moves, which speeds the victim's own
 edge and sets the glitch of this section.

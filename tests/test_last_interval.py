@@ -102,3 +102,9 @@ def test_a_failed_run_fails_the_bench(inverter, tmp_path):
     with pytest.raises(Exception, match="exited|no result|no value"):
         li.run_arc(cell, cell.arcs()[0], conditions, header, broken, tmp_path / "bench",
                    inverter_model([0.1, 1.5], [0.0005, 0.0015]), statics, 1.5)
+
+
+def test_a_written_cell_without_direct_runs_fails(sky130, tmp_path):
+    runs = pd.DataFrame(columns=["corner", "cell", "pin", "slew", "load", "state"])
+    with pytest.raises(li.LastIntervalError, match="no direct run"):
+        li.errors(sky130, tmp_path, runs, {}, ("tt",))
