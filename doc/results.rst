@@ -3036,6 +3036,9 @@ Cells at each corner:
      - 32 of 32
      - 12.8
 
+The medians of the last column are taken at the points of the written grid, with the kit's
+tables interpolated there.
+
 signoff read every written library in OpenSTA and Yosys with no warning (``liberty``, 54 of 55
 items; the one open item is buf_8 at ss), simulated every cell's logic at every corner
 (``logic``, 14 of 14) and passed every ``arcs`` item (556 of 556), which covers delay and
@@ -3077,8 +3080,9 @@ Each worst lies between grid points, where the table interpolates: at a cell cen
 and at the last slew value between two grid loads at ss. buf_8 at ss is left out of the ss
 Liberty and so of the bench.
 
-signoff's ``reference`` check gives the corner medians below, against the specification's 25%
-for plain netlists.
+signoff's ``reference`` check gives the corner medians below, taken at the points of the written
+grid, with the kit's tables interpolated there, against the specification's 25% for plain
+netlists.
 
 .. list-table::
    :header-rows: 1
