@@ -2715,21 +2715,24 @@ The samples are listed below.
      - each driver's worst stage at each corner and the 12 stage edges above 5% (buf_8 at tt and
        ff at the longest length, a21oi_2 from B1 at ss at 1/4 and 1/2)
 
-In both CI runs every arc took its committed grid, the cell flow found every cell file equal to
-the full run's byte for byte, and ``samples-check`` found every listed case run with the full
-run's figure. The CI figures of every gate are therefore the full run's. What differs is listed
+In the CI run of commit ``4bdfe12`` every arc took its committed grid, the cell flow found every
+cell file equal to the full run's byte for byte, its three Liberty files equal the full run's,
+and ``samples-check`` found every listed case run with the full run's figure. Every gate's figure
+in its sign-off equals that of the sign-off on the full run's build. What differs is listed
 below.
 
 - the settling counts of the two-plane families at ss and ff are the tt counts in CI;
 - the families outside the solver list are absent from CI's neighbourhood model, settling counts
   and plots, and from the fit bench's count of written solver families;
-- of the stretch rows, ``stage_slew_inv_1`` at ff (2.14% in CI, 2.31% in the full run) and
+- of the stretch rows, ``stage_slew_inv_1`` at ff (2.13% in CI, 2.34% in the full run) and
   ``stage_slew_nor3_1`` at tt (3.42% and 3.45%) take their worst from stages that CI does not time,
   and each stage bench prints the count of its own points.
 
 The budget below holds the measured steps of ``9c66e12``, those of ``cb16d53``, in which the
-crosstalk bound of section 18 landed, and the parts still to come, whose times are the design
-review's estimates (DR90).
+crosstalk bound of section 18 landed, those of ``4bdfe12``, in which the cells are
+characterised in the kit's ngspice mode with the step of section 15.1 and signoff runs the bench
+``last_interval``, and the parts still to come, whose times are the design review's estimates
+(DR90).
 
 .. list-table::
    :header-rows: 1
@@ -2737,42 +2740,55 @@ review's estimates (DR90).
    * - step
      - ``9c66e12``, 2 cores
      - ``cb16d53``, 2 cores
+     - ``4bdfe12``, 2 cores
    * - install and tests
      - 169 s
      - 154 s
+     - 68 s
    * - use case 1
      - 848 s
      - 814 s
+     - 388 s
    * - ladders
      - 106 s
      - 110 s
+     - 47 s
    * - cells
      - 441 s
      - 418 s
+     - 404 s
    * - stages
      - 154 s
      - 135 s
+     - 82 s
    * - crosstalk: linear cases and the cell replays
      - about 200 s (estimate)
      - 122 s
+     - 85 s
    * - samples check, sign-off, the run with every cell and the open items
      - 649 s
      - 706 s (sign-off 689 s: spec 478 s, seven fault reruns 208 s)
+     - 717 s (sign-off 706 s: spec 606 s, seven fault reruns 98 s)
    * - total, measured
      - 2,367 s
      - 2,459 s
+     - 1,791 s
    * - ebufn_2: characterisation, stages, sign-off arcs
+     - about 320 s
      - about 320 s
      - about 320 s
    * - wire-load: two designs from fixtures, OpenSTA twice each
      - about 40 s
      - about 40 s
+     - about 40 s
    * - two fault reruns on the paper's glitch row
      - about 75 s
+     - in sign-off above
      - in sign-off above
    * - total with the parts to come
      - about 3,000 s
      - about 2,820 s
+     - about 2,150 s
 
 With ``9c66e12`` that left about 600 s of the specification's 3,600 s, and about 360 s on a run
 10% slower; with ``cb16d53`` it leaves about 780 s, and about 500 s on a run 10% slower. The run
@@ -2783,6 +2799,14 @@ cells 525 s, stages 168 s and sign-off 509 s (spec 387 s, fault reruns 119 s). T
 runs of this section differed by 329 s. The stage sample, Magic's batches and the smaller
 build account for about 280 s of it, and the machine for the rest: the cells, unchanged between
 the runs, took 521 s and 441 s, and the spec check 440 s and 489 s.
+
+The run of ``4bdfe12`` had cores 0 and 1 to itself, with short test and doctables runs on other
+cores. It leaves about 1,800 s of the 3,600 s, or about 1,450 s with the parts to come. Its use
+case 1, whose work is the same as in the run of ``cb16d53``, took 388 s against 814 s there, so the
+machine accounts for much of the difference between the two columns; the cells, whose work per
+point grew with the step of section 15.1 (1,410 s against 841 s of job time in the full runs of
+``855996c`` and ``2d3e830``), took 404 s. In its sign-off the bench ``last_interval`` took 231 s to
+262 s a corner, the three corners beside each other and beside signoff's other benches.
 
 15. Driver and receiver cells
 =============================
@@ -4910,4 +4934,5 @@ reduced ladder at five more distances (21 ngspice processes), then 86 replays wi
 were set it took 205 s on 6 cores, with 2,000 linear steps and a cell step of at most a tenth of
 the input ramp. In the same CI run the three crosstalk benches ran inside sign-off's spec check
 (478 s with every other bench), and the two new fault reruns raised the fault check from 139 s to
-208 s, 69 s against the 75 s that DR90 estimated (section 14.1).
+208 s, 69 s against the 75 s that DR90 estimated (section 14.1). In CI's run of ``4bdfe12``, in the kit's ngspice
+mode, the stage took 85 s on 2 cores.
