@@ -1403,8 +1403,9 @@ of its solver row before it was built. DR103 to DR106 were found while building 
        (``ngbehavior=hsa``, ``ng_nomodcheck``) and one thread. ``make run`` and signoff's
        benches then read the cells in one mode; the decks include the corner header and cells by
        absolute path.
-     - The crosstalk rows in CI's sign-off, whose bench reruns the cells under signoff's
-       start-up file; ``tests/test_kit.py`` (the start-up text); ``cells_last_interval``.
+     - The crosstalk rows in CI's sign-off, whose bench reruns the cells from signoff's
+       environment and gives the figures of ``make run``; ``tests/test_kit.py`` (the start-up
+       text); ``tests/test_crosstalk.py`` (a run's own start-up file); ``cells_last_interval``.
 
 16. The slow end of the slew axis
 =================================
