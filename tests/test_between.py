@@ -68,7 +68,7 @@ def test_missing_state_run_fails():
 
 
 def test_missing_pin_runs_fail():
-    with pytest.raises(between.BetweenError, match="no centre runs"):
+    with pytest.raises(between.BetweenError, match="no direct runs"):
         between.table_errors(model_of(0.30), b1_arc(), centres((0.30, 0.25, 0.20)).iloc[:0])
 
 

@@ -5,10 +5,11 @@
 import pandas as pd
 import pytest
 
-from enfringe.cells import characterise, flow
+from enfringe.cells import between, characterise, flow
+from enfringe.cells import model as model_module
 from enfringe.cells import last_interval as li
 from enfringe.cells.characterise import Point
-from enfringe.cells.model import CellModel, Pin, Table, TimingGroup
+from enfringe.cells.model import CellModel, Pin, PowerGroup, Table, TimingGroup
 
 INVERTER = "sky130_fd_sc_hd__inv_1"
 
@@ -105,6 +106,10 @@ def test_a_failed_run_fails_the_bench(inverter, tmp_path):
 
 
 def test_a_written_cell_without_direct_runs_fails(sky130, tmp_path):
+    model = inverter_model([0.1, 1.5], [0.0005, 0.0015])
+    model.power = [PowerGroup("A", "", {name: flat([0.1, 1.5], [0.0005, 0.0015]) for name in ("rise_power", "fall_power")})]
+    model.leakage = [("A", 1.0), ("!A", 2.0)]
+    model_module.write(model, tmp_path / "cells" / "tt" / f"{INVERTER}.json")
     runs = pd.DataFrame(columns=["corner", "cell", "pin", "slew", "load", "state"])
-    with pytest.raises(li.LastIntervalError, match="no direct run"):
-        li.errors(sky130, tmp_path, runs, {}, ("tt",))
+    with pytest.raises(between.BetweenError, match="no direct runs from A"):
+        between.errors(sky130, tmp_path, {}, ("tt",), runs)

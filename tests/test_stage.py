@@ -5,7 +5,6 @@
 import json
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -387,11 +386,10 @@ def hand_run(folder, header, cells, edge):
     run.mkdir(exist_ok=True)
     (run / "hand.sp").write_text(text)
     # the kit's ngspice mode, in which the cells were characterised
-    (run / ".spiceinit").write_text((folder / START).read_text())
-    done = subprocess.run(["env", f"SPICE_USERINIT_DIR={run.resolve()}", "ngspice", "-b", "hand.sp"], cwd=run,
-                          capture_output=True, text=True)
-    found = dict(re.findall(r"^(arrival|near_slew|far_slew) = (\S+)$", done.stdout, re.M))
-    assert len(found) == 3, done.stdout[-2000:]
+    jobs.run_one(jobs.ngspice_job(run, "hand.sp", "hand.log", (folder / START).read_text()))
+    log = (run / "hand.log").read_text()
+    found = dict(re.findall(r"^(arrival|near_slew|far_slew) = (\S+)$", log, re.M))
+    assert len(found) == 3, log[-2000:]
     return {name: float(value) for name, value in found.items()}
 
 

@@ -37,7 +37,7 @@ def table_errors(model, arcs, centres):
         labels = group_states(arcs[group.related_pin], group)
         runs = centres[centres["pin"] == group.related_pin]
         if runs.empty:
-            raise BetweenError(f"{model.name} at {model.corner}: no centre runs from {group.related_pin}")
+            raise BetweenError(f"{model.name} at {model.corner}: no direct runs from {group.related_pin}")
         for (slew, load), point in runs.groupby(["slew", "load"], sort=True):
             by_state = point.set_index("state")
             missing = [label for label in labels if label not in by_state.index]
@@ -56,17 +56,21 @@ def table_errors(model, arcs, centres):
     return rows
 
 
-def errors(kit, build, leave_out, corners=CORNERS):
-    """Every written timing table at every centre of its final grid."""
+def errors(kit, build, leave_out, corners=CORNERS, runs=None):
+    """Every written timing table at every run point of its arc: the centres of its final
+    grid that make run ran, or the rows of `runs` (the columns of COLUMNS)."""
     rows = []
     for corner in corners:
-        centres = read_centres(Path(build) / "cells" / corner / "centres.csv")
+        if runs is None:
+            mine = read_centres(Path(build) / "cells" / corner / "centres.csv")
+        else:
+            mine = runs[runs["corner"] == corner]
         for cell, _ in flow.load_cells(kit, corner):
             if (corner, cell.name) in leave_out:
                 continue
             model = flow.read_models(build, [corner], [cell.name])[(corner, cell.name)]
             arcs = {arc.pin: arc for arc in cell.arcs()}
-            rows += table_errors(model, arcs, centres[centres["cell"] == cell.name])
+            rows += table_errors(model, arcs, mine[mine["cell"] == cell.name])
     if not rows:
         raise BetweenError(f"{build}: no written table to judge")
     return pd.DataFrame(rows)

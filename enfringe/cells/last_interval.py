@@ -8,7 +8,7 @@
 # bench runs the last two slew values of the final grid and their midpoint, at every
 # grid load and every load midpoint, each point with both input edges, in the kit's
 # ngspice mode and at the bench's step (characterise.BENCH_STEPS), and judges each
-# timing table of the written model there as between.table_errors does.
+# timing table of the written model there by between.errors.
 
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -113,31 +113,13 @@ def run_corner(kit, build, corner, leave_out, work, workers=None):
     return pd.DataFrame(rows, columns=list(between.COLUMNS))
 
 
-def errors(kit, build, runs, leave_out, corners):
-    """Every written timing table at every run point of its last interval."""
-    out = []
-    for corner in corners:
-        mine = runs[runs["corner"] == corner]
-        for cell, _ in flow.load_cells(kit, corner):
-            if (corner, cell.name) in leave_out:
-                continue
-            ran = mine[mine["cell"] == cell.name]
-            if ran.empty:
-                raise LastIntervalError(f"{cell.name} at {corner}: no direct run")
-            model = flow.read_models(build, [corner], [cell.name])[(corner, cell.name)]
-            out += between.table_errors(model, {arc.pin: arc for arc in cell.arcs()}, ran)
-    if not out:
-        raise LastIntervalError(f"{build}: no written table to judge")
-    return pd.DataFrame(out)
-
-
 def figures(kit, build, leave_out, corners=CORNERS, work=None, workers=None):
     """Lines for signoff from the direct runs of every corner, which stay in `work`."""
     work = Path(work) if work else Path(build) / "last_interval"
     runs = pd.concat([run_corner(kit, build, corner, leave_out, work, workers) for corner in corners],
                      ignore_index=True)
     runs.to_csv(work / RESULTS, index=False, float_format="%.9g")
-    frame = errors(kit, build, runs, leave_out, corners)
+    frame = between.errors(kit, build, leave_out, corners, runs)
     frame.to_csv(work / ERRORS, index=False, float_format="%.9g")
     return summary(frame, leave_out, corners)
 
